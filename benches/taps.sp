@@ -1,0 +1,92 @@
+toucan taps bench: tap-mismatch alternation of the doubled trigger at one period of line delay
+
+* supply and reference, 200 MHz
+vdd vdd 0 {vdd}
+vreference reference_source 0 pulse(0 {vdd} 1n 100p 100p 2.4n 5n)
+rreference reference_source reference 50
+
+* line in band 2, which holds 5 ns near 1.1 V at typical, control set by the search below
+.param control_level=1.1
+vcontrol control 0 {control_level}
+venable enable_source 0 {vdd}
+renable enable_source enable 100
+vband1 band1_source 0 {vdd}
+rband1 band1_source band1 100
+vband2 band2_source 0 {vdd}
+rband2 band2_source band2 100
+xline vdd 0 enable reference control band1 band2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 delayline
+
+* doubler front end, times two
+xedge4 vdd 0 tap4 pulse4 edgedetect
+xedge8 vdd 0 tap8 pulse8 edgedetect
+vdouble double_source 0 {vdd}
+rdouble double_source double_retimed 100
+xcombiner vdd 0 pulse4 pulse8 double_retimed trigger combiner
+
+* trigger load, a copy of the duty buffer's trigger nand with enable high
+xload_n1 load_out trigger load_stack 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xload_n2 load_stack vdd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xload_p1 load_out trigger vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xload_p2 load_out vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+.control
+set num_threads=1
+set filetype=binary
+let target = 5n
+let control_next = 1.1
+let control_low = 0
+let control_high = 0
+let delay_low = 0
+let delay_high = 0
+let error = 1
+let step = 0
+
+* secant search on control for tap0 to tap8 = one reference period
+* on the inverse of the delay, which is nearly linear in control, with steps held to 50 mV, because the line swallows pulses when starved too far
+* the line drifts for tens of cycles after start, so the eighteenth reference edge is timed
+* to the next tap8 edge; counting tap8 edges fails when the line swallows the first pulse
+while step < 10
+  alter vcontrol dc = $&control_next
+  tran 10p 100n
+  meas tran supply find v(vdd) at=1n
+  let half = supply / 2
+  set level = $&half
+  meas tran edge0 when v(tap0)=$level rise=18
+  let window = edge0 + target / 2
+  set window = $&window
+  meas tran edge8 when v(tap8)=$level rise=1 td=$window
+  let pair = edge8 - edge0
+  set delay = $&pair
+  setplot const
+  destroy all
+  let control_low = control_high
+  let delay_low = delay_high
+  let control_high = control_next
+  let delay_high = $delay
+  let error = delay_high - target
+  let step = step + 1
+  if abs(error) < 0.1p
+    break
+  end
+  if step = 1
+    let control_next = control_high - 0.05
+  else
+    let speed_low = 1 / delay_low
+    let speed_high = 1 / delay_high
+    let control_next = control_high - (speed_high - 1 / target) * (control_high - control_low) / (speed_high - speed_low)
+  end
+  if control_next > control_high + 0.05
+    let control_next = control_high + 0.05
+  end
+  if control_next < control_high - 0.05
+    let control_next = control_high - 0.05
+  end
+end
+echo "search: control $&control_high V, tap0 to tap8 off by $&error s after $&step runs"
+
+* the post script measures cycles 14 to 25, around the timed edge
+alter vcontrol dc = $&control_high
+tran 2p 131n 0 2p
+write taps.raw v(tap0) v(tap4) v(tap8) v(trigger)
+.endc
+.end

@@ -1,0 +1,44 @@
+import shutil
+
+import pytest
+
+from toucan.edges import MeasurementError
+from toucan.post import duty
+from toucan.waveform import WaveformError
+
+
+def run_dir_with(tmp_path, cases, name):
+    shutil.copy(cases / name, tmp_path / "duty.raw")
+    return tmp_path
+
+
+# known answer from an ngspice case
+
+def test_known_answer(tmp_path, cases):
+    # 0.8 ns high in each 2.5 ns period at half supply; swapped edges would give 68%
+    figures = duty.main(run_dir_with(tmp_path, cases, "duty_doubled.ngraw"))
+    assert figures == {"duty_pct": pytest.approx(32.0, abs=0.05)}
+
+
+def test_spine_at_reference_rate_refused(tmp_path, cases):
+    with pytest.raises(MeasurementError, match="reference cycles"):
+        duty.main(run_dir_with(tmp_path, cases, "duty_undoubled.ngraw"))
+
+
+# missing and garbled input
+
+def test_missing_waveform_refused(tmp_path):
+    with pytest.raises(WaveformError, match="not found"):
+        duty.main(tmp_path)
+
+
+def test_garbled_waveform_refused(tmp_path, cases):
+    with pytest.raises(WaveformError):
+        duty.main(run_dir_with(tmp_path, cases, "duty_truncated.ngraw"))
+
+
+def test_dispatcher_exits_non_zero_on_missing_waveform(tmp_path, capsys):
+    from toucan.post.__main__ import main
+
+    assert main(["duty", str(tmp_path)]) == 1
+    assert "duty.raw" in capsys.readouterr().err

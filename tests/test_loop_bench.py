@@ -1,0 +1,38 @@
+import importlib.util
+import re
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_replica_matches_the_line_starver():
+    bench = load_bench()
+    netlist = (ROOT / "spice" / "delayline.spice").read_text()
+    sizes = set(re.findall(r"^xs\d_nstarve .* w=([\d.]+) l=([\d.]+)", netlist, re.M))
+    assert sizes == {(f"{bench.STARVER_W:g}", f"{bench.STARVER_L:g}")}
+
+
+def test_reference_pulses_keep_their_high_time():
+    bench = load_bench()
+    from toucan.loop import Schedule
+    schedule = Schedule(period=5e-9, release=0, phase_step_at=52e-9, period_step_at=80e-9)
+    points = bench.reference_points(schedule, 120e-9, 1.8)
+    times = [t for t, _ in points]
+    assert times == sorted(times)
+    highs = [points[i + 2][0] - points[i + 1][0] for i in range(1, len(points) - 3, 4)]
+    assert all(abs(h - 2.4e-9) < 1e-15 for h in highs)
+
+
+def test_missing_environment_is_refused(monkeypatch):
+    bench = load_bench()
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    import pytest
+    with pytest.raises(SystemExit):
+        bench.env("SIGNOFF_HEADER")

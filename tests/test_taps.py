@@ -1,0 +1,46 @@
+import shutil
+
+import pytest
+
+from toucan.edges import MeasurementError
+from toucan.post import taps
+from toucan.waveform import WaveformError
+
+
+def run_folder(tmp_path, cases, name):
+    shutil.copy(cases / f"{name}.ngraw", tmp_path / "taps.raw")
+    return tmp_path
+
+
+def test_known_alternation(tmp_path, cases):
+    # tap-4 pulses 6 ps late give periods of 2506 and 2494 ps
+    figures = taps.main(run_folder(tmp_path, cases, "taps_known"))
+    assert figures["alternation_ps"] == pytest.approx(12.0, abs=0.1)
+
+
+@pytest.mark.parametrize("name", ["taps_rising", "taps_falling"])
+def test_largest_difference_in_either_order(tmp_path, cases, name):
+    figures = taps.main(run_folder(tmp_path, cases, name))
+    assert figures["alternation_ps"] == pytest.approx(18.0, abs=0.1)
+
+
+def test_line_off_one_period_refused(tmp_path, cases):
+    with pytest.raises(MeasurementError, match="one period"):
+        taps.main(run_folder(tmp_path, cases, "taps_unlocked"))
+
+
+def test_missing_waveform_refused(tmp_path):
+    with pytest.raises(WaveformError, match="not found"):
+        taps.main(tmp_path)
+
+
+def test_garbled_waveform_refused(tmp_path, cases):
+    with pytest.raises(WaveformError):
+        taps.main(run_folder(tmp_path, cases, "taps_truncated"))
+
+
+def test_dispatcher_exits_non_zero_on_missing_waveform(tmp_path, capsys):
+    from toucan.post.__main__ import main
+
+    assert main(["taps", str(tmp_path)]) != 0
+    assert "taps.raw" in capsys.readouterr().err
