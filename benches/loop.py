@@ -53,6 +53,17 @@ def step_source(name, node, start_level, end_level, at, vdd):
             f"r{name} {name}_source {node} {LOGIC_SOURCE_OHMS}\n")
 
 
+def corner_band(argument, corner):
+    # the band search is not built yet, so the bench is told the band it would pick
+    if "=" not in argument:
+        bands = {corner: argument}
+    else:
+        bands = dict(pair.split("=", 1) for pair in argument.split(","))
+    if corner not in bands or bands[corner] not in ("0", "1", "2"):
+        sys.exit(f"loop: no band 0, 1 or 2 given for corner {corner} in '{argument}'")
+    return int(bands[corner])
+
+
 def replica_voltage(header, workdir):
     deck = workdir / "replica.sp"
     current = 0.1e-6 * STARVER_W / STARVER_L
@@ -73,7 +84,8 @@ def replica_voltage(header, workdir):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--band", type=int, default=1, choices=[0, 1, 2])
+    parser.add_argument("--band", default="1",
+                        help="band for every corner, or CORNER=BAND pairs such as tt=1,slow=0")
     parser.add_argument("--locked-by", type=float, default=1100e-9,
                         help="time of the reference phase step")
     args = parser.parse_args()
@@ -88,11 +100,12 @@ def main():
                         period_step_at=args.locked_by + 60 * period)
     stop = schedule.period_step_at + 60 * period * 1.01
 
+    band = corner_band(args.band, env("SIGNOFF_CORNER"))
     preset_level = replica_voltage(header, workdir) + PRESET_OVERDRIVE
-    band1, band2 = {0: (0, 0), 1: (1, 0), 2: (1, 1)}[args.band]
+    band1, band2 = {0: (0, 0), 1: (1, 0), 2: (1, 1)}[band]
     release = schedule.release
 
-    deck = f"""toucan loop at 200 MHz, band {args.band}
+    deck = f"""toucan loop at 200 MHz, band {band}
 .include {header}
 .include {netlist}
 .include {ROOT}/spice/toucan.spice
@@ -123,7 +136,7 @@ cspine spine 0 1p
 set num_threads=1
 set filetype=binary
 run
-write loop.raw v(tap0) v(tap8) v(spine) v(control) i(vdd)
+write loop.raw v(tap0) v(tap4) v(tap8) v(spine) v(control) i(vdd)
 quit
 .endc
 .end

@@ -109,8 +109,8 @@ xtg16n down_slave down_clock_b down_slave_feedback vss sky130_fd_pr__nfet_01v8 w
 xtg16p down_slave down_clock down_slave_feedback vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 
 * reset path
-* no added delay stage is needed, since the loop through these gates and the slave gates
-* already keeps up and down high together for about 175 ps
+* the loop through these gates and the slave gates keeps up and down high together for
+* about 185 ps at tt, and sets the reset pulse width too
 * first gate of the loop, one and a half times the size
 xnand5p0 both_b up_q vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 as=0.7308 ad=0.7308 ps=5.62 pd=5.62
 xnand5p1 both_b down_q vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 as=0.7308 ad=0.7308 ps=5.62 pd=5.62
@@ -118,15 +118,33 @@ xnand5n0 both_b up_q nand5_0 vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 as=0.7308
 xnand5n1 nand5_0 down_q vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 as=0.7308 ad=0.7308 ps=5.62 pd=5.62
 xinv19p clear_b clear vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 xinv19n clear_b clear vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-* reset drives both slaves and its own inverse, so it is twice the size
+* reset drives both slaves and the master reset, so it is twice the size
 xnand6p0 reset both_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 as=0.9744 ad=0.9744 ps=7.3 pd=7.3
 xnand6p1 reset clear_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 as=0.9744 ad=0.9744 ps=7.3 pd=7.3
 xnand6p2 reset enabled vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 as=0.9744 ad=0.9744 ps=7.3 pd=7.3
 xnand6n0 reset both_b nand6_0 vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 as=1.4616 ad=1.4616 ps=10.66 pd=10.66
 xnand6n1 nand6_0 clear_b nand6_1 vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 as=1.4616 ad=1.4616 ps=10.66 pd=10.66
 xnand6n2 nand6_1 enabled vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 as=1.4616 ad=1.4616 ps=10.66 pd=10.66
-xinv20p reset_b reset vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-xinv20n reset_b reset vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+
+* master reset, released late
+* The masters clear through reset_b, their nand, its inverter and pass gate, which at ff
+* takes longer than the reset pulse. A master left set sets its output again as soon as
+* reset falls, while the clocks are still high. reset_b therefore falls with reset but
+* rises only after reset has also passed four more inverters.
+* minimum inverters, fast enough to pass the shortest reset pulse
+xinv27p reset_delayed1 reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xinv27n reset_delayed1 reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xinv28p reset_delayed2 reset_delayed1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xinv28n reset_delayed2 reset_delayed1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xinv29p reset_delayed3 reset_delayed2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xinv29n reset_delayed3 reset_delayed2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xinv30p reset_delayed reset_delayed3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xinv30n reset_delayed reset_delayed3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* nor of reset and its delayed copy, nmos as the inverter it replaces
+xnor5p0 nor5_0 reset_delayed vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 as=0.9744 ad=0.9744 ps=7.3 pd=7.3
+xnor5p1 reset_b reset nor5_0 vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 as=0.9744 ad=0.9744 ps=7.3 pd=7.3
+xnor5n0 reset_b reset vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xnor5n1 reset_b reset_delayed vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 
 * outputs, a pass gate matches the inverter delay
 * last inverters sized for the pump's steering switches

@@ -36,3 +36,19 @@ def test_missing_environment_is_refused(monkeypatch):
     import pytest
     with pytest.raises(SystemExit):
         bench.env("SIGNOFF_HEADER")
+
+
+def test_band_for_each_corner():
+    bench = load_bench()
+    assert bench.corner_band("2", "slow") == 2
+    assert bench.corner_band("tt=1,slow=0,fast=2", "slow") == 0
+    assert bench.corner_band("tt=1,slow=0,fast=2", "fast") == 2
+
+
+def test_band_missing_or_wrong_is_refused():
+    import pytest
+    bench = load_bench()
+    with pytest.raises(SystemExit):
+        bench.corner_band("tt=1,fast=2", "slow")
+    with pytest.raises(SystemExit):
+        bench.corner_band("3", "tt")

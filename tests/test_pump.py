@@ -7,96 +7,122 @@ from toucan.edges import MeasurementError
 from toucan.post import pump
 from toucan.waveform import WaveformError
 
-# the cases cross zero current at 12 ps of error, 26 uA of pump current over 5 ns
-ERRORS = (-60e-12, -20e-12, 20e-12, 60e-12)
+PERIOD = 5e-9
 
 
-@pytest.fixture
-def run_dir(tmp_path, cases):
-    for run in range(1, pump.RUNS + 1):
-        shutil.copy(cases / f"pump_run{run}.ngraw", tmp_path / f"pump{run}.raw")
+def run_dir_with(tmp_path, cases, name):
+    shutil.copy(cases / f"{name}.ngraw", tmp_path / "pump.raw")
     return tmp_path
 
 
-# known answer from ngspice cases
+def edges(errors, start=2e-9):
+    reference = start + PERIOD * np.arange(len(errors) + 1)
+    feedback = reference[:-1] + np.asarray(errors)
+    return reference, feedback
 
-def test_main_known_answer(run_dir):
-    figures = pump.main(run_dir)
+
+# known answers from ngspice cases
+
+def test_late_feedback_known_answer(tmp_path, cases):
+    figures = pump.main(run_dir_with(tmp_path, cases, "pump_late"))
 
     assert figures["offset_ps"] == pytest.approx(12.0, abs=0.05)
     assert figures["offset_signed_ps"] == pytest.approx(12.0, abs=0.05)
-    assert figures["slope_ua_per_ns"] == pytest.approx(5.2, rel=1e-3)
-    assert figures["pump_current_ua"] == pytest.approx(26.0, rel=1e-3)
+    assert abs(figures["drift_ps"]) < 0.05
+    assert figures["control_v"] == pytest.approx(1.05, abs=1e-6)
 
 
-def test_operating_point_reads_error_and_current(cases):
-    error, current, period = pump.operating_point(cases / "pump_run4.ngraw")
+def test_early_feedback_gives_negative_sign(tmp_path, cases):
+    figures = pump.main(run_dir_with(tmp_path, cases, "pump_early"))
 
-    assert error == pytest.approx(60e-12, abs=0.05e-12)
-    assert current == pytest.approx(26e-6 * (60e-12 - 12e-12) / 5e-9, rel=1e-3)
-    assert period == pytest.approx(5e-9, rel=1e-6)
-
-
-# the fit
-
-def test_offset_below_zero_is_reported_as_magnitude():
-    currents = [5.2e3 * (error + 12e-12) for error in ERRORS]
-    zero, slope = pump.offset(ERRORS, currents)
-    assert zero == pytest.approx(-12e-12)
-    assert slope == pytest.approx(5.2e3)
+    assert figures["offset_ps"] == pytest.approx(7.0, abs=0.05)
+    assert figures["offset_signed_ps"] == pytest.approx(-7.0, abs=0.05)
 
 
-def test_offset_independent_of_run_order():
-    currents = [5.2e3 * (error - 7e-12) for error in ERRORS]
-    forward = pump.offset(ERRORS, currents)
-    backward = pump.offset(ERRORS[::-1], currents[::-1])
-    assert forward == pytest.approx(backward)
+def test_drifting_case_refused(tmp_path, cases):
+    with pytest.raises(MeasurementError, match="drifts by 9.8 ps"):
+        pump.main(run_dir_with(tmp_path, cases, "pump_drifting"))
 
 
-def test_swapped_up_and_down_refused():
-    currents = [-5.2e3 * (error - 12e-12) for error in ERRORS]
-    with pytest.raises(MeasurementError, match="swapped"):
-        pump.offset(ERRORS, currents)
+# the settled window
+
+def test_mean_taken_over_the_last_cycles_only():
+    errors = np.concatenate((np.full(30, 200e-12), np.full(40, 5e-12)))
+    error, drift = pump.settled_error(*edges(errors))
+    assert error == pytest.approx(5e-12)
+    assert drift == pytest.approx(0.0, abs=1e-15)
 
 
-def test_zero_far_outside_the_runs_refused():
-    currents = [5.2e3 * (error - 500e-12) for error in ERRORS]
-    with pytest.raises(MeasurementError, match="outside"):
-        pump.offset(ERRORS, currents)
+def test_alternating_error_is_settled():
+    errors = 5e-12 + 2e-12 * (-1.0) ** np.arange(60)
+    error, drift = pump.settled_error(*edges(errors))
+    assert error == pytest.approx(5e-12, abs=0.2e-12)
+    assert abs(drift) < 0.5e-12
 
 
-def test_runs_at_one_error_refused():
-    with pytest.raises(MeasurementError, match="span"):
-        pump.offset([10e-12, 10e-12], [1e-7, 2e-7])
+@pytest.mark.parametrize("direction", [1.0, -1.0])
+def test_drift_refused_in_either_direction(direction):
+    errors = 5e-12 + direction * 0.1e-12 * np.arange(60)
+    with pytest.raises(MeasurementError, match="not settled"):
+        pump.settled_error(*edges(errors))
+
+
+def test_drift_under_the_limit_passes():
+    errors = 5e-12 + 0.05e-12 * np.arange(60)
+    error, drift = pump.settled_error(*edges(errors))
+    assert drift == pytest.approx(0.05e-12 * 39, rel=1e-6)
+    assert error == pytest.approx(5e-12 + 0.05e-12 * (20 + 39 / 2), rel=1e-6)
+
+
+def test_too_few_cycles_refused():
+    with pytest.raises(MeasurementError, match="at least 41"):
+        pump.settled_error(*edges(np.full(30, 5e-12)))
+
+
+def test_unpaired_tap8_edges_refused():
+    errors = np.full(60, 5e-12)
+    errors[-5] = 2.6e-9
+    with pytest.raises(MeasurementError, match="39 of the last 40"):
+        pump.settled_error(*edges(errors))
 
 
 # refused inputs
 
-def test_missing_file_refused(run_dir):
-    (run_dir / "pump3.raw").unlink()
-    with pytest.raises(WaveformError, match="pump3.raw"):
-        pump.main(run_dir)
+def test_missing_file_refused(tmp_path):
+    with pytest.raises(WaveformError, match="pump.raw"):
+        pump.main(tmp_path)
 
 
-def test_garbled_file_refused(run_dir, cases):
-    shutil.copy(cases / "pump_truncated.ngraw", run_dir / "pump2.raw")
-    with pytest.raises(WaveformError, match="pump2.raw"):
-        pump.main(run_dir)
+def test_garbled_file_refused(tmp_path, cases):
+    with pytest.raises(WaveformError, match="pump.raw"):
+        pump.main(run_dir_with(tmp_path, cases, "pump_truncated"))
 
 
-def test_missing_current_trace_refused(run_dir, cases):
-    shutil.copy(cases / "rc_binary.ngraw", run_dir / "pump1.raw")
-    with pytest.raises(WaveformError, match="pump1.raw"):
-        pump.main(run_dir)
+def test_missing_trace_refused(tmp_path, cases):
+    shutil.copy(cases / "rc_binary.ngraw", tmp_path / "pump.raw")
+    with pytest.raises(WaveformError, match="pump.raw"):
+        pump.main(tmp_path)
 
 
-def test_dispatcher_exits_non_zero_on_missing_file(run_dir):
+def test_flat_tap0_refused(tmp_path, edited_raw):
+    def flatten(header, data):
+        header = header.replace("\tv(in)\tvoltage", "\tv(tap8)\tvoltage")
+        header = header.replace("\ti(vdd)\tcurrent", "\tv(control)\tvoltage")
+        data[:, 1] = 0.3
+        return header, data
+
+    shutil.copy(edited_raw(flatten), tmp_path / "pump.raw")
+    with pytest.raises(MeasurementError, match="tap 0 swings only"):
+        pump.main(tmp_path)
+
+
+def test_dispatcher_exits_non_zero_on_missing_file(tmp_path):
     from toucan.post.__main__ import main
 
-    (run_dir / "pump4.raw").unlink()
-    assert main(["pump", str(run_dir)]) != 0
+    assert main(["pump", str(tmp_path)]) != 0
 
 
-def test_currents_are_finite(run_dir):
-    figures = pump.main(run_dir)
-    assert all(np.isfinite(value) for value in figures.values())
+def test_dispatcher_exits_non_zero_on_drift(tmp_path, cases):
+    from toucan.post.__main__ import main
+
+    assert main(["pump", str(run_dir_with(tmp_path, cases, "pump_drifting"))]) != 0

@@ -5,26 +5,21 @@ cd "$(dirname "$0")"
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 
-# tap 0 rises every 5 ns from 2 ns, tap 8 lands error ps after the next tap 0
-# edge. Each cycle 26 uA flows into control for 200 ps plus the error less
-# 12 ps, and 26 uA flows out for 200 ps, so the current is zero at 12 ps of
-# error, with a slope of 26 uA over 5 ns.
+# tap 0 rises every 5 ns from 2 ns for 46 cycles, and tap 8 rises error ps
+# after each tap 0 edge, once per tap8_period. control sits at 1.05 V.
 write_case() {
-    name=$1 error=$2
+    name=$1 error=$2 tap8_period=$3
     cat > "$work/$name.cir" <<DECK
 toucan pump case $name, written by tests/cases/pump_cases.sh
 vtap0 tap0 0 pulse(0 1.8 2n 100p 100p 2.4n 5n)
-vtap8 tap8 0 pulse(0 1.8 {7n + $error} 100p 100p 2.4n 5n)
-vheld held 0 0
-vcontrol held control 0
-iup 0 control pulse(0 26u 2.3n 20p 20p {200p + $error - 12p} 5n)
-idown control 0 pulse(0 26u 2.3n 20p 20p 200p 5n)
+vtap8 tap8 0 pulse(0 1.8 {2n + $error} 100p 100p 2.4n $tap8_period)
+vcontrol control 0 1.05
 .options method=trap
 .control
 set num_threads=1
 set filetype=binary
-tran 0.5n 77n
-write $name.ngraw v(tap0) v(tap8) i(vcontrol)
+tran 0.5n 232n
+write $name.ngraw v(tap0) v(tap8) v(control)
 .endc
 .end
 DECK
@@ -32,10 +27,11 @@ DECK
     cp "$work/$name.ngraw" .
 }
 
-write_case pump_run1 -60p
-write_case pump_run2 -20p
-write_case pump_run3 20p
-write_case pump_run4 60p
+write_case pump_late 12p 5n
+write_case pump_early -7p 5n
+
+# tap 8 gains 0.25 ps a cycle, 10 ps over the 40 measured cycles
+write_case pump_drifting 12p 5.00025n
 
 # garbled copy: cut short in its data
-head -c 1500 pump_run2.ngraw > pump_truncated.ngraw
+head -c 1500 pump_late.ngraw > pump_truncated.ngraw

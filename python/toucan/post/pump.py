@@ -5,82 +5,65 @@ import numpy as np
 from toucan.edges import MeasurementError, crossings, phase_errors
 from toucan.waveform import read_raw
 
-# one run for each reference period, written as pump1.raw .. pump4.raw
-RUNS = 4
+MEASURED_CYCLES = 40
 
-SETTLING_CYCLES = 3
-MEASURED_CYCLES = 10
-
-
-def _integral(time, values, start, stop):
-    inside = (time > start) & (time < stop)
-    t = np.concatenate(([start], time[inside], [stop]))
-    v = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
-    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)))
+# the loop has settled when a line through the window's errors moves less than this across it
+DRIFT_LIMIT = 3e-12
 
 
-def operating_point(path):
-    """Mean phase error (tap 8 minus the nearest tap 0 edge) and mean pump output current of one run."""
-    waves = read_raw(path, ["v(tap0)", "v(tap8)", "i(vcontrol)"])
-    time, tap0 = waves["v(tap0)"]
-    _, tap8 = waves["v(tap8)"]
-
-    # the bench source sits between the held level and control, so it carries the pump's output negated
-    current = -waves["i(vcontrol)"][1]
-
+def tap_edges(time, tap0, tap8):
+    """Rising edges of tap 0 and tap 8 at half the swing of tap 0."""
     swing = float(np.max(tap0) - np.min(tap0))
     if swing < 0.5:
-        raise MeasurementError(f"{path}: tap 0 swings only {swing:.3g} V")
+        raise MeasurementError(f"tap 0 swings only {swing:.3g} V")
     level = 0.5 * (np.max(tap0) + np.min(tap0))
+    return crossings(time, tap0, level, "rise"), crossings(time, tap8, level, "rise")
 
-    reference = crossings(time, tap0, level, "rise")
-    needed = SETTLING_CYCLES + MEASURED_CYCLES + 1
-    if reference.size < needed:
-        raise MeasurementError(f"{path}: {reference.size} rising edges on tap 0, at least {needed} are needed")
-    measured = reference[SETTLING_CYCLES:needed]
 
-    feedback = crossings(time, tap8, level, "rise")
-    paired, errors = phase_errors(measured[:-1], feedback)
-    if paired.size != MEASURED_CYCLES:
+def settled_error(reference, feedback, cycles=MEASURED_CYCLES, drift_limit=DRIFT_LIMIT):
+    """Mean phase error (tap 8 minus the tap 0 edge it meets) over the last cycles reference edges.
+
+    Returns the mean error and its drift, the change of a fitted line across the window.
+    """
+    if reference.size < cycles + 1:
         raise MeasurementError(
-            f"{path}: tap 8 within half a period of {paired.size} of {MEASURED_CYCLES} tap 0 edges"
+            f"{reference.size} rising edges on tap 0, at least {cycles + 1} are needed"
         )
 
-    # whole periods from mid-cycle to mid-cycle, so no pump pulse is cut
-    half = 0.5 * np.diff(measured)
-    start, stop = measured[0] + half[0], measured[-1] + half[-1]
-    average = _integral(time, current, start, stop) / (stop - start)
-    return float(np.mean(errors)), average, float(np.mean(np.diff(measured)))
+    # one edge more, so the last measured edge has a period on both sides
+    window = reference[-(cycles + 1):]
+    times, errors = phase_errors(window, feedback)
+    inside = times < window[-1]
+    times, errors = times[inside], errors[inside]
+    if times.size != cycles:
+        raise MeasurementError(f"tap 8 within half a period of {times.size} of the last {cycles} tap 0 edges")
 
-
-def offset(errors, currents):
-    """Phase error at zero average current from a line through the runs, and the slope in A/s."""
-    errors = np.asarray(errors, dtype=float)
-    currents = np.asarray(currents, dtype=float)
-    if errors.size < 2 or np.ptp(errors) <= 0:
-        raise MeasurementError("the runs do not span a range of phase error")
-    slope, intercept = np.polyfit(errors, currents, 1)
-
-    # a late tap 8 means a slow line, which must make the pump source current
-    if slope <= 0:
+    slope = np.polyfit(times, errors, 1)[0]
+    drift = float(slope * (times[-1] - times[0]))
+    if abs(drift) > drift_limit:
         raise MeasurementError(
-            f"average current falls as tap 8 lags ({slope * 1e-3:.3g} uA/ns), up and down are swapped"
+            f"the phase error still drifts by {drift * 1e12:.1f} ps over the last {cycles} cycles, "
+            f"more than {drift_limit * 1e12:.0f} ps, so the loop has not settled"
         )
-    zero = -intercept / slope
-    span = np.ptp(errors)
-    if not errors.min() - span <= zero <= errors.max() + span:
-        raise MeasurementError(f"zero current at {zero * 1e12:.1f} ps, far outside the runs")
-    return float(zero), float(slope)
+    return float(np.mean(errors)), drift
 
 
 def main(run_dir):
-    run_dir = Path(run_dir)
-    points = [operating_point(run_dir / f"pump{run}.raw") for run in range(1, RUNS + 1)]
-    errors, currents, periods = zip(*points)
-    zero, slope = offset(errors, currents)
+    path = Path(run_dir) / "pump.raw"
+    waves = read_raw(path, ["v(tap0)", "v(tap8)", "v(control)"])
+    time, tap0 = waves["v(tap0)"]
+    try:
+        reference, feedback = tap_edges(time, tap0, waves["v(tap8)"][1])
+        error, drift = settled_error(reference, feedback)
+    except MeasurementError as failure:
+        raise MeasurementError(f"{path}: {failure}") from failure
+
+    control = waves["v(control)"][1]
+    held = time >= reference[-(MEASURED_CYCLES + 1)]
+    level = np.trapezoid(control[held], time[held]) / (time[held][-1] - time[held][0])
     return {
-        "offset_ps": abs(zero) * 1e12,
-        "offset_signed_ps": zero * 1e12,
-        "slope_ua_per_ns": slope * 1e-3,
-        "pump_current_ua": slope * float(np.mean(periods)) * 1e6,
+        "offset_ps": abs(error) * 1e12,
+        "offset_signed_ps": error * 1e12,
+        "drift_ps": drift * 1e12,
+        "control_v": float(level),
     }
