@@ -9,7 +9,7 @@ LOOP_DIR := build/signoff/toucan.sim.loop/spec/loop/tt
 
 .PHONY: all loop plots test pytest signoff dev-loop tuning crossings clean
 
-all: loop plots
+all: loop tuning plots
 
 $(VENV)/stamp: requirements.txt pyproject.toml
 	python3 -m venv $(VENV)
@@ -25,8 +25,7 @@ plots: $(VENV)/stamp
 	$(PY) -m toucan.plots tuning build/tuning/tuning.csv doc/plots/tuning_tt.png
 
 tuning: $(VENV)/stamp
-	mkdir -p build/tuning
-	cd build/tuning && ngspice -b $(CURDIR)/benches/dev/tuning.sp > tuning.log
+	$(PY) benches/dev/tuning.py build/tuning
 
 test: pytest signoff
 
@@ -39,9 +38,10 @@ signoff: $(VENV)/stamp
 	  signoff run $$config; \
 	done
 
-dev-loop:
+dev-loop: $(VENV)/stamp
 	mkdir -p build/dev
-	cd build/dev && ngspice -b $(CURDIR)/benches/dev/loop_behavioural.sp | tee loop_behavioural.log
+	cd build/dev && ngspice -b $(CURDIR)/benches/dev/loop_behavioural.sp > loop_behavioural.log
+	$(PY) benches/dev/loop_behavioural.py build/dev/loop_behavioural.raw
 
 clean:
 	rm -rf build

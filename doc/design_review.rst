@@ -112,3 +112,42 @@ is named, and stays on the pending list (signoff/pending) until it exists.
      - minor
      - Divider arms of 40 um2 or more.
      - duty bench, row duty_mismatch
+   * - R1
+     - Re-entry in a kept band with a preset delay over one period (band 2 kept from 160 MHz, the
+       reference raised to 240 MHz in standby): the line is still running when the detector is
+       released, so the first tap-8 edge comes from the previous tap-0 edge, the detector reads the
+       line as fast and drives it towards two periods, and the search reports failed.
+     - serious
+     - The line stays gated through every preset until it is empty, and the PFD enable flop is
+       armed before the gate opens.
+     - logic bench re-entry case (pending: logic not built)
+   * - R2
+     - A 100 ns reference stop: the loss flag clears on the first returning edge, before the
+       stopped logic clock has sampled it, so the logic never resets and the spine gets an
+       unlocked clock.
+     - serious
+     - Reference loss is latched without the logic clock and cleared only after the logic has
+       entered reset; the latch holds the PFD, the pump and locked.
+     - refloss block and logic bench stop-and-return case (pending: not built)
+   * - R3
+     - Drift out of the window while locked: the logic presets the line to a short delay in the
+       next band while run is still high, and the core sees 1.5 ns and 3.5 ns periods.
+     - serious
+     - run drops through clockselect and the duty sense returns to the monostable on leaving
+       locked, and run stays low in track, check and failed.
+     - logic bench assertion on every exit from locked (pending: logic and clockselect not built)
+   * - R4
+     - A false lock at two periods with a 50% reference puts the falling edges of taps 2 and 6 on
+       the sampling edge, so a check that waits for agreement on them takes microseconds and has
+       no timeout, while the model randomises only taps 4 and 8.
+     - serious
+     - The harmonic is recognised from taps 1, 3, 5 and 7 alone, check gets a restarting
+       timeout, and the model randomises every tap inside the sampling aperture.
+     - logic bench, rows lock_time and lock_restart with the model (pending)
+   * - R5
+     - The drawn delay line is judged only in the models configuration, so a DRC error between
+       two MIM plates with intact connectivity would pass every row.
+     - serious
+     - The drawn delay line gets a configuration of kind analog with DRC, LVS and the line and
+       taps benches on the extracted netlist.
+     - delay line layout (pending: not drawn yet)

@@ -1,0 +1,91 @@
+#!/usr/bin/env python3
+import csv
+import importlib.util
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from toucan import edges, waveform
+
+ROOT = Path(__file__).resolve().parents[2]
+BANDS = {0: (0, 0), 1: (1, 0), 2: (1, 1)}
+OVERDRIVES = np.round(np.arange(0.25, 0.751, 0.05), 3)
+PERIOD = 40e-9
+EDGES = 3
+
+
+def loop_bench():
+    spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def deck(library, vrep_current, width, length):
+    runs = []
+    for band, (band1, band2) in BANDS.items():
+        for overdrive in OVERDRIVES:
+            runs.append(f"alter vband1 dc={1.8 * band1}\nalter vband2 dc={1.8 * band2}\n"
+                        f"alter vcontrol dc={{vrep + {overdrive}}}\n"
+                        f"tran 10p {EDGES * PERIOD:.3e}\n"
+                        f"write band{band}_{overdrive:.2f}.raw v(tap0) v(tap8)\n")
+    return f"""line tuning at typical, isolated edges
+.lib {library} tt
+.include {ROOT}/spice/delayline.spice
+vdd vdd 0 1.8
+ibias vdd gate {vrep_current:.4e}
+xreplica gate gate 0 0 sky130_fd_pr__nfet_01v8 w={width} l={length}
+vin in_source 0 pulse(0 1.8 1n 100p 100p {PERIOD / 2 - 100e-12:.4e} {PERIOD:.4e})
+rin in_source in 50
+venable enable 0 1.8
+vband1 band1 0 0
+vband2 band2 0 0
+vcontrol control 0 1
+xline vdd 0 enable in control band1 band2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 delayline
+.options method=trap
+.control
+set num_threads=1
+set filetype=binary
+op
+let vrep = v(gate)
+echo "vrep = $&vrep"
+{''.join(runs)}quit
+.endc
+.end
+"""
+
+
+def main(out_dir):
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    bench = loop_bench()
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    current = 0.1e-6 * bench.STARVER_W / bench.STARVER_L
+    (out_dir / "tuning.sp").write_text(deck(library, current, bench.STARVER_W, bench.STARVER_L))
+    result = subprocess.run(["ngspice", "-b", "tuning.sp"], cwd=out_dir, capture_output=True, text=True)
+    (out_dir / "tuning.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        sys.exit(f"tuning: ngspice exited with {result.returncode}, see {out_dir / 'tuning.log'}")
+
+    rows = []
+    for band in BANDS:
+        for overdrive in OVERDRIVES:
+            traces = waveform.read_raw(out_dir / f"band{band}_{overdrive:.2f}.raw", ["v(tap0)", "v(tap8)"])
+            t = traces["v(tap0)"][0]
+            launch = edges.crossings(t, traces["v(tap0)"][1], 0.9)
+            arrive = edges.crossings(t, traces["v(tap8)"][1], 0.9)
+            if len(launch) < EDGES or len(arrive) < EDGES:
+                continue
+            rows.append({"band": band, "overdrive_v": overdrive,
+                         "delay_ns": round((arrive[-1] - launch[-1]) * 1e9, 4)})
+    with open(out_dir / "tuning.csv", "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=["band", "overdrive_v", "delay_ns"])
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/tuning")
