@@ -1,11 +1,11 @@
-delay line band cover at the usable window ends
+delay line band cover at the usable window ends with a continuous clock
 .param vdd=1.8
-.param band1=0 band2=0 overdrive=0.275
+.param band1=0 band2=0 overdrive=0.275 period=200n
 vdd vdd 0 {vdd}
 
 * control is referred to a replica nmos starver at 0.1 uA per square
-irep vdd replica 0.32u
-xreplica replica replica 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+irep vdd replica 1.41667u
+xreplica replica replica 0 0 sky130_fd_pr__nfet_01v8 w=17 l=1.2 as=4.93 ad=4.93 ps=34.58 pd=34.58
 ereplica control_base 0 replica 0 1
 voverdrive control control_base {overdrive}
 
@@ -16,8 +16,7 @@ rband1 band1_source band1 100
 vband2 band2_source 0 {band2*vdd}
 rband2 band2_source band2 100
 
-* a 40 ns period keeps the longest slow corner delay inside one cycle
-vclock clock_source 0 pulse(0 {vdd} 2n 100p 100p 19.9n 40n)
+vclock clock_source 0 pulse(0 {vdd} 2n 100p 100p {period/2-100p} {period})
 rclock clock_source in 50
 
 xline vdd 0 enable in control band1 band2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 delayline
@@ -42,6 +41,13 @@ xload8 vdd 0 tap8 tapload
 * The window limits are overdrives of 0.275 and 0.675 V, the 0.25 and 0.7 V
 * comparator thresholds pulled in by 10 mV of hysteresis and a 15 mV
 * three-sigma offset, until the window block exists.
+*
+* Each point takes four runs. A single edge gives the isolated delay, two
+* continuous runs and a secant step set the clock period equal to the delay,
+* and the last run at that period is written for the post script, which
+* checks that the period matches the delay and that no pulse was lost.
+* A searching run that loses a pulse keeps the last period and clears the
+* vector searched in the written run, and the post script refuses the point.
 .control
 set num_threads=1
 set filetype=binary
@@ -58,14 +64,101 @@ foreach band 0 1 2
     alterparam band1 = 1
     alterparam band2 = 1
   end
-  alterparam overdrive = 0.275
-  reset
-  tran 10p 120n 0 10p
-  write band{$band}_low.raw v(tap0) v(tap8) v(replica)
-  alterparam overdrive = 0.675
-  reset
-  tran 10p 120n 0 10p
-  write band{$band}_high.raw v(tap0) v(tap8) v(replica)
+  foreach overdrive 0.275 0.675
+    alterparam overdrive = $overdrive
+    if $overdrive = 0.275
+      set end = low
+    else
+      set end = high
+    end
+    set searched = 1
+
+    * single edge
+    alterparam period = 200n
+    reset
+    tran 20p 70n 0 20p
+    let half = v(vdd)[0] / 2
+    set level = $&half
+    let first0 = -1
+    let first8 = -1
+    meas tran first0 when v(tap0)=$level rise=1
+    meas tran first8 when v(tap8)=$level rise=1
+    if first0 < 0 or first8 < 0
+      set searched = 0
+      set estimate = 20n
+    else
+      let estimate = first8 - first0
+      set estimate = $&estimate
+    end
+
+    * two continuous runs, the eighteenth pulse each, settle the period
+    set period1 = $estimate
+    set delay1 = $estimate
+    set period2 = $estimate
+    set delay2 = $estimate
+    let step = $estimate / 100
+    let stop = 2n + 20 * $estimate
+    set step = $&step
+    set stop = $&stop
+    foreach pass 1 2
+      if $searched = 1
+        alterparam period = $estimate
+        reset
+        tran $step $stop 0 $step
+        let first0 = -1
+        let first8 = -1
+        let count8 = -1
+        meas tran first0 when v(tap0)=$level rise=18
+        let window = first0 + $estimate / 2
+        set window = $&window
+        meas tran first8 when v(tap8)=$level rise=1 td=$window
+        meas tran count8 when v(tap8)=$level rise=18
+
+        * tap 8 pulse 18 is the partner of tap 0 pulse 18 unless a pulse was lost
+        let mispaired = abs(count8 - first8) > $estimate / 4
+        if first0 < 0 or first8 < 0 or count8 < 0 or mispaired
+          set searched = 0
+        else
+          let delay = first8 - first0
+          if $pass = 1
+            set delay1 = $&delay
+          else
+            set period2 = $estimate
+            set delay2 = $&delay
+          end
+          set estimate = $&delay
+        end
+      end
+    end
+
+    * the delay follows the period a little, so a secant step finds where
+    * they meet, with the slope held to 0.5 because drift between runs can
+    * fake a steep one
+    if $searched = 1
+      let slope = 0
+      let spread = $period2 - $period1
+      if abs(spread) > 1e-14
+        let slope = ($delay2 - $delay1) / spread
+      end
+      if slope > 0.5
+        let slope = 0.5
+      end
+      if slope < 0
+        let slope = 0
+      end
+      let estimate = $period2 + ($delay2 - $period2) / (1 - slope)
+      set estimate = $&estimate
+    end
+
+    * measured run
+    alterparam period = $estimate
+    reset
+    let step = $estimate / 100
+    let stop = 2n + 24 * $estimate
+    tran $&step $&stop 0 $&step
+    let searched = v(in) * 0 + $searched
+    write band{$band}_{$end}.raw v(in) v(tap0) v(tap8) v(replica) searched
+  end
 end
 .endc
 .end

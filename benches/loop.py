@@ -12,8 +12,8 @@ from toucan.loop import Schedule, lock_figures, spine_figures
 ROOT = Path(__file__).resolve().parent.parent
 
 # the line's nmos starver, copied here so the bench finds its replica voltage
-STARVER_W = 8.0
-STARVER_L = 2.5
+STARVER_W = 17.0
+STARVER_L = 1.2
 
 # preset level above the replica, near the short-delay end of the window
 PRESET_OVERDRIVE = 0.6

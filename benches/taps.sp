@@ -5,14 +5,14 @@ vdd vdd 0 {vdd}
 vreference reference_source 0 pulse(0 {vdd} 1n 100p 100p 2.4n 5n)
 rreference reference_source reference 50
 
-* line in band 2, which holds 5 ns near 1.1 V at typical, control set by the search below
-.param control_level=1.1
+* line in band 1, which holds 5 ns near 1.0 V at typical, control set by the search below
+.param control_level=1.0
 vcontrol control 0 {control_level}
 venable enable_source 0 {vdd}
 renable enable_source enable 100
 vband1 band1_source 0 {vdd}
 rband1 band1_source band1 100
-vband2 band2_source 0 {vdd}
+vband2 band2_source 0 0
 rband2 band2_source band2 100
 xline vdd 0 enable reference control band1 band2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 delayline
 
@@ -33,7 +33,7 @@ xload_p2 load_out vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29
 set num_threads=1
 set filetype=binary
 let target = 5n
-let control_next = 1.1
+let control_next = 1.0
 let control_low = 0
 let control_high = 0
 let delay_low = 0

@@ -42,6 +42,7 @@ def test_main_known_answer(run_dir):
 
 def test_line_delay_is_tap8_after_tap0(cases):
     assert line.line_delay(cases / "line_band2_low.ngraw") == pytest.approx(18e-9, rel=1e-9)
+    assert line.line_delay(cases / "line_band0_high.ngraw") == pytest.approx(3e-9, rel=1e-9)
 
 
 # worst-case pick
@@ -81,8 +82,24 @@ def test_garbled_file_refused(run_dir, cases):
 
 
 def test_lost_edge_refused(cases):
-    with pytest.raises(MeasurementError, match="2 rising edges on tap 8 for 3"):
+    with pytest.raises(MeasurementError, match="10 rising edges on tap 8 for 13 on tap 0"):
         line.line_delay(cases / "line_lost_edge.ngraw")
+
+
+def test_period_off_the_delay_refused(cases):
+    with pytest.raises(MeasurementError, match="clock period 10 ns does not match the delay 9 ns"):
+        line.line_delay(cases / "line_period_mismatch.ngraw")
+
+
+def test_pulse_lost_in_search_refused(cases):
+    with pytest.raises(MeasurementError, match="lost a pulse while the bench searched"):
+        line.line_delay(cases / "line_search_lost.ngraw")
+
+
+def test_lost_pulse_refused_in_main(run_dir, cases):
+    shutil.copy(cases / "line_lost_edge.ngraw", run_dir / "band0_low.raw")
+    with pytest.raises(MeasurementError, match="lost a pulse"):
+        line.main(run_dir)
 
 
 def test_dispatcher_exits_non_zero(run_dir, capsys):

@@ -5,20 +5,25 @@ cd "$(dirname "$0")"
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 
-# tap 0 rises at 2, 42 and 82 ns with 1 ns edges, tap 8 follows by a known delay
+# tap 0 runs 14 cycles of a period given in ns from 2 ns with 100 ps edges,
+# and tap 8 follows by a known delay for a given number of pulses; searched
+# is 0 where the bench's period search lost a pulse
 write_case() {
-    name=$1 delay=$2 count=$3
+    name=$1 period=$2 delay=$3 count=$4 searched=${5:-1}
+    stop=$(python3 -c "print(f'{2 + 14 * $period}n')")
     cat > "$work/$name.cir" <<DECK
 toucan line case $name, written by tests/cases/line_cases.sh
-vtap0 tap0 0 pulse(0 1.8 2n 1n 1n 19n 40n 3)
-vtap8 tap8 0 pulse(0 1.8 {2n + $delay} 1n 1n 19n 40n $count)
+vin in 0 pulse(0 1.8 2n 0.1n 0.1n {${period}n/2 - 0.1n} ${period}n 14)
+vtap0 tap0 0 pulse(0 1.8 2n 0.1n 0.1n {${period}n/2 - 0.1n} ${period}n 14)
+vtap8 tap8 0 pulse(0 1.8 {2n + $delay} 0.1n 0.1n {${period}n/2 - 0.1n} ${period}n $count)
 vreplica replica 0 0.5
 .options method=trap interp
 .control
 set num_threads=1
 set filetype=binary
-tran 0.5n 120n
-write $name.ngraw v(tap0) v(tap8) v(replica)
+tran 0.05n $stop
+let searched = v(in) * 0 + $searched
+write $name.ngraw v(in) v(tap0) v(tap8) v(replica) searched
 .endc
 .end
 DECK
@@ -27,15 +32,21 @@ DECK
 }
 
 # long ends at 0.275 V of overdrive, short ends at 0.675 V
-write_case line_band0_low 9n 3
-write_case line_band0_high 3n 3
-write_case line_band1_low 13n 3
-write_case line_band1_high 4.5n 3
-write_case line_band2_low 18n 3
-write_case line_band2_high 6n 3
+write_case line_band0_low 9 9n 13
+write_case line_band0_high 3 3n 13
+write_case line_band1_low 13 13n 13
+write_case line_band1_high 4.5 4.5n 13
+write_case line_band2_low 18 18n 13
+write_case line_band2_high 6 6n 13
 
-# tap 8 loses its last edge
-write_case line_lost_edge 9n 2
+# tap 8 stops after ten pulses
+write_case line_lost_edge 9 9n 10
+
+# period search lost a pulse, measured run clean
+write_case line_search_lost 9 9n 13 0
+
+# clock period left far from the delay
+write_case line_period_mismatch 10 9n 13
 
 # garbled copy: cut short in its data
 head -c 1200 line_band0_low.ngraw > line_truncated.ngraw

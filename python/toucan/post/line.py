@@ -11,14 +11,22 @@ BANDS = (0, 1, 2)
 # overdrive 0.275 V gives the long end of a band, 0.675 V the short end
 ENDS = ("low", "high")
 
-# the first edge after the operating point differs while the floating
-# plates of the unused band capacitors charge, so only the last two count
-SETTLED_TOLERANCE = 0.02
+# pulses measured at the end of each run, after the start-up drift
+MEASURED_PULSES = 4
+SETTLED_TOLERANCE = 0.01
+
+# the bench sets the clock period from a shorter run at the same point
+PERIOD_TOLERANCE = 0.03
 
 
 def line_delay(path):
-    """Rising tap 0 to tap 8 delay in seconds from the last edge pair of a run."""
-    waves = read_raw(path, ["v(tap0)", "v(tap8)"])
+    """Rising tap 0 to tap 8 delay in seconds with a continuous clock whose period equals it."""
+    waves = read_raw(path, ["v(tap0)", "v(tap8)", "searched"])
+    if np.any(waves["searched"][1] < 0.5):
+        raise MeasurementError(
+            f"{path}: the line lost a pulse while the bench searched for the clock period, "
+            "so no period equal to the delay was found"
+        )
     time, tap0 = waves["v(tap0)"]
     _, tap8 = waves["v(tap8)"]
 
@@ -27,24 +35,45 @@ def line_delay(path):
         raise MeasurementError(f"{path}: tap 0 swings only {swing:.3g} V")
     level = 0.5 * (np.max(tap0) + np.min(tap0))
 
-    # pair edges by count, every tap 0 edge must reach tap 8 before the run ends
     reference = crossings(time, tap0, level, "rise")
     feedback = crossings(time, tap8, level, "rise")
-    if reference.size < 2:
-        raise MeasurementError(f"{path}: {reference.size} rising edges on tap 0, at least 2 are needed")
-    if feedback.size != reference.size:
+    if reference.size < MEASURED_PULSES + 2:
+        raise MeasurementError(
+            f"{path}: {reference.size} rising edges on tap 0, at least {MEASURED_PULSES + 2} are needed"
+        )
+    if feedback.size == 0:
+        raise MeasurementError(f"{path}: tap 8 never rises, the line lost every pulse")
+    period = float(np.median(np.diff(reference[-MEASURED_PULSES - 1:])))
+
+    # pulse k on tap 8 pairs with pulse k on tap 0, so a lost pulse leaves
+    # tap 0 edges without a partner before the last delay of the run
+    rough = feedback[0] - reference[0]
+    expected = int(np.count_nonzero(reference + rough < time[-1] - 0.1 * period))
+    if feedback.size < expected:
+        raise MeasurementError(
+            f"{path}: {feedback.size} rising edges on tap 8 for {expected} on tap 0, the line lost a pulse"
+        )
+    if feedback.size > reference.size:
         raise MeasurementError(
             f"{path}: {feedback.size} rising edges on tap 8 for {reference.size} on tap 0"
         )
-    delays = feedback - reference
+    delays = feedback - reference[:feedback.size]
     if np.any(delays <= 0):
         raise MeasurementError(f"{path}: tap 8 rises before tap 0")
-    last, before = delays[-1], delays[-2]
-    if abs(last - before) > SETTLED_TOLERANCE * last:
+    if delays.size < MEASURED_PULSES:
+        raise MeasurementError(f"{path}: only {delays.size} pulses reach tap 8")
+
+    last = delays[-MEASURED_PULSES:]
+    delay = float(np.mean(last))
+    if np.ptp(last) > SETTLED_TOLERANCE * delay:
         raise MeasurementError(
-            f"{path}: delay not settled, {before * 1e9:.4g} ns then {last * 1e9:.4g} ns"
+            f"{path}: delay not settled, {np.min(last) * 1e9:.4g} to {np.max(last) * 1e9:.4g} ns"
         )
-    return float(last)
+    if abs(delay - period) > PERIOD_TOLERANCE * delay:
+        raise MeasurementError(
+            f"{path}: clock period {period * 1e9:.4g} ns does not match the delay {delay * 1e9:.4g} ns"
+        )
+    return delay
 
 
 def band_figures(delays):
