@@ -1,16 +1,16 @@
 pump static phase offset, delay line, pfd and pump locked at 200 MHz
 .param vdd=1.8
-.param band=2 period=5n release=30n cycles=100
-.param overdrive=0.58
+.param band=1 period=5n release=30n cycles=100
+.param overdrive=0.46
 vdd vdd 0 {vdd}
 
 * bias_n as the bias block delivers it
 ibias vdd bias_n 10u
 xbias_n bias_n bias_n 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* preset level near the band 2 lock point, referred to a replica nmos starver at 0.1 uA per square
-irep vdd replica 0.32u
-xreplica replica replica 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+* preset level near the band 1 lock point, referred to a replica nmos starver at 0.1 uA per square
+irep vdd replica 1.4167u
+xreplica replica replica 0 0 sky130_fd_pr__nfet_01v8 w=17 l=1.2 as=4.93 ad=4.93 ps=34.58 pd=34.58
 ereplica preset_level_source 0 replica 0 1
 vpreset_step preset_level_held preset_level_source {overdrive}
 rpreset_level preset_level_held preset_level 100

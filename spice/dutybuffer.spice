@@ -36,8 +36,9 @@ xbias_diode bias_feed bias_feed vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 
 xbias_off bias_feed enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * integrator
-* tail a fifth of the bias, for a loop crossover near 2 MHz
-xtail tail bias_feed tail_switch vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* tail two fifths of the bias, so the integrator slews the 0.15 V from the 200 MHz preset
+* to 240 MHz at slow within the settling time, for a loop crossover near 4 MHz
+xtail tail bias_feed tail_switch vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xtail_switch tail_switch enable vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * input pair of 20 um2 each, for a 3-sigma offset well under 9 mV
 xinput_average mirror average tail vss sky130_fd_pr__nfet_01v8 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58

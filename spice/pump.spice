@@ -7,10 +7,10 @@ xmbias pbias bias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4
 xmpbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * overdrive reference
-* narrow and long for 0.32 uA
-xmrepsource vrep pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* narrow and long for 1.42 uA, within 5% over the corners
+xmrepsource vrep pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=6 as=0.464 ad=0.464 ps=3.78 pd=3.78
 * copy of the line's nmos starver, 0.1 uA per square
-xmreplica vrep vrep vss vss sky130_fd_pr__nfet_01v8 w=8 l=2.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xmreplica vrep vrep vss vss sky130_fd_pr__nfet_01v8 w=17 l=1.2 as=4.93 ad=4.93 ps=34.58 pd=34.58
 
 * cascode gate voltages
 * 10 uA
@@ -72,75 +72,83 @@ xmnmaster nmaster_s nmaster vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 as=5.8 ad
 * wide, so source and cascode stay saturated in 0.4 V at 1.3 V of control and 1.71 V
 xmup up_s gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 as=23.2 ad=23.2 ps=160.58 pd=160.58
 * wide for the same headroom
-xmupcas up_held vcp up_s vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 as=23.2 ad=23.2 ps=160.58 pd=160.58
-* two inverters on every switch drive give short, equal edges
-* first inverter
-xmup1p up_inverted up vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmup1n up_inverted up vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* second inverter
-xmup2p up_sharp up_inverted vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmup2n up_sharp up_inverted vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* first inverter
-xmupb1p up_b_inverted up_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmupb1n up_b_inverted up_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* second inverter
-xmupb2p up_b_sharp up_b_inverted vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmupb2n up_b_sharp up_b_inverted vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* first inverter
-xmdown1p down_inverted down vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmdown1n down_inverted down vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* second inverter
-xmdown2p down_sharp down_inverted vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmdown2n down_sharp down_inverted vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* first inverter
-xmdownb1p down_b_inverted down_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmdownb1n down_b_inverted down_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* second inverter
-xmdownb2p down_b_sharp down_b_inverted vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmdownb2n down_b_sharp down_b_inverted vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* hold opens the source ahead of the steering gates, so both steering paths stay alike
-* wide for little drop at 1.3 V of control
-xmupheldp up_drain hold up_held vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xmupcas up_drain vcp up_s vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 as=23.2 ad=23.2 ps=160.58 pd=160.58
+* steering transmission gates, the pmos alone is weak with its high threshold
+* pmos wide and nmos narrow, which balances the charge the two sides leave on control
+xmuponp control up_b_gated up_drain vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * nmos half
-xmupheldn up_drain hold_b up_held vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* transmission gates, the pmos alone is weak with its high threshold
-xmuponp control up_b_sharp up_drain vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* nmos half
-xmuponn control up_sharp up_drain vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmuponn control up_gated up_drain vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 as=0.203 ad=0.203 ps=1.98 pd=1.98
 * same as the gate into control
-xmupoffp dummy up_sharp up_drain vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmupoffp dummy up_gated up_drain vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * same as the gate into control
-xmupoffn dummy up_b_sharp up_drain vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmupoffn dummy up_b_gated up_drain vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 as=0.203 ad=0.203 ps=1.98 pd=1.98
 
 * down source
 * wide, source and cascode saturated down to 0.5 V of control
 xmdown down_s nmaster vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
 * wide for the same headroom
-xmdowncas down_held vcn down_s vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
-* opens on hold, same as the up side
-xmdownheldn down_drain hold_b down_held vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* pmos half
-xmdownheldp down_drain hold down_held vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xmdowncas down_drain vcn down_s vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
 * same steering gates as the up side
-xmdownonn control down_sharp down_drain vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmdownonn control down_gated down_drain vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 as=0.203 ad=0.203 ps=1.98 pd=1.98
 * pmos half
-xmdownonp control down_b_sharp down_drain vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmdownonp control down_b_gated down_drain vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * same as the gate out of control
-xmdownoffn dummy down_b_sharp down_drain vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmdownoffn dummy down_b_gated down_drain vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 as=0.203 ad=0.203 ps=1.98 pd=1.98
 * same as the gate out of control
-xmdownoffp dummy down_sharp down_drain vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmdownoffp dummy down_gated down_drain vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
-* unity-gain buffer holding the dummy node at control
-* 50 uA tail, the buffer takes the whole pump current while only one side is on
-xmtailc tailc bias_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
-* wide pair, low gate drive keeps the tail alive at 0.5 V
-xminccontrol loadc control tailc vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+* switch drives
+* hold steers both sides to the dummy node inside the drives, so no switch sits in series
+* with the steering gates. every drive is a two-input gate and an inverter, and each side turns
+* on with a nand rising and a nor falling, so both sides switch on the same edges.
+* up and not hold
+xmupnandpa up_gated_b up vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmupnandpb up_gated_b hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmupnandna up_gated_b up up_nand vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmupnandnb up_nand hold_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmupgatedp up_gated up_gated_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmupgatedn up_gated up_gated_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* up_b or hold
+xmupbnorpa up_b_nor up_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmupbnorpb up_b_gated_b hold up_b_nor vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmupbnorna up_b_gated_b up_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmupbnornb up_b_gated_b hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmupbgatedp up_b_gated up_b_gated_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmupbgatedn up_b_gated up_b_gated_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* down and not hold
+xmdownnandpa down_gated_b down vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmdownnandpb down_gated_b hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmdownnandna down_gated_b down down_nand vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmdownnandnb down_nand hold_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmdowngatedp down_gated down_gated_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmdowngatedn down_gated down_gated_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* down_b or hold
+xmdownbnorpa down_b_nor down_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmdownbnorpb down_b_gated_b hold down_b_nor vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmdownbnorna down_b_gated_b down_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmdownbnornb down_b_gated_b hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmdownbgatedp down_b_gated down_b_gated_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmdownbgatedn down_b_gated down_b_gated_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* two-stage buffer holding the dummy node at control
+* both input drains sit at the mirror's diode voltage, so the pair has no systematic offset
+* a single stage, whose output is one of the drains, sat 5 to 11 mV low above 1.1 V of control
+* 20 uA tail
+xmtailc tailc bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* wide pair keeps the tail alive at 0.65 V of control
+xminccontrol drive control tailc vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58
 * matches the other input
-xmincdummy dummy dummy tailc vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xmincdummy loadc dummy tailc vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58
+* wide mirror load keeps the inputs saturated at 1.3 V of control
+xmloadc loadc loadc vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 as=6.96 ad=6.96 ps=48.58 pd=48.58
 * mirror load
-xmloadc loadc loadc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
-* mirror load
-xmloadcout dummy loadc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xmloadcout drive loadc vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 as=6.96 ad=6.96 ps=48.58 pd=48.58
+* five mirror loads wide, carries the 50 uA sink at the diode voltage
+xmdrive dummy drive vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1 as=34.8 ad=34.8 ps=240.58 pd=240.58
+* 50 uA, the dummy node takes the whole pump current while only one side is on
+xmsinkc dummy bias_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+* miller capacitor, 0.2 pF
+xmillerc drive dummy sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * 0.25 pF keeps the dummy node still while the buffer slews
 xdummycap dummy vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
