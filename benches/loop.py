@@ -154,16 +154,17 @@ quit
 
     try:
         traces = waveform.read_raw(workdir / "loop.raw",
-                                   ["v(tap0)", "v(tap8)", "v(spine)", "i(vdd)"])
+                                   ["v(tap0)", "v(tap4)", "v(tap8)", "v(spine)", "i(vdd)"])
         t = traces["v(tap0)"][0]
-        figures, window = lock_figures(t, traces["v(tap0)"][1], traces["v(tap8)"][1],
+        figures, window = lock_figures(t, traces["v(tap0)"][1], traces["v(tap4)"][1],
+                                       traces["v(tap8)"][1],
                                        traces["i(vdd)"][1], vdd, schedule)
     except (waveform.WaveformError, edges.MeasurementError) as error:
         sys.exit(f"loop: {error}")
 
     # a spine that fails to toggle leaves its rows unmeasured, and the lock rows still stand
     try:
-        figures.update(spine_figures(t, traces["v(spine)"][1], vdd, window))
+        figures.update(spine_figures(t, traces["v(spine)"][1], vdd, window, period))
     except edges.MeasurementError as error:
         print(f"loop: spine not measured: {error}", file=sys.stderr)
 

@@ -120,7 +120,9 @@ is named, and stays on the pending list (signoff/pending) until it exists.
      - serious
      - The line stays gated through every preset until it is empty, and the PFD enable flop is
        armed before the gate opens.
-     - logic bench re-entry case (pending: logic not built)
+     - logic bench re-entry case (pending: logic not built). The case was met on transistors
+       at start-up: the loop bench at the slow corner in band 1 locked at two periods. The loop
+       bench refuses such a lock.
    * - R2
      - A 100 ns reference stop: the loss flag clears on the first returning edge, before the
        stopped logic clock has sampled it, so the logic never resets and the spine gets an

@@ -4,7 +4,7 @@ import pytest
 
 from toucan.edges import MeasurementError
 from toucan.post import duty
-from toucan.waveform import WaveformError
+from toucan.waveform import WaveformError, read_raw
 
 
 def run_dir_with(tmp_path, cases, name):
@@ -23,6 +23,26 @@ def test_known_answer(tmp_path, cases):
 def test_spine_at_reference_rate_refused(tmp_path, cases):
     with pytest.raises(MeasurementError, match="reference cycles"):
         duty.main(run_dir_with(tmp_path, cases, "duty_undoubled.ngraw"))
+
+
+def test_line_off_one_period_refused(tmp_path, cases):
+    with pytest.raises(MeasurementError, match="did not converge"):
+        duty.main(run_dir_with(tmp_path, cases, "duty_line_short.ngraw"))
+
+
+def test_line_on_harmonic_refused(tmp_path, cases):
+    with pytest.raises(MeasurementError, match="2.00 periods, not one"):
+        duty.main(run_dir_with(tmp_path, cases, "duty_line_harmonic.ngraw"))
+
+
+def test_line_timing_known_answer(tmp_path, cases):
+    # 0.15 ns early in a 5 ns period is 3%, and the first edge 0.97 periods through
+    waves = read_raw(run_dir_with(tmp_path, cases, "duty_line_short.ngraw") / "duty.raw",
+                     ["v(tap0)", "v(tap8)"])
+    time, tap0 = waves["v(tap0)"]
+    alignment, first = duty.line_period_error(time, tap0, waves["v(tap8)"][1], 0.9, 50e-9, 100e-9)
+    assert alignment == pytest.approx(0.03, abs=1e-3)
+    assert first == pytest.approx(0.97, abs=1e-3)
 
 
 # missing and garbled input

@@ -18,7 +18,7 @@ def square(t, rises, falls):
 
 
 def synthetic(schedule, error_before=10e-12, unlocked_cycles=30, spine_split=0.49,
-              spine_high=0.25, rate=2 * np.pi * 4e6, current=-1e-3):
+              spine_high=0.25, rate=2 * np.pi * 4e6, current=-1e-3, tap4_share=0.5):
     stop = schedule.period_step_at + 60 * PERIOD
     tap0 = schedule.reference_edges(stop) + LATENCY
     errors = np.full(tap0.size, error_before)
@@ -34,7 +34,9 @@ def synthetic(schedule, error_before=10e-12, unlocked_cycles=30, spine_split=0.4
 
     t = np.arange(0.0, stop, 1e-12)
     half = PERIOD / 2
-    return (t, square(t, tap0, tap0 + half), square(t, tap8, tap8 + half),
+    tap4 = tap0 + tap4_share * PERIOD
+    return (t, square(t, tap0, tap0 + half), square(t, tap4, tap4 + half),
+            square(t, tap8, tap8 + half),
             square(t, spine_rises, spine_falls), np.full(t.size, current))
 
 
@@ -76,8 +78,8 @@ def test_duty_follows_high_time_not_low_time(schedule):
 
 
 def test_held_cycles_stop_at_a_late_excursion(schedule):
-    t, tap0, tap8, spine, current = synthetic(schedule, unlocked_cycles=120)
-    figures = measure(t, tap0, tap8, spine, current, VDD, schedule)
+    t, tap0, tap4, tap8, spine, current = synthetic(schedule, unlocked_cycles=120)
+    figures = measure(t, tap0, tap4, tap8, spine, current, VDD, schedule)
     assert figures["held_cycles"] < 100
 
 
@@ -88,6 +90,19 @@ def test_too_few_cycles_before_the_step_are_refused():
 
 
 def test_flat_spine_is_refused(schedule):
-    t, tap0, tap8, spine, current = synthetic(schedule)
+    t, tap0, tap4, tap8, spine, current = synthetic(schedule)
     with pytest.raises(MeasurementError):
-        measure(t, tap0, tap8, np.zeros_like(spine), current, VDD, schedule)
+        measure(t, tap0, tap4, tap8, np.zeros_like(spine), current, VDD, schedule)
+
+
+def test_spine_at_the_reference_rate_is_refused(schedule):
+    t, tap0, tap4, tap8, _, current = synthetic(schedule)
+    rises = schedule.reference_edges(schedule.period_step_at + 60 * PERIOD) + LATENCY + 0.3e-9
+    undoubled = square(t, rises, rises + 0.5 * PERIOD)
+    with pytest.raises(MeasurementError, match="not doubled"):
+        measure(t, tap0, tap4, tap8, undoubled, current, VDD, schedule)
+
+
+def test_lock_at_two_periods_is_refused(schedule):
+    with pytest.raises(MeasurementError, match="not locked at one period"):
+        measure(*synthetic(schedule, tap4_share=0.98), VDD, schedule)

@@ -29,7 +29,7 @@ def deck(library, vrep_current, width, length):
     for band, (band1, band2) in BANDS.items():
         for overdrive in OVERDRIVES:
             runs.append(f"alter vband1 dc={1.8 * band1}\nalter vband2 dc={1.8 * band2}\n"
-                        f"alter vcontrol dc={{vrep + {overdrive}}}\n"
+                        f"let level = $vrep + {overdrive}\nalter vcontrol dc = $&level\n"
                         f"tran 10p {EDGES * PERIOD:.3e}\n"
                         f"write band{band}_{overdrive:.2f}.raw v(tap0) v(tap8)\n")
     return f"""line tuning at typical, isolated edges
@@ -50,8 +50,9 @@ xline vdd 0 enable in control band1 band2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap
 set num_threads=1
 set filetype=binary
 op
-let vrep = v(gate)
-echo "vrep = $&vrep"
+let replica = v(gate)
+set vrep = $&replica
+echo "vrep = $vrep"
 {''.join(runs)}quit
 .endc
 .end
@@ -67,8 +68,8 @@ def main(out_dir):
     (out_dir / "tuning.sp").write_text(deck(library, current, bench.STARVER_W, bench.STARVER_L))
     result = subprocess.run(["ngspice", "-b", "tuning.sp"], cwd=out_dir, capture_output=True, text=True)
     (out_dir / "tuning.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        sys.exit(f"tuning: ngspice exited with {result.returncode}, see {out_dir / 'tuning.log'}")
+    if result.returncode != 0 or "Error" in result.stdout + result.stderr:
+        sys.exit(f"tuning: ngspice failed, see {out_dir / 'tuning.log'}")
 
     rows = []
     for band in BANDS:

@@ -43,11 +43,25 @@ def locked_window(times, errors, schedule):
     return before, locked_times[0], locked_times[-1]
 
 
-def lock_figures(t, tap0, tap8, supply_current, vdd, schedule):
+def check_one_period(tap0_edges, tap4_edges, start, stop, period):
+    # a line locked to two periods also meets the phase error, but puts tap 4 on tap 0
+    launch = tap0_edges[(tap0_edges >= start) & (tap0_edges < stop)]
+    index = np.searchsorted(tap4_edges, launch)
+    if launch.size == 0 or np.any(index >= tap4_edges.size):
+        raise edges.MeasurementError("tap 4 has no edge after a locked tap 0 edge")
+    share = float(np.mean(tap4_edges[index] - launch)) / period
+    if not 0.35 < share < 0.65:
+        raise edges.MeasurementError(
+            f"tap 4 lags tap 0 by {share:.2f} of a period, so the line is not locked at one period")
+
+
+def lock_figures(t, tap0, tap4, tap8, supply_current, vdd, schedule):
     level = vdd / 2
-    times, errors = edges.phase_errors(edges.crossings(t, tap0, level, "rise"),
-                                       edges.crossings(t, tap8, level, "rise"))
+    tap0_edges = edges.crossings(t, tap0, level, "rise")
+    times, errors = edges.phase_errors(tap0_edges, edges.crossings(t, tap8, level, "rise"))
     before, start, stop = locked_window(times, errors, schedule)
+    check_one_period(tap0_edges, edges.crossings(t, tap4, level, "rise"), start, stop,
+                     schedule.period)
     held = edges.held_cycles(errors[before], HELD_LIMIT)
     after = times > schedule.period_step_at + schedule.period
     figures = {
@@ -61,19 +75,24 @@ def lock_figures(t, tap0, tap8, supply_current, vdd, schedule):
     return figures, (start, stop)
 
 
-def spine_figures(t, spine, vdd, window):
+def spine_figures(t, spine, vdd, window, period):
     start, stop = window
     spine_edges = edges.crossings(t, spine, vdd / 2, "rise")
     inside = spine_edges[(spine_edges >= start) & (spine_edges <= stop)]
     if len(inside) < 3:
         raise edges.MeasurementError("the spine has too few edges in the locked window")
+    mean_period = float(np.mean(np.diff(inside)))
+    if abs(mean_period / (period / 2) - 1) > 0.1:
+        raise edges.MeasurementError(
+            f"the spine is not doubled: mean period {mean_period * 1e9:.3f} ns "
+            f"against {period / 2 * 1e9:.3f} ns")
     return {
         "alternation_ps": edges.alternation(inside) * 1e12,
         "duty_pct": edges.duty_cycle(t, spine, vdd / 2, start, stop),
     }
 
 
-def measure(t, tap0, tap8, spine, supply_current, vdd, schedule):
-    figures, window = lock_figures(t, tap0, tap8, supply_current, vdd, schedule)
-    figures.update(spine_figures(t, spine, vdd, window))
+def measure(t, tap0, tap4, tap8, spine, supply_current, vdd, schedule):
+    figures, window = lock_figures(t, tap0, tap4, tap8, supply_current, vdd, schedule)
+    figures.update(spine_figures(t, spine, vdd, window, schedule.period))
     return figures

@@ -43,7 +43,7 @@ def tuning(csv_path, png_path):
         axis.plot(x, y, "o-", label=f"band {band}")
     axis.axhspan(1e9 / 240e6, 1e9 / 160e6, color="grey", alpha=0.15, label="160 to 240 MHz")
     axis.set_xlabel("control overdrive above the replica starver (V)")
-    axis.set_ylabel("tap 0 to tap 8 delay (ns)")
+    axis.set_ylabel("tap 0 to tap 8 delay, isolated edges (ns)")
     axis.set_title("Delay line tuning, typical corner (schematic)")
     axis.grid(True, alpha=0.3)
     axis.legend()

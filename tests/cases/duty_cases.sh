@@ -5,20 +5,22 @@ cd "$(dirname "$0")"
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 
-# tap 0 at 200 MHz, the spine at a given period with 100 ps edges, high for 0.8 ns at half supply
+# tap 0 at 200 MHz, tap 8 from a given first edge, the spine at a given period with 100 ps
+# edges, high for 0.8 ns at half supply
 write_case() {
-    name=$1 period=$2
+    name=$1 period=$2 tap8=$3
     cat > "$work/$name.cir" <<DECK
 toucan duty case $name, written by tests/cases/duty_cases.sh
 vdd vdd 0 1.8
 vtap0 tap0 0 pulse(0 1.8 1n 100p 100p 2.4n 5n)
+vtap8 tap8 0 pulse(0 1.8 $tap8 100p 100p 2.4n 5n)
 vspine spine 0 pulse(0 1.8 1.3n 100p 100p 0.7n $period)
 .options method=trap interp
 .control
 set num_threads=1
 set filetype=binary
 tran 10p 120n
-write $name.ngraw v(spine) v(tap0) v(vdd)
+write $name.ngraw v(spine) v(tap0) v(tap8) v(vdd)
 .endc
 .end
 DECK
@@ -26,11 +28,17 @@ DECK
     cp "$work/$name.ngraw" .
 }
 
-# doubled, 0.8 ns high in 2.5 ns is 32%
-write_case duty_doubled 2.5n
+# doubled, 0.8 ns high in 2.5 ns is 32%, line at one period
+write_case duty_doubled 2.5n 6n
 
 # spine at the reference rate, not doubled
-write_case duty_undoubled 5n
+write_case duty_undoubled 5n 6n
+
+# line 0.15 ns (3% of a period) short of one period
+write_case duty_line_short 2.5n 5.85n
+
+# line at two periods, a harmonic: tap 8 in step with tap 0 but its first edge 10 ns late
+write_case duty_line_harmonic 2.5n 11n
 
 # garbled copy: cut short in its data
 head -c 20000 duty_doubled.ngraw > duty_truncated.ngraw

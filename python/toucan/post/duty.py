@@ -8,11 +8,36 @@ from toucan.waveform import read_raw
 # ten reference cycles, both doubled periods of each
 MEASURED_PERIODS = 20
 
+# the line must hold one period, tap 4 then sits half way; the first edge through the line
+# differs from the settled delay by about 1%, so a line at two periods is far outside
+ALIGNMENT_LIMIT = 0.01
+FIRST_DELAY_LIMIT = 0.2
+
+
+def line_period_error(time, tap0, tap8, level, start, stop):
+    """Largest error of tap 8 from one period after tap 0, as a fraction of the period,
+    and the first edge's delay through the line in periods."""
+    references = crossings(time, tap0, level, "rise")
+    feedbacks = crossings(time, tap8, level, "rise")
+    if references.size < 2 or feedbacks.size < 1:
+        raise MeasurementError("tap 0 or tap 8 has too few edges to time the line")
+    period = float(np.median(np.diff(references)))
+    inside = references[(references >= start) & (references < stop)]
+    if inside.size == 0:
+        raise MeasurementError("no tap 0 edge in the measured window")
+    nearest = feedbacks[np.abs(feedbacks[:, None] - inside[None, :]).argmin(axis=0)]
+    alignment = float(np.max(np.abs(nearest - inside))) / period
+    first = feedbacks[feedbacks > references[0]]
+    if first.size == 0:
+        raise MeasurementError("no tap 8 edge after the first tap 0 edge")
+    return alignment, float(first[0] - references[0]) / period
+
 
 def main(run_dir):
-    waves = read_raw(Path(run_dir) / "duty.raw", ["v(spine)", "v(tap0)", "v(vdd)"])
+    waves = read_raw(Path(run_dir) / "duty.raw", ["v(spine)", "v(tap0)", "v(tap8)", "v(vdd)"])
     time, spine = waves["v(spine)"]
     tap0 = waves["v(tap0)"][1]
+    tap8 = waves["v(tap8)"][1]
     level = float(np.median(waves["v(vdd)"][1])) / 2
 
     rises = crossings(time, spine, level, "rise")
@@ -27,5 +52,15 @@ def main(run_dir):
         raise MeasurementError(
             f"{MEASURED_PERIODS} spine periods span {cycles} reference cycles, expected {MEASURED_PERIODS // 2}"
         )
+
+    # the line must be at one period, not off it or on a harmonic
+    alignment, first_delay = line_period_error(time, tap0, tap8, level, start, stop)
+    if alignment > ALIGNMENT_LIMIT:
+        raise MeasurementError(
+            f"tap 8 is {100 * alignment:.2f}% of a period off tap 0, at most {100 * ALIGNMENT_LIMIT:.0f}%: "
+            "the control search did not converge"
+        )
+    if abs(first_delay - 1) > FIRST_DELAY_LIMIT:
+        raise MeasurementError(f"the line delays the first edge by {first_delay:.2f} periods, not one")
 
     return {"duty_pct": duty_cycle(time, spine, level, start, stop)}
