@@ -1,30 +1,30 @@
 pump static phase offset, delay line, pfd and pump locked at 200 MHz
 .param vdd=1.8
-.param band=1 period=5n release=30n cycles=100
-.param overdrive=0.46
+.param period=5n release=30n cycles=200
 vdd vdd 0 {vdd}
 
 * bias_n as the bias block delivers it
 ibias vdd bias_n 10u
 xbias_n bias_n bias_n 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* preset level near the band 1 lock point, referred to a replica nmos starver at 0.1 uA per square
+* preset level referred to a replica nmos starver at 0.1 uA per square, near the short-delay end
+* of the window so that the line starts shorter than a period
 irep vdd replica 1.4167u
 xreplica replica replica 0 0 sky130_fd_pr__nfet_01v8 w=17 l=1.2 as=4.93 ad=4.93 ps=34.58 pd=34.58
 ereplica preset_level_source 0 replica 0 1
-vpreset_step preset_level_held preset_level_source {overdrive}
+vpreset_step preset_level_held preset_level_source 0.6
 rpreset_level preset_level_held preset_level 100
 
 * reference
 vclock clock_source 0 pulse(0 {vdd} 2n 100p 100p {period/2-100p} {period})
 rclock clock_source in 50
 
-* line on in the chosen band
+* line on in the band chosen below
 venable enable_source 0 {vdd}
 renable enable_source enable 100
-vband1 band1_source 0 {band >= 1 ? vdd : 0}
+vband1 band1_source 0 0
 rband1 band1_source band1 100
-vband2 band2_source 0 {band >= 2 ? vdd : 0}
+vband2 band2_source 0 0
 rband2 band2_source band2 100
 
 * preset, then pump and pfd released together
@@ -47,12 +47,54 @@ xedge4 vdd 0 tap4 pulse4 edgedetect
 xedge8 vdd 0 tap8 pulse8 edgedetect
 
 .options method=trap
-.tran 10p {release+cycles*period} 0 10p
+.csparam release={release} cycles={cycles} period={period}
 
 .control
 set num_threads=1
 set filetype=binary
-run
+
+* band choice, as the band search would make it: each band with control held 0.475 V over the
+* replica (the middle of the window) through the preset, and the band whose first edge through the
+* line is nearest one period, by ratio, is kept
+op
+let operating_supply = v(vdd)
+let operating_half = v(vdd) / 2
+set supply_text = $&operating_supply
+set half_text = $&operating_half
+setplot const
+destroy all
+let best_band = 1
+let best_distance = 1e3
+let band = 0
+alter vpreset_step dc = 0.475
+while band < 3
+  let band1_level = $supply_text * pos(band - 0.5)
+  let band2_level = $supply_text * pos(band - 1.5)
+  alter vband1 dc = $&band1_level
+  alter vband2 dc = $&band2_level
+  tran 10p 25n
+  meas tran launch when v(tap0)=$half_text rise=1
+  meas tran arrival when v(tap8)=$half_text rise=1 td=$&launch
+  let first = arrival - launch
+  set first_text = $&first
+  setplot const
+  destroy all
+  let distance = abs(ln($first_text / 5n))
+  echo "band $&band: first edge through the line $first_text s at the middle of the window"
+  if distance < best_distance
+    let best_distance = distance
+    let best_band = band
+  end
+  let band = band + 1
+end
+echo "band chosen: $&best_band"
+let band1_level = $supply_text * pos(best_band - 0.5)
+let band2_level = $supply_text * pos(best_band - 1.5)
+alter vband1 dc = $&band1_level
+alter vband2 dc = $&band2_level
+alter vpreset_step dc = 0.6
+let stop = release + cycles * period
+tran 10p $&stop 0 10p
 write pump.raw v(tap0) v(tap8) v(control)
 quit
 .endc
