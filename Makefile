@@ -17,8 +17,12 @@ $(VENV)/stamp: requirements.txt pyproject.toml
 	$(VENV)/bin/pip install --no-cache-dir -q --no-build-isolation -e .
 	touch $@
 
+# sim exits non-zero while rows of the loop bench are still pending (the model's), so the
+# run is judged by its own output here and by signoff run in make test
 loop: $(VENV)/stamp
-	signoff sim signoff/toucan.toml loop --corner tt
+	mkdir -p build
+	signoff sim signoff/toucan.toml loop --corner tt | tee build/loop_tt.log || true
+	grep -q '^row lock_typical, met' build/loop_tt.log
 
 plots: $(VENV)/stamp
 	$(PY) -m toucan.plots lock $(LOOP_DIR)/loop.raw doc/plots/lock_transient.png

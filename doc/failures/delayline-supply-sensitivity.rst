@@ -15,3 +15,7 @@ gave -0.92 %/%, which is worse than the W = 50, L = 1 device.
 No fix is in place. The next steps are to separate the share of the starved
 stages from that of the tap buffers and the standby gate, and then to try a
 cascoded starver on the side that dominates.
+
+These figures belong to the first cut. The line was since rebuilt with restored inverting stages
+and a different pbias decoupling, and its supply sensitivity has not been measured again. The
+supply_jitter row, judged by the ripple bench that is not built yet, will cover it.

@@ -43,7 +43,43 @@ depend on that resistor and the loop capacitor rather than on the lock point.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic: the hand-written netlists with junction areas and
+estimated wire loads, no layout. Each comes from `signoff sim signoff/toucan.toml BENCH --corner
+CORNER` on this tree, the same decks and scripts that `signoff run` judges in CI. Rows that are not
+met or not built yet are listed in signoff/pending with their reasons.
+
+Closed transistor loop at a 200 MHz reference (loop bench). The band is the one that holds one
+period inside the control window at that corner, given to the bench until the band search exists.
+
+| Figure | Limit | tt (band 1) | slow (band 0) | fast (band 2) |
+|---|---|---|---|---|
+| held cycles before the first step | at least 100 | 140 | 124 | 156 |
+| static phase error, tap 0 to tap 8 | at most 30 ps | 5.3 ps | 6.3 ps | 4.2 ps |
+| period alternation of the doubled clock | at most 50 ps | 28.6 ps | 26.6 ps | 38.4 ps |
+| duty cycle on the 1 pF spine | 48 to 52% | 50.57% | 50.68% | 50.50% |
+| bandwidth from the 1% period step | 2 to 8 MHz | 3.40 MHz | 3.14 MHz | 7.05 MHz |
+| supply power, 400 MHz into 1 pF | at most 7 mW (tt) | 4.30 mW | 3.63 mW | 4.76 mW |
+| CPU time of the run | | 219 s | 209 s | 246 s |
+
+Block benches.
+
+| Bench | Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| line | band 0 shortest delay in the window | at most 4.1667 ns | 2.92 ns | 3.93 ns | 2.17 ns |
+| line | band 2 longest delay in the window | at least 6.25 ns | 13.05 ns | 20.37 ns | 8.90 ns |
+| line | smallest overlap of adjacent bands | at least 10% | 21.9% | 20.4% | 25.3% |
+| duty | spine duty at 160, 200, 240 MHz | 48 to 52% | 50.47, 50.57, 50.68% | 50.54, 50.67, 50.79% | 50.41, 50.50, 50.59% |
+| duty | 200 MHz, 10 mismatch samples | 48 to 52% | 50.40 to 50.75% | | |
+| pump | static phase offset, nominal | at most 30 ps | 5.5 ps | 6.1 ps | 3.4 ps |
+| pump | 10 mismatch samples | at most 30 ps | 9.7 to 30.9 ps, not met | | |
+| taps | alternation from tap mismatch, 10 samples | at most 20 ps | 0.7 to 31.6 ps, not met | | |
+
+The random-jitter, supply-jitter, mode-change and model rows wait for parts that are not built yet
+(doc/parts_to_come.rst). The plots in doc/plots are made by `make plots` from the typical loop run
+and the tuning sweep: the lock transient and the line's tuning curves at the typical corner.
+
+![lock transient](doc/plots/lock_transient.png)
+![tuning curves](doc/plots/tuning_tt.png)
 
 ## Use
 
