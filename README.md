@@ -45,8 +45,10 @@ depend on that resistor and the loop capacitor rather than on the lock point.
 
 Every figure below is from the schematic: the hand-written netlists with junction areas and
 estimated wire loads, no layout. Each comes from `signoff sim signoff/toucan.toml BENCH --corner
-CORNER` on this tree, the same decks and scripts that `signoff run` judges in CI. Rows that are not
-met or not built yet are listed in signoff/pending with their reasons.
+CORNER` on this tree, the same decks and scripts that `signoff run` judges in CI, and a whole
+`signoff run` of the tree in a clean clone gave the same figures (verdict SIGNOFF OPEN, 12.7
+minutes on 8 cores). Rows that are not met or not built yet are listed in signoff/pending with
+their reasons.
 
 Closed transistor loop at a 200 MHz reference (loop bench). The band is the one that holds one
 period inside the control window at that corner, given to the bench until the band search exists.
