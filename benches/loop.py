@@ -18,6 +18,9 @@ STARVER_L = 1.2
 # preset level above the replica, near the short-delay end of the window
 PRESET_OVERDRIVE = 0.6
 
+# band1 and band2 for each band
+BAND_BITS = {0: (0, 0), 1: (1, 0), 2: (1, 1)}
+
 LOGIC_EDGE = 100e-12
 LOGIC_SOURCE_OHMS = 100
 REFERENCE_SOURCE_OHMS = 50
@@ -102,7 +105,7 @@ def main():
 
     band = corner_band(args.band, env("SIGNOFF_CORNER"))
     preset_level = replica_voltage(header, workdir) + PRESET_OVERDRIVE
-    band1, band2 = {0: (0, 0), 1: (1, 0), 2: (1, 1)}[band]
+    band1, band2 = BAND_BITS[band]
     release = schedule.release
 
     deck = f"""toucan loop at 200 MHz, band {band}

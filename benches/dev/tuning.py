@@ -11,7 +11,6 @@ import numpy as np
 from toucan import edges, waveform
 
 ROOT = Path(__file__).resolve().parents[2]
-BANDS = {0: (0, 0), 1: (1, 0), 2: (1, 1)}
 OVERDRIVES = np.round(np.arange(0.25, 0.751, 0.05), 3)
 PERIOD = 40e-9
 EDGES = 3
@@ -24,9 +23,9 @@ def loop_bench():
     return module
 
 
-def deck(library, vrep_current, width, length):
+def deck(library, vrep_current, width, length, bands):
     runs = []
-    for band, (band1, band2) in BANDS.items():
+    for band, (band1, band2) in bands.items():
         for overdrive in OVERDRIVES:
             runs.append(f"alter vband1 dc={1.8 * band1}\nalter vband2 dc={1.8 * band2}\n"
                         f"let level = $vrep + {overdrive}\nalter vcontrol dc = $&level\n"
@@ -65,21 +64,22 @@ def main(out_dir):
     bench = loop_bench()
     library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
     current = 0.1e-6 * bench.STARVER_W / bench.STARVER_L
-    (out_dir / "tuning.sp").write_text(deck(library, current, bench.STARVER_W, bench.STARVER_L))
+    (out_dir / "tuning.sp").write_text(
+        deck(library, current, bench.STARVER_W, bench.STARVER_L, bench.BAND_BITS))
     result = subprocess.run(["ngspice", "-b", "tuning.sp"], cwd=out_dir, capture_output=True, text=True)
     (out_dir / "tuning.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "Error" in result.stdout + result.stderr:
         sys.exit(f"tuning: ngspice failed, see {out_dir / 'tuning.log'}")
 
     rows = []
-    for band in BANDS:
+    for band in bench.BAND_BITS:
         for overdrive in OVERDRIVES:
             traces = waveform.read_raw(out_dir / f"band{band}_{overdrive:.2f}.raw", ["v(tap0)", "v(tap8)"])
             t = traces["v(tap0)"][0]
             launch = edges.crossings(t, traces["v(tap0)"][1], 0.9)
             arrive = edges.crossings(t, traces["v(tap8)"][1], 0.9)
             if len(launch) < EDGES or len(arrive) < EDGES:
-                continue
+                sys.exit(f"tuning: band {band} at {overdrive} V lost edges, no delay to plot")
             rows.append({"band": band, "overdrive_v": overdrive,
                          "delay_ns": round((arrive[-1] - launch[-1]) * 1e9, 4)})
     with open(out_dir / "tuning.csv", "w", newline="") as handle:
