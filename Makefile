@@ -42,6 +42,18 @@ signoff: $(VENV)/stamp
 	  signoff run $$config; \
 	done
 
+# each block's shortest bench at the crossings of benches/crossings.toml, outside CI; a run
+# that fails is recorded as it is
+CROSSINGS := slow_cold fast_hot_low tt_passives_high tt_passives_low slow_passives_low fast_passives_high
+CROSSING_BENCHES := line pump taps duty
+
+crossings: $(VENV)/stamp
+	rm -rf build/crossings && mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done | \
+	  xargs -P 6 -n 2 sh -c 'signoff sim benches/crossings.toml $$0 --corner $$1 --samples 0 \
+	    --out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.log 2>&1; true'
+	$(PY) -m toucan.crossings build/crossings "$(CROSSING_BENCHES)" "$(CROSSINGS)" doc/crossings.rst
+
 dev-loop: $(VENV)/stamp
 	mkdir -p build/dev
 	cd build/dev && ngspice -b $(CURDIR)/benches/dev/loop_behavioural.sp > loop_behavioural.log
