@@ -10,10 +10,10 @@ by itself, more than a thousand times in the run with no clock edge between most
 Cause
    Every TSPC stage leaves one node floating for half a clock period. The output stage floats while
    the clock is low, and the precharged node and the input node float while it is high. At fast
-   and hot, subthreshold leakage moved them within the 12.5 ns half period at 40 MHz. The first
-   toggle's drifting output gave the second toggle extra clock edges. The same happens whenever
-   the reference stops, which the reference-loss detector exists to survive, so the logic clock
-   would not simply stop.
+   and hot, subthreshold leakage moved them within the 12.5 ns half period at 40 MHz. Division by
+   two fits the second toggle taking both edges of the first toggle's drifting output, though the
+   inner nodes were not written in that run. The same would happen whenever the reference stops,
+   which the reference-loss detector exists to survive, so the logic clock would not simply stop.
 
 Fix
    Each toggle has weak keepers. An inverter of 0.42/0.5 devices, driven from the stage's own
@@ -22,11 +22,14 @@ Fix
    pull-down from the precharged node, 0.42/1, which holds it low while the clock is high and the
    precharged node stays high.
 
-   A first try with unclocked keepers failed at tt with no divided edge at all. The input node's
-   keeper pulled it low as soon as the clock rose, before the precharged node had discharged, and
-   the full keeper on the precharged node held it at 1.4 V against the precharge.
+   Two earlier tries gave no divided edge at all at tt. In the first, the input node's keeper was
+   not clocked and pulled the node low as soon as the clock rose, before the precharged node had
+   discharged. In the second, a plain 0.42/0.5 inverter kept the precharged node and held it at
+   1.4 V against the precharge.
 
    With the clocked keepers the divider divided by four at 1, 10 and 40 MHz at fast, 1.71 V and
    125 C, and at 1 GHz at slow and -40 C. From 120 to 300 MHz it divided by four at every corner
-   and both crossings. The keepers load the stages, so the rising edge of divided now comes 473 ps
+   and both crossings. In the refloss bench, whose copy of the divider sees the reference stop low
+   for 140 ns and high for 160 ns, divided kept its level with no edge at tt, slow, fast and both
+   crossings. The keepers load the stages, so the rising edge of divided now comes 473 ps
    after the clock's at tt instead of 360 ps.
