@@ -28,11 +28,12 @@ xfirst_out_hold first_out reset vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=
 * and ran by itself at 10 MHz
 xfirst_keep_out_p first_out middle_clock vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xfirst_keep_out_n first_out middle_clock vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* the nmos half is clocked, so it never fights the precharge
 xfirst_keep_second_p first_second first_out vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xfirst_keep_second_n first_second first_out first_keep_second_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xfirst_keep_second_clock first_keep_second_stack clock vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * holds first low while the clock is high and first_second has not been discharged
-* weaker than the pair that discharges first_second, which it meets for a moment at every clock edge
+* long, so at each clock edge first stays high until first_second has discharged
 xfirst_keep_in first first_second first_keep_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xfirst_keep_in_clock first_keep_stack clock vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 

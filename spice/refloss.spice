@@ -9,7 +9,7 @@ xtrue_n clock_true clock_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad
 
 * low timer, charges while the clock is low and empties while it is high
 * res_high_po and 0.4 pF MIM, tripping about 31 ns after the last edge at typical
-* the length centres 20 to 50 ns between the fast corner (22 ns) and the slow (45 ns)
+* the length puts the fast corner at 22 ns and the slow at 45 ns, inside 20 to 50 ns
 xlow_charge vdd low_ramp vss sky130_fd_pr__res_high_po w=0.35 l=130
 xlow_cap low_ramp vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * empties 0.4 pF well inside a 1.7 ns phase at slow
