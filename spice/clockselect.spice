@@ -64,7 +64,8 @@ xreference_first vdd vss reference reference_b reference_request reference_meta 
 xreference_second vdd vss reference reference_b reference_meta reference_enable selectflop
 
 * gates, nand of each clock and its enable, then nand of both
-* series nmos as wide as the pmos, which brings the rising and falling delays within 10 ps
+* both nands drive about their own input load, so that the pmos to nmos ratio of a corner
+* moves rising and falling delays alike
 xdll_gate_n1 dll_gated_b dll_clock dll_gate_stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xdll_gate_n2 dll_gate_stack dll_enable vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xdll_gate_p1 dll_gated_b dll_clock vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -73,10 +74,10 @@ xreference_gate_n1 reference_gated_b reference reference_gate_stack vss sky130_f
 xreference_gate_n2 reference_gate_stack reference_enable vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xreference_gate_p1 reference_gated_b reference vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xreference_gate_p2 reference_gated_b reference_enable vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xoutput_n1 clock dll_gated_b output_stack vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xoutput_n2 output_stack reference_gated_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xoutput_p1 clock dll_gated_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xoutput_p2 clock reference_gated_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xoutput_n1 clock dll_gated_b output_stack vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58
+xoutput_n2 output_stack reference_gated_b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58
+xoutput_p1 clock dll_gated_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58
+xoutput_p2 clock reference_gated_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58
 
 cw_dll_enable dll_enable vss 2f
 cw_reference_enable reference_enable vss 2f
