@@ -6,13 +6,13 @@
 * true and complement of d
 * the pass gate delays d as the inverter delays d_b, because a late d_b leaves both inputs
 * low on a falling d and both high on a rising d, and the decision then favours a 0
-xcomplement_p d_b d vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.365 ad=0.365 ps=3.1 pd=3.1
-xcomplement_n d_b d vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 as=0.183 ad=0.183 ps=1.84 pd=1.84
-xpass_p d_true vss d vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xpass_n d_true vdd d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xcomplement_p d_b d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xcomplement_n d_b d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 ; minimum, with the pass gate the tap sees about 2 um of gate
+xpass_p d_true vss d vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.45 as=0.122 ad=0.122 ps=1.42 pd=1.42 ; long channels, the data edges are caught within 4 ps of each other at every corner
+xpass_n d_true vdd d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 * strongarm stage
-xtail tail clock vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xtail tail clock vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; with the two precharge pmos the only clock load, 1.8 um a flop
 xinput_true true_source d_true tail vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 xinput_complement complement_source d_b tail vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 xlatch_set_n set_b reset_b true_source vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26

@@ -17,7 +17,9 @@ Cause
 
 Fix
    d reaches the true input through an always-on pass gate, which delays it as the inverter
-   delays d_b (aperture 17.6 ps). set_b and reset_b now drive an inverter and one pmos each, whose
-   gates do not depend on the held sample, and the sample is driven by those and held by weak
-   keepers. The aperture at typical is 14.9 ps, with the rising and falling data edges caught
-   15 ps apart.
+   delays d_b (aperture 17.6 ps with minimum channels). set_b and reset_b now drive an inverter
+   and one pmos each, whose gates do not depend on the held sample, and the sample is driven by
+   those and held by weak keepers (14.9 ps). With a minimum inverter for d_b and 0.45 um channels
+   in the pass gate the two data edges are caught within 4 ps of each other, and the aperture is
+   4.7 ps at typical, 5.6 ps at slow and 1.7 ps at fast, the last at the 1.5 ps step of the
+   bench's sweep.
