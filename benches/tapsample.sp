@@ -1,8 +1,10 @@
 toucan tapsample bench: sampling aperture and clock to q of the tap flops
 
-* tap1 moves against the sample clock by offset_step a sample, one rising and one falling data
-* edge in every data period, from offset_start at the flop pins; tap2 toggles 1.25 ns ahead of
-* the clock and gives the clock to q
+* tap1 moves against the sample clock by offset_step in every data period, which holds one
+* rising and one falling data edge, from about offset_start at the flop pins (buffer_skew is the
+* extra delay of the loaded clock buffer), and the post script measures each offset from the
+* waveforms; tap2 toggles 1.25 ns ahead of the clock and gives the clock to q
+* the clock runs at 240 MHz, which leaves the shortest low phase for the precharge
 .param period=4.17n
 .param offset_start=-30p
 .param offset_step=1.5p
