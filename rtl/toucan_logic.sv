@@ -54,6 +54,10 @@ module toucan_logic (
   verdict_t   check_verdict;
   logic       check_timed_out;
   logic       lock_lost;
+  logic       checking;
+  logic       watching;
+  logic       search_failed;
+  logic       in_lock;
 
   // reset asserts at once and releases on the clock
   toucan_synchronizer #(.WIDTH(1)) reset_synchronizer (
@@ -66,7 +70,12 @@ module toucan_logic (
     .out({below_sync, above_sync, sample_sync, lost_sync, request_sync})
   );
 
-  assign status = {restarts, band, loss_seen, state == STATE_FAILED, state == STATE_LOCKED};
+  // named wires, because Icarus 13 reads an enum comparison in a port connection as 0
+  assign checking = (state == STATE_CHECK);
+  assign watching = (state == STATE_LOCKED);
+  assign search_failed = (state == STATE_FAILED);
+  assign in_lock = (state == STATE_LOCKED);
+  assign status = {restarts, band, loss_seen, search_failed, in_lock};
 
   toucan_registers registers (
     .clock(clock), .reset_b(reset_sync_b),
@@ -77,7 +86,7 @@ module toucan_logic (
 
   toucan_tap_check tap_check (
     .clock(clock), .reset_b(reset_sync_b),
-    .checking(state == STATE_CHECK), .watching(state == STATE_LOCKED),
+    .checking(checking), .watching(watching),
     .sample(sample_sync),
     .decided(check_decided), .verdict(check_verdict), .timed_out(check_timed_out),
     .lock_lost(lock_lost)

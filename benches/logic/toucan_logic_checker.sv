@@ -1,0 +1,77 @@
+`timescale 1ns/1ps
+
+module toucan_logic_checker (
+  input logic       clock,
+  input logic       lost,
+  input logic       enable,
+  input logic       gate,
+  input logic       band1,
+  input logic       band2,
+  input logic       pfd_enable,
+  input logic       pfd_clear,
+  input logic       pump_hold,
+  input logic       pump_preset,
+  input logic       duty_enable,
+  input logic       sense_spine,
+  input logic       select_reference,
+  input logic       run,
+  input logic       locked,
+  input logic       reference_lost
+);
+
+  int   failures = 0;
+  bit   armed = 1'b0;
+  logic spine_before_edge = 1'b0;
+  logic sense_before_edge = 1'b0;
+  logic pfd_enable_before_edge = 1'b0;
+  logic dll_clock_live;
+
+  assign dll_clock_live = run && !select_reference;
+
+  task automatic fail(input string name, input string detail);
+    failures++;
+    $display("assertion %s: FAIL at %0.3f ns: %s", name, $realtime, detail);
+  endtask
+
+  always @(posedge clock) begin
+    spine_before_edge      <= dll_clock_live;
+    sense_before_edge      <= sense_spine;
+    pfd_enable_before_edge <= pfd_enable;
+  end
+
+  // state of the outputs, judged just after every logic clock edge
+  always @(posedge clock) if (armed) begin
+    #0.1;
+    if (dll_clock_live && !locked)
+      fail("run_only_locked", "run high on the line's clock outside locked");
+    if (duty_enable && !locked)
+      fail("duty_only_locked", "duty_enable high outside locked");
+    if (sense_spine && !dll_clock_live)
+      fail("sense_with_run", "sense_spine high without run on the line's clock");
+    if (pump_preset && (!pump_hold || gate))
+      fail("preset_held", "pump_preset without pump_hold or with the gate open");
+    if (!enable && (run || gate || duty_enable))
+      fail("standby_quiet", "enable low with run, gate or duty_enable high");
+  end
+
+  // a lost reference acts at once, with no clock
+  always @(lost, pfd_clear, pump_hold, duty_enable, run, locked, reference_lost) if (armed) begin
+    #0.01;
+    if (lost === 1'b1 && !(pfd_clear && pump_hold && !duty_enable && !run && !locked
+                           && reference_lost))
+      fail("lost_overrides", "an output not forced while lost is high");
+  end
+
+  // spine released a clock before any preset or band change
+  always @(band1, band2, posedge pump_preset, negedge gate, posedge pfd_clear) if (armed) begin
+    if (!lost && (dll_clock_live || spine_before_edge || sense_spine || sense_before_edge))
+      fail("spine_released_first", "preset, gate or band changed with the spine live");
+  end
+
+  // detector armed before the gate opens
+  always @(posedge gate) if (armed) begin
+    if (!pfd_enable || !pfd_enable_before_edge)
+      fail("pfd_armed_first", "gate opened before pfd_enable");
+  end
+
+endmodule
