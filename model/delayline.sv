@@ -1,0 +1,95 @@
+`timescale 1ns/1fs
+
+module delayline_model #(
+  parameter real replica_v = 0.45,
+  parameter real threshold_overdrive = 0.085,
+  parameter real alpha = 2.0,
+  parameter real band0_fixed_ns = 2.499,
+  parameter real band0_scale_ns = 0.1308,
+  parameter real band1_fixed_ns = 3.269,
+  parameter real band1_scale_ns = 0.2569,
+  parameter real band2_fixed_ns = 3.742,
+  parameter real band2_scale_ns = 0.3301,
+  parameter real gate_delay_ns = 0.1,
+  parameter real buffer_delay_ns = 0.12,
+  parameter real sample_clock_skew_ns = 0.0,
+  parameter real minimum_overdrive = 0.02
+) (
+  input  real  vdd,
+  input  real  vss,
+  input  logic enable,
+  input  logic gate,
+  input  logic in,
+  input  real  control,
+  input  logic band1,
+  input  logic band2,
+  output logic tap0,
+  output logic tap1,
+  output logic tap2,
+  output logic tap3,
+  output logic tap4,
+  output logic tap5,
+  output logic tap6,
+  output logic tap7,
+  output logic tap8,
+  output logic sample_clock
+);
+
+  // line delay, tap 0 to tap 8: fixed + scale / (control - vrep - vt)^alpha
+  function automatic real line_delay_ns(input real level, input logic [1:0] band);
+    real overdrive, fixed, scale;
+    overdrive = level - replica_v - threshold_overdrive;
+    if (overdrive < minimum_overdrive)
+      overdrive = minimum_overdrive;
+    case (band)
+      2'b00:   begin fixed = band0_fixed_ns; scale = band0_scale_ns; end
+      2'b01:   begin fixed = band1_fixed_ns; scale = band1_scale_ns; end
+      default: begin fixed = band2_fixed_ns; scale = band2_scale_ns; end
+    endcase
+    return fixed + scale / (overdrive ** alpha);
+  endfunction
+
+  function automatic real stage_delay_ns();
+    return line_delay_ns(control, {band2, band1}) / 8.0;
+  endfunction
+
+  // input gate, latched while the reference is low
+  logic gate_latched = 1'b0;
+  logic gated = 1'b0;
+
+  always @(in or gate)
+    if (in !== 1'b1)
+      gate_latched = (gate === 1'b1);
+
+  always @(in or gate_latched)
+    gated = (in === 1'b1) && gate_latched;
+
+  // stages, each inverting; node k holds the polarity of tap k
+  logic [8:0] node = 9'b010101010;
+
+  always @(gated)
+    if (enable === 1'b1)
+      node[0] <= #(gate_delay_ns + stage_delay_ns()) gated;
+
+  for (genvar k = 1; k <= 8; k++) begin : stage
+    always @(node[k - 1])
+      if (enable === 1'b1)
+        node[k] <= #(stage_delay_ns()) ~node[k - 1];
+  end
+
+  // identical tap buffers
+  logic [8:0] tap = 9'b010101010;
+
+  for (genvar k = 0; k <= 8; k++) begin : buffer
+    always @(node[k])
+      tap[k] <= #(buffer_delay_ns) node[k];
+  end
+
+  initial sample_clock = 1'b0;
+
+  always @(node[0])
+    sample_clock <= #(buffer_delay_ns + sample_clock_skew_ns) node[0];
+
+  assign {tap8, tap7, tap6, tap5, tap4, tap3, tap2, tap1, tap0} = tap;
+
+endmodule
