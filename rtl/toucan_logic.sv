@@ -47,6 +47,7 @@ module toucan_logic (
   logic [1:0] band;
   logic       settled;
   logic       parked;
+  logic       arming;
   logic       loss_seen;
   logic [2:0] restarts;
   logic [7:0] status;
@@ -97,14 +98,15 @@ module toucan_logic (
     .below(below_sync), .above(above_sync), .lost(lost_sync),
     .mode(mode), .band_override(band_override), .band_request(band_request), .restart(restart),
     .check_decided(check_decided), .check_verdict(check_verdict),
-    .check_timed_out(check_timed_out), .lock_lost(lock_lost),
+    .check_timed_out(check_timed_out), .lock_lost(lock_lost), .double_applied(double),
     .state(state), .band(band), .settled(settled), .parked(parked),
-    .loss_seen(loss_seen), .restarts(restarts)
+    .arming(arming), .loss_seen(loss_seen), .restarts(restarts)
   );
 
   toucan_output_stage output_stage (
     .clock(clock), .reset_b(reset_sync_b), .lost(lost),
     .state(state), .mode(mode), .band(band), .settled(settled), .parked(parked),
+    .arming(arming),
     .loss_seen(loss_seen),
     .enable(enable), .gate(gate), .band1(band1), .band2(band2),
     .pfd_enable(pfd_enable), .pfd_clear(pfd_clear), .pump_hold(pump_hold),

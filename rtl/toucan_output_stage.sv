@@ -9,6 +9,7 @@ module toucan_output_stage (
   input  logic [1:0] band,
   input  logic       settled,
   input  logic       parked,
+  input  logic       arming,
   input  logic       loss_seen,
   output logic       enable,
   output logic       gate,
@@ -30,6 +31,7 @@ module toucan_output_stage (
 
   logic run_mode;
   logic spine_live;
+  logic line_clock_live;
 
   // loop controls, one clock behind the spine controls
   logic loop_enable;
@@ -61,6 +63,7 @@ module toucan_output_stage (
 
   assign run_mode = (mode == MODE_TIMES_ONE || mode == MODE_TIMES_TWO);
   assign spine_live = (state == STATE_LOCKED && settled && run_mode);
+  assign line_clock_live = spine_run && !spine_select_reference;
 
   // The loop controls pass one more flop than run and sense_spine, so on every exit from
   // locked the spine is released a clock before any preset or band change reaches the line.
@@ -95,7 +98,7 @@ module toucan_output_stage (
       loop_gate_early          <= (state == STATE_TRACK || state == STATE_CHECK || state == STATE_LOCKED);
       loop_band1_early         <= (band != 2'd0);
       loop_band2_early         <= (band == 2'd2);
-      loop_pfd_enable_early    <= (state != STATE_RESET && state != STATE_FAILED);
+      loop_pfd_enable_early    <= (state != STATE_RESET && state != STATE_FAILED && !arming);
       loop_pfd_clear_early     <= (state == STATE_RESET || state == STATE_PRESET || state == STATE_FAILED);
       loop_pump_hold_early     <= (state == STATE_RESET || state == STATE_PRESET || state == STATE_FAILED);
       loop_pump_preset_early   <= (state == STATE_PRESET);
@@ -110,7 +113,9 @@ module toucan_output_stage (
       loop_pump_preset         <= loop_pump_preset_early;
       loop_refloss_clear       <= loop_refloss_clear_early;
       spine_duty_enable        <= (state == STATE_LOCKED && run_mode);
-      spine_double             <= (mode == MODE_TIMES_TWO);
+      // double waits until the spine has been released, so the duty buffer never switches live
+      if (!line_clock_live)
+        spine_double <= (mode == MODE_TIMES_TWO);
       spine_sense              <= spine_live;
       spine_select_reference   <= (mode == MODE_BYPASS);
       spine_run                <= spine_live || mode == MODE_BYPASS;
@@ -129,7 +134,7 @@ module toucan_output_stage (
   assign pump_preset      = loop_pump_preset;
   assign duty_enable      = spine_duty_enable && !lost;
   assign double           = spine_double;
-  assign sense_spine      = spine_sense;
+  assign sense_spine      = spine_sense && !lost;
   assign select_reference = spine_select_reference;
   assign run              = spine_run && !lost;
   assign refloss_clear    = loop_refloss_clear;

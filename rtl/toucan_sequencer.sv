@@ -14,10 +14,12 @@ module toucan_sequencer (
   input  verdict_t   check_verdict,
   input  logic       check_timed_out,
   input  logic       lock_lost,
+  input  logic       double_applied,
   output state_t     state,
   output logic [1:0] band,
   output logic       settled,
   output logic       parked,
+  output logic       arming,
   output logic       loss_seen,
   output logic [2:0] restarts
 );
@@ -44,6 +46,9 @@ module toucan_sequencer (
   assign band_requested = (band_request == 2'd3) ? 2'd2 : band_request;
   assign run_mode = (mode == MODE_TIMES_ONE || mode == MODE_TIMES_TWO);
   assign parked = (state == STATE_RESET && stop_count == 2'(STANDBY_STOP_CLOCKS));
+
+  // the first clock of preset resets the detector's enable flop, so every attempt re-arms it
+  assign arming = (state == STATE_PRESET && count == 7'd0);
 
   // window decisions need two samples in a row
   assign below_twice = below && below_last;
@@ -196,8 +201,9 @@ module toucan_sequencer (
       else if (restart_now && state_next != state && restarts != 3'd7)
         restarts <= restarts + 3'd1;
 
-      // duty settling in locked, started again on leaving bypass
-      if (state == STATE_LOCKED && state_next == STATE_LOCKED && run_mode) begin
+      // duty settling in locked, started again on leaving bypass and after double has changed
+      if (state == STATE_LOCKED && state_next == STATE_LOCKED && run_mode
+          && double_applied == (mode == MODE_TIMES_TWO)) begin
         if (settle_count == 7'(SETTLE_CLOCKS - 1))
           settled <= 1'b1;
         else

@@ -28,7 +28,7 @@ module directed_bench;
 
   toucan_logic_checker assertions (
     .clock, .lost, .enable, .gate, .band1, .band2, .pfd_enable, .pfd_clear, .pump_hold,
-    .pump_preset, .duty_enable, .sense_spine, .select_reference, .run, .locked, .reference_lost
+    .pump_preset, .duty_enable, .double, .sense_spine, .select_reference, .run, .locked, .reference_lost
   );
 
   // the logic clock at a 200 MHz reference
@@ -217,7 +217,7 @@ module directed_bench;
               $sformatf("state %s band %0d", state_name(dut.state), band_pins()));
       end
 
-      else if (name == "override_failed") begin
+      else if (name == "override_each_way") begin
         host_write(2'd1, 8'h05);
         host_write(2'd3, 8'd1);
         expect_state("track_band1", STATE_TRACK, 40);

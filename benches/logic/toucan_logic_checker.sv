@@ -12,6 +12,7 @@ module toucan_logic_checker (
   input logic       pump_hold,
   input logic       pump_preset,
   input logic       duty_enable,
+  input logic       double,
   input logic       sense_spine,
   input logic       select_reference,
   input logic       run,
@@ -50,15 +51,15 @@ module toucan_logic_checker (
       fail("sense_with_run", "sense_spine high without run on the line's clock");
     if (pump_preset && (!pump_hold || gate))
       fail("preset_held", "pump_preset without pump_hold or with the gate open");
-    if (!enable && (run || gate || duty_enable))
-      fail("standby_quiet", "enable low with run, gate or duty_enable high");
+    if (!enable && (dll_clock_live || gate || duty_enable))
+      fail("standby_quiet", "enable low with the line's clock, gate or duty_enable on");
   end
 
   // a lost reference acts at once, with no clock
-  always @(lost, pfd_clear, pump_hold, duty_enable, run, locked, reference_lost) if (armed) begin
+  always @(lost, pfd_clear, pump_hold, duty_enable, run, sense_spine, locked, reference_lost) if (armed) begin
     #0.01;
-    if (lost === 1'b1 && !(pfd_clear && pump_hold && !duty_enable && !run && !locked
-                           && reference_lost))
+    if (lost === 1'b1 && !(pfd_clear && pump_hold && !duty_enable && !run && !sense_spine
+                           && !locked && reference_lost))
       fail("lost_overrides", "an output not forced while lost is high");
   end
 
@@ -68,10 +69,22 @@ module toucan_logic_checker (
       fail("spine_released_first", "preset, gate or band changed with the spine live");
   end
 
-  // detector armed before the gate opens
+  // the duty buffer never switches between times one and times two with the spine live
+  always @(double) if (armed) begin
+    if (dll_clock_live || spine_before_edge)
+      fail("double_while_live", "double changed with the line's clock on the spine");
+  end
+
+  // detector re-armed before every opening of the gate
+  bit rearmed = 1'b1;
+
+  always @(negedge pfd_enable)
+    rearmed = 1'b1;
+
   always @(posedge gate) if (armed) begin
-    if (!pfd_enable || !pfd_enable_before_edge)
-      fail("pfd_armed_first", "gate opened before pfd_enable");
+    if (!pfd_enable || !pfd_enable_before_edge || !rearmed)
+      fail("pfd_armed_first", "gate opened without pfd_enable low and then high in preset");
+    rearmed = 1'b0;
   end
 
 endmodule
