@@ -22,6 +22,7 @@ package toucan_pkg;
     VERDICT_SAME_BAND  = 2'd2
   } verdict_t;
 
+  localparam int SYNCHRONIZER_DEPTH  = 2;
   localparam int RESET_CLOCKS        = 12;
   localparam int PRESET_CLOCKS       = 4;
   localparam int TRACK_IGNORE_CLOCKS = 2;

@@ -20,6 +20,7 @@ module toucan_tap_check (
   logic [2:0] run_length;
   logic [2:0] run_length_next;
   logic [5:0] check_clocks;
+  logic       fresh;
   logic [3:0] wrong_history;
   logic       wrong;
   logic [2:0] wrong_count;
@@ -29,9 +30,13 @@ module toucan_tap_check (
   assign key = (odd == 4'b1100) ? {odd, tap2, tap6} : {odd, 2'b00};
   assign wrong = !(odd == 4'b1100 && !tap2 && tap6);
 
+  // Samples taken in track are still in the synchroniser for the first two clocks of check,
+  // so those are skipped, as the window flags are at the start of track.
+  assign fresh = (check_clocks >= 6'(SYNCHRONIZER_DEPTH));
+
   // four agreeing samples
   assign run_length_next = (run_length != 0 && key == last_key) ? run_length + 3'd1 : 3'd1;
-  assign decided = checking && run_length_next == 3'(CHECK_AGREEING);
+  assign decided = checking && fresh && run_length_next == 3'(CHECK_AGREEING);
   assign timed_out = checking && !decided && check_clocks == 6'(CHECK_TIMEOUT - 1);
 
   always_ff @(posedge clock or negedge reset_b) begin
@@ -41,7 +46,7 @@ module toucan_tap_check (
       check_clocks <= '0;
     end else if (checking && !decided) begin
       last_key     <= key;
-      run_length   <= run_length_next;
+      run_length   <= fresh ? run_length_next : 3'd0;
       check_clocks <= check_clocks + 6'd1;
     end else begin
       run_length   <= '0;
