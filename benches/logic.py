@@ -10,6 +10,9 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "logic"
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 
+# power-gating and probe cells, which digital placement does not take
+DONT_USE = "-dont_use sky130_fd_sc_hd__lpflow_* -dont_use sky130_fd_sc_hd__probe*"
+
 # cases driven straight into the logic, without the model
 DIRECTED_CASES = [
     "search_up_to_failed", "search_down_to_failed", "window_filter", "override_each_way",
@@ -112,8 +115,8 @@ def synthesize(workdir, rtl):
         "read_slang -DSYNTHESIS " + " ".join(str(path) for path in rtl),
         "synth -top toucan_logic",
         "select -assert-none t:$dlatch t:$adlatch t:$dlatchsr t:$_DLATCH_* t:$_DLATCHSR_*",
-        f"dfflibmap -liberty {liberty}",
-        f"abc -liberty {liberty}",
+        f"dfflibmap -liberty {liberty} {DONT_USE}",
+        f"abc -liberty {liberty} {DONT_USE}",
         "opt_clean",
         f"stat -liberty {liberty}",
         f"write_json {netlist}",
