@@ -144,6 +144,34 @@ module loop_bench #(
     return text;
   endfunction
 
+  // every exit from track, check and locked other than forward, as cause@band
+  string exits[$];
+
+  always @(posedge model.logic_clock) begin : exit_causes
+    logic [2:0] now, next;
+    int band;
+    now = model.logic_top.sequencer.state;
+    next = model.logic_top.sequencer.state_next;
+    band = model.logic_top.sequencer.band;
+    if (now == STATE_TRACK && next != STATE_TRACK && next != STATE_CHECK) begin
+      if (model.logic_top.sequencer.below_twice)
+        exits.push_back($sformatf("below@%0d", band));
+      else if (model.logic_top.sequencer.above_twice)
+        exits.push_back($sformatf("above@%0d", band));
+      else
+        exits.push_back($sformatf("other@%0d", band));
+    end
+    if (now == STATE_CHECK && next != STATE_CHECK && next != STATE_LOCKED)
+      exits.push_back($sformatf("check@%0d", band));
+  end
+
+  function automatic string exit_list;
+    string text = "";
+    foreach (exits[i])
+      text = {text, (i == 0) ? "" : " ", exits[i]};
+    return text;
+  endfunction
+
   // every check decision, as odd taps 1, 3, 5, 7 then taps 2 and 6
   string decisions[$];
 
@@ -380,6 +408,7 @@ module loop_bench #(
   logic  [7:0] value;
   string harmonic;
   string expected_pattern;
+  bit    in_band;
 
   initial begin
     if (!$value$plusargs("case=%s", name)) begin
@@ -413,7 +442,8 @@ module loop_bench #(
         lock_case("first", 1000.0 / 240.0, 0.5);
       restart_in(2, 1'b0);
       wait_lock("after_harmonic", 8000.0, reached);
-      check("harmonic_band_lower", preset_list() == "021", $sformatf("presets %s", preset_list()));
+      check("harmonic_band_lower", preset_list() == "021" && exit_list() == "check@2",
+            $sformatf("presets %s, exits %s", preset_list(), exit_list()));
       // taps 2 and 6 sit on their edge at two periods and are not compared
       harmonic = "";
       if (decisions.size() == 3)
@@ -430,34 +460,46 @@ module loop_bench #(
         check_lock_quality("after_harmonic", 1'b1);
     end
 
-    // a line broken after stage 3 never locks
+    // A line broken after stage 3, forced by the bench, never locks. The model's pump moves only
+    // on detector edges, so it holds control and the check restarts in band 0 until failed.
     else if (name == "stuck_line") begin
       start(5.0, 0.5);
       #5;
       force model.line.node[3] = 1'b0;
       expect_failed("stuck", 10000.0);
-      check("stuck_never_locked", preset_bands.size() >= 1, $sformatf("presets %s", preset_list()));
+      in_band = exits.size() > 0;
+      foreach (exits[i])
+        if (exits[i].substr(exits[i].len() - 2, exits[i].len() - 1) != "@0")
+          in_band = 1'b0;
+      check("stuck_stays_in_band", in_band,
+            $sformatf("exits %s, decisions %s", exit_list(), decision_list()));
+      check("stuck_never_locked", locked_at < 0.0);
       check_status("stuck", 1'b0, 1'b1, -1, 0);
       release model.line.node[3];
     end
 
     // below in every band, ending in failed
-    else if (name == "search_below_to_failed") begin
+    else if (name == "search_below_every_band") begin
       start(20.0, 0.5);
       expect_failed("below", 20000.0);
-      check("below_every_band", preset_list() == "012", $sformatf("presets %s", preset_list()));
+      check("below_every_band", exit_list() == "below@0 below@1 below@2",
+            $sformatf("exits %s", exit_list()));
       check_status("below", 1'b0, 1'b1, 2, 0);
     end
 
-    // above in every band, ending in failed
-    else if (name == "search_above_to_failed") begin
+    // above in band 0 at 400 MHz ends in failed, above in bands 2 and 1 at 330 MHz steps down
+    else if (name == "search_above_every_band") begin
       start(2.5, 0.5);
       expect_failed("above_band0", 10000.0);
+      check("above_band0", exit_list() == "above@0", $sformatf("exits %s", exit_list()));
+      check_status("above_band0", 1'b0, 1'b1, 0, 0);
+      period_ns = 1000.0 / 330.0;
+      exits.delete();
       restart_in(2, 1'b0);
-      wait_for_state(STATE_RESET, 1000.0);
-      expect_failed("above", 20000.0);
-      check("above_every_band", preset_list() == "0210", $sformatf("presets %s", preset_list()));
-      check_status("above", 1'b0, 1'b1, 0, 0);
+      wait_lock("band0_at_330", 8000.0, reached);
+      check("above_bands_2_and_1", exit_list() == "above@2 above@1",
+            $sformatf("exits %s", exit_list()));
+      check_status("band0_at_330", 1'b1, 1'b0, 0, 0);
     end
 
     // with the override a band change fails the search
