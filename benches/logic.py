@@ -191,7 +191,7 @@ def run_case(workdir, image, name):
 
 
 def main():
-    workdir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
+    workdir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic_bench")).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     failures = 0
     cases = 0
