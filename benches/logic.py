@@ -28,6 +28,7 @@ LOOP_CASES = [
     ("duty_60_at_160", 0, 0.0),
     ("duty_40_at_240", 0, 0.0),
     ("duty_60_at_240", 0, 0.0),
+    ("lock_range", 0, 0.0),
     ("harmonic_two_periods", 2, -0.3),
     ("harmonic_three_periods", 2, -0.335),
     ("stuck_line", 0, 0.0),

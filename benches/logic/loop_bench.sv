@@ -433,6 +433,26 @@ module loop_bench #(
     else if (name == "duty_60_at_160")
       lock_case("duty_60", 6.25, 0.6);
 
+    // The whole range of frequency and duty. Between points the logic waits in standby while the
+    // reference changes, and a restart sends the search back to band 0.
+    else if (name == "lock_range") begin
+      start(6.25, 0.4);
+      for (int mhz = 160; mhz <= 240; mhz += 20)
+        for (int percent = 40; percent <= 60; percent += 10) begin
+          set_mode(2'b00);
+          #500;
+          period_ns = 1000.0 / mhz;
+          duty = percent / 100.0;
+          runt_limit_ns = 0.45 * (1000.0 / 240.0) / 2.0;
+          #200;
+          restart_in(0, 1'b0);
+          set_mode(2'b11);
+          wait_lock($sformatf("lock_%0d_%0d", mhz, percent), 8000.0, reached);
+          if (reached)
+            check_lock_quality($sformatf("lock_%0d_%0d", mhz, percent), 1'b1);
+        end
+    end
+
     // The model's first two presets are moved down by the bench's offset, so after the first
     // lock a restart in band 2 starts the line beyond two (or three) periods.
     else if (name == "harmonic_two_periods" || name == "harmonic_three_periods") begin

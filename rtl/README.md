@@ -134,13 +134,14 @@ the window filter, the override in both directions and on a harmonic, every patt
 fourth restart, the check timeout, lock and both ways of losing it with the 64 settling clocks
 counted exactly, four watchdog restarts, and register writes landing in every state.
 
-Seventeen cases close the loop around the real-number model (model/) at its nominal tt
+Eighteen cases close the loop around the real-number model (model/) at its nominal tt
 parameters. The model is not fitted here.
 
 | Case | Shows |
 |---|---|
 | lock_160, lock_200, lock_240 | lock from reset, one period of line delay, spine at twice the reference with 45 to 55% duty, status |
 | duty_40_at_160, duty_60_at_160, duty_40_at_240, duty_60_at_240 | the same at both ends of the reference duty range |
+| lock_range | 160 to 240 MHz in 20 MHz steps at 40, 50 and 60% duty, each point entered from standby with a restart in band 0 |
 | harmonic_two_periods, harmonic_three_periods | after a first lock, a restart in band 2 with the model's first two presets moved 0.3 V (0.335 V at 240 MHz) below the preset level, so the line starts beyond two (three) periods. The check reads 1010 (1100 with taps 2 and 6 at 1 and 0), restarts one band lower and locks at one period |
 | stuck_line | the bench forces stage 3 of the model's line low. The check restarts in band 0 until the fourth restart fails the search, with the pump held and status set |
 | search_below_every_band | a 50 MHz reference: below in bands 0, 1 and 2, then failed with the pump held and status set |
@@ -151,7 +152,7 @@ parameters. The model is not fitted here.
 | standby_reentry | band 2 kept from 160 MHz, the reference raised to 240 MHz in standby, re-entry through reset and preset in band 2, above, lock in band 1 |
 
 Results of `signoff sim signoff/toucan.toml logic --out build/logic` on this tree (model,
-nominal tt parameters): failures 0, cases 26, reset_unknown_outputs 0. Lock times from reset
+nominal tt parameters): failures 0, cases 27, reset_unknown_outputs 0. Lock times from reset
 release in the same run:
 
 | Case | locked rises | run rises |
