@@ -49,9 +49,12 @@
 
 module toucan_model #(
   parameter real vdd_level = 1.8,
-  // presets that use forced_preset_offset, counted from reset; zero in normal use
+  // presets in forced_band that use forced_preset_offset; zero in normal use
   parameter integer forced_presets = 0,
-  parameter real forced_preset_offset = 0.0
+  parameter integer forced_band = 0,
+  parameter real forced_preset_offset = 0.0,
+  // gate openings through which the line passes no edge, standing for a stuck line
+  parameter integer stuck_attempts = 0
 ) (
   input  logic       reference,
   input  logic       reset_b,
@@ -105,8 +108,16 @@ module toucan_model #(
     .vdd(vdd), .vss(vss), .clock(reference_clock), .clear(refloss_clear), .lost(lost));
 
   // delay-locked loop
+  integer openings = 0;
+  logic line_input;
+
+  always @(posedge gate)
+    openings = openings + 1;
+
+  assign line_input = (openings > stuck_attempts) && reference_clock;
+
   delayline_model #(`DELAYLINE_FIT) line (
-    .vdd(vdd), .vss(vss), .enable(enable), .gate(gate), .in(reference_clock), .control(control),
+    .vdd(vdd), .vss(vss), .enable(enable), .gate(gate), .in(line_input), .control(control),
     .band1(band1), .band2(band2), .tap0(tap0), .tap1(tap1), .tap2(tap2), .tap3(tap3),
     .tap4(tap4), .tap5(tap5), .tap6(tap6), .tap7(tap7), .tap8(tap8),
     .sample_clock(sample_clock));
@@ -129,14 +140,20 @@ module toucan_model #(
     .sample1(sample[1]), .sample2(sample[2]), .sample3(sample[3]), .sample4(sample[4]),
     .sample5(sample[5]), .sample6(sample[6]), .sample7(sample[7]), .sample8(sample[8]));
 
-  // a bench can move the first presets off the window's level to force a harmonic lock
-  integer presets = 0;
+  // a bench can move presets off the window's level to force a harmonic lock
+  integer forced = 0;
+  logic forcing = 1'b0;
 
-  always @(posedge pump_preset)
-    presets = presets + 1;
+  // the band bits settle in the same step as pump_preset, so they are read a moment later
+  always @(posedge pump_preset) begin
+    #(0.01);
+    forcing = (forced < forced_presets) && ({band2, band1} == (forced_band == 2 ? 2'b11 : forced_band == 1 ? 2'b01 : 2'b00));
+    if (forcing)
+      forced = forced + 1;
+  end
 
-  always @(window_preset_level or presets)
-    preset_level = window_preset_level + ((presets <= forced_presets) ? forced_preset_offset : 0.0);
+  always @(window_preset_level or forcing)
+    preset_level = window_preset_level + (forcing ? forced_preset_offset : 0.0);
 
   // doubler, duty buffer and output
   edgedetect_model #(`EDGEDETECT_FIT) edge4 (.vdd(vdd), .vss(vss), .in(tap4), .pulse(pulse4));

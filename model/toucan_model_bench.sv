@@ -3,7 +3,9 @@
 module toucan_model_bench #(
   parameter real vdd_level = 1.8,
   parameter integer forced_presets = 0,
-  parameter real forced_preset_offset = 0.0
+  parameter integer forced_band = 0,
+  parameter real forced_preset_offset = 0.0,
+  parameter integer stuck_attempts = 0
 );
 
   real fref_mhz = 200.0;
@@ -16,6 +18,7 @@ module toucan_model_bench #(
   integer settle_cycles = 40;
   integer step_spacing = 60;
   integer trace = 0;
+  integer start_band = -1;
 
   logic reference = 1'b0;
   logic reset_b = 1'b1;
@@ -27,8 +30,8 @@ module toucan_model_bench #(
   logic [7:0] read_data;
 
   toucan_model #(
-    .vdd_level(vdd_level), .forced_presets(forced_presets),
-    .forced_preset_offset(forced_preset_offset)
+    .vdd_level(vdd_level), .forced_presets(forced_presets), .forced_band(forced_band),
+    .forced_preset_offset(forced_preset_offset), .stuck_attempts(stuck_attempts)
   ) dut (
     .reference(reference), .reset_b(reset_b), .request(request), .write(write),
     .address(address), .write_data(write_data), .acknowledge(acknowledge),
@@ -36,6 +39,7 @@ module toucan_model_bench #(
 
   // reference with a pending phase step and a settable period
   real period_ns;
+  real next_period_ns = 0.0;
   real pending_delay_ns = 0.0;
 
   initial begin
@@ -46,10 +50,13 @@ module toucan_model_bench #(
     void'($value$plusargs("steps=%d", steps));
     void'($value$plusargs("settle_cycles=%d", settle_cycles));
     void'($value$plusargs("trace=%d", trace));
+    void'($value$plusargs("start_band=%d", start_band));
     period_ns = 1.0e3 / fref_mhz;
     $display("period_ns %.6f", period_ns);
     #(period_ns / 2.0);
     forever begin
+      if (next_period_ns > 0.0)
+        period_ns = next_period_ns;
       reference = 1'b1;
       #(period_ns * duty);
       reference = 1'b0;
@@ -96,6 +103,13 @@ module toucan_model_bench #(
     reset_b = 1'b1;
     $display("reset_release %.6f", $realtime);
 
+    // a search that starts in another band: band register without override, then restart
+    if (start_band >= 0) begin
+      access(1'b1, 2'd1, 8'(start_band), value);
+      access(1'b1, 2'd3, 8'h01, value);
+      $display("start_band %.6f %0d", $realtime, start_band);
+    end
+
     wait (locked === 1'b1);
     wait (dut.run === 1'b1);
 
@@ -118,7 +132,7 @@ module toucan_model_bench #(
       $display("phase_step %.6f", $realtime);
       repeat (step_spacing) @(posedge reference);
       @(negedge reference);
-      period_ns = period_ns * (1.0 + period_step);
+      next_period_ns = period_ns * (1.0 + period_step);
       $display("period_step %.6f", $realtime);
       repeat (step_spacing) @(posedge reference);
     end

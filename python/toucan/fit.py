@@ -1,0 +1,470 @@
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+
+BANDS = (0, 1, 2)
+
+# band1 and band2 for each band
+BAND_BITS = {0: (0, 0), 1: (1, 0), 2: (1, 1)}
+
+# overdrives above the replica at which the line is measured, across the window and a little past
+LINE_OVERDRIVES = (0.24, 0.3, 0.38, 0.5, 0.72)
+
+# pump currents are fitted inside the window, where the cascodes are saturated
+PUMP_FIT_LOW = 0.25
+PUMP_FIT_HIGH = 0.7
+
+# the line's capacitance on control is taken at the middle of the window
+CAPACITANCE_OVERDRIVE = 0.45
+CAPACITANCE_FREQUENCY = 1e6
+
+# the line's nmos starver, at 0.1 uA per square as every replica of it
+STARVER_W = 17.0
+STARVER_L = 1.2
+
+SOURCE_OHMS = 100
+REFERENCE_OHMS = 50
+EDGE = 100e-12
+
+
+class FitError(Exception):
+    pass
+
+
+def figures_from(text, names):
+    """Values of 'name = number' lines; every name must appear with a finite number."""
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*([A-Za-z_][\w]*)\s*=\s*(\S+)\s*$", line)
+        if match and match.group(1) in names:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise FitError(f"{match.group(1)} is not a number: {match.group(2)!r}") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise FitError(f"missing from the simulation output: {', '.join(missing)}")
+    bad = [name for name, value in values.items() if not math.isfinite(value)]
+    if bad:
+        raise FitError(f"not finite: {', '.join(bad)}")
+    return values
+
+
+def subckt_ports(netlist_text, cell):
+    """Port names of a subcircuit, continuation lines included."""
+    lines = netlist_text.splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            ports = words[2:]
+            for following in lines[index + 1:]:
+                if not following.startswith("+"):
+                    break
+                ports += following[1:].split()
+            return [port for port in ports if "=" not in port]
+    raise FitError(f"no subcircuit {cell} in the netlist")
+
+
+def instance(name, cell, ports, connections):
+    """An instance line that connects each port by name."""
+    unknown = set(connections) - set(ports)
+    if unknown:
+        raise FitError(f"{cell} has no port {', '.join(sorted(unknown))}")
+    missing = [port for port in ports if port not in connections]
+    if missing:
+        raise FitError(f"no connection for port {', '.join(missing)} of {cell}")
+    return f"x{name} " + " ".join(connections[port] for port in ports) + f" {cell}"
+
+
+def run_ngspice(deck_path, workdir):
+    result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=workdir,
+                            capture_output=True, text=True)
+    log = Path(workdir) / (Path(deck_path).stem + ".log")
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise FitError(f"ngspice exited with {result.returncode} on {deck_path}; see {log}")
+    return result.stdout
+
+
+def nominal_line_delay_ns(band, overdrive):
+    fixed = (2.5, 3.27, 3.74)[band]
+    scale = (0.131, 0.257, 0.330)[band]
+    return fixed + scale / max(overdrive - 0.085, 0.05) ** 2
+
+
+# line and its capacitance on control
+
+TAP_LOAD = """\
+.subckt tapload vdd vss in
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+.ends tapload
+"""
+
+
+def line_deck(header, netlist, vdd):
+    text = Path(netlist).read_text()
+    ports = subckt_ports(text, "delayline")
+    connections = {"vdd": "vdd", "vss": "0", "enable": "enable", "gate": "gate", "in": "in",
+                   "control": "control", "band1": "band1", "band2": "band2",
+                   "sample_clock": "sample_clock"}
+    connections.update({f"tap{k}": f"tap{k}" for k in range(9)})
+    connections = {port: node for port, node in connections.items() if port in ports}
+    line = instance("line", "delayline", ports, connections)
+    edge_ports = subckt_ports(text, "edgedetect")
+    loads = []
+    for k in range(9):
+        if k in (0, 4, 8):
+            loads.append(instance(f"edge{k}", "edgedetect", edge_ports,
+                                  {"vdd": "vdd", "vss": "0", "in": f"tap{k}",
+                                   "pulse": f"pulse{k}"}))
+        else:
+            loads.append(f"xload{k} vdd 0 tap{k} tapload")
+    if "sample_clock" in connections:
+        loads.append("xload_sample vdd 0 sample_clock tapload")
+    current = 0.1e-6 * STARVER_W / STARVER_L
+
+    runs = []
+    for band in BANDS:
+        band1, band2 = BAND_BITS[band]
+        runs.append(f"alter vband1 dc = {band1 * vdd}")
+        runs.append(f"alter vband2 dc = {band2 * vdd}")
+        for overdrive in LINE_OVERDRIVES:
+            # a run too short for the corner is repeated once, two and a half times longer
+            stop = 3e-9 + 1.8 * nominal_line_delay_ns(band, overdrive) * 1e-9
+            name = f"line_{band}_{int(round(overdrive * 1000))}"
+            runs += [f"alter voverdrive dc = {overdrive}", "set found = 0"]
+            for length in (stop, 2.5 * stop):
+                runs += [
+                    "if $found = 0",
+                    f"  tran 20p {length:.4e} 0 20p",
+                    "  let launch = -1",
+                    "  let arrival = -1",
+                    f"  meas tran launch when v(tap0)={vdd / 2} rise=1",
+                    f"  meas tran arrival when v(tap8)={vdd / 2} rise=1",
+                    "  if launch > 0 and arrival > launch",
+                    "    let delay = arrival - launch",
+                    "    set delay_text = $&delay",
+                    "    set found = 1",
+                    "  end",
+                    "  destroy all",
+                    "end",
+                ]
+            runs += [
+                "if $found = 1",
+                f"  echo \"{name} = $delay_text\"",
+                "else",
+                f"  echo \"{name} = failed\"",
+                "end",
+            ]
+    control = "\n".join(runs)
+    return f"""model fit, delay line against control in each band
+.include {header}
+.include {netlist}
+{TAP_LOAD}
+vdd vdd 0 {vdd}
+irep vdd replica {current:.5e}
+xreplica replica replica 0 0 sky130_fd_pr__nfet_01v8 w={STARVER_W} l={STARVER_L} as={STARVER_W * 0.29:.4g} ad={STARVER_W * 0.29:.4g} ps={2 * (STARVER_W + 0.29):.4g} pd={2 * (STARVER_W + 0.29):.4g}
+ereplica control_base 0 replica 0 1
+voverdrive control control_base dc {CAPACITANCE_OVERDRIVE} ac 0
+venable enable_source 0 {vdd}
+renable enable_source enable {SOURCE_OHMS}
+vgate gate_source 0 {vdd}
+rgate gate_source gate {SOURCE_OHMS}
+vband1 band1_source 0 {vdd}
+rband1 band1_source band1 {SOURCE_OHMS}
+vband2 band2_source 0 0
+rband2 band2_source band2 {SOURCE_OHMS}
+vin in_source 0 pwl(0 0 2n 0 {2e-9 + EDGE:.4e} {vdd})
+rin in_source in {REFERENCE_OHMS}
+{line}
+{chr(10).join(loads)}
+.options method=trap
+.control
+set num_threads=1
+op
+let replica_level = v(replica)
+echo "replica_v = $&replica_level"
+alter voverdrive ac = 1
+ac lin 1 {CAPACITANCE_FREQUENCY:g} {CAPACITANCE_FREQUENCY:g}
+let line_capacitance = abs(imag(i(voverdrive))) / (2 * 3.14159265 * {CAPACITANCE_FREQUENCY:g})
+echo "line_capacitance = $&line_capacitance"
+destroy all
+alter voverdrive ac = 0
+{control}
+quit
+.endc
+.end
+"""
+
+
+# pump currents, its own capacitance on control, and the pfd reset overlap
+
+def blocks_deck(header, netlist, vdd, workdir):
+    text = Path(netlist).read_text()
+    bias = instance("bias", "bias", subckt_ports(text, "bias"),
+                    {"vdd": "vdd", "vss": "0", "enable": "enable", "bias_n": "bias_n",
+                     "bias_p": "bias_p"})
+    pump = instance("pump", "pump", subckt_ports(text, "pump"),
+                    {"vdd": "vdd", "vss": "0", "bias_n": "bias_n", "up": "up", "up_b": "up_b",
+                     "down": "down", "down_b": "down_b", "hold": "hold", "preset": "preset",
+                     "preset_level": "preset_level", "control": "control"})
+    pfd = instance("pfd", "pfd", subckt_ports(text, "pfd"),
+                   {"vdd": "vdd", "vss": "0", "reference": "reference", "feedback": "feedback",
+                    "enable": "pfd_enable", "clear": "clear", "up": "pfd_up",
+                    "up_b": "pfd_up_b", "down": "pfd_down", "down_b": "pfd_down_b"})
+    period = 5e-9
+    currents = Path(workdir) / "pump_currents.txt"
+
+    def logic(name, level):
+        return (f"v{name} {name}_source 0 {level}\n"
+                f"r{name} {name}_source {name} {SOURCE_OHMS}")
+
+    return f"""model fit, pump currents and capacitance, pfd reset overlap
+.include {header}
+.include {netlist}
+{TAP_LOAD}
+vdd vdd 0 {vdd}
+{logic("enable", vdd)}
+{logic("up", 0)}
+{logic("up_b", vdd)}
+{logic("down", 0)}
+{logic("down_b", vdd)}
+{logic("hold", 0)}
+{logic("preset", 0)}
+vpreset_level preset_level 0 0.9
+vcontrol control 0 dc 0.9 ac 0
+{bias}
+{pump}
+{logic("pfd_enable", vdd)}
+{logic("clear", 0)}
+vreference reference_source 0 pulse(0 {vdd} 1n {EDGE} {EDGE} {period / 2 - EDGE:.4e} {period:.4e})
+rreference reference_source reference {REFERENCE_OHMS}
+vfeedback feedback_source 0 pulse(0 {vdd} {1e-9 + period + 0.3e-9:.4e} {EDGE} {EDGE} {period / 2 - EDGE:.4e} {period:.4e})
+rfeedback feedback_source feedback {REFERENCE_OHMS}
+{pfd}
+xload_up vdd 0 pfd_up tapload
+xload_up_b vdd 0 pfd_up_b tapload
+xload_down vdd 0 pfd_down tapload
+xload_down_b vdd 0 pfd_down_b tapload
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+alter vup dc = {vdd}
+alter vup_b dc = 0
+dc vcontrol 0.3 1.5 0.025
+wrdata {currents.with_suffix(".up")} v(control) i(vcontrol)
+destroy all
+alter vup dc = 0
+alter vup_b dc = {vdd}
+alter vdown dc = {vdd}
+alter vdown_b dc = 0
+dc vcontrol 0.3 1.5 0.025
+wrdata {currents.with_suffix(".down")} v(control) i(vcontrol)
+destroy all
+alter vdown dc = 0
+alter vdown_b dc = {vdd}
+alter vhold dc = {vdd}
+alter vcontrol ac = 1
+ac lin 1 {CAPACITANCE_FREQUENCY:g} {CAPACITANCE_FREQUENCY:g}
+let pump_capacitance = abs(imag(i(vcontrol))) / (2 * 3.14159265 * {CAPACITANCE_FREQUENCY:g})
+echo "pump_capacitance = $&pump_capacitance"
+destroy all
+alter vcontrol ac = 0
+tran 5p 15n 0 5p
+let reference_edge = -1
+let up_rise = -1
+let down_rise = -1
+let down_fall = -1
+meas tran reference_edge when v(reference)={vdd / 2} rise=2
+meas tran up_rise when v(pfd_up)={vdd / 2} rise=1
+meas tran down_rise when v(pfd_down)={vdd / 2} rise=1
+meas tran down_fall when v(pfd_down)={vdd / 2} fall=1 td=down_rise
+if reference_edge > 0 and up_rise > reference_edge and down_rise > up_rise and down_fall > down_rise
+  let reset_overlap = down_fall - down_rise
+  let clock_to_output = up_rise - reference_edge
+  echo "reset_overlap = $&reset_overlap"
+  echo "clock_to_output = $&clock_to_output"
+else
+  echo "reset_overlap = failed"
+  echo "clock_to_output = failed"
+end
+quit
+.endc
+.end
+"""
+
+
+def read_sweep(path):
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise FitError(f"{path}: {error}") from None
+    if data.shape[0] < 5 or data.shape[1] < 2:
+        raise FitError(f"{path}: {data.shape[0]} rows, a sweep needs at least 5")
+    if not np.all(np.isfinite(data)):
+        raise FitError(f"{path}: values that are not finite")
+    return data[:, 0], data[:, -1]
+
+
+# fits
+
+def fit_line(points):
+    """Shared vt and alpha, and fixed and scale per band, for delay = fixed + scale / (ov - vt)^alpha.
+
+    points maps a band to (overdrives, delays); delays in any time unit, the fit keeps it.
+    Returns (vt, alpha, {band: (fixed, scale)}, worst relative error).
+    """
+    if not points:
+        raise FitError("no line delays to fit")
+    data = {}
+    for band, (overdrives, delays) in points.items():
+        overdrives = np.asarray(overdrives, dtype=float)
+        delays = np.asarray(delays, dtype=float)
+        if overdrives.size < 3 or overdrives.shape != delays.shape:
+            raise FitError(f"band {band}: at least 3 matching points are needed")
+        if not (np.all(np.isfinite(delays)) and np.all(delays > 0)):
+            raise FitError(f"band {band}: delays must be positive and finite")
+        order = np.argsort(overdrives)
+        if np.any(np.diff(delays[order]) >= 0):
+            raise FitError(f"band {band}: the delay does not fall as the overdrive rises")
+        data[band] = (overdrives, delays)
+
+    # a grid over vt and alpha, with fixed and scale of each band solved in closed form
+    lowest = min(float(np.min(o)) for o, _ in data.values())
+    vts = np.arange(lowest - 0.8, lowest - 0.005, 0.0025)[:, None]
+    alphas = np.arange(0.5, 8.0001, 0.01)[None, :]
+    total = np.zeros((vts.size, alphas.size))
+    solutions = {}
+    for band, (overdrives, delays) in data.items():
+        u = (1.0 / delays)[:, None, None]
+        w = (overdrives[:, None, None] - vts[None]) ** -alphas[None] / delays[:, None, None]
+        suu, suw, sww = np.sum(u * u, 0), np.sum(u * w, 0), np.sum(w * w, 0)
+        su, sw = np.sum(u, 0), np.sum(w, 0)
+        determinant = suu * sww - suw ** 2
+        with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
+            fixed = (su * sww - sw * suw) / determinant
+            scale = (suu * sw - suw * su) / determinant
+            residual = np.sum((fixed[None] * u + scale[None] * w - 1.0) ** 2, 0)
+        total += np.where(np.isfinite(residual), residual, np.inf)
+        solutions[band] = (fixed, scale)
+    i, j = np.unravel_index(np.argmin(total), total.shape)
+    vt, alpha = float(vts[i, 0]), float(alphas[0, j])
+    bands = {band: (float(fixed[i, j]), float(scale[i, j]))
+             for band, (fixed, scale) in solutions.items()}
+    if not np.isfinite(total[i, j]) or any(scale <= 0 for _, scale in bands.values()):
+        raise FitError("the line fit gives a delay that does not fall with control")
+    worst = max(float(np.max(np.abs(line_model(o, vt, alpha, *bands[b]) / d - 1)))
+                for b, (o, d) in data.items())
+    return vt, alpha, bands, worst
+
+
+def line_model(overdrives, vt, alpha, fixed, scale):
+    return fixed + scale / (np.asarray(overdrives, dtype=float) - vt) ** alpha
+
+
+def fit_current(controls, currents, low, high):
+    """Slope and zero-current intercept of a straight line through the points in [low, high]."""
+    controls = np.asarray(controls, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    inside = (controls >= low) & (controls <= high)
+    if np.count_nonzero(inside) < 3:
+        raise FitError(f"fewer than 3 current points between {low:.3f} and {high:.3f} V")
+    slope, offset = np.polyfit(controls[inside], currents[inside], 1)
+    if not slope > 0:
+        raise FitError("the pump current does not rise with control")
+    return float(slope), float(-offset / slope)
+
+
+# parameters
+
+def parameters_from(line_values, block_values, up_sweep, down_sweep):
+    """Model parameters, grouped by block, from the measured values."""
+    replica = line_values["replica_v"]
+    points = {}
+    for band in BANDS:
+        overdrives = []
+        delays = []
+        for overdrive in LINE_OVERDRIVES:
+            overdrives.append(overdrive)
+            delays.append(line_values[f"line_{band}_{int(round(overdrive * 1000))}"] * 1e9)
+        points[band] = (overdrives, delays)
+    vt, alpha, bands, worst = fit_line(points)
+
+    low, high = replica + PUMP_FIT_LOW, replica + PUMP_FIT_HIGH
+    # the source's current is positive into control's side, so up shows positive and down negative
+    up_slope, up_zero = fit_current(up_sweep[0], up_sweep[1], low, high)
+    down_slope, down_zero = fit_current(down_sweep[0], -down_sweep[1], low, high)
+    slope = 0.5 * (up_slope + down_slope)
+    capacitance = block_values["pump_capacitance"] + line_values["line_capacitance"]
+
+    delayline = {"replica_v": replica, "threshold_overdrive": vt, "alpha": alpha}
+    for band, (fixed, scale) in bands.items():
+        delayline[f"band{band}_fixed_ns"] = fixed
+        delayline[f"band{band}_scale_ns"] = scale
+    return {
+        "delayline": delayline,
+        "pump": {
+            "replica_v": 0.5 * (up_zero + down_zero),
+            "resistance": 1.0 / slope,
+            "capacitance": capacitance,
+            "up_gain": up_slope / slope,
+            "down_gain": down_slope / slope,
+        },
+        "pfd": {
+            "reset_delay_ns": block_values["reset_overlap"] * 1e9,
+            "clock_to_output_ns": block_values["clock_to_output"] * 1e9,
+        },
+        "window": {"replica_v": replica},
+        "fit": {"line_worst_error": worst, "up_zero_v": up_zero, "down_zero_v": down_zero,
+                "line_capacitance": line_values["line_capacitance"],
+                "pump_capacitance": block_values["pump_capacitance"]},
+    }
+
+
+MACROS = {
+    "bias": "BIAS_FIT", "clockin": "CLOCKIN_FIT", "delayline": "DELAYLINE_FIT",
+    "pfd": "PFD_FIT", "pump": "PUMP_FIT", "window": "WINDOW_FIT", "tapsample": "TAPSAMPLE_FIT",
+    "divider": "DIVIDER_FIT", "refloss": "REFLOSS_FIT", "edgedetect": "EDGEDETECT_FIT",
+    "combiner": "COMBINER_FIT", "dutybuffer": "DUTYBUFFER_FIT",
+    "clockselect": "CLOCKSELECT_FIT", "outbuf": "OUTBUF_FIT",
+}
+
+
+def include_text(parameters):
+    """The fit include: one macro of parameter overrides for each fitted block."""
+    lines = []
+    for block, values in parameters.items():
+        if block not in MACROS:
+            continue
+        for name, value in values.items():
+            if not math.isfinite(value):
+                raise FitError(f"{block}.{name} is not finite")
+        overrides = ", ".join(f".{name}({value:.9g})" for name, value in values.items())
+        lines.append(f"`define {MACROS[block]} {overrides}")
+    return "\n".join(lines) + "\n"
+
+
+def measure(header, netlist, vdd, workdir):
+    """Measure the blocks at the corner of header and netlist, and fit the model to them."""
+    workdir = Path(workdir)
+    line_path = workdir / "fit_line.sp"
+    line_path.write_text(line_deck(header, netlist, vdd))
+    names = ["replica_v", "line_capacitance"] + [
+        f"line_{band}_{int(round(overdrive * 1000))}" for band in BANDS
+        for overdrive in LINE_OVERDRIVES]
+    line_values = figures_from(run_ngspice(line_path, workdir), names)
+
+    blocks_path = workdir / "fit_blocks.sp"
+    blocks_path.write_text(blocks_deck(header, netlist, vdd, workdir))
+    block_values = figures_from(run_ngspice(blocks_path, workdir),
+                                ["pump_capacitance", "reset_overlap", "clock_to_output"])
+    up_sweep = read_sweep(workdir / "pump_currents.up")
+    down_sweep = read_sweep(workdir / "pump_currents.down")
+    return parameters_from(line_values, block_values, up_sweep, down_sweep)

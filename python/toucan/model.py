@@ -1,0 +1,132 @@
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+BENCH_TOP = "toucan_model_bench"
+
+
+class ModelError(Exception):
+    pass
+
+
+def source_files(root=ROOT):
+    """The logic's files in the order of rtl/files.f, then every model file."""
+    listing = Path(root) / "rtl" / "files.f"
+    if not listing.is_file():
+        raise ModelError(f"{listing} is missing, so the logic cannot be compiled")
+    rtl = [Path(root) / line.strip() for line in listing.read_text().splitlines()
+           if line.strip() and not line.strip().startswith("//")]
+    model = sorted((Path(root) / "model").glob("*.sv"))
+    missing = [str(path) for path in rtl + model if not path.is_file()]
+    if missing or not model:
+        raise ModelError(f"model sources missing: {', '.join(missing) or 'model/*.sv'}")
+    return rtl + model
+
+
+def compile_bench(workdir, include=None, name="model", forced_presets=0, forced_band=0,
+                  forced_preset_offset=0.0, stuck_attempts=0, root=ROOT):
+    """Compile the model bench; include is the text of fit.svh, or None for nominal parameters."""
+    workdir = Path(workdir)
+    output = workdir / f"{name}.vvp"
+    command = ["iverilog", "-g2012", "-o", str(output), "-s", BENCH_TOP,
+               f"-P{BENCH_TOP}.forced_presets={int(forced_presets)}",
+               f"-P{BENCH_TOP}.forced_band={int(forced_band)}",
+               f"-P{BENCH_TOP}.forced_preset_offset={float(forced_preset_offset):.6f}",
+               f"-P{BENCH_TOP}.stuck_attempts={int(stuck_attempts)}"]
+    if include is not None:
+        (workdir / "fit.svh").write_text(include)
+        command += ["-DTOUCAN_FIT", "-I", str(workdir)]
+    command += [str(path) for path in source_files(root)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ModelError(f"iverilog failed:\n{result.stderr[-3000:]}")
+    return output
+
+
+@dataclass
+class Run:
+    period: float = 0.0
+    reference: np.ndarray = field(default_factory=lambda: np.empty(0))
+    tap0: np.ndarray = field(default_factory=lambda: np.empty(0))
+    tap8: np.ndarray = field(default_factory=lambda: np.empty(0))
+    events: dict = field(default_factory=dict)
+    changes: dict = field(default_factory=dict)
+    trace: list = field(default_factory=list)
+    status: int = -1
+    random_resolutions: int = 0
+    finished: bool = False
+
+    def event(self, name):
+        if name not in self.events:
+            raise ModelError(f"the model run has no {name} event")
+        return self.events[name]
+
+    def rises(self, name, after=0.0):
+        """Times at which a logged level went high, after a time."""
+        return [time for time, value in self.changes.get(name, []) if value == 1 and time > after]
+
+
+def parse(text):
+    """A Run from the bench's printed lines; times in seconds."""
+    run = Run()
+    edges = {"reference": [], "tap0": [], "tap8": []}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        key = words[0]
+        try:
+            if key in edges:
+                edges[key].append(float(words[1]) * 1e-9)
+            elif key == "period_ns":
+                run.period = float(words[1]) * 1e-9
+            elif key in ("locked", "run"):
+                run.changes.setdefault(key, []).append((float(words[1]) * 1e-9, int(words[2])))
+            elif key == "clock":
+                run.trace.append((float(words[1]) * 1e-9, float(words[2]), int(words[3]),
+                                  words[4], int(words[5])))
+            elif key == "status":
+                run.status = int(words[1])
+            elif key == "random_resolutions":
+                run.random_resolutions = int(words[1])
+            elif key == "end":
+                run.finished = True
+                run.events[key] = float(words[1]) * 1e-9
+            elif key in ("reset_release", "start_band", "standby", "reentry", "phase_step",
+                         "period_step", "timeout"):
+                run.events[key] = float(words[1]) * 1e-9
+        except (IndexError, ValueError):
+            raise ModelError(f"line {number} of the model output is garbled: {line!r}") from None
+    if run.period <= 0:
+        raise ModelError("the model output gives no reference period")
+    run.reference, run.tap0, run.tap8 = (np.array(edges[k]) for k in ("reference", "tap0", "tap8"))
+    return run
+
+
+def run_bench(program, workdir, **plusargs):
+    command = ["vvp", "-n", str(program)] + [f"+{key}={value}" for key, value in plusargs.items()]
+    result = subprocess.run(command, cwd=workdir, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ModelError(f"vvp exited with {result.returncode}:\n{result.stderr[-2000:]}")
+    run = parse(result.stdout)
+    if "timeout" in run.events or not run.finished:
+        raise ModelError("the model run timed out before the bench finished")
+    return run
+
+
+def lock_time(run, start):
+    """Time from start to the first rise of locked after it."""
+    rises = run.rises("locked", after=start)
+    if not rises:
+        raise ModelError("the model never locked")
+    return rises[0] - start
+
+
+def restarts(run):
+    """Restarts from the status register, bits 7 to 5."""
+    if run.status < 0:
+        raise ModelError("the model run read no status")
+    return (run.status >> 5) & 7
