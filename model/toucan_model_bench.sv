@@ -72,6 +72,12 @@ module toucan_model_bench #(
   always @(locked) $display("locked %.6f %0d", $realtime, locked);
   always @(dut.run) $display("run %.6f %0d", $realtime, dut.run);
 
+`ifdef TOUCAN_STATE_TRACE
+  always @(posedge dut.logic_clock)
+    if (trace != 0)
+      $display("state %.6f %0d", $realtime, dut.logic_top.state);
+`endif
+
   always @(posedge dut.logic_clock)
     if (trace != 0)
       $display("clock %.6f %.6f %0d %0d%0d%0d%0d%0d %0d %b", $realtime, dut.control,
@@ -126,12 +132,13 @@ module toucan_model_bench #(
     end
 
     if (steps != 0) begin
+      // both steps are set inside a high phase, so the generator takes them at its next wait
       repeat (settle_cycles) @(posedge reference);
-      @(negedge reference);
+      #(period_ns * duty / 2.0);
       pending_delay_ns = phase_step_ns;
       $display("phase_step %.6f", $realtime);
       repeat (step_spacing) @(posedge reference);
-      @(negedge reference);
+      #(period_ns * duty / 2.0);
       next_period_ns = period_ns * (1.0 + period_step);
       $display("period_step %.6f", $realtime);
       repeat (step_spacing) @(posedge reference);

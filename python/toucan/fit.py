@@ -13,7 +13,7 @@ BANDS = (0, 1, 2)
 BAND_BITS = {0: (0, 0), 1: (1, 0), 2: (1, 1)}
 
 # overdrives above the replica at which the line is measured, across the window and a little past
-LINE_OVERDRIVES = (0.24, 0.3, 0.38, 0.5, 0.72)
+LINE_OVERDRIVES = (0.24, 0.27, 0.3, 0.38, 0.5, 0.6, 0.72)
 
 # pump currents are fitted inside the window, where the cascodes are saturated
 PUMP_FIT_LOW = 0.25
@@ -338,8 +338,8 @@ def fit_line(points):
 
     # a grid over vt and alpha, with fixed and scale of each band solved in closed form
     lowest = min(float(np.min(o)) for o, _ in data.values())
-    vts = np.arange(lowest - 0.8, lowest - 0.005, 0.0025)[:, None]
-    alphas = np.arange(0.5, 8.0001, 0.01)[None, :]
+    vts = np.arange(lowest - 1.5, lowest - 0.005, 0.0025)[:, None]
+    alphas = np.arange(0.5, 12.0001, 0.01)[None, :]
     total = np.zeros((vts.size, alphas.size))
     solutions = {}
     for band, (overdrives, delays) in data.items():
@@ -451,6 +451,24 @@ def include_text(parameters):
     return "\n".join(lines) + "\n"
 
 
+def parameters_from_include(text):
+    """The parameters dict back from the text of a fit include."""
+    blocks = {macro: block for block, macro in MACROS.items()}
+    parameters = {}
+    for line in text.splitlines():
+        match = re.match(r"`define\s+(\w+)\s+(.*)$", line.strip())
+        if not match or match.group(1) not in blocks:
+            raise FitError(f"not a line of a fit include: {line!r}")
+        pairs = re.findall(r"\.(\w+)\(([^)]*)\)", match.group(2))
+        try:
+            parameters[blocks[match.group(1)]] = {name: float(value) for name, value in pairs}
+        except ValueError:
+            raise FitError(f"a value that is not a number in {line!r}") from None
+    if not parameters:
+        raise FitError("the fit include holds no parameters")
+    return parameters
+
+
 def measure(header, netlist, vdd, workdir):
     """Measure the blocks at the corner of header and netlist, and fit the model to them."""
     workdir = Path(workdir)
@@ -468,3 +486,143 @@ def measure(header, netlist, vdd, workdir):
     up_sweep = read_sweep(workdir / "pump_currents.up")
     down_sweep = read_sweep(workdir / "pump_currents.down")
     return parameters_from(line_values, block_values, up_sweep, down_sweep)
+
+
+# model defaults and the loop at its lock points
+
+def model_defaults(block, root=ROOT):
+    """The real parameters of model/BLOCK.sv with their default (nominal typical) values."""
+    path = Path(root) / "model" / f"{block}.sv"
+    values = {}
+    for name, value in re.findall(r"parameter\s+real\s+(\w+)\s*=\s*([-+0-9.eE]+)",
+                                  path.read_text()):
+        values[name] = float(value)
+    if not values:
+        raise FitError(f"{path} has no real parameters")
+    return values
+
+
+def effective(parameters, block):
+    """Defaults of a block's model, overridden by what the fit measured."""
+    values = model_defaults(block)
+    values.update((parameters or {}).get(block, {}))
+    return values
+
+
+def lock_overdrive(line, band, period_ns):
+    """Overdrive above the replica at which the band's line delay is period_ns, or None."""
+    fixed = line[f"band{band}_fixed_ns"]
+    scale = line[f"band{band}_scale_ns"]
+    if period_ns <= fixed:
+        return None
+    return line["threshold_overdrive"] + (scale / (period_ns - fixed)) ** (1.0 / line["alpha"])
+
+
+def inside_window(window, overdrive, margin=0.0):
+    low = window["low_overdrive"] + window["hysteresis"] / 2 + margin
+    high = window["high_overdrive"] - window["hysteresis"] / 2 - margin
+    return overdrive is not None and low < overdrive < high
+
+
+def loop_gain(parameters, band, fref):
+    """Per-cycle gain g = Icp Kdl / C at the band's lock point, with the overdrive; None off the window."""
+    line = effective(parameters, "delayline")
+    pump = effective(parameters, "pump")
+    window = effective(parameters, "window")
+    overdrive = lock_overdrive(line, band, 1e9 / fref)
+    if not inside_window(window, overdrive):
+        return None
+    control = line["replica_v"] + overdrive
+    current = 0.5 * (pump["up_gain"] + pump["down_gain"]) * (control - pump["replica_v"]) \
+        / pump["resistance"]
+    slope = line["alpha"] * line[f"band{band}_scale_ns"] * 1e-9 \
+        / (overdrive - line["threshold_overdrive"]) ** (line["alpha"] + 1)
+    return current * slope / pump["capacitance"], overdrive
+
+
+def bandwidths(parameters, frefs):
+    """Rows of (fref, band, overdrive, gain, bandwidth in Hz) for every band that locks in the window."""
+    rows = []
+    for fref in frefs:
+        for band in BANDS:
+            point = loop_gain(parameters, band, fref)
+            if point is not None:
+                gain, overdrive = point
+                rows.append((fref, band, overdrive, gain, gain * fref / (2 * math.pi)))
+    missing = [fref for fref in frefs if not any(row[0] == fref for row in rows)]
+    if missing:
+        raise FitError(f"no band locks inside the window at {', '.join(f'{f / 1e6:g}' for f in missing)} MHz")
+    return rows
+
+
+# a harmonic is forced with a preset this many periods long, beyond two and short of three
+HARMONIC_PRESET_PERIODS = 2.3
+
+
+def harmonic_plan(parameters, fref):
+    """Band and preset offset that force a lock at two periods, or None where no band allows one.
+
+    The band must hold its two-period lock point inside the window, and the band below must
+    lock at one period, so the restart one band lower can succeed.
+    """
+    line = effective(parameters, "delayline")
+    window = effective(parameters, "window")
+    period_ns = 1e9 / fref
+    for band in (2, 1):
+        harmonic = lock_overdrive(line, band, 2 * period_ns)
+        preset = lock_overdrive(line, band, HARMONIC_PRESET_PERIODS * period_ns)
+        below = lock_overdrive(line, band - 1, period_ns)
+        if (inside_window(window, harmonic, 0.01) and inside_window(window, preset, 0.005)
+                and inside_window(window, below)):
+            return band, preset - window["preset_overdrive"]
+    return None
+
+
+def model_steps(parameters=None, workdir=None, fref=200e6):
+    """Run the model through a reference phase step and a period step, and return its phase errors.
+
+    The model starts from reset at fref, with the parameters fitted by measure() (a dict by
+    block, as it returns) or its nominal parameters when parameters is None. Once locked with
+    run high, and 40 reference cycles later, every reference edge is delayed by 0.5 ns, and 60
+    cycles after that the reference period grows by 1% for 60 more cycles. workdir holds
+    fit.svh and the compiled bench (a temporary folder when None).
+
+    Returns a dict, every time in seconds:
+      period        reference period before the steps
+      band          band the logic chose
+      times, errors tap 0 rising edges after lock, and at each the phase error: the tap 8 edge
+                    nearest to it less its time (tap 8 edge less one period after the tap 0 edge
+                    that launched it), positive when tap 8 is late
+      phase_index   index into times of the first cycle that sees the phase step (its spike)
+      period_index  index into times of the first cycle that sees the period step, the tap 0
+                    edge that ends the first lengthened reference period
+
+    Example: steps = model_steps(parameters, workdir); tail = steps["errors"][
+    steps["phase_index"] + 1 : steps["phase_index"] + 50].
+    """
+    import tempfile
+
+    from toucan import edges, model
+
+    if workdir is None:
+        workdir = tempfile.mkdtemp(prefix="toucan_model_")
+    include = include_text(parameters) if parameters else None
+    program = model.compile_bench(workdir, include, name="steps")
+    run = model.run_bench(program, workdir, fref_mhz=fref / 1e6, steps=1, stop_ns=20000)
+    locked = run.rises("run")
+    if not locked:
+        raise model.ModelError("the model never raised run before the steps")
+    times, errors = edges.phase_errors(run.tap0, run.tap8)
+    after = times > locked[0]
+    times, errors = times[after], errors[after]
+    phase_edge = run.reference[run.reference > run.event("phase_step")][0]
+    period_edge = run.reference[run.reference > run.event("period_step")][0]
+    return {
+        "period": run.period,
+        "band": (run.status >> 3) & 3,
+        "times": times,
+        "errors": errors,
+        "phase_index": int(np.searchsorted(times, phase_edge)),
+        # the tap 0 edge launched at the first long period is still paired with the last short one
+        "period_index": int(np.searchsorted(times, period_edge)) + 1,
+    }

@@ -27,7 +27,7 @@ def source_files(root=ROOT):
 
 
 def compile_bench(workdir, include=None, name="model", forced_presets=0, forced_band=0,
-                  forced_preset_offset=0.0, stuck_attempts=0, root=ROOT):
+                  forced_preset_offset=0.0, stuck_attempts=0, state_trace=False, root=ROOT):
     """Compile the model bench; include is the text of fit.svh, or None for nominal parameters."""
     workdir = Path(workdir)
     output = workdir / f"{name}.vvp"
@@ -36,6 +36,8 @@ def compile_bench(workdir, include=None, name="model", forced_presets=0, forced_
                f"-P{BENCH_TOP}.forced_band={int(forced_band)}",
                f"-P{BENCH_TOP}.forced_preset_offset={float(forced_preset_offset):.6f}",
                f"-P{BENCH_TOP}.stuck_attempts={int(stuck_attempts)}"]
+    if state_trace:
+        command.append("-DTOUCAN_STATE_TRACE")
     if include is not None:
         (workdir / "fit.svh").write_text(include)
         command += ["-DTOUCAN_FIT", "-I", str(workdir)]
@@ -55,6 +57,7 @@ class Run:
     events: dict = field(default_factory=dict)
     changes: dict = field(default_factory=dict)
     trace: list = field(default_factory=list)
+    states: list = field(default_factory=list)
     status: int = -1
     random_resolutions: int = 0
     finished: bool = False
@@ -88,6 +91,8 @@ def parse(text):
             elif key == "clock":
                 run.trace.append((float(words[1]) * 1e-9, float(words[2]), int(words[3]),
                                   words[4], int(words[5])))
+            elif key == "state":
+                run.states.append((float(words[1]) * 1e-9, int(words[2])))
             elif key == "status":
                 run.status = int(words[1])
             elif key == "random_resolutions":

@@ -1,5 +1,6 @@
 import csv
 import sys
+from pathlib import Path
 
 import matplotlib
 
@@ -51,8 +52,59 @@ def tuning(csv_path, png_path):
     figure.savefig(png_path, dpi=90)
 
 
+STATE_NAMES = ("reset", "preset", "track", "check", "locked", "failed")
+
+
+def model_lock(include_path, png_path):
+    """Lock from reset at 200 MHz in the model with its forced false-lock restart."""
+    import tempfile
+
+    from toucan import fit, model
+
+    parameters = fit.parameters_from_include(Path(include_path).read_text())
+    include = fit.include_text(parameters)
+    workdir = tempfile.mkdtemp(prefix="toucan_plot_")
+    plan = fit.harmonic_plan(parameters, 200e6)
+    if plan is None:
+        program = model.compile_bench(workdir, include, stuck_attempts=1, state_trace=True)
+        run = model.run_bench(program, workdir, trace=1)
+        forced = "stuck line on the first attempt"
+    else:
+        band, offset = plan
+        program = model.compile_bench(workdir, include, forced_presets=1, forced_band=band,
+                                      forced_preset_offset=offset, state_trace=True)
+        run = model.run_bench(program, workdir, trace=1, start_band=band)
+        forced = f"first preset in band {band} beyond two periods"
+
+    times = np.array([row[0] for row in run.trace]) * 1e9
+    control = np.array([row[1] for row in run.trace])
+    bands = np.array([row[2] for row in run.trace])
+    state_times = np.array([row[0] for row in run.states]) * 1e9
+    states = np.array([row[1] for row in run.states])
+    window = fit.effective(parameters, "window")
+
+    figure, (top, middle, bottom) = plt.subplots(3, 1, sharex=True, figsize=(7, 6),
+                                                 gridspec_kw={"height_ratios": [3, 1, 2]})
+    top.plot(times, control)
+    for overdrive in (window["low_overdrive"], window["high_overdrive"]):
+        top.axhline(window["replica_v"] + overdrive, color="grey", linestyle="--", linewidth=0.8)
+    top.set_ylabel("control (V)")
+    middle.step(times, bands, where="post")
+    middle.set_ylabel("band")
+    middle.set_yticks([0, 1, 2])
+    bottom.step(state_times, states, where="post")
+    bottom.set_yticks(range(len(STATE_NAMES)))
+    bottom.set_yticklabels(STATE_NAMES)
+    bottom.set_xlabel("time from power-up (ns)")
+    for axis in (top, middle, bottom):
+        axis.grid(True, alpha=0.3)
+    top.set_title(f"Model lock from reset, 200 MHz, parameters fitted at typical\n({forced})")
+    figure.tight_layout()
+    figure.savefig(png_path, dpi=90)
+
+
 if __name__ == "__main__":
-    kinds = {"lock": lock_transient, "tuning": tuning}
+    kinds = {"lock": lock_transient, "tuning": tuning, "model-lock": model_lock}
     if len(sys.argv) != 4 or sys.argv[1] not in kinds:
-        raise SystemExit("usage: python -m toucan.plots lock|tuning INPUT OUTPUT.png")
+        raise SystemExit("usage: python -m toucan.plots lock|tuning|model-lock INPUT OUTPUT.png")
     kinds[sys.argv[1]](sys.argv[2], sys.argv[3])

@@ -1,0 +1,109 @@
+#!/usr/bin/env python3
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from toucan import edges, fit, model
+
+FREF = 200e6
+BANDWIDTH_FREFS = (160e6, 200e6, 240e6)
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        sys.exit(f"model: {name} is not set; run this bench through signoff")
+    return value
+
+
+def forced_restart_run(parameters, include, workdir):
+    """Lock from reset at 200 MHz with one false-lock restart forced, and how it was forced."""
+    plan = fit.harmonic_plan(parameters, FREF)
+    if plan is not None:
+        # the search starts in the plan's band from the band register and a restart command,
+        # and its first preset lands beyond two periods, so check finds the harmonic
+        band, offset = plan
+        program = model.compile_bench(workdir, include, name="forced", forced_presets=1,
+                                      forced_band=band, forced_preset_offset=offset)
+        run = model.run_bench(program, workdir, fref_mhz=FREF / 1e6, start_band=band)
+        return run, {"forced_harmonic_band": band, "forced_preset_offset_v": offset}
+
+    # no band holds a two-period lock inside the window here, so the first attempt
+    # gets a stuck line, which the check also restarts
+    program = model.compile_bench(workdir, include, name="forced", stuck_attempts=1)
+    run = model.run_bench(program, workdir, fref_mhz=FREF / 1e6)
+    return run, {"forced_harmonic_band": -1}
+
+
+def main():
+    header = env("SIGNOFF_HEADER")
+    netlist = env("SIGNOFF_NETLIST")
+    workdir = Path(env("SIGNOFF_DIR"))
+    vdd = float(env("SIGNOFF_VDD"))
+    fref = os.environ.get("SIGNOFF_FREF")
+
+    try:
+        parameters = fit.measure(header, netlist, vdd, workdir)
+        include = fit.include_text(parameters)
+        figures = {}
+
+        if fref:
+            # lock at the ends of the range, with nothing forced
+            program = model.compile_bench(workdir, include, name="plain")
+            run = model.run_bench(program, workdir, fref_mhz=float(fref) / 1e6)
+            figures["plain_lock_ns"] = model.lock_time(run, run.event("reset_release")) * 1e9
+            figures["plain_restarts"] = model.restarts(run)
+            figures["plain_band"] = (run.status >> 3) & 3
+        else:
+            run, forcing = forced_restart_run(parameters, include, workdir)
+            figures["lock_ns"] = model.lock_time(run, run.event("reset_release")) * 1e9
+            figures["restarts"] = model.restarts(run)
+            figures["lock_band"] = (run.status >> 3) & 3
+            figures.update(forcing)
+
+            program = model.compile_bench(workdir, include, name="plain")
+            run = model.run_bench(program, workdir, fref_mhz=FREF / 1e6, reentry=1,
+                                  stop_ns=10000)
+            figures["reentry_ns"] = model.lock_time(run, run.event("reentry")) * 1e9
+
+            # bandwidth from the per-cycle gain at every lock point inside the window
+            rows = fit.bandwidths(parameters, BANDWIDTH_FREFS)
+            for fref_row, band, overdrive, gain, bandwidth in rows:
+                figures[f"bandwidth_{fref_row / 1e6:.0f}_band{band}_mhz"] = bandwidth / 1e6
+            figures["bandwidth_min_mhz"] = edges.worst([row[4] for row in rows], "min") / 1e6
+            figures["bandwidth_max_mhz"] = edges.worst([row[4] for row in rows], "max") / 1e6
+
+            # the model's own decay after the period step, as a check on the gain
+            steps = fit.model_steps(parameters, workdir, FREF)
+            start = steps["period_index"]
+            rate = edges.decay_rate(steps["times"][start:start + 50],
+                                    steps["errors"][start:start + 50])
+            figures["bandwidth_step_mhz"] = rate / (2 * np.pi) / 1e6
+            figures["step_band"] = steps["band"]
+
+        line = parameters["delayline"]
+        pump = parameters["pump"]
+        figures.update({
+            "replica_v": line["replica_v"],
+            "line_alpha": line["alpha"],
+            "line_threshold_overdrive_v": line["threshold_overdrive"],
+            "line_fit_error_pct": parameters["fit"]["line_worst_error"] * 100,
+            "pump_resistance_kohm": pump["resistance"] / 1e3,
+            "pump_up_down_ratio": pump["up_gain"] / pump["down_gain"],
+            "loop_capacitance_pf": pump["capacitance"] * 1e12,
+            "reset_overlap_ps": parameters["pfd"]["reset_delay_ns"] * 1e3,
+        })
+    except (fit.FitError, model.ModelError, edges.MeasurementError) as error:
+        sys.exit(f"model: {error}")
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,186 @@
+import math
+
+import numpy as np
+import pytest
+
+from toucan import fit
+
+OVERDRIVES = np.array(fit.LINE_OVERDRIVES)
+KNOWN = {"vt": 0.08, "alpha": 1.7, 0: (2.5, 0.13), 1: (3.3, 0.26), 2: (3.7, 0.33)}
+
+
+def known_points(vt=KNOWN["vt"], alpha=KNOWN["alpha"]):
+    return {band: (OVERDRIVES, fit.line_model(OVERDRIVES, vt, alpha, *KNOWN[band]))
+            for band in fit.BANDS}
+
+
+# line fit
+
+def test_line_fit_recovers_known_curve():
+    vt, alpha, bands, worst = fit.fit_line(known_points())
+
+    assert vt == pytest.approx(0.08, abs=0.005)
+    assert alpha == pytest.approx(1.7, abs=0.02)
+    for band in fit.BANDS:
+        assert bands[band][0] == pytest.approx(KNOWN[band][0], rel=0.01)
+        assert bands[band][1] == pytest.approx(KNOWN[band][1], rel=0.03)
+    assert worst < 1e-3
+
+
+def test_line_fit_keeps_the_band_order():
+    points = known_points()
+    points[0], points[2] = points[2], points[0]
+
+    _, _, bands, _ = fit.fit_line(points)
+
+    assert bands[0][0] == pytest.approx(3.7, rel=0.01)
+    assert bands[2][0] == pytest.approx(2.5, rel=0.01)
+
+
+def test_line_fit_refuses_a_delay_rising_with_control():
+    points = known_points()
+    points[1] = (OVERDRIVES, points[1][1][::-1])
+
+    with pytest.raises(fit.FitError, match="band 1"):
+        fit.fit_line(points)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda d: d[:2],
+    lambda d: np.where(np.arange(d.size) == 3, np.nan, d),
+    lambda d: -d,
+])
+def test_line_fit_refuses_garbled_delays(garble):
+    points = known_points()
+    overdrives, delays = points[2]
+    garbled = garble(delays)
+    points[2] = (overdrives[:garbled.size], garbled)
+
+    with pytest.raises(fit.FitError):
+        fit.fit_line(points)
+
+
+def test_line_fit_refuses_no_points():
+    with pytest.raises(fit.FitError):
+        fit.fit_line({})
+
+
+# pump current
+
+def test_current_fit_known_slope_and_zero():
+    controls = np.linspace(0.5, 1.5, 41)
+    currents = (controls - 0.53) / 16e3
+    currents[controls > 1.3] *= 3
+
+    slope, zero = fit.fit_current(controls, currents, 0.78, 1.23)
+
+    assert 1 / slope == pytest.approx(16e3, rel=1e-6)
+    assert zero == pytest.approx(0.53, abs=1e-6)
+
+
+def test_current_fit_refuses_a_current_of_the_wrong_sign():
+    controls = np.linspace(0.5, 1.5, 41)
+
+    with pytest.raises(fit.FitError, match="does not rise"):
+        fit.fit_current(controls, -(controls - 0.53) / 16e3, 0.78, 1.23)
+
+
+def test_current_fit_refuses_too_few_points_in_the_window():
+    with pytest.raises(fit.FitError, match="fewer than 3"):
+        fit.fit_current([0.5, 0.9, 1.4], [1e-6, 2e-5, 5e-5], 0.78, 1.23)
+
+
+# simulation output
+
+def test_figures_from_known_text():
+    text = "noise\nline_0_240 = 7.83132E-09\nreset_overlap = 1.8e-10\n"
+
+    values = fit.figures_from(text, ["line_0_240", "reset_overlap"])
+
+    assert values == {"line_0_240": 7.83132e-9, "reset_overlap": 1.8e-10}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("line_0_240 = 7e-9\n", "missing"),
+    ("line_0_240 = 7e-9\nreset_overlap = failed\n", "not a number"),
+    ("line_0_240 = nan\nreset_overlap = 1e-10\n", "not finite"),
+    ("", "missing"),
+])
+def test_figures_from_refuses_missing_or_failed_values(text, message):
+    with pytest.raises(fit.FitError, match=message):
+        fit.figures_from(text, ["line_0_240", "reset_overlap"])
+
+
+def test_sweep_file_must_hold_enough_rows(tmp_path):
+    path = tmp_path / "sweep.up"
+    path.write_text(" 0.3 0.3 1e-12\n 0.4 0.4 2e-12\n")
+
+    with pytest.raises(fit.FitError, match="at least 5"):
+        fit.read_sweep(path)
+    with pytest.raises(fit.FitError):
+        fit.read_sweep(tmp_path / "absent.up")
+
+
+def test_ports_by_name_with_continuation():
+    netlist = ".subckt delayline vdd vss enable gate in control\n+ band1 band2 tap0\nx1 a b c\n.ends\n"
+
+    ports = fit.subckt_ports(netlist, "delayline")
+    line = fit.instance("line", "delayline", ports,
+                        {p: f"n_{p}" for p in reversed(ports)})
+
+    assert ports == ["vdd", "vss", "enable", "gate", "in", "control", "band1", "band2", "tap0"]
+    assert line.split()[1:4] == ["n_vdd", "n_vss", "n_enable"]
+    with pytest.raises(fit.FitError, match="no connection for port tap0"):
+        fit.instance("line", "delayline", ports, {p: p for p in ports[:-1]})
+    with pytest.raises(fit.FitError, match="no subcircuit"):
+        fit.subckt_ports(netlist, "window")
+
+
+# parameters and the loop
+
+def test_include_text_writes_one_macro_a_block():
+    text = fit.include_text({"pump": {"resistance": 16e3, "capacitance": 4e-12},
+                             "fit": {"line_worst_error": 0.01}})
+
+    assert text == "`define PUMP_FIT .resistance(16000), .capacitance(4e-12)\n"
+    with pytest.raises(fit.FitError, match="not finite"):
+        fit.include_text({"pump": {"resistance": math.inf}})
+
+
+def test_loop_gain_known_answer():
+    parameters = {
+        "delayline": {"replica_v": 0.5, "threshold_overdrive": 0.0, "alpha": 2.0,
+                      "band0_fixed_ns": 1.0, "band0_scale_ns": 0.64},
+        "pump": {"replica_v": 0.5, "resistance": 16e3, "capacitance": 4e-12,
+                 "up_gain": 1.0, "down_gain": 1.0},
+        "window": {"replica_v": 0.5},
+    }
+
+    # 5 ns locks at 0.4 V of overdrive, Kdl = 2 * 0.64 / 0.4^3 = 20 ns/V, Icp = 25 uA
+    gain, overdrive = fit.loop_gain(parameters, 0, 200e6)
+
+    assert overdrive == pytest.approx(0.4, abs=1e-9)
+    assert gain == pytest.approx(25e-6 * 20e-9 / 4e-12, rel=1e-9)
+
+
+def test_bandwidths_skip_bands_that_lock_off_the_window():
+    rows = fit.bandwidths(None, [200e6])
+    bands = [row[1] for row in rows]
+
+    assert bands == sorted(set(bands))
+    for fref, band, overdrive, gain, bandwidth in rows:
+        assert 0.255 < overdrive < 0.695
+        assert bandwidth == pytest.approx(gain * fref / (2 * math.pi))
+
+
+def test_harmonic_plan_presets_beyond_two_periods():
+    band, offset = fit.harmonic_plan(None, 200e6)
+    line = fit.effective(None, "delayline")
+    window = fit.effective(None, "window")
+    overdrive = window["preset_overdrive"] + offset
+
+    delay = fit.line_model(overdrive, line["threshold_overdrive"], line["alpha"],
+                           line[f"band{band}_fixed_ns"], line[f"band{band}_scale_ns"])
+
+    assert band in (1, 2)
+    assert delay == pytest.approx(2.3 * 5.0, rel=1e-6)

@@ -1,0 +1,79 @@
+import shutil
+
+import numpy as np
+import pytest
+
+from toucan import edges, fit, model
+
+OUTPUT = """\
+period_ns 5.000000
+locked 1.000000 0
+reset_release 20.000000
+reference 2.500000
+tap0 3.700000
+tap8 8.650000
+locked 700.000000 1
+run 1980.000000 1
+status 41
+end 2100.000000
+"""
+
+needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
+
+
+def test_parse_known_output():
+    run = model.parse(OUTPUT)
+
+    assert run.period == pytest.approx(5e-9)
+    assert run.tap8 == pytest.approx([8.65e-9])
+    assert model.lock_time(run, run.event("reset_release")) == pytest.approx(680e-9)
+    assert model.restarts(run) == 1
+    assert (run.status >> 3) & 3 == 1
+
+
+@pytest.mark.parametrize("text, message", [
+    (OUTPUT.replace("tap8 8.650000", "tap8 8.6x"), "garbled"),
+    (OUTPUT.replace("period_ns 5.000000\n", ""), "no reference period"),
+    ("", "no reference period"),
+])
+def test_parse_refuses_garbled_output(text, message):
+    with pytest.raises(model.ModelError, match=message):
+        model.parse(text)
+
+
+def test_lock_time_and_restarts_need_their_events():
+    run = model.parse(OUTPUT.replace("locked 700.000000 1\n", "").replace("status 41\n", ""))
+
+    with pytest.raises(model.ModelError, match="never locked"):
+        model.lock_time(run, run.event("reset_release"))
+    with pytest.raises(model.ModelError, match="no status"):
+        model.restarts(run)
+    with pytest.raises(model.ModelError, match="no standby"):
+        run.event("standby")
+
+
+@needs_icarus
+def test_nominal_model_locks_at_the_predicted_point(tmp_path):
+    program = model.compile_bench(tmp_path)
+    run = model.run_bench(program, tmp_path, trace=1)
+
+    line = fit.effective(None, "delayline")
+    overdrive = fit.lock_overdrive(line, 0, 5.0)
+    control = [row[1] for row in run.trace if row[0] < run.rises("run")[0]][-1]
+    times, errors = edges.phase_errors(run.tap0, run.tap8)
+
+    assert model.restarts(run) == 0
+    assert (run.status >> 3) & 3 == 0
+    assert control == pytest.approx(line["replica_v"] + overdrive, abs=2e-3)
+    assert abs(np.mean(errors[-20:])) < 5e-12
+
+
+@needs_icarus
+def test_model_steps_give_the_spike_and_the_period_error(tmp_path):
+    steps = fit.model_steps(None, tmp_path)
+    phase, period = steps["phase_index"], steps["period_index"]
+
+    assert steps["errors"][phase] == pytest.approx(-0.5e-9, abs=10e-12)
+    assert steps["errors"][phase + 1] > 0
+    assert steps["errors"][period] == pytest.approx(-0.01 * steps["period"], rel=0.05)
+    assert abs(steps["errors"][period + 30]) < 0.2 * abs(steps["errors"][period])
