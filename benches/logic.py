@@ -19,26 +19,29 @@ DIRECTED_CASES = [
     "patterns", "check_timeout", "lock_and_loss", "watchdog", "registers_every_state",
 ]
 
-# cases closed around the model: name, presets moved by the bench, offset of those presets in V
+# cases closed around the model, with the model's knobs each one sets
 LOOP_CASES = [
-    ("lock_160", 0, 0.0),
-    ("lock_200", 0, 0.0),
-    ("lock_240", 0, 0.0),
-    ("duty_40_at_160", 0, 0.0),
-    ("duty_60_at_160", 0, 0.0),
-    ("duty_40_at_240", 0, 0.0),
-    ("duty_60_at_240", 0, 0.0),
-    ("lock_range", 0, 0.0),
-    ("harmonic_two_periods", 2, -0.3),
-    ("harmonic_three_periods", 2, -0.335),
-    ("stuck_line", 0, 0.0),
-    ("search_below_every_band", 0, 0.0),
-    ("search_above_every_band", 0, 0.0),
-    ("override_failed", 0, 0.0),
-    ("reference_lost_1us", 0, 0.0),
-    ("reference_lost_100ns", 0, 0.0),
-    ("mode_changes", 0, 0.0),
-    ("standby_reentry", 0, 0.0),
+    ("lock_160", {}),
+    ("lock_200", {}),
+    ("lock_240", {}),
+    ("duty_40_at_160", {}),
+    ("duty_60_at_160", {}),
+    ("duty_40_at_240", {}),
+    ("duty_60_at_240", {}),
+    ("lock_range", {}),
+    ("harmonic_two_periods",
+     {"forced_presets": 1, "forced_band": 2, "forced_preset_offset": -0.3}),
+    ("harmonic_three_periods",
+     {"forced_presets": 1, "forced_band": 2, "forced_preset_offset": -0.335}),
+    ("stuck_line", {"stuck_attempts": 4}),
+    ("broken_line", {}),
+    ("search_below_every_band", {}),
+    ("search_above_every_band", {}),
+    ("override_failed", {}),
+    ("reference_lost_1us", {}),
+    ("reference_lost_100ns", {}),
+    ("mode_changes", {}),
+    ("standby_reentry", {}),
 ]
 
 CASE_LINE = re.compile(r"^case (\w+): (start|pass|FAIL)\b(.*)$")
@@ -245,17 +248,15 @@ def main():
 
     # cases around the model
     images = {}
-    for name, presets, offset in LOOP_CASES:
+    for name, knobs in LOOP_CASES:
         cases += 1
-        key = (presets, offset)
+        key = tuple(sorted(knobs.items()))
         if key not in images:
             try:
                 sources = rtl + model_files() + [BENCH / "toucan_logic_checker.sv",
                                                  BENCH / "loop_bench.sv"]
-                images[key] = compile_bench(
-                    workdir, "loop_bench", sources,
-                    {"forced_presets": presets, "forced_preset_offset": offset},
-                    f"loop_bench_{len(images)}.vvp")
+                images[key] = compile_bench(workdir, "loop_bench", sources, knobs,
+                                            f"loop_bench_{len(images)}.vvp")
             except (OSError, ToolFailure) as error:
                 print(f"loop: FAIL {error}")
                 images[key] = None

@@ -4,7 +4,9 @@ import toucan_pkg::*;
 
 module loop_bench #(
   parameter integer forced_presets = 0,
-  parameter real    forced_preset_offset = 0.0
+  parameter integer forced_band = 0,
+  parameter real    forced_preset_offset = 0.0,
+  parameter integer stuck_attempts = 0
 );
 
   logic       reference = 1'b0;
@@ -24,7 +26,8 @@ module loop_bench #(
   int    checks = 0;
 
   toucan_model #(
-    .forced_presets(forced_presets), .forced_preset_offset(forced_preset_offset)
+    .forced_presets(forced_presets), .forced_band(forced_band),
+    .forced_preset_offset(forced_preset_offset), .stuck_attempts(stuck_attempts)
   ) model (
     .reference, .reset_b, .request, .write, .address, .write_data, .acknowledge, .read_data,
     .spine, .locked, .reference_lost
@@ -453,7 +456,7 @@ module loop_bench #(
         end
     end
 
-    // The model's first two presets are moved down by the bench's offset, so after the first
+    // The model moves the first preset in band 2 down by the bench's offset, so after the first
     // lock a restart in band 2 starts the line beyond two (or three) periods.
     else if (name == "harmonic_two_periods" || name == "harmonic_three_periods") begin
       if (name == "harmonic_two_periods")
@@ -480,21 +483,32 @@ module loop_bench #(
         check_lock_quality("after_harmonic", 1'b1);
     end
 
+    // The model's line passes no edge through the first four openings of the gate, so the
+    // taps stay constant and the check restarts in band 0 until the fourth restart fails.
+    else if (name == "stuck_line") begin
+      start(5.0, 0.5);
+      expect_failed("stuck", 10000.0);
+      check("stuck_restarts_in_band", exit_list() == "check@0 check@0 check@0 check@0",
+            $sformatf("exits %s, decisions %s", exit_list(), decision_list()));
+      check("stuck_never_locked", locked_at < 0.0);
+      check_status("stuck", 1'b0, 1'b1, -1, 4);
+    end
+
     // A line broken after stage 3, forced by the bench, never locks. The model's pump moves only
     // on detector edges, so it holds control and the check restarts in band 0 until failed.
-    else if (name == "stuck_line") begin
+    else if (name == "broken_line") begin
       start(5.0, 0.5);
       #5;
       force model.line.node[3] = 1'b0;
-      expect_failed("stuck", 10000.0);
+      expect_failed("broken", 10000.0);
       in_band = exits.size() > 0;
       foreach (exits[i])
         if (exits[i].substr(exits[i].len() - 2, exits[i].len() - 1) != "@0")
           in_band = 1'b0;
-      check("stuck_stays_in_band", in_band,
+      check("broken_stays_in_band", in_band,
             $sformatf("exits %s, decisions %s", exit_list(), decision_list()));
-      check("stuck_never_locked", locked_at < 0.0);
-      check_status("stuck", 1'b0, 1'b1, -1, 0);
+      check("broken_never_locked", locked_at < 0.0);
+      check_status("broken", 1'b0, 1'b1, -1, 0);
       release model.line.node[3];
     end
 

@@ -134,7 +134,7 @@ the window filter, the override in both directions and on a harmonic, every patt
 fourth restart, the check timeout, lock and both ways of losing it with the 64 settling clocks
 counted exactly, four watchdog restarts, and register writes landing in every state.
 
-Eighteen cases close the loop around the real-number model (model/) at its nominal tt
+Nineteen cases close the loop around the real-number model (model/) at its nominal tt
 parameters. The model is not fitted here.
 
 | Case | Shows |
@@ -142,8 +142,9 @@ parameters. The model is not fitted here.
 | lock_160, lock_200, lock_240 | lock from reset, one period of line delay, spine at twice the reference with 45 to 55% duty, status |
 | duty_40_at_160, duty_60_at_160, duty_40_at_240, duty_60_at_240 | the same at both ends of the reference duty range |
 | lock_range | 160 to 240 MHz in 20 MHz steps at 40, 50 and 60% duty, each point entered from standby with a restart in band 0 |
-| harmonic_two_periods, harmonic_three_periods | after a first lock, a restart in band 2 with the model's first two presets moved 0.3 V (0.335 V at 240 MHz) below the preset level, so the line starts beyond two (three) periods. The check reads 1010 (1100 with taps 2 and 6 at 1 and 0), restarts one band lower and locks at one period |
-| stuck_line | the bench forces stage 3 of the model's line low. The check restarts in band 0 until the fourth restart fails the search, with the pump held and status set |
+| harmonic_two_periods, harmonic_three_periods | after a first lock, a restart in band 2 with the model's first preset in band 2 moved 0.3 V (0.335 V at 240 MHz) below the preset level, so the line starts beyond two (three) periods. The check reads 1010 (1100 with taps 2 and 6 at 1 and 0), restarts one band lower and locks at one period |
+| stuck_line | the model's line passes no edge through the first four openings of the gate. The check reads 0000, restarts in band 0 three times, and the fourth restart fails the search with the pump held and status set |
+| broken_line | the bench forces stage 3 of the model's line low. The search stays in band 0 and fails without a lock |
 | search_below_every_band | a 50 MHz reference: below in bands 0, 1 and 2, then failed with the pump held and status set |
 | search_above_every_band | a 400 MHz reference: above in band 0, failed. Then 330 MHz and a restart in band 2: above in bands 2 and 1, lock in band 0 |
 | override_failed | 240 MHz with band 2 under the override: above turns into failed. Without the override the search steps down and locks |
@@ -152,7 +153,7 @@ parameters. The model is not fitted here.
 | standby_reentry | band 2 kept from 160 MHz, the reference raised to 240 MHz in standby, re-entry through reset and preset in band 2, above, lock in band 1 |
 
 Results of `signoff sim signoff/toucan.toml logic --out build/logic` on this tree (model,
-nominal tt parameters): failures 0, cases 27, reset_unknown_outputs 0. Lock times from reset
+nominal tt parameters): failures 0, cases 28, reset_unknown_outputs 0. Lock times from reset
 release in the same run:
 
 | Case | locked rises | run rises |
