@@ -178,3 +178,25 @@ def test_reset_test_counts_a_planted_unknown(tmp_path):
     assert text.count(planted) == 1
     stage.write_text(text.replace(planted, ""))
     assert reset_count(tmp_path, rtl) == 1
+
+
+def test_checker_catches_a_band_change_with_the_spine_live(tmp_path):
+    bench = load_bench()
+    rtl = tmp_path / "rtl"
+    shutil.copytree(ROOT / "rtl", rtl)
+    stage = rtl / "toucan_output_stage.sv"
+    text = stage.read_text()
+    # the band bits skip the extra flop, so they move with run instead of a clock after it
+    for bit, decode in (("band1", "band != 2'd0"), ("band2", "band == 2'd2")):
+        line = f"      loop_{bit}               <= loop_{bit}_early;\n"
+        assert text.count(line) == 1
+        text = text.replace(line, f"      loop_{bit}               <= ({decode});\n")
+    stage.write_text(text)
+    sources = bench.rtl_files(rtl) + bench.model_files() + [
+        ROOT / "benches" / "logic" / "toucan_logic_checker.sv",
+        ROOT / "benches" / "logic" / "loop_bench.sv"]
+    image = bench.compile_bench(tmp_path, "loop_bench", sources,
+                                {"forced_presets": 1, "forced_band": 2,
+                                 "forced_preset_offset": -0.3}, "loop_bench.vvp")
+    failures = bench.run_case(tmp_path, image, "harmonic_two_periods")
+    assert any("spine_released_first" in failure for failure in failures)
