@@ -79,9 +79,9 @@ From any state, the synchronised lost, a restart command or standby leads to res
 
 The host raises request with address, write and write_data held. The logic synchronises request,
 performs the access on the third clock edge, raises acknowledge, and drops it once the
-synchronised request has fallen. read_data holds the value read until the next access, and a write returns the
-register's value from before the write. The port does not answer while the reference is
-stopped, because the logic clock stops with it.
+synchronised request has fallen. read_data holds the value read until the next access, and a
+write returns the register's value from before the write. The port does not answer while the
+reference is stopped, because the logic clock stops with it.
 
 ## Behaviour where the state table is silent
 
@@ -91,8 +91,8 @@ stopped, because the logic clock stops with it.
 - Status bit 2 and the reference_lost pin are set by the loss and stay high until the next lock
   or restart command, so a host that reads status after the reference has returned still sees
   it. The restart count runs from chip reset or the last restart command and saturates at 7.
-- lost forces sense_spine low as well as the outputs the interface names, so the duty sense is
-  back on the monostable whenever run is forced low.
+- lost forces sense_spine low along with pfd_clear, pump_hold, duty_enable, run, locked and
+  reference_lost, so the duty sense is back on the monostable whenever run is forced low.
 - Every preset holds pfd_enable low for its first clock. The detector's enable flop is reset on
   every attempt and is released again by the first tap-0 edge after the gate opens (failure note
   "Detector not re-armed on a restart").
