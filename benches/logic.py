@@ -42,6 +42,7 @@ LOOP_CASES = [
     ("reference_lost_100ns", {}),
     ("mode_changes", {}),
     ("standby_reentry", {}),
+    ("random_host", {}),
 ]
 
 CASE_LINE = re.compile(r"^case (\w+): (start|pass|FAIL)\b(.*)$")

@@ -591,6 +591,31 @@ module loop_bench #(
       $display("presets %s", preset_list());
     end
 
+    // Random host traffic with a fixed seed: mode, band and restart writes at random moments,
+    // judged by the checker and the runt monitor, then a clean restart that must lock.
+    else if (name == "random_host") begin
+      static integer seed = 7;
+      int action, wait_ns;
+      lock_case("first", 5.0, 0.5);
+      for (int i = 0; i < 60; i++) begin
+        wait_ns = 50 + ($random(seed) & 1023);
+        #(wait_ns);
+        action = $random(seed) & 7;
+        case (action)
+          0, 1, 2: set_mode(2'($random(seed)));
+          3:       host_write(2'd1, {5'd0, 1'b0, 2'($random(seed) % 3)});
+          4:       host_write(2'd3, 8'd1);
+          5:       host_read(2'd2, value);
+          default: set_mode(2'b11);
+        endcase
+      end
+      set_mode(2'b11);
+      restart_in(0, 1'b0);
+      wait_lock("after_traffic", 8000.0, reached);
+      if (reached)
+        check_lock_quality("after_traffic", 1'b1);
+    end
+
     else
       check("known_case", 1'b0, name);
 

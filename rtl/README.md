@@ -134,7 +134,7 @@ the window filter, the override in both directions and on a harmonic, every patt
 fourth restart, the check timeout, lock and both ways of losing it with the 64 settling clocks
 counted exactly, four watchdog restarts, and register writes landing in every state.
 
-Nineteen cases close the loop around the real-number model (model/) at its nominal tt
+Twenty cases close the loop around the real-number model (model/) at its nominal tt
 parameters. The model is not fitted here.
 
 | Case | Shows |
@@ -151,9 +151,10 @@ parameters. The model is not fitted here.
 | reference_lost_1us, reference_lost_100ns | the flag raised and latched, duty buffer off, integrator held from the trip, spine silent until run rises again, flag cleared only in reset, band kept, lock again |
 | mode_changes | all twelve changes between the four modes, each judged on the spine |
 | standby_reentry | band 2 kept from 160 MHz, the reference raised to 240 MHz in standby, re-entry through reset and preset in band 2, above, lock in band 1 |
+| random_host | after a lock, 60 random mode, band, restart and status accesses at random moments (fixed seed), judged by the checker and the runt monitor, then a restart that must lock |
 
 Results of `signoff sim signoff/toucan.toml logic --out build/logic` on this tree (model,
-nominal tt parameters): failures 0, cases 28, reset_unknown_outputs 0. Lock times from reset
+nominal tt parameters): failures 0, cases 29, reset_unknown_outputs 0. Lock times from reset
 release in the same run:
 
 | Case | locked rises | run rises |
