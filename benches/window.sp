@@ -55,8 +55,8 @@ set replica_text = $&replica_level
 setplot const
 destroy all
 
-* each threshold crossed up and down at 20 mV/us, slow enough that the trip
-* points lag the ramp by under 1 mV
+* each threshold crossed up and down at 20 mV/us, since a faster ramp trips the
+* comparators late
 foreach centre 0.26 0.70
   if $centre < 0.5
     set threshold = low

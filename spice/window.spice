@@ -1,8 +1,8 @@
 .subckt window vdd vss control bias_n below above preset_level
 
-* the thresholds are taps of one res_high_po string from vdd into a replica of the line's nmos
-* starver, so they sit a fixed share of (vdd - replica) above the replica and need no reference
-* voltage. the string current sets the replica's own current density.
+* the thresholds are taps of one res_high_po string from vdd into copies of the line's nmos
+* starver. each sits a fixed share of vdd less the replica voltage above the replica, so no
+* reference voltage is needed, and the string current sets the replicas' current density.
 
 * replica starvers
 * four nmos starvers at 0.1 uA per square each take the 5.67 uA string current
