@@ -1,13 +1,18 @@
 delay line band cover at the usable window ends with a continuous clock
 .param vdd=1.8
 .param band1=0 band2=0 overdrive=0.275 period=200n
+.param overdrive_end=0.275 sweep_time=1u window_offset=0.0066
 vdd vdd 0 {vdd}
 
 * control is referred to a replica nmos starver at 0.1 uA per square
 irep vdd replica 1.41667u
 xreplica replica replica 0 0 sky130_fd_pr__nfet_01v8 w=17 l=1.2 as=4.93 ad=4.93 ps=34.58 pd=34.58
 ereplica control_base 0 replica 0 1
-voverdrive control control_base {overdrive}
+voverdrive control control_base pwl(0 {overdrive} 1u {overdrive} {1u+sweep_time} {overdrive_end})
+
+* window cell on control, with its bias
+xbias vdd 0 enable bias_n bias_p bias
+xwindow vdd 0 control bias_n below above preset_level window
 
 venable enable_source 0 {vdd}
 renable enable_source enable 100
@@ -37,10 +42,14 @@ xload7 vdd 0 tap7 tapload
 xload8 vdd 0 tap8 tapload
 
 .options method=trap
+.csparam window_offset={window_offset}
 
-* The window limits are overdrives of 0.275 and 0.675 V, the 0.25 and 0.7 V
-* comparator thresholds pulled in by 10 mV of hysteresis and a 15 mV
-* three-sigma offset, until the window block exists.
+* The usable window runs from the overdrive at which below falls with control
+* rising to the overdrive at which above falls with control falling, each
+* pulled in by window_offset, the largest three-sigma spread of the trip
+* points in 30 mismatch samples of the window bench at tt (sigma 1.9 to
+* 2.2 mV). The trip points are found first, with the clock stopped, by
+* sweeping control at 20 mV/us over the replica.
 *
 * Each point takes four runs. A single edge gives the isolated delay, two
 * continuous runs and a secant step set the clock period equal to the delay,
@@ -51,6 +60,29 @@ xload8 vdd 0 tap8 tapload
 .control
 set num_threads=1
 set filetype=binary
+
+* window trip points
+alterparam period = 1
+alterparam overdrive = 0.17
+alterparam overdrive_end = 0.35
+alterparam sweep_time = 9u
+reset
+tran 5n 10u 0 5n
+let half = v(vdd)[0] / 2
+set level = $&half
+meas tran low_trip when v(below)=$level fall=1
+let low_limit = 0.17 + (low_trip - 1u) * 0.02e6 + window_offset
+set low_limit = $&low_limit
+alterparam overdrive = 0.79
+alterparam overdrive_end = 0.61
+reset
+tran 5n 10u 0 5n
+meas tran high_trip when v(above)=$level fall=1
+let high_limit = 0.79 - (high_trip - 1u) * 0.02e6 - window_offset
+set high_limit = $&high_limit
+echo "window_low_v = $low_limit"
+echo "window_high_v = $high_limit"
+
 foreach band 0 1 2
   if $band = 0
     alterparam band1 = 0
@@ -64,13 +96,16 @@ foreach band 0 1 2
     alterparam band1 = 1
     alterparam band2 = 1
   end
-  foreach overdrive 0.275 0.675
-    alterparam overdrive = $overdrive
-    if $overdrive = 0.275
+  foreach side 0 1
+    if $side = 0
+      set overdrive = $low_limit
       set end = low
     else
+      set overdrive = $high_limit
       set end = high
     end
+    alterparam overdrive = $overdrive
+    alterparam overdrive_end = $overdrive
     set searched = 1
 
     * single edge

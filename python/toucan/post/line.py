@@ -8,7 +8,7 @@ from toucan.waveform import read_raw
 
 BANDS = (0, 1, 2)
 
-# overdrive 0.275 V gives the long end of a band, 0.675 V the short end
+# the low end of the usable window gives the long end of a band, the high end the short end
 ENDS = ("low", "high")
 
 # pulses measured at the end of each run, after the start-up drift
