@@ -32,10 +32,10 @@ xhigh_filter high_reference vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * high comparator
 * 10 uA tail
 xhigh_tail high_tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* 16 um2 per side for a small offset, wide so the tail keeps its drain voltage at 0.7 V of input
+* 16 um2 per side, 3-sigma offset about 7 mV
 xhigh_in_reference high_mirror high_reference high_tail vss sky130_fd_pr__nfet_01v8 w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
 xhigh_in_control high_first control high_tail vss sky130_fd_pr__nfet_01v8 w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
-* low-threshold loads keep the pair saturated with control at 1.35 V
+* low-threshold loads leave the pair drain room with control near 1.35 V
 xhigh_load_reference high_mirror high_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xhigh_load_control high_first high_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * second stage, a copy of a load against half the tail current, trips where the pair balances
@@ -88,8 +88,8 @@ xbuffer_shift vdd buffer_first buffer_shift vss sky130_fd_pr__nfet_01v8 w=1 l=0.
 xbuffer_shift_sink buffer_shift bias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xbuffer_down preset_level buffer_shift vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
 * miller compensation, 50 fF
-* the pump's preset switch isolates its loop capacitor above about 20 MHz, so a small
-* miller capacitor is stable and keeps the pull-up's gate fast
+* the pump's preset switch, a few kohm, isolates its loop capacitor at high frequencies, so a
+* small miller capacitor is stable and keeps the pull-up's gate fast
 xbuffer_miller buffer_first preset_level sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * 2 pF keeps the tap still when the buffer's input pair kicks it
 xpreset_filter preset_tap vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32

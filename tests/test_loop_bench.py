@@ -23,13 +23,15 @@ def test_bench_and_pump_replicas_match_the_line_starver():
     bench = load_bench()
     size = (f"{bench.STARVER_W:g}", f"{bench.STARVER_L:g}")
     current = 0.1e-6 * bench.STARVER_W / bench.STARVER_L
-    for deck in ("line", "duty", "pump"):
+    for deck in ("line", "duty"):
         text = (ROOT / "benches" / f"{deck}.sp").read_text()
         assert re.findall(r"^xreplica .* w=([\d.]+) l=([\d.]+)", text, re.M) == [size], deck
         source = re.search(r"^i\w* vdd replica ([\d.]+)u", text, re.M)
         assert abs(float(source.group(1)) * 1e-6 / current - 1) < 1e-3, deck
     pump = (ROOT / "spice" / "pump.spice").read_text()
     assert re.findall(r"^xmreplica .* w=([\d.]+) l=([\d.]+)", pump, re.M) == [size]
+    window = (ROOT / "spice" / "window.spice").read_text()
+    assert re.findall(r"^xreplica_\w+ .* w=([\d.]+) l=([\d.]+)", window, re.M) == [size] * 4
 
 
 def test_reference_pulses_keep_their_high_time():

@@ -15,7 +15,7 @@ Cause
 
 Fix
    The tail carries 20 uA and the Miller capacitor is 50 fF. This is stable because the pump's
-   preset switch, a few kOhm, isolates the 4 pF loop capacitor above about 20 MHz. A pull-down
+   preset switch, a few kOhm, isolates the 4 pF loop capacitor at high frequencies. A pull-down
    driven by a source follower from the pull-up's gate conducts only when the pull-up is nearly
    off, so the buffer sinks as strongly as it sources with a 10 uA standing pull-down. 2 pF of MIM
    on the preset tap holds it still against the kick. Other combinations tried in scratch runs (tail 10
