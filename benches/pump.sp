@@ -7,13 +7,9 @@ vdd vdd 0 {vdd}
 ibias vdd bias_n 10u
 xbias_n bias_n bias_n 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* preset level referred to a replica nmos starver at 0.1 uA per square, near the short-delay end
-* of the window so that the line starts shorter than a period
-irep vdd replica 1.4167u
-xreplica replica replica 0 0 sky130_fd_pr__nfet_01v8 w=17 l=1.2 as=4.93 ad=4.93 ps=34.58 pd=34.58
-ereplica preset_level_source 0 replica 0 1
-vpreset_step preset_level_held preset_level_source 0.6
-rpreset_level preset_level_held preset_level 100
+* preset level from the window cell, near the short-delay end of the window so that the line
+* starts shorter than a period
+xwindow vdd 0 control bias_n below above preset_level window
 
 * reference
 vclock clock_source 0 pulse(0 {vdd} 2n 100p 100p {period/2-100p} {period})
@@ -53,9 +49,11 @@ xedge8 vdd 0 tap8 pulse8 edgedetect
 set num_threads=1
 set filetype=binary
 
-* band choice, as the band search would make it: each band with control held 0.475 V over the
-* replica (the middle of the window) through the preset, and the band whose first edge through the
-* line is nearest one period, by ratio, is kept
+* band choice: each band with control held at the window's preset level through the preset, and
+* of the bands whose first edge through the line is shorter than one period there, the one nearest
+* it, by ratio, is kept. the loop then starts short of lock and lengthens the line, as it does
+* after a preset in the band search. band 0 stays when no band is short enough, and the run then
+* fails to settle.
 op
 let operating_supply = v(vdd)
 let operating_half = v(vdd) / 2
@@ -63,10 +61,9 @@ set supply_text = $&operating_supply
 set half_text = $&operating_half
 setplot const
 destroy all
-let best_band = 1
+let best_band = 0
 let best_distance = 1e3
 let band = 0
-alter vpreset_step dc = 0.475
 while band < 3
   let band1_level = $supply_text * pos(band - 0.5)
   let band2_level = $supply_text * pos(band - 1.5)
@@ -80,10 +77,12 @@ while band < 3
   setplot const
   destroy all
   let distance = abs(ln($first_text / 5n))
-  echo "band $&band: first edge through the line $first_text s at the middle of the window"
-  if distance < best_distance
-    let best_distance = distance
-    let best_band = band
+  echo "band $&band: first edge through the line $first_text s at the preset level"
+  if $first_text < 5n
+    if distance < best_distance
+      let best_distance = distance
+      let best_band = band
+    end
   end
   let band = band + 1
 end
@@ -92,7 +91,6 @@ let band1_level = $supply_text * pos(best_band - 0.5)
 let band2_level = $supply_text * pos(best_band - 1.5)
 alter vband1 dc = $&band1_level
 alter vband2 dc = $&band2_level
-alter vpreset_step dc = 0.6
 let stop = release + cycles * period
 tran 10p $&stop 0 10p
 write pump.raw v(tap0) v(tap8) v(control)
