@@ -54,12 +54,14 @@ def main():
             # lock at the ends of the range, with nothing forced
             program = model.compile_bench(workdir, include, name="plain")
             run = model.run_bench(program, workdir, fref_mhz=float(fref) / 1e6)
-            figures["plain_lock_ns"] = model.lock_time(run, run.event("reset_release")) * 1e9
+            figures["plain_lock_ns"] = model.held_lock_time(run, run.event("reset_release")) * 1e9
+            figures["plain_logic_lock_ns"] = model.lock_time(run, run.event("reset_release")) * 1e9
             figures["plain_restarts"] = model.restarts(run)
             figures["plain_band"] = (run.status >> 3) & 3
         else:
             run, forcing = forced_restart_run(parameters, include, workdir)
-            figures["lock_ns"] = model.lock_time(run, run.event("reset_release")) * 1e9
+            figures["lock_ns"] = model.held_lock_time(run, run.event("reset_release")) * 1e9
+            figures["logic_lock_ns"] = model.lock_time(run, run.event("reset_release")) * 1e9
             figures["restarts"] = model.restarts(run)
             figures["lock_band"] = (run.status >> 3) & 3
             figures.update(forcing)
@@ -67,7 +69,8 @@ def main():
             program = model.compile_bench(workdir, include, name="plain")
             run = model.run_bench(program, workdir, fref_mhz=FREF / 1e6, reentry=1,
                                   stop_ns=10000)
-            figures["reentry_ns"] = model.lock_time(run, run.event("reentry")) * 1e9
+            figures["reentry_ns"] = model.held_lock_time(run, run.event("reentry")) * 1e9
+            figures["logic_reentry_ns"] = model.lock_time(run, run.event("reentry")) * 1e9
 
             # bandwidth from the per-cycle gain at every lock point inside the window
             rows = fit.bandwidths(parameters, BANDWIDTH_FREFS)

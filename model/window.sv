@@ -26,15 +26,15 @@ module window_model #(
     preset_level = replica_v + preset_overdrive;
   end
 
-  // each threshold moves by half the hysteresis away from the present state
+  // each flag rises at its threshold and falls once control is back inside by the hysteresis
   always @(control) begin
-    if (control < replica_v + low_overdrive - hysteresis / 2.0)
+    if (control < replica_v + low_overdrive)
       below_state = 1'b1;
-    else if (control > replica_v + low_overdrive + hysteresis / 2.0)
+    else if (control > replica_v + low_overdrive + hysteresis)
       below_state = 1'b0;
-    if (control > replica_v + high_overdrive + hysteresis / 2.0)
+    if (control > replica_v + high_overdrive)
       above_state = 1'b1;
-    else if (control < replica_v + high_overdrive - hysteresis / 2.0)
+    else if (control < replica_v + high_overdrive - hysteresis)
       above_state = 1'b0;
     below <= #(delay_ns) below_state;
     above <= #(delay_ns) above_state;

@@ -77,3 +77,32 @@ def test_model_steps_give_the_spike_and_the_period_error(tmp_path):
     assert steps["errors"][phase + 1] > 0
     assert steps["errors"][period] == pytest.approx(-0.01 * steps["period"], rel=0.05)
     assert abs(steps["errors"][period + 30]) < 0.2 * abs(steps["errors"][period])
+
+
+def synthetic_run(errors, locked_at, period=5e-9):
+    run = model.Run(period=period)
+    run.tap0 = period * np.arange(len(errors) + 1)
+    run.tap8 = run.tap0[1:] + np.asarray(errors)
+    run.changes["locked"] = [(0.0, 0), (locked_at, 1)]
+    return run
+
+
+def test_held_lock_waits_for_the_phase_error():
+    errors = np.concatenate([np.full(20, -300e-12), [-100e-12, -80e-12, -60e-12, -40e-12],
+                             np.zeros(30)])
+    run = synthetic_run(errors, locked_at=50e-9)
+
+    # cycle 23 is the first within 50 ps, and its tap 8 edge meets tap 0 edge 24
+    assert model.held_lock_time(run, 0.0) == pytest.approx(24 * 5e-9)
+    assert model.held_lock_time(run, 0.0, limit=400e-12) == pytest.approx(50e-9)
+
+
+def test_held_lock_refuses_a_lock_that_is_lost_or_never_settles():
+    run = synthetic_run(np.zeros(40), locked_at=50e-9)
+    run.changes["locked"].append((150e-9, 0))
+    with pytest.raises(model.ModelError, match="dropped lock"):
+        model.held_lock_time(run, 0.0)
+
+    run = synthetic_run(np.concatenate([np.zeros(40), [80e-12] * 3]), locked_at=50e-9)
+    with pytest.raises(model.ModelError, match="only 0 cycles"):
+        model.held_lock_time(run, 0.0)

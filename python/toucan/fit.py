@@ -241,7 +241,8 @@ vpreset_level preset_level 0 0.9
 vcontrol control 0 dc 0.9 ac 0
 {bias}
 {pump}
-{logic("pfd_enable", vdd)}
+vpfd_enable pfd_enable_source 0 pwl(0 0 0.3n 0 {0.3e-9 + EDGE:.4e} {vdd})
+rpfd_enable pfd_enable_source pfd_enable {SOURCE_OHMS}
 {logic("clear", 0)}
 vreference reference_source 0 pulse(0 {vdd} 1n {EDGE} {EDGE} {period / 2 - EDGE:.4e} {period:.4e})
 rreference reference_source reference {REFERENCE_OHMS}
@@ -299,6 +300,197 @@ quit
 .endc
 .end
 """
+
+
+# window, divider and reference-loss detector, those of them that the netlist holds
+
+CELL_BLOCKS = ("window", "divider", "refloss")
+
+# the window's control ramps up and back down at 0.5 mV/ns, so the comparators' delay moves
+# a trip level by a few millivolts at most
+RAMP_LOW = 0.12
+RAMP_HIGH = 0.82
+RAMP_RATE = 0.5e6
+RAMP_START = 200e-9
+
+# the reference runs for 30 edges, then stops low for the trip
+CELL_PERIOD = 5e-9
+CELL_EDGES = 30
+CELL_RELEASE = 12e-9
+
+
+def present_cells(netlist_text):
+    return [cell for cell in CELL_BLOCKS
+            if re.search(rf"^\.subckt\s+{cell}\s", netlist_text, re.MULTILINE | re.IGNORECASE)]
+
+
+def cells_deck(header, netlist, vdd, replica, workdir):
+    """Deck for the present cells of CELL_BLOCKS, or None when the netlist holds none of them."""
+    text = Path(netlist).read_text()
+    cells = present_cells(text)
+    if not cells:
+        return None
+    low, high = replica + RAMP_LOW, replica + RAMP_HIGH
+    ramp = (high - low) / RAMP_RATE
+    stop = RAMP_START + 2 * ramp + 50e-9
+    clock = [(0.0, 0.0)]
+    for k in range(CELL_EDGES):
+        rise = 2e-9 + k * CELL_PERIOD
+        clock += [(rise, 0.0), (rise + EDGE, vdd), (rise + CELL_PERIOD / 2, vdd),
+                  (rise + CELL_PERIOD / 2 + EDGE, 0.0)]
+    points = " ".join(f"{t:.5e} {v:.4g}" for t, v in clock)
+    lines = [f"vclock clock_source 0 pwl({points})",
+             f"rclock clock_source clock {REFERENCE_OHMS}"]
+    vectors = ["v(clock)"]
+    if "window" in cells:
+        lines += [
+            instance("bias", "bias", subckt_ports(text, "bias"),
+                     {"vdd": "vdd", "vss": "0", "enable": "enable", "bias_n": "bias_n",
+                      "bias_p": "bias_p"}),
+            f"venable enable_source 0 {vdd}",
+            f"renable enable_source enable {SOURCE_OHMS}",
+            f"vcontrol control 0 pwl(0 {low:.4f} {RAMP_START:.4e} {low:.4f} "
+            f"{RAMP_START + ramp:.4e} {high:.4f} {RAMP_START + 2 * ramp:.4e} {low:.4f})",
+            instance("window", "window", subckt_ports(text, "window"),
+                     {"vdd": "vdd", "vss": "0", "control": "control", "bias_n": "bias_n",
+                      "below": "below", "above": "above", "preset_level": "preset_level"}),
+            "cpreset_level preset_level 0 0.1p",
+            "xload_below vdd 0 below tapload",
+            "xload_above vdd 0 above tapload",
+        ]
+        vectors += ["v(control)", "v(below)", "v(above)", "v(preset_level)"]
+    if "divider" in cells:
+        lines += [
+            f"vreset reset_source 0 pwl(0 0 {CELL_RELEASE:.4e} 0 {CELL_RELEASE + EDGE:.4e} {vdd})",
+            f"rreset reset_source reset_b {SOURCE_OHMS}",
+            instance("divider", "divider", subckt_ports(text, "divider"),
+                     {"vdd": "vdd", "vss": "0", "clock": "clock", "reset_b": "reset_b",
+                      "divided": "divided"}),
+            "xload_divided vdd 0 divided tapload",
+        ]
+        vectors.append("v(divided)")
+    if "refloss" in cells:
+        lines += [
+            f"vclear clear_source 0 pwl(0 {vdd} {CELL_RELEASE:.4e} {vdd} {CELL_RELEASE + EDGE:.4e} 0)",
+            f"rclear clear_source clear {SOURCE_OHMS}",
+            instance("refloss", "refloss", subckt_ports(text, "refloss"),
+                     {"vdd": "vdd", "vss": "0", "clock": "clock", "clear": "clear",
+                      "lost": "lost"}),
+            "xload_lost vdd 0 lost tapload",
+        ]
+        vectors.append("v(lost)")
+    waves = Path(workdir) / "cells.txt"
+    body = "\n".join(lines)
+    deck = f"""model fit, window, divider and reference-loss detector
+.include {header}
+.include {netlist}
+{TAP_LOAD}
+vdd vdd 0 {vdd}
+{body}
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+tran 20p {stop:.4e}
+wrdata {waves} {" ".join(vectors)}
+quit
+.endc
+.end
+"""
+    return deck, cells, ["time"] + vectors
+
+
+def read_waves(path, names):
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise FitError(f"{path}: {error}") from None
+    if data.shape[0] < 10 or data.shape[1] != len(names):
+        raise FitError(f"{path}: {data.shape[1]} columns and {data.shape[0]} rows, "
+                       f"expected {len(names)} columns")
+    if not np.all(np.isfinite(data)):
+        raise FitError(f"{path}: values that are not finite")
+    return {name: data[:, k] for k, name in enumerate(names)}
+
+
+def _crossings(time, wave, level, edge):
+    from toucan import edges
+
+    return edges.crossings(time, wave, level, edge, hysteresis=0.05 * level)
+
+
+def window_levels(time, control, below, above, vdd, replica):
+    """Trip levels of the window as overdrives over the replica, from one ramp up and back down.
+
+    below falls on the way up at the low threshold plus hysteresis and rises on the way down at
+    the low threshold; above rises on the way up at the high threshold and falls on the way down.
+    """
+    turn = time[int(np.argmax(control))]
+    levels = {}
+    for name, wave, edge, up in (("below_release", below, "fall", True),
+                                 ("above_assert", above, "rise", True),
+                                 ("above_release", above, "fall", False),
+                                 ("below_assert", below, "rise", False)):
+        times = _crossings(time, wave, vdd / 2, edge)
+        times = times[(times < turn) if up else (times > turn)]
+        if times.size != 1:
+            raise FitError(f"window: {times.size} {edge} edges of "
+                           f"{'below' if 'below' in name else 'above'} on the ramp "
+                           f"{'up' if up else 'down'}, expected 1")
+        levels[name] = float(np.interp(times[0], time, control)) - replica
+    low = levels["below_assert"]
+    high = levels["above_assert"]
+    hysteresis = 0.5 * ((levels["below_release"] - low) + (high - levels["above_release"]))
+    if not (0 < low < high and hysteresis > 0):
+        raise FitError(f"window: thresholds out of order, {levels}")
+    return {"low_overdrive": low, "high_overdrive": high, "hysteresis": hysteresis}
+
+
+def divider_delay(time, clock, divided, vdd):
+    """Delay from the clock edge that moves divided to its rising edge; the ratio must be 4."""
+    clock_rises = _crossings(time, clock, vdd / 2, "rise")
+    divided_rises = _crossings(time, divided, vdd / 2, "rise")
+    if divided_rises.size < 2:
+        raise FitError(f"divider: {divided_rises.size} rising edges, at least 2 are needed")
+    spacing = np.diff(divided_rises) / np.median(np.diff(clock_rises))
+    if np.any(np.abs(spacing - 4) > 0.1):
+        raise FitError(f"divider: divides by {np.round(spacing, 2)} clock periods, not 4")
+    before = clock_rises[clock_rises < divided_rises[0]]
+    if before.size == 0:
+        raise FitError("divider: divided rises before any clock edge")
+    return float(divided_rises[0] - before[-1])
+
+
+def trip_time(time, clock, lost, vdd):
+    """Time from the last rising clock edge to the rise of lost; lost must be low while edges run."""
+    clock_rises = _crossings(time, clock, vdd / 2, "rise")
+    lost_rises = _crossings(time, lost, vdd / 2, "rise")
+    if clock_rises.size < 2 or lost_rises.size == 0:
+        raise FitError("refloss: lost never rose after the reference stopped")
+    last = clock_rises[-1]
+    after = lost_rises[lost_rises > last]
+    running = (time > clock_rises[1]) & (time < last)
+    if after.size == 0 or np.any(lost[running] > vdd / 2):
+        raise FitError("refloss: lost was high while the reference ran, or never rose after it")
+    return float(after[0] - last)
+
+
+def cell_parameters(waves, cells, vdd, replica):
+    """Fitted parameters of the window, divider and refloss models from the cells deck."""
+    time = waves["time"]
+    parameters = {}
+    if "window" in cells:
+        levels = window_levels(time, waves["v(control)"], waves["v(below)"], waves["v(above)"],
+                               vdd, replica)
+        preset = float(np.interp(RAMP_START / 2, time, waves["v(preset_level)"])) - replica
+        parameters["window"] = {"replica_v": replica, **levels, "preset_overdrive": preset}
+    if "divider" in cells:
+        parameters["divider"] = {
+            "delay_ns": divider_delay(time, waves["v(clock)"], waves["v(divided)"], vdd) * 1e9}
+    if "refloss" in cells:
+        parameters["refloss"] = {
+            "trip_ns": trip_time(time, waves["v(clock)"], waves["v(lost)"], vdd) * 1e9}
+    return parameters
 
 
 def read_sweep(path):
@@ -485,7 +677,24 @@ def measure(header, netlist, vdd, workdir):
                                 ["pump_capacitance", "reset_overlap", "clock_to_output"])
     up_sweep = read_sweep(workdir / "pump_currents.up")
     down_sweep = read_sweep(workdir / "pump_currents.down")
-    return parameters_from(line_values, block_values, up_sweep, down_sweep)
+    parameters = parameters_from(line_values, block_values, up_sweep, down_sweep)
+
+    replica = line_values["replica_v"]
+    cells = cells_deck(header, netlist, vdd, replica, workdir)
+    measured = []
+    if cells is not None:
+        deck, names, vectors = cells
+        cells_path = workdir / "fit_cells.sp"
+        cells_path.write_text(deck)
+        run_ngspice(cells_path, workdir)
+        waves = read_waves(workdir / "cells.txt", vectors)
+        for block, values in cell_parameters(waves, names, vdd, replica).items():
+            parameters.setdefault(block, {}).update(values)
+        measured = names
+    parameters["fit"]["measured_cells"] = float(len(measured))
+    for block in CELL_BLOCKS:
+        parameters["fit"][f"{block}_measured"] = float(block in measured)
+    return parameters
 
 
 # model defaults and the loop at its lock points
@@ -519,8 +728,8 @@ def lock_overdrive(line, band, period_ns):
 
 
 def inside_window(window, overdrive, margin=0.0):
-    low = window["low_overdrive"] + window["hysteresis"] / 2 + margin
-    high = window["high_overdrive"] - window["hysteresis"] / 2 - margin
+    low = window["low_overdrive"] + margin
+    high = window["high_overdrive"] - margin
     return overdrive is not None and low < overdrive < high
 
 

@@ -135,3 +135,29 @@ def restarts(run):
     if run.status < 0:
         raise ModelError("the model run read no status")
     return (run.status >> 5) & 7
+
+
+# the logic declares lock from the tap samples, which it can do before the phase has settled,
+# so lock also needs the phase error held within this until the end of the run
+LOCKED_ERROR_LIMIT = 50e-12
+
+
+def held_lock_time(run, start, limit=LOCKED_ERROR_LIMIT):
+    """Time from start to lock: the logic's locked flag up and every later phase error within limit.
+
+    The flag must stay high from its last rise to the end of the run.
+    """
+    from toucan import edges
+
+    flag = start + lock_time(run, start)
+    changes = [(time, value) for time, value in run.changes.get("locked", []) if time > start]
+    last_rise = [time for time, value in changes if value == 1][-1]
+    if changes[-1][1] != 1:
+        raise ModelError("the model dropped lock before the end of the run")
+    times, errors = edges.phase_errors(run.tap0, run.tap8)
+    after = times > start
+    times, errors = times[after], errors[after]
+    held = edges.held_cycles(errors, limit)
+    if held < 10:
+        raise ModelError(f"the phase error is held within {limit * 1e12:.0f} ps for only {held} cycles")
+    return max(flag, last_rise, times[-held]) - start

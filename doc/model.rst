@@ -1,0 +1,149 @@
+Real-number model
+=================
+
+The model closes the loop around the control logic (rtl/) in Icarus, with one SystemVerilog
+module for each analog block in place of its transistors. Module ``NAME_model`` in
+``model/NAME.sv`` has the ports of ``spice/NAME.spice``, with analog nodes (control, bias_n,
+preset_level, vdd, vss) as ``real`` and everything else as ``logic``. The one exception is
+clockin, whose port ``ref`` is a SystemVerilog keyword and is called ``reference``. Every
+parameter is a ``real`` module parameter whose default is the nominal typical value.
+``model/toucan_model.sv`` connects the blocks around ``toucan_logic`` as spice/toucan.spice does,
+adds the window, tap samplers, divider, reference-loss detector and clock selector, and takes
+fitted parameters from an include file when it is compiled with ``-DTOUCAN_FIT``.
+``model/toucan_model_bench.sv`` drives the reference, reset and register port, and prints edges
+and events for the scripts. Time is in ns with fs resolution, and the model is event driven:
+control moves once per pump pulse, and each stage samples its delay when an edge enters it.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Behaviour
+     - Parameters (fitted in bold)
+   * - bias
+     - bias_n reaches its level settle_ns after enable, drops at once without it
+     - settle_ns, bias_n_level, bias_p_drop
+   * - clockin
+     - transport delay of the reference
+     - delay_ns
+   * - delayline
+     - gate latched while the input is low; stage 0 after the gate delay, then eight inverting
+       stages of D/8 each, where D = fixed_b + scale_b / (control − vrep − vt)^α for band b; one
+       buffer delay to every tap and to sample_clock; edges stop while enable is low
+     - **replica_v, threshold_overdrive (vt), alpha, band0..2 fixed_ns and scale_ns**,
+       gate_delay_ns, buffer_delay_ns, sample_clock_skew_ns
+   * - pfd
+     - enable flop clocked by the reference, reset while enable is low; up and down flops
+       reset-dominant, held by clear, reset reset_delay_ns after both are high
+     - **reset_delay_ns, clock_to_output_ns**
+   * - pump
+     - d(control − vrep)/dt = (up_gain·up − down_gain·down)(control − vrep)/(R·C), solved exactly
+       between events, plus offset_current/C; hold steers both sides away; preset pulls control to
+       preset_level with a time constant; no current until bias_n is valid
+     - **replica_v, resistance, capacitance, up_gain, down_gain**, offset_current,
+       preset_time_constant_ns
+   * - window
+     - below and above on control against vrep + 0.25 V and vrep + 0.7 V, each with hysteresis;
+       preset_level = vrep + preset_overdrive
+     - **replica_v**, low_overdrive, high_overdrive, hysteresis, preset_overdrive, delay_ns
+   * - tapsample
+     - on a rising clock, a tap whose last edge lies within the aperture about the clock edge
+       resolves at random from a fixed seed; every other tap is taken as it was at the edge
+     - aperture_ps, clock_to_output_ns, seed
+   * - divider
+     - divided = clock / 4, held low while reset_b is low
+     - delay_ns
+   * - refloss
+     - lost rises trip_ns after the last rising clock edge and is cleared only by an edge while
+       clear is high
+     - trip_ns
+   * - edgedetect, combiner
+     - 250 ps pulse on each rising tap edge; trigger is the tap 8 pulse or, while double_retimed
+       is high, the tap 4 pulse
+     - delay_ns, width_ns
+   * - dutybuffer
+     - retriggerable monostable of width w (2w with double_retimed low); the integrator moves w
+       by the sensed duty error at a rate set by settle_ns and is held while disabled; the output
+       parks low while disabled; double_retimed follows double at the end of each pulse
+     - settle_ns, initial_width_ns, minimum_width_ns, maximum_width_ns, trigger_delay_ns
+   * - clockselect
+     - the choice of reference, DLL clock or low moves only while both clocks are low
+     - delay_ns
+   * - outbuf
+     - rise and fall delays
+     - rise_delay_ns, fall_delay_ns
+
+Fitting
+-------
+
+``python/toucan/fit.py`` measures the blocks at the corner of ``$SIGNOFF_HEADER`` and
+``$SIGNOFF_NETLIST`` in two decks of its own, and writes ``fit.svh`` in the run folder.
+
+* Line delay. Control is held at a replica NMOS starver (w = 17 um, l = 1.2 um, 0.1 uA per
+  square) plus 0.24, 0.27, 0.30, 0.38, 0.50, 0.60 and 0.72 V in each band, and one reference edge
+  goes through the line, loaded by edge detectors on taps 0, 4 and 8 and an inverter on every
+  other tap. The delay is taken from tap 0 to tap 8 at half the supply. vt and α are shared by the
+  bands, since the starved current is the same in all of them, and fixed_b and scale_b are solved
+  by least squares on relative error over a grid of vt and α.
+* Pump. With bias from the bias block, up alone and then down alone are held on while control is
+  swept by a voltage source from 0.3 to 1.5 V. A straight line through the current from vrep +
+  0.25 V to vrep + 0.7 V gives each side's slope and zero. R is the inverse of the mean slope, the
+  pump's replica_v the mean zero, and up_gain and down_gain the slopes over their mean.
+* Loop capacitance. The capacitance on control is the imaginary part of the current of a 1 V AC
+  source at 1 MHz, on the line at vrep + 0.45 V in band 1 and on the pump with hold high. C is the
+  sum.
+* PFD. Two 200 MHz edges 0.3 ns apart after the enable flop has armed give the reset overlap (the
+  width of the later output) and the clock-to-output delay.
+
+The window, tap samplers, divider and reference-loss detector are not in the configuration's
+cells yet, so their parameters stay nominal, as do the bias settling, the duty loop settling and
+the delays of clockin, edge detectors, combiner, clock selector and output buffer. The nominal
+values come from the budgets in the architecture (bias within 150 ns, duty loop within 0.5 us,
+aperture under 30 ps, trip after 30 ns, hysteresis 10 mV, preset at 0.6 V of overdrive).
+
+Model bench
+-----------
+
+``benches/model.py`` is a command bench that fits the model at its corner and runs it.
+
+* ``lock_ns`` and ``restarts``: lock from reset at 200 MHz with one false-lock restart. The
+  restart is forced from the fitted bands. The highest band whose two-period lock point lies
+  inside the window, with the band below it able to lock at one period, is chosen. The host writes
+  that band to the band register without override and issues the restart command, and the first
+  preset in that band is moved (``forced_preset_offset``) to the control at which the fitted line
+  is 2.3 periods long. The loop settles at two periods, the check reads 1010 on the odd taps and
+  presets one band lower at the window's own level. Where no band holds a two-period lock inside
+  the window, the first attempt gets a line that passes no edge (``stuck_attempts``), which the
+  check restarts in the same band. ``forced_harmonic_band`` prints the band used, or -1 for the
+  stuck line.
+* ``plain_lock_ns`` at ``$SIGNOFF_FREF``: lock from reset with nothing forced.
+* ``reentry_ns``: lock at 200 MHz, standby, and lock again from the write that leaves standby.
+* ``bandwidth_min_mhz`` and ``bandwidth_max_mhz``: the per-cycle gain g = Icp·Kdl/C at every lock
+  point at 160, 200 and 240 MHz that lies inside the window (pulled in by half the hysteresis), in
+  every band, with f = g·fref/2π. Icp and Kdl are the fitted current and the slope of the fitted
+  delay at that point. A band kept through standby can be any of these, so all count.
+* ``bandwidth_step_mhz``: the model's own decay after a 1% period step at 200 MHz, as a check.
+
+``toucan.fit.model_steps(parameters, workdir, fref)`` runs the model from reset to lock, then a
+0.5 ns reference phase step and, 60 cycles later, a 1% period step, and returns the phase error
+of every cycle with the indices of the two steps (its docstring gives the fields).
+``python3 -m toucan.plots model-lock FIT_SVH doc/plots/model_lock.png`` draws the lock from
+reset with the forced restart.
+
+Results
+-------
+
+RESULTS_TABLE
+
+.. image:: plots/model_lock.png
+
+Limits
+------
+
+The line model has no supply or temperature term of its own (each corner has its own fit), no
+dependence of the delay on the period, and no mismatch between stages. The pump has no charge
+injection, and its offset current stays at zero. The bias, window, tap samplers, divider,
+reference-loss detector and duty loop are nominal until their cells are measured.
