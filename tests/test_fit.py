@@ -184,3 +184,70 @@ def test_harmonic_plan_presets_beyond_two_periods():
 
     assert band in (1, 2)
     assert delay == pytest.approx(2.3 * 5.0, rel=1e-6)
+
+
+# window, divider and reference-loss detector
+
+def ramp_window(low=0.25, high=0.7, hysteresis=0.01, replica=0.5, vdd=1.8):
+    time = np.linspace(0, 2e-6, 20001)
+    overdrive = 0.1 + 0.8 * (1 - np.abs(time / 1e-6 - 1))
+    rising = time < 1e-6
+    below = np.where(rising, overdrive < low + hysteresis, overdrive < low) * vdd
+    above = np.where(rising, overdrive > high, overdrive > high - hysteresis) * vdd
+    return time, replica + overdrive, below.astype(float), above.astype(float)
+
+
+def test_window_levels_known_thresholds():
+    time, control, below, above = ramp_window()
+
+    levels = fit.window_levels(time, control, below, above, 1.8, 0.5)
+
+    assert levels["low_overdrive"] == pytest.approx(0.25, abs=1e-3)
+    assert levels["high_overdrive"] == pytest.approx(0.7, abs=1e-3)
+    assert levels["hysteresis"] == pytest.approx(0.01, abs=1e-3)
+
+
+def test_window_levels_refuse_swapped_or_missing_flags():
+    time, control, below, above = ramp_window()
+
+    with pytest.raises(fit.FitError):
+        fit.window_levels(time, control, above, below, 1.8, 0.5)
+    with pytest.raises(fit.FitError, match="0 rise edges of above"):
+        fit.window_levels(time, control, below, np.zeros_like(above), 1.8, 0.5)
+
+
+def clock_wave(period=5e-9, edges=30, step=10e-12):
+    time = np.arange(0, (edges + 12) * period, step)
+    phase = (time - 2e-9) % period
+    running = (time >= 2e-9) & (time < 2e-9 + edges * period)
+    return time, np.where(running & (phase < period / 2), 1.8, 0.0)
+
+
+def test_divider_delay_known_answer():
+    time, clock = clock_wave()
+    rises = 2e-9 + 5e-9 * np.arange(30)
+    delay = 0.2e-9
+    divided = np.zeros_like(time)
+    for start in rises[1::4]:
+        divided[(time >= start + delay) & (time < start + delay + 10e-9)] = 1.8
+
+    assert fit.divider_delay(time, clock, divided, 1.8) == pytest.approx(delay, abs=15e-12)
+
+    halved = np.zeros_like(time)
+    for start in rises[1::2]:
+        halved[(time >= start + delay) & (time < start + delay + 5e-9)] = 1.8
+    with pytest.raises(fit.FitError, match="not 4"):
+        fit.divider_delay(time, clock, halved, 1.8)
+
+
+def test_trip_time_known_answer():
+    time, clock = clock_wave()
+    last = 2e-9 + 29 * 5e-9
+    lost = np.where(time > last + 31e-9, 1.8, 0.0)
+
+    assert fit.trip_time(time, clock, lost, 1.8) == pytest.approx(31e-9, abs=20e-12)
+
+    with pytest.raises(fit.FitError, match="while the reference ran"):
+        fit.trip_time(time, clock, np.where(time > 60e-9, 1.8, 0.0), 1.8)
+    with pytest.raises(fit.FitError, match="never rose"):
+        fit.trip_time(time, clock, np.zeros_like(time), 1.8)

@@ -192,11 +192,76 @@ let replica_level = v(replica)
 echo "replica_v = $&replica_level"
 alter voverdrive ac = 1
 ac lin 1 {CAPACITANCE_FREQUENCY:g} {CAPACITANCE_FREQUENCY:g}
-let line_capacitance = abs(imag(i(voverdrive))) / (2 * 3.14159265 * {CAPACITANCE_FREQUENCY:g})
-echo "line_capacitance = $&line_capacitance"
+let line_ac_capacitance = abs(imag(i(voverdrive))) / (2 * 3.14159265 * {CAPACITANCE_FREQUENCY:g})
+echo "line_ac_capacitance = $&line_ac_capacitance"
 destroy all
 alter voverdrive ac = 0
 {control}
+quit
+.endc
+.end
+"""
+
+
+# the line's capacitance on control while it runs, which is less than its small-signal value
+# at rest; a small current charges control, and the drift from the edges' kickback before it
+# is taken off
+
+CAPACITANCE_CURRENT = 2e-6
+
+
+def capacitance_deck(header, netlist, vdd, replica):
+    text = Path(netlist).read_text()
+    ports = subckt_ports(text, "delayline")
+    connections = {"vdd": "vdd", "vss": "0", "enable": "enable", "gate": "gate", "in": "in",
+                   "control": "control", "band1": "band1", "band2": "band2",
+                   "sample_clock": "sample_clock"}
+    connections.update({f"tap{k}": f"tap{k}" for k in range(9)})
+    connections = {port: node for port, node in connections.items() if port in ports}
+    loads = [f"xload{k} vdd 0 tap{k} tapload" for k in range(9)]
+    if "sample_clock" in connections:
+        loads.append("xload_sample vdd 0 sample_clock tapload")
+    period = 5e-9
+    return f"""model fit, line capacitance on control while running
+.include {header}
+.include {netlist}
+{TAP_LOAD}
+vdd vdd 0 {vdd}
+venable enable_source 0 {vdd}
+renable enable_source enable {SOURCE_OHMS}
+vgate gate_source 0 {vdd}
+rgate gate_source gate {SOURCE_OHMS}
+vband1 band1_source 0 {vdd}
+rband1 band1_source band1 {SOURCE_OHMS}
+vband2 band2_source 0 0
+rband2 band2_source band2 {SOURCE_OHMS}
+vin in_source 0 pulse(0 {vdd} 2n {EDGE} {EDGE} {period / 2 - EDGE:.4e} {period:.4e})
+rin in_source in {REFERENCE_OHMS}
+vhold held 0 {replica + CAPACITANCE_OVERDRIVE:.5f}
+rhold held control 1G
+icharge 0 control pwl(0 0 20n 0 20.1n {CAPACITANCE_CURRENT:g})
+.ic v(control)={replica + CAPACITANCE_OVERDRIVE:.5f}
+{instance("line", "delayline", ports, connections)}
+{chr(10).join(loads)}
+.options method=trap
+.control
+set num_threads=1
+tran 10p 60n 0 10p uic
+let before_start = -1
+let before_end = -1
+let during_start = -1
+let during_end = -1
+meas tran before_start find v(control) at=5n
+meas tran before_end find v(control) at=19n
+meas tran during_start find v(control) at=25n
+meas tran during_end find v(control) at=55n
+let rise = (during_end - during_start) / 30n - (before_end - before_start) / 14n
+if before_start > 0 and during_start > 0 and rise > 0
+  let line_capacitance = {CAPACITANCE_CURRENT:g} / rise
+  echo "line_capacitance = $&line_capacitance"
+else
+  echo "line_capacitance = failed"
+end
 quit
 .endc
 .end
@@ -306,17 +371,18 @@ quit
 
 CELL_BLOCKS = ("window", "divider", "refloss")
 
-# the window's control ramps up and back down at 0.5 mV/ns, so the comparators' delay moves
-# a trip level by a few millivolts at most
-RAMP_LOW = 0.12
-RAMP_HIGH = 0.82
-RAMP_RATE = 0.5e6
-RAMP_START = 200e-9
+# the window's control ramps up and back down at 50 mV/us, slow enough for its comparators,
+# after 1 us for the bias to settle
+RAMP_LOW = 0.18
+RAMP_HIGH = 0.78
+RAMP_RATE = 50e3
+RAMP_START = 1e-6
 
 # the reference runs for 30 edges, then stops low for the trip
 CELL_PERIOD = 5e-9
 CELL_EDGES = 30
 CELL_RELEASE = 12e-9
+CELL_STOP = 250e-9
 
 
 def present_cells(netlist_text):
@@ -325,14 +391,16 @@ def present_cells(netlist_text):
 
 
 def cells_deck(header, netlist, vdd, replica, workdir):
-    """Deck for the present cells of CELL_BLOCKS, or None when the netlist holds none of them."""
+    """Deck for the present cells of CELL_BLOCKS, with the vectors each of its two runs writes.
+
+    Returns None when the netlist holds none of them.
+    """
     text = Path(netlist).read_text()
     cells = present_cells(text)
     if not cells:
         return None
     low, high = replica + RAMP_LOW, replica + RAMP_HIGH
     ramp = (high - low) / RAMP_RATE
-    stop = RAMP_START + 2 * ramp + 50e-9
     clock = [(0.0, 0.0)]
     for k in range(CELL_EDGES):
         rise = 2e-9 + k * CELL_PERIOD
@@ -341,7 +409,8 @@ def cells_deck(header, netlist, vdd, replica, workdir):
     points = " ".join(f"{t:.5e} {v:.4g}" for t, v in clock)
     lines = [f"vclock clock_source 0 pwl({points})",
              f"rclock clock_source clock {REFERENCE_OHMS}"]
-    vectors = ["v(clock)"]
+    timing = ["v(clock)"]
+    window = []
     if "window" in cells:
         lines += [
             instance("bias", "bias", subckt_ports(text, "bias"),
@@ -349,16 +418,22 @@ def cells_deck(header, netlist, vdd, replica, workdir):
                       "bias_p": "bias_p"}),
             f"venable enable_source 0 {vdd}",
             f"renable enable_source enable {SOURCE_OHMS}",
-            f"vcontrol control 0 pwl(0 {low:.4f} {RAMP_START:.4e} {low:.4f} "
+            f"vcontrol control_source 0 pwl(0 {low:.4f} {RAMP_START:.4e} {low:.4f} "
             f"{RAMP_START + ramp:.4e} {high:.4f} {RAMP_START + 2 * ramp:.4e} {low:.4f})",
+            f"rcontrol control_source control {SOURCE_OHMS}",
             instance("window", "window", subckt_ports(text, "window"),
                      {"vdd": "vdd", "vss": "0", "control": "control", "bias_n": "bias_n",
                       "below": "below", "above": "above", "preset_level": "preset_level"}),
-            "cpreset_level preset_level 0 0.1p",
+            # the preset buffer is compensated for the pump's preset switch and loop capacitor,
+            # so a pump presetting its own control is its load
+            instance("pump", "pump", subckt_ports(text, "pump"),
+                     {"vdd": "vdd", "vss": "0", "bias_n": "bias_n", "up": "0", "up_b": "vdd",
+                      "down": "0", "down_b": "vdd", "hold": "vdd", "preset": "vdd",
+                      "preset_level": "preset_level", "control": "preset_control"}),
             "xload_below vdd 0 below tapload",
             "xload_above vdd 0 above tapload",
         ]
-        vectors += ["v(control)", "v(below)", "v(above)", "v(preset_level)"]
+        window = ["v(control)", "v(below)", "v(above)", "v(preset_control)"]
     if "divider" in cells:
         lines += [
             f"vreset reset_source 0 pwl(0 0 {CELL_RELEASE:.4e} 0 {CELL_RELEASE + EDGE:.4e} {vdd})",
@@ -368,7 +443,7 @@ def cells_deck(header, netlist, vdd, replica, workdir):
                       "divided": "divided"}),
             "xload_divided vdd 0 divided tapload",
         ]
-        vectors.append("v(divided)")
+        timing.append("v(divided)")
     if "refloss" in cells:
         lines += [
             f"vclear clear_source 0 pwl(0 {vdd} {CELL_RELEASE:.4e} {vdd} {CELL_RELEASE + EDGE:.4e} 0)",
@@ -378,9 +453,15 @@ def cells_deck(header, netlist, vdd, replica, workdir):
                       "lost": "lost"}),
             "xload_lost vdd 0 lost tapload",
         ]
-        vectors.append("v(lost)")
-    waves = Path(workdir) / "cells.txt"
+        timing.append("v(lost)")
+    runs = [f"tran 20p {CELL_STOP:.4e} 0 20p",
+            f"wrdata {Path(workdir) / 'cells_timing.txt'} {' '.join(timing)}",
+            "destroy all"]
+    if window:
+        runs += [f"tran 5n {RAMP_START + 2 * ramp + 0.5e-6:.4e} 0 5n",
+                 f"wrdata {Path(workdir) / 'cells_window.txt'} {' '.join(window)}"]
     body = "\n".join(lines)
+    control = "\n".join(runs)
     deck = f"""model fit, window, divider and reference-loss detector
 .include {header}
 .include {netlist}
@@ -391,13 +472,13 @@ vdd vdd 0 {vdd}
 .control
 set num_threads=1
 set wr_singlescale
-tran 20p {stop:.4e}
-wrdata {waves} {" ".join(vectors)}
+{control}
 quit
 .endc
 .end
 """
-    return deck, cells, ["time"] + vectors
+    return deck, cells, {"cells_timing.txt": ["time"] + timing,
+                         "cells_window.txt": ["time"] + window}
 
 
 def read_waves(path, names):
@@ -475,15 +556,18 @@ def trip_time(time, clock, lost, vdd):
     return float(after[0] - last)
 
 
-def cell_parameters(waves, cells, vdd, replica):
-    """Fitted parameters of the window, divider and refloss models from the cells deck."""
-    time = waves["time"]
+def cell_parameters(timing, window, cells, vdd, replica):
+    """Fitted parameters of the window, divider and refloss models from the cells deck's runs."""
     parameters = {}
     if "window" in cells:
+        waves = window
+        time = waves["time"]
         levels = window_levels(time, waves["v(control)"], waves["v(below)"], waves["v(above)"],
                                vdd, replica)
-        preset = float(np.interp(RAMP_START / 2, time, waves["v(preset_level)"])) - replica
+        preset = float(np.interp(0.9 * RAMP_START, time, waves["v(preset_control)"])) - replica
         parameters["window"] = {"replica_v": replica, **levels, "preset_overdrive": preset}
+    waves = timing
+    time = waves["time"]
     if "divider" in cells:
         parameters["divider"] = {
             "delay_ns": divider_delay(time, waves["v(clock)"], waves["v(divided)"], vdd) * 1e9}
@@ -616,6 +700,7 @@ def parameters_from(line_values, block_values, up_sweep, down_sweep):
         "window": {"replica_v": replica},
         "fit": {"line_worst_error": worst, "up_zero_v": up_zero, "down_zero_v": down_zero,
                 "line_capacitance": line_values["line_capacitance"],
+                "line_ac_capacitance": line_values["line_ac_capacitance"],
                 "pump_capacitance": block_values["pump_capacitance"]},
     }
 
@@ -666,10 +751,13 @@ def measure(header, netlist, vdd, workdir):
     workdir = Path(workdir)
     line_path = workdir / "fit_line.sp"
     line_path.write_text(line_deck(header, netlist, vdd))
-    names = ["replica_v", "line_capacitance"] + [
+    names = ["replica_v", "line_ac_capacitance"] + [
         f"line_{band}_{int(round(overdrive * 1000))}" for band in BANDS
         for overdrive in LINE_OVERDRIVES]
     line_values = figures_from(run_ngspice(line_path, workdir), names)
+    capacitance_path = workdir / "fit_capacitance.sp"
+    capacitance_path.write_text(capacitance_deck(header, netlist, vdd, line_values["replica_v"]))
+    line_values.update(figures_from(run_ngspice(capacitance_path, workdir), ["line_capacitance"]))
 
     blocks_path = workdir / "fit_blocks.sp"
     blocks_path.write_text(blocks_deck(header, netlist, vdd, workdir))
@@ -687,8 +775,11 @@ def measure(header, netlist, vdd, workdir):
         cells_path = workdir / "fit_cells.sp"
         cells_path.write_text(deck)
         run_ngspice(cells_path, workdir)
-        waves = read_waves(workdir / "cells.txt", vectors)
-        for block, values in cell_parameters(waves, names, vdd, replica).items():
+        timing = read_waves(workdir / "cells_timing.txt", vectors["cells_timing.txt"])
+        window = None
+        if "window" in names:
+            window = read_waves(workdir / "cells_window.txt", vectors["cells_window.txt"])
+        for block, values in cell_parameters(timing, window, names, vdd, replica).items():
             parameters.setdefault(block, {}).update(values)
         measured = names
     parameters["fit"]["measured_cells"] = float(len(measured))
