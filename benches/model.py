@@ -79,6 +79,11 @@ def main():
             figures["bandwidth_min_mhz"] = edges.worst([row[4] for row in rows], "min") / 1e6
             figures["bandwidth_max_mhz"] = edges.worst([row[4] for row in rows], "max") / 1e6
 
+            # the band a search from reset settles in, the lowest that locks in the window
+            first = [min((row for row in rows if row[0] == f), key=lambda row: row[1])
+                     for f in BANDWIDTH_FREFS]
+            figures["bandwidth_search_min_mhz"] = edges.worst([row[4] for row in first], "min") / 1e6
+
             # the model's own decay after the period step, as a check on the gain
             steps = fit.model_steps(parameters, workdir, FREF)
             start = steps["period_index"]
@@ -98,6 +103,17 @@ def main():
             "pump_up_down_ratio": pump["up_gain"] / pump["down_gain"],
             "loop_capacitance_pf": pump["capacitance"] * 1e12,
             "reset_overlap_ps": parameters["pfd"]["reset_delay_ns"] * 1e3,
+        })
+        for block in fit.CELL_BLOCKS:
+            figures[f"{block}_measured"] = parameters["fit"][f"{block}_measured"]
+        window = fit.effective(parameters, "window")
+        figures.update({
+            "window_low_overdrive_v": window["low_overdrive"],
+            "window_high_overdrive_v": window["high_overdrive"],
+            "window_hysteresis_mv": window["hysteresis"] * 1e3,
+            "preset_overdrive_v": window["preset_overdrive"],
+            "divider_delay_ps": fit.effective(parameters, "divider")["delay_ns"] * 1e3,
+            "refloss_trip_ns": fit.effective(parameters, "refloss")["trip_ns"],
         })
     except (fit.FitError, model.ModelError, edges.MeasurementError) as error:
         sys.exit(f"model: {error}")

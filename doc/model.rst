@@ -46,20 +46,21 @@ Blocks
      - **replica_v, resistance, capacitance, up_gain, down_gain**, offset_current,
        preset_time_constant_ns
    * - window
-     - below and above on control against vrep + 0.25 V and vrep + 0.7 V, each with hysteresis;
-       preset_level = vrep + preset_overdrive
-     - **replica_v**, low_overdrive, high_overdrive, hysteresis, preset_overdrive, delay_ns
+     - below rises when control falls under vrep + low_overdrive and falls once control is
+       back above it by the hysteresis; above rises over vrep + high_overdrive and falls below it
+       by the hysteresis; preset_level = vrep + preset_overdrive
+     - **replica_v, low_overdrive, high_overdrive, hysteresis, preset_overdrive**, delay_ns
    * - tapsample
      - on a rising clock, a tap whose last edge lies within the aperture about the clock edge
        resolves at random from a fixed seed; every other tap is taken as it was at the edge
      - aperture_ps, clock_to_output_ns, seed
    * - divider
      - divided = clock / 4, held low while reset_b is low
-     - delay_ns
+     - **delay_ns**
    * - refloss
      - lost rises trip_ns after the last rising clock edge and is cleared only by an edge while
        clear is high
-     - trip_ns
+     - **trip_ns**
    * - edgedetect, combiner
      - 250 ps pulse on each rising tap edge; trigger is the tap 8 pulse or, while double_retimed
        is high, the tap 4 pulse
@@ -92,22 +93,40 @@ Fitting
   swept by a voltage source from 0.3 to 1.5 V. A straight line through the current from vrep +
   0.25 V to vrep + 0.7 V gives each side's slope and zero. R is the inverse of the mean slope, the
   pump's replica_v the mean zero, and up_gain and down_gain the slopes over their mean.
-* Loop capacitance. The capacitance on control is the imaginary part of the current of a 1 V AC
-  source at 1 MHz, on the line at vrep + 0.45 V in band 1 and on the pump with hold high. C is the
-  sum.
+* Loop capacitance. The line's share is measured while the line runs at 200 MHz in band 1, with
+  control at vrep + 0.45 V: 2 uA charges control, and the drift from the edges' kickback before
+  the current starts is taken off. The small-signal value at rest (an AC source at 1 MHz) is
+  about 45% higher and is printed for comparison only. The pump's share is the imaginary part of
+  the current of a 1 V AC source on control at 1 MHz with hold high. C is the sum.
 * PFD. Two 200 MHz edges 0.3 ns apart after the enable flop has armed give the reset overlap (the
   width of the later output) and the clock-to-output delay.
 
-The window, tap samplers, divider and reference-loss detector are not in the configuration's
-cells yet, so their parameters stay nominal, as do the bias settling, the duty loop settling and
-the delays of clockin, edge detectors, combiner, clock selector and output buffer. The nominal
-values come from the budgets in the architecture (bias within 150 ns, duty loop within 0.5 us,
-aperture under 30 ps, trip after 30 ns, hysteresis 10 mV, preset at 0.6 V of overdrive).
+* Window, divider and reference-loss detector, each when its cell is in the netlist. With bias
+  from the bias block and a pump presetting its own control as the load of preset_level (the
+  preset buffer is compensated for that load and rings on a bare capacitor), control ramps from
+  vrep + 0.18 V to vrep + 0.78 V and back at 50 mV/us. The four trip levels give the two
+  thresholds, where each flag rises, and the hysteresis, the mean of the two release offsets; the
+  comparators' delay at that rate adds a few millivolts to it. preset_level is read before the
+  ramp. A 200 MHz reference that runs for 30 edges and stops low gives the divider's delay from
+  the clock edge that moves it (and checks the ratio of four) and the trip time of the
+  reference-loss detector from the last rising edge.
+
+The tap samplers and the clock selector are not measured, so the aperture (30 ps) and the
+selector's delay stay nominal, as do the bias settling, the duty loop settling and the delays of
+clockin, edge detectors, combiner and output buffer. The nominal values come from the budgets in
+the architecture (bias within 150 ns, duty loop within 0.5 us, aperture under 30 ps, trip after
+30 ns, hysteresis 10 mV, preset at 0.6 V of overdrive). The bench prints which of the window,
+divider and reference-loss detector were measured (``window_measured`` and the like).
 
 Model bench
 -----------
 
 ``benches/model.py`` is a command bench that fits the model at its corner and runs it.
+
+Lock in every figure below is the logic's locked flag raised and held to the end of the run,
+with every later phase error (tap 8 less the tap 0 edge it meets) within 50 ps, as the loop bench
+counts lock on transistors. The logic can decide lock from the odd taps while the error is still
+near 100 ps at the slow corner, so the flag alone (``logic_lock_ns``) can be earlier.
 
 * ``lock_ns`` and ``restarts``: lock from reset at 200 MHz with one false-lock restart. The
   restart is forced from the fitted bands. The highest band whose two-period lock point lies
