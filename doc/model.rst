@@ -93,11 +93,11 @@ Fitting
   swept by a voltage source from 0.3 to 1.5 V. A straight line through the current from vrep +
   0.25 V to vrep + 0.7 V gives each side's slope and zero. R is the inverse of the mean slope, the
   pump's replica_v the mean zero, and up_gain and down_gain the slopes over their mean.
-* Loop capacitance. The line's share is measured while the line runs at 200 MHz in band 1, with
-  control at vrep + 0.45 V: 2 uA charges control, and the drift from the edges' kickback before
-  the current starts is taken off. The small-signal value at rest (an AC source at 1 MHz) is
-  about 45% higher and is printed for comparison only. The pump's share is the imaginary part of
-  the current of a 1 V AC source on control at 1 MHz with hold high. C is the sum.
+* Loop capacitance. The capacitance on control is the imaginary part of the current of a 1 V AC
+  source at 1 MHz, on the line at rest at vrep + 0.45 V in band 1 and on the pump with hold high.
+  C is the sum. A measurement on the running line (a small current charging control, with the
+  kickback drift of a second run taken off) gave 1.4 pF at tt and 2.5 pF at fast against 1.7 pF
+  at rest, and depends on how the drift is removed, so it is not used.
 * PFD. Two 200 MHz edges 0.3 ns apart after the enable flop has armed give the reset overlap (the
   width of the later output) and the clock-to-output delay.
 

@@ -192,76 +192,11 @@ let replica_level = v(replica)
 echo "replica_v = $&replica_level"
 alter voverdrive ac = 1
 ac lin 1 {CAPACITANCE_FREQUENCY:g} {CAPACITANCE_FREQUENCY:g}
-let line_ac_capacitance = abs(imag(i(voverdrive))) / (2 * 3.14159265 * {CAPACITANCE_FREQUENCY:g})
-echo "line_ac_capacitance = $&line_ac_capacitance"
+let line_capacitance = abs(imag(i(voverdrive))) / (2 * 3.14159265 * {CAPACITANCE_FREQUENCY:g})
+echo "line_capacitance = $&line_capacitance"
 destroy all
 alter voverdrive ac = 0
 {control}
-quit
-.endc
-.end
-"""
-
-
-# the line's capacitance on control while it runs, which is less than its small-signal value
-# at rest; a small current charges control, and the drift from the edges' kickback before it
-# is taken off
-
-CAPACITANCE_CURRENT = 2e-6
-
-
-def capacitance_deck(header, netlist, vdd, replica):
-    text = Path(netlist).read_text()
-    ports = subckt_ports(text, "delayline")
-    connections = {"vdd": "vdd", "vss": "0", "enable": "enable", "gate": "gate", "in": "in",
-                   "control": "control", "band1": "band1", "band2": "band2",
-                   "sample_clock": "sample_clock"}
-    connections.update({f"tap{k}": f"tap{k}" for k in range(9)})
-    connections = {port: node for port, node in connections.items() if port in ports}
-    loads = [f"xload{k} vdd 0 tap{k} tapload" for k in range(9)]
-    if "sample_clock" in connections:
-        loads.append("xload_sample vdd 0 sample_clock tapload")
-    period = 5e-9
-    return f"""model fit, line capacitance on control while running
-.include {header}
-.include {netlist}
-{TAP_LOAD}
-vdd vdd 0 {vdd}
-venable enable_source 0 {vdd}
-renable enable_source enable {SOURCE_OHMS}
-vgate gate_source 0 {vdd}
-rgate gate_source gate {SOURCE_OHMS}
-vband1 band1_source 0 {vdd}
-rband1 band1_source band1 {SOURCE_OHMS}
-vband2 band2_source 0 0
-rband2 band2_source band2 {SOURCE_OHMS}
-vin in_source 0 pulse(0 {vdd} 2n {EDGE} {EDGE} {period / 2 - EDGE:.4e} {period:.4e})
-rin in_source in {REFERENCE_OHMS}
-vhold held 0 {replica + CAPACITANCE_OVERDRIVE:.5f}
-rhold held control 1G
-icharge 0 control pwl(0 0 20n 0 20.1n {CAPACITANCE_CURRENT:g})
-.ic v(control)={replica + CAPACITANCE_OVERDRIVE:.5f}
-{instance("line", "delayline", ports, connections)}
-{chr(10).join(loads)}
-.options method=trap
-.control
-set num_threads=1
-tran 10p 60n 0 10p uic
-let before_start = -1
-let before_end = -1
-let during_start = -1
-let during_end = -1
-meas tran before_start find v(control) at=5n
-meas tran before_end find v(control) at=19n
-meas tran during_start find v(control) at=25n
-meas tran during_end find v(control) at=55n
-let rise = (during_end - during_start) / 30n - (before_end - before_start) / 14n
-if before_start > 0 and during_start > 0 and rise > 0
-  let line_capacitance = {CAPACITANCE_CURRENT:g} / rise
-  echo "line_capacitance = $&line_capacitance"
-else
-  echo "line_capacitance = failed"
-end
 quit
 .endc
 .end
@@ -700,7 +635,6 @@ def parameters_from(line_values, block_values, up_sweep, down_sweep):
         "window": {"replica_v": replica},
         "fit": {"line_worst_error": worst, "up_zero_v": up_zero, "down_zero_v": down_zero,
                 "line_capacitance": line_values["line_capacitance"],
-                "line_ac_capacitance": line_values["line_ac_capacitance"],
                 "pump_capacitance": block_values["pump_capacitance"]},
     }
 
@@ -751,13 +685,10 @@ def measure(header, netlist, vdd, workdir):
     workdir = Path(workdir)
     line_path = workdir / "fit_line.sp"
     line_path.write_text(line_deck(header, netlist, vdd))
-    names = ["replica_v", "line_ac_capacitance"] + [
+    names = ["replica_v", "line_capacitance"] + [
         f"line_{band}_{int(round(overdrive * 1000))}" for band in BANDS
         for overdrive in LINE_OVERDRIVES]
     line_values = figures_from(run_ngspice(line_path, workdir), names)
-    capacitance_path = workdir / "fit_capacitance.sp"
-    capacitance_path.write_text(capacitance_deck(header, netlist, vdd, line_values["replica_v"]))
-    line_values.update(figures_from(run_ngspice(capacitance_path, workdir), ["line_capacitance"]))
 
     blocks_path = workdir / "fit_blocks.sp"
     blocks_path.write_text(blocks_deck(header, netlist, vdd, workdir))
