@@ -10,31 +10,39 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "logic"
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 
+# power-gating and probe cells, which digital placement does not take
+DONT_USE = "-dont_use sky130_fd_sc_hd__lpflow_* -dont_use sky130_fd_sc_hd__probe*"
+
 # cases driven straight into the logic, without the model
 DIRECTED_CASES = [
     "search_up_to_failed", "search_down_to_failed", "window_filter", "override_each_way",
     "patterns", "check_timeout", "lock_and_loss", "watchdog", "registers_every_state",
 ]
 
-# cases closed around the model: name, presets moved by the bench, offset of those presets in V
+# cases closed around the model, with the model's knobs each one sets
 LOOP_CASES = [
-    ("lock_160", 0, 0.0),
-    ("lock_200", 0, 0.0),
-    ("lock_240", 0, 0.0),
-    ("duty_40_at_160", 0, 0.0),
-    ("duty_60_at_160", 0, 0.0),
-    ("duty_40_at_240", 0, 0.0),
-    ("duty_60_at_240", 0, 0.0),
-    ("harmonic_two_periods", 2, -0.3),
-    ("harmonic_three_periods", 2, -0.335),
-    ("stuck_line", 0, 0.0),
-    ("search_below_to_failed", 0, 0.0),
-    ("search_above_to_failed", 0, 0.0),
-    ("override_failed", 0, 0.0),
-    ("reference_lost_1us", 0, 0.0),
-    ("reference_lost_100ns", 0, 0.0),
-    ("mode_changes", 0, 0.0),
-    ("standby_reentry", 0, 0.0),
+    ("lock_160", {}),
+    ("lock_200", {}),
+    ("lock_240", {}),
+    ("duty_40_at_160", {}),
+    ("duty_60_at_160", {}),
+    ("duty_40_at_240", {}),
+    ("duty_60_at_240", {}),
+    ("lock_range", {}),
+    ("harmonic_two_periods",
+     {"forced_presets": 1, "forced_band": 2, "forced_preset_offset": -0.3}),
+    ("harmonic_three_periods",
+     {"forced_presets": 1, "forced_band": 2, "forced_preset_offset": -0.335}),
+    ("stuck_line", {"stuck_attempts": 4}),
+    ("broken_line", {}),
+    ("search_below_every_band", {}),
+    ("search_above_every_band", {}),
+    ("override_failed", {}),
+    ("reference_lost_1us", {}),
+    ("reference_lost_100ns", {}),
+    ("mode_changes", {}),
+    ("standby_reentry", {}),
+    ("random_host", {}),
 ]
 
 CASE_LINE = re.compile(r"^case (\w+): (start|pass|FAIL)\b(.*)$")
@@ -112,8 +120,8 @@ def synthesize(workdir, rtl):
         "read_slang -DSYNTHESIS " + " ".join(str(path) for path in rtl),
         "synth -top toucan_logic",
         "select -assert-none t:$dlatch t:$adlatch t:$dlatchsr t:$_DLATCH_* t:$_DLATCHSR_*",
-        f"dfflibmap -liberty {liberty}",
-        f"abc -liberty {liberty}",
+        f"dfflibmap -liberty {liberty} {DONT_USE}",
+        f"abc -liberty {liberty} {DONT_USE}",
         "opt_clean",
         f"stat -liberty {liberty}",
         f"write_json {netlist}",
@@ -188,7 +196,7 @@ def run_case(workdir, image, name):
 
 
 def main():
-    workdir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
+    workdir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic_bench")).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     failures = 0
     cases = 0
@@ -241,17 +249,15 @@ def main():
 
     # cases around the model
     images = {}
-    for name, presets, offset in LOOP_CASES:
+    for name, knobs in LOOP_CASES:
         cases += 1
-        key = (presets, offset)
+        key = tuple(sorted(knobs.items()))
         if key not in images:
             try:
                 sources = rtl + model_files() + [BENCH / "toucan_logic_checker.sv",
                                                  BENCH / "loop_bench.sv"]
-                images[key] = compile_bench(
-                    workdir, "loop_bench", sources,
-                    {"forced_presets": presets, "forced_preset_offset": offset},
-                    f"loop_bench_{len(images)}.vvp")
+                images[key] = compile_bench(workdir, "loop_bench", sources, knobs,
+                                            f"loop_bench_{len(images)}.vvp")
             except (OSError, ToolFailure) as error:
                 print(f"loop: FAIL {error}")
                 images[key] = None

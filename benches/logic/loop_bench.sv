@@ -4,7 +4,9 @@ import toucan_pkg::*;
 
 module loop_bench #(
   parameter integer forced_presets = 0,
-  parameter real    forced_preset_offset = 0.0
+  parameter integer forced_band = 0,
+  parameter real    forced_preset_offset = 0.0,
+  parameter integer stuck_attempts = 0
 );
 
   logic       reference = 1'b0;
@@ -24,7 +26,8 @@ module loop_bench #(
   int    checks = 0;
 
   toucan_model #(
-    .forced_presets(forced_presets), .forced_preset_offset(forced_preset_offset)
+    .forced_presets(forced_presets), .forced_band(forced_band),
+    .forced_preset_offset(forced_preset_offset), .stuck_attempts(stuck_attempts)
   ) model (
     .reference, .reset_b, .request, .write, .address, .write_data, .acknowledge, .read_data,
     .spine, .locked, .reference_lost
@@ -141,6 +144,34 @@ module loop_bench #(
     string text = "";
     foreach (preset_bands[i])
       text = {text, $sformatf("%0d", preset_bands[i])};
+    return text;
+  endfunction
+
+  // every exit from track, check and locked other than forward, as cause@band
+  string exits[$];
+
+  always @(posedge model.logic_clock) begin : exit_causes
+    logic [2:0] now, next;
+    int band;
+    now = model.logic_top.sequencer.state;
+    next = model.logic_top.sequencer.state_next;
+    band = model.logic_top.sequencer.band;
+    if (now == STATE_TRACK && next != STATE_TRACK && next != STATE_CHECK) begin
+      if (model.logic_top.sequencer.below_twice)
+        exits.push_back($sformatf("below@%0d", band));
+      else if (model.logic_top.sequencer.above_twice)
+        exits.push_back($sformatf("above@%0d", band));
+      else
+        exits.push_back($sformatf("other@%0d", band));
+    end
+    if (now == STATE_CHECK && next != STATE_CHECK && next != STATE_LOCKED)
+      exits.push_back($sformatf("check@%0d", band));
+  end
+
+  function automatic string exit_list;
+    string text = "";
+    foreach (exits[i])
+      text = {text, (i == 0) ? "" : " ", exits[i]};
     return text;
   endfunction
 
@@ -380,6 +411,7 @@ module loop_bench #(
   logic  [7:0] value;
   string harmonic;
   string expected_pattern;
+  bit    in_band;
 
   initial begin
     if (!$value$plusargs("case=%s", name)) begin
@@ -404,7 +436,27 @@ module loop_bench #(
     else if (name == "duty_60_at_160")
       lock_case("duty_60", 6.25, 0.6);
 
-    // The model's first two presets are moved down by the bench's offset, so after the first
+    // The whole range of frequency and duty. Between points the logic waits in standby while the
+    // reference changes, and a restart sends the search back to band 0.
+    else if (name == "lock_range") begin
+      start(6.25, 0.4);
+      for (int mhz = 160; mhz <= 240; mhz += 20)
+        for (int percent = 40; percent <= 60; percent += 10) begin
+          set_mode(2'b00);
+          #500;
+          period_ns = 1000.0 / mhz;
+          duty = percent / 100.0;
+          runt_limit_ns = 0.45 * (1000.0 / 240.0) / 2.0;
+          #200;
+          restart_in(0, 1'b0);
+          set_mode(2'b11);
+          wait_lock($sformatf("lock_%0d_%0d", mhz, percent), 8000.0, reached);
+          if (reached)
+            check_lock_quality($sformatf("lock_%0d_%0d", mhz, percent), 1'b1);
+        end
+    end
+
+    // The model moves the first preset in band 2 down by the bench's offset, so after the first
     // lock a restart in band 2 starts the line beyond two (or three) periods.
     else if (name == "harmonic_two_periods" || name == "harmonic_three_periods") begin
       if (name == "harmonic_two_periods")
@@ -413,7 +465,8 @@ module loop_bench #(
         lock_case("first", 1000.0 / 240.0, 0.5);
       restart_in(2, 1'b0);
       wait_lock("after_harmonic", 8000.0, reached);
-      check("harmonic_band_lower", preset_list() == "021", $sformatf("presets %s", preset_list()));
+      check("harmonic_band_lower", preset_list() == "021" && exit_list() == "check@2",
+            $sformatf("presets %s, exits %s", preset_list(), exit_list()));
       // taps 2 and 6 sit on their edge at two periods and are not compared
       harmonic = "";
       if (decisions.size() == 3)
@@ -430,34 +483,57 @@ module loop_bench #(
         check_lock_quality("after_harmonic", 1'b1);
     end
 
-    // a line broken after stage 3 never locks
+    // The model's line passes no edge through the first four openings of the gate, so the
+    // taps stay constant and the check restarts in band 0 until the fourth restart fails.
     else if (name == "stuck_line") begin
+      start(5.0, 0.5);
+      expect_failed("stuck", 10000.0);
+      check("stuck_restarts_in_band", exit_list() == "check@0 check@0 check@0 check@0",
+            $sformatf("exits %s, decisions %s", exit_list(), decision_list()));
+      check("stuck_never_locked", locked_at < 0.0);
+      check_status("stuck", 1'b0, 1'b1, -1, 4);
+    end
+
+    // A line broken after stage 3, forced by the bench, never locks. The model's pump moves only
+    // on detector edges, so it holds control and the check restarts in band 0 until failed.
+    else if (name == "broken_line") begin
       start(5.0, 0.5);
       #5;
       force model.line.node[3] = 1'b0;
-      expect_failed("stuck", 10000.0);
-      check("stuck_never_locked", preset_bands.size() >= 1, $sformatf("presets %s", preset_list()));
-      check_status("stuck", 1'b0, 1'b1, -1, 0);
+      expect_failed("broken", 10000.0);
+      in_band = exits.size() > 0;
+      foreach (exits[i])
+        if (exits[i].substr(exits[i].len() - 2, exits[i].len() - 1) != "@0")
+          in_band = 1'b0;
+      check("broken_stays_in_band", in_band,
+            $sformatf("exits %s, decisions %s", exit_list(), decision_list()));
+      check("broken_never_locked", locked_at < 0.0);
+      check_status("broken", 1'b0, 1'b1, -1, 0);
       release model.line.node[3];
     end
 
     // below in every band, ending in failed
-    else if (name == "search_below_to_failed") begin
+    else if (name == "search_below_every_band") begin
       start(20.0, 0.5);
       expect_failed("below", 20000.0);
-      check("below_every_band", preset_list() == "012", $sformatf("presets %s", preset_list()));
+      check("below_every_band", exit_list() == "below@0 below@1 below@2",
+            $sformatf("exits %s", exit_list()));
       check_status("below", 1'b0, 1'b1, 2, 0);
     end
 
-    // above in every band, ending in failed
-    else if (name == "search_above_to_failed") begin
+    // above in band 0 at 400 MHz ends in failed, above in bands 2 and 1 at 330 MHz steps down
+    else if (name == "search_above_every_band") begin
       start(2.5, 0.5);
       expect_failed("above_band0", 10000.0);
+      check("above_band0", exit_list() == "above@0", $sformatf("exits %s", exit_list()));
+      check_status("above_band0", 1'b0, 1'b1, 0, 0);
+      period_ns = 1000.0 / 330.0;
+      exits.delete();
       restart_in(2, 1'b0);
-      wait_for_state(STATE_RESET, 1000.0);
-      expect_failed("above", 20000.0);
-      check("above_every_band", preset_list() == "0210", $sformatf("presets %s", preset_list()));
-      check_status("above", 1'b0, 1'b1, 0, 0);
+      wait_lock("band0_at_330", 8000.0, reached);
+      check("above_bands_2_and_1", exit_list() == "above@2 above@1",
+            $sformatf("exits %s", exit_list()));
+      check_status("band0_at_330", 1'b1, 1'b0, 0, 0);
     end
 
     // with the override a band change fails the search
@@ -513,6 +589,31 @@ module loop_bench #(
       if (reached)
         check_lock_quality("reentry", 1'b1);
       $display("presets %s", preset_list());
+    end
+
+    // Random host traffic with a fixed seed: mode, band and restart writes at random moments,
+    // judged by the checker and the runt monitor, then a clean restart that must lock.
+    else if (name == "random_host") begin
+      static integer seed = 7;
+      int action, wait_ns;
+      lock_case("first", 5.0, 0.5);
+      for (int i = 0; i < 60; i++) begin
+        wait_ns = 50 + ($random(seed) & 1023);
+        #(wait_ns);
+        action = $random(seed) & 7;
+        case (action)
+          0, 1, 2: set_mode(2'($random(seed)));
+          3:       host_write(2'd1, {5'd0, 1'b0, 2'($random(seed) % 3)});
+          4:       host_write(2'd3, 8'd1);
+          5:       host_read(2'd2, value);
+          default: set_mode(2'b11);
+        endcase
+      end
+      set_mode(2'b11);
+      restart_in(0, 1'b0);
+      wait_lock("after_traffic", 8000.0, reached);
+      if (reached)
+        check_lock_quality("after_traffic", 1'b1);
     end
 
     else
