@@ -155,7 +155,110 @@ reset with the forced restart.
 Results
 -------
 
-RESULTS_TABLE
+Every figure is from the model fitted to the schematic blocks at that corner, each made by
+``signoff sim -j 1 signoff/toucan.toml model --corner CORNER``. The window, divider and
+reference-loss detector were not cells of this configuration, so their parameters were nominal in
+these runs.
+
+.. list-table:: Model bench (model, fitted to the schematic)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - lock from reset at 200 MHz with one restart (ns)
+     - at most 2000
+     - 1088
+     - 1158
+     - 1088
+   * - restarts in that run
+     - at least 1
+     - 1
+     - 1
+     - 1
+   * - how the restart was forced
+     -
+     - harmonic in band 2
+     - harmonic in band 1
+     - stuck line
+   * - lock from reset at 160 and 240 MHz (ns)
+     - at most 2000
+     - 858, 595
+     - 858, 604
+     - 1208, 574
+   * - lock after standby re-entry (ns)
+     - at most 2000
+     - 600
+     - 671
+     - 600
+   * - lowest bandwidth, every band locking in the window (MHz)
+     - at least 2
+     - 0.84, not met
+     - 0.88, not met
+     - 2.92
+   * - highest bandwidth (MHz)
+     - at most 8
+     - 3.75
+     - 2.55
+     - 5.20
+   * - lowest bandwidth, bands a search from reset picks (MHz)
+     -
+     - 2.73
+     - 0.88
+     - 4.57
+   * - model's period-step decay at 200 MHz (MHz)
+     -
+     - 3.73
+     - 2.41
+     - 5.63
+
+The lowest bandwidth falls at lock points near the top of the window (240 MHz in band 1 at tt,
+in band 0 at slow), where the line's delay flattens with control. There Kdl is small, and the
+pump current, which follows the overdrive, does not make up for it.
+
+.. list-table:: Fitted parameters
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+   * - replica voltage (V)
+     - 0.533
+     - 0.470
+     - 0.573
+   * - line vt above the replica (V), alpha
+     - −0.558, 8.73
+     - −0.610, 9.31
+     - −0.668, 10.08
+   * - worst relative error of the line fit
+     - 1.5%
+     - 1.1%
+     - 1.7%
+   * - pump R (kOhm), up over down
+     - 15.7, 0.996
+     - 18.9, 0.997
+     - 13.3, 0.996
+   * - loop capacitance (pF)
+     - 4.22
+     - 4.46
+     - 3.96
+   * - PFD reset overlap (ps)
+     - 184
+     - 244
+     - 142
+
+The fitted α is far above the 1.3 to 2 of a square-law starver because the line's delay has a
+large fixed part (the restoring inverters and the tap buffers) and the form fits the whole window
+best with a distant vt. It is a fit over 0.24 to 0.72 V of overdrive and is not used outside it.
+
+With the window, divider and reference-loss detector cells present (their netlists as built at
+the time, in a copy of this tree, tt, 200 MHz), the fit gave thresholds of 0.248 and 0.702 V
+above the replica, 17 mV of hysteresis, a preset level 0.599 V above it, a divider delay of
+325 ps and a trip time of 33.7 ns, and the model locked from reset in 688 ns.
+
 
 .. image:: plots/model_lock.png
 
