@@ -254,11 +254,18 @@ The fitted α is far above the 1.3 to 2 of a square-law starver because the line
 large fixed part (the restoring inverters and the tap buffers) and the form fits the whole window
 best with a distant vt. It is a fit over 0.24 to 0.72 V of overdrive and is not used outside it.
 
-With the window, divider and reference-loss detector cells present (their netlists as built at
-the time, in a copy of this tree, tt, 200 MHz), the fit gave thresholds of 0.248 and 0.702 V
-above the replica, 17 mV of hysteresis, a preset level 0.599 V above it, a divider delay of
-325 ps and a trip time of 33.7 ns, and the model locked from reset in 688 ns.
+The window, divider and reference-loss detector were also measured in a copy of this tree with
+their netlists as built at the time added as cells, and the new delay line with its separate gate
+and sampler clock buffer (``signoff sim -j 1 signoff/toucan.toml model --corner tt`` in that copy).
+The fit gave thresholds 0.248 and 0.702 V above the replica, 16.9 mV of hysteresis, a preset level
+0.599 V above the replica, a divider delay of 325 ps and a trip time of 33.7 ns. The model rows
+moved by less than 0.2 ns (lock 1088 ns with one restart, 859 and 595 ns at 160 and 240 MHz,
+re-entry 600 ns), and the bandwidths by less than 0.2%. Each of those runs took about 118 s of
+CPU.
 
+The fault ``tests/faults/pump_loop_capacitor_slip.patch`` (the loop capacitor drawn at 3.5 by
+3.5 um) was run in a copy at tt: the fit found 1.77 pF on control and bandwidth_max_mhz rose to
+8.94 MHz, over its limit.
 
 .. image:: plots/model_lock.png
 
