@@ -276,3 +276,12 @@ The line model has no supply or temperature term of its own (each corner has its
 dependence of the delay on the period, and no mismatch between stages. The pump has no charge
 injection, and its offset current stays at zero. The bias, window, tap samplers, divider,
 reference-loss detector and duty loop are nominal until their cells are measured.
+
+The model's loop gain has not yet been compared with the transistor loop on the same steps. The
+gain from the fitted blocks at 200 MHz in band 1 at tt (2.16 MHz) is about two thirds of the
+3.40 MHz that the transistor loop bench gave in that band before the logic was in the loop, and
+the same ratio holds at slow (band 0) and fast (band 2). Two checks were run once at tt with
+small decks outside the bench, and neither explains it: the pump's charge for up pulses of 0.3
+and 1.3 ns at 1.0 V of control gives 29.9 uA against 29.3 uA in DC, and the line's delay with a
+running 200 MHz clock at 0.46 V of overdrive in band 1 is 5.02 ns against 4.98 ns for an
+isolated edge. The loop bench's comparison of the two step responses is the test of it.

@@ -251,3 +251,16 @@ def test_trip_time_known_answer():
         fit.trip_time(time, clock, np.where(time > 60e-9, 1.8, 0.0), 1.8)
     with pytest.raises(fit.FitError, match="never rose"):
         fit.trip_time(time, clock, np.zeros_like(time), 1.8)
+
+
+def test_include_round_trip_and_garbled_include():
+    parameters = {"pump": {"resistance": 15745.75, "capacitance": 4.2e-12},
+                  "window": {"replica_v": 0.53}}
+
+    assert fit.parameters_from_include(fit.include_text(parameters)) == parameters
+    with pytest.raises(fit.FitError, match="not a line"):
+        fit.parameters_from_include("`define PUMP_FIT .resistance(1)\nresistance = 2\n")
+    with pytest.raises(fit.FitError, match="not a number"):
+        fit.parameters_from_include("`define PUMP_FIT .resistance(abc)\n")
+    with pytest.raises(fit.FitError, match="no parameters"):
+        fit.parameters_from_include("")
