@@ -84,11 +84,14 @@ def main():
                      for f in BANDWIDTH_FREFS]
             figures["bandwidth_search_min_mhz"] = edges.worst([row[4] for row in first], "min") / 1e6
 
-            # the model's own decay after the period step, as a check on the gain
+            # the model's own decay after the period step, as a check on the gain; the error
+            # settles back to its value before the step, which a slow loop does not reach in
+            # 60 cycles, so that value is given rather than taken from the tail
             steps = fit.model_steps(parameters, workdir, FREF)
             start = steps["period_index"]
-            rate = edges.decay_rate(steps["times"][start:start + 50],
-                                    steps["errors"][start:start + 50])
+            settled = float(np.mean(steps["errors"][start - 10:start]))
+            rate = edges.decay_rate(steps["times"][start:start + 60],
+                                    steps["errors"][start:start + 60], final=settled)
             figures["bandwidth_step_mhz"] = rate / (2 * np.pi) / 1e6
             figures["step_band"] = steps["band"]
 
