@@ -144,7 +144,9 @@ near 100 ps at the slow corner, so the flag alone (``logic_lock_ns``) can be ear
   point at 160, 200 and 240 MHz that lies inside the window (pulled in by half the hysteresis), in
   every band, with f = g·fref/2π. Icp and Kdl are the fitted current and the slope of the fitted
   delay at that point. A band kept through standby can be any of these, so all count.
-* ``bandwidth_step_mhz``: the model's own decay after a 1% period step at 200 MHz, as a check.
+* ``bandwidth_step_mhz``: the model's own decay after a 1% period step at 200 MHz, as a check,
+  fitted over 60 cycles toward the error before the step (a slow loop has not settled within
+  them, so the tail of the run would bias the fit).
 
 ``toucan.fit.model_steps(parameters, workdir, fref)`` runs the model from reset to lock, then a
 0.5 ns reference phase step and, 60 cycles later, a 1% period step, and returns the phase error
@@ -210,9 +212,9 @@ these runs.
      - 4.57
    * - model's period-step decay at 200 MHz (MHz)
      -
-     - 3.73
-     - 2.41
-     - 5.63
+     - 3.60
+     - 1.75
+     - 5.61
 
 The lowest bandwidth falls at lock points near the top of the window (240 MHz in band 1 at tt,
 in band 0 at slow), where the line's delay flattens with control. There Kdl is small, and the
