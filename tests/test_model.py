@@ -1,5 +1,3 @@
-import shutil
-
 import numpy as np
 import pytest
 
@@ -18,7 +16,6 @@ status 41
 end 2100.000000
 """
 
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
 
 
 def test_parse_known_output():
@@ -52,7 +49,6 @@ def test_lock_time_and_restarts_need_their_events():
         run.event("standby")
 
 
-@needs_icarus
 def test_nominal_model_locks_at_the_predicted_point(tmp_path):
     program = model.compile_bench(tmp_path)
     run = model.run_bench(program, tmp_path, trace=1)
@@ -68,7 +64,6 @@ def test_nominal_model_locks_at_the_predicted_point(tmp_path):
     assert abs(np.mean(errors[-20:])) < 5e-12
 
 
-@needs_icarus
 def test_model_steps_give_the_spike_and_the_period_error(tmp_path):
     steps = fit.model_steps(None, tmp_path)
     phase, period = steps["phase_index"], steps["period_index"]
