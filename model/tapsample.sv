@@ -2,6 +2,7 @@
 
 module tapsample_model #(
   parameter real aperture_ps = 30.0,
+  parameter real decision_delay_ps = 0.0,
   parameter real clock_to_output_ns = 0.15,
   parameter integer seed = 1
 ) (
@@ -40,13 +41,13 @@ module tapsample_model #(
       last_edge_ns[k] = $realtime;
   end
 
-  // a tap whose last edge lies within the aperture about the clock edge resolves at random,
-  // so the decision waits until the aperture has passed
+  // a tap whose last edge lies within the aperture about the decision point resolves at
+  // random, so the decision waits until the aperture has passed
   always @(posedge clock) begin : sampling
-    real center;
+    real center, remaining;
     logic [8:1] caught;
-    center = $realtime;
-    #(half_ns);
+    center = $realtime + decision_delay_ps * 1.0e-3;
+    #(decision_delay_ps * 1.0e-3 + half_ns);
     for (int k = 1; k <= 8; k++) begin
       if (last_edge_ns[k] >= center - half_ns) begin
         if (last_edge_ns[k] <= center + half_ns) begin
@@ -57,7 +58,8 @@ module tapsample_model #(
       end else
         caught[k] = taps[k];
     end
-    samples <= #(clock_to_output_ns - half_ns) caught;
+    remaining = clock_to_output_ns - half_ns - decision_delay_ps * 1.0e-3;
+    samples <= #((remaining > 0.0) ? remaining : 0.0) caught;
   end
 
   assign {sample8, sample7, sample6, sample5, sample4, sample3, sample2, sample1} = samples;

@@ -264,3 +264,42 @@ def test_include_round_trip_and_garbled_include():
         fit.parameters_from_include("`define PUMP_FIT .resistance(abc)\n")
     with pytest.raises(fit.FitError, match="no parameters"):
         fit.parameters_from_include("")
+
+
+def sampler_sweep(decision=30e-12, unsettled=()):
+    period, step = 1 / 240e6, 3e-12
+    time = np.arange(0, 30 * period, 1e-12)
+    clock = np.zeros_like(time)
+    data = np.zeros_like(time)
+    sample = np.zeros_like(time)
+    level = 0.0
+    for k in range(27):
+        rise = 10e-9 + k * period
+        clock[(time >= rise) & (time < rise + period / 2)] = 1.8
+        toggle = rise - 10e-12 + k * step
+        data[time >= toggle] = 1.8 - level
+        caught = (1.8 - level) if toggle < rise + decision else level
+        if k in unsettled:
+            caught = 0.9
+        sample[time >= rise + 0.26e-9] = caught
+        level = 1.8 - level
+    return time, clock, data, sample
+
+
+def test_aperture_known_decision_point():
+    width, delay, decision = fit.aperture(*sampler_sweep(), 1.8)
+
+    assert width == pytest.approx(3e-12, abs=0.2e-12)
+    assert decision == pytest.approx(30e-12, abs=2e-12)
+    assert delay == pytest.approx(0.26e-9, abs=5e-12)
+
+
+def test_aperture_widens_over_an_unsettled_sample():
+    width, _, _ = fit.aperture(*sampler_sweep(unsettled=(12, 13)), 1.8)
+
+    assert width == pytest.approx(9e-12, abs=0.2e-12)
+
+
+def test_aperture_refuses_a_sweep_that_misses_the_decision():
+    with pytest.raises(fit.FitError, match="does not run"):
+        fit.aperture(*sampler_sweep(decision=200e-12), 1.8)

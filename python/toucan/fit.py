@@ -304,7 +304,7 @@ quit
 
 # window, divider and reference-loss detector, those of them that the netlist holds
 
-CELL_BLOCKS = ("window", "divider", "refloss")
+CELL_BLOCKS = ("window", "divider", "refloss", "tapsample")
 
 # the window's control ramps up and back down at 50 mV/us, slow enough for its comparators,
 # after 1 us for the bias to settle
@@ -312,6 +312,16 @@ RAMP_LOW = 0.18
 RAMP_HIGH = 0.78
 RAMP_RATE = 50e3
 RAMP_START = 1e-6
+
+# the sampler's tap 1 moves from 10 ps before to 68 ps after the sample clock at the cell's
+# pin in 3 ps steps, at 240 MHz, the shortest low phase for the flops' precharge; the flops
+# decide some 30 ps after the clock crosses at the pin, behind its wire and inverters
+APERTURE_PERIOD = 1 / 240e6
+APERTURE_START = 10e-9
+APERTURE_FIRST = -10e-12
+APERTURE_STEP = 3e-12
+APERTURE_POINTS = 27
+APERTURE_SETTLE = 1.5e-9
 
 # the reference runs for 30 edges, then stops low for the trip
 CELL_PERIOD = 5e-9
@@ -416,6 +426,58 @@ quit
                          "cells_window.txt": ["time"] + window}
 
 
+def sampler_deck(header, netlist, vdd, workdir):
+    """Deck of the tap samplers alone, swept for their aperture, or None without the cell."""
+    text = Path(netlist).read_text()
+    if "tapsample" not in present_cells(text):
+        return None
+    lines = []
+
+    # tap 1 toggles once a clock period, each time a step later against the sample clock
+    sample_clock = [(0.0, 0.0)]
+    data = [(0.0, 0.0)]
+    level = 0.0
+    for k in range(APERTURE_POINTS):
+        rise = APERTURE_START + k * APERTURE_PERIOD
+        sample_clock += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd),
+                         (rise + APERTURE_PERIOD / 2 - EDGE / 2, vdd),
+                         (rise + APERTURE_PERIOD / 2 + EDGE / 2, 0.0)]
+        toggle = rise + APERTURE_FIRST + k * APERTURE_STEP
+        data += [(toggle - EDGE / 2, level), (toggle + EDGE / 2, vdd - level)]
+        level = vdd - level
+    held = {f"tap{k}": ("vdd" if k % 2 else "0") for k in range(2, 9)}
+    lines += [
+        "vsample_clock sample_clock_source 0 pwl("
+        + " ".join(f"{t:.6e} {v:.4g}" for t, v in sample_clock) + ")",
+        f"rsample_clock sample_clock_source sample_clock {REFERENCE_OHMS}",
+        "vswept swept_source 0 pwl(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in data) + ")",
+        f"rswept swept_source swept {REFERENCE_OHMS}",
+        instance("tapsample", "tapsample", subckt_ports(text, "tapsample"),
+                 {"vdd": "vdd", "vss": "0", "clock": "sample_clock", "tap1": "swept",
+                  **held, **{f"sample{k}": f"sample{k}" for k in range(1, 9)}}),
+    ] + [f"xload_sample{k} vdd 0 sample{k} tapload" for k in range(1, 9)]
+    sampler = ["v(sample_clock)", "v(swept)", "v(sample1)"]
+    stop = APERTURE_START + (APERTURE_POINTS + 1) * APERTURE_PERIOD
+    body = "\n".join(lines)
+    deck = f"""model fit, tap sampler aperture
+.include {header}
+.include {netlist}
+{TAP_LOAD}
+vdd vdd 0 {vdd}
+{body}
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+tran 5p {stop:.4e} 0 5p
+wrdata {Path(workdir) / 'cells_sampler.txt'} {' '.join(sampler)}
+quit
+.endc
+.end
+"""
+    return deck, ["time"] + sampler
+
+
 def read_waves(path, names):
     try:
         data = np.loadtxt(path, ndmin=2)
@@ -491,7 +553,53 @@ def trip_time(time, clock, lost, vdd):
     return float(after[0] - last)
 
 
-def cell_parameters(timing, window, cells, vdd, replica):
+def aperture(time, clock, data, sample, vdd):
+    """Aperture, clock to output and decision delay of a tap flop from a sweep of data.
+
+    Each rising clock edge pairs with its nearest data edge, at an offset (data less clock). The
+    sample APERTURE_SETTLE after the clock is 'new' when it holds the data's value after that
+    edge, 'old' when it holds the value before it, and unsettled otherwise. The aperture runs
+    from the latest offset of the leading run of 'new' to the earliest of the trailing run of
+    'old', so an unsettled or out-of-order outcome between them widens it. The decision delay is
+    the middle of the aperture after the clock edge.
+    """
+    clocks = _crossings(time, clock, vdd / 2, "rise")
+    toggles = np.sort(np.concatenate([_crossings(time, data, vdd / 2, edge)
+                                      for edge in ("rise", "fall")]))
+    if clocks.size < 5 or toggles.size < 5:
+        raise FitError(f"tapsample: {clocks.size} clock and {toggles.size} data edges")
+    offsets, outcomes, delays = [], [], []
+    for edge in clocks:
+        nearest = toggles[np.argmin(np.abs(toggles - edge))]
+        after = float(np.interp(nearest + 0.5e-9, time, data)) > vdd / 2
+        held = float(np.interp(edge + APERTURE_SETTLE, time, sample))
+        if abs(held - (vdd if after else 0.0)) < 0.1 * vdd:
+            outcome = "new"
+        elif abs(held - (0.0 if after else vdd)) < 0.1 * vdd:
+            outcome = "old"
+        else:
+            outcome = "unsettled"
+        offsets.append(nearest - edge)
+        outcomes.append(outcome)
+        moves = _crossings(time, sample, vdd / 2, "rise" if after else "fall")
+        moves = moves[(moves > edge) & (moves < edge + APERTURE_SETTLE)]
+        if outcome == "new" and moves.size:
+            delays.append(moves[0] - edge)
+    order = np.argsort(offsets)
+    offsets = np.asarray(offsets)[order]
+    outcomes = [outcomes[i] for i in order]
+    if outcomes[0] != "new" or outcomes[-1] != "old":
+        raise FitError("tapsample: the sweep does not run from caught to missed data edges")
+    first_other = next(i for i, outcome in enumerate(outcomes) if outcome != "new")
+    last_other = max(i for i, outcome in enumerate(outcomes) if outcome != "old")
+    if not delays:
+        raise FitError("tapsample: no sample moved after a caught data edge")
+    last_new, first_old = offsets[first_other - 1], offsets[last_other + 1]
+    return (float(first_old - last_new), float(np.median(delays)),
+            float(0.5 * (first_old + last_new)))
+
+
+def cell_parameters(timing, window, cells, vdd, replica, sampler=None):
     """Fitted parameters of the window, divider and refloss models from the cells deck's runs."""
     parameters = {}
     if "window" in cells:
@@ -509,6 +617,11 @@ def cell_parameters(timing, window, cells, vdd, replica):
     if "refloss" in cells:
         parameters["refloss"] = {
             "trip_ns": trip_time(time, waves["v(clock)"], waves["v(lost)"], vdd) * 1e9}
+    if "tapsample" in cells:
+        width, delay, decision = aperture(sampler["time"], sampler["v(sample_clock)"],
+                                          sampler["v(swept)"], sampler["v(sample1)"], vdd)
+        parameters["tapsample"] = {"aperture_ps": width * 1e12, "clock_to_output_ns": delay * 1e9,
+                                   "decision_delay_ps": decision * 1e12}
     return parameters
 
 
@@ -710,7 +823,15 @@ def measure(header, netlist, vdd, workdir):
         window = None
         if "window" in names:
             window = read_waves(workdir / "cells_window.txt", vectors["cells_window.txt"])
-        for block, values in cell_parameters(timing, window, names, vdd, replica).items():
+        sampler = None
+        swept = sampler_deck(header, netlist, vdd, workdir)
+        if swept is not None:
+            sampler_path = workdir / "fit_sampler.sp"
+            sampler_path.write_text(swept[0])
+            run_ngspice(sampler_path, workdir)
+            sampler = read_waves(workdir / "cells_sampler.txt", swept[1])
+        for block, values in cell_parameters(timing, window, names, vdd, replica,
+                                             sampler).items():
             parameters.setdefault(block, {}).update(values)
         measured = names
     parameters["fit"]["measured_cells"] = float(len(measured))
