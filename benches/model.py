@@ -117,6 +117,9 @@ def main():
             "preset_overdrive_v": window["preset_overdrive"],
             "divider_delay_ps": fit.effective(parameters, "divider")["delay_ns"] * 1e3,
             "refloss_trip_ns": fit.effective(parameters, "refloss")["trip_ns"],
+            "tapsample_aperture_ps": fit.effective(parameters, "tapsample")["aperture_ps"],
+            "tapsample_decision_delay_ps":
+                fit.effective(parameters, "tapsample")["decision_delay_ps"],
         })
     except (fit.FitError, model.ModelError, edges.MeasurementError) as error:
         sys.exit(f"model: {error}")

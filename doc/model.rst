@@ -51,9 +51,10 @@ Blocks
        by the hysteresis; preset_level = vrep + preset_overdrive
      - **replica_v, low_overdrive, high_overdrive, hysteresis, preset_overdrive**, delay_ns
    * - tapsample
-     - on a rising clock, a tap whose last edge lies within the aperture about the clock edge
-       resolves at random from a fixed seed; every other tap is taken as it was at the edge
-     - aperture_ps, clock_to_output_ns, seed
+     - on a rising clock, a tap whose last edge lies within the aperture about the decision
+       point (decision_delay_ps after the clock edge) resolves at random from a fixed seed;
+       every other tap is taken as it was at that point
+     - **aperture_ps, decision_delay_ps, clock_to_output_ns**, seed
    * - divider
      - divided = clock / 4, held low while reset_b is low
      - **delay_ns**
@@ -111,12 +112,20 @@ Fitting
   the clock edge that moves it (and checks the ratio of four) and the trip time of the
   reference-loss detector from the last rising edge.
 
-The tap samplers and the clock selector are not measured, so the aperture (30 ps) and the
-selector's delay stay nominal, as do the bias settling, the duty loop settling and the delays of
+* Tap samplers, when the cell is in the netlist. At 240 MHz, tap 1 toggles once a period, from
+  10 ps before to 68 ps after the sample clock's crossing at the cell's pin in 3 ps steps, and
+  the other taps are held. Each sample 1.5 ns after its clock edge is new, old or unsettled. The
+  aperture runs from the last offset of the leading run of new samples to the first of the
+  trailing run of old ones, so it is resolved to the 3 ps step, and its middle is the decision
+  delay, at which the model judges the taps. The clock to output is the median delay of the
+  new samples.
+
+The clock selector is not measured, so its delay stays nominal, as do the bias settling, the duty loop settling and the delays of
 clockin, edge detectors, combiner and output buffer. The nominal values come from the budgets in
 the architecture (bias within 150 ns, duty loop within 0.5 us, aperture under 30 ps, trip after
 30 ns, hysteresis 10 mV, preset at 0.6 V of overdrive). The bench prints which of the window,
-divider and reference-loss detector were measured (``window_measured`` and the like).
+divider, reference-loss detector and tap samplers were measured (``window_measured`` and the
+like).
 
 Model bench
 -----------
@@ -256,14 +265,15 @@ The fitted α is far above the 1.3 to 2 of a square-law starver because the line
 large fixed part (the restoring inverters and the tap buffers) and the form fits the whole window
 best with a distant vt. It is a fit over 0.24 to 0.72 V of overdrive and is not used outside it.
 
-The window, divider and reference-loss detector were also measured in a copy of this tree with
-their netlists as built at the time added as cells, and the new delay line with its separate gate
-and sampler clock buffer (``signoff sim -j 1 signoff/toucan.toml model --corner tt`` in that copy).
-The fit gave thresholds 0.248 and 0.702 V above the replica, 16.9 mV of hysteresis, a preset level
-0.599 V above the replica, a divider delay of 325 ps and a trip time of 33.7 ns. The model rows
-moved by less than 0.2 ns (lock 1088 ns with one restart, 859 and 595 ns at 160 and 240 MHz,
-re-entry 600 ns), and the bandwidths by less than 0.2%. Each of those runs took about 118 s of
-CPU.
+The window, divider, reference-loss detector and tap samplers were also measured in a copy of
+this tree with their netlists as built at the time added as cells, and the new delay line with
+its separate gate and sampler clock buffer (``signoff sim -j 1 signoff/toucan.toml model --corner
+tt`` in that copy). The fit gave thresholds 0.248 and 0.702 V above the replica, 16.9 mV of
+hysteresis, a preset level 0.599 V above the replica, a divider delay of 325 ps, a trip time of
+33.7 ns, and a sampler aperture of 3.0 ps (one step of the sweep) centred 23 ps after the sample
+clock, with 262 ps from clock to output. The model rows moved by less than 0.2 ns (lock 1088 ns
+with one restart, 859 and 595 ns at 160 and 240 MHz, re-entry 600 ns), and the bandwidths by less
+than 0.2%. Each of those runs took about 150 s of CPU.
 
 The fault ``tests/faults/pump_loop_capacitor_slip.patch`` (the loop capacitor drawn at 3.5 by
 3.5 um) was run in a copy at tt: the fit found 1.77 pF on control and bandwidth_max_mhz rose to
@@ -276,8 +286,9 @@ Limits
 
 The line model has no supply or temperature term of its own (each corner has its own fit), no
 dependence of the delay on the period, and no mismatch between stages. The pump has no charge
-injection, and its offset current stays at zero. The bias, window, tap samplers, divider,
-reference-loss detector and duty loop are nominal until their cells are measured.
+injection, and its offset current stays at zero. The bias and the duty loop are nominal, and the
+window, tap samplers, divider and reference-loss detector are nominal in a configuration that does
+not list their cells.
 
 The model's loop gain has not yet been compared with the transistor loop on the same steps. The
 gain from the fitted blocks at 200 MHz in band 1 at tt (2.16 MHz) is about two thirds of the
