@@ -54,12 +54,14 @@ def main():
             # lock at the ends of the range, with nothing forced
             program = model.compile_bench(workdir, include, name="plain")
             run = model.run_bench(program, workdir, fref_mhz=float(fref) / 1e6)
-            figures["plain_lock_ns"] = model.lock_time(run, run.event("reset_release")) * 1e9
+            figures["plain_lock_ns"] = model.held_lock_time(run, run.event("reset_release")) * 1e9
+            figures["plain_logic_lock_ns"] = model.lock_time(run, run.event("reset_release")) * 1e9
             figures["plain_restarts"] = model.restarts(run)
             figures["plain_band"] = (run.status >> 3) & 3
         else:
             run, forcing = forced_restart_run(parameters, include, workdir)
-            figures["lock_ns"] = model.lock_time(run, run.event("reset_release")) * 1e9
+            figures["lock_ns"] = model.held_lock_time(run, run.event("reset_release")) * 1e9
+            figures["logic_lock_ns"] = model.lock_time(run, run.event("reset_release")) * 1e9
             figures["restarts"] = model.restarts(run)
             figures["lock_band"] = (run.status >> 3) & 3
             figures.update(forcing)
@@ -67,7 +69,8 @@ def main():
             program = model.compile_bench(workdir, include, name="plain")
             run = model.run_bench(program, workdir, fref_mhz=FREF / 1e6, reentry=1,
                                   stop_ns=10000)
-            figures["reentry_ns"] = model.lock_time(run, run.event("reentry")) * 1e9
+            figures["reentry_ns"] = model.held_lock_time(run, run.event("reentry")) * 1e9
+            figures["logic_reentry_ns"] = model.lock_time(run, run.event("reentry")) * 1e9
 
             # bandwidth from the per-cycle gain at every lock point inside the window
             rows = fit.bandwidths(parameters, BANDWIDTH_FREFS)
@@ -76,11 +79,19 @@ def main():
             figures["bandwidth_min_mhz"] = edges.worst([row[4] for row in rows], "min") / 1e6
             figures["bandwidth_max_mhz"] = edges.worst([row[4] for row in rows], "max") / 1e6
 
-            # the model's own decay after the period step, as a check on the gain
+            # the band a search from reset settles in, the lowest that locks in the window
+            first = [min((row for row in rows if row[0] == f), key=lambda row: row[1])
+                     for f in BANDWIDTH_FREFS]
+            figures["bandwidth_search_min_mhz"] = edges.worst([row[4] for row in first], "min") / 1e6
+
+            # the model's own decay after the period step, as a check on the gain; the error
+            # settles back to its value before the step, which a slow loop does not reach in
+            # 60 cycles, so that value is given rather than taken from the tail
             steps = fit.model_steps(parameters, workdir, FREF)
             start = steps["period_index"]
-            rate = edges.decay_rate(steps["times"][start:start + 50],
-                                    steps["errors"][start:start + 50])
+            settled = float(np.mean(steps["errors"][start - 10:start]))
+            rate = edges.decay_rate(steps["times"][start:start + 60],
+                                    steps["errors"][start:start + 60], final=settled)
             figures["bandwidth_step_mhz"] = rate / (2 * np.pi) / 1e6
             figures["step_band"] = steps["band"]
 
@@ -95,6 +106,20 @@ def main():
             "pump_up_down_ratio": pump["up_gain"] / pump["down_gain"],
             "loop_capacitance_pf": pump["capacitance"] * 1e12,
             "reset_overlap_ps": parameters["pfd"]["reset_delay_ns"] * 1e3,
+        })
+        for block in fit.CELL_BLOCKS:
+            figures[f"{block}_measured"] = parameters["fit"][f"{block}_measured"]
+        window = fit.effective(parameters, "window")
+        figures.update({
+            "window_low_overdrive_v": window["low_overdrive"],
+            "window_high_overdrive_v": window["high_overdrive"],
+            "window_hysteresis_mv": window["hysteresis"] * 1e3,
+            "preset_overdrive_v": window["preset_overdrive"],
+            "divider_delay_ps": fit.effective(parameters, "divider")["delay_ns"] * 1e3,
+            "refloss_trip_ns": fit.effective(parameters, "refloss")["trip_ns"],
+            "tapsample_aperture_ps": fit.effective(parameters, "tapsample")["aperture_ps"],
+            "tapsample_decision_delay_ps":
+                fit.effective(parameters, "tapsample")["decision_delay_ps"],
         })
     except (fit.FitError, model.ModelError, edges.MeasurementError) as error:
         sys.exit(f"model: {error}")

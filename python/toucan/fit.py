@@ -241,7 +241,8 @@ vpreset_level preset_level 0 0.9
 vcontrol control 0 dc 0.9 ac 0
 {bias}
 {pump}
-{logic("pfd_enable", vdd)}
+vpfd_enable pfd_enable_source 0 pwl(0 0 0.3n 0 {0.3e-9 + EDGE:.4e} {vdd})
+rpfd_enable pfd_enable_source pfd_enable {SOURCE_OHMS}
 {logic("clear", 0)}
 vreference reference_source 0 pulse(0 {vdd} 1n {EDGE} {EDGE} {period / 2 - EDGE:.4e} {period:.4e})
 rreference reference_source reference {REFERENCE_OHMS}
@@ -299,6 +300,329 @@ quit
 .endc
 .end
 """
+
+
+# window, divider and reference-loss detector, those of them that the netlist holds
+
+CELL_BLOCKS = ("window", "divider", "refloss", "tapsample")
+
+# the window's control ramps up and back down at 50 mV/us, slow enough for its comparators,
+# after 1 us for the bias to settle
+RAMP_LOW = 0.18
+RAMP_HIGH = 0.78
+RAMP_RATE = 50e3
+RAMP_START = 1e-6
+
+# the sampler's tap 1 moves from 10 ps before to 68 ps after the sample clock at the cell's
+# pin in 3 ps steps, at 240 MHz, the shortest low phase for the flops' precharge; the flops
+# decide some 30 ps after the clock crosses at the pin, behind its wire and inverters
+APERTURE_PERIOD = 1 / 240e6
+APERTURE_START = 10e-9
+APERTURE_FIRST = -10e-12
+APERTURE_STEP = 3e-12
+APERTURE_POINTS = 27
+APERTURE_SETTLE = 1.5e-9
+
+# the reference runs for 30 edges, then stops low for the trip
+CELL_PERIOD = 5e-9
+CELL_EDGES = 30
+CELL_RELEASE = 12e-9
+CELL_STOP = 250e-9
+
+
+def present_cells(netlist_text):
+    return [cell for cell in CELL_BLOCKS
+            if re.search(rf"^\.subckt\s+{cell}\s", netlist_text, re.MULTILINE | re.IGNORECASE)]
+
+
+def cells_deck(header, netlist, vdd, replica, workdir):
+    """Deck for the present cells of CELL_BLOCKS, with the vectors each of its two runs writes.
+
+    Returns None when the netlist holds none of them.
+    """
+    text = Path(netlist).read_text()
+    cells = present_cells(text)
+    if not cells:
+        return None
+    low, high = replica + RAMP_LOW, replica + RAMP_HIGH
+    ramp = (high - low) / RAMP_RATE
+    clock = [(0.0, 0.0)]
+    for k in range(CELL_EDGES):
+        rise = 2e-9 + k * CELL_PERIOD
+        clock += [(rise, 0.0), (rise + EDGE, vdd), (rise + CELL_PERIOD / 2, vdd),
+                  (rise + CELL_PERIOD / 2 + EDGE, 0.0)]
+    points = " ".join(f"{t:.5e} {v:.4g}" for t, v in clock)
+    lines = [f"vclock clock_source 0 pwl({points})",
+             f"rclock clock_source clock {REFERENCE_OHMS}"]
+    timing = ["v(clock)"]
+    window = []
+    if "window" in cells:
+        lines += [
+            instance("bias", "bias", subckt_ports(text, "bias"),
+                     {"vdd": "vdd", "vss": "0", "enable": "enable", "bias_n": "bias_n",
+                      "bias_p": "bias_p"}),
+            f"venable enable_source 0 {vdd}",
+            f"renable enable_source enable {SOURCE_OHMS}",
+            f"vcontrol control_source 0 pwl(0 {low:.4f} {RAMP_START:.4e} {low:.4f} "
+            f"{RAMP_START + ramp:.4e} {high:.4f} {RAMP_START + 2 * ramp:.4e} {low:.4f})",
+            f"rcontrol control_source control {SOURCE_OHMS}",
+            instance("window", "window", subckt_ports(text, "window"),
+                     {"vdd": "vdd", "vss": "0", "control": "control", "bias_n": "bias_n",
+                      "below": "below", "above": "above", "preset_level": "preset_level"}),
+            # the preset buffer is compensated for the pump's preset switch and loop capacitor,
+            # so a pump presetting its own control is its load
+            instance("pump", "pump", subckt_ports(text, "pump"),
+                     {"vdd": "vdd", "vss": "0", "bias_n": "bias_n", "up": "0", "up_b": "vdd",
+                      "down": "0", "down_b": "vdd", "hold": "vdd", "preset": "vdd",
+                      "preset_level": "preset_level", "control": "preset_control"}),
+            "xload_below vdd 0 below tapload",
+            "xload_above vdd 0 above tapload",
+        ]
+        window = ["v(control)", "v(below)", "v(above)", "v(preset_control)"]
+    if "divider" in cells:
+        lines += [
+            f"vreset reset_source 0 pwl(0 0 {CELL_RELEASE:.4e} 0 {CELL_RELEASE + EDGE:.4e} {vdd})",
+            f"rreset reset_source reset_b {SOURCE_OHMS}",
+            instance("divider", "divider", subckt_ports(text, "divider"),
+                     {"vdd": "vdd", "vss": "0", "clock": "clock", "reset_b": "reset_b",
+                      "divided": "divided"}),
+            "xload_divided vdd 0 divided tapload",
+        ]
+        timing.append("v(divided)")
+    if "refloss" in cells:
+        lines += [
+            f"vclear clear_source 0 pwl(0 {vdd} {CELL_RELEASE:.4e} {vdd} {CELL_RELEASE + EDGE:.4e} 0)",
+            f"rclear clear_source clear {SOURCE_OHMS}",
+            instance("refloss", "refloss", subckt_ports(text, "refloss"),
+                     {"vdd": "vdd", "vss": "0", "clock": "clock", "clear": "clear",
+                      "lost": "lost"}),
+            "xload_lost vdd 0 lost tapload",
+        ]
+        timing.append("v(lost)")
+    runs = [f"tran 20p {CELL_STOP:.4e} 0 20p",
+            f"wrdata {Path(workdir) / 'cells_timing.txt'} {' '.join(timing)}",
+            "destroy all"]
+    if window:
+        runs += [f"tran 5n {RAMP_START + 2 * ramp + 0.5e-6:.4e} 0 5n",
+                 f"wrdata {Path(workdir) / 'cells_window.txt'} {' '.join(window)}"]
+    body = "\n".join(lines)
+    control = "\n".join(runs)
+    deck = f"""model fit, window, divider and reference-loss detector
+.include {header}
+.include {netlist}
+{TAP_LOAD}
+vdd vdd 0 {vdd}
+{body}
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+{control}
+quit
+.endc
+.end
+"""
+    return deck, cells, {"cells_timing.txt": ["time"] + timing,
+                         "cells_window.txt": ["time"] + window}
+
+
+def sampler_deck(header, netlist, vdd, workdir):
+    """Deck of the tap samplers alone, swept for their aperture, or None without the cell."""
+    text = Path(netlist).read_text()
+    if "tapsample" not in present_cells(text):
+        return None
+    lines = []
+
+    # tap 1 toggles once a clock period, each time a step later against the sample clock
+    sample_clock = [(0.0, 0.0)]
+    data = [(0.0, 0.0)]
+    level = 0.0
+    for k in range(APERTURE_POINTS):
+        rise = APERTURE_START + k * APERTURE_PERIOD
+        sample_clock += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd),
+                         (rise + APERTURE_PERIOD / 2 - EDGE / 2, vdd),
+                         (rise + APERTURE_PERIOD / 2 + EDGE / 2, 0.0)]
+        toggle = rise + APERTURE_FIRST + k * APERTURE_STEP
+        data += [(toggle - EDGE / 2, level), (toggle + EDGE / 2, vdd - level)]
+        level = vdd - level
+    held = {f"tap{k}": ("vdd" if k % 2 else "0") for k in range(2, 9)}
+    lines += [
+        "vsample_clock sample_clock_source 0 pwl("
+        + " ".join(f"{t:.6e} {v:.4g}" for t, v in sample_clock) + ")",
+        f"rsample_clock sample_clock_source sample_clock {REFERENCE_OHMS}",
+        "vswept swept_source 0 pwl(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in data) + ")",
+        f"rswept swept_source swept {REFERENCE_OHMS}",
+        instance("tapsample", "tapsample", subckt_ports(text, "tapsample"),
+                 {"vdd": "vdd", "vss": "0", "clock": "sample_clock", "tap1": "swept",
+                  **held, **{f"sample{k}": f"sample{k}" for k in range(1, 9)}}),
+    ] + [f"xload_sample{k} vdd 0 sample{k} tapload" for k in range(1, 9)]
+    sampler = ["v(sample_clock)", "v(swept)", "v(sample1)"]
+    stop = APERTURE_START + (APERTURE_POINTS + 1) * APERTURE_PERIOD
+    body = "\n".join(lines)
+    deck = f"""model fit, tap sampler aperture
+.include {header}
+.include {netlist}
+{TAP_LOAD}
+vdd vdd 0 {vdd}
+{body}
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+tran 5p {stop:.4e} 0 5p
+wrdata {Path(workdir) / 'cells_sampler.txt'} {' '.join(sampler)}
+quit
+.endc
+.end
+"""
+    return deck, ["time"] + sampler
+
+
+def read_waves(path, names):
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise FitError(f"{path}: {error}") from None
+    if data.shape[0] < 10 or data.shape[1] != len(names):
+        raise FitError(f"{path}: {data.shape[1]} columns and {data.shape[0]} rows, "
+                       f"expected {len(names)} columns")
+    if not np.all(np.isfinite(data)):
+        raise FitError(f"{path}: values that are not finite")
+    return {name: data[:, k] for k, name in enumerate(names)}
+
+
+def _crossings(time, wave, level, edge):
+    from toucan import edges
+
+    return edges.crossings(time, wave, level, edge, hysteresis=0.05 * level)
+
+
+def window_levels(time, control, below, above, vdd, replica):
+    """Trip levels of the window as overdrives over the replica, from one ramp up and back down.
+
+    below falls on the way up at the low threshold plus hysteresis and rises on the way down at
+    the low threshold; above rises on the way up at the high threshold and falls on the way down.
+    """
+    turn = time[int(np.argmax(control))]
+    levels = {}
+    for name, wave, edge, up in (("below_release", below, "fall", True),
+                                 ("above_assert", above, "rise", True),
+                                 ("above_release", above, "fall", False),
+                                 ("below_assert", below, "rise", False)):
+        times = _crossings(time, wave, vdd / 2, edge)
+        times = times[(times < turn) if up else (times > turn)]
+        if times.size != 1:
+            raise FitError(f"window: {times.size} {edge} edges of "
+                           f"{'below' if 'below' in name else 'above'} on the ramp "
+                           f"{'up' if up else 'down'}, expected 1")
+        levels[name] = float(np.interp(times[0], time, control)) - replica
+    low = levels["below_assert"]
+    high = levels["above_assert"]
+    hysteresis = 0.5 * ((levels["below_release"] - low) + (high - levels["above_release"]))
+    if not (0 < low < high and hysteresis > 0):
+        raise FitError(f"window: thresholds out of order, {levels}")
+    return {"low_overdrive": low, "high_overdrive": high, "hysteresis": hysteresis}
+
+
+def divider_delay(time, clock, divided, vdd):
+    """Delay from the clock edge that moves divided to its rising edge; the ratio must be 4."""
+    clock_rises = _crossings(time, clock, vdd / 2, "rise")
+    divided_rises = _crossings(time, divided, vdd / 2, "rise")
+    if divided_rises.size < 2:
+        raise FitError(f"divider: {divided_rises.size} rising edges, at least 2 are needed")
+    spacing = np.diff(divided_rises) / np.median(np.diff(clock_rises))
+    if np.any(np.abs(spacing - 4) > 0.1):
+        raise FitError(f"divider: divides by {np.round(spacing, 2)} clock periods, not 4")
+    before = clock_rises[clock_rises < divided_rises[0]]
+    if before.size == 0:
+        raise FitError("divider: divided rises before any clock edge")
+    return float(divided_rises[0] - before[-1])
+
+
+def trip_time(time, clock, lost, vdd):
+    """Time from the last rising clock edge to the rise of lost; lost must be low while edges run."""
+    clock_rises = _crossings(time, clock, vdd / 2, "rise")
+    lost_rises = _crossings(time, lost, vdd / 2, "rise")
+    if clock_rises.size < 2 or lost_rises.size == 0:
+        raise FitError("refloss: lost never rose after the reference stopped")
+    last = clock_rises[-1]
+    after = lost_rises[lost_rises > last]
+    running = (time > clock_rises[1]) & (time < last)
+    if after.size == 0 or np.any(lost[running] > vdd / 2):
+        raise FitError("refloss: lost was high while the reference ran, or never rose after it")
+    return float(after[0] - last)
+
+
+def aperture(time, clock, data, sample, vdd):
+    """Aperture, clock to output and decision delay of a tap flop from a sweep of data.
+
+    Each rising clock edge pairs with its nearest data edge, at an offset (data less clock). The
+    sample APERTURE_SETTLE after the clock is 'new' when it holds the data's value after that
+    edge, 'old' when it holds the value before it, and unsettled otherwise. The aperture runs
+    from the latest offset of the leading run of 'new' to the earliest of the trailing run of
+    'old', so an unsettled or out-of-order outcome between them widens it. The decision delay is
+    the middle of the aperture after the clock edge.
+    """
+    clocks = _crossings(time, clock, vdd / 2, "rise")
+    toggles = np.sort(np.concatenate([_crossings(time, data, vdd / 2, edge)
+                                      for edge in ("rise", "fall")]))
+    if clocks.size < 5 or toggles.size < 5:
+        raise FitError(f"tapsample: {clocks.size} clock and {toggles.size} data edges")
+    offsets, outcomes, delays = [], [], []
+    for edge in clocks:
+        nearest = toggles[np.argmin(np.abs(toggles - edge))]
+        after = float(np.interp(nearest + 0.5e-9, time, data)) > vdd / 2
+        held = float(np.interp(edge + APERTURE_SETTLE, time, sample))
+        if abs(held - (vdd if after else 0.0)) < 0.1 * vdd:
+            outcome = "new"
+        elif abs(held - (0.0 if after else vdd)) < 0.1 * vdd:
+            outcome = "old"
+        else:
+            outcome = "unsettled"
+        offsets.append(nearest - edge)
+        outcomes.append(outcome)
+        moves = _crossings(time, sample, vdd / 2, "rise" if after else "fall")
+        moves = moves[(moves > edge) & (moves < edge + APERTURE_SETTLE)]
+        if outcome == "new" and moves.size:
+            delays.append(moves[0] - edge)
+    order = np.argsort(offsets)
+    offsets = np.asarray(offsets)[order]
+    outcomes = [outcomes[i] for i in order]
+    if outcomes[0] != "new" or outcomes[-1] != "old":
+        raise FitError("tapsample: the sweep does not run from caught to missed data edges")
+    first_other = next(i for i, outcome in enumerate(outcomes) if outcome != "new")
+    last_other = max(i for i, outcome in enumerate(outcomes) if outcome != "old")
+    if not delays:
+        raise FitError("tapsample: no sample moved after a caught data edge")
+    last_new, first_old = offsets[first_other - 1], offsets[last_other + 1]
+    return (float(first_old - last_new), float(np.median(delays)),
+            float(0.5 * (first_old + last_new)))
+
+
+def cell_parameters(timing, window, cells, vdd, replica, sampler=None):
+    """Fitted parameters of the window, divider and refloss models from the cells deck's runs."""
+    parameters = {}
+    if "window" in cells:
+        waves = window
+        time = waves["time"]
+        levels = window_levels(time, waves["v(control)"], waves["v(below)"], waves["v(above)"],
+                               vdd, replica)
+        preset = float(np.interp(0.9 * RAMP_START, time, waves["v(preset_control)"])) - replica
+        parameters["window"] = {"replica_v": replica, **levels, "preset_overdrive": preset}
+    waves = timing
+    time = waves["time"]
+    if "divider" in cells:
+        parameters["divider"] = {
+            "delay_ns": divider_delay(time, waves["v(clock)"], waves["v(divided)"], vdd) * 1e9}
+    if "refloss" in cells:
+        parameters["refloss"] = {
+            "trip_ns": trip_time(time, waves["v(clock)"], waves["v(lost)"], vdd) * 1e9}
+    if "tapsample" in cells:
+        width, delay, decision = aperture(sampler["time"], sampler["v(sample_clock)"],
+                                          sampler["v(swept)"], sampler["v(sample1)"], vdd)
+        parameters["tapsample"] = {"aperture_ps": width * 1e12, "clock_to_output_ns": delay * 1e9,
+                                   "decision_delay_ps": decision * 1e12}
+    return parameters
 
 
 def read_sweep(path):
@@ -485,7 +809,35 @@ def measure(header, netlist, vdd, workdir):
                                 ["pump_capacitance", "reset_overlap", "clock_to_output"])
     up_sweep = read_sweep(workdir / "pump_currents.up")
     down_sweep = read_sweep(workdir / "pump_currents.down")
-    return parameters_from(line_values, block_values, up_sweep, down_sweep)
+    parameters = parameters_from(line_values, block_values, up_sweep, down_sweep)
+
+    replica = line_values["replica_v"]
+    cells = cells_deck(header, netlist, vdd, replica, workdir)
+    measured = []
+    if cells is not None:
+        deck, names, vectors = cells
+        cells_path = workdir / "fit_cells.sp"
+        cells_path.write_text(deck)
+        run_ngspice(cells_path, workdir)
+        timing = read_waves(workdir / "cells_timing.txt", vectors["cells_timing.txt"])
+        window = None
+        if "window" in names:
+            window = read_waves(workdir / "cells_window.txt", vectors["cells_window.txt"])
+        sampler = None
+        swept = sampler_deck(header, netlist, vdd, workdir)
+        if swept is not None:
+            sampler_path = workdir / "fit_sampler.sp"
+            sampler_path.write_text(swept[0])
+            run_ngspice(sampler_path, workdir)
+            sampler = read_waves(workdir / "cells_sampler.txt", swept[1])
+        for block, values in cell_parameters(timing, window, names, vdd, replica,
+                                             sampler).items():
+            parameters.setdefault(block, {}).update(values)
+        measured = names
+    parameters["fit"]["measured_cells"] = float(len(measured))
+    for block in CELL_BLOCKS:
+        parameters["fit"][f"{block}_measured"] = float(block in measured)
+    return parameters
 
 
 # model defaults and the loop at its lock points
@@ -519,8 +871,8 @@ def lock_overdrive(line, band, period_ns):
 
 
 def inside_window(window, overdrive, margin=0.0):
-    low = window["low_overdrive"] + window["hysteresis"] / 2 + margin
-    high = window["high_overdrive"] - window["hysteresis"] / 2 - margin
+    low = window["low_overdrive"] + margin
+    high = window["high_overdrive"] - margin
     return overdrive is not None and low < overdrive < high
 
 

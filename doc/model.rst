@@ -1,0 +1,300 @@
+Real-number model
+=================
+
+The model closes the loop around the control logic (rtl/) in Icarus, with one SystemVerilog
+module for each analog block in place of its transistors. Module ``NAME_model`` in
+``model/NAME.sv`` has the ports of ``spice/NAME.spice``, with analog nodes (control, bias_n,
+preset_level, vdd, vss) as ``real`` and everything else as ``logic``. The one exception is
+clockin, whose port ``ref`` is a SystemVerilog keyword and is called ``reference``. Every
+parameter is a ``real`` module parameter whose default is the nominal typical value.
+``model/toucan_model.sv`` connects the blocks around ``toucan_logic`` as spice/toucan.spice does,
+adds the window, tap samplers, divider, reference-loss detector and clock selector, and takes
+fitted parameters from an include file when it is compiled with ``-DTOUCAN_FIT``.
+``model/toucan_model_bench.sv`` drives the reference, reset and register port, and prints edges
+and events for the scripts. Time is in ns with fs resolution, and the model is event driven:
+control moves once per pump pulse, and each stage samples its delay when an edge enters it.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Behaviour
+     - Parameters (fitted in bold)
+   * - bias
+     - bias_n reaches its level settle_ns after enable, drops at once without it
+     - settle_ns, bias_n_level, bias_p_drop
+   * - clockin
+     - transport delay of the reference
+     - delay_ns
+   * - delayline
+     - gate latched while the input is low; stage 0 after the gate delay, then eight inverting
+       stages of D/8 each, where D = fixed_b + scale_b / (control − vrep − vt)^α for band b; one
+       buffer delay to every tap and to sample_clock; edges stop while enable is low
+     - **replica_v, threshold_overdrive (vt), alpha, band0..2 fixed_ns and scale_ns**,
+       gate_delay_ns, buffer_delay_ns, sample_clock_skew_ns
+   * - pfd
+     - enable flop clocked by the reference, reset while enable is low; up and down flops
+       reset-dominant, held by clear, reset reset_delay_ns after both are high
+     - **reset_delay_ns, clock_to_output_ns**
+   * - pump
+     - d(control − vrep)/dt = (up_gain·up − down_gain·down)(control − vrep)/(R·C), solved exactly
+       between events, plus offset_current/C; hold steers both sides away; preset pulls control to
+       preset_level with a time constant; no current until bias_n is valid
+     - **replica_v, resistance, capacitance, up_gain, down_gain**, offset_current,
+       preset_time_constant_ns
+   * - window
+     - below rises when control falls under vrep + low_overdrive and falls once control is
+       back above it by the hysteresis; above rises over vrep + high_overdrive and falls below it
+       by the hysteresis; preset_level = vrep + preset_overdrive
+     - **replica_v, low_overdrive, high_overdrive, hysteresis, preset_overdrive**, delay_ns
+   * - tapsample
+     - on a rising clock, a tap whose last edge lies within the aperture about the decision
+       point (decision_delay_ps after the clock edge) resolves at random from a fixed seed;
+       every other tap is taken as it was at that point
+     - **aperture_ps, decision_delay_ps, clock_to_output_ns**, seed
+   * - divider
+     - divided = clock / 4, held low while reset_b is low
+     - **delay_ns**
+   * - refloss
+     - lost rises trip_ns after the last rising clock edge and is cleared only by an edge while
+       clear is high
+     - **trip_ns**
+   * - edgedetect, combiner
+     - 250 ps pulse on each rising tap edge; trigger is the tap 8 pulse or, while double_retimed
+       is high, the tap 4 pulse
+     - delay_ns, width_ns
+   * - dutybuffer
+     - retriggerable monostable of width w (2w with double_retimed low); the integrator moves w
+       by the sensed duty error at a rate set by settle_ns and is held while disabled; the output
+       parks low while disabled; double_retimed follows double at the end of each pulse
+     - settle_ns, initial_width_ns, minimum_width_ns, maximum_width_ns, trigger_delay_ns
+   * - clockselect
+     - the choice of reference, DLL clock or low moves only while both clocks are low
+     - delay_ns
+   * - outbuf
+     - rise and fall delays
+     - rise_delay_ns, fall_delay_ns
+
+Fitting
+-------
+
+``python/toucan/fit.py`` measures the blocks at the corner of ``$SIGNOFF_HEADER`` and
+``$SIGNOFF_NETLIST`` in two decks of its own, and writes ``fit.svh`` in the run folder.
+
+* Line delay. Control is held at a replica NMOS starver (w = 17 um, l = 1.2 um, 0.1 uA per
+  square) plus 0.24, 0.27, 0.30, 0.38, 0.50, 0.60 and 0.72 V in each band, and one reference edge
+  goes through the line, loaded by edge detectors on taps 0, 4 and 8 and an inverter on every
+  other tap. The delay is taken from tap 0 to tap 8 at half the supply. vt and α are shared by the
+  bands, since the starved current is the same in all of them, and fixed_b and scale_b are solved
+  by least squares on relative error over a grid of vt and α.
+* Pump. With bias from the bias block, up alone and then down alone are held on while control is
+  swept by a voltage source from 0.3 to 1.5 V. A straight line through the current from vrep +
+  0.25 V to vrep + 0.7 V gives each side's slope and zero. R is the inverse of the mean slope, the
+  pump's replica_v the mean zero, and up_gain and down_gain the slopes over their mean.
+* Loop capacitance. The capacitance on control is the imaginary part of the current of a 1 V AC
+  source at 1 MHz, on the line at rest at vrep + 0.45 V in band 1 and on the pump with hold high.
+  C is the sum. A measurement on the running line (a small current charging control, with the
+  kickback drift of a second run taken off) gave 1.4 pF at tt and 2.5 pF at fast against 1.7 pF
+  at rest, and depends on how the drift is removed, so it is not used.
+* PFD. Two 200 MHz edges 0.3 ns apart after the enable flop has armed give the reset overlap (the
+  width of the later output) and the clock-to-output delay.
+
+* Window, divider and reference-loss detector, each when its cell is in the netlist. With bias
+  from the bias block and a pump presetting its own control as the load of preset_level (the
+  preset buffer is compensated for that load and rings on a bare capacitor), control ramps from
+  vrep + 0.18 V to vrep + 0.78 V and back at 50 mV/us. The four trip levels give the two
+  thresholds, where each flag rises, and the hysteresis, the mean of the two release offsets; the
+  comparators' delay at that rate adds a few millivolts to it. preset_level is read before the
+  ramp. A 200 MHz reference that runs for 30 edges and stops low gives the divider's delay from
+  the clock edge that moves it (and checks the ratio of four) and the trip time of the
+  reference-loss detector from the last rising edge.
+
+* Tap samplers, when the cell is in the netlist. At 240 MHz, tap 1 toggles once a period, from
+  10 ps before to 68 ps after the sample clock's crossing at the cell's pin in 3 ps steps, and
+  the other taps are held. Each sample 1.5 ns after its clock edge is new, old or unsettled. The
+  aperture runs from the last offset of the leading run of new samples to the first of the
+  trailing run of old ones, so it is resolved to the 3 ps step, and its middle is the decision
+  delay, at which the model judges the taps. The clock to output is the median delay of the
+  new samples.
+
+The clock selector is not measured, so its delay stays nominal, as do the bias settling, the duty loop settling and the delays of
+clockin, edge detectors, combiner and output buffer. The nominal values come from the budgets in
+the architecture (bias within 150 ns, duty loop within 0.5 us, aperture under 30 ps, trip after
+30 ns, hysteresis 10 mV, preset at 0.6 V of overdrive). The bench prints which of the window,
+divider, reference-loss detector and tap samplers were measured (``window_measured`` and the
+like).
+
+Model bench
+-----------
+
+``benches/model.py`` is a command bench that fits the model at its corner and runs it.
+
+Lock in every figure below is the logic's locked flag raised and held to the end of the run,
+with every later phase error (tap 8 less the tap 0 edge it meets) within 50 ps, as the loop bench
+counts lock on transistors. The logic can decide lock from the odd taps while the error is still
+near 100 ps at the slow corner, so the flag alone (``logic_lock_ns``) can be earlier.
+
+* ``lock_ns`` and ``restarts``: lock from reset at 200 MHz with one false-lock restart. The
+  restart is forced from the fitted bands. The highest band whose two-period lock point lies
+  inside the window, with the band below it able to lock at one period, is chosen. The host writes
+  that band to the band register without override and issues the restart command, and the first
+  preset in that band is moved (``forced_preset_offset``) to the control at which the fitted line
+  is 2.3 periods long. The loop settles at two periods, the check reads 1010 on the odd taps and
+  presets one band lower at the window's own level. Where no band holds a two-period lock inside
+  the window, the first attempt gets a line that passes no edge (``stuck_attempts``), which the
+  check restarts in the same band. ``forced_harmonic_band`` prints the band used, or -1 for the
+  stuck line.
+* ``plain_lock_ns`` at ``$SIGNOFF_FREF``: lock from reset with nothing forced.
+* ``reentry_ns``: lock at 200 MHz, standby, and lock again from the write that leaves standby.
+* ``bandwidth_min_mhz`` and ``bandwidth_max_mhz``: the per-cycle gain g = Icp·Kdl/C at every lock
+  point at 160, 200 and 240 MHz that lies inside the window (pulled in by half the hysteresis), in
+  every band, with f = g·fref/2π. Icp and Kdl are the fitted current and the slope of the fitted
+  delay at that point. A band kept through standby can be any of these, so all count.
+* ``bandwidth_step_mhz``: the model's own decay after a 1% period step at 200 MHz, as a check,
+  fitted over 60 cycles toward the error before the step (a slow loop has not settled within
+  them, so the tail of the run would bias the fit).
+
+``toucan.fit.model_steps(parameters, workdir, fref)`` runs the model from reset to lock, then a
+0.5 ns reference phase step and, 60 cycles later, a 1% period step, and returns the phase error
+of every cycle with the indices of the two steps (its docstring gives the fields).
+``python3 -m toucan.plots model-lock FIT_SVH doc/plots/model_lock.png`` draws the lock from
+reset with the forced restart.
+
+Results
+-------
+
+Every figure is from the model fitted to the schematic blocks at that corner, each made by
+``signoff sim -j 1 signoff/toucan.toml model --corner CORNER``. The window, divider and
+reference-loss detector were not cells of this configuration, so their parameters were nominal in
+these runs.
+
+.. list-table:: Model bench (model, fitted to the schematic)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - lock from reset at 200 MHz with one restart (ns)
+     - at most 2000
+     - 1088
+     - 1158
+     - 1088
+   * - restarts in that run
+     - at least 1
+     - 1
+     - 1
+     - 1
+   * - how the restart was forced
+     -
+     - harmonic in band 2
+     - harmonic in band 1
+     - stuck line
+   * - lock from reset at 160 and 240 MHz (ns)
+     - at most 2000
+     - 858, 595
+     - 858, 604
+     - 1208, 574
+   * - lock after standby re-entry (ns)
+     - at most 2000
+     - 600
+     - 671
+     - 600
+   * - lowest bandwidth, every band locking in the window (MHz)
+     - at least 2
+     - 0.84, not met
+     - 0.88, not met
+     - 2.92
+   * - highest bandwidth (MHz)
+     - at most 8
+     - 3.75
+     - 2.55
+     - 5.20
+   * - lowest bandwidth, bands a search from reset picks (MHz)
+     -
+     - 2.73
+     - 0.88
+     - 4.57
+   * - model's period-step decay at 200 MHz (MHz)
+     -
+     - 3.60
+     - 1.75
+     - 5.61
+
+The lowest bandwidth falls at lock points near the top of the window (240 MHz in band 1 at tt,
+in band 0 at slow), where the line's delay flattens with control. There Kdl is small, and the
+pump current, which follows the overdrive, does not make up for it.
+
+.. list-table:: Fitted parameters
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+   * - replica voltage (V)
+     - 0.533
+     - 0.470
+     - 0.573
+   * - line vt above the replica (V), alpha
+     - −0.558, 8.73
+     - −0.610, 9.31
+     - −0.668, 10.08
+   * - worst relative error of the line fit
+     - 1.5%
+     - 1.1%
+     - 1.7%
+   * - pump R (kOhm), up over down
+     - 15.7, 0.996
+     - 18.9, 0.997
+     - 13.3, 0.996
+   * - loop capacitance (pF)
+     - 4.22
+     - 4.46
+     - 3.96
+   * - PFD reset overlap (ps)
+     - 184
+     - 244
+     - 142
+
+The fitted α is far above the 1.3 to 2 of a square-law starver because the line's delay has a
+large fixed part (the restoring inverters and the tap buffers) and the form fits the whole window
+best with a distant vt. It is a fit over 0.24 to 0.72 V of overdrive and is not used outside it.
+
+The window, divider, reference-loss detector and tap samplers were also measured in a copy of
+this tree with their netlists as built at the time added as cells, and the new delay line with
+its separate gate and sampler clock buffer (``signoff sim -j 1 signoff/toucan.toml model --corner
+tt`` in that copy). The fit gave thresholds 0.248 and 0.702 V above the replica, 16.9 mV of
+hysteresis, a preset level 0.599 V above the replica, a divider delay of 325 ps, a trip time of
+33.7 ns, and a sampler aperture of 3.0 ps (one step of the sweep) centred 23 ps after the sample
+clock, with 262 ps from clock to output. The model rows moved by less than 0.2 ns (lock 1088 ns
+with one restart, 859 and 595 ns at 160 and 240 MHz, re-entry 600 ns), and the bandwidths by less
+than 0.2%. Each of those runs took about 150 s of CPU.
+
+The fault ``tests/faults/pump_loop_capacitor_slip.patch`` (the loop capacitor drawn at 3.5 by
+3.5 um) was run in a copy at tt: the fit found 1.77 pF on control and bandwidth_max_mhz rose to
+8.94 MHz, over its limit.
+
+.. image:: plots/model_lock.png
+
+Limits
+------
+
+The line model has no supply or temperature term of its own (each corner has its own fit), no
+dependence of the delay on the period, and no mismatch between stages. The pump has no charge
+injection, and its offset current stays at zero. The bias and the duty loop are nominal, and the
+window, tap samplers, divider and reference-loss detector are nominal in a configuration that does
+not list their cells.
+
+The model's loop gain has not yet been compared with the transistor loop on the same steps. The
+gain from the fitted blocks at 200 MHz in band 1 at tt (2.16 MHz) is about two thirds of the
+3.40 MHz that the transistor loop bench gave in that band before the logic was in the loop, and
+the same ratio holds at slow (band 0) and fast (band 2). Two checks were run once at tt with
+small decks outside the bench, and neither explains it: the pump's charge for up pulses of 0.3
+and 1.3 ns at 1.0 V of control gives 29.9 uA against 29.3 uA in DC, and the line's delay with a
+running 200 MHz clock at 0.46 V of overdrive in band 1 is 5.02 ns against 4.98 ns for an
+isolated edge. The loop bench's comparison of the two step responses is the test of it.
