@@ -31,7 +31,7 @@ vdouble double_source 0 {vdd}
 rdouble double_source double 100
 vselect select_source 0 {vdd}
 rselect select_source sense_spine 100
-xdut vdd 0 enable trigger spine sense_spine double double_retimed clock dutybuffer
+xdut vdd 0 enable trigger spine sense_spine double double_retimed clock 0 dutybuffer
 xbuffer vdd 0 clock spine outbuf
 cspine spine 0 1p
 

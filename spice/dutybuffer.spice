@@ -1,4 +1,4 @@
-.subckt dutybuffer vdd vss enable trigger sense sense_spine double double_retimed clock
+.subckt dutybuffer vdd vss enable trigger sense sense_spine double double_retimed clock preset
 
 * control inverters
 * minimum logic, light loads
@@ -51,6 +51,19 @@ xhold_n integrate enable ota_out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 
 xhold_p integrate enable_b ota_out vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * 3 pF against the pair's gm sets the crossover
 xintegrate_c integrate vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+
+* integrator preset
+* the level is a diode copy of the ramp source at a third of its width, fed only while preset
+* is high, so it follows the source's threshold over the corners
+xpreset_bn preset_b preset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpreset_bp preset_b preset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xpreset_header preset_feed preset_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* about 30 kohm, 25 uA into the diode
+xpreset_r preset_feed preset_level vss sky130_fd_pr__res_high_po w=0.35 l=31
+xpreset_diode preset_level preset_level vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* settles the 3 pF from either rail within a few tens of nanoseconds
+xpreset_n integrate preset preset_level vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpreset_p integrate preset_b preset_level vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * trigger gate
 * the same light load as one nand input

@@ -17,6 +17,7 @@ xedge0 vdd vss tap0 pulse0 edgedetect
 xedge4 vdd vss tap4 pulse4 edgedetect
 xedge8 vdd vss tap8 pulse8 edgedetect
 xcombiner vdd vss pulse4 pulse8 double_retimed trigger combiner
-xduty vdd vss duty_enable trigger spine sense_spine double double_retimed duty_clock dutybuffer
+* duty preset held low until the logic drives it in reset
+xduty vdd vss duty_enable trigger spine sense_spine double double_retimed duty_clock vss dutybuffer
 xout vdd vss duty_clock spine outbuf
 .ends toucan
