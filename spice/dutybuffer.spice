@@ -53,17 +53,18 @@ xhold_p integrate enable_b ota_out vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.2
 xintegrate_c integrate vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39
 
 * integrator preset
-* the level is a diode copy of the ramp source at a third of its width, fed only while preset
-* is high, so it follows the source's threshold over the corners
+* a diode copy of the ramp source at two thirds of its width, fed only while preset is high,
+* gives 0.97 to 1.0 V over the corners, near the middle of the 0.88 to 1.08 V that the
+* integrator settles to from 160 to 240 MHz
 xpreset_bn preset_b preset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xpreset_bp preset_b preset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xpreset_header preset_feed preset_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* about 30 kohm, 25 uA into the diode
-xpreset_r preset_feed preset_level vss sky130_fd_pr__res_high_po w=0.35 l=31
-xpreset_diode preset_level preset_level vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* settles the 3 pF from either rail within a few tens of nanoseconds
-xpreset_n integrate preset preset_level vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xpreset_p integrate preset_b preset_level vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* about 11 kohm, 60 uA into the diode
+xpreset_r preset_feed preset_level vss sky130_fd_pr__res_high_po w=0.35 l=11
+xpreset_diode preset_level preset_level vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* settles the 3 pF from either rail within the shortest reset, 200 ns
+xpreset_n integrate preset preset_level vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xpreset_p integrate preset_b preset_level vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * trigger gate
 * the same light load as one nand input
