@@ -1,4 +1,4 @@
-toucan duty bench: spine duty cycle of the doubled clock, duty buffer from its own preset
+toucan duty bench: spine duty cycle of the doubled clock, duty buffer from its preset
 
 .param fref=200e6
 .param period={1/fref}
@@ -31,14 +31,21 @@ vdouble double_source 0 {vdd}
 rdouble double_source double 100
 vselect select_source 0 {vdd}
 rselect select_source sense_spine 100
-xdut vdd 0 enable trigger spine sense_spine double double_retimed clock 0 dutybuffer
+xdut vdd 0 duty_enable trigger spine sense_spine double double_retimed clock preset dutybuffer
 xbuffer vdd 0 clock spine outbuf
 cspine spine 0 1p
 
-* duty buffer preset
-* the integrator starts where it settles at 200 MHz, typical (0.96 V), and both filter
-* nodes at half the supply, which is where they settle at every corner
-.ic v(xdut.integrate)=0.96 v(xdut.filtered)={vdd/2} v(xdut.average)={vdd/2}
+* duty buffer start
+* preset is high at the operating point, which leaves the integrator at its preset level as
+* at the end of reset, and falls before duty_enable rises; duty_enable stays low through the
+* control search and is moved in before the last run. The sense is on the spine from the
+* start, since only the settled duty is measured here.
+vpreset preset_source 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
+rpreset preset_source preset 100
+vduty duty_enable_source 0 pwl(0 0 1 0 1.1 {vdd})
+rduty duty_enable_source duty_enable 100
+
+.save v(vdd) v(replica) v(tap0) v(tap8) v(spine) v(xdut.integrate)
 
 .control
 set num_threads=1
@@ -65,7 +72,8 @@ let window_high = replica + 0.675
 * runs 1 to 3: the first edge through the line at rest, each band at the middle of the window;
 * the band whose delay there is nearest the period, by ratio, is kept
 * later runs: a secant search on control in that band, the tenth tap0 edge to the first tap8
-* edge more than half a period later, after the line's start-up drift
+* edge more than half a period later, after the line's start-up drift, until that delay is
+* within 0.2% of the period; the duty cycle does not depend on it, only the alternation does
 let run = 0
 let band = 0
 let best_band = 0
@@ -100,7 +108,7 @@ while run < 14
     let start8 = target / 2
     let run_stop = 1n + 11.2 * target
   end
-  let run_step = target / 500
+  let run_step = target / 200
   tran $&run_step $&run_stop
   let samples = length(time)
   let last = samples - 1
@@ -163,7 +171,7 @@ while run < 14
     let delay_high = delay
     let error = delay_high - target
     let searched = searched + 1
-    if abs(error) < 1p
+    if abs(error) < 0.002 * target
       break
     end
     if delay_high > 2 * target
@@ -193,10 +201,15 @@ end
 let overdrive = control_high - replica
 echo "search: band $&best_band, control $&control_high V ($&overdrive V over the replica), tap0 to tap8 off by $&error s after $&searched runs"
 
-* 0.5 us to settle, then eleven reference cycles of which the post script measures the last ten
+* duty_enable two reference periods in, when the first pulses leave the line, then 0.5 us to
+* settle, which 240 MHz at the slow corner needs from the preset (0.11 V below its settling
+* point), and eleven reference cycles of which the post script measures the last ten
 alter vcontrol dc = $&control_high
+let enable_time = 1n + 2 * target
+let enable_high = enable_time + 100p
+alter @vduty[pwl] = [ 0 0 $&enable_time 0 $&enable_high $&supply ]
 let run_stop = 500n + 11 * target
-tran 10p $&run_stop 0 10p
+tran 10p $&run_stop 0 20p
 write duty.raw v(spine) v(tap0) v(tap8) v(vdd) v(xdut.integrate)
 .endc
 .end
