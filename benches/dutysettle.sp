@@ -20,8 +20,8 @@ toucan duty settling bench: duty loop from its reset preset and from another ref
 * supply
 vdd vdd 0 {vdd}
 
-* reference, gated off through reset as the line is, then 240, 160 and 240 MHz
-* each switch falls in a low phase of the clock before it and ahead of the next clock's first edge
+* reference, gated off through reset as the line is, then up to three clocks in turn; each
+* switch falls in a low phase of the clock before it and ahead of the next clock's first edge
 vfast_first fast_first 0 pulse(0 {vdd} {reset_end} 100p 100p {0.5/240e6-100p} {1/240e6})
 vslow slow_clock 0 pulse(0 {vdd} {first_switch+0.5n} 100p 100p {0.5/160e6-100p} {1/160e6})
 vfast_second fast_second 0 pulse(0 {vdd} {second_switch+0.5n} 100p 100p {0.5/240e6-100p} {1/240e6})
@@ -269,21 +269,13 @@ if control_fast = 0
   quit 1
 end
 
-* the reset run starts the integrator at the supply and stops at the end of reset; the
-* settling run starts it at ground and goes on through three settling phases of 64 logic
-* clocks (256 reference periods) from duty_enable, at 240, 160 and 240 MHz, each entered
-* after a hold of about 16 periods at the new reference. Reset lasts 12 logic clocks at
-* 240 MHz, the shortest it can be.
+* two runs, each with the integrator at a rail, preset through 12 logic clocks of reset at
+* 240 MHz (200 ns, the shortest reset) while the line is gated, then settling phases of 64
+* logic clocks (256 reference periods) from duty_enable, each after a hold of about 16 periods
+* at its reference: from the supply at 160 MHz, and from ground at 240, 160 and 240 MHz
 let fast = 1 / 240e6
 let slow = 1 / 160e6
 let reset_end = 48 * fast
-let enable_first = reset_end + 8.3 * fast
-let hold_first = enable_first + 256 * fast
-let first_switch = reset_end + (ceil((hold_first + 20n - reset_end) / fast) + 0.7) * fast
-let enable_second = first_switch + 0.5n + 16.3 * slow
-let hold_second = enable_second + 256 * slow
-let second_switch = first_switch + 0.5n + (ceil((hold_second + 20n - first_switch - 0.5n) / slow) + 0.7) * slow
-let enable_third = second_switch + 0.5n + 16.3 * fast
 let band1_fast = supply * pos(band_fast - 0.5)
 let band2_fast = supply * pos(band_fast - 1.5)
 let band1_slow = supply * pos(band_slow - 0.5)
@@ -295,6 +287,35 @@ alterparam band1_fast = $&band1_fast
 alterparam band2_fast = $&band2_fast
 alterparam band1_slow = $&band1_slow
 alterparam band2_slow = $&band2_slow
+
+* supply run, the line moved to 160 MHz before the reference starts
+let first_switch = reset_end - 2n
+let enable_first = reset_end + 8.3 * slow
+let hold_first = enable_first + 256 * slow
+alterparam integrate_start = $&supply
+alterparam first_switch = $&first_switch
+alterparam enable_first = $&enable_first
+alterparam hold_first = $&hold_first
+alterparam enable_second = 1
+alterparam hold_second = 2
+alterparam second_switch = 2.5
+alterparam enable_third = 3
+reset
+let stop = hold_first + 1n
+tran 10p $&stop 0 40p
+write dutysettle_supply.raw v(spine) v(tap0) v(tap8) v(vdd) v(duty_enable) v(preset) v(xdut.integrate)
+setplot const
+destroy all
+
+* ground run
+let enable_first = reset_end + 8.3 * fast
+let hold_first = enable_first + 256 * fast
+let first_switch = reset_end + (ceil((hold_first + 20n - reset_end) / fast) + 0.7) * fast
+let enable_second = first_switch + 0.5n + 16.3 * slow
+let hold_second = enable_second + 256 * slow
+let second_switch = first_switch + 0.5n + (ceil((hold_second + 20n - first_switch - 0.5n) / slow) + 0.7) * slow
+let enable_third = second_switch + 0.5n + 16.3 * fast
+alterparam integrate_start = 0
 alterparam enable_first = $&enable_first
 alterparam hold_first = $&hold_first
 alterparam first_switch = $&first_switch
@@ -302,21 +323,9 @@ alterparam enable_second = $&enable_second
 alterparam hold_second = $&hold_second
 alterparam second_switch = $&second_switch
 alterparam enable_third = $&enable_third
-
-* reset run
-alterparam integrate_start = $&supply
-reset
-let stop = reset_end + 1n
-tran 1n $&stop
-write dutysettle_reset.raw v(xdut.integrate) v(preset) v(vdd)
-setplot const
-destroy all
-
-* settling run
-alterparam integrate_start = 0
 reset
 let stop = enable_third + 256 * fast + 1n
 tran 10p $&stop 0 40p
-write dutysettle.raw v(spine) v(tap0) v(tap8) v(vdd) v(duty_enable) v(preset) v(xdut.integrate)
+write dutysettle_ground.raw v(spine) v(tap0) v(tap8) v(vdd) v(duty_enable) v(preset) v(xdut.integrate)
 .endc
 .end

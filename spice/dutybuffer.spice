@@ -36,8 +36,8 @@ xbias_diode bias_feed bias_feed vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 
 xbias_off bias_feed enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * integrator
-* tail two fifths of the bias, so the integrator slews the 0.15 V from the 200 MHz preset
-* to 240 MHz at slow within the settling time, for a loop crossover near 4 MHz
+* tail two fifths of the bias, about 0.7 V/us, so the integrator settles from its preset or
+* from another reference's value well inside the 64 clocks before run; crossover near 4 MHz
 xtail tail bias_feed tail_switch vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xtail_switch tail_switch enable vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * input pair of 20 um2 each, for a 3-sigma offset well under 9 mV
@@ -54,7 +54,7 @@ xintegrate_c integrate vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39
 
 * integrator preset
 * a diode copy of the ramp source at two thirds of its width, fed only while preset is high,
-* gives 0.97 to 1.0 V over the corners, near the middle of the 0.88 to 1.08 V that the
+* gives 0.96 to 1.0 V over the corners, near the middle of the 0.88 to 1.08 V that the
 * integrator settles to from 160 to 240 MHz
 xpreset_bn preset_b preset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xpreset_bp preset_b preset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26

@@ -14,30 +14,33 @@ def short_window(monkeypatch):
     monkeypatch.setattr(dutysettle, "SETTLING_PERIODS", 16)
 
 
-def run_dir_with(tmp_path, cases, name, reset="dutysettle_reset_near.ngraw"):
-    shutil.copy(cases / name, tmp_path / "dutysettle.raw")
-    shutil.copy(cases / reset, tmp_path / "dutysettle_reset.raw")
+def run_dir_with(tmp_path, cases, ground, supply="dutysettle_known_supply.ngraw"):
+    shutil.copy(cases / ground, tmp_path / "dutysettle_ground.raw")
+    shutil.copy(cases / supply, tmp_path / "dutysettle_supply.raw")
     return tmp_path
 
 
-# known answers from an ngspice case
+# known answers from ngspice cases
 
 def test_known_answer(tmp_path, cases, short_window):
     # duty_enable rose at 20.05 ns, and the last window of 16 periods outside 51.5% holds three
     # 60% periods (51.875%), so the first one inside starts at 45.35 ns and ends at 85.35 ns; in
     # the later phases every window is inside, so the first one after 130.05 ns ends at
     # 170.35 ns and the first after 240.05 ns at 280.35 ns
-    figures = dutysettle.main(run_dir_with(tmp_path, cases, "dutysettle_known.ngraw"))
+    figures = dutysettle.main(run_dir_with(tmp_path, cases, "dutysettle_known_ground.ngraw"))
     assert figures == {
         "preset_from_supply_v": pytest.approx(0.955, abs=1e-4),
         "preset_from_ground_v": pytest.approx(0.95, abs=1e-4),
-        "settle_from_preset_ns": pytest.approx(65.3, abs=0.01),
+        "settle_preset_160_ns": pytest.approx(65.3, abs=0.01),
+        "settle_preset_240_ns": pytest.approx(65.3, abs=0.01),
         "settle_240_to_160_ns": pytest.approx(40.3, abs=0.01),
         "settle_160_to_240_ns": pytest.approx(40.3, abs=0.01),
-        "duty_from_preset_pct": pytest.approx(50.0, abs=0.01),
+        "duty_preset_160_pct": pytest.approx(50.0, abs=0.01),
+        "duty_preset_240_pct": pytest.approx(50.0, abs=0.01),
         "duty_240_to_160_pct": pytest.approx(50.0, abs=0.01),
         "duty_160_to_240_pct": pytest.approx(50.0, abs=0.01),
-        "integrate_from_preset_v": pytest.approx(0.95, abs=1e-4),
+        "integrate_preset_160_v": pytest.approx(0.955, abs=1e-4),
+        "integrate_preset_240_v": pytest.approx(0.95, abs=1e-4),
         "integrate_240_to_160_v": pytest.approx(0.95, abs=1e-4),
         "integrate_160_to_240_v": pytest.approx(0.95, abs=1e-4),
     }
@@ -46,23 +49,31 @@ def test_known_answer(tmp_path, cases, short_window):
 def test_rails_apart_after_reset_refused(tmp_path, cases, short_window):
     # 0.97 V from the supply against 0.95 V from ground
     with pytest.raises(MeasurementError, match="more than 10 mV apart"):
-        dutysettle.main(run_dir_with(tmp_path, cases, "dutysettle_known.ngraw", "dutysettle_reset_far.ngraw"))
+        dutysettle.main(
+            run_dir_with(tmp_path, cases, "dutysettle_known_ground.ngraw", "dutysettle_far_supply.ngraw")
+        )
+
+
+def test_phase_count_checked(tmp_path, cases, short_window):
+    # a one-phase run where three are expected
+    with pytest.raises(MeasurementError, match="1 enabled phases, expected 3"):
+        dutysettle.main(run_dir_with(tmp_path, cases, "dutysettle_known_supply.ngraw"))
 
 
 def test_unsettled_refused(tmp_path, cases, short_window):
     with pytest.raises(MeasurementError, match="60.00% at .* not settled"):
-        dutysettle.main(run_dir_with(tmp_path, cases, "dutysettle_unsettled.ngraw"))
+        dutysettle.main(run_dir_with(tmp_path, cases, "dutysettle_unsettled_ground.ngraw"))
 
 
 def test_spine_at_reference_rate_refused(tmp_path, cases, short_window):
     with pytest.raises(MeasurementError, match="spine periods in 10 reference periods"):
-        dutysettle.main(run_dir_with(tmp_path, cases, "dutysettle_undoubled.ngraw"))
+        dutysettle.main(run_dir_with(tmp_path, cases, "dutysettle_undoubled_ground.ngraw"))
 
 
 def test_short_run_refused(tmp_path, cases):
     # the case holds far fewer than 256 reference periods after duty_enable
     with pytest.raises(MeasurementError, match="256 needed"):
-        dutysettle.main(run_dir_with(tmp_path, cases, "dutysettle_known.ngraw"))
+        dutysettle.main(run_dir_with(tmp_path, cases, "dutysettle_known_ground.ngraw"))
 
 
 # windows and the settling pick
@@ -125,4 +136,4 @@ def test_missing_waveform_refused(tmp_path):
 
 def test_garbled_waveform_refused(tmp_path, cases, short_window):
     with pytest.raises(WaveformError):
-        dutysettle.main(run_dir_with(tmp_path, cases, "dutysettle_truncated.ngraw"))
+        dutysettle.main(run_dir_with(tmp_path, cases, "dutysettle_truncated_ground.ngraw"))

@@ -20,12 +20,15 @@ CHECKED_PERIODS = 10
 ALIGNMENT_LIMIT = 0.03
 FIRST_DELAY_LIMIT = 0.2
 
-# both rails must reach one preset level within this by the end of reset, so the settling
-# run, which starts from ground, stands for a start from the supply too
+# both rails must reach one preset level within this by the end of reset
 PRESET_AGREEMENT = 0.01
 
-# settling phases of the settling run, in the order they run
-PHASES = ("from_preset", "240_to_160", "160_to_240")
+# runs from each rail and their settling phases, in the order they run
+RUNS = {
+    "supply": ("preset_160",),
+    "ground": ("preset_240", "240_to_160", "160_to_240"),
+}
+SIGNALS = ["v(spine)", "v(tap0)", "v(tap8)", "v(vdd)", "v(duty_enable)", "v(preset)", "v(xdut.integrate)"]
 
 
 def window_duties(time, wave, level, periods=WINDOW_PERIODS):
@@ -80,48 +83,34 @@ def preset_level(time, integrate, preset, level):
     return float(np.interp(falls[0], time, integrate))
 
 
-def main(run_dir):
-    run_dir = Path(run_dir)
-    reset = read_raw(run_dir / "dutysettle_reset.raw", ["v(xdut.integrate)", "v(preset)", "v(vdd)"])
-    waves = read_raw(
-        run_dir / "dutysettle.raw",
-        ["v(spine)", "v(tap0)", "v(tap8)", "v(vdd)", "v(duty_enable)", "v(preset)", "v(xdut.integrate)"],
-    )
+def measure_run(path, phases):
+    """Integrator level at the end of reset, and the figures and failures of each phase."""
+    waves = read_raw(path, SIGNALS)
     time, spine = waves["v(spine)"]
     tap0 = waves["v(tap0)"][1]
     tap8 = waves["v(tap8)"][1]
     integrate = waves["v(xdut.integrate)"][1]
     level = float(np.median(waves["v(vdd)"][1])) / 2
-
-    # reset from either rail
-    reset_time, reset_integrate = reset["v(xdut.integrate)"]
-    reset_level = float(np.median(reset["v(vdd)"][1])) / 2
-    from_supply = preset_level(reset_time, reset_integrate, reset["v(preset)"][1], reset_level)
-    from_ground = preset_level(time, integrate, waves["v(preset)"][1], level)
-    if abs(from_supply - from_ground) > PRESET_AGREEMENT:
-        raise MeasurementError(
-            f"reset leaves the integrator at {from_supply:.4f} V from the supply and {from_ground:.4f} V "
-            f"from ground, more than {1e3 * PRESET_AGREEMENT:.0f} mV apart"
-        )
-    figures = {"preset_from_supply_v": from_supply, "preset_from_ground_v": from_ground}
+    preset = preset_level(time, integrate, waves["v(preset)"][1], level)
 
     # the line must start at one period, not on a harmonic
     references = crossings(time, tap0, level, "rise")
     feedbacks = crossings(time, tap8, level, "rise")
     if references.size < 2 or not np.any(feedbacks > references[0]):
-        raise MeasurementError("tap 0 or tap 8 has too few edges to time the line")
+        raise MeasurementError(f"{path.name}: tap 0 or tap 8 has too few edges to time the line")
     first_delay = (feedbacks[feedbacks > references[0]][0] - references[0]) / (references[1] - references[0])
     if abs(first_delay - 1) > FIRST_DELAY_LIMIT:
-        raise MeasurementError(f"the line delays the first edge by {first_delay:.2f} periods, not one")
+        raise MeasurementError(f"{path.name}: the line delays the first edge by {first_delay:.2f} periods, not one")
 
     windows = phase_windows(time, waves["v(duty_enable)"][1], level)
-    if len(windows) != len(PHASES):
-        raise MeasurementError(f"{len(windows)} enabled phases, expected {len(PHASES)}")
+    if len(windows) != len(phases):
+        raise MeasurementError(f"{path.name}: {len(windows)} enabled phases, expected {len(phases)}")
     starts, ends, duties = window_duties(time, spine, level)
     spine_rises = crossings(time, spine, level, "rise")
 
+    figures = {}
     failures = []
-    for case, (start, stop) in zip(PHASES, windows):
+    for case, (start, stop) in zip(phases, windows):
         after = references[references > start]
         if after.size < SETTLING_PERIODS:
             raise MeasurementError(
@@ -154,8 +143,24 @@ def main(run_dir):
         figures[f"settle_{case}_ns"] = 1e9 * settle
         figures[f"duty_{case}_pct"] = final
         figures[f"integrate_{case}_v"] = float(np.interp(deadline, time, integrate))
+    return preset, figures, failures
 
+
+def main(run_dir):
+    figures = {}
+    failures = []
+    for rail, phases in RUNS.items():
+        preset, found, failed = measure_run(Path(run_dir) / f"dutysettle_{rail}.raw", phases)
+        figures[f"preset_from_{rail}_v"] = preset
+        figures.update(found)
+        failures.extend(failed)
+
+    if abs(figures["preset_from_supply_v"] - figures["preset_from_ground_v"]) > PRESET_AGREEMENT:
+        failures.append(
+            f"reset leaves the integrator at {figures['preset_from_supply_v']:.4f} V from the supply and "
+            f"{figures['preset_from_ground_v']:.4f} V from ground, more than {1e3 * PRESET_AGREEMENT:.0f} mV apart"
+        )
     if failures:
-        settled = ", ".join(f"{name} {value:.4g}" for name, value in figures.items())
-        raise MeasurementError("; ".join(failures) + f" (measured: {settled})")
+        measured = ", ".join(f"{name} {value:.4g}" for name, value in figures.items())
+        raise MeasurementError("; ".join(failures) + f" (measured: {measured})")
     return figures
