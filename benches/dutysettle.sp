@@ -10,12 +10,12 @@ toucan duty settling bench: duty loop from its reset preset and from another ref
 .param band1_slow=0
 .param band2_slow=0
 .param enable_first=1
-.param hold_first=1
-.param first_switch=1
-.param enable_second=1
-.param hold_second=1
-.param second_switch=1
-.param enable_third=1
+.param hold_first=2
+.param first_switch=2.5
+.param enable_second=3
+.param hold_second=4
+.param second_switch=4.5
+.param enable_third=5
 
 * supply
 vdd vdd 0 {vdd}
@@ -296,10 +296,10 @@ alterparam integrate_start = $&supply
 alterparam first_switch = $&first_switch
 alterparam enable_first = $&enable_first
 alterparam hold_first = $&hold_first
-alterparam enable_second = 1
-alterparam hold_second = 2
-alterparam second_switch = 2.5
-alterparam enable_third = 3
+alterparam enable_second = 3
+alterparam hold_second = 4
+alterparam second_switch = 4.5
+alterparam enable_third = 5
 reset
 let stop = hold_first + 1n
 tran 10p $&stop 0 40p
