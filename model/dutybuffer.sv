@@ -3,6 +3,7 @@
 module dutybuffer_model #(
   parameter real settle_ns = 100.0,
   parameter real initial_width_ns = 0.25,
+  parameter real preset_width_ns = 1.25,
   parameter real minimum_width_ns = 0.2,
   parameter real maximum_width_ns = 4.0,
   parameter real trigger_delay_ns = 0.15
@@ -15,7 +16,8 @@ module dutybuffer_model #(
   input  logic sense_spine,
   input  logic double,
   output logic double_retimed,
-  output logic clock
+  output logic clock,
+  input  logic preset
 );
 
   // width_ns is the pulse width with one timing capacitor; times one doubles it
@@ -46,6 +48,11 @@ module dutybuffer_model #(
     last_level = sensed;
     integrating = (enable === 1'b1);
   end
+
+  // preset in reset, to a width near its settling point at 200 MHz
+  always @(preset or enable)
+    if (preset === 1'b1 && enable !== 1'b1)
+      width_ns = preset_width_ns;
 
   // retriggerable monostable, parked low while disabled
   integer fired = 0;

@@ -81,7 +81,7 @@ module toucan_model #(
   logic pulse4, pulse8, trigger, double_retimed, duty_clock, selected_clock;
 
   logic enable, gate, band1, band2, pfd_enable, pfd_clear, pump_hold, pump_preset;
-  logic duty_enable, double, sense_spine, select_reference, run, refloss_clear;
+  logic duty_enable, duty_preset, double, sense_spine, select_reference, run, refloss_clear;
 
   // control logic
   toucan_logic logic_top (
@@ -89,7 +89,7 @@ module toucan_model #(
     .lost(lost), .request(request), .write(write), .address(address), .write_data(write_data),
     .acknowledge(acknowledge), .read_data(read_data), .enable(enable), .gate(gate),
     .band1(band1), .band2(band2), .pfd_enable(pfd_enable), .pfd_clear(pfd_clear),
-    .pump_hold(pump_hold), .pump_preset(pump_preset), .duty_enable(duty_enable),
+    .pump_hold(pump_hold), .pump_preset(pump_preset), .duty_enable(duty_enable), .duty_preset(duty_preset),
     .double(double), .sense_spine(sense_spine), .select_reference(select_reference), .run(run),
     .refloss_clear(refloss_clear), .locked(locked), .reference_lost(reference_lost)
   );
@@ -166,7 +166,7 @@ module toucan_model #(
   dutybuffer_model #(`DUTYBUFFER_FIT) duty (
     .vdd(vdd), .vss(vss), .enable(duty_enable), .trigger(trigger), .sense(spine),
     .sense_spine(sense_spine), .double(double), .double_retimed(double_retimed),
-    .clock(duty_clock));
+    .clock(duty_clock), .preset(duty_preset));
 
   clockselect_model #(`CLOCKSELECT_FIT) clockselect (
     .vdd(vdd), .vss(vss), .dll_clock(duty_clock), .reference(reference_clock),

@@ -24,6 +24,7 @@ module toucan_logic (
   output logic       pump_hold,
   output logic       pump_preset,
   output logic       duty_enable,
+  output logic       duty_preset,
   output logic       double,
   output logic       sense_spine,
   output logic       select_reference,
@@ -110,7 +111,8 @@ module toucan_logic (
     .loss_seen(loss_seen),
     .enable(enable), .gate(gate), .band1(band1), .band2(band2),
     .pfd_enable(pfd_enable), .pfd_clear(pfd_clear), .pump_hold(pump_hold),
-    .pump_preset(pump_preset), .duty_enable(duty_enable), .double(double),
+    .pump_preset(pump_preset), .duty_enable(duty_enable), .duty_preset(duty_preset),
+    .double(double),
     .sense_spine(sense_spine), .select_reference(select_reference), .run(run),
     .refloss_clear(refloss_clear), .locked(locked), .reference_lost(reference_lost)
   );

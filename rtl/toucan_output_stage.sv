@@ -20,6 +20,7 @@ module toucan_output_stage (
   output logic       pump_hold,
   output logic       pump_preset,
   output logic       duty_enable,
+  output logic       duty_preset,
   output logic       double,
   output logic       sense_spine,
   output logic       select_reference,
@@ -43,6 +44,7 @@ module toucan_output_stage (
   logic loop_pump_hold;
   logic loop_pump_preset;
   logic loop_refloss_clear;
+  logic loop_duty_preset;
   logic loop_enable_early;
   logic loop_gate_early;
   logic loop_band1_early;
@@ -52,6 +54,7 @@ module toucan_output_stage (
   logic loop_pump_hold_early;
   logic loop_pump_preset_early;
   logic loop_refloss_clear_early;
+  logic loop_duty_preset_early;
 
   // spine controls
   logic spine_duty_enable;
@@ -78,6 +81,7 @@ module toucan_output_stage (
       loop_pump_hold_early     <= 1'b1;
       loop_pump_preset_early   <= 1'b0;
       loop_refloss_clear_early <= 1'b1;
+      loop_duty_preset_early   <= 1'b1;
       loop_enable              <= 1'b1;
       loop_gate                <= 1'b0;
       loop_band1               <= 1'b0;
@@ -87,6 +91,7 @@ module toucan_output_stage (
       loop_pump_hold           <= 1'b1;
       loop_pump_preset         <= 1'b0;
       loop_refloss_clear       <= 1'b1;
+      loop_duty_preset         <= 1'b1;
       spine_duty_enable        <= 1'b0;
       spine_double             <= 1'b1;
       spine_sense              <= 1'b0;
@@ -103,6 +108,9 @@ module toucan_output_stage (
       loop_pump_hold_early     <= (state == STATE_RESET || state == STATE_PRESET || state == STATE_FAILED);
       loop_pump_preset_early   <= (state == STATE_PRESET);
       loop_refloss_clear_early <= (state == STATE_RESET);
+      // the duty integrator has no reset value of its own, so it is preset in reset; standby
+      // leaves it alone to save the preset's current
+      loop_duty_preset_early   <= (state == STATE_RESET && !parked);
       loop_enable              <= loop_enable_early;
       loop_gate                <= loop_gate_early;
       loop_band1               <= loop_band1_early;
@@ -112,6 +120,7 @@ module toucan_output_stage (
       loop_pump_hold           <= loop_pump_hold_early;
       loop_pump_preset         <= loop_pump_preset_early;
       loop_refloss_clear       <= loop_refloss_clear_early;
+      loop_duty_preset         <= loop_duty_preset_early;
       spine_duty_enable        <= (state == STATE_LOCKED && run_mode);
       // double waits until the spine has been released, so the duty buffer never switches live
       if (!line_clock_live)
@@ -133,6 +142,7 @@ module toucan_output_stage (
   assign pump_hold        = loop_pump_hold || lost;
   assign pump_preset      = loop_pump_preset;
   assign duty_enable      = spine_duty_enable && !lost;
+  assign duty_preset      = loop_duty_preset;
   assign double           = spine_double;
   assign sense_spine      = spine_sense && !lost;
   assign select_reference = spine_select_reference;

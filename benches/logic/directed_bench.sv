@@ -17,7 +17,7 @@ module directed_bench;
   wire        acknowledge;
   wire  [7:0] read_data;
   wire        enable, gate, band1, band2, pfd_enable, pfd_clear, pump_hold, pump_preset;
-  wire        duty_enable, double, sense_spine, select_reference, run, refloss_clear;
+  wire        duty_enable, duty_preset, double, sense_spine, select_reference, run, refloss_clear;
   wire        locked, reference_lost;
 
   string name;
@@ -28,7 +28,7 @@ module directed_bench;
 
   toucan_logic_checker assertions (
     .clock, .lost, .enable, .gate, .band1, .band2, .pfd_enable, .pfd_clear, .pump_hold,
-    .pump_preset, .duty_enable, .double, .sense_spine, .select_reference, .run, .locked, .reference_lost
+    .pump_preset, .duty_enable, .duty_preset, .double, .sense_spine, .select_reference, .run, .locked, .reference_lost
   );
 
   // the logic clock at a 200 MHz reference
@@ -278,6 +278,7 @@ module directed_bench;
       else if (name == "lock_and_loss") begin
         reach_lock("first");
         check("duty_before_run", !run && !sense_spine, "run before settling");
+        check("duty_preset_released", !duty_preset, "integrator still preset in locked");
         clocks(3);
         check("duty_enabled", duty_enable && !run);
         clocks(61);

@@ -37,7 +37,7 @@ module loop_bench #(
     .clock(model.logic_clock), .lost(model.lost), .enable(model.enable), .gate(model.gate),
     .band1(model.band1), .band2(model.band2), .pfd_enable(model.pfd_enable),
     .pfd_clear(model.pfd_clear), .pump_hold(model.pump_hold), .pump_preset(model.pump_preset),
-    .duty_enable(model.duty_enable), .double(model.double), .sense_spine(model.sense_spine),
+    .duty_enable(model.duty_enable), .duty_preset(model.duty_preset), .double(model.double), .sense_spine(model.sense_spine),
     .select_reference(model.select_reference), .run(model.run), .locked(model.locked),
     .reference_lost(model.reference_lost)
   );

@@ -12,6 +12,7 @@ module toucan_logic_checker (
   input logic       pump_hold,
   input logic       pump_preset,
   input logic       duty_enable,
+  input logic       duty_preset,
   input logic       double,
   input logic       sense_spine,
   input logic       select_reference,
@@ -49,6 +50,8 @@ module toucan_logic_checker (
       fail("duty_only_locked", "duty_enable high outside locked");
     if (sense_spine && !dll_clock_live)
       fail("sense_with_run", "sense_spine high without run on the line's clock");
+    if (duty_preset && (duty_enable || gate))
+      fail("duty_preset_in_reset", "duty_preset with the duty buffer enabled or the gate open");
     if (pump_preset && (!pump_hold || gate))
       fail("preset_held", "pump_preset without pump_hold or with the gate open");
     if (!enable && (dll_clock_live || gate || duty_enable))

@@ -36,6 +36,7 @@ rtl/files.f lists the files in compile order.
 | pfd_enable, pfd_clear | out | detector enable flop and clear |
 | pump_hold, pump_preset | out | pump hold and preset switches |
 | duty_enable, double, sense_spine | out | duty buffer |
+| duty_preset | out | duty integrator preset, high in reset except in standby |
 | select_reference, run | out | clockselect |
 | refloss_clear | out | clears the refloss flag |
 | locked, reference_lost | out | status pins |
