@@ -11,6 +11,8 @@ voverdrive control control_base {overdrive}
 
 venable enable_source 0 {vdd}
 renable enable_source enable 100
+vgate gate_source 0 pwl(0 0 0.5n 0 0.6n {vdd})
+rgate gate_source gate 100
 vband1 band1_source 0 {band1*vdd}
 rband1 band1_source band1 100
 vband2 band2_source 0 {band2*vdd}
@@ -19,7 +21,10 @@ rband2 band2_source band2 100
 vclock clock_source 0 pulse(0 {vdd} 2n 100p 100p {period/2-100p} {period})
 rclock clock_source in 50
 
-xline vdd 0 enable in control band1 band2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 delayline
+xline vdd 0 enable gate in control band1 band2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
++ sample_clock delayline
+* sampler clock inputs and wire, until the samplers exist
+csample_clock sample_clock 0 26f
 
 * edge detector input on every tap, about 10 fF
 .subckt tapload vdd vss in

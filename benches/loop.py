@@ -22,6 +22,10 @@ PRESET_OVERDRIVE = 0.6
 BAND_BITS = {0: (0, 0), 1: (1, 0), 2: (1, 1)}
 
 LOGIC_EDGE = 100e-12
+# the gate opens once the line's bias has settled, well before the pump is released
+GATE_OPEN = 20e-9
+# sampler clock inputs and wire, until the samplers exist
+SAMPLE_CLOCK_LOAD = 26e-15
 LOGIC_SOURCE_OHMS = 100
 REFERENCE_SOURCE_OHMS = 50
 
@@ -120,6 +124,7 @@ vref ref_source 0 pwl(
 {pwl(reference_points(schedule, stop, vdd))} )
 rref ref_source ref {REFERENCE_SOURCE_OHMS}
 {step_source("enable", "enable", 1, 1, release, vdd)}\
+{step_source("gate", "gate", 0, 1, GATE_OPEN, vdd)}\
 {step_source("duty_enable", "duty_enable", 1, 1, release, vdd)}\
 {step_source("double", "double", 1, 1, release, vdd)}\
 {step_source("sense_spine", "sense_spine", 1, 1, release, vdd)}\
@@ -129,9 +134,10 @@ rref ref_source ref {REFERENCE_SOURCE_OHMS}
 {step_source("hold", "hold", 1, 0, release, vdd)}\
 {step_source("clear", "clear", 1, 0, release, vdd)}\
 {step_source("pfd_enable", "pfd_enable", 0, 1, release, vdd)}\
-xdut vdd 0 ref enable band1 band2 pfd_enable clear hold preset preset_level
-+ duty_enable double sense_spine spine control tap0 tap4 tap8 toucan
+xdut vdd 0 ref enable gate band1 band2 pfd_enable clear hold preset preset_level
++ duty_enable double sense_spine spine control tap0 tap4 tap8 sample_clock toucan
 cspine spine 0 1p
+csample_clock sample_clock 0 {SAMPLE_CLOCK_LOAD:.4g}
 * the duty buffer's own preset, at its 200 MHz settling point
 .ic v(xdut.xduty.integrate)=0.96 v(xdut.xduty.filtered)={{vdd/2}} v(xdut.xduty.average)={{vdd/2}}
 .tran 10p {stop:.6e} 0 10p

@@ -22,6 +22,8 @@ rclock clock_source in 50
 * line on in the band chosen below
 venable enable_source 0 {vdd}
 renable enable_source enable 100
+vgate gate_source 0 pwl(0 0 0.5n 0 0.6n {vdd})
+rgate gate_source gate 100
 vband1 band1_source 0 0
 rband1 band1_source band1 100
 vband2 band2_source 0 0
@@ -37,7 +39,10 @@ rclear clear_source clear 100
 vpfd_enable pfd_enable_source 0 pwl(0 0 {release} 0 {release+100p} {vdd})
 rpfd_enable pfd_enable_source pfd_enable 100
 
-xline vdd 0 enable in control band1 band2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 delayline
+xline vdd 0 enable gate in control band1 band2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
++ sample_clock delayline
+* sampler clock inputs and wire, until the samplers exist
+csample_clock sample_clock 0 26f
 xpfd vdd 0 tap0 tap8 pfd_enable clear up up_b down down_b pfd
 xpump vdd 0 bias_n up up_b down down_b hold preset preset_level control pump
 

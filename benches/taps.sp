@@ -10,11 +10,16 @@ rreference reference_source reference 50
 vcontrol control 0 {control_level}
 venable enable_source 0 {vdd}
 renable enable_source enable 100
+vgate gate_source 0 pwl(0 0 0.5n 0 0.6n {vdd})
+rgate gate_source gate 100
 vband1 band1_source 0 {vdd}
 rband1 band1_source band1 100
 vband2 band2_source 0 0
 rband2 band2_source band2 100
-xline vdd 0 enable reference control band1 band2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 delayline
+xline vdd 0 enable gate reference control band1 band2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
++ sample_clock delayline
+* sampler clock inputs and wire, until the samplers exist
+csample_clock sample_clock 0 26f
 
 * doubler front end, times two
 xedge4 vdd 0 tap4 pulse4 edgedetect

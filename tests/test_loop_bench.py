@@ -65,3 +65,37 @@ def test_band_missing_or_wrong_is_refused():
         bench.corner_band("tt=1,fast=2", "slow")
     with pytest.raises(SystemExit):
         bench.corner_band("3", "tt")
+
+
+def subcircuit_ports(path, name):
+    text = (ROOT / path).read_text().replace("\n+", " ")
+    match = re.search(rf"^\.subckt {name} (.*)$", text, re.M)
+    assert match, f"{path} has no subcircuit {name}"
+    return match.group(1).split()
+
+
+def instance_nodes(text, name):
+    text = text.replace("\n+", " ")
+    return [line.split()[1:-1] for line in text.splitlines()
+            if line.startswith("x") and line.split()[-1] == name]
+
+
+def test_delay_line_instances_match_its_ports():
+    ports = subcircuit_ports("spice/delayline.spice", "delayline")
+    assert ports[:4] == ["vdd", "vss", "enable", "gate"] and ports[-1] == "sample_clock"
+    sources = [ROOT / "spice" / "toucan.spice", ROOT / "benches" / "dev" / "tuning.py"]
+    sources += sorted((ROOT / "benches").glob("*.sp"))
+    for source in sources:
+        found = instance_nodes(source.read_text(), "delayline")
+        assert found, source.name
+        assert all(len(nodes) == len(ports) for nodes in found), source.name
+
+
+def test_loop_deck_instance_matches_the_top_level():
+    ports = subcircuit_ports("spice/toucan.spice", "toucan")
+    found = instance_nodes((ROOT / "benches" / "loop.py").read_text(), "toucan")
+    assert len(found) == 1 and found[0] == ["vdd", "0"] + ports[2:]
+
+
+def test_node_counts_are_checked():
+    assert instance_nodes("xline a b\n+ c delayline\nxother a b delay\n", "delayline") == [["a", "b", "c"]]

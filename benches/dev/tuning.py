@@ -40,10 +40,13 @@ xreplica gate gate 0 0 sky130_fd_pr__nfet_01v8 w={width} l={length}
 vin in_source 0 pulse(0 1.8 1n 100p 100p {PERIOD / 2 - 100e-12:.4e} {PERIOD:.4e})
 rin in_source in 50
 venable enable 0 1.8
+vgate line_gate 0 1.8
 vband1 band1 0 0
 vband2 band2 0 0
 vcontrol control 0 1
-xline vdd 0 enable in control band1 band2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 delayline
+xline vdd 0 enable line_gate in control band1 band2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
++ sample_clock delayline
+csample_clock sample_clock 0 26f
 .options method=trap
 .control
 set num_threads=1
