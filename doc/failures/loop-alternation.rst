@@ -90,5 +90,7 @@ Runs
    ``signoff sim signoff/toucan.toml loop --corner C --out build/loop_C`` for C in tt, fast and slow, with the loop deck writing eight more internal nodes for the table above (the pulses,
    the trigger, the duty buffer output, squares 0, 4 and 8 and the PMOS starver bias). The
    circuit simulated is the same as in the bench. The taps figure is from ``signoff sim
-   signoff/toucan.toml taps --corner tt --samples 0``. The line, pump and duty benches were not
-   run after the change.
+   signoff/toucan.toml taps --corner tt --samples 0``. The line bench at slow, its tightest corner,
+   gave 3.924 ns for the shortest delay of band 0, 20.33 ns for the longest of band 2 and 20.3% of
+   overlap, against 3.925 ns, 20.37 ns and 20.4% before. The line bench at tt and fast and the
+   pump and duty benches were not run after the change.
