@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import argparse
 import os
 import resource
 import subprocess
@@ -7,27 +6,35 @@ import sys
 from pathlib import Path
 
 from toucan import edges, waveform
-from toucan.loop import Schedule, lock_figures, spine_figures
+from toucan.loop import Schedule, lock_figures, logic_figures, read_trace, spine_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# the line's nmos starver, copied here so the bench finds its replica voltage
-STARVER_W = 17.0
-STARVER_L = 1.2
-
-# preset level above the replica, near the short-delay end of the window
-PRESET_OVERDRIVE = 0.6
-
-# band1 and band2 for each band
-BAND_BITS = {0: (0, 0), 1: (1, 0), 2: (1, 1)}
+PERIOD = 1 / 200e6
+RESET_RELEASE = 20e-9
+# run rises about 2.3 us after reset at every corner, so the step leaves over 100 cycles with run high
+PHASE_STEP_AT = 2.9e-6
 
 LOGIC_EDGE = 100e-12
-# the gate opens once the line's bias has settled, well before the pump is released
-GATE_OPEN = 20e-9
-# sampler clock inputs and wire, until the samplers exist
-SAMPLE_CLOCK_LOAD = 26e-15
 LOGIC_SOURCE_OHMS = 100
 REFERENCE_SOURCE_OHMS = 50
+
+# sky130_fd_sc_hd flop clock to output, and the input bridges' own delay
+LOGIC_DELAY = 300e-12
+BRIDGE_DELAY = 50e-12
+# synchroniser flop input and wire on every logic input
+LOGIC_INPUT_LOAD = 7e-15
+
+LOGIC_INPUTS = ["divided", "reset_b", "below", "above", "sample8", "sample7", "sample6",
+                "sample5", "sample4", "sample3", "sample2", "sample1", "lost"]
+LOGIC_OUTPUTS = ["enable", "gate", "band1", "band2", "pfd_enable", "pfd_clear", "pump_hold",
+                 "pump_preset", "duty_enable", "double", "sense_spine", "select_reference", "run",
+                 "refloss_clear", "locked", "reference_lost"]
+# outputs that leave the ip as pins, not into a block
+PIN_OUTPUTS = ("locked", "reference_lost")
+
+SAVED = ["v(tap0)", "v(tap4)", "v(tap8)", "v(spine)", "v(control)", "i(vdd)", "v(run)",
+         "v(locked)", "v(band1)", "v(band2)", "v(gate)", "v(pump_preset)", "v(duty_enable)"]
 
 
 def env(name):
@@ -53,105 +60,109 @@ def reference_points(schedule, stop, vdd):
     return points
 
 
-def step_source(name, node, start_level, end_level, at, vdd):
-    low, high = (vdd if start_level else 0.0), (vdd if end_level else 0.0)
-    return (f"v{name} {name}_source 0 pwl(0 {low} {at:.6e} {low} "
-            f"{at + LOGIC_EDGE:.6e} {high})\n"
-            f"r{name} {name}_source {node} {LOGIC_SOURCE_OHMS}\n")
+def rtl_sources():
+    listing = ROOT / "rtl" / "files.f"
+    if not listing.is_file():
+        sys.exit(f"loop: {listing} is missing")
+    sources = [ROOT / line.strip() for line in listing.read_text().splitlines() if line.strip()]
+    if not sources:
+        sys.exit(f"loop: {listing} lists no source")
+    return sources + [ROOT / "benches" / "loop_cosim.sv"]
 
 
-def corner_band(argument, corner):
-    # the band search is not built yet, so the bench is told the band it would pick
-    if "=" not in argument:
-        bands = {corner: argument}
-    else:
-        bands = dict(pair.split("=", 1) for pair in argument.split(","))
-    if corner not in bands or bands[corner] not in ("0", "1", "2"):
-        sys.exit(f"loop: no band 0, 1 or 2 given for corner {corner} in '{argument}'")
-    return int(bands[corner])
+def compile_logic(workdir):
+    target = workdir / "logic.vvp"
+    command = ["iverilog", "-g2012", "-s", "loop_cosim", "-o", str(target)]
+    command += [str(path) for path in rtl_sources()]
+    result = subprocess.run(command, cwd=workdir, capture_output=True, text=True)
+    if result.returncode != 0:
+        sys.exit("loop: the logic does not compile\n" + result.stdout + result.stderr)
+    return target
 
 
-def replica_voltage(header, workdir):
-    deck = workdir / "replica.sp"
-    current = 0.1e-6 * STARVER_W / STARVER_L
-    deck.write_text(
-        "replica starver\n"
-        f".include {header}\n"
-        "vdd vdd 0 {vdd}\n"
-        f"ibias vdd gate {current:.4e}\n"
-        f"xreplica gate gate 0 0 sky130_fd_pr__nfet_01v8 w={STARVER_W} l={STARVER_L}\n"
-        ".control\nset num_threads=1\nop\necho \"vrep = $&v(gate)\"\nquit\n.endc\n.end\n")
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir,
-                            capture_output=True, text=True)
-    for line in result.stdout.splitlines():
-        if line.startswith("vrep = "):
-            return float(line.split("=")[1])
-    sys.exit("loop: the replica operating point failed\n" + result.stdout[-2000:])
+def logic_bridges(vdd, compiled):
+    digital_in = " ".join(f"d_{name}" for name in LOGIC_INPUTS)
+    digital_out = " ".join(f"d_{name}" for name in LOGIC_OUTPUTS)
+    bridged = " ".join(f"{name}_bridge" for name in LOGIC_OUTPUTS)
+    lines = [
+        f"alogic_in [{' '.join(LOGIC_INPUTS)}] [{digital_in}] logic_in",
+        f".model logic_in adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} "
+        f"rise_delay={BRIDGE_DELAY:.3e} fall_delay={BRIDGE_DELAY:.3e}",
+        f"alogic [{digital_in}] [{digital_out}] logic",
+        f'.model logic d_cosim simulation="/usr/local/lib/ngspice/ivlng.so" '
+        f'sim_args=["{compiled}"] delay={LOGIC_DELAY:.3e}',
+        f"alogic_out [{digital_out}] [{bridged}] logic_out",
+        f".model logic_out dac_bridge out_low=0 out_high={vdd:.4f} "
+        f"t_rise={LOGIC_EDGE:.3e} t_fall={LOGIC_EDGE:.3e}",
+    ]
+    for name in LOGIC_INPUTS:
+        if name != "reset_b":
+            lines.append(f"cload_{name} {name} 0 {LOGIC_INPUT_LOAD:.3e}")
+    for name in LOGIC_OUTPUTS:
+        lines.append(f"xbuffer_{name} vdd 0 {name}_bridge {name} logic_buffer")
+        if name in PIN_OUTPUTS:
+            lines.append(f"cload_{name} {name} 0 {LOGIC_INPUT_LOAD:.3e}")
+    return "\n".join(lines)
+
+
+# an inverter pair sized as sky130_fd_sc_hd__buf_1
+LOGIC_BUFFER = """.subckt logic_buffer vdd vss in out
+xfirst_n middle in vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 as=0.1508 ad=0.1508 ps=1.62 pd=1.62
+xfirst_p middle in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15 as=0.2291 ad=0.2291 ps=2.16 pd=2.16
+xsecond_n out middle vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 as=0.1508 ad=0.1508 ps=1.62 pd=1.62
+xsecond_p out middle vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15 as=0.2291 ad=0.2291 ps=2.16 pd=2.16
+.ends logic_buffer"""
+
+
+def deck_text(header, netlist, compiled, schedule, stop, vdd):
+    return f"""toucan loop at 200 MHz with the logic in the loop
+.include {header}
+.include {netlist}
+.include {ROOT}/spice/toucan.spice
+.options method=trap
+{LOGIC_BUFFER}
+vdd vdd 0 {{vdd}}
+vref ref_source 0 pwl(
+{pwl(reference_points(schedule, stop, vdd))} )
+rref ref_source ref {REFERENCE_SOURCE_OHMS}
+vreset reset_source 0 pwl(0 0 {schedule.release:.6e} 0 {schedule.release + LOGIC_EDGE:.6e} {vdd})
+rreset reset_source reset_b {LOGIC_SOURCE_OHMS}
+{logic_bridges(vdd, compiled)}
+xdut vdd 0 ref enable gate band1 band2 pfd_enable pfd_clear pump_hold pump_preset
++ duty_enable double sense_spine select_reference run refloss_clear reset_b
++ divided below above sample1 sample2 sample3 sample4 sample5 sample6 sample7 sample8 lost
++ spine control tap0 tap4 tap8 toucan
+cspine spine 0 1p
+* the duty integrator holds its value from an earlier lock at 200 MHz, as after a standby
+* re-entry; the filter starts at the level that lock leaves on it
+.ic v(xdut.xduty.integrate)=0.96 v(xdut.xduty.filtered)={{vdd/2}} v(xdut.xduty.average)={{vdd/2}}
+* a 20 ps largest step halves the run against 10 ps and moved no edge by more than 5 ps
+.tran 10p {stop:.6e} 0 20p
+.control
+set num_threads=1
+set filetype=binary
+save {' '.join(SAVED)}
+run
+write loop.raw {' '.join(SAVED)}
+quit
+.endc
+.end
+"""
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--band", default="1",
-                        help="band for every corner, or CORNER=BAND pairs such as tt=1,slow=0")
-    parser.add_argument("--locked-by", type=float, default=1100e-9,
-                        help="time of the reference phase step")
-    args = parser.parse_args()
-
     header = env("SIGNOFF_HEADER")
     netlist = env("SIGNOFF_NETLIST")
     workdir = Path(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
 
-    period = 1 / 200e6
-    schedule = Schedule(period=period, release=160e-9, phase_step_at=args.locked_by,
-                        period_step_at=args.locked_by + 60 * period)
-    stop = schedule.period_step_at + 60 * period * 1.01
+    schedule = Schedule(period=PERIOD, release=RESET_RELEASE, phase_step_at=PHASE_STEP_AT,
+                        period_step_at=PHASE_STEP_AT + 60 * PERIOD)
+    stop = schedule.period_step_at + 60 * PERIOD * 1.01
 
-    band = corner_band(args.band, env("SIGNOFF_CORNER"))
-    preset_level = replica_voltage(header, workdir) + PRESET_OVERDRIVE
-    band1, band2 = BAND_BITS[band]
-    release = schedule.release
-
-    deck = f"""toucan loop at 200 MHz, band {band}
-.include {header}
-.include {netlist}
-.include {ROOT}/spice/toucan.spice
-.options method=trap
-vdd vdd 0 {{vdd}}
-vpreset_level preset_level_source 0 {preset_level:.4f}
-rpreset_level preset_level_source preset_level {LOGIC_SOURCE_OHMS}
-vref ref_source 0 pwl(
-{pwl(reference_points(schedule, stop, vdd))} )
-rref ref_source ref {REFERENCE_SOURCE_OHMS}
-{step_source("enable", "enable", 1, 1, release, vdd)}\
-{step_source("gate", "gate", 0, 1, GATE_OPEN, vdd)}\
-{step_source("duty_enable", "duty_enable", 1, 1, release, vdd)}\
-{step_source("double", "double", 1, 1, release, vdd)}\
-{step_source("sense_spine", "sense_spine", 1, 1, release, vdd)}\
-{step_source("band1", "band1", band1, band1, release, vdd)}\
-{step_source("band2", "band2", band2, band2, release, vdd)}\
-{step_source("preset", "preset", 1, 0, release, vdd)}\
-{step_source("hold", "hold", 1, 0, release, vdd)}\
-{step_source("clear", "clear", 1, 0, release, vdd)}\
-{step_source("pfd_enable", "pfd_enable", 0, 1, release, vdd)}\
-xdut vdd 0 ref enable gate band1 band2 pfd_enable clear hold preset preset_level
-+ duty_enable double sense_spine spine control tap0 tap4 tap8 sample_clock toucan
-cspine spine 0 1p
-csample_clock sample_clock 0 {SAMPLE_CLOCK_LOAD:.4g}
-* the duty buffer's own preset, at its 200 MHz settling point
-.ic v(xdut.xduty.integrate)=0.96 v(xdut.xduty.filtered)={{vdd/2}} v(xdut.xduty.average)={{vdd/2}}
-.tran 10p {stop:.6e} 0 10p
-.control
-set num_threads=1
-set filetype=binary
-run
-write loop.raw v(tap0) v(tap4) v(tap8) v(spine) v(control) i(vdd)
-quit
-.endc
-.end
-"""
+    compiled = compile_logic(workdir)
     deck_path = workdir / "loop.sp"
-    deck_path.write_text(deck)
+    deck_path.write_text(deck_text(header, netlist, compiled, schedule, stop, vdd))
     log_path = workdir / "loop.log"
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=workdir,
@@ -162,23 +173,25 @@ quit
         sys.exit(f"loop: ngspice exited with {result.returncode}; see {log_path}")
 
     try:
-        traces = waveform.read_raw(workdir / "loop.raw",
-                                   ["v(tap0)", "v(tap4)", "v(tap8)", "v(spine)", "i(vdd)"])
+        trace = read_trace(log_path.read_text())
+        traces = waveform.read_raw(workdir / "loop.raw", SAVED)
         t = traces["v(tap0)"][0]
+        logic = logic_figures(trace, t, traces["v(run)"][1], traces["v(band1)"][1],
+                              traces["v(band2)"][1], vdd, schedule)
         figures, window = lock_figures(t, traces["v(tap0)"][1], traces["v(tap4)"][1],
                                        traces["v(tap8)"][1],
                                        traces["i(vdd)"][1], vdd, schedule)
     except (waveform.WaveformError, edges.MeasurementError) as error:
         sys.exit(f"loop: {error}")
+    figures.update(logic)
 
     # a spine that fails to toggle leaves its rows unmeasured, and the lock rows still stand
     try:
-        figures.update(spine_figures(t, traces["v(spine)"][1], vdd, window, period))
+        figures.update(spine_figures(t, traces["v(spine)"][1], vdd, window, PERIOD))
     except edges.MeasurementError as error:
         print(f"loop: spine not measured: {error}", file=sys.stderr)
 
     figures["cpu_s"] = cpu
-    figures["preset_level_v"] = preset_level
     for name, value in figures.items():
         print(f"{name} = {value}")
 

@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from toucan.edges import MeasurementError
-from toucan.loop import Schedule, measure
+from toucan.loop import (Schedule, logic_figures, measure, period_step_error_pct,
+                         phase_step_error_pct, read_trace, step_edges, step_response)
 
 VDD = 1.8
 PERIOD = 5e-9
@@ -106,3 +107,177 @@ def test_spine_at_the_reference_rate_is_refused(schedule):
 def test_lock_at_two_periods_is_refused(schedule):
     with pytest.raises(MeasurementError, match="not locked at one period"):
         measure(*synthetic(schedule, tap4_share=0.98), VDD, schedule)
+
+
+TRACE = """logic_trace 0.000 state=STATE_RESET band=0 restarts=0
+some other line of the log
+logic_trace 260.000 state=STATE_PRESET band=0 restarts=0
+logic_trace 340.000 state=STATE_TRACK band=0 restarts=0
+logic_trace 420.000 state=STATE_PRESET band=1 restarts=0
+logic_trace 500.000 state=STATE_TRACK band=1 restarts=0
+logic_trace 700.000 state=STATE_CHECK band=1 restarts=0
+logic_trace 860.000 state=STATE_PRESET band=0 restarts=1
+logic_trace 940.000 state=STATE_TRACK band=0 restarts=1
+logic_trace 1140.000 state=STATE_CHECK band=0 restarts=1
+logic_trace 1300.000 state=STATE_LOCKED band=0 restarts=1
+"""
+
+LOGIC_STEP = 3200e-9
+
+
+def logic_waveforms(run_rise=1300e-9 + 64 * 4 * PERIOD, band=(0.0, 0.0), run_fall=None):
+    t = np.linspace(0.0, 3500e-9, 3501)
+    run = np.where(t > run_rise, VDD, 0.0)
+    if run_fall is not None:
+        run = np.where(t > run_fall, 0.0, run)
+    return t, run, np.full(t.size, band[0]), np.full(t.size, band[1])
+
+
+@pytest.fixture(scope="module")
+def logic_schedule():
+    return Schedule(period=PERIOD, release=20e-9, phase_step_at=LOGIC_STEP,
+                    period_step_at=LOGIC_STEP + 60 * PERIOD)
+
+
+def test_trace_known_answer():
+    trace = read_trace(TRACE)
+    assert len(trace) == 10
+    assert trace[3].time == pytest.approx(420e-9)
+    assert (trace[3].state, trace[3].band, trace[3].restarts) == ("STATE_PRESET", 1, 0)
+    assert trace[-1].state == "STATE_LOCKED"
+
+
+def test_trace_garbled_or_missing_is_refused():
+    with pytest.raises(MeasurementError):
+        read_trace("ngspice ran, but the logic printed nothing\n")
+    with pytest.raises(MeasurementError):
+        read_trace("logic_trace 12.0 state=STATE_RESET band=zero restarts=0\n")
+    with pytest.raises(MeasurementError):
+        read_trace("logic_trace 12.0 state=STATE_RESET restarts=0\n")
+    with pytest.raises(MeasurementError):
+        read_trace("logic_trace 12.0 state=STATE_RESET band=0 restarts=0\n"
+                   "logic_trace 11.0 state=STATE_PRESET band=0 restarts=0\n")
+
+
+def test_logic_known_answers(logic_schedule):
+    figures = logic_figures(read_trace(TRACE), *logic_waveforms(), VDD, logic_schedule)
+    run_rise = 1300e-9 + 64 * 4 * PERIOD
+    assert figures["band"] == 0
+    assert figures["restarts"] == 1
+    assert figures["locked_at_step"] == 1
+    assert figures["logic_locked_ns"] == pytest.approx(1300, abs=0.01)
+    assert figures["run_ns"] == pytest.approx(run_rise * 1e9, abs=1)
+    assert figures["run_cycles"] == 124
+
+
+def test_band_pins_decode_the_thermometer_code(logic_schedule):
+    trace = read_trace(TRACE.replace("band=0 restarts=1\n", "band=2 restarts=1\n"))
+    figures = logic_figures(trace, *logic_waveforms(band=(VDD, VDD)), VDD, logic_schedule)
+    assert figures["band"] == 2
+    with pytest.raises(MeasurementError, match="band pins"):
+        logic_figures(trace, *logic_waveforms(band=(VDD, 0.0)), VDD, logic_schedule)
+    with pytest.raises(MeasurementError, match="no band"):
+        logic_figures(trace, *logic_waveforms(band=(0.0, VDD)), VDD, logic_schedule)
+
+
+def test_logic_not_locked_at_the_step_fails(logic_schedule):
+    unlocked = TRACE + "logic_trace 2000.000 state=STATE_TRACK band=0 restarts=1\n"
+    with pytest.raises(MeasurementError, match="STATE_TRACK"):
+        logic_figures(read_trace(unlocked), *logic_waveforms(), VDD, logic_schedule)
+
+
+def test_run_too_late_or_dropped_fails(logic_schedule):
+    with pytest.raises(MeasurementError, match="cycles before"):
+        logic_figures(read_trace(TRACE), *logic_waveforms(run_rise=LOGIC_STEP - 90 * PERIOD),
+                      VDD, logic_schedule)
+    with pytest.raises(MeasurementError, match="falls again"):
+        logic_figures(read_trace(TRACE), *logic_waveforms(run_fall=3000e-9), VDD, logic_schedule)
+    with pytest.raises(MeasurementError, match="never rises"):
+        logic_figures(read_trace(TRACE), *logic_waveforms(run_rise=4000e-9), VDD, logic_schedule)
+
+
+def decay(first, second, gain, cycles=60):
+    return np.array([first] + [second * (1 - gain) ** k for k in range(cycles - 1)])
+
+
+def test_step_edges_of_the_schedule(schedule):
+    phase, period = step_edges(schedule, 1300e-9)
+    reference = schedule.reference_edges(1300e-9)
+    assert phase > 700e-9 and np.diff(reference)[reference[1:] == phase] == pytest.approx(PERIOD + 0.5e-9)
+    assert np.diff(reference)[reference[1:] == period] == pytest.approx(1.01 * PERIOD)
+    assert np.diff(reference)[reference[1:] < period][-1] == pytest.approx(PERIOD)
+
+
+def test_step_response_takes_off_the_baseline_and_starts_at_the_step():
+    times = 100e-9 + PERIOD * np.arange(80) + 0.8e-9
+    errors = np.full(80, 7e-12)
+    errors[30:] += decay(-500e-12, -60e-12, 0.12, 50)
+    response = step_response(times, errors, 100e-9 + 30 * PERIOD)
+    assert response[0] == pytest.approx(-500e-12)
+    assert response[1] == pytest.approx(-60e-12)
+    assert response.size == 50
+
+
+def test_step_response_refuses_garbled_or_short_input():
+    times = PERIOD * np.arange(80)
+    errors = np.zeros(80)
+    with pytest.raises(MeasurementError):
+        step_response(times, errors, 75 * PERIOD)
+    with pytest.raises(MeasurementError):
+        step_response(times, errors, 5 * PERIOD)
+    broken = errors.copy()
+    broken[40] = np.nan
+    with pytest.raises(MeasurementError):
+        step_response(times, broken, 20 * PERIOD)
+    with pytest.raises(MeasurementError):
+        step_response(times[:-1], errors, 20 * PERIOD)
+
+
+def test_phase_step_error_known_answer_in_both_orders():
+    transistor = decay(-500e-12, -60e-12, 0.12)
+    model = transistor.copy()
+    model[4] += 6e-12
+    model[20] -= 3e-12
+    assert phase_step_error_pct(transistor, model) == pytest.approx(10)
+    model = transistor.copy()
+    model[4] += 3e-12
+    model[20] -= 6e-12
+    assert phase_step_error_pct(transistor, model) == pytest.approx(10)
+
+
+def test_phase_step_error_leaves_out_the_step_cycle_and_the_tail_after_50():
+    transistor = decay(-500e-12, -60e-12, 0.12)
+    model = transistor.copy()
+    model[0] = 0.0
+    model[55] += 50e-12
+    assert phase_step_error_pct(transistor, model) == pytest.approx(0)
+
+
+def test_phase_step_error_scales_with_the_transistor_response():
+    transistor = decay(-500e-12, -30e-12, 0.12)
+    model = decay(-500e-12, -60e-12, 0.12)
+    assert phase_step_error_pct(transistor, model) == pytest.approx(100)
+    assert phase_step_error_pct(model, transistor) == pytest.approx(50)
+
+
+def test_period_step_error_known_answer_in_both_orders():
+    transistor = decay(50e-12, 44e-12, 0.12)
+    model = transistor.copy()
+    model[0] -= 5e-12
+    model[30] += 2e-12
+    assert period_step_error_pct(transistor, model, 50e-12) == pytest.approx(10)
+    model = transistor.copy()
+    model[0] -= 2e-12
+    model[30] += 5e-12
+    assert period_step_error_pct(transistor, model, 50e-12) == pytest.approx(10)
+
+
+def test_comparisons_refuse_short_or_empty_responses():
+    with pytest.raises(MeasurementError):
+        phase_step_error_pct(np.zeros(20), np.zeros(50))
+    with pytest.raises(MeasurementError):
+        phase_step_error_pct(np.zeros(50), np.zeros(50))
+    with pytest.raises(MeasurementError):
+        period_step_error_pct(np.zeros(50), np.zeros(49), 50e-12)
+    with pytest.raises(MeasurementError):
+        period_step_error_pct(np.zeros(50), np.zeros(50), 0.0)

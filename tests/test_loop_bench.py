@@ -2,6 +2,8 @@ import importlib.util
 import re
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -12,17 +14,16 @@ def load_bench():
     return module
 
 
-def test_replica_matches_the_line_starver():
-    bench = load_bench()
+def line_starver():
     netlist = (ROOT / "spice" / "delayline.spice").read_text()
     sizes = set(re.findall(r"^xs\d_nstarve .* w=([\d.]+) l=([\d.]+)", netlist, re.M))
-    assert sizes == {(f"{bench.STARVER_W:g}", f"{bench.STARVER_L:g}")}
+    assert len(sizes) == 1
+    return sizes.pop()
 
 
 def test_bench_and_pump_replicas_match_the_line_starver():
-    bench = load_bench()
-    size = (f"{bench.STARVER_W:g}", f"{bench.STARVER_L:g}")
-    current = 0.1e-6 * bench.STARVER_W / bench.STARVER_L
+    size = line_starver()
+    current = 0.1e-6 * float(size[0]) / float(size[1])
     for deck in ("line", "duty", "pump"):
         text = (ROOT / "benches" / f"{deck}.sp").read_text()
         assert re.findall(r"^xreplica .* w=([\d.]+) l=([\d.]+)", text, re.M) == [size], deck
@@ -46,25 +47,53 @@ def test_reference_pulses_keep_their_high_time():
 def test_missing_environment_is_refused(monkeypatch):
     bench = load_bench()
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    import pytest
     with pytest.raises(SystemExit):
         bench.env("SIGNOFF_HEADER")
 
 
-def test_band_for_each_corner():
-    bench = load_bench()
-    assert bench.corner_band("2", "slow") == 2
-    assert bench.corner_band("tt=1,slow=0,fast=2", "slow") == 0
-    assert bench.corner_band("tt=1,slow=0,fast=2", "fast") == 2
+def wrapper_vector(name):
+    text = (ROOT / "benches" / "loop_cosim.sv").read_text()
+    width = re.search(rf"logic \[(\d+):0\] {name}", text)
+    if name == "from_analog":
+        order = re.search(r"assign \{([^}]*)\} = from_analog", text)
+    else:
+        order = re.search(r"assign to_analog = \{([^}]*)\}", text)
+    return int(width.group(1)) + 1, [field.strip() for field in order.group(1).split(",")]
 
 
-def test_band_missing_or_wrong_is_refused():
-    import pytest
+def test_bridge_vectors_follow_the_wrapper_bit_order():
     bench = load_bench()
+    width, fields = wrapper_vector("from_analog")
+    # the wrapper names the divided clock clock, and sample is eight bits, highest first
+    expected = [{"divided": "clock"}.get(name, name) for name in bench.LOGIC_INPUTS]
+    expected = [name for name in expected if not name.startswith("sample")]
+    expected.insert(4, "sample")
+    assert fields == expected
+    assert width == len(bench.LOGIC_INPUTS)
+    samples = [name for name in bench.LOGIC_INPUTS if name.startswith("sample")]
+    assert samples == [f"sample{k}" for k in range(8, 0, -1)]
+    width, fields = wrapper_vector("to_analog")
+    assert fields == bench.LOGIC_OUTPUTS
+    assert width == len(bench.LOGIC_OUTPUTS)
+
+
+def test_every_logic_port_reaches_the_top_level():
+    bench = load_bench()
+    top = (ROOT / "spice" / "toucan.spice").read_text()
+    ports = re.search(r"^\.subckt toucan ((?:.|\n\+)*?)\n(?!\+)", top, re.M).group(1)
+    ports = ports.replace("\n+", " ").split()
+    for name in bench.LOGIC_OUTPUTS:
+        assert (name in ports) == (name not in bench.PIN_OUTPUTS), name
+    for name in bench.LOGIC_INPUTS:
+        assert name in ports or name == "reset_b", name
+    assert "divider_reset_b" in ports
+
+
+def test_a_missing_file_list_is_refused(monkeypatch, tmp_path):
+    bench = load_bench()
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
     with pytest.raises(SystemExit):
-        bench.corner_band("tt=1,fast=2", "slow")
-    with pytest.raises(SystemExit):
-        bench.corner_band("3", "tt")
+        bench.rtl_sources()
 
 
 def subcircuit_ports(path, name):
@@ -94,7 +123,12 @@ def test_delay_line_instances_match_its_ports():
 def test_loop_deck_instance_matches_the_top_level():
     ports = subcircuit_ports("spice/toucan.spice", "toucan")
     found = instance_nodes((ROOT / "benches" / "loop.py").read_text(), "toucan")
-    assert len(found) == 1 and found[0] == ["vdd", "0"] + ports[2:]
+    assert len(found) == 1
+    nodes = found[0]
+    assert len(nodes) == len(ports) and nodes[:2] == ["vdd", "0"]
+    # every port meets the node of its own name, but the divider's reset is the bench's reset_b
+    renamed = {"divider_reset_b": "reset_b", "vss": "0"}
+    assert nodes == [renamed.get(port, port) for port in ports]
 
 
 def test_node_counts_are_checked():

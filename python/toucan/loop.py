@@ -96,3 +96,141 @@ def measure(t, tap0, tap4, tap8, spine, supply_current, vdd, schedule):
     figures, window = lock_figures(t, tap0, tap4, tap8, supply_current, vdd, schedule)
     figures.update(spine_figures(t, spine, vdd, window, schedule.period))
     return figures
+
+
+@dataclass
+class TraceEntry:
+    time: float
+    state: str
+    band: int
+    restarts: int
+
+
+def read_trace(text):
+    """Logic state changes from the lines the cosimulated logic prints into the run's log."""
+    entries = []
+    for line in text.splitlines():
+        if not line.startswith("logic_trace"):
+            continue
+        fields = line.split()
+        try:
+            values = dict(field.split("=", 1) for field in fields[2:])
+            entries.append(TraceEntry(float(fields[1]) * 1e-9, values["state"],
+                                      int(values["band"]), int(values["restarts"])))
+        except (IndexError, KeyError, ValueError) as error:
+            raise edges.MeasurementError(f"garbled logic trace line {line!r}") from error
+    if not entries:
+        raise edges.MeasurementError("the log holds no logic trace")
+    if any(later.time < earlier.time for earlier, later in zip(entries, entries[1:])):
+        raise edges.MeasurementError("the logic trace runs backwards in time")
+    return entries
+
+
+def band_at(t, band1, band2, vdd, at):
+    # thermometer code: band 0 is 00, band 1 is 10, band 2 is 11
+    bits = (float(np.interp(at, t, band1)) > vdd / 2, float(np.interp(at, t, band2)) > vdd / 2)
+    codes = {(False, False): 0, (True, False): 1, (True, True): 2}
+    if bits not in codes:
+        raise edges.MeasurementError("band2 is high with band1 low, which is no band")
+    return codes[bits]
+
+
+def logic_figures(trace, t, run, band1, band2, vdd, schedule):
+    step = schedule.phase_step_at
+    before = [entry for entry in trace if entry.time <= step]
+    if not before:
+        raise edges.MeasurementError("the logic trace starts after the first step")
+    last = before[-1]
+    if last.state != "STATE_LOCKED":
+        raise edges.MeasurementError(f"the logic is in {last.state} at the first step, not locked")
+    band = band_at(t, band1, band2, vdd, step)
+    if band != last.band:
+        raise edges.MeasurementError(
+            f"the band pins read band {band} at the first step while the logic holds band {last.band}")
+
+    rises = edges.crossings(t, run, vdd / 2, "rise")
+    falls = edges.crossings(t, run, vdd / 2, "fall")
+    rises = rises[rises < step]
+    if rises.size == 0:
+        raise edges.MeasurementError("run never rises before the first step")
+    run_rise = float(rises[-1])
+    if np.any((falls > run_rise) & (falls < step)):
+        raise edges.MeasurementError("run falls again before the first step")
+    run_cycles = (step - run_rise) / schedule.period
+    if run_cycles < LOCKED_CYCLES:
+        raise edges.MeasurementError(
+            f"run rises only {run_cycles:.0f} cycles before the first step")
+    entered = len(before) - 1
+    while entered > 0 and before[entered - 1].state == "STATE_LOCKED":
+        entered -= 1
+    return {
+        "band": band,
+        "restarts": last.restarts,
+        "locked_at_step": 1,
+        "logic_locked_ns": before[entered].time * 1e9,
+        "run_ns": run_rise * 1e9,
+        "run_cycles": int(run_cycles),
+    }
+
+
+COMPARED_CYCLES = 50
+BASELINE_CYCLES = 10
+
+
+def step_edges(schedule, stop):
+    """First reference edge moved by the phase step, and first edge after a stretched period."""
+    reference = schedule.reference_edges(stop)
+    phase = reference[reference > schedule.phase_step_at]
+    period = reference[reference >= schedule.period_step_at]
+    if phase.size == 0 or period.size < 2:
+        raise edges.MeasurementError("the run stops before its steps")
+    return float(phase[0]), float(period[1])
+
+
+def step_response(times, errors, first_edge, cycles=COMPARED_CYCLES):
+    """Phase error of the cycles from first_edge on, less the mean of the cycles before it.
+
+    Cycle k of the response is element k - 1. A feedback edge is paired within a quarter period
+    of its own tap 0 edge, so the cycle that carries the step itself is the first one.
+    """
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.shape != errors.shape or times.ndim != 1:
+        raise edges.MeasurementError("step response needs matching one-dimensional times and errors")
+    if not np.all(np.isfinite(errors)) or np.any(np.diff(times) <= 0):
+        raise edges.MeasurementError("step response needs finite errors at rising times")
+    margin = 0.25 * float(np.median(np.diff(times)))
+    before = errors[times < first_edge - margin]
+    after = errors[times >= first_edge - margin]
+    if before.size < BASELINE_CYCLES or after.size < cycles:
+        raise edges.MeasurementError(
+            f"step response needs {BASELINE_CYCLES} cycles before and {cycles} after the step, "
+            f"got {before.size} and {after.size}")
+    return after[:cycles] - float(np.mean(before[-BASELINE_CYCLES:]))
+
+
+def phase_step_error_pct(transistor, model):
+    """Largest model error over cycles 2 to 50 of the phase-step responses, in % of the
+    transistors' own second cycle."""
+    transistor = np.asarray(transistor, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if transistor.size < COMPARED_CYCLES or model.size < COMPARED_CYCLES:
+        raise edges.MeasurementError(f"phase-step comparison needs {COMPARED_CYCLES} cycles")
+    scale = abs(transistor[1])
+    if not scale > 0:
+        raise edges.MeasurementError("the transistors show no response in the second cycle")
+    tail = slice(1, COMPARED_CYCLES)
+    return float(100 * np.max(np.abs(model[tail] - transistor[tail])) / scale)
+
+
+def period_step_error_pct(transistor, model, step):
+    """Largest model error over the first 50 cycles of the period-step responses, in % of the
+    step in period."""
+    transistor = np.asarray(transistor, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if transistor.size < COMPARED_CYCLES or model.size < COMPARED_CYCLES:
+        raise edges.MeasurementError(f"period-step comparison needs {COMPARED_CYCLES} cycles")
+    if not step > 0:
+        raise edges.MeasurementError("the period step must be positive")
+    window = slice(0, COMPARED_CYCLES)
+    return float(100 * np.max(np.abs(model[window] - transistor[window])) / step)
