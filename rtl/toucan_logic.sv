@@ -47,6 +47,7 @@ module toucan_logic (
   logic [1:0] band;
   logic       settled;
   logic       parked;
+  logic       arming;
   logic       loss_seen;
   logic [2:0] restarts;
   logic [7:0] status;
@@ -54,6 +55,10 @@ module toucan_logic (
   verdict_t   check_verdict;
   logic       check_timed_out;
   logic       lock_lost;
+  logic       checking;
+  logic       watching;
+  logic       search_failed;
+  logic       in_lock;
 
   // reset asserts at once and releases on the clock
   toucan_synchronizer #(.WIDTH(1)) reset_synchronizer (
@@ -66,7 +71,12 @@ module toucan_logic (
     .out({below_sync, above_sync, sample_sync, lost_sync, request_sync})
   );
 
-  assign status = {restarts, band, loss_seen, state == STATE_FAILED, state == STATE_LOCKED};
+  // named wires, because Icarus 13 reads an enum comparison in a port connection as 0
+  assign checking = (state == STATE_CHECK);
+  assign watching = (state == STATE_LOCKED);
+  assign search_failed = (state == STATE_FAILED);
+  assign in_lock = (state == STATE_LOCKED);
+  assign status = {restarts, band, loss_seen, search_failed, in_lock};
 
   toucan_registers registers (
     .clock(clock), .reset_b(reset_sync_b),
@@ -77,7 +87,7 @@ module toucan_logic (
 
   toucan_tap_check tap_check (
     .clock(clock), .reset_b(reset_sync_b),
-    .checking(state == STATE_CHECK), .watching(state == STATE_LOCKED),
+    .checking(checking), .watching(watching),
     .sample(sample_sync),
     .decided(check_decided), .verdict(check_verdict), .timed_out(check_timed_out),
     .lock_lost(lock_lost)
@@ -88,14 +98,15 @@ module toucan_logic (
     .below(below_sync), .above(above_sync), .lost(lost_sync),
     .mode(mode), .band_override(band_override), .band_request(band_request), .restart(restart),
     .check_decided(check_decided), .check_verdict(check_verdict),
-    .check_timed_out(check_timed_out), .lock_lost(lock_lost),
+    .check_timed_out(check_timed_out), .lock_lost(lock_lost), .double_applied(double),
     .state(state), .band(band), .settled(settled), .parked(parked),
-    .loss_seen(loss_seen), .restarts(restarts)
+    .arming(arming), .loss_seen(loss_seen), .restarts(restarts)
   );
 
   toucan_output_stage output_stage (
     .clock(clock), .reset_b(reset_sync_b), .lost(lost),
     .state(state), .mode(mode), .band(band), .settled(settled), .parked(parked),
+    .arming(arming),
     .loss_seen(loss_seen),
     .enable(enable), .gate(gate), .band1(band1), .band2(band2),
     .pfd_enable(pfd_enable), .pfd_clear(pfd_clear), .pump_hold(pump_hold),
