@@ -33,7 +33,8 @@ xedge0 vdd vss tap0 pulse0 edgedetect
 xedge4 vdd vss tap4 pulse4 edgedetect
 xedge8 vdd vss tap8 pulse8 edgedetect
 xcombiner vdd vss pulse4 pulse8 double_retimed trigger combiner
-xduty vdd vss duty_enable trigger spine sense_spine double double_retimed dll_clock dutybuffer
+* integrator preset held off, since the logic drives none
+xduty vdd vss duty_enable trigger spine sense_spine double double_retimed dll_clock vss dutybuffer
 
 * output
 xselect vdd vss dll_clock ref_clock select_reference run selected clockselect
