@@ -5,8 +5,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-from toucan import edges, waveform
-from toucan.loop import Schedule, lock_figures, logic_figures, read_trace, spine_figures
+from toucan import edges, fit, model, waveform
+from toucan.loop import (Schedule, lock_figures, logic_figures, model_agreement, read_trace,
+                         spine_figures)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -42,6 +43,11 @@ def env(name):
     if not value:
         sys.exit(f"loop: {name} is not set; run this bench through signoff")
     return value
+
+
+def folder(path):
+    path.mkdir(exist_ok=True)
+    return path
 
 
 def pwl(points):
@@ -193,6 +199,21 @@ def main():
 
     figures["cpu_s"] = cpu
     for name, value in figures.items():
+        print(f"{name} = {value}")
+    sys.stdout.flush()
+
+    # the model, fitted to the blocks at this corner, on the same steps
+    try:
+        times, errors = edges.phase_errors(
+            edges.crossings(t, traces["v(tap0)"][1], vdd / 2, "rise"),
+            edges.crossings(t, traces["v(tap8)"][1], vdd / 2, "rise"))
+        parameters = fit.measure(header, netlist, vdd, folder(workdir / "fit"))
+        steps = fit.model_steps(parameters, folder(workdir / "model"))
+        agreement = model_agreement(times, errors, schedule, stop, steps)
+    except (fit.FitError, model.ModelError, edges.MeasurementError) as error:
+        sys.exit(f"loop: model comparison failed: {error}")
+    print(f"model_band = {steps['band']}")
+    for name, value in agreement.items():
         print(f"{name} = {value}")
 
 

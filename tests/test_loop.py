@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from toucan.edges import MeasurementError
-from toucan.loop import (Schedule, logic_figures, measure, period_step_error_pct,
+from toucan.loop import (Schedule, logic_figures, measure, model_agreement, period_step_error_pct,
                          phase_step_error_pct, read_trace, step_edges, step_response)
 
 VDD = 1.8
@@ -281,3 +281,44 @@ def test_comparisons_refuse_short_or_empty_responses():
         period_step_error_pct(np.zeros(50), np.zeros(49), 50e-12)
     with pytest.raises(MeasurementError):
         period_step_error_pct(np.zeros(50), np.zeros(50), 0.0)
+
+
+def stepped_run(first_phase, first_period, phase_tail, period_tail, offset=3e-12, cycles=300,
+                start=0.0, latency=0.9e-9):
+    times = start + latency + PERIOD * np.arange(cycles)
+    errors = np.full(cycles, offset)
+    phase_index = int(np.searchsorted(times, first_phase))
+    period_index = int(np.searchsorted(times, first_period))
+    errors[phase_index:phase_index + 60] += decay(-500e-12, phase_tail, 0.12, 60)
+    errors[period_index:period_index + 60] += decay(50e-12, period_tail, 0.12, 60)
+    return times, errors, phase_index, period_index
+
+
+def test_model_agreement_known_answer():
+    schedule = Schedule(period=PERIOD, release=20e-9, phase_step_at=302e-9,
+                        period_step_at=302e-9 + 100 * PERIOD)
+    stop = 1500e-9
+    phase_edge, period_edge = step_edges(schedule, stop)
+    times, errors, _, _ = stepped_run(phase_edge, period_edge, -60e-12, 44e-12)
+    # the model runs on its own clock, from another start and with another static offset
+    model_times, model_errors, phase_index, period_index = stepped_run(
+        150e-9, 700e-9, -66e-12, 39e-12, offset=-4e-12, start=2e-9)
+    steps = {"times": model_times, "errors": model_errors, "phase_index": phase_index,
+             "period_index": period_index}
+    figures = model_agreement(times, errors, schedule, stop, steps)
+    assert figures["model_error_pct"] == pytest.approx(10, abs=0.01)
+    assert figures["model_period_error_pct"] == pytest.approx(10, abs=0.01)
+
+
+def test_model_agreement_refuses_an_incomplete_model_run():
+    schedule = Schedule(period=PERIOD, release=20e-9, phase_step_at=302e-9,
+                        period_step_at=302e-9 + 60 * PERIOD)
+    phase_edge, period_edge = step_edges(schedule, 1000e-9)
+    times, errors, phase_index, period_index = stepped_run(phase_edge, period_edge, -60e-12, 44e-12)
+    with pytest.raises(MeasurementError):
+        model_agreement(times, errors, schedule, 1000e-9,
+                        {"times": times, "errors": errors, "phase_index": phase_index})
+    with pytest.raises(MeasurementError):
+        model_agreement(times, errors, schedule, 1000e-9,
+                        {"times": times[:100], "errors": errors[:100], "phase_index": phase_index,
+                         "period_index": period_index})

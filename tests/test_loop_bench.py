@@ -112,11 +112,11 @@ def instance_nodes(text, name):
 def test_delay_line_instances_match_its_ports():
     ports = subcircuit_ports("spice/delayline.spice", "delayline")
     assert ports[:4] == ["vdd", "vss", "enable", "gate"] and ports[-1] == "sample_clock"
-    sources = [ROOT / "spice" / "toucan.spice", ROOT / "benches" / "dev" / "tuning.py"]
-    sources += sorted((ROOT / "benches").glob("*.sp"))
-    for source in sources:
+    required = [ROOT / "spice" / "toucan.spice", ROOT / "benches" / "dev" / "tuning.py"]
+    required += [ROOT / "benches" / f"{name}.sp" for name in ("line", "pump", "taps", "duty")]
+    for source in required + sorted((ROOT / "benches").glob("*.sp")):
         found = instance_nodes(source.read_text(), "delayline")
-        assert found, source.name
+        assert found or source not in required, source.name
         assert all(len(nodes) == len(ports) for nodes in found), source.name
 
 

@@ -234,3 +234,27 @@ def period_step_error_pct(transistor, model, step):
         raise edges.MeasurementError("the period step must be positive")
     window = slice(0, COMPARED_CYCLES)
     return float(100 * np.max(np.abs(model[window] - transistor[window])) / step)
+
+
+def model_agreement(transistor_times, transistor_errors, schedule, stop, steps):
+    """model_error_pct and model_period_error_pct of a model run against the transistor run.
+
+    steps is what toucan.fit.model_steps returns: times and errors of the model's tap 0 edges,
+    and phase_index and period_index, the first cycles that see each step.
+    """
+    try:
+        model_times = np.asarray(steps["times"], dtype=float)
+        model_errors = np.asarray(steps["errors"], dtype=float)
+        model_phase = model_times[int(steps["phase_index"])]
+        model_period = model_times[int(steps["period_index"])]
+    except (KeyError, IndexError, TypeError, ValueError) as error:
+        raise edges.MeasurementError(f"the model's step run is incomplete: {error!r}") from error
+    phase_edge, period_edge = step_edges(schedule, stop)
+    phase = phase_step_error_pct(
+        step_response(transistor_times, transistor_errors, phase_edge),
+        step_response(model_times, model_errors, model_phase))
+    period = period_step_error_pct(
+        step_response(transistor_times, transistor_errors, period_edge),
+        step_response(model_times, model_errors, model_period),
+        schedule.period * schedule.period_step)
+    return {"model_error_pct": phase, "model_period_error_pct": period}
