@@ -13,8 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 
 PERIOD = 1 / 200e6
 RESET_RELEASE = 20e-9
-# run rises about 2.3 us after reset at every corner, so the step leaves over 100 cycles with run high
-PHASE_STEP_AT = 2.9e-6
+# a search through every band raises run near 2.7 us, which leaves 100 cycles with run high
+PHASE_STEP_AT = 3.2e-6
 
 LOGIC_EDGE = 100e-12
 LOGIC_SOURCE_OHMS = 100
@@ -125,7 +125,8 @@ def deck_text(header, netlist, compiled, schedule, stop, vdd):
 .include {header}
 .include {netlist}
 .include {ROOT}/spice/toucan.spice
-.options method=trap
+* klu solves this deck about a fifth faster than the default solver, with the same time points
+.options method=trap klu
 {LOGIC_BUFFER}
 vdd vdd 0 {{vdd}}
 vref ref_source 0 pwl(

@@ -39,4 +39,15 @@ module loop_cosim (
     $fflush;
   end
 
+  // logic clock count, so a stopped clock shows in the log
+  int clocks = 0;
+
+  always @(posedge clock) begin
+    clocks <= clocks + 1;
+    if (clocks % 16 == 15) begin
+      $display("logic_clock %0.3f count=%0d", $realtime, clocks + 1);
+      $fflush;
+    end
+  end
+
 endmodule
