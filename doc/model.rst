@@ -46,20 +46,21 @@ Blocks
      - **replica_v, resistance, capacitance, up_gain, down_gain**, offset_current,
        preset_time_constant_ns
    * - window
-     - below and above on control against vrep + 0.25 V and vrep + 0.7 V, each with hysteresis;
-       preset_level = vrep + preset_overdrive
-     - **replica_v**, low_overdrive, high_overdrive, hysteresis, preset_overdrive, delay_ns
+     - below rises when control falls under vrep + low_overdrive and falls once control is
+       back above it by the hysteresis; above rises over vrep + high_overdrive and falls below it
+       by the hysteresis; preset_level = vrep + preset_overdrive
+     - **replica_v, low_overdrive, high_overdrive, hysteresis, preset_overdrive**, delay_ns
    * - tapsample
      - on a rising clock, a tap whose last edge lies within the aperture about the clock edge
        resolves at random from a fixed seed; every other tap is taken as it was at the edge
      - aperture_ps, clock_to_output_ns, seed
    * - divider
      - divided = clock / 4, held low while reset_b is low
-     - delay_ns
+     - **delay_ns**
    * - refloss
      - lost rises trip_ns after the last rising clock edge and is cleared only by an edge while
        clear is high
-     - trip_ns
+     - **trip_ns**
    * - edgedetect, combiner
      - 250 ps pulse on each rising tap edge; trigger is the tap 8 pulse or, while double_retimed
        is high, the tap 4 pulse
@@ -93,21 +94,39 @@ Fitting
   0.25 V to vrep + 0.7 V gives each side's slope and zero. R is the inverse of the mean slope, the
   pump's replica_v the mean zero, and up_gain and down_gain the slopes over their mean.
 * Loop capacitance. The capacitance on control is the imaginary part of the current of a 1 V AC
-  source at 1 MHz, on the line at vrep + 0.45 V in band 1 and on the pump with hold high. C is the
-  sum.
+  source at 1 MHz, on the line at rest at vrep + 0.45 V in band 1 and on the pump with hold high.
+  C is the sum. A measurement on the running line (a small current charging control, with the
+  kickback drift of a second run taken off) gave 1.4 pF at tt and 2.5 pF at fast against 1.7 pF
+  at rest, and depends on how the drift is removed, so it is not used.
 * PFD. Two 200 MHz edges 0.3 ns apart after the enable flop has armed give the reset overlap (the
   width of the later output) and the clock-to-output delay.
 
-The window, tap samplers, divider and reference-loss detector are not in the configuration's
-cells yet, so their parameters stay nominal, as do the bias settling, the duty loop settling and
-the delays of clockin, edge detectors, combiner, clock selector and output buffer. The nominal
-values come from the budgets in the architecture (bias within 150 ns, duty loop within 0.5 us,
-aperture under 30 ps, trip after 30 ns, hysteresis 10 mV, preset at 0.6 V of overdrive).
+* Window, divider and reference-loss detector, each when its cell is in the netlist. With bias
+  from the bias block and a pump presetting its own control as the load of preset_level (the
+  preset buffer is compensated for that load and rings on a bare capacitor), control ramps from
+  vrep + 0.18 V to vrep + 0.78 V and back at 50 mV/us. The four trip levels give the two
+  thresholds, where each flag rises, and the hysteresis, the mean of the two release offsets; the
+  comparators' delay at that rate adds a few millivolts to it. preset_level is read before the
+  ramp. A 200 MHz reference that runs for 30 edges and stops low gives the divider's delay from
+  the clock edge that moves it (and checks the ratio of four) and the trip time of the
+  reference-loss detector from the last rising edge.
+
+The tap samplers and the clock selector are not measured, so the aperture (30 ps) and the
+selector's delay stay nominal, as do the bias settling, the duty loop settling and the delays of
+clockin, edge detectors, combiner and output buffer. The nominal values come from the budgets in
+the architecture (bias within 150 ns, duty loop within 0.5 us, aperture under 30 ps, trip after
+30 ns, hysteresis 10 mV, preset at 0.6 V of overdrive). The bench prints which of the window,
+divider and reference-loss detector were measured (``window_measured`` and the like).
 
 Model bench
 -----------
 
 ``benches/model.py`` is a command bench that fits the model at its corner and runs it.
+
+Lock in every figure below is the logic's locked flag raised and held to the end of the run,
+with every later phase error (tap 8 less the tap 0 edge it meets) within 50 ps, as the loop bench
+counts lock on transistors. The logic can decide lock from the odd taps while the error is still
+near 100 ps at the slow corner, so the flag alone (``logic_lock_ns``) can be earlier.
 
 * ``lock_ns`` and ``restarts``: lock from reset at 200 MHz with one false-lock restart. The
   restart is forced from the fitted bands. The highest band whose two-period lock point lies
@@ -136,7 +155,110 @@ reset with the forced restart.
 Results
 -------
 
-RESULTS_TABLE
+Every figure is from the model fitted to the schematic blocks at that corner, each made by
+``signoff sim -j 1 signoff/toucan.toml model --corner CORNER``. The window, divider and
+reference-loss detector were not cells of this configuration, so their parameters were nominal in
+these runs.
+
+.. list-table:: Model bench (model, fitted to the schematic)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - lock from reset at 200 MHz with one restart (ns)
+     - at most 2000
+     - 1088
+     - 1158
+     - 1088
+   * - restarts in that run
+     - at least 1
+     - 1
+     - 1
+     - 1
+   * - how the restart was forced
+     -
+     - harmonic in band 2
+     - harmonic in band 1
+     - stuck line
+   * - lock from reset at 160 and 240 MHz (ns)
+     - at most 2000
+     - 858, 595
+     - 858, 604
+     - 1208, 574
+   * - lock after standby re-entry (ns)
+     - at most 2000
+     - 600
+     - 671
+     - 600
+   * - lowest bandwidth, every band locking in the window (MHz)
+     - at least 2
+     - 0.84, not met
+     - 0.88, not met
+     - 2.92
+   * - highest bandwidth (MHz)
+     - at most 8
+     - 3.75
+     - 2.55
+     - 5.20
+   * - lowest bandwidth, bands a search from reset picks (MHz)
+     -
+     - 2.73
+     - 0.88
+     - 4.57
+   * - model's period-step decay at 200 MHz (MHz)
+     -
+     - 3.73
+     - 2.41
+     - 5.63
+
+The lowest bandwidth falls at lock points near the top of the window (240 MHz in band 1 at tt,
+in band 0 at slow), where the line's delay flattens with control. There Kdl is small, and the
+pump current, which follows the overdrive, does not make up for it.
+
+.. list-table:: Fitted parameters
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+   * - replica voltage (V)
+     - 0.533
+     - 0.470
+     - 0.573
+   * - line vt above the replica (V), alpha
+     - −0.558, 8.73
+     - −0.610, 9.31
+     - −0.668, 10.08
+   * - worst relative error of the line fit
+     - 1.5%
+     - 1.1%
+     - 1.7%
+   * - pump R (kOhm), up over down
+     - 15.7, 0.996
+     - 18.9, 0.997
+     - 13.3, 0.996
+   * - loop capacitance (pF)
+     - 4.22
+     - 4.46
+     - 3.96
+   * - PFD reset overlap (ps)
+     - 184
+     - 244
+     - 142
+
+The fitted α is far above the 1.3 to 2 of a square-law starver because the line's delay has a
+large fixed part (the restoring inverters and the tap buffers) and the form fits the whole window
+best with a distant vt. It is a fit over 0.24 to 0.72 V of overdrive and is not used outside it.
+
+With the window, divider and reference-loss detector cells present (their netlists as built at
+the time, in a copy of this tree, tt, 200 MHz), the fit gave thresholds of 0.248 and 0.702 V
+above the replica, 17 mV of hysteresis, a preset level 0.599 V above it, a divider delay of
+325 ps and a trip time of 33.7 ns, and the model locked from reset in 688 ns.
+
 
 .. image:: plots/model_lock.png
 

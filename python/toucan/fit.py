@@ -306,17 +306,18 @@ quit
 
 CELL_BLOCKS = ("window", "divider", "refloss")
 
-# the window's control ramps up and back down at 0.5 mV/ns, so the comparators' delay moves
-# a trip level by a few millivolts at most
-RAMP_LOW = 0.12
-RAMP_HIGH = 0.82
-RAMP_RATE = 0.5e6
-RAMP_START = 200e-9
+# the window's control ramps up and back down at 50 mV/us, slow enough for its comparators,
+# after 1 us for the bias to settle
+RAMP_LOW = 0.18
+RAMP_HIGH = 0.78
+RAMP_RATE = 50e3
+RAMP_START = 1e-6
 
 # the reference runs for 30 edges, then stops low for the trip
 CELL_PERIOD = 5e-9
 CELL_EDGES = 30
 CELL_RELEASE = 12e-9
+CELL_STOP = 250e-9
 
 
 def present_cells(netlist_text):
@@ -325,14 +326,16 @@ def present_cells(netlist_text):
 
 
 def cells_deck(header, netlist, vdd, replica, workdir):
-    """Deck for the present cells of CELL_BLOCKS, or None when the netlist holds none of them."""
+    """Deck for the present cells of CELL_BLOCKS, with the vectors each of its two runs writes.
+
+    Returns None when the netlist holds none of them.
+    """
     text = Path(netlist).read_text()
     cells = present_cells(text)
     if not cells:
         return None
     low, high = replica + RAMP_LOW, replica + RAMP_HIGH
     ramp = (high - low) / RAMP_RATE
-    stop = RAMP_START + 2 * ramp + 50e-9
     clock = [(0.0, 0.0)]
     for k in range(CELL_EDGES):
         rise = 2e-9 + k * CELL_PERIOD
@@ -341,7 +344,8 @@ def cells_deck(header, netlist, vdd, replica, workdir):
     points = " ".join(f"{t:.5e} {v:.4g}" for t, v in clock)
     lines = [f"vclock clock_source 0 pwl({points})",
              f"rclock clock_source clock {REFERENCE_OHMS}"]
-    vectors = ["v(clock)"]
+    timing = ["v(clock)"]
+    window = []
     if "window" in cells:
         lines += [
             instance("bias", "bias", subckt_ports(text, "bias"),
@@ -349,16 +353,22 @@ def cells_deck(header, netlist, vdd, replica, workdir):
                       "bias_p": "bias_p"}),
             f"venable enable_source 0 {vdd}",
             f"renable enable_source enable {SOURCE_OHMS}",
-            f"vcontrol control 0 pwl(0 {low:.4f} {RAMP_START:.4e} {low:.4f} "
+            f"vcontrol control_source 0 pwl(0 {low:.4f} {RAMP_START:.4e} {low:.4f} "
             f"{RAMP_START + ramp:.4e} {high:.4f} {RAMP_START + 2 * ramp:.4e} {low:.4f})",
+            f"rcontrol control_source control {SOURCE_OHMS}",
             instance("window", "window", subckt_ports(text, "window"),
                      {"vdd": "vdd", "vss": "0", "control": "control", "bias_n": "bias_n",
                       "below": "below", "above": "above", "preset_level": "preset_level"}),
-            "cpreset_level preset_level 0 0.1p",
+            # the preset buffer is compensated for the pump's preset switch and loop capacitor,
+            # so a pump presetting its own control is its load
+            instance("pump", "pump", subckt_ports(text, "pump"),
+                     {"vdd": "vdd", "vss": "0", "bias_n": "bias_n", "up": "0", "up_b": "vdd",
+                      "down": "0", "down_b": "vdd", "hold": "vdd", "preset": "vdd",
+                      "preset_level": "preset_level", "control": "preset_control"}),
             "xload_below vdd 0 below tapload",
             "xload_above vdd 0 above tapload",
         ]
-        vectors += ["v(control)", "v(below)", "v(above)", "v(preset_level)"]
+        window = ["v(control)", "v(below)", "v(above)", "v(preset_control)"]
     if "divider" in cells:
         lines += [
             f"vreset reset_source 0 pwl(0 0 {CELL_RELEASE:.4e} 0 {CELL_RELEASE + EDGE:.4e} {vdd})",
@@ -368,7 +378,7 @@ def cells_deck(header, netlist, vdd, replica, workdir):
                       "divided": "divided"}),
             "xload_divided vdd 0 divided tapload",
         ]
-        vectors.append("v(divided)")
+        timing.append("v(divided)")
     if "refloss" in cells:
         lines += [
             f"vclear clear_source 0 pwl(0 {vdd} {CELL_RELEASE:.4e} {vdd} {CELL_RELEASE + EDGE:.4e} 0)",
@@ -378,9 +388,15 @@ def cells_deck(header, netlist, vdd, replica, workdir):
                       "lost": "lost"}),
             "xload_lost vdd 0 lost tapload",
         ]
-        vectors.append("v(lost)")
-    waves = Path(workdir) / "cells.txt"
+        timing.append("v(lost)")
+    runs = [f"tran 20p {CELL_STOP:.4e} 0 20p",
+            f"wrdata {Path(workdir) / 'cells_timing.txt'} {' '.join(timing)}",
+            "destroy all"]
+    if window:
+        runs += [f"tran 5n {RAMP_START + 2 * ramp + 0.5e-6:.4e} 0 5n",
+                 f"wrdata {Path(workdir) / 'cells_window.txt'} {' '.join(window)}"]
     body = "\n".join(lines)
+    control = "\n".join(runs)
     deck = f"""model fit, window, divider and reference-loss detector
 .include {header}
 .include {netlist}
@@ -391,13 +407,13 @@ vdd vdd 0 {vdd}
 .control
 set num_threads=1
 set wr_singlescale
-tran 20p {stop:.4e}
-wrdata {waves} {" ".join(vectors)}
+{control}
 quit
 .endc
 .end
 """
-    return deck, cells, ["time"] + vectors
+    return deck, cells, {"cells_timing.txt": ["time"] + timing,
+                         "cells_window.txt": ["time"] + window}
 
 
 def read_waves(path, names):
@@ -475,15 +491,18 @@ def trip_time(time, clock, lost, vdd):
     return float(after[0] - last)
 
 
-def cell_parameters(waves, cells, vdd, replica):
-    """Fitted parameters of the window, divider and refloss models from the cells deck."""
-    time = waves["time"]
+def cell_parameters(timing, window, cells, vdd, replica):
+    """Fitted parameters of the window, divider and refloss models from the cells deck's runs."""
     parameters = {}
     if "window" in cells:
+        waves = window
+        time = waves["time"]
         levels = window_levels(time, waves["v(control)"], waves["v(below)"], waves["v(above)"],
                                vdd, replica)
-        preset = float(np.interp(RAMP_START / 2, time, waves["v(preset_level)"])) - replica
+        preset = float(np.interp(0.9 * RAMP_START, time, waves["v(preset_control)"])) - replica
         parameters["window"] = {"replica_v": replica, **levels, "preset_overdrive": preset}
+    waves = timing
+    time = waves["time"]
     if "divider" in cells:
         parameters["divider"] = {
             "delay_ns": divider_delay(time, waves["v(clock)"], waves["v(divided)"], vdd) * 1e9}
@@ -687,8 +706,11 @@ def measure(header, netlist, vdd, workdir):
         cells_path = workdir / "fit_cells.sp"
         cells_path.write_text(deck)
         run_ngspice(cells_path, workdir)
-        waves = read_waves(workdir / "cells.txt", vectors)
-        for block, values in cell_parameters(waves, names, vdd, replica).items():
+        timing = read_waves(workdir / "cells_timing.txt", vectors["cells_timing.txt"])
+        window = None
+        if "window" in names:
+            window = read_waves(workdir / "cells_window.txt", vectors["cells_window.txt"])
+        for block, values in cell_parameters(timing, window, names, vdd, replica).items():
             parameters.setdefault(block, {}).update(values)
         measured = names
     parameters["fit"]["measured_cells"] = float(len(measured))
