@@ -140,10 +140,11 @@ xdut vdd 0 ref enable gate band1 band2 pfd_enable pfd_clear pump_hold pump_prese
 + divided below above sample1 sample2 sample3 sample4 sample5 sample6 sample7 sample8 lost
 + spine control tap0 tap4 tap8 toucan
 cspine spine 0 1p
-* the duty integrator holds its value from an earlier lock at 200 MHz, as after a standby
-* re-entry; the filter starts at the level that lock leaves on it
+* The duty integrator starts at 0.96 V, near the 0.97 to 1.0 V its own preset gives in reset.
+* The logic has no output for that preset yet, so the port is held low and the level is set here.
 .ic v(xdut.xduty.integrate)=0.96 v(xdut.xduty.filtered)={{vdd/2}} v(xdut.xduty.average)={{vdd/2}}
-* a 20 ps largest step halves the run against 10 ps and moved no edge by more than 5 ps
+* a 20 ps largest step halves the run against 10 ps; over 60 ns of the earlier loop deck it
+* moved tap edges by at most 5 ps and doubled-clock periods by at most 3.4 ps
 .tran 10p {stop:.6e} 0 20p
 .control
 set num_threads=1
