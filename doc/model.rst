@@ -144,7 +144,9 @@ near 100 ps at the slow corner, so the flag alone (``logic_lock_ns``) can be ear
   point at 160, 200 and 240 MHz that lies inside the window (pulled in by half the hysteresis), in
   every band, with f = g·fref/2π. Icp and Kdl are the fitted current and the slope of the fitted
   delay at that point. A band kept through standby can be any of these, so all count.
-* ``bandwidth_step_mhz``: the model's own decay after a 1% period step at 200 MHz, as a check.
+* ``bandwidth_step_mhz``: the model's own decay after a 1% period step at 200 MHz, as a check,
+  fitted over 60 cycles toward the error before the step (a slow loop has not settled within
+  them, so the tail of the run would bias the fit).
 
 ``toucan.fit.model_steps(parameters, workdir, fref)`` runs the model from reset to lock, then a
 0.5 ns reference phase step and, 60 cycles later, a 1% period step, and returns the phase error
@@ -210,9 +212,9 @@ these runs.
      - 4.57
    * - model's period-step decay at 200 MHz (MHz)
      -
-     - 3.73
-     - 2.41
-     - 5.63
+     - 3.60
+     - 1.75
+     - 5.61
 
 The lowest bandwidth falls at lock points near the top of the window (240 MHz in band 1 at tt,
 in band 0 at slow), where the line's delay flattens with control. There Kdl is small, and the
@@ -254,11 +256,18 @@ The fitted α is far above the 1.3 to 2 of a square-law starver because the line
 large fixed part (the restoring inverters and the tap buffers) and the form fits the whole window
 best with a distant vt. It is a fit over 0.24 to 0.72 V of overdrive and is not used outside it.
 
-With the window, divider and reference-loss detector cells present (their netlists as built at
-the time, in a copy of this tree, tt, 200 MHz), the fit gave thresholds of 0.248 and 0.702 V
-above the replica, 17 mV of hysteresis, a preset level 0.599 V above it, a divider delay of
-325 ps and a trip time of 33.7 ns, and the model locked from reset in 688 ns.
+The window, divider and reference-loss detector were also measured in a copy of this tree with
+their netlists as built at the time added as cells, and the new delay line with its separate gate
+and sampler clock buffer (``signoff sim -j 1 signoff/toucan.toml model --corner tt`` in that copy).
+The fit gave thresholds 0.248 and 0.702 V above the replica, 16.9 mV of hysteresis, a preset level
+0.599 V above the replica, a divider delay of 325 ps and a trip time of 33.7 ns. The model rows
+moved by less than 0.2 ns (lock 1088 ns with one restart, 859 and 595 ns at 160 and 240 MHz,
+re-entry 600 ns), and the bandwidths by less than 0.2%. Each of those runs took about 118 s of
+CPU.
 
+The fault ``tests/faults/pump_loop_capacitor_slip.patch`` (the loop capacitor drawn at 3.5 by
+3.5 um) was run in a copy at tt: the fit found 1.77 pF on control and bandwidth_max_mhz rose to
+8.94 MHz, over its limit.
 
 .. image:: plots/model_lock.png
 
@@ -269,3 +278,12 @@ The line model has no supply or temperature term of its own (each corner has its
 dependence of the delay on the period, and no mismatch between stages. The pump has no charge
 injection, and its offset current stays at zero. The bias, window, tap samplers, divider,
 reference-loss detector and duty loop are nominal until their cells are measured.
+
+The model's loop gain has not yet been compared with the transistor loop on the same steps. The
+gain from the fitted blocks at 200 MHz in band 1 at tt (2.16 MHz) is about two thirds of the
+3.40 MHz that the transistor loop bench gave in that band before the logic was in the loop, and
+the same ratio holds at slow (band 0) and fast (band 2). Two checks were run once at tt with
+small decks outside the bench, and neither explains it: the pump's charge for up pulses of 0.3
+and 1.3 ns at 1.0 V of control gives 29.9 uA against 29.3 uA in DC, and the line's delay with a
+running 200 MHz clock at 0.46 V of overdrive in band 1 is 5.02 ns against 4.98 ns for an
+isolated edge. The loop bench's comparison of the two step responses is the test of it.
