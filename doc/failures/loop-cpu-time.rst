@@ -21,4 +21,8 @@ Fix
    most 3.4 ps against 10 ps. The deck uses the KLU solver, which took 18% off the analysis time
    of the first 100 ns with the same time points. Only the traces that the measurements read are
    kept. The run still exceeds 15 CPU minutes while the machine is fully loaded, so cpu_s is
-   printed with every run and the bench entry allows 60 minutes.
+   printed with every run and the bench entry allows 120 minutes.
+
+Open
+   Under full load the typical run from reset to the end of the period step needed more than
+   60 minutes. The CPU budget of 15 minutes a corner is not met.
