@@ -21,7 +21,7 @@ vband2 band2_source 0 0
 rband2 band2_source band2 100
 xline vdd 0 enable gate reference control band1 band2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
 + sample_clock delayline
-* sampler clock inputs and wire, until the samplers exist
+* sampler clock inputs and wire
 csample_clock sample_clock 0 26f
 
 * replica of the line's nmos starver at 0.1 uA per square, the reference of the control window

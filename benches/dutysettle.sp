@@ -39,7 +39,12 @@ rband1 band1_source band1 100
 vband2 band2_source 0 pwl(0 {band2_fast} {first_switch} {band2_fast} {first_switch+100p} {band2_slow}
 + {second_switch} {band2_slow} {second_switch+100p} {band2_fast})
 rband2 band2_source band2 100
-xline vdd 0 enable reference control band1 band2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 delayline
+vgate gate_source 0 pwl(0 0 0.5n 0 0.6n {vdd})
+rgate gate_source gate 100
+xline vdd 0 enable gate reference control band1 band2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
++ sample_clock delayline
+* sampler clock inputs and wire
+csample_clock sample_clock 0 26f
 
 * replica of the line's nmos starver at 0.1 uA per square, the reference of the control window
 ireplica vdd replica 1.417u

@@ -17,7 +17,7 @@ vband2 band2_source 0 0
 rband2 band2_source band2 100
 xline vdd 0 enable gate reference control band1 band2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
 + sample_clock delayline
-* sampler clock inputs and wire, until the samplers exist
+* sampler clock inputs and wire
 csample_clock sample_clock 0 26f
 
 * tap loads as the top level has them: edge detectors on taps 0, 4 and 8, pfd inputs on 0, 4, 8

@@ -28,7 +28,7 @@ rclock clock_source in 50
 
 xline vdd 0 enable gate in control band1 band2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
 + sample_clock delayline
-* sampler clock inputs and wire, until the samplers exist
+* sampler clock inputs and wire
 csample_clock sample_clock 0 26f
 
 * edge detector input on every tap, about 10 fF

@@ -29,7 +29,7 @@ LOGIC_INPUT_LOAD = 7e-15
 LOGIC_INPUTS = ["divided", "reset_b", "below", "above", "sample8", "sample7", "sample6",
                 "sample5", "sample4", "sample3", "sample2", "sample1", "lost"]
 LOGIC_OUTPUTS = ["enable", "gate", "band1", "band2", "pfd_enable", "pfd_clear", "pump_hold",
-                 "pump_preset", "duty_enable", "double", "sense_spine", "select_reference", "run",
+                 "pump_preset", "duty_enable", "duty_preset", "double", "sense_spine", "select_reference", "run",
                  "refloss_clear", "locked", "reference_lost"]
 # outputs that leave the ip as pins, not into a block
 PIN_OUTPUTS = ("locked", "reference_lost")
@@ -125,8 +125,10 @@ def deck_text(header, netlist, compiled, schedule, stop, vdd):
 .include {header}
 .include {netlist}
 .include {ROOT}/spice/toucan.spice
-* klu solves this deck about a fifth faster than the default solver, with the same time points
-.options method=trap klu
+* klu solves this deck about a fifth faster than the default solver, with the same time points.
+* rshunt puts 10 Gohm from every node to ground, at most 0.2 nA, far under the junction leakage;
+* it took a third of the Newton iterations off a 100 ns cut of this deck with the line running.
+.options method=trap klu rshunt=1e10
 {LOGIC_BUFFER}
 vdd vdd 0 {{vdd}}
 vref ref_source 0 pwl(
@@ -136,13 +138,10 @@ vreset reset_source 0 pwl(0 0 {schedule.release:.6e} 0 {schedule.release + LOGIC
 rreset reset_source reset_b {LOGIC_SOURCE_OHMS}
 {logic_bridges(vdd, compiled)}
 xdut vdd 0 ref enable gate band1 band2 pfd_enable pfd_clear pump_hold pump_preset
-+ duty_enable double sense_spine select_reference run refloss_clear reset_b
++ duty_enable duty_preset double sense_spine select_reference run refloss_clear reset_b
 + divided below above sample1 sample2 sample3 sample4 sample5 sample6 sample7 sample8 lost
 + spine control tap0 tap4 tap8 toucan
 cspine spine 0 1p
-* The duty integrator starts at 0.96 V, near the 0.97 to 1.0 V its own preset gives in reset.
-* The logic has no output for that preset yet, so the port is held low and the level is set here.
-.ic v(xdut.xduty.integrate)=0.96 v(xdut.xduty.filtered)={{vdd/2}} v(xdut.xduty.average)={{vdd/2}}
 * a 20 ps largest step halves the run against 10 ps; over 60 ns of the earlier loop deck it
 * moved tap edges by at most 5 ps and doubled-clock periods by at most 3.4 ps
 .tran 10p {stop:.6e} 0 20p

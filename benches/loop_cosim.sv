@@ -4,13 +4,13 @@ import toucan_pkg::*;
 
 module loop_cosim (
   input  logic [12:0] from_analog,
-  output logic [15:0] to_analog
+  output logic [16:0] to_analog
 );
 
   logic       clock, reset_b, below, above, lost;
   logic [8:1] sample;
   logic       enable, gate, band1, band2, pfd_enable, pfd_clear, pump_hold, pump_preset;
-  logic       duty_enable, double, sense_spine, select_reference, run, refloss_clear;
+  logic       duty_enable, duty_preset, double, sense_spine, select_reference, run, refloss_clear;
   logic       locked, reference_lost;
 
   assign {clock, reset_b, below, above, sample, lost} = from_analog;
@@ -21,12 +21,12 @@ module loop_cosim (
     .request(1'b0), .write(1'b0), .address(2'b00), .write_data(8'h00),
     .acknowledge(), .read_data(),
     .enable, .gate, .band1, .band2, .pfd_enable, .pfd_clear, .pump_hold, .pump_preset,
-    .duty_enable, .double, .sense_spine, .select_reference, .run, .refloss_clear,
+    .duty_enable, .duty_preset, .double, .sense_spine, .select_reference, .run, .refloss_clear,
     .locked, .reference_lost
   );
 
   assign to_analog = {enable, gate, band1, band2, pfd_enable, pfd_clear, pump_hold, pump_preset,
-                      duty_enable, double, sense_spine, select_reference, run, refloss_clear,
+                      duty_enable, duty_preset, double, sense_spine, select_reference, run, refloss_clear,
                       locked, reference_lost};
 
   // state trace read back by the bench

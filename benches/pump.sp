@@ -37,7 +37,7 @@ rpfd_enable pfd_enable_source pfd_enable 100
 
 xline vdd 0 enable gate in control band1 band2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
 + sample_clock delayline
-* sampler clock inputs and wire, until the samplers exist
+* sampler clock inputs and wire
 csample_clock sample_clock 0 26f
 xpfd vdd 0 tap0 tap8 pfd_enable clear up up_b down down_b pfd
 xpump vdd 0 bias_n up up_b down down_b hold preset preset_level control pump

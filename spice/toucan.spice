@@ -2,7 +2,7 @@
 * through its own logic; spine, control and taps 0, 4 and 8 are ports for measurement
 
 .subckt toucan vdd vss ref enable gate band1 band2 pfd_enable pfd_clear pump_hold pump_preset
-+ duty_enable double sense_spine select_reference run refloss_clear divider_reset_b
++ duty_enable duty_preset double sense_spine select_reference run refloss_clear divider_reset_b
 + divided below above sample1 sample2 sample3 sample4 sample5 sample6 sample7 sample8 lost
 + spine control tap0 tap4 tap8
 
@@ -33,8 +33,8 @@ xedge0 vdd vss tap0 pulse0 edgedetect
 xedge4 vdd vss tap4 pulse4 edgedetect
 xedge8 vdd vss tap8 pulse8 edgedetect
 xcombiner vdd vss pulse4 pulse8 double_retimed trigger combiner
-* integrator preset held off, since the logic drives none
-xduty vdd vss duty_enable trigger spine sense_spine double double_retimed dll_clock vss dutybuffer
+xduty vdd vss duty_enable trigger spine sense_spine double double_retimed dll_clock duty_preset
++ dutybuffer
 
 * output
 xselect vdd vss dll_clock ref_clock select_reference run selected clockselect
