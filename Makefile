@@ -7,7 +7,7 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 LOOP_DIR := build/signoff/toucan.sim.loop/spec/loop/tt
 
-.PHONY: all loop plots test pytest signoff dev-loop tuning crossings clean
+.PHONY: all loop plots test pytest signoff dev-loop tuning crossings records clean
 
 all: loop tuning plots
 
@@ -44,15 +44,25 @@ signoff: $(VENV)/stamp
 
 # each block's shortest bench at the crossings of benches/crossings.toml, outside CI; a run
 # that fails is recorded as it is
+CROSSING_JOBS ?= 6
 CROSSINGS := slow_cold fast_hot_low tt_passives_high tt_passives_low slow_passives_low fast_passives_high
-CROSSING_BENCHES := line pump taps duty
+CROSSING_BENCHES := divider refloss tapsample clockselect window taps pump line duty
 
 crossings: $(VENV)/stamp
 	rm -rf build/crossings && mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done | \
-	  xargs -P 6 -n 2 sh -c 'signoff sim benches/crossings.toml $$0 --corner $$1 --samples 0 \
+	  xargs -P $(CROSSING_JOBS) -n 2 sh -c 'signoff sim benches/crossings.toml $$0 --corner $$1 --samples 0 -j 1 \
 	    --out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.log 2>&1; true'
 	$(PY) -m toucan.crossings build/crossings "$(CROSSING_BENCHES)" "$(CROSSINGS)" doc/crossings.rst
+
+# the duty settling and gate benches, too long for CI, at every corner; their figures are
+# recorded in doc/failures/dutybuffer-rail-settling.rst and doc/gate.rst
+records: $(VENV)/stamp
+	mkdir -p build/records
+	for bench in dutysettle gate; do for corner in tt slow fast; do echo $$bench $$corner; done; done | \
+	  xargs -P 6 -n 2 sh -c 'signoff sim benches/records.toml $$0 --corner $$1 -j 1 \
+	    --out build/records/$$0_$$1 > build/records/$$0_$$1.log 2>&1; true'
+	grep -h '^[a-z]* [a-z]*: ' build/records/*.log
 
 dev-loop: $(VENV)/stamp
 	mkdir -p build/dev

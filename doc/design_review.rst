@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it, working concrete
 cases by hand. A second reading of the plan against the specification added cases R1 to R5. No
-circuit was simulated by either reading. Each row below gives the failing case, its severity, the
+circuit was simulated by either reading. After the first transistor loop, its netlists, benches
+and figures were read against the plan, and rows 16 to 23 came from that reading. Each row below gives the failing case, its severity, the
 fix taken into the design and the bench, row or part that covers it. A part that is not built yet
 is named, and stays on the pending list (signoff/pending) until it exists.
 
@@ -38,7 +39,8 @@ is named, and stays on the pending list (signoff/pending) until it exists.
        are random and a lock test that decodes them fails in lock.
      - serious
      - Taps 4 and 8 are sampled but never decoded. The odd taps decide lock, harmonic and stuck.
-     - logic bench, rows lock_time and lock_restart with the model (pending)
+     - logic bench (cases patterns, harmonic_two_periods, lock_and_loss); rows lock_time and
+       lock_restart (model bench)
    * - 4
      - Stage 1 driven by the square edge of the standby gate, and a detector comparing a square
        reference with ramped tap 8, put systematic error into alternation and phase error.
@@ -52,26 +54,26 @@ is named, and stays on the pending list (signoff/pending) until it exists.
      - serious
      - Two "above" flags step to the previous band, two "below" flags to the next, with a
        64-clock watchdog.
-     - logic bench (pending)
+     - logic bench (cases search_below_every_band, search_above_every_band, watchdog)
    * - 6
      - A stopped reference stops the logic clock, so nothing clears the detector or holds the
        pump, and the empty line pairs edges two periods apart on return.
      - serious
      - The refloss block acts without the logic clock, and return goes through reset and preset.
-     - refloss block and logic bench (pending)
+     - refloss bench; logic bench (cases reference_lost_1us, reference_lost_100ns)
    * - 7
      - Standby re-entry went straight to preset before the bias had settled, so the first window
        flags were false.
      - serious
      - Re-entry goes through reset with its bias wait, flags are ignored for two clocks after
        preset and need two samples in a row.
-     - row reentry_time with the model, logic bench (pending)
+     - row reentry_time (model bench); logic bench (cases window_filter, standby_reentry)
    * - 8
      - The lock budget was below the plan's own state table once a restart repeated a failing
        band.
      - serious
      - Eight in-window clocks, a 12-clock bias wait, and restarts in the same band or one lower.
-     - row lock_time with the model (pending)
+     - row lock_time (model bench)
    * - 9
      - Small starving transistors gave a tap-mismatch alternation sigma of 7.5 to 13 ps.
      - serious
@@ -83,7 +85,8 @@ is named, and stays on the pending list (signoff/pending) until it exists.
      - serious
      - The pump current is the starving overdrive across 16 kOhm of res_high_po, so the bandwidth
        goes as alpha/(2 pi R C).
-     - loop bench (row bandwidth); rows bandwidth_low and bandwidth_high with the model (pending)
+     - loop bench (row bandwidth); rows bandwidth_low (missed, pending) and bandwidth_high
+       (model bench)
    * - 11
      - Priced bench by bench, CI needed about twice its 30-minute aim.
      - serious
@@ -100,7 +103,7 @@ is named, and stays on the pending list (signoff/pending) until it exists.
      - The largest per-cycle gain is at 160 MHz, not 240 MHz.
      - minor
      - Stated as 0.31 at 160 MHz, which is still stable.
-     - row bandwidth_high with the model (pending)
+     - row bandwidth_high (model bench)
    * - 14
      - Large inverters put 0.19 pF on each line node, 1 mW into the line, and most of the supply
        jitter budget into the line alone.
@@ -120,9 +123,10 @@ is named, and stays on the pending list (signoff/pending) until it exists.
      - serious
      - The line stays gated through every preset until it is empty, and the PFD enable flop is
        armed before the gate opens.
-     - logic bench re-entry case (pending: logic not built). The case was met on transistors
-       at start-up: the loop bench at the slow corner in band 1 locked at two periods. The loop
-       bench refuses such a lock.
+     - logic bench (case standby_reentry: band 2 kept from 160 MHz, 240 MHz reference) and its
+       checker's rule that the detector is re-armed before every opening of the gate. The case
+       was first met on transistors, when the loop bench at the slow corner in band 1 locked at
+       two periods; the loop bench refuses such a lock.
    * - R2
      - A 100 ns reference stop: the loss flag clears on the first returning edge, before the
        stopped logic clock has sampled it, so the logic never resets and the spine gets an
@@ -130,14 +134,17 @@ is named, and stays on the pending list (signoff/pending) until it exists.
      - serious
      - Reference loss is latched without the logic clock and cleared only after the logic has
        entered reset; the latch holds the PFD, the pump and locked.
-     - refloss block and logic bench stop-and-return case (pending: not built)
+     - refloss bench (held, cleared); logic bench (cases reference_lost_100ns and
+       reference_lost_1us) and its checker's rule that every output is forced at once by lost
    * - R3
      - Drift out of the window while locked: the logic presets the line to a short delay in the
        next band while run is still high, and the core sees 1.5 ns and 3.5 ns periods.
      - serious
      - run drops through clockselect and the duty sense returns to the monostable on leaving
        locked, and run stays low in track, check and failed.
-     - logic bench assertion on every exit from locked (pending: logic and clockselect not built)
+     - logic bench checker: no preset, gate closing or band change while the spine is live or
+       was live at the previous clock; clockselect bench (runt_pulses). Row mode_changes waits
+       for the modes bench (pending)
    * - R4
      - A false lock at two periods with a 50% reference puts the falling edges of taps 2 and 6 on
        the sampling edge, so a check that waits for agreement on them takes microseconds and has
@@ -145,7 +152,8 @@ is named, and stays on the pending list (signoff/pending) until it exists.
      - serious
      - The harmonic is recognised from taps 1, 3, 5 and 7 alone, check gets a restarting
        timeout, and the model randomises every tap inside the sampling aperture.
-     - logic bench, rows lock_time and lock_restart with the model (pending)
+     - logic bench (cases patterns, check_timeout, harmonic_two_periods); the model's tap
+       samplers resolve every tap inside the measured aperture at random from a fixed seed
    * - R5
      - The drawn delay line is judged only in the models configuration, so a DRC error between
        two MIM plates with intact connectivity would pass every row.
@@ -153,3 +161,57 @@ is named, and stays on the pending list (signoff/pending) until it exists.
      - The drawn delay line gets a configuration of kind analog with DRC, LVS and the line and
        taps benches on the extracted netlist.
      - delay line layout (pending: not drawn yet)
+   * - 16
+     - The duty integrator has no reset value and every bench preset it with .ic. Started at
+       ground at 240 MHz, the spine was still at 52.3% when run would rise 64 clocks after
+       duty_enable (typical corner).
+     - serious
+     - The duty buffer has a preset input, driven by the logic (duty_preset) only in reset. A
+       diode copy of the ramp source sets the integrator to 0.96 to 1.0 V from either rail in the
+       200 ns of the shortest reset. The integrator still holds in bypass, in standby and while
+       the reference is lost. The duty and loop benches start from the preset, with no .ic.
+     - duty settling bench (dutysettle, benches/records.toml, make records) at tt, slow and
+       fast: from either rail and from the held value of the other frequency, settled within
+       361 ns at most; logic bench checker (duty_preset only with the buffer disabled)
+   * - 17, 23
+     - The loop bench was told its band, and no logic acted in the transistor run.
+     - serious
+     - The RTL runs in the transistor loop through d_cosim with Icarus, fed from the transistor
+       divider, window, tap samplers and refloss, and picks the band itself. The run is about
+       3.8 us long.
+     - loop bench (rows lock_typical, lock_corners); cpu_s printed by the loop bench. The CPU
+       budget of 15 minutes a corner is not met (doc/failures/loop-cpu-time.rst)
+   * - 18
+     - The standby enable also gated the line, so a line gated through reset and preset never
+       emptied.
+     - serious
+     - The delay line has a gate input of its own, and enable parks only the PMOS starver bias.
+     - logic bench (standby_reentry); loop bench start from reset
+   * - 19
+     - The gate opened inside the reference's high phase, so the first pulse at 240 MHz with a
+       40% reference was too short to pass stage 1.
+     - serious
+     - The gate passes through a latch open only while the squared reference is low.
+     - gate bench (benches/records.toml, make records): 15 phases of a 240 MHz, 40% reference,
+       no short or lost pulse at tt and fast
+   * - 20
+     - Taps 0 and 8 drove the detector and tap 4 did not, so the nominal alternation was 28.6 ps
+       at tt and 38.4 ps at fast.
+     - serious
+     - A copy of the detector input on tap 4, and the samplers clocked by their own buffer on
+       stage 0. Control ripple at the reference rate is the largest remaining term.
+     - loop bench (row alternation at every corner); doc/failures/loop-alternation.rst
+   * - 21
+     - A lost reference left the duty integrator free and the spine running, so the spine came
+       back near 84% duty.
+     - serious
+     - The refloss flag also disables the duty buffer and forces run and sense_spine low, through
+       gates that need no clock.
+     - logic bench (reference_lost cases: integrator held, spine silent until run); checker rule
+       on the forced outputs
+   * - 22
+     - A lock at three periods reads 1100 on taps 1, 3, 5 and 7, the lock pattern.
+     - serious
+     - Taps 2 and 6 are decoded whenever the odd taps read 1100: 0 and 1 is lock, 1 and 0 is a
+       lock at three periods, which restarts one band lower.
+     - logic bench (harmonic_three_periods, closed around the model)
