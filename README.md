@@ -4,20 +4,22 @@ toucan-dll is the core clock IP of a many-core accelerator on SKY130. An eight-t
 loop on a 160 to 240 MHz reference places its taps 45 degrees apart. Rising-edge detectors on taps
 4 and 8 merge their one-shot pulses into a train at twice the reference, and a closed-loop
 duty-cycle control buffer turns that train into a 50% clock of 320 to 480 MHz on a 1 pF clock
-spine. The circuits are hand-written SPICE on the SKY130 PDK. The control logic, the real-number
-model and the datasheet are later parts of the project and are listed in `signoff/pending`.
+spine. The circuits are hand-written SPICE on the SKY130 PDK, the control logic is synthesisable
+SystemVerilog, and a real-number SystemVerilog model of every block closes the loop around the
+logic. The drawn delay line, the logic's place and route, the jitter estimates and the datasheet
+are later parts and are listed in `signoff/pending`.
 
 ```
  ref ─► clockin ─► gate ─► stage 0 ─► stages 1..8 (bands 0..2) ─► tap buffers ─► tap0 .. tap8
-                                         ▲ control                    │tap0 │tap4   │tap8
-                             pump ◄──────┴─── pfd ◄── tap0, tap8 ◄────┘     ▼       ▼
-                         (self-biased, 2.5 pF MIM)                     edgedetect  edgedetect
-                                                                           └─ combiner ─┘
-                                                                               │ trigger
-                                                                          dutybuffer ◄─ sense
-                                                                               │            │
-                                                                           outbuf ─► spine (1 pF)
- bias ─► pump
+          │                              ▲ control                    │tap0 │tap4   │tap8
+          │                  pump ◄──────┴─── pfd ◄── tap0, tap8 ◄────┘     ▼       ▼
+          │              (self-biased, 2.5 pF MIM)                     edgedetect  edgedetect
+          │              preset, hold ◄─ window ◄─ control                 └─ combiner ─┘
+          │                                     tapsample ◄─ tap1..tap8        │ trigger
+          ├─► divider ─► logic clock (ref/4)                              dutybuffer ◄─ sense
+          ├─► refloss ─► lost                                                  │            │
+          └──────────── bypass ───────────────────────────────────► clockselect ─► outbuf ─► spine (1 pF)
+ bias ─► every analog block              control logic (rtl/, ref/4)
 ```
 
 The duty buffer is a retriggerable monostable whose pulse width an OTA integrator adjusts until
@@ -32,77 +34,142 @@ depend on that resistor and the loop capacitor rather than on the lock point.
 |---|---|---|
 | bias | spice/bias.spice | beta multiplier on res_high_po with a start-up branch |
 | clockin | spice/clockin.spice | squares the reference |
-| delayline | spice/delayline.spice | standby gate, untapped stage 0, eight current-starved stages with two switched MIM capacitors each (three bands), identical tap buffers |
+| delayline | spice/delayline.spice | input gate through a latch open while the reference is low, untapped stage 0, eight current-starved stages with two switched MIM capacitors each (three bands), identical tap buffers and a sampler clock buffer |
 | pfd | spice/pfd.spice | reset-dominant flops comparing tap 0 with tap 8, enable flop clocked by tap 0, clear |
 | pump | spice/pump.spice | cascoded self-biased pump, dummy-node buffer, hold and preset switches, 2.5 pF MIM |
+| window | spice/window.spice | two comparators on control at 0.25 and 0.7 V of overdrive over a starver replica, about 13 mV of hysteresis, and the buffered preset level |
 | edgedetect | spice/edgedetect.spice | rising-edge one-shot, 250 ps |
 | combiner | spice/combiner.spice | merges the tap-4 and tap-8 pulses, tap 4 gated by double_retimed |
-| dutybuffer | spice/dutybuffer.spice | monostable, OTA integrator with hold, RC averaging, VDD/2 divider |
+| dutybuffer | spice/dutybuffer.spice | monostable, OTA integrator with hold and a preset used in reset, RC averaging, VDD/2 divider |
+| clockselect | spice/clockselect.spice | glitch-free choice of the DLL clock, the reference or a low output, changing only while both clocks are low |
 | outbuf | spice/outbuf.spice | tapered inverter chain for the 1 pF spine |
-| toucan | spice/toucan.spice | connects the blocks; included by benches, never a cell |
+| tapsample | spice/tapsample.spice | eight sense-amplifier flops sampling taps 1 to 8 on sample_clock |
+| divider | spice/divider.spice | TSPC divide-by-four with keepers and reset, the logic's clock |
+| refloss | spice/refloss.spice | two RC timers emptied by the reference's high and low phases, and a latch cleared by the logic |
+| toucan | spice/toucan.spice | connects the blocks; its ports are the logic's outputs and inputs; included by benches, never a cell |
+
+## Input requirements
+
+| Input | Requirement |
+|---|---|
+| ref | 160 to 240 MHz, high for 40 to 60% of the period, edges of about 100 ps from 50 ohm. The odd taps are inverted copies, so their rising edges come from the reference's falling edge, and the lock check needs the duty range. |
+| reset_b | asserted low at power-up; released while the reference runs |
+| supply | 1.8 V within 5%, -40 to 125 C |
+| register port | four-phase request and acknowledge, address and data held by the host from request until acknowledge |
+
+## Control logic
+
+The logic (rtl/, top rtl/toucan_logic.sv) runs at a quarter of the reference from the transistor
+divider. Every asynchronous input (window flags, tap samples, the reference-loss flag, the host
+request) passes a two-flop synchroniser. A lost reference stops the logic clock, so the refloss
+flag also acts through the output gates without it: it clears the PFD, holds the pump, disables
+the duty buffer and forces run, sense_spine and locked low at once. rtl/README.md gives the port
+list, the pattern table and the behaviour where the state table below is silent.
+
+| State | Action | Leaves when |
+|---|---|---|
+| reset | bias on, pump and PFD held, line gated, duty buffer disabled with its integrator preset, spine low | 12 clocks (held in standby and while the synchronised loss flag is high): preset |
+| preset | line gated, control preset to the window's preset level, band set, PFD enable flop re-armed | 4 clocks: track |
+| track | gate open, pump and PFD released, window flags ignored for 2 clocks | below twice in a row: next band (failed in band 2 or under override). above twice: previous band (failed in band 0 or under override). 8 clocks in the window: check. 64 clocks: restart |
+| check | taps 1, 3, 5, 7 (and 2, 6 on the lock pattern) from four agreeing samples, the first two samples skipped | lock: locked. two or three periods: preset one band lower. stuck or any other pattern: preset in the same band. 32 clocks: restart. Fourth restart: failed |
+| locked | lock reported, duty buffer enabled, run and sense_spine raised after 64 clocks | pattern wrong in two of the last four samples, or a window flag twice: track |
+| failed | search failed reported, pump held | restart written or a mode change |
+
+| Address | Register | Bits | Reset |
+|---|---|---|---|
+| 0 | mode | 1:0, 00 standby, 01 bypass, 10 times one, 11 times two | 11 |
+| 1 | band | 2 override, 1:0 band the search starts in | 000 |
+| 2 | status, read only | 0 locked, 1 search failed, 2 reference lost, 4:3 band in use, 7:5 restarts, saturating | |
+| 3 | command | 0 restart, self-clearing | |
+
+The mode resets to times two, so the clock comes up with no register write. A change between times
+one and times two while locked drops run first and runs the 64 settling clocks again, so the
+spine stops for about 1.3 us at 200 MHz. The logic synthesises with yosys (read_slang) onto
+sky130_fd_sc_hd with no latch: 397 cells, 113 of them flops, 4517 um² (logic bench run).
 
 ## Results
 
-Every figure below is from the schematic: the hand-written netlists with junction areas and
-estimated wire loads, no layout. Each comes from `signoff sim signoff/toucan.toml BENCH --corner
-CORNER` on this tree, the same decks and scripts that `signoff run` judges in CI, and a whole
-`signoff run` of the tree in a clean clone gave the same figures (verdict SIGNOFF OPEN, 12.7
-minutes on 8 cores). Rows that are not met or not built yet are listed in signoff/pending with
-their reasons.
+Every figure below is from the schematic (hand-written netlists with junction areas and estimated
+wire loads, no layout) or from the model fitted to it, as the table says. Each comes from
+`signoff sim signoff/toucan.toml BENCH --corner CORNER` on this tree, the same decks and scripts
+that `signoff run` judges in CI. Rows that are not met or not built yet are listed in
+signoff/pending with their reasons and figures.
 
-Closed transistor loop at a 200 MHz reference (loop bench). The band is the one that holds one
-period inside the control window at that corner, given to the bench until the band search exists.
+Closed transistor loop at a 200 MHz reference with the control logic acting in it through
+d_cosim (loop bench, schematic). The run starts from reset, the logic picks the band, goes through
+check on the transistor tap samplers to locked and raises run 64 clocks later, then a 0.5 ns
+phase step and a 1% period step follow.
 
-| Figure | Limit | tt (band 1) | slow (band 0) | fast (band 2) |
-|---|---|---|---|---|
-| held cycles before the first step | at least 100 | 140 | 124 | 156 |
-| static phase error, tap 0 to tap 8 | at most 30 ps | 5.3 ps | 6.3 ps | 4.2 ps |
-| period alternation of the doubled clock | at most 50 ps | 28.6 ps | 26.6 ps | 38.4 ps |
-| duty cycle on the 1 pF spine | 48 to 52% | 50.57% | 50.68% | 50.50% |
-| bandwidth from the 1% period step | 2 to 8 MHz | 3.40 MHz | 3.14 MHz | 7.05 MHz |
-| supply power, 400 MHz into 1 pF | at most 7 mW (tt) | 4.30 mW | 3.63 mW | 4.76 mW |
-| CPU time of the run | | 219 s | 209 s | 246 s |
+LOOP_TABLE
 
-Block benches.
+Block benches (schematic).
 
 | Bench | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| line | band 0 shortest delay in the window | at most 4.1667 ns | 2.92 ns | 3.93 ns | 2.17 ns |
-| line | band 2 longest delay in the window | at least 6.25 ns | 13.05 ns | 20.37 ns | 8.90 ns |
-| line | smallest overlap of adjacent bands | at least 10% | 21.9% | 20.4% | 25.3% |
-| duty | spine duty at 160, 200, 240 MHz | 48 to 52% | 50.47, 50.57, 50.68% | 50.54, 50.67, 50.79% | 50.41, 50.50, 50.59% |
-| duty | 200 MHz, 10 mismatch samples | 48 to 52% | 50.40 to 50.75% | | |
-| pump | static phase offset, nominal | at most 30 ps | 5.5 ps | 6.1 ps | 3.4 ps |
-| pump | 10 mismatch samples | at most 30 ps | 9.7 to 30.9 ps, not met | | |
-| taps | alternation from tap mismatch, 10 samples | at most 20 ps | 0.7 to 31.6 ps, not met | | |
+| line | band 0 shortest delay in the usable window | at most 4.1667 ns | 2.91 ns | 3.94 ns | 2.15 ns |
+| line | band 2 longest delay in the usable window | at least 6.25 ns | 13.46 ns | 23.24 ns | 8.25 ns |
+| line | smallest overlap of adjacent bands | at least 10% | 22.8% | 23.0% | 23.2% |
+| duty | spine duty at 160, 200, 240 MHz | 48 to 52% | 50.46, 50.56, 50.66% | 50.55, 50.65, 50.79% | 50.41, 50.50, 50.58% |
+| pump | static phase offset, nominal | at most 30 ps | 6.0 ps | 9.5 ps | 3.6 ps |
+| window | thresholds over the replica, rising | 0.25 and 0.7 V | 0.264, 0.701 V | 0.250, 0.681 V | 0.280, 0.732 V |
+| window | hysteresis, low and high | about 10 mV | 13.6, 12.6 mV | 14.4, 12.6 mV | 13.4, 12.8 mV |
+| window | preset level over the replica, margin inside the high trip | | 0.599 V, 89 mV | 0.582 V, 86 mV | 0.626 V, 93 mV |
+| tapsample | aperture (setup plus hold window) | under 30 ps | 4.8 ps | 5.6 ps | 1.7 ps |
+| divider | division at 120 to 300 MHz | 4 | 4 | 4 | 4 |
+| refloss | trip after the last reference edge | about 30 ns | 31.2 ns | 45.0 ns | 22.3 ns |
+| clockselect | runt pulses through every change of run and select_reference | 0 | 0 | 0 | 0 |
 
-The random-jitter, supply-jitter, mode-change and model rows wait for parts that are not built yet
-(doc/parts_to_come.rst). The plots in doc/plots are made by `make plots` from the typical loop run
-and the tuning sweep: the lock transient and the line's tuning curves at the typical corner.
+MISMATCH_TABLE
+
+The window's 3-sigma offset is 6.6 mV (30 fixed-seed samples at tt, a configuration kept out of
+signoff/), and the line bench pulls the trip points in by it and by the hysteresis.
+
+Model fitted at each corner (model bench). The restart in lock_ns is forced as the model notes
+say (doc/model.rst): a harmonic at two periods where a band the search reaches holds one, and a
+stuck first opening of the gate where none does.
+
+MODEL_TABLE
+
+Logic bench (RTL around the model at its nominal parameters): 29 cases, 0 failures, 0 unknown
+outputs after reset, synthesis clean.
+
+Runs outside CI, recorded: the duty settling bench (`make records`, figures in
+doc/failures/dutybuffer-rail-settling.rst), which settles from either rail and from the other
+frequency's held value within 361 ns at every corner; the gate bench (doc/gate.rst); and the
+crossings (`make crossings`, doc/crossings.rst).
 
 ![lock transient](doc/plots/lock_transient.png)
 ![tuning curves](doc/plots/tuning_tt.png)
+![model lock from reset](doc/plots/model_lock.png)
 
 ## Use
 
-Two commands do all the set-up. `make` builds the Python environment, runs the main job (the
-closed loop at the typical corner) and draws its plots into doc/plots. `make test` runs pytest and
-then `signoff run` on every configuration in signoff/. `make dev-loop` runs the behavioural
+`make` builds the Python environment, runs the closed loop at the typical corner and draws its
+plots into doc/plots. `make test` runs pytest and then `signoff run` on every configuration in
+signoff/. `make crossings` runs each block's shortest bench at the crossings of
+benches/crossings.toml and writes doc/crossings.rst. `make records` runs the duty settling and
+gate benches of benches/records.toml at every corner. `make dev-loop` runs the behavioural
 development deck, and `make tuning` sweeps the line for the tuning plot.
 
-The project needs these tools on PATH: ngspice 45, python3 (3.11) with venv, make, and `signoff`,
-the project's sign-off command. signoff runs every bench at the typical, slow and fast corners and
-holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF
-OPEN means that everything that failed is on the pending list in signoff/pending, which CI prints.
-The Python packages are pinned in requirements.txt.
+CI (`.ci/run`) builds a fresh environment, runs `make test` and prints signoff/pending and its own
+elapsed time. CI_TIME
+
+The project needs these tools on PATH: ngspice 45 (with XSPICE d_cosim and ivlng.so for Icarus),
+Icarus Verilog 13 (iverilog, vvp), yosys with read_slang, python3 (3.11) with venv, make, and
+`signoff`, the project's sign-off command. signoff runs every bench at the typical, slow and fast
+corners and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending,
+which CI prints. The Python packages are pinned in requirements.txt.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | spice/ | one block a file, and the top level |
-| benches/ | signed-off benches (loop.py, line.sp, pump.sp, taps.sp, duty.sp) and development decks in benches/dev |
-| python/toucan | waveform reader and measurements used by the benches, and the plots |
+| rtl/ | the control logic, one module a file, and its notes |
+| model/ | the real-number model of every block and its top around the logic |
+| benches/ | signed-off benches (loop.py, model.py, logic.py and the decks), benches/crossings.toml and benches/records.toml for runs outside CI, and development decks in benches/dev |
+| python/toucan | waveform reader, measurements, the model fit and runner, and the plots |
 | signoff/ | the configuration, the locked limits copied from the specification, and the pending list |
 | tests/ | pytest suites, test inputs in tests/cases, planted faults in tests/faults |
-| doc/ | design review table, notes on design failures, the parts still to come, plots |
+| doc/ | design review table, model notes, notes on design failures, attempt records, plots |
