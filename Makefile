@@ -7,7 +7,7 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 LOOP_DIR := build/signoff/toucan.sim.loop/spec/loop/tt
 
-.PHONY: all loop plots test pytest signoff dev-loop tuning crossings records clean
+.PHONY: all loop loop-logic plots test pytest signoff dev-loop tuning crossings records clean
 
 all: loop tuning plots
 
@@ -63,6 +63,16 @@ records: $(VENV)/stamp
 	  xargs -P 6 -n 2 sh -c 'signoff sim benches/records.toml $$0 --corner $$1 -j 1 \
 	    --out build/records/$$0_$$1 > build/records/$$0_$$1.log 2>&1; true'
 	grep -h '^[a-z]* [a-z]*: ' build/records/*.log
+
+# the loop with the logic acting in it through d_cosim, from reset, at every corner; about 90
+# CPU minutes a corner here, so it runs outside CI and its figures are recorded in
+# doc/loop_logic.rst
+loop-logic: $(VENV)/stamp
+	mkdir -p build/records
+	for corner in tt slow fast; do echo $$corner; done | \
+	  xargs -P 3 -n 1 sh -c 'signoff sim benches/records.toml looplogic --corner $$0 \
+	    --out build/records/looplogic_$$0 > build/records/looplogic_$$0.log 2>&1; true'
+	grep -h '^looplogic\|^row' build/records/looplogic_*.log
 
 dev-loop: $(VENV)/stamp
 	mkdir -p build/dev

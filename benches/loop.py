@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import os
 import resource
 import subprocess
@@ -15,6 +16,13 @@ PERIOD = 1 / 200e6
 RESET_RELEASE = 20e-9
 # a search through every band raises run near 2.7 us, which leaves 100 cycles with run high
 PHASE_STEP_AT = 3.2e-6
+
+# with the band given, the bench drives the logic's outputs itself: preset until the release,
+# then the sequence the logic gives on entering track and locked, in one step
+REPLAY_RELEASE = 160e-9
+REPLAY_PHASE_STEP_AT = 1100e-9
+# band1 and band2 for each band
+BAND_BITS = {0: (0, 0), 1: (1, 0), 2: (1, 1)}
 
 LOGIC_EDGE = 100e-12
 LOGIC_SOURCE_OHMS = 100
@@ -120,8 +128,58 @@ xsecond_p out middle vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15 as=0.2291
 .ends logic_buffer"""
 
 
-def deck_text(header, netlist, compiled, schedule, stop, vdd):
-    return f"""toucan loop at 200 MHz with the logic in the loop
+def corner_band(argument, corner):
+    bands = dict(pair.split("=", 1) for pair in argument.split(",") if "=" in pair)
+    if corner not in bands or bands[corner] not in ("0", "1", "2"):
+        sys.exit(f"loop: no band 0, 1 or 2 given for corner {corner} in '{argument}'")
+    return int(bands[corner])
+
+
+def replay_levels(band, release):
+    """Each logic output as (level before, level after, time of the change)."""
+    band1, band2 = BAND_BITS[band]
+    arm = release - 40e-9
+    return {
+        "enable": (1, 1, release), "gate": (0, 1, release),
+        "band1": (band1, band1, release), "band2": (band2, band2, release),
+        "pfd_enable": (0, 1, arm), "pfd_clear": (1, 0, release),
+        "pump_hold": (1, 0, release), "pump_preset": (1, 0, release),
+        "duty_enable": (0, 1, release), "duty_preset": (1, 0, arm),
+        "double": (1, 1, release), "sense_spine": (0, 1, release),
+        "select_reference": (0, 0, release), "run": (0, 1, release),
+        "refloss_clear": (1, 1, release), "locked": (0, 1, release),
+        "reference_lost": (0, 0, release),
+    }
+
+
+def replay_sources(band, release, vdd):
+    lines = [f"vreset reset_source 0 pwl(0 0 {RESET_RELEASE:.6e} 0 "
+             f"{RESET_RELEASE + LOGIC_EDGE:.6e} {vdd})",
+             f"rreset reset_source reset_b {LOGIC_SOURCE_OHMS}"]
+    for name, (before, after, at) in replay_levels(band, release).items():
+        low, high = before * vdd, after * vdd
+        lines.append(f"v{name} {name}_bridge 0 pwl(0 {low} {at:.6e} {low} "
+                     f"{at + LOGIC_EDGE:.6e} {high})")
+        lines.append(f"xbuffer_{name} vdd 0 {name}_bridge {name} logic_buffer")
+        if name in PIN_OUTPUTS:
+            lines.append(f"cload_{name} {name} 0 {LOGIC_INPUT_LOAD:.3e}")
+    for name in LOGIC_INPUTS:
+        if name != "reset_b":
+            lines.append(f"cload_{name} {name} 0 {LOGIC_INPUT_LOAD:.3e}")
+    return "\n".join(lines)
+
+
+def deck_text(header, netlist, compiled, schedule, stop, vdd, band=None):
+    if band is None:
+        title = "toucan loop at 200 MHz with the logic in the loop"
+        drives = (f"vreset reset_source 0 pwl(0 0 {schedule.release:.6e} 0 "
+                  f"{schedule.release + LOGIC_EDGE:.6e} {vdd})\n"
+                  f"rreset reset_source reset_b {LOGIC_SOURCE_OHMS}\n"
+                  f"{logic_bridges(vdd, compiled)}")
+    else:
+        title = f"toucan loop at 200 MHz in band {band}, the logic's outputs driven by the bench"
+        drives = replay_sources(band, schedule.release, vdd)
+    return f"""{title}
 .include {header}
 .include {netlist}
 .include {ROOT}/spice/toucan.spice
@@ -134,9 +192,7 @@ vdd vdd 0 {{vdd}}
 vref ref_source 0 pwl(
 {pwl(reference_points(schedule, stop, vdd))} )
 rref ref_source ref {REFERENCE_SOURCE_OHMS}
-vreset reset_source 0 pwl(0 0 {schedule.release:.6e} 0 {schedule.release + LOGIC_EDGE:.6e} {vdd})
-rreset reset_source reset_b {LOGIC_SOURCE_OHMS}
-{logic_bridges(vdd, compiled)}
+{drives}
 xdut vdd 0 ref enable gate band1 band2 pfd_enable pfd_clear pump_hold pump_preset
 + duty_enable duty_preset double sense_spine select_reference run refloss_clear reset_b
 + divided below above sample1 sample2 sample3 sample4 sample5 sample6 sample7 sample8 lost
@@ -158,18 +214,28 @@ quit
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--band", help="CORNER=BAND pairs such as tt=0,slow=0,fast=2: the bench "
+                        "drives the logic's outputs itself in that band, from preset")
+    args = parser.parse_args()
+
     header = env("SIGNOFF_HEADER")
     netlist = env("SIGNOFF_NETLIST")
     workdir = Path(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
 
-    schedule = Schedule(period=PERIOD, release=RESET_RELEASE, phase_step_at=PHASE_STEP_AT,
-                        period_step_at=PHASE_STEP_AT + 60 * PERIOD)
+    band = corner_band(args.band, env("SIGNOFF_CORNER")) if args.band else None
+    if band is None:
+        release, step_at = RESET_RELEASE, PHASE_STEP_AT
+    else:
+        release, step_at = REPLAY_RELEASE, REPLAY_PHASE_STEP_AT
+    schedule = Schedule(period=PERIOD, release=release, phase_step_at=step_at,
+                        period_step_at=step_at + 60 * PERIOD)
     stop = schedule.period_step_at + 60 * PERIOD * 1.01
 
-    compiled = compile_logic(workdir)
+    compiled = compile_logic(workdir) if band is None else None
     deck_path = workdir / "loop.sp"
-    deck_path.write_text(deck_text(header, netlist, compiled, schedule, stop, vdd))
+    deck_path.write_text(deck_text(header, netlist, compiled, schedule, stop, vdd, band))
     log_path = workdir / "loop.log"
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=workdir,
@@ -180,11 +246,13 @@ def main():
         sys.exit(f"loop: ngspice exited with {result.returncode}; see {log_path}")
 
     try:
-        trace = read_trace(log_path.read_text())
         traces = waveform.read_raw(workdir / "loop.raw", SAVED)
         t = traces["v(tap0)"][0]
-        logic = logic_figures(trace, t, traces["v(run)"][1], traces["v(band1)"][1],
-                              traces["v(band2)"][1], vdd, schedule)
+        if band is None:
+            logic = logic_figures(read_trace(log_path.read_text()), t, traces["v(run)"][1],
+                                  traces["v(band1)"][1], traces["v(band2)"][1], vdd, schedule)
+        else:
+            logic = {"band": band}
         figures, window = lock_figures(t, traces["v(tap0)"][1], traces["v(tap4)"][1],
                                        traces["v(tap8)"][1],
                                        traces["i(vdd)"][1], vdd, schedule)
