@@ -135,3 +135,25 @@ def test_loop_deck_instance_matches_the_top_level():
 
 def test_node_counts_are_checked():
     assert instance_nodes("xline a b\n+ c delayline\nxother a b delay\n", "delayline") == [["a", "b", "c"]]
+
+
+def test_band_given_deck_drives_every_logic_output_once():
+    bench = load_bench()
+    levels = bench.replay_levels(2, 160e-9)
+    assert set(levels) == set(bench.LOGIC_OUTPUTS)
+    assert levels["band1"][:2] == (1, 1) and levels["band2"][:2] == (1, 1)
+    # the detector is armed and the duty preset released before the gate opens
+    assert levels["pfd_enable"][2] < levels["gate"][2]
+    assert levels["duty_preset"][:2] == (1, 0) and levels["duty_preset"][2] < levels["gate"][2]
+    text = bench.replay_sources(0, 160e-9, 1.8)
+    for name in bench.LOGIC_OUTPUTS:
+        assert text.count(f"v{name} {name}_bridge ") == 1
+
+
+def test_band_for_a_missing_corner_is_refused():
+    bench = load_bench()
+    assert bench.corner_band("tt=0,slow=0,fast=2", "fast") == 2
+    with pytest.raises(SystemExit):
+        bench.corner_band("tt=0,slow=0", "fast")
+    with pytest.raises(SystemExit):
+        bench.corner_band("tt=3", "tt")
