@@ -100,7 +100,24 @@ d_cosim (loop bench, schematic). The run starts from reset, the logic picks the 
 check on the transistor tap samplers to locked and raises run 64 clocks later, then a 0.5 ns
 phase step and a 1% period step follow.
 
-LOOP_TABLE
+| Figure | Limit | tt, logic in the loop |
+|---|---|---|
+| held cycles before the first step | at least 100 | 512 |
+| static phase error, tap 0 to tap 8 | at most 30 ps | 5.1 ps |
+| period alternation of the doubled clock | at most 50 ps | 20.3 ps |
+| duty cycle on the 1 pF spine | 48 to 52% | 50.29% |
+| bandwidth from the 1% period step | 2 to 8 MHz | 5.38 MHz |
+| supply power, 400 MHz into 1 pF | at most 7 mW | 4.33 mW |
+| band chosen by the logic, restarts | | 0, 0 |
+| model against transistors, phase step and period step | at most 20% | 29.4%, 20.1% (not met) |
+| CPU time | | 5237 s |
+
+That run takes 85 to 95 CPU minutes a corner here, so CI runs the same bench from preset with the
+band given and the logic's outputs driven by the bench (doc/loop_logic.rst). With the logic in
+the loop, slow locked in band 0 and fast moved from band 0 to band 1 on the window's flag before
+those runs were stopped; the whole runs at slow and fast have not been made.
+
+CI_LOOP
 
 Block benches (schematic).
 
@@ -128,7 +145,19 @@ Model fitted at each corner (model bench). The restart in lock_ns is forced as t
 say (doc/model.rst): a harmonic at two periods where a band the search reaches holds one, and a
 stuck first opening of the gate where none does.
 
-MODEL_TABLE
+| Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| lock from reset at 200 MHz with one forced restart | at most 2 us | 1088 ns | 1143 ns | 1588 ns |
+| restarts in that run | at least 1 | 1 | 1 | 1 |
+| lock from reset at 160 and 240 MHz, no forced restart | at most 2 us | 859, 595 ns | 859, 574 ns | 1184, 574 ns |
+| lock after standby re-entry at 200 MHz | at most 2 us | 600 ns | 655 ns | 600 ns |
+| lowest bandwidth over 160 to 240 MHz in every band the search can pick | at least 2 MHz | 0.84 MHz, not met | 0.88 MHz, not met | 2.92 MHz |
+| highest bandwidth over the same | at most 8 MHz | 3.75 MHz | 2.55 MHz | 5.21 MHz |
+
+The lowest bandwidths come at 240 MHz with the lock point near the top of the window, where the
+line's delay is mostly its fixed part and changes little with control. The model's loop gain is
+about three quarters of the transistor loop's (doc/loop_logic.rst), so these model figures are
+low by about that much.
 
 Logic bench (RTL around the model at its nominal parameters): 29 cases, 0 failures, 0 unknown
 outputs after reset, synthesis clean.
