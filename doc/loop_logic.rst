@@ -54,7 +54,8 @@ the steps to free the machine for CI. The logic's trace in each log shows:
   band 0 at 691 ns with no restart.
 * slow: the same sequence, locked in band 0 at 691 ns with no restart, still locked at 1.29 us.
 * fast: locked in band 0 at 691 ns, then back to track at 711 ns on the window's below flag, preset
-  in band 1 at 791 ns and track at 871 ns. FAST_END
+  in band 1 at 791 ns, track at 871 ns, check at 1071 ns and locked in band 1 at 1191 ns with
+  no restart.
 
 At fast the check passed while control was still falling out of the bottom of band 0's window,
 because the window flags are not watched during check, so locked was high for one logic clock.
