@@ -16,8 +16,8 @@ def test_log_without_figures_did_not_run(cases):
     folder = cases / "crossings"
     results = crossings.collect(folder, ["line"], ["tt_passives_low", "slow_passives_low"])
     text = crossings.render(results, "make crossings")
-    assert "tt_passives_low: did not run" in text
-    assert "slow_passives_low: did not run (no log" in text
+    assert "tt_passives_low: no figure, the run failed or was stopped" in text
+    assert "slow_passives_low: not run" in text
 
 
 def test_garbled_figure_fails(tmp_path):

@@ -43,7 +43,7 @@ def collect(folder, benches, crossings):
         for crossing in crossings:
             log = Path(folder) / f"{bench}_{crossing}.log"
             if not log.exists():
-                results.append((bench, crossing, None, f"no log {log.name}"))
+                results.append((bench, crossing, None, "not run"))
                 continue
             try:
                 results.append((bench, crossing, read_log(log), ""))
@@ -75,7 +75,8 @@ def render(results, command):
         lines += [bench, "-" * len(bench), ""]
         for _, crossing, parsed, error in (r for r in results if r[0] == bench):
             if parsed is None:
-                lines.append(f"* {crossing}: did not run ({error})")
+                lines.append(f"* {crossing}: {error}" if error == "not run"
+                             else f"* {crossing}: no figure, the run failed or was stopped ({error})")
                 continue
             rows, figures = parsed
             shown = ", ".join(f"{name} {value}" for name, value in figures.items())

@@ -137,7 +137,13 @@ Block benches (schematic).
 | refloss | trip after the last reference edge | about 30 ns | 31.2 ns | 45.0 ns | 22.3 ns |
 | clockselect | runt pulses through every change of run and select_reference | 0 | 0 | 0 | 0 |
 
-MISMATCH_TABLE
+Under mismatch at tt, 10 fixed-seed samples each (schematic, `signoff sim ... --samples 10`):
+
+| Bench | Figure | Limit | Samples |
+|---|---|---|---|
+| taps | alternation from tap mismatch | at most 20 ps | 0.6 to 37.3 ps, samples 5 and 7 over, not met |
+| pump | static phase offset | at most 30 ps | 2.3 to 13.8 ps, met |
+| duty | spine duty at 200 MHz | 48 to 52% | judged in CI; 2 samples run here gave 50.57 and 50.68% |
 
 The window's 3-sigma offset is 6.6 mV (30 fixed-seed samples at tt, a configuration kept out of
 signoff/), and the line bench pulls the trip points in by it and by the hysteresis.
