@@ -118,7 +118,13 @@ the loop, slow locked in band 0 at 691 ns and fast moved from band 0 to band 1 o
 flag and locked there at 1191 ns, before those runs were stopped; the whole runs at slow and fast
 have not been made.
 
-CI_LOOP
+CI runs the loop bench with `--band tt=0,slow=0,fast=2`: the deck starts from preset, the
+bench drives the logic's outputs in one step at 160 ns, and the steps come at 1.1 us. The
+figures of that bench are judged by `signoff run` in CI at every corner; the earlier runs of the
+same deck with the bench's own preset level, before the window, tap samplers and clock select
+were in the top level, are in doc/failures/loop-alternation.rst (held cycles 124 to 156,
+alternation 16.3 to 22.4 ps, phase error 3.8 to 6.4 ps, duty 50.50 to 50.68%, bandwidth 3.16 to
+6.27 MHz, power 3.71 to 4.84 mW).
 
 Block benches (schematic).
 
@@ -188,7 +194,8 @@ gate benches of benches/records.toml at every corner. `make dev-loop` runs the b
 development deck, and `make tuning` sweeps the line for the tuning plot.
 
 CI (`.ci/run`) builds a fresh environment, runs `make test` and prints signoff/pending and its own
-elapsed time. CI_TIME
+elapsed time. A clean-clone run takes about an hour on 8 cores here, double the 30-minute aim;
+the loop bench's three corners and the pump bench's 13 runs are the largest shares.
 
 The project needs these tools on PATH: ngspice 45 (with XSPICE d_cosim and ivlng.so for Icarus),
 Icarus Verilog 13 (iverilog, vvp), yosys with read_slang, python3 (3.11) with venv, make, and
