@@ -119,12 +119,20 @@ flag and locked there at 1191 ns, before those runs were stopped; the whole runs
 have not been made.
 
 CI runs the loop bench with `--band tt=0,slow=0,fast=2`: the deck starts from preset, the
-bench drives the logic's outputs in one step at 160 ns, and the steps come at 1.1 us. The
-figures of that bench are judged by `signoff run` in CI at every corner; the earlier runs of the
-same deck with the bench's own preset level, before the window, tap samplers and clock select
-were in the top level, are in doc/failures/loop-alternation.rst (held cycles 124 to 156,
-alternation 16.3 to 22.4 ps, phase error 3.8 to 6.4 ps, duty 50.50 to 50.68%, bandwidth 3.16 to
-6.27 MHz, power 3.71 to 4.84 mW).
+bench drives the logic's outputs in one step at 160 ns, and the steps come at 1.1 us. Its
+figures below come from the clean-clone CI run of commit e5b3f63 (schematic, judged by
+`signoff run`).
+
+| Figure | Limit | tt (band 0) | slow (band 0) | fast (band 2) |
+|---|---|---|---|---|
+| held cycles before the first step | at least 100 | 143 | 124 | 152 |
+| static phase error | at most 30 ps | 3.3 ps | 6.3 ps | 2.7 ps |
+| period alternation | at most 50 ps | 21.2 ps | 24.7 ps | 24.4 ps |
+| duty cycle on the spine | 48 to 52% | 50.28% | 50.32% | 50.28% |
+| bandwidth from the period step | 2 to 8 MHz | 5.02 MHz | 2.82 MHz | 6.74 MHz |
+| supply power | at most 7 mW (tt) | 4.33 mW | 4.06 mW | 5.29 mW |
+| model against transistors, phase and period step | at most 20% | 30.9%, 22.7% (not met) | 49.4%, 27.3% (not met) | 36.1%, 19.0% (model in band 1) |
+| CPU time | | 2134 s | 2095 s | 2374 s |
 
 Block benches (schematic).
 
