@@ -92,8 +92,10 @@ sky130_fd_sc_hd with no latch: 397 cells, 113 of them flops, 4517 um² (logic be
 Every figure below is from the schematic (hand-written netlists with junction areas and estimated
 wire loads, no layout) or from the model fitted to it, as the table says. Each comes from
 `signoff sim signoff/toucan.toml BENCH --corner CORNER` on this tree, the same decks and scripts
-that `signoff run` judges in CI. Rows that are not met or not built yet are listed in
-signoff/pending with their reasons and figures.
+that `signoff run` judges in CI. signoff run runs only the benches that a row uses, so the
+benches of window, tapsample, divider, refloss and clockselect, which have no row, run through
+`signoff sim` alone. Rows that are not met or not built yet are listed in signoff/pending with
+their reasons and figures.
 
 Closed transistor loop at a 200 MHz reference with the control logic acting in it through
 d_cosim (loop bench, schematic). The run starts from reset, the logic picks the band, goes through
