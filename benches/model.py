@@ -28,14 +28,29 @@ def forced_restart_run(parameters, include, workdir):
         band, offset = plan
         program = model.compile_bench(workdir, include, name="forced", forced_presets=1,
                                       forced_band=band, forced_preset_offset=offset)
-        run = model.run_bench(program, workdir, fref_mhz=FREF / 1e6, start_band=band)
+        run = model.run_bench(program, workdir, allow_timeout=True, fref_mhz=FREF / 1e6,
+                              start_band=band)
         return run, {"forced_harmonic_band": band, "forced_preset_offset_v": offset}
 
     # no band holds a two-period lock inside the window here, so the first attempt
     # gets a stuck line, which the check also restarts
     program = model.compile_bench(workdir, include, name="forced", stuck_attempts=1)
-    run = model.run_bench(program, workdir, fref_mhz=FREF / 1e6)
+    run = model.run_bench(program, workdir, allow_timeout=True, fref_mhz=FREF / 1e6)
     return run, {"forced_harmonic_band": -1}
+
+
+def lock_figures(run, event, names):
+    """Held and logic lock times after an event, or None with the reason when the model did not
+    lock; the rows of those figures then have no value and fail."""
+    try:
+        if event not in run.events:
+            raise model.NotLocked(f"the model stopped at its stop time before {event}")
+        start = run.event(event)
+        return {names[0]: model.held_lock_time(run, start) * 1e9,
+                names[1]: model.lock_time(run, start) * 1e9}
+    except model.NotLocked as error:
+        print(f"model: {names[0]} not measured: {error}", file=sys.stderr)
+        return None
 
 
 def main():
@@ -49,28 +64,39 @@ def main():
         parameters = fit.measure(header, netlist, vdd, workdir)
         include = fit.include_text(parameters)
         figures = {}
+        unlocked = 0
 
         if fref:
             # lock at the ends of the range, with nothing forced
             program = model.compile_bench(workdir, include, name="plain")
-            run = model.run_bench(program, workdir, fref_mhz=float(fref) / 1e6)
-            figures["plain_lock_ns"] = model.held_lock_time(run, run.event("reset_release")) * 1e9
-            figures["plain_logic_lock_ns"] = model.lock_time(run, run.event("reset_release")) * 1e9
-            figures["plain_restarts"] = model.restarts(run)
-            figures["plain_band"] = (run.status >> 3) & 3
+            run = model.run_bench(program, workdir, allow_timeout=True,
+                                  fref_mhz=float(fref) / 1e6)
+            lock = lock_figures(run, "reset_release", ("plain_lock_ns", "plain_logic_lock_ns"))
+            if lock is None:
+                unlocked += 1
+            else:
+                figures.update(lock)
+                figures["plain_restarts"] = model.restarts(run)
+                figures["plain_band"] = (run.status >> 3) & 3
         else:
             run, forcing = forced_restart_run(parameters, include, workdir)
-            figures["lock_ns"] = model.held_lock_time(run, run.event("reset_release")) * 1e9
-            figures["logic_lock_ns"] = model.lock_time(run, run.event("reset_release")) * 1e9
-            figures["restarts"] = model.restarts(run)
-            figures["lock_band"] = (run.status >> 3) & 3
+            lock = lock_figures(run, "reset_release", ("lock_ns", "logic_lock_ns"))
+            if lock is None:
+                unlocked += 1
+            else:
+                figures.update(lock)
+                figures["restarts"] = model.restarts(run)
+                figures["lock_band"] = (run.status >> 3) & 3
             figures.update(forcing)
 
             program = model.compile_bench(workdir, include, name="plain")
-            run = model.run_bench(program, workdir, fref_mhz=FREF / 1e6, reentry=1,
-                                  stop_ns=10000)
-            figures["reentry_ns"] = model.held_lock_time(run, run.event("reentry")) * 1e9
-            figures["logic_reentry_ns"] = model.lock_time(run, run.event("reentry")) * 1e9
+            run = model.run_bench(program, workdir, allow_timeout=True, fref_mhz=FREF / 1e6,
+                                  reentry=1, stop_ns=10000)
+            lock = lock_figures(run, "reentry", ("reentry_ns", "logic_reentry_ns"))
+            if lock is None:
+                unlocked += 1
+            else:
+                figures.update(lock)
 
             # bandwidth from the per-cycle gain at every lock point inside the window
             rows = fit.bandwidths(parameters, BANDWIDTH_FREFS)
@@ -87,13 +113,18 @@ def main():
             # the model's own decay after the period step, as a check on the gain; the error
             # settles back to its value before the step, which a slow loop does not reach in
             # 60 cycles, so that value is given rather than taken from the tail
-            steps = fit.model_steps(parameters, workdir, FREF)
-            start = steps["period_index"]
-            settled = float(np.mean(steps["errors"][start - 10:start]))
-            rate = edges.decay_rate(steps["times"][start:start + 60],
-                                    steps["errors"][start:start + 60], final=settled)
-            figures["bandwidth_step_mhz"] = rate / (2 * np.pi) / 1e6
-            figures["step_band"] = steps["band"]
+            try:
+                steps = fit.model_steps(parameters, workdir, FREF)
+            except model.NotLocked as error:
+                print(f"model: bandwidth_step_mhz not measured: {error}", file=sys.stderr)
+                unlocked += 1
+            else:
+                start = steps["period_index"]
+                settled = float(np.mean(steps["errors"][start - 10:start]))
+                rate = edges.decay_rate(steps["times"][start:start + 60],
+                                        steps["errors"][start:start + 60], final=settled)
+                figures["bandwidth_step_mhz"] = rate / (2 * np.pi) / 1e6
+                figures["step_band"] = steps["band"]
 
         line = parameters["delayline"]
         pump = parameters["pump"]
@@ -124,6 +155,8 @@ def main():
     except (fit.FitError, model.ModelError, edges.MeasurementError) as error:
         sys.exit(f"model: {error}")
 
+    # runs that ended without the lock their figures need; the model itself ran to its end
+    figures["unlocked_runs"] = unlocked
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = usage.ru_utime + usage.ru_stime
     for name, value in figures.items():

@@ -101,3 +101,51 @@ def test_held_lock_refuses_a_lock_that_is_lost_or_never_settles():
     run = synthetic_run(np.concatenate([np.zeros(40), [80e-12] * 3]), locked_at=50e-9)
     with pytest.raises(model.ModelError, match="only 0 cycles"):
         model.held_lock_time(run, 0.0)
+
+
+TIMED_OUT = OUTPUT.replace("locked 700.000000 1\n", "").replace("run 1980.000000 1\n", "") \
+    .replace("status 41\nend 2100.000000\n", "timeout 4001.000000\n")
+
+
+def test_a_run_that_reached_its_stop_time_is_marked_and_never_locked():
+    run = model.parse(TIMED_OUT)
+
+    assert run.timed_out and not run.finished
+    with pytest.raises(model.NotLocked, match="never locked before its stop time at 4001 ns"):
+        model.lock_time(run, run.event("reset_release"))
+    assert not model.parse(OUTPUT).timed_out
+
+
+def _model_bench():
+    import importlib.util
+    from pathlib import Path
+
+    path = Path(__file__).resolve().parents[1] / "benches" / "model.py"
+    spec = importlib.util.spec_from_file_location("model_bench", path)
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+def test_lock_figures_give_none_without_lock_and_times_with_it(capsys):
+    bench = _model_bench()
+
+    assert bench.lock_figures(model.parse(TIMED_OUT), "reset_release", ("a_ns", "b_ns")) is None
+    assert "a_ns not measured: the model never locked" in capsys.readouterr().err
+    # a run that stopped before the event it is timed from has no lock either
+    assert bench.lock_figures(model.parse(TIMED_OUT), "reentry", ("a_ns", "b_ns")) is None
+    assert "before reentry" in capsys.readouterr().err
+
+
+def test_lock_figures_time_a_held_lock():
+    bench = _model_bench()
+    lines = ["period_ns 5.000000", "reset_release 20.000000", "locked 100.000000 1"]
+    for k in range(40):
+        lines += [f"tap0 {200 + 5 * k:.6f}", f"tap8 {205 + 5 * k + 0.010:.6f}"]
+    lines += ["status 0", "end 500.000000"]
+    figures = bench.lock_figures(model.parse("\n".join(lines)), "reset_release",
+                                 ("a_ns", "b_ns"))
+
+    # the flag rose at 100 ns and the 10 ps error is held from the first tap pair at 205 ns
+    assert figures["b_ns"] == pytest.approx(80.0)
+    assert figures["a_ns"] == pytest.approx(185.0, abs=1e-6)

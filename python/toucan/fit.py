@@ -960,10 +960,13 @@ def model_steps(parameters=None, workdir=None, fref=200e6):
         workdir = tempfile.mkdtemp(prefix="toucan_model_")
     include = include_text(parameters) if parameters else None
     program = model.compile_bench(workdir, include, name="steps")
-    run = model.run_bench(program, workdir, fref_mhz=fref / 1e6, steps=1, stop_ns=20000)
+    run = model.run_bench(program, workdir, allow_timeout=True, fref_mhz=fref / 1e6, steps=1,
+                          stop_ns=20000)
     locked = run.rises("run")
     if not locked:
-        raise model.ModelError("the model never raised run before the steps")
+        raise model.NotLocked("the model never raised run before the steps")
+    if run.timed_out:
+        raise model.NotLocked("the model stopped at its stop time before the steps ended")
     times, errors = edges.phase_errors(run.tap0, run.tap8)
     after = times > locked[0]
     times, errors = times[after], errors[after]

@@ -12,6 +12,10 @@ class ModelError(Exception):
     pass
 
 
+class NotLocked(ModelError):
+    """The model ran to its end without the lock a figure needs: a result, not a broken run."""
+
+
 def source_files(root=ROOT):
     """The logic's files in the order of rtl/files.f, then every model file."""
     listing = Path(root) / "rtl" / "files.f"
@@ -61,6 +65,7 @@ class Run:
     status: int = -1
     random_resolutions: int = 0
     finished: bool = False
+    timed_out: bool = False
 
     def event(self, name):
         if name not in self.events:
@@ -103,6 +108,8 @@ def parse(text):
             elif key in ("reset_release", "start_band", "standby", "reentry", "phase_step",
                          "period_step", "timeout"):
                 run.events[key] = float(words[1]) * 1e-9
+                if key == "timeout":
+                    run.timed_out = True
         except (IndexError, ValueError):
             raise ModelError(f"line {number} of the model output is garbled: {line!r}") from None
     if run.period <= 0:
@@ -111,13 +118,17 @@ def parse(text):
     return run
 
 
-def run_bench(program, workdir, **plusargs):
+def run_bench(program, workdir, allow_timeout=False, **plusargs):
+    """Run the compiled bench; with allow_timeout, a run that reached its stop time while
+    waiting for lock is returned (marked timed_out) for the lock figures to judge."""
     command = ["vvp", "-n", str(program)] + [f"+{key}={value}" for key, value in plusargs.items()]
     result = subprocess.run(command, cwd=workdir, capture_output=True, text=True)
     if result.returncode != 0:
         raise ModelError(f"vvp exited with {result.returncode}:\n{result.stderr[-2000:]}")
     run = parse(result.stdout)
-    if "timeout" in run.events or not run.finished:
+    if run.timed_out and allow_timeout:
+        return run
+    if run.timed_out or not run.finished:
         raise ModelError("the model run timed out before the bench finished")
     return run
 
@@ -126,7 +137,8 @@ def lock_time(run, start):
     """Time from start to the first rise of locked after it."""
     rises = run.rises("locked", after=start)
     if not rises:
-        raise ModelError("the model never locked")
+        raise NotLocked("the model never locked" + (
+            f" before its stop time at {run.events['timeout'] * 1e9:.0f} ns" if run.timed_out else ""))
     return rises[0] - start
 
 
@@ -153,11 +165,11 @@ def held_lock_time(run, start, limit=LOCKED_ERROR_LIMIT):
     changes = [(time, value) for time, value in run.changes.get("locked", []) if time > start]
     last_rise = [time for time, value in changes if value == 1][-1]
     if changes[-1][1] != 1:
-        raise ModelError("the model dropped lock before the end of the run")
+        raise NotLocked("the model dropped lock before the end of the run")
     times, errors = edges.phase_errors(run.tap0, run.tap8)
     after = times > start
     times, errors = times[after], errors[after]
     held = edges.held_cycles(errors, limit)
     if held < 10:
-        raise ModelError(f"the phase error is held within {limit * 1e12:.0f} ps for only {held} cycles")
+        raise NotLocked(f"the phase error is held within {limit * 1e12:.0f} ps for only {held} cycles")
     return max(flag, last_rise, times[-held]) - start
