@@ -7,7 +7,7 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 LOOP_DIR := build/signoff/toucan.sim.loop/spec/loop/tt
 
-.PHONY: all loop loop-logic plots test pytest signoff dev-loop tuning crossings records clean
+.PHONY: all loop loop-logic plots test pytest signoff dev-loop tuning crossings records tap-spacing clean
 
 all: loop tuning plots
 
@@ -73,6 +73,12 @@ loop-logic: $(VENV)/stamp
 	  xargs -P 3 -n 1 sh -c 'signoff sim benches/records.toml looplogic --corner $$0 \
 	    --out build/records/looplogic_$$0 > build/records/looplogic_$$0.log 2>&1; true'
 	grep -h '^looplogic\|^row' build/records/looplogic_*.log
+
+# tap spacing, band ends, line gain and bandwidth, schematic against the configuration's own
+# netlists at tt, slow and fast, written to doc/tap_spacing.rst; outside CI
+TAP_SPACING_JOBS ?= 3
+tap-spacing: $(VENV)/stamp
+	$(PY) doc/tap_spacing.py --jobs $(TAP_SPACING_JOBS)
 
 dev-loop: $(VENV)/stamp
 	mkdir -p build/dev

@@ -92,6 +92,6 @@ echo "search: control $&control_high V, tap0 to tap8 off by $&error s after $&st
 * the post script measures cycles 14 to 25, around the timed edge
 alter vcontrol dc = $&control_high
 tran 2p 131n 0 2p
-write taps.raw v(tap0) v(tap4) v(tap8) v(trigger)
+write taps.raw v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(trigger)
 .endc
 .end

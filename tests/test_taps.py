@@ -18,6 +18,25 @@ def test_known_alternation(tmp_path, cases):
     assert figures["alternation_ps"] == pytest.approx(12.0, abs=0.1)
 
 
+def test_known_tap_offsets(tmp_path, cases):
+    figures = taps.main(run_folder(tmp_path, cases, "taps_known"))
+    expected = {1: 3.0, 2: -2.0, 3: 7.0, 4: 6.0, 5: -5.0, 6: 0.0, 7: 1.0, 8: 0.0}
+    for k, offset in expected.items():
+        assert figures[f"tap{k}_offset_ps"] == pytest.approx(offset, abs=0.2)
+    assert figures["tap_offset_worst_ps"] == pytest.approx(7.0, abs=0.2)
+
+
+def test_worst_offset_keeps_its_sign_when_early(tmp_path, cases):
+    figures = taps.main(run_folder(tmp_path, cases, "taps_early"))
+    assert figures["tap5_offset_ps"] == pytest.approx(-9.0, abs=0.2)
+    assert figures["tap_offset_worst_ps"] == pytest.approx(-9.0, abs=0.2)
+
+
+def test_odd_tap_with_the_wrong_edge_refused(tmp_path, cases):
+    with pytest.raises(MeasurementError, match="tap 3 edge"):
+        taps.main(run_folder(tmp_path, cases, "taps_swapped"))
+
+
 @pytest.mark.parametrize("name", ["taps_rising", "taps_falling"])
 def test_largest_difference_in_either_order(tmp_path, cases, name):
     figures = taps.main(run_folder(tmp_path, cases, name))
