@@ -121,7 +121,7 @@ def parse(text):
 def run_bench(program, workdir, allow_timeout=False, **plusargs):
     """Run the compiled bench; with allow_timeout, a run that reached its stop time while
     waiting for lock is returned (marked timed_out) for the lock figures to judge."""
-    command = ["vvp", "-n", str(program)] + [f"+{key}={value}" for key, value in plusargs.items()]
+    command = ["vvp", "-n", str(Path(program).resolve())] + [f"+{key}={value}" for key, value in plusargs.items()]
     result = subprocess.run(command, cwd=workdir, capture_output=True, text=True)
     if result.returncode != 0:
         raise ModelError(f"vvp exited with {result.returncode}:\n{result.stderr[-2000:]}")

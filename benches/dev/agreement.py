@@ -1,0 +1,93 @@
+#!/usr/bin/env python3
+import argparse
+import importlib.util
+import json
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from toucan import edges, fit, loop, waveform
+
+ROOT = Path(__file__).resolve().parents[2]
+
+
+def loop_bench():
+    spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def supply(run):
+    match = re.search(r"^\.param\s+vdd\s*=\s*(\S+)", (run / "header.spice").read_text(), re.MULTILINE)
+    if not match:
+        sys.exit(f"agreement: no vdd in {run / 'header.spice'}")
+    return float(match.group(1))
+
+
+def transistor_run(run, vdd):
+    """Tap 0 times, phase errors, control, schedule and stop time of a kept loop bench run."""
+    bench = loop_bench()
+    deck = (run / "loop.sp").read_text()
+    if "driven by the bench" not in deck.splitlines()[0]:
+        sys.exit(f"agreement: {run / 'loop.sp'} is not a run from preset with the band given")
+    schedule = loop.Schedule(period=bench.PERIOD, release=bench.REPLAY_RELEASE,
+                             phase_step_at=bench.REPLAY_PHASE_STEP_AT,
+                             period_step_at=bench.REPLAY_PHASE_STEP_AT + 60 * bench.PERIOD)
+    stop = schedule.period_step_at + 60 * bench.PERIOD * 1.01
+    traces = waveform.read_raw(run / "loop.raw", ["v(tap0)", "v(tap8)", "v(control)"])
+    t = traces["v(tap0)"][0]
+    times, errors = edges.phase_errors(
+        edges.crossings(t, traces["v(tap0)"][1], vdd / 2, "rise"),
+        edges.crossings(t, traces["v(tap8)"][1], vdd / 2, "rise"))
+    control = np.interp(times, t, traces["v(control)"][1])
+    return times, errors, control, schedule, stop
+
+
+def parameters_of(run, source, workdir, vdd):
+    if source == "include":
+        return fit.parameters_from_include((run / "model" / "fit.svh").read_text())
+    # the run's own header and netlist, measured again by the fit of this tree
+    return fit.measure(run / "header.spice", run / "cells.spice", vdd, workdir)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("run", type=Path, help="folder of a loop bench run (loop.raw, loop.sp, "
+                        "model/fit.svh, header.spice, cells.spice)")
+    parser.add_argument("--fit", choices=("include", "measure"), default="include",
+                        help="take the run's own fit.svh, or measure the blocks again")
+    parser.add_argument("--out", type=Path, required=True)
+    args = parser.parse_args()
+    args.out.mkdir(parents=True, exist_ok=True)
+
+    vdd = supply(args.run)
+    times, errors, control, schedule, stop = transistor_run(args.run, vdd)
+    parameters = parameters_of(args.run, args.fit, args.out, vdd)
+    (args.out / "parameters.json").write_text(json.dumps(parameters, indent=1))
+    steps = fit.model_steps(parameters, args.out)
+    agreement = loop.model_agreement(times, errors, schedule, stop, steps)
+
+    phase_edge, period_edge = loop.step_edges(schedule, stop)
+    cycles = 59
+    responses = {
+        "transistor_phase": loop.step_response(times, errors, phase_edge, cycles),
+        "model_phase": loop.step_response(steps["times"], steps["errors"],
+                                          steps["times"][steps["phase_index"]], cycles),
+        "transistor_period": loop.step_response(times, errors, period_edge, cycles),
+        "model_period": loop.step_response(steps["times"], steps["errors"],
+                                           steps["times"][steps["period_index"]], cycles),
+    }
+    first = int(np.searchsorted(times, phase_edge - 0.25 * schedule.period))
+    responses["transistor_control"] = control[first - 10:first + 2 * cycles]
+    np.savez(args.out / "responses.npz", **responses)
+
+    print(f"model_band = {steps['band']}")
+    for name, value in agreement.items():
+        print(f"{name} = {value:.2f}")
+
+
+if __name__ == "__main__":
+    main()
