@@ -13,7 +13,9 @@ module delayline_model #(
   parameter real gate_delay_ns = 0.1,
   parameter real buffer_delay_ns = 0.12,
   parameter real sample_clock_skew_ns = 0.0,
-  parameter real minimum_overdrive = 0.02
+  parameter real minimum_overdrive = 0.02,
+  parameter real prompt_share = 1.0,
+  parameter real lag_ns = 10.0
 ) (
   input  real  vdd,
   input  real  vss,
@@ -49,8 +51,27 @@ module delayline_model #(
     return fixed + scale / (overdrive ** alpha);
   endfunction
 
+  // the pmos starvers follow control through their bias node, so part of the delay's response
+  // to control lags it by lag_ns
+  real lagged = 0.0;
+  real lagged_input = 0.0;
+  real lagged_at_ns = 0.0;
+
+  function automatic real lagged_control();
+    lagged = lagged_input + (lagged - lagged_input) * $exp(-($realtime - lagged_at_ns) / lag_ns);
+    lagged_at_ns = $realtime;
+    return lagged;
+  endfunction
+
+  always @(control) begin
+    void'(lagged_control());
+    lagged_input = control;
+  end
+
   function automatic real stage_delay_ns();
-    return line_delay_ns(control, {band2, band1}) / 8.0;
+    real seen;
+    seen = prompt_share * control + (1.0 - prompt_share) * lagged_control();
+    return line_delay_ns(seen, {band2, band1}) / 8.0;
   endfunction
 
   // input gate, latched while the reference is low

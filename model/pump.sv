@@ -10,7 +10,11 @@ module pump_model #(
   parameter real preset_time_constant_ns = 3.0,
   parameter real bias_valid = 0.3,
   parameter real initial_control = 0.0,
-  parameter real refresh_ns = 1.0
+  parameter real refresh_ns = 1.0,
+  parameter real turn_on_boost = 0.0,
+  parameter real turn_on_ns = 0.1,
+  parameter real slow_capacitance = 0.0,
+  parameter real lag_ns = 10.0
 ) (
   input  real  vdd,
   input  real  vss,
@@ -32,25 +36,45 @@ module pump_model #(
   logic presetting = 1'b0;
   logic biased = 1'b0;
   real target = 0.0;
+  real up_on_ns = 0.0;
+  real down_on_ns = 0.0;
+  real lagged = 0.0;
 
-  initial control = initial_control;
+  initial begin
+    control = initial_control;
+    lagged = initial_control;
+  end
+
+  // each side delivers extra charge just after it turns on, decaying with turn_on_ns
+  function automatic real charge_time(input real from_ns, input real to_ns, input real on_ns);
+    return (to_ns - from_ns) + turn_on_boost * turn_on_ns
+           * ($exp(-(from_ns - on_ns) / turn_on_ns) - $exp(-(to_ns - on_ns) / turn_on_ns));
+  endfunction
 
   // the current is the overdrive over R, so control moves exponentially about vrep:
   // d(control - vrep)/dt = (up_gain*up - down_gain*down) (control - vrep) / (R C)
   task automatic advance();
-    real dt_s, rate, overdrive;
+    real dt_s, exponent, overdrive, stored, difference;
     dt_s = ($realtime - last_ns) * 1.0e-9;
     if (dt_s > 0.0) begin
-      if (presetting)
+      if (presetting) begin
         control = target + (control - target) * $exp(-dt_s / (preset_time_constant_ns * 1.0e-9));
-      else if (biased) begin
-        rate = ((pumping_up ? up_gain : 0.0) - (pumping_down ? down_gain : 0.0))
-               / (resistance * capacitance);
+        lagged = target + (lagged - target) * $exp(-dt_s / (preset_time_constant_ns * 1.0e-9));
+      end else if (biased) begin
+        exponent = ((pumping_up ? up_gain * charge_time(last_ns, $realtime, up_on_ns) : 0.0)
+                    - (pumping_down ? down_gain * charge_time(last_ns, $realtime, down_on_ns) : 0.0))
+                   * 1.0e-9 / (resistance * capacitance);
         overdrive = control - replica_v;
         if (overdrive > 0.0)
-          control = replica_v + overdrive * $exp(rate * dt_s);
+          control = replica_v + overdrive * $exp(exponent);
         control = control + offset_current * dt_s / capacitance;
       end
+      // charge held by the line's lagging bias moves back onto control as that bias follows
+      stored = capacitance * control + slow_capacitance * lagged;
+      difference = (control - lagged)
+                   * $exp(-dt_s * (1.0 + slow_capacitance / capacitance) / (lag_ns * 1.0e-9));
+      control = (stored + slow_capacitance * difference) / (capacitance + slow_capacitance);
+      lagged = control - difference;
       if (control > vdd)
         control = vdd;
       if (control < vss)
@@ -59,6 +83,10 @@ module pump_model #(
     last_ns = $realtime;
     presetting = (preset === 1'b1);
     biased = bias_n > bias_valid;
+    if (!pumping_up && (up === 1'b1) && (up_b !== 1'b1) && (hold !== 1'b1))
+      up_on_ns = $realtime;
+    if (!pumping_down && (down === 1'b1) && (down_b !== 1'b1) && (hold !== 1'b1))
+      down_on_ns = $realtime;
     pumping_up = (up === 1'b1) && (up_b !== 1'b1) && (hold !== 1'b1);
     pumping_down = (down === 1'b1) && (down_b !== 1'b1) && (hold !== 1'b1);
     target = preset_level;
@@ -66,6 +94,14 @@ module pump_model #(
 
   always @(up or up_b or down or down_b or hold or preset or preset_level or bias_n)
     advance();
+
+  // control keeps moving between pump pulses while the lagging charge settles
+  initial
+    if (slow_capacitance > 0.0)
+      forever begin
+        #(refresh_ns);
+        advance();
+      end
 
   always @(posedge preset)
     while (preset === 1'b1) begin

@@ -47,6 +47,8 @@ def transistor_run(run, vdd):
 
 
 def parameters_of(run, source, workdir, vdd):
+    if source.endswith(".json"):
+        return json.loads(Path(source).read_text())
     if source == "include":
         return fit.parameters_from_include((run / "model" / "fit.svh").read_text())
     # the run's own header and netlist, measured again by the fit of this tree
@@ -57,15 +59,29 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("run", type=Path, help="folder of a loop bench run (loop.raw, loop.sp, "
                         "model/fit.svh, header.spice, cells.spice)")
-    parser.add_argument("--fit", choices=("include", "measure"), default="include",
-                        help="take the run's own fit.svh, or measure the blocks again")
+    parser.add_argument("--fit", default="include",
+                        help="include: the run's own fit.svh; measure: measure the blocks again "
+                        "with this tree's fit; or a parameters.json that an earlier run wrote")
     parser.add_argument("--out", type=Path, required=True)
+    parser.add_argument("--scale", action="append", default=[], metavar="BLOCK.NAME=FACTOR",
+                        help="multiply one fitted parameter, to see what a change would do")
+    parser.add_argument("--set", action="append", default=[], metavar="BLOCK.NAME=VALUE",
+                        help="set one model parameter, to see what a change would do")
     args = parser.parse_args()
+    args.run, args.out = args.run.resolve(), args.out.resolve()
     args.out.mkdir(parents=True, exist_ok=True)
 
     vdd = supply(args.run)
     times, errors, control, schedule, stop = transistor_run(args.run, vdd)
     parameters = parameters_of(args.run, args.fit, args.out, vdd)
+    for item in args.scale:
+        name, factor = item.split("=")
+        block, parameter = name.split(".")
+        parameters[block][parameter] *= float(factor)
+    for item in args.set:
+        name, value = item.split("=")
+        block, parameter = name.split(".")
+        parameters.setdefault(block, {})[parameter] = float(value)
     (args.out / "parameters.json").write_text(json.dumps(parameters, indent=1))
     steps = fit.model_steps(parameters, args.out)
     agreement = loop.model_agreement(times, errors, schedule, stop, steps)

@@ -13,7 +13,7 @@ BANDS = (0, 1, 2)
 BAND_BITS = {0: (0, 0), 1: (1, 0), 2: (1, 1)}
 
 # overdrives above the replica at which the line is measured, across the window and a little past
-LINE_OVERDRIVES = (0.24, 0.27, 0.3, 0.38, 0.5, 0.6, 0.72)
+LINE_OVERDRIVES = (0.24, 0.27, 0.3, 0.34, 0.38, 0.42, 0.5, 0.6, 0.72)
 
 # pump currents are fitted inside the window, where the cascodes are saturated
 PUMP_FIT_LOW = 0.25
@@ -637,6 +637,235 @@ def read_sweep(path):
     return data[:, 0], data[:, -1]
 
 
+# line and pump on the running loop's time scale
+
+DYNAMICS_FREQUENCY = 200e6
+# the line runs this many cycles before and after a control step of STEP_VOLTS
+STEP_CYCLES_BEFORE = 24
+STEP_CYCLES_AFTER = 24
+STEP_VOLTS = 3e-3
+STEP_RAMP = 200e-12
+# the pfd and pump run this many cycles at each phase offset, after the bias has settled
+CHARGE_SETTLE = 40e-9
+CHARGE_OFFSETS = (20e-12, -20e-12, 200e-12, -200e-12)
+CHARGE_CYCLES = 6
+
+
+def step_deck(header, netlist, vdd, band, overdrive, workdir):
+    """The line running at DYNAMICS_FREQUENCY while an ideal source steps control down."""
+    text = Path(netlist).read_text()
+    ports = subckt_ports(text, "delayline")
+    connections = {"vdd": "vdd", "vss": "0", "enable": "vdd", "gate": "vdd", "in": "in",
+                   "control": "control", "band1": "band1", "band2": "band2",
+                   "sample_clock": "sample_clock"}
+    connections.update({f"tap{k}": f"tap{k}" for k in range(9)})
+    connections = {port: node for port, node in connections.items() if port in ports}
+    loads = [instance(f"edge{k}", "edgedetect", subckt_ports(text, "edgedetect"),
+                      {"vdd": "vdd", "vss": "0", "in": f"tap{k}", "pulse": f"pulse{k}"})
+             if k in (0, 4, 8) else f"xload{k} vdd 0 tap{k} tapload" for k in range(9)]
+    if "sample_clock" in connections:
+        loads.append("xload_sample vdd 0 sample_clock tapload")
+    period = 1 / DYNAMICS_FREQUENCY
+    step_at = 1e-9 + STEP_CYCLES_BEFORE * period
+    stop = 1e-9 + (STEP_CYCLES_BEFORE + STEP_CYCLES_AFTER) * period
+    band1, band2 = BAND_BITS[band]
+    current = 0.1e-6 * STARVER_W / STARVER_L
+    area = STARVER_W * 0.29
+    return f"""model fit, running line against a control step
+.include {header}
+.include {netlist}
+{TAP_LOAD}
+vdd vdd 0 {vdd}
+irep vdd replica {current:.5e}
+xreplica replica replica 0 0 sky130_fd_pr__nfet_01v8 w={STARVER_W} l={STARVER_L} as={area:.4g} ad={area:.4g} ps={2 * (STARVER_W + 0.29):.4g} pd={2 * (STARVER_W + 0.29):.4g}
+ereplica control_base 0 replica 0 1
+voverdrive control control_base pwl(0 {overdrive:.5f} {step_at:.5e} {overdrive:.5f} {step_at + STEP_RAMP:.5e} {overdrive - STEP_VOLTS:.5f})
+vband1 band1 0 {band1 * vdd}
+vband2 band2 0 {band2 * vdd}
+vin in_source 0 pulse(0 {vdd} 1n {EDGE} {EDGE} {period / 2 - EDGE:.4e} {period:.4e})
+rin in_source in {REFERENCE_OHMS}
+{instance("line", "delayline", ports, connections)}
+{chr(10).join(loads)}
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+tran 10p {stop:.5e} 0 20p
+wrdata {Path(workdir) / "line_step.txt"} v(tap0) v(tap8) i(voverdrive)
+quit
+.endc
+.end
+"""
+
+
+def charge_deck(header, netlist, vdd, control, workdir):
+    """PFD driving the pump into a control held by a source, at phase offsets CHARGE_OFFSETS."""
+    text = Path(netlist).read_text()
+    bias = instance("bias", "bias", subckt_ports(text, "bias"),
+                    {"vdd": "vdd", "vss": "0", "enable": "vdd", "bias_n": "bias_n",
+                     "bias_p": "bias_p"})
+    pump = instance("pump", "pump", subckt_ports(text, "pump"),
+                    {"vdd": "vdd", "vss": "0", "bias_n": "bias_n", "up": "up", "up_b": "up_b",
+                     "down": "down", "down_b": "down_b", "hold": "0", "preset": "0",
+                     "preset_level": "preset_level", "control": "control"})
+    pfd = instance("pfd", "pfd", subckt_ports(text, "pfd"),
+                   {"vdd": "vdd", "vss": "0", "reference": "reference", "feedback": "feedback",
+                    "enable": "pfd_enable", "clear": "0", "up": "up", "up_b": "up_b",
+                    "down": "down", "down_b": "down_b"})
+    period = 1 / DYNAMICS_FREQUENCY
+    reference, feedback = charge_edges(period)
+    return f"""model fit, pump charge against the phase error
+.include {header}
+.include {netlist}
+vdd vdd 0 {vdd}
+vpreset_level preset_level 0 {control:.5f}
+vcontrol control 0 {control:.5f}
+{bias}
+{pump}
+{pfd}
+vpfd_enable pfd_enable_source 0 pwl(0 0 {CHARGE_SETTLE / 2:.4e} 0 {CHARGE_SETTLE / 2 + EDGE:.4e} {vdd})
+rpfd_enable pfd_enable_source pfd_enable {SOURCE_OHMS}
+vreference reference_source 0 pwl({clock_points(reference, period, vdd)})
+rreference reference_source reference {REFERENCE_OHMS}
+vfeedback feedback_source 0 pwl({clock_points(feedback, period, vdd)})
+rfeedback feedback_source feedback {REFERENCE_OHMS}
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+tran 5p {reference[-1] + period:.5e} 0 5p
+wrdata {Path(workdir) / "pump_charge.txt"} i(vcontrol)
+quit
+.endc
+.end
+"""
+
+
+def charge_edges(period):
+    """Rising edges of reference and feedback: aligned through the settling, then each offset."""
+    reference = list(np.arange(1e-9, CHARGE_SETTLE, period))
+    feedback = list(reference)
+    for offset in CHARGE_OFFSETS:
+        for _ in range(CHARGE_CYCLES):
+            reference.append(reference[-1] + period)
+            feedback.append(reference[-1] + offset)
+    return np.array(reference), np.array(feedback)
+
+
+def clock_points(rises, period, vdd):
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise, 0.0), (rise + EDGE, vdd), (rise + period / 2, vdd),
+                   (rise + period / 2 + EDGE, 0.0)]
+    return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+
+
+def cumulative(time, values):
+    return np.concatenate(([0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(time))))
+
+
+def line_step(time, tap0, tap8, current, vdd, step_at, period, step):
+    """Prompt share, lag, settled slope and the fast and slow capacitance of the running line.
+
+    The line's delay (tap 0 to the tap 8 edge it launches) is taken for every edge. The prompt
+    share is the change of the first edge launched after the step over the settled change, the
+    lag the time constant of the rest, and the slope the settled change over the step. The
+    charge the source takes in the period about the step is the fast capacitance, and what it
+    takes after that, against the mean charge of a period before the step, the slow one.
+    """
+    launches = edges_at(time, tap0, vdd)
+    arrivals = edges_at(time, tap8, vdd)
+    delays = []
+    for launch in launches:
+        later = arrivals[arrivals > launch + 0.25 * period]
+        delays.append(later[0] - launch if later.size else np.nan)
+    delays = np.array(delays)
+    before = delays[(launches < step_at - period) & np.isfinite(delays)][-8:]
+    after = np.flatnonzero((launches > step_at + STEP_RAMP) & np.isfinite(delays))
+    if before.size < 4 or after.size < 12:
+        raise FitError(f"line step: {before.size} edges before and {after.size} after the step")
+    settled = float(np.mean(delays[after[-4:]]))
+    change = settled - float(np.mean(before))
+    if not change > 0:
+        raise FitError("line step: the delay does not grow as control falls")
+    prompt = (delays[after[0]] - float(np.mean(before))) / change
+    deficit = settled - delays[after[:-4]]
+    usable = np.flatnonzero(deficit > 0.05 * change)
+    usable = usable[usable == np.arange(usable.size)]
+    if usable.size >= 2:
+        slope = np.polyfit(launches[after[usable]], np.log(deficit[usable]), 1)[0]
+        if not slope < 0:
+            raise FitError("line step: the delay moves away from its settled value")
+        lag = -1.0 / slope
+    else:
+        lag = 0.1 * period
+    total = cumulative(time, current)
+    charge = lambda start, stop: np.interp(stop, time, total) - np.interp(start, time, total)
+    first = step_at - period / 2
+    baseline = charge(first - 8 * period, first) / 8
+    # a leakage that changes with control moves the charge of a settled period, so the slow part
+    # is taken against the periods at the end
+    end = first + np.floor((time[-1] - first) / period) * period
+    settled_charge = charge(end - 6 * period, end) / 6
+    fast = charge(first, first + period) - baseline
+    slow = charge(first + period, end - 6 * period) - settled_charge * round((end - first) / period - 7)
+    # a source stepping control down takes charge out of it, which ngspice shows as positive
+    if not fast > 0:
+        raise FitError("line step: control gave up no charge as it stepped down")
+    return {"prompt_share": float(np.clip(prompt, 0.0, 1.0)), "lag_ns": float(lag) * 1e9,
+            "slope": float(change / step), "fast_capacitance": float(fast / step),
+            "slow_capacitance": float(max(slow / step, 0.0))}
+
+
+def edges_at(time, wave, vdd):
+    rising = np.flatnonzero((wave[:-1] < vdd / 2) & (wave[1:] >= vdd / 2))
+    t0, t1 = time[rising], time[rising + 1]
+    v0, v1 = wave[rising], wave[rising + 1]
+    return t0 + (vdd / 2 - v0) * (t1 - t0) / (v1 - v0)
+
+
+def pump_charge(time, current, reference, period, dc_current, overlap):
+    """Turn-on boost and its time constant from the charge per cycle at each CHARGE_OFFSETS.
+
+    Each side is modelled as the DC current times 1 + boost exp(-t / tau) after it turns on.
+    Both pulses end together, so the extra charge of an offset e is the current times
+    e + B tau (1 - exp(-e / tau)), with B = boost exp(-overlap / tau): the slope at small
+    offsets gives B and the mean slope at the large ones gives tau.
+    """
+    total = cumulative(time, current)
+    charge = lambda start, stop: np.interp(stop, time, total) - np.interp(start, time, total)
+    settled = int(np.searchsorted(reference, CHARGE_SETTLE))
+    per_offset = {}
+    for index, offset in enumerate(CHARGE_OFFSETS):
+        first = settled + index * CHARGE_CYCLES
+        cycles = [charge(reference[k] - period / 2, reference[k] + period / 2)
+                  for k in range(first + 2, first + CHARGE_CYCLES)]
+        if len(cycles) < 2 or reference[first + CHARGE_CYCLES - 1] + period / 2 > time[-1]:
+            raise FitError("pump charge: the run ends before its last offset")
+        # ngspice gives the holding source's current out of control as positive, which is the
+        # charge the pump puts in
+        per_offset[offset] = float(np.mean(cycles))
+    small, large = sorted({abs(o) for o in CHARGE_OFFSETS})
+    slope_small = (per_offset[small] - per_offset[-small]) / (2 * small)
+    slope_large = (per_offset[large] - per_offset[-large]) / (2 * large)
+    if not (slope_small > 0 and slope_large > 0 and dc_current > 0):
+        raise FitError("pump charge: the charge does not rise with the phase error")
+    extra = slope_small / dc_current - 1
+    if extra <= 0 or slope_large >= slope_small:
+        return {"turn_on_boost": 0.0, "turn_on_ns": 0.1, "charge_gain": slope_small / dc_current}
+    # mean of exp(-t / tau) over the large offset, against its value at zero
+    ratio = (slope_large / dc_current - 1) / extra
+    low, high = 1e-13, 1e-8
+    for _ in range(200):
+        tau = math.sqrt(low * high)
+        if tau / large * (1 - math.exp(-large / tau)) > ratio:
+            high = tau
+        else:
+            low = tau
+    return {"turn_on_boost": extra * math.exp(overlap / tau), "turn_on_ns": tau * 1e9,
+            "charge_gain": slope_small / dc_current}
+
+
 # fits
 
 def fit_line(points):
@@ -837,7 +1066,59 @@ def measure(header, netlist, vdd, workdir):
     parameters["fit"]["measured_cells"] = float(len(measured))
     for block in CELL_BLOCKS:
         parameters["fit"][f"{block}_measured"] = float(block in measured)
+    dynamics(parameters, header, netlist, vdd, workdir)
     return parameters
+
+
+def dynamics_point(parameters):
+    """Band and overdrive at which the line and pump dynamics are measured: the lowest band's
+    lock point at DYNAMICS_FREQUENCY inside the window, or band 1 at the window's middle."""
+    line = effective(parameters, "delayline")
+    window = effective(parameters, "window")
+    for band in BANDS:
+        overdrive = lock_overdrive(line, band, 1e9 / DYNAMICS_FREQUENCY)
+        if inside_window(window, overdrive):
+            return band, overdrive
+    return 1, CAPACITANCE_OVERDRIVE
+
+
+def dynamics(parameters, header, netlist, vdd, workdir):
+    """Measure the running line's lag and capacitance and the pump's charge per phase error,
+    and put them into parameters."""
+    workdir = Path(workdir)
+    band, overdrive = dynamics_point(parameters)
+    period = 1 / DYNAMICS_FREQUENCY
+    step_path = workdir / "fit_step.sp"
+    step_path.write_text(step_deck(header, netlist, vdd, band, overdrive, workdir))
+    run_ngspice(step_path, workdir)
+    waves = read_waves(workdir / "line_step.txt", ["time", "v(tap0)", "v(tap8)", "i(voverdrive)"])
+    step = line_step(waves["time"], waves["v(tap0)"], waves["v(tap8)"], waves["i(voverdrive)"],
+                     vdd, 1e-9 + STEP_CYCLES_BEFORE * period, period, STEP_VOLTS)
+
+    replica = parameters["delayline"]["replica_v"]
+    pump = parameters["pump"]
+    control = replica + overdrive
+    charge_path = workdir / "fit_charge.sp"
+    charge_path.write_text(charge_deck(header, netlist, vdd, control, workdir))
+    run_ngspice(charge_path, workdir)
+    waves = read_waves(workdir / "pump_charge.txt", ["time", "i(vcontrol)"])
+    dc_current = 0.5 * (pump["up_gain"] + pump["down_gain"]) * (control - pump["replica_v"]) \
+        / pump["resistance"]
+    reference, _ = charge_edges(period)
+    boost = pump_charge(waves["time"], waves["i(vcontrol)"], reference, period, dc_current,
+                        parameters["pfd"]["reset_delay_ns"] * 1e-9)
+
+    fit = parameters["fit"]
+    pump["capacitance"] = fit["pump_capacitance"] + step["fast_capacitance"]
+    pump["slow_capacitance"] = step["slow_capacitance"]
+    pump["lag_ns"] = step["lag_ns"]
+    pump["turn_on_boost"] = boost["turn_on_boost"]
+    pump["turn_on_ns"] = boost["turn_on_ns"]
+    parameters["delayline"]["prompt_share"] = step["prompt_share"]
+    parameters["delayline"]["lag_ns"] = step["lag_ns"]
+    fit.update({"dynamics_band": float(band), "dynamics_overdrive": overdrive,
+                "running_slope": step["slope"], "charge_gain": boost["charge_gain"],
+                "line_fast_capacitance": step["fast_capacitance"]})
 
 
 # model defaults and the loop at its lock points
