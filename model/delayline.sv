@@ -88,14 +88,23 @@ module delayline_model #(
   // stages, each inverting; node k holds the polarity of tap k
   logic [8:0] node = 9'b010101010;
 
+  // a starved ramp integrates its current, so each stage takes half its delay from control as
+  // the edge enters and half from control halfway through
+  logic [8:0] halfway = 9'b010101010;
+
   always @(gated)
     if (enable === 1'b1)
-      node[0] <= #(gate_delay_ns + stage_delay_ns()) gated;
+      halfway[0] <= #(gate_delay_ns + stage_delay_ns() / 2.0) gated;
 
   for (genvar k = 1; k <= 8; k++) begin : stage
     always @(node[k - 1])
       if (enable === 1'b1)
-        node[k] <= #(stage_delay_ns()) ~node[k - 1];
+        halfway[k] <= #(stage_delay_ns() / 2.0) ~node[k - 1];
+  end
+
+  for (genvar k = 0; k <= 8; k++) begin : second_half
+    always @(halfway[k])
+      node[k] <= #(stage_delay_ns() / 2.0) halfway[k];
   end
 
   // identical tap buffers

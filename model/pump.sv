@@ -11,6 +11,7 @@ module pump_model #(
   parameter real bias_valid = 0.3,
   parameter real initial_control = 0.0,
   parameter real refresh_ns = 1.0,
+  parameter real pulse_refresh_ns = 0.05,
   parameter real turn_on_boost = 0.0,
   parameter real turn_on_ns = 0.1,
   parameter real slow_capacitance = 0.0,
@@ -102,6 +103,13 @@ module pump_model #(
         #(refresh_ns);
         advance();
       end
+
+  // control moves during a pulse for the stages it passes
+  always @(posedge pumping_up or posedge pumping_down)
+    while (pumping_up || pumping_down) begin
+      #(pulse_refresh_ns);
+      advance();
+    end
 
   always @(posedge preset)
     while (preset === 1'b1) begin
