@@ -137,6 +137,11 @@ def main():
             "pump_up_down_ratio": pump["up_gain"] / pump["down_gain"],
             "loop_capacitance_pf": pump["capacitance"] * 1e12,
             "reset_overlap_ps": parameters["pfd"]["reset_delay_ns"] * 1e3,
+            "slow_capacitance_pf": pump["slow_capacitance"] * 1e12,
+            "pump_charge_gain": parameters["fit"]["charge_gain"],
+            "line_prompt_share": line["prompt_share"],
+            "line_lag_ns": line["lag_ns"],
+            "line_running_slope_ns_per_v": parameters["fit"]["running_slope"] * 1e9,
         })
         for block in fit.CELL_BLOCKS:
             figures[f"{block}_measured"] = parameters["fit"][f"{block}_measured"]

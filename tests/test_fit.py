@@ -162,6 +162,17 @@ def test_loop_gain_known_answer():
     assert overdrive == pytest.approx(0.4, abs=1e-9)
     assert gain == pytest.approx(25e-6 * 20e-9 / 4e-12, rel=1e-9)
 
+    # a boost of e after a 0.2 ns overlap of 0.2 ns time constant doubles the charge, and 4 pF
+    # of lagging charge halves the voltage
+    parameters["pump"].update({"turn_on_boost": math.e, "turn_on_ns": 0.2,
+                               "slow_capacitance": 4e-12})
+    parameters["pfd"] = {"reset_delay_ns": 0.2}
+    gain, _ = fit.loop_gain(parameters, 0, 200e6)
+
+    assert gain == pytest.approx(25e-6 * 20e-9 / 4e-12, rel=1e-9)
+    parameters["pump"]["slow_capacitance"] = 0.0
+    assert fit.loop_gain(parameters, 0, 200e6)[0] == pytest.approx(2 * 25e-6 * 20e-9 / 4e-12)
+
 
 def test_bandwidths_skip_bands_that_lock_off_the_window():
     rows = fit.bandwidths(None, [200e6])
@@ -303,3 +314,131 @@ def test_aperture_widens_over_an_unsettled_sample():
 def test_aperture_refuses_a_sweep_that_misses_the_decision():
     with pytest.raises(fit.FitError, match="does not run"):
         fit.aperture(*sampler_sweep(decision=200e-12), 1.8)
+
+
+# line and pump dynamics
+
+PERIOD = 5e-9
+STEP_AT = 1e-9 + fit.STEP_CYCLES_BEFORE * PERIOD
+
+
+def square(time, rises, width, vdd=1.8):
+    """Pulses whose rising edges cross half the supply exactly at rises."""
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise - 10e-12, 0.0), (rise + 10e-12, vdd), (rise + width, vdd),
+                   (rise + width + 20e-12, 0.0)]
+    return np.interp(time, *zip(*points))
+
+
+def impulses(time, charges):
+    """A current whose integral steps by each charge at its time."""
+    current = np.zeros_like(time)
+    step = time[1] - time[0]
+    for at, charge in charges:
+        current[int(round(at / step))] += charge / step
+    return current
+
+
+def line_step_case(prompt=0.7, lag=12e-9, change=60e-12, fast=1.8e-12, slow=0.4e-12,
+                   leak=-1e-17):
+    time = np.arange(0, 1e-9 + 48 * PERIOD, 1e-12)
+    launches = 1.7e-9 + PERIOD * np.arange(48)
+    first = launches[launches > STEP_AT][0]
+    delays = []
+    for launch in launches:
+        if launch < STEP_AT:
+            delays.append(5e-9)
+        else:
+            delays.append(5e-9 + change * (1 - (1 - prompt) * math.exp(-(launch - first) / lag)))
+    arrivals = launches + np.array(delays)
+    # the slow charge follows the lag, period by period
+    charges = [(STEP_AT, fast * fit.STEP_VOLTS)]
+    for k in range(1, fit.STEP_CYCLES_AFTER - 1):
+        share = math.exp(-(k - 1) * PERIOD / lag) - math.exp(-k * PERIOD / lag)
+        charges.append((STEP_AT + k * PERIOD, slow * fit.STEP_VOLTS * share))
+    charges += [(1.2e-9 + k * PERIOD, leak) for k in range(48)]
+    return (time, square(time, launches, PERIOD / 2), square(time, arrivals, PERIOD / 2),
+            impulses(time, charges))
+
+
+def test_line_step_known_answer():
+    time, tap0, tap8, current = line_step_case()
+
+    result = fit.line_step(time, tap0, tap8, current, 1.8, STEP_AT, PERIOD, fit.STEP_VOLTS)
+
+    assert result["prompt_share"] == pytest.approx(0.7, abs=0.01)
+    assert result["lag_ns"] == pytest.approx(12, rel=0.03)
+    assert result["slope"] == pytest.approx(60e-12 / fit.STEP_VOLTS, rel=0.01)
+    assert result["fast_capacitance"] == pytest.approx(1.8e-12, rel=0.05)
+    assert result["slow_capacitance"] == pytest.approx(0.4e-12, rel=0.1)
+
+
+def test_line_step_tells_prompt_and_lagging_parts_apart():
+    time, tap0, tap8, current = line_step_case(prompt=0.4, lag=6e-9, fast=1.0e-12, slow=1.2e-12)
+
+    result = fit.line_step(time, tap0, tap8, current, 1.8, STEP_AT, PERIOD, fit.STEP_VOLTS)
+
+    assert result["prompt_share"] == pytest.approx(0.4, abs=0.01)
+    assert result["lag_ns"] == pytest.approx(6, rel=0.05)
+    assert result["fast_capacitance"] < result["slow_capacitance"]
+
+
+def test_line_step_refuses_a_delay_falling_as_control_falls():
+    time, tap0, tap8, current = line_step_case(change=-60e-12)
+
+    with pytest.raises(fit.FitError, match="does not grow"):
+        fit.line_step(time, tap0, tap8, current, 1.8, STEP_AT, PERIOD, fit.STEP_VOLTS)
+
+
+def test_line_step_refuses_a_short_run():
+    time, tap0, tap8, current = line_step_case()
+    short = time < STEP_AT + 3 * PERIOD
+
+    with pytest.raises(fit.FitError, match="edges"):
+        fit.line_step(time[short], tap0[short], tap8[short], current[short], 1.8, STEP_AT,
+                      PERIOD, fit.STEP_VOLTS)
+
+
+def pump_charge_case(current=20e-6, boost=2.0, tau=0.11e-9, overlap=0.18e-9, offset=-0.1e-15):
+    reference, _ = fit.charge_edges(PERIOD)
+    time = np.arange(0, reference[-1] + PERIOD, 1e-12)
+    settled = int(np.searchsorted(reference, fit.CHARGE_SETTLE))
+    extra = boost * math.exp(-overlap / tau)
+    charges = []
+    for k, edge in enumerate(reference):
+        index = k - settled
+        error = 0.0 if index < 0 else fit.CHARGE_OFFSETS[index // fit.CHARGE_CYCLES]
+        size = abs(error) + extra * tau * (1 - math.exp(-abs(error) / tau))
+        charges.append((edge + 0.3e-9, math.copysign(current * size, error) + offset))
+    return time, impulses(time, charges), reference
+
+
+def test_pump_charge_known_boost_and_time_constant():
+    time, current, reference = pump_charge_case()
+
+    result = fit.pump_charge(time, current, reference, PERIOD, 20e-6, 0.18e-9)
+
+    assert result["turn_on_ns"] == pytest.approx(0.11, rel=0.02)
+    assert result["turn_on_boost"] == pytest.approx(2.0, rel=0.03)
+    assert result["charge_gain"] == pytest.approx(1 + 2.0 * math.exp(-0.18 / 0.11) * 0.11 / 0.02
+                                                  * (1 - math.exp(-0.02 / 0.11)), rel=0.01)
+
+
+def test_pump_charge_without_boost_is_the_dc_current():
+    time, current, reference = pump_charge_case(boost=0.0)
+
+    result = fit.pump_charge(time, current, reference, PERIOD, 20e-6, 0.18e-9)
+
+    assert result["turn_on_boost"] == 0.0
+    assert result["charge_gain"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_pump_charge_refuses_a_reversed_pump_and_a_short_run():
+    time, current, reference = pump_charge_case()
+
+    with pytest.raises(fit.FitError, match="does not rise"):
+        fit.pump_charge(time, -current, reference, PERIOD, 20e-6, 0.18e-9)
+    short = time < reference[-3]
+    with pytest.raises(fit.FitError, match="ends before"):
+        fit.pump_charge(time[short], current[short], reference, PERIOD, 20e-6, 0.18e-9)

@@ -829,8 +829,8 @@ def pump_charge(time, current, reference, period, dc_current, overlap):
 
     Each side is modelled as the DC current times 1 + boost exp(-t / tau) after it turns on.
     Both pulses end together, so the extra charge of an offset e is the current times
-    e + B tau (1 - exp(-e / tau)), with B = boost exp(-overlap / tau): the slope at small
-    offsets gives B and the mean slope at the large ones gives tau.
+    e + B tau (1 - exp(-e / tau)), with B = boost exp(-overlap / tau). The ratio of the mean
+    slopes over the small and the large offsets gives tau, and the small one then gives B.
     """
     total = cumulative(time, current)
     charge = lambda start, stop: np.interp(stop, time, total) - np.interp(start, time, total)
@@ -850,19 +850,24 @@ def pump_charge(time, current, reference, period, dc_current, overlap):
     slope_large = (per_offset[large] - per_offset[-large]) / (2 * large)
     if not (slope_small > 0 and slope_large > 0 and dc_current > 0):
         raise FitError("pump charge: the charge does not rise with the phase error")
-    extra = slope_small / dc_current - 1
-    if extra <= 0 or slope_large >= slope_small:
+    extra_small = slope_small / dc_current - 1
+    extra_large = slope_large / dc_current - 1
+    if extra_small <= 0 or extra_large >= extra_small:
         return {"turn_on_boost": 0.0, "turn_on_ns": 0.1, "charge_gain": slope_small / dc_current}
-    # mean of exp(-t / tau) over the large offset, against its value at zero
-    ratio = (slope_large / dc_current - 1) / extra
+
+    # mean of exp(-t / tau) over an offset, relative to its value at zero
+    def mean(offset, tau):
+        return tau / offset * (1 - math.exp(-offset / tau))
+
     low, high = 1e-13, 1e-8
     for _ in range(200):
         tau = math.sqrt(low * high)
-        if tau / large * (1 - math.exp(-large / tau)) > ratio:
+        if mean(large, tau) / mean(small, tau) > extra_large / extra_small:
             high = tau
         else:
             low = tau
-    return {"turn_on_boost": extra * math.exp(overlap / tau), "turn_on_ns": tau * 1e9,
+    boost = extra_small / mean(small, tau)
+    return {"turn_on_boost": boost * math.exp(overlap / tau), "turn_on_ns": tau * 1e9,
             "charge_gain": slope_small / dc_current}
 
 
@@ -1158,9 +1163,15 @@ def inside_window(window, overdrive, margin=0.0):
 
 
 def loop_gain(parameters, band, fref):
-    """Per-cycle gain g = Icp Kdl / C at the band's lock point, with the overdrive; None off the window."""
+    """Per-cycle gain g = Icp Kdl / C at the band's lock point, with the overdrive; None off the window.
+
+    Icp is the pump's charge per second of small phase error, its DC current raised by the
+    turn-on boost left after the pfd's reset overlap, and C the settled capacitance, with the
+    part that follows the line's lagging bias.
+    """
     line = effective(parameters, "delayline")
     pump = effective(parameters, "pump")
+    pfd = effective(parameters, "pfd")
     window = effective(parameters, "window")
     overdrive = lock_overdrive(line, band, 1e9 / fref)
     if not inside_window(window, overdrive):
@@ -1168,9 +1179,10 @@ def loop_gain(parameters, band, fref):
     control = line["replica_v"] + overdrive
     current = 0.5 * (pump["up_gain"] + pump["down_gain"]) * (control - pump["replica_v"]) \
         / pump["resistance"]
+    current *= 1 + pump["turn_on_boost"] * math.exp(-pfd["reset_delay_ns"] / pump["turn_on_ns"])
     slope = line["alpha"] * line[f"band{band}_scale_ns"] * 1e-9 \
         / (overdrive - line["threshold_overdrive"]) ** (line["alpha"] + 1)
-    return current * slope / pump["capacitance"], overdrive
+    return current * slope / (pump["capacitance"] + pump["slow_capacitance"]), overdrive
 
 
 def bandwidths(parameters, frefs):
