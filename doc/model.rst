@@ -31,20 +31,27 @@ Blocks
      - delay_ns
    * - delayline
      - gate latched while the input is low; stage 0 after the gate delay, then eight inverting
-       stages of D/8 each, where D = fixed_b + scale_b / (control − vrep − vt)^α for band b; one
-       buffer delay to every tap and to sample_clock; edges stop while enable is low
-     - **replica_v, threshold_overdrive (vt), alpha, band0..2 fixed_ns and scale_ns**,
-       gate_delay_ns, buffer_delay_ns, sample_clock_skew_ns
+       stages of D/8 each, where D = fixed_b + scale_b / (v − vrep − vt)^α for band b; each
+       stage takes half its delay from v as the edge enters and half from v halfway through;
+       v = s·control + (1 − s)·lagged, where lagged follows control with lag_ns (the PMOS
+       starver bias); one buffer delay to every tap and to sample_clock; edges stop while
+       enable is low
+     - **replica_v, threshold_overdrive (vt), alpha, band0..2 fixed_ns and scale_ns,
+       prompt_share (s), lag_ns**, gate_delay_ns, buffer_delay_ns, sample_clock_skew_ns
    * - pfd
      - enable flop clocked by the reference, reset while enable is low; up and down flops
        reset-dominant, held by clear, reset reset_delay_ns after both are high
      - **reset_delay_ns, clock_to_output_ns**
    * - pump
-     - d(control − vrep)/dt = (up_gain·up − down_gain·down)(control − vrep)/(R·C), solved exactly
-       between events, plus offset_current/C; hold steers both sides away; preset pulls control to
-       preset_level with a time constant; no current until bias_n is valid
-     - **replica_v, resistance, capacitance, up_gain, down_gain**, offset_current,
-       preset_time_constant_ns
+     - d(control − vrep)/dt = (up_gain·up·b_up − down_gain·down·b_down)(control − vrep)/(R·C),
+       solved exactly between events, plus offset_current/C, where each side's
+       b = 1 + turn_on_boost·exp(−t/turn_on_ns) after it turns on; a slow capacitance
+       C_s on a node that follows control with lag_ns gives back its charge as that node
+       settles; control is updated every 50 ps during a pulse and every 1 ns between pulses;
+       hold steers both sides away; preset pulls control to preset_level with a time constant;
+       no current until bias_n is valid
+     - **replica_v, resistance, capacitance, up_gain, down_gain, turn_on_boost, turn_on_ns,
+       slow_capacitance, lag_ns**, offset_current, preset_time_constant_ns
    * - window
      - below rises when control falls under vrep + low_overdrive and falls once control is
        back above it by the hysteresis; above rises over vrep + high_overdrive and falls below it
@@ -94,13 +101,27 @@ Fitting
   swept by a voltage source from 0.3 to 1.5 V. A straight line through the current from vrep +
   0.25 V to vrep + 0.7 V gives each side's slope and zero. R is the inverse of the mean slope, the
   pump's replica_v the mean zero, and up_gain and down_gain the slopes over their mean.
-* Loop capacitance. The capacitance on control is the imaginary part of the current of a 1 V AC
-  source at 1 MHz, on the line at rest at vrep + 0.45 V in band 1 and on the pump with hold high.
-  C is the sum. A measurement on the running line (a small current charging control, with the
-  kickback drift of a second run taken off) gave 1.4 pF at tt and 2.5 pF at fast against 1.7 pF
-  at rest, and depends on how the drift is removed, so it is not used.
+* Loop capacitance. The pump's own capacitance on control is the imaginary part of the current
+  of a 1 V AC source at 1 MHz with hold high. The line's capacitance at rest in band 1 at vrep +
+  0.45 V is measured the same way and printed, but the line's share of C comes from the running
+  line below, since the starver gates hold less charge at rest than with edges passing.
 * PFD. Two 200 MHz edges 0.3 ns apart after the enable flop has armed give the reset overlap (the
   width of the later output) and the clock-to-output delay.
+
+* Running line. The line runs at 200 MHz in the lowest band whose 200 MHz lock point lies inside
+  the window, with control held at that point by an ideal source, and control steps 3 mV down
+  in 200 ps after 24 cycles. The first edge launched after the step changes by the prompt share
+  of the settled change, and the rest follows with lag_ns, taken from a straight line through
+  the logarithm of the remaining change. The charge the source takes in the period about the
+  step, over the step, is the line's fast capacitance, and what it takes after that is the slow
+  one. C is the pump's own capacitance plus the fast one, and the slow one is slow_capacitance.
+  The settled change over the step is printed as the running slope.
+* Pump charge. The PFD drives the pump into the same control held by a source, and the two
+  PFD inputs run at 200 MHz with offsets of ±20 and ±200 ps for six cycles each. The mean
+  charge per cycle at each offset gives the mean slope over the small and the large offsets.
+  With each side's current raised by turn_on_boost·exp(−t/turn_on_ns) after it turns on and
+  both pulses ending together, the ratio of the two slopes gives turn_on_ns and the small one
+  the boost. The small-offset slope over the DC current is printed as the charge gain.
 
 * Window, divider and reference-loss detector, each when its cell is in the netlist. With bias
   from the bias block and a pump presetting its own control as the load of preset_level (the
@@ -151,8 +172,9 @@ near 100 ps at the slow corner, so the flag alone (``logic_lock_ns``) can be ear
 * ``reentry_ns``: lock at 200 MHz, standby, and lock again from the write that leaves standby.
 * ``bandwidth_min_mhz`` and ``bandwidth_max_mhz``: the per-cycle gain g = Icp·Kdl/C at every lock
   point at 160, 200 and 240 MHz that lies inside the window (pulled in by half the hysteresis), in
-  every band, with f = g·fref/2π. Icp and Kdl are the fitted current and the slope of the fitted
-  delay at that point. A band kept through standby can be any of these, so all count.
+  every band, with f = g·fref/2π. Icp is the fitted current at that point raised by the turn-on
+  boost left after the reset overlap, Kdl the slope of the fitted delay there, and C the fast and
+  slow capacitance together. A band kept through standby can be any of these, so all count.
 * ``bandwidth_step_mhz``: the model's own decay after a 1% period step at 200 MHz, as a check,
   fitted over 60 cycles toward the error before the step (a slow loop has not settled within
   them, so the tail of the run would bias the fit).
@@ -167,9 +189,8 @@ Results
 -------
 
 Every figure is from the model fitted to the schematic blocks at that corner, each made by
-``signoff sim -j 1 signoff/toucan.toml model --corner CORNER``. The window, divider and
-reference-loss detector were not cells of this configuration, so their parameters were nominal in
-these runs.
+``signoff sim signoff/toucan.toml model --corner CORNER --out build/model_CORNER`` on this tree,
+with the window, divider, reference-loss detector and tap samplers measured as cells.
 
 .. list-table:: Model bench (model, fitted to the schematic)
    :header-rows: 1
@@ -182,52 +203,60 @@ these runs.
    * - lock from reset at 200 MHz with one restart (ns)
      - at most 2000
      - 1088
-     - 1158
-     - 1088
+     - 1098
+     - 1588
    * - restarts in that run
      - at least 1
      - 1
      - 1
      - 1
    * - how the restart was forced
-     -
+     - 
      - harmonic in band 2
      - harmonic in band 1
      - stuck line
    * - lock from reset at 160 and 240 MHz (ns)
      - at most 2000
-     - 858, 595
-     - 858, 604
-     - 1208, 574
+     - 859, 587
+     - 859, 574
+     - 1209, 574
    * - lock after standby re-entry (ns)
      - at most 2000
      - 600
-     - 671
+     - 610
      - 600
    * - lowest bandwidth, every band locking in the window (MHz)
      - at least 2
-     - 0.84, not met
-     - 0.88, not met
-     - 2.92
+     - 1.03, not met
+     - 1.24, not met
+     - 3.88
    * - highest bandwidth (MHz)
      - at most 8
-     - 3.75
-     - 2.55
-     - 5.20
+     - 4.68
+     - 3.54
+     - 6.93
    * - lowest bandwidth, bands a search from reset picks (MHz)
-     -
-     - 2.73
-     - 0.88
-     - 4.57
+     - 
+     - 3.42
+     - 1.24
+     - 6.10
    * - model's period-step decay at 200 MHz (MHz)
-     -
-     - 3.60
-     - 1.75
-     - 5.61
+     - 
+     - 4.92
+     - 2.79
+     - 7.49
+   * - transistor loop's period-step decay, CI loop bench (MHz)
+     - 
+     - 5.02
+     - 2.82
+     - 6.74 (band 2)
 
 The lowest bandwidth falls at lock points near the top of the window (240 MHz in band 1 at tt,
 in band 0 at slow), where the line's delay flattens with control. There Kdl is small, and the
-pump current, which follows the overdrive, does not make up for it.
+pump current, which follows the overdrive, does not make up for it. The model's own decay after
+the period step now lies within 3% of the transistor loop's at tt and slow, against about
+three quarters of it before the line and pump dynamics were fitted. At fast the model settles in
+band 1 and the transistor run was made in band 2.
 
 .. list-table:: Fitted parameters
    :header-rows: 1
@@ -241,21 +270,33 @@ pump current, which follows the overdrive, does not make up for it.
      - 0.470
      - 0.573
    * - line vt above the replica (V), alpha
-     - −0.558, 8.73
-     - −0.610, 9.31
-     - −0.668, 10.08
+     - −0.623, 9.41
+     - −0.675, 9.98
+     - −0.725, 10.7
    * - worst relative error of the line fit
-     - 1.5%
+     - 1.2%
      - 1.1%
-     - 1.7%
+     - 1.4%
    * - pump R (kOhm), up over down
      - 15.7, 0.996
      - 18.9, 0.997
      - 13.3, 0.996
-   * - loop capacitance (pF)
-     - 4.22
-     - 4.46
-     - 3.96
+   * - capacitance on control, fast and slow (pF)
+     - 4.35, 0.33
+     - 4.60, 0.18
+     - 4.09, 0.24
+   * - line's prompt share, lag (ns)
+     - 0.69, 13.6
+     - 0.71, 13.4
+     - 0.71, 9.1
+   * - pump charge per ps of small error over DC current
+     - 1.35
+     - 1.45
+     - 1.40
+   * - running line's slope at the 200 MHz lock point (ns/V)
+     - 23.7
+     - 12.3
+     - 23.4
    * - PFD reset overlap (ps)
      - 184
      - 244
@@ -276,7 +317,8 @@ with one restart, 859 and 595 ns at 160 and 240 MHz, re-entry 600 ns), and the b
 than 0.2%. Each of those runs took about 150 s of CPU.
 
 The fault ``tests/faults/pump_loop_capacitor_slip.patch`` (the loop capacitor drawn at 3.5 by
-3.5 um) was run in a copy at tt: the fit found 1.77 pF on control and bandwidth_max_mhz rose to
+3.5 um) was run in a copy at tt, before the line and pump dynamics were fitted: the fit found
+1.77 pF on control and bandwidth_max_mhz rose to
 8.94 MHz, over its limit.
 
 .. image:: plots/model_lock.png
@@ -290,11 +332,15 @@ injection, and its offset current stays at zero. The bias and the duty loop are 
 window, tap samplers, divider and reference-loss detector are nominal in a configuration that does
 not list their cells.
 
-The model's loop gain has not yet been compared with the transistor loop on the same steps. The
-gain from the fitted blocks at 200 MHz in band 1 at tt (2.16 MHz) is about two thirds of the
-3.40 MHz that the transistor loop bench gave in that band before the logic was in the loop, and
-the same ratio holds at slow (band 0) and fast (band 2). Two checks were run once at tt with
-small decks outside the bench, and neither explains it: the pump's charge for up pulses of 0.3
-and 1.3 ns at 1.0 V of control gives 29.9 uA against 29.3 uA in DC, and the line's delay with a
-running 200 MHz clock at 0.46 V of overdrive in band 1 is 5.02 ns against 4.98 ns for an
-isolated edge. The loop bench's comparison of the two step responses is the test of it.
+The transistor loop's response to the steps showed three effects that the model first lacked,
+and each was then measured in the fit's own block decks. The PMOS starvers follow control through
+their bias node, which carries the gates of nine large starvers and its decoupling capacitor, so
+about a third of the line's response to control comes some 13 ns late. That bias node also pulls
+charge back onto control as it settles. The pump and PFD together deliver 1.35 (tt) to 1.45
+(slow) times the DC current for each picosecond of a small phase error, and about 1.1 times for
+500 ps, because each side gives extra charge for some 0.1 ns after it turns on. The line running
+at 200 MHz has a slope against control 6% above that of the fitted isolated-edge curve at the
+same point at tt (23.7 against 22.3 ns/V), which the fitted form cannot follow without losing its fit elsewhere, so the
+model's gain is still that much low. The phase error of the transistor loop also moves by about
+±4 ps from one cycle to the next (±8 ps at fast), which the model does not reproduce, and at slow
+the transistors' first cycle after the phase step is twice the next one, which is not explained.
