@@ -20,8 +20,8 @@ Figure
    ========  ============  ==========  =============
    tt        phase step    30.9%       20.8%
    tt        period step   22.7%       22.0%
-   slow      phase step    49.4%       SLOW_PHASE
-   slow      period step   27.3%       SLOW_PERIOD
+   slow      phase step    49.4%       53.5%
+   slow      period step   27.3%       17.9%
    fast      phase step    36.1%       21.6%
    fast      period step   19.0%       20.1%
    ========  ============  ==========  =============
@@ -34,4 +34,5 @@ Reading
    line's slope being 6% above the fitted curve's at the lock point. At slow the transistors'
    first cycle after the phase step is 43 ps and the next ones about 20 ps, while the model gives
    20 ps from the first cycle, and that difference alone is over half the row's limit. Its cause
-   has not been found.
+   has not been found. The worst corner of the row is therefore slightly worse than before
+   (53.5% against 49.4% at slow) while tt and fast improved.
