@@ -338,7 +338,7 @@ their bias node, which carries the gates of nine large starvers and its decoupli
 about a third of the line's response to control comes some 13 ns late. That bias node also pulls
 charge back onto control as it settles. The pump and PFD together deliver 1.35 (tt) to 1.45
 (slow) times the DC current for each picosecond of a small phase error, and about 1.1 times for
-500 ps, because each side gives extra charge for some 0.1 ns after it turns on. The line running
+500 ps (one deck outside the bench at tt, offsets of ±20 to ±500 ps), because each side gives extra charge for some 0.1 ns after it turns on. The line running
 at 200 MHz has a slope against control 6% above that of the fitted isolated-edge curve at the
 same point at tt (23.7 against 22.3 ns/V), which the fitted form cannot follow without losing its fit elsewhere, so the
 model's gain is still that much low. The phase error of the transistor loop also moves by about
