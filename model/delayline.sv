@@ -13,7 +13,9 @@ module delayline_model #(
   parameter real gate_delay_ns = 0.1,
   parameter real buffer_delay_ns = 0.12,
   parameter real sample_clock_skew_ns = 0.0,
-  parameter real minimum_overdrive = 0.02
+  parameter real minimum_overdrive = 0.02,
+  parameter real prompt_share = 1.0,
+  parameter real lag_ns = 10.0
 ) (
   input  real  vdd,
   input  real  vss,
@@ -49,8 +51,27 @@ module delayline_model #(
     return fixed + scale / (overdrive ** alpha);
   endfunction
 
+  // the pmos starvers follow control through their bias node, so part of the delay's response
+  // to control lags it by lag_ns
+  real lagged = 0.0;
+  real lagged_input = 0.0;
+  real lagged_at_ns = 0.0;
+
+  function automatic real lagged_control();
+    lagged = lagged_input + (lagged - lagged_input) * $exp(-($realtime - lagged_at_ns) / lag_ns);
+    lagged_at_ns = $realtime;
+    return lagged;
+  endfunction
+
+  always @(control) begin
+    void'(lagged_control());
+    lagged_input = control;
+  end
+
   function automatic real stage_delay_ns();
-    return line_delay_ns(control, {band2, band1}) / 8.0;
+    real seen;
+    seen = prompt_share * control + (1.0 - prompt_share) * lagged_control();
+    return line_delay_ns(seen, {band2, band1}) / 8.0;
   endfunction
 
   // input gate, latched while the reference is low
@@ -67,14 +88,23 @@ module delayline_model #(
   // stages, each inverting; node k holds the polarity of tap k
   logic [8:0] node = 9'b010101010;
 
+  // a starved ramp integrates its current, so each stage takes half its delay from control as
+  // the edge enters and half from control halfway through
+  logic [8:0] halfway = 9'b010101010;
+
   always @(gated)
     if (enable === 1'b1)
-      node[0] <= #(gate_delay_ns + stage_delay_ns()) gated;
+      halfway[0] <= #(gate_delay_ns + stage_delay_ns() / 2.0) gated;
 
   for (genvar k = 1; k <= 8; k++) begin : stage
     always @(node[k - 1])
       if (enable === 1'b1)
-        node[k] <= #(stage_delay_ns()) ~node[k - 1];
+        halfway[k] <= #(stage_delay_ns() / 2.0) ~node[k - 1];
+  end
+
+  for (genvar k = 0; k <= 8; k++) begin : second_half
+    always @(halfway[k])
+      node[k] <= #(stage_delay_ns() / 2.0) halfway[k];
   end
 
   // identical tap buffers
