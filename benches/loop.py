@@ -277,11 +277,14 @@ def main():
             edges.crossings(t, traces["v(tap0)"][1], vdd / 2, "rise"),
             edges.crossings(t, traces["v(tap8)"][1], vdd / 2, "rise"))
         parameters = fit.measure(header, netlist, vdd, folder(workdir / "fit"))
-        steps = fit.model_steps(parameters, folder(workdir / "model"))
+        steps = fit.model_steps(parameters, folder(workdir / "model"), band=logic["band"])
         agreement = model_agreement(times, errors, schedule, stop, steps)
     except (fit.FitError, model.ModelError, edges.MeasurementError) as error:
         sys.exit(f"loop: model comparison failed: {error}")
     print(f"model_band = {steps['band']}")
+    if steps["band"] != logic["band"]:
+        print(f"loop: the model settled in band {steps['band']}, the transistors ran in band "
+              f"{logic['band']}", file=sys.stderr)
     for name, value in agreement.items():
         print(f"{name} = {value}")
 

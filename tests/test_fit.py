@@ -442,3 +442,8 @@ def test_pump_charge_refuses_a_reversed_pump_and_a_short_run():
     short = time < reference[-3]
     with pytest.raises(fit.FitError, match="ends before"):
         fit.pump_charge(time[short], current[short], reference, PERIOD, 20e-6, 0.18e-9)
+
+
+def test_model_steps_run_in_the_band_given(tmp_path):
+    assert fit.model_steps(None, str(tmp_path))["band"] == 0
+    assert fit.model_steps(None, str(tmp_path), band=1)["band"] == 1

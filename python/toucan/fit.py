@@ -1223,14 +1223,16 @@ def harmonic_plan(parameters, fref):
     return None
 
 
-def model_steps(parameters=None, workdir=None, fref=200e6):
+def model_steps(parameters=None, workdir=None, fref=200e6, band=None):
     """Run the model through a reference phase step and a period step, and return its phase errors.
 
     The model starts from reset at fref, with the parameters fitted by measure() (a dict by
     block, as it returns) or its nominal parameters when parameters is None. Once locked with
     run high, and 40 reference cycles later, every reference edge is delayed by 0.5 ns, and 60
     cycles after that the reference period grows by 1% for 60 more cycles. workdir holds
-    fit.svh and the compiled bench (a temporary folder when None).
+    fit.svh and the compiled bench (a temporary folder when None). With band, the search starts
+    in that band (band register without override, then a restart), so that the model is compared
+    in the band a transistor run holds.
 
     Returns a dict, every time in seconds:
       period        reference period before the steps
@@ -1253,8 +1255,9 @@ def model_steps(parameters=None, workdir=None, fref=200e6):
         workdir = tempfile.mkdtemp(prefix="toucan_model_")
     include = include_text(parameters) if parameters else None
     program = model.compile_bench(workdir, include, name="steps")
+    start = {} if band is None else {"start_band": int(band)}
     run = model.run_bench(program, workdir, allow_timeout=True, fref_mhz=fref / 1e6, steps=1,
-                          stop_ns=20000)
+                          stop_ns=20000, **start)
     locked = run.rises("run")
     if not locked:
         raise model.NotLocked("the model never raised run before the steps")
