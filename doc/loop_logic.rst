@@ -11,52 +11,46 @@ step at 3.2 us and the 1% period step 60 cycles later follow. The same script th
 to the blocks at the corner and runs it on the same steps.
 
 The deck holds about 1300 transistors and runs 3.8 us, and on this machine with every core busy
-it takes 85 to 95 CPU minutes a corner against a budget of 15
+it took 82 to 122 CPU minutes a corner in the runs below against a budget of 15
 (doc/failures/loop-cpu-time.rst). CI therefore runs the same script with ``--band``: the deck
 starts from preset and the bench drives the logic's outputs itself, in one step at 160 ns, in the
 band the logic chose at that corner (band 0 at tt and slow) or, at fast, in band 2, which held
 lock there in earlier runs. The run with the logic is ``make loop-logic`` (benches/records.toml,
 bench looplogic).
 
-Typical corner, whole run
--------------------------
+Whole runs at every corner
+--------------------------
 
-One whole run at tt, schematic, made with ``signoff sim signoff/toucan.toml loop --corner tt``
-while that entry ran the logic (before the duty integrator's preset was wired to the logic; the
-integrator started from 0.96 V by .ic). signoff's own time-out stopped the judging, and the bench
-finished in the environment signoff had set, so the figures below were read from its log and not
-judged by signoff.
+``make loop-logic`` ran the bench from reset at tt, slow and fast on the schematic line (commit
+b52de0b for the transistor deck: the gated line, the duty integrator's preset driven by the logic,
+rshunt in the deck), three corners side by side. The figures below are read from its logs,
+build/records/looplogic_C.log, and were not judged by ``signoff run``. The model side of these
+runs is not reported: the model sources and the fit changed on disk while the runs were going, so
+each comparison mixed two versions of the model.
 
-==========================  ==============  ==========
-Figure                      Limit           tt
-==========================  ==============  ==========
-held cycles                 at least 100    512
-static phase error          at most 30 ps   5.1 ps
-period alternation          at most 50 ps   20.3 ps
-duty cycle on the spine     48 to 52%       50.29%
-bandwidth, period step      2 to 8 MHz      5.38 MHz
-power                       at most 7 mW    4.33 mW
-band chosen, restarts                       0, 0
-locked, run raised                          691 ns, 1991 ns
-model_error_pct             at most 20%     29.4%
-model_period_error_pct      at most 20%     20.1%
-CPU time                    900 s budget    5237 s
-==========================  ==============  ==========
+==========================  ==============  ==========  ==========  ==========
+Figure                      Limit           tt          slow        fast
+==========================  ==============  ==========  ==========  ==========
+held cycles                 at least 100    512         492         423
+static phase error          at most 30 ps   5.2 ps      7.0 ps      8.4 ps
+period alternation          at most 50 ps   19.7 ps     25.0 ps     18.6 ps
+duty cycle on the spine     48 to 52%       50.29%      50.33%      50.28%
+bandwidth, period step      2 to 8 MHz      5.55 MHz    2.89 MHz    5.00 MHz
+power                       at most 7 mW    4.33 mW     4.06 mW     5.06 mW
+band chosen, restarts                       0, 0        0, 0        1, 0
+logic locked, run raised    at most 2 us    691, 1991   691, 1991   1191, 2491 ns
+CPU time                    900 s budget    6642 s      4898 s      7290 s
+==========================  ==============  ==========  ==========  ==========
 
-Start-up at every corner
-------------------------
-
-The three corners were started again on the final tree (duty preset wired, rshunt in the deck)
-with ``signoff sim signoff/toucan.toml loop --corner C --out build/pre_loop_C`` and stopped before
-the steps to free the machine for CI. The logic's trace in each log shows:
-
-* tt: reset released at 20 ns, preset at 291 ns, track at 371 ns, check at 571 ns and locked in
-  band 0 at 691 ns with no restart.
-* slow: the same sequence, locked in band 0 at 691 ns with no restart, still locked at 1.29 us.
-* fast: locked in band 0 at 691 ns, then back to track at 711 ns on the window's below flag, preset
-  in band 1 at 791 ns, track at 871 ns, check at 1071 ns and locked in band 1 at 1191 ns with
-  no restart.
+The logic's trace in each log shows reset released at 20 ns, preset at 291 ns, track at 371 ns,
+check at 571 ns and locked in band 0 at 691 ns at tt and slow with no restart. At fast the logic
+locked in band 0 at 691 ns, went back to track at 711 ns on the window's below flag, preset band 1
+at 791 ns, and locked there at 1191 ns with no restart.
 
 At fast the check passed while control was still falling out of the bottom of band 0's window,
 because the window flags are not watched during check, so locked was high for one logic clock.
 run never rose in that time, since it waits 64 clocks in locked.
+
+These runs used the delay line as it was before it was drawn. The drawn line has a shorter
+restoring inverter and a larger plain inverter, and every bench of the models configuration now
+simulates its extracted netlist; the runs with the logic have not been repeated on it.
