@@ -136,7 +136,12 @@ foreach band 0 1 2
     set delay1 = $estimate
     set period2 = $estimate
     set delay2 = $estimate
+    * a hundredth of the period, at most 50 ps: coarser steps leave the slow ramps of a band's
+    * long end scattering by more than the settling test allows
     let step = $estimate / 100
+    if step > 50p
+      let step = 50p
+    end
     let stop = 2n + 20 * $estimate
     set step = $&step
     set stop = $&stop
@@ -194,6 +199,9 @@ foreach band 0 1 2
     alterparam period = $estimate
     reset
     let step = $estimate / 100
+    if step > 50p
+      let step = 50p
+    end
     let stop = 2n + 24 * $estimate
     tran $&step $&stop 0 $&step
     let searched = v(in) * 0 + $searched
