@@ -7,7 +7,10 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 LOOP_DIR := build/signoff/toucan.sim.loop/spec/loop/tt
 
-.PHONY: all loop loop-logic plots test pytest signoff dev-loop tuning crossings records clean
+# the klayout module lives in the EDA python, not in the venv
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+
+.PHONY: all layout layout-plot loop loop-logic plots test pytest signoff dev-loop tuning crossings records clean
 
 all: loop tuning plots
 
@@ -27,6 +30,11 @@ loop: $(VENV)/stamp
 plots: $(VENV)/stamp
 	$(PY) -m toucan.plots lock $(LOOP_DIR)/loop.raw doc/plots/lock_transient.png
 	$(PY) -m toucan.plots tuning build/tuning/tuning.csv doc/plots/tuning_tt.png
+
+# the drawn delay line; the GDS is built, never committed
+layout:
+	mkdir -p build/layout
+	$(KLAYOUT_PYTHON) layout/delayline.py build/layout/delayline.gds
 
 tuning: $(VENV)/stamp
 	$(PY) benches/dev/tuning.py build/tuning
