@@ -36,15 +36,19 @@ layout:
 	mkdir -p build/layout
 	$(KLAYOUT_PYTHON) layout/delayline.py build/layout/delayline.gds
 
+# the front section and stages 0 and 1
+layout-plot: layout
+	$(KLAYOUT_PYTHON) layout/plot_delayline.py build/layout/delayline.gds doc/plots/delayline_layout.png 0 83
+
 tuning: $(VENV)/stamp
 	$(PY) benches/dev/tuning.py build/tuning
 
-test: pytest signoff
+test: layout pytest signoff
 
 pytest: $(VENV)/stamp
 	$(PY) -m pytest -q
 
-signoff: $(VENV)/stamp
+signoff: $(VENV)/stamp layout
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config; \

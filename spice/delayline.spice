@@ -82,12 +82,10 @@ xpbias_decouple pbias vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; pbias follows v
 
 * stage 0 gives stage 1 the edge every other stage sees
 xs0 vdd vss pbias control band1 band1_b band2 band2_b gated square0 edge0 tap0 delayline_stage
-cw_tap0 tap0 vss 5f ; estimated wire to the detectors
 xsample_n1 sample_mid square0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; sampler clock, a tap buffer timed like tap 0
 xsample_p1 sample_mid square0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xsample_n2 sample_clock sample_mid vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
 xsample_p2 sample_clock sample_mid vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
-cw_sample_clock sample_clock vss 5f
 
 * tapped stages
 xs1 vdd vss pbias control band1 band1_b band2 band2_b edge0 square1 edge1 tap1 delayline_stage
@@ -98,14 +96,6 @@ xs5 vdd vss pbias control band1 band1_b band2 band2_b edge4 square5 edge5 tap5 d
 xs6 vdd vss pbias control band1 band1_b band2 band2_b edge5 square6 edge6 tap6 delayline_stage
 xs7 vdd vss pbias control band1 band1_b band2 band2_b edge6 square7 edge7 tap7 delayline_stage
 xs8 vdd vss pbias control band1 band1_b band2 band2_b edge7 square8 edge8 tap8 delayline_stage
-cw_tap1 tap1 vss 5f
-cw_tap2 tap2 vss 5f
-cw_tap3 tap3 vss 5f
-cw_tap4 tap4 vss 5f
-cw_tap5 tap5 vss 5f
-cw_tap6 tap6 vss 5f
-cw_tap7 tap7 vss 5f
-cw_tap8 tap8 vss 5f
 
 * dummy stage, a whole slice with its outputs unused, so that stage 8 drives the same load as
 * every stage
