@@ -186,28 +186,29 @@ def riser(cell, net, x, ys):
 
 
 SLICE_WIDTH = 22.5
+RESTORE_L = 0.5
 
 
 def draw_slice():
     cell = layout.create_cell("delayline_stage")
     n = {}
     n["nstarve"] = Mos(cell, "n", 17, 1.2, 4, 0.5, NMOS_EDGE, ("vss", "control", "down"))
-    n["n"] = Mos(cell, "n", 2, 0.15, 1, 9.1, NMOS_EDGE, ("ramp", "in", "down"))
-    n["eq1"] = Mos(cell, "n", 0.5, 0.15, 1, 10.6, NMOS_EDGE, ("ramp", "band1_b", "band1_plate"))
-    n["sw1"] = Mos(cell, "n", 3, 0.15, 1, 11.98, NMOS_EDGE, ("vss", "band1", "band1_plate"))
-    n["sw2"] = Mos(cell, "n", 3, 0.15, 1, 13.36, NMOS_EDGE, ("vss", "band2", "band2_plate"))
-    n["eq2"] = Mos(cell, "n", 0.5, 0.15, 1, 14.74, NMOS_EDGE, ("ramp", "band2_b", "band2_plate"))
-    n["restore"] = Mos(cell, "n", 4, 0.75, 1, 16.12, NMOS_EDGE, ("vss", "ramp", "square"))
-    n["drive"] = Mos(cell, "n", 1, 0.15, 1, 18.1, NMOS_EDGE, ("vss", "square", "edge"))
-    n["tap1"] = Mos(cell, "n", 0.5, 0.15, 1, 19.48, NMOS_EDGE, ("vss", "square", "tap_mid"))
-    n["tap2"] = Mos(cell, "n", 1.5, 0.15, 1, 20.86, NMOS_EDGE, ("vss", "tap_mid", "tap"))
+    n["n"] = Mos(cell, "n", 2, 0.15, 1, 8.6, NMOS_EDGE, ("ramp", "in", "down"))
+    n["eq1"] = Mos(cell, "n", 0.5, 0.15, 1, 9.98, NMOS_EDGE, ("ramp", "band1_b", "band1_plate"))
+    n["sw1"] = Mos(cell, "n", 3, 0.15, 1, 11.36, NMOS_EDGE, ("vss", "band1", "band1_plate"))
+    n["sw2"] = Mos(cell, "n", 3, 0.15, 1, 12.74, NMOS_EDGE, ("vss", "band2", "band2_plate"))
+    n["eq2"] = Mos(cell, "n", 0.5, 0.15, 1, 14.12, NMOS_EDGE, ("ramp", "band2_b", "band2_plate"))
+    n["restore"] = Mos(cell, "n", 4, RESTORE_L, 2, 15.5, NMOS_EDGE, ("vss", "ramp", "square"))
+    n["drive"] = Mos(cell, "n", 1.5, 0.15, 1, 18.02, NMOS_EDGE, ("vss", "square", "edge"))
+    n["tap1"] = Mos(cell, "n", 0.5, 0.15, 1, 19.4, NMOS_EDGE, ("vss", "square", "tap_mid"))
+    n["tap2"] = Mos(cell, "n", 1.5, 0.15, 1, 20.78, NMOS_EDGE, ("vss", "tap_mid", "tap"))
     p = {}
     p["pstarve"] = Mos(cell, "p", 34, 1.5, 4, 0.5, PMOS_EDGE, ("vdd", "pbias", "up"))
-    p["p"] = Mos(cell, "p", 4, 0.15, 1, 9.1, PMOS_EDGE, ("ramp", "in", "up"))
-    p["restore"] = Mos(cell, "p", 8, 0.75, 2, 11.2, PMOS_EDGE, ("vdd", "ramp", "square"))
-    p["drive"] = Mos(cell, "p", 2, 0.15, 1, 15.2, PMOS_EDGE, ("vdd", "square", "edge"))
-    p["tap1"] = Mos(cell, "p", 1, 0.15, 1, 17.6, PMOS_EDGE, ("vdd", "square", "tap_mid"))
-    p["tap2"] = Mos(cell, "p", 3, 0.15, 1, 20.86, PMOS_EDGE, ("vdd", "tap_mid", "tap"))
+    p["p"] = Mos(cell, "p", 4, 0.15, 1, 8.6, PMOS_EDGE, ("ramp", "in", "up"))
+    p["restore"] = Mos(cell, "p", 8, RESTORE_L, 2, 15.5, PMOS_EDGE, ("vdd", "ramp", "square"))
+    p["drive"] = Mos(cell, "p", 3, 0.15, 1, 18.02, PMOS_EDGE, ("vdd", "square", "edge"))
+    p["tap1"] = Mos(cell, "p", 1, 0.15, 1, 19.4, PMOS_EDGE, ("vdd", "square", "tap_mid"))
+    p["tap2"] = Mos(cell, "p", 3, 0.15, 1, 20.78, PMOS_EDGE, ("vdd", "tap_mid", "tap"))
 
     wells(cell, 0, SLICE_WIDTH, NMOS_EDGE, PMOS_EDGE, PMOS_EDGE + 8.5)
 
@@ -236,29 +237,24 @@ def draw_slice():
 
     to_track("control", n["nstarve"].g_x, [n["nstarve"].g_y])
     to_track("pbias", p["pstarve"].g_x, [p["pstarve"].g_y])
-    to_track("ramp", n["n"].a_x[0], [n["n"].a_y, p["p"].a_y])
-    cell_in = n["n"].g_x
-    riser(cell, "in", cell_in, [n["n"].g_y, p["p"].g_y, t["edge"]])
     to_track("band1_b", n["eq1"].g_x, [n["eq1"].g_y])
     to_track("band1", n["sw1"].g_x, [n["sw1"].g_y])
     to_track("band2", n["sw2"].g_x, [n["sw2"].g_y])
     to_track("band2_b", n["eq2"].g_x, [n["eq2"].g_y])
     to_track("ramp", n["eq1"].a_x[0], [n["eq1"].a_y])
     to_track("ramp", n["eq2"].a_x[0], [n["eq2"].a_y])
-    to_track("ramp", n["restore"].g_x, [n["restore"].g_y])
-    to_track("ramp", p["restore"].g_x, [p["restore"].g_y])
-    to_track("square", n["restore"].b_x[0], [n["restore"].b_y])
-    to_track("square", p["restore"].b_x[0], [p["restore"].b_y])
-    to_track("square", n["drive"].g_x, [n["drive"].g_y])
-    to_track("square", p["drive"].g_x, [p["drive"].g_y])
-    to_track("square", n["tap1"].g_x, [n["tap1"].g_y])
-    to_track("square", p["tap1"].g_x, [p["tap1"].g_y])
-    to_track("edge", n["drive"].b_x[0], [n["drive"].b_y])
-    to_track("edge", p["drive"].b_x[0], [p["drive"].b_y])
-    to_track("tap_mid", n["tap1"].b_x[0], [n["tap1"].b_y])
-    to_track("tap_mid", p["tap1"].b_x[0], [p["tap1"].b_y])
-    to_track("tap_mid", n["tap2"].g_x, [n["tap2"].g_y])
-    to_track("tap_mid", p["tap2"].g_x, [p["tap2"].g_y])
+
+    # each pmos sits over its nmos partner, so one riser serves both
+    to_track("ramp", n["n"].a_x[0], [n["n"].a_y, p["p"].a_y])
+    cell_in = n["n"].g_x
+    riser(cell, "in", cell_in, [n["n"].g_y, p["p"].g_y, t["edge"]])
+    to_track("ramp", n["restore"].g_x, [n["restore"].g_y, p["restore"].g_y])
+    to_track("square", n["restore"].b_x[0], [n["restore"].b_y, p["restore"].b_y])
+    to_track("square", n["drive"].g_x, [n["drive"].g_y, p["drive"].g_y])
+    to_track("edge", n["drive"].b_x[0], [n["drive"].b_y, p["drive"].b_y])
+    to_track("square", n["tap1"].g_x, [n["tap1"].g_y, p["tap1"].g_y])
+    to_track("tap_mid", n["tap1"].b_x[0], [n["tap1"].b_y, p["tap1"].b_y])
+    to_track("tap_mid", n["tap2"].g_x, [n["tap2"].g_y, p["tap2"].g_y])
 
     for net in ("control", "band2_b", "band2", "band1_b", "band1", "pbias"):
         track(cell, net, t[net], 0, SLICE_WIDTH)
@@ -279,9 +275,9 @@ def draw_slice():
     box(cell, "met3", 0.05, 18.46, 1.0, 20.59, "vss")
     plate_riser(cell, "vss", 0.25, 19.5, VSS_RAIL[1] - 0.3)
     mim(cell, *capacitors[1], "band1_plate", 0.7)
-    plate_riser(cell, "band1_plate", 11.2, 15.45, n["eq1"].b_y)
+    plate_riser(cell, "band1_plate", n["eq1"].b_x[0], 15.45, n["eq1"].b_y)
     mim(cell, *capacitors[2], "band2_plate", 0.7)
-    plate_riser(cell, "band2_plate", 15.33, 16.5, n["sw2"].b_y)
+    plate_riser(cell, "band2_plate", n["sw2"].b_x[0], 16.5, n["sw2"].b_y)
 
     # top plates joined on the fourth metal and taken down to the ramp track
     for x, y, side in capacitors:
@@ -463,7 +459,7 @@ def draw_front():
     bridge(cell, "gate_b", gate_p1, gate_p2)
     reach("gate_b", gate_p2.b_x[0], [gate_p2.b_y])
     x += pitch
-    inverter(x, 1, 2, "gate_b", "gated")
+    inverter(x, 1.5, 3, "gate_b", "gated")
     x += pitch
 
     # sampler clock buffer on square0

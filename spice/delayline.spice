@@ -10,10 +10,10 @@ xband1_equalize band1_plate band1_b ramp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.1
 xband2 ramp band2_plate sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xband2_switch band2_plate band2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xband2_equalize band2_plate band2_b ramp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xrestore_n square ramp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.75 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; 3 and 6 um2, L held to 0.75 so band 0 stays under 4.17 ns at slow
-xrestore_p square ramp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.75 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xdrive_n edge square vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; third inversion, drives the next switches
-xdrive_p edge square vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xrestore_n square ramp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; 2 and 4 um2, L cut to 0.5 so band 0 of the drawn line stays under 4.17 ns at slow
+xrestore_p square ramp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xdrive_n edge square vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; third inversion, drives the next switches through the drawn wiring
+xdrive_p edge square vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xtap_n1 tap_mid square vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; tap buffer, sharp input, light load
 xtap_p1 tap_mid square vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xtap_n2 tap tap_mid vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; drives about 10 fF outside
@@ -64,8 +64,8 @@ xgate_p1 gate_b in_late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.
 xgate_p2 gate_b latched vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xgate_n1 gate_b in_late gate_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xgate_n2 gate_mid latched vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_n3 gated gate_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; as the plain inverter, gate low parks the line
-xgate_p3 gated gate_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xgate_n3 gated gate_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; as the plain inverter, gate low parks the line
+xgate_p3 gated gate_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
 * band select complements
 xband1_invert_p band1_b band1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
