@@ -375,26 +375,12 @@ def draw_front():
             riser(cell, target, low.b_x[0], [low.b_y, high.b_y])
         return low, high
 
-    # pmos starver bias
-    replica_n = nmos(8.5, 1.2, 4, 0.5, ("vss", "control", "replica_mid"))
-    replica_switch = nmos(4, 0.15, 2, 7.4, ("pbias", "enable", "replica_mid"))
-    replica_p = pmos(27.2, 1.5, 4, 0.5, ("vdd", "pbias", "pbias"))
-    replica_release = pmos(1, 0.15, 1, 9.1, ("vdd", "enable", "pbias"))
-    bridge(cell, "replica_mid", replica_n, replica_switch)
-    reach("control", replica_n.g_x, [replica_n.g_y])
-    reach("pbias", replica_switch.a_x[0], [replica_switch.a_y])
-    reach("enable", replica_switch.g_x, [replica_switch.g_y])
-    reach("pbias", replica_p.g_x, [replica_p.g_y])
-    reach("pbias", replica_p.b_x[0], [replica_p.b_y])
-    reach("enable", replica_release.g_x, [replica_release.g_y])
-    reach("pbias", replica_release.b_x[0], [replica_release.b_y])
-
     # band select complements
-    inverter(10.5, 0.5, 1, "band1", "band1_b")
-    inverter(11.88, 0.5, 1, "band2", "band2_b")
+    inverter(0.5, 0.5, 1, "band1", "band1_b")
+    inverter(1.88, 0.5, 1, "band2", "band2_b")
 
     # input delay chain
-    x = 13.3
+    x = 3.26
     pitch = 1.38
     chain = ["in", "in_b", "in_late", "in_late_b", "in_last"]
     for k in range(4):
@@ -468,7 +454,22 @@ def draw_front():
     low, high = inverter(x, 1.5, 3, "sample_mid", "sample_clock")
     sample_x = low.b_x[0]
     box(cell, "met2", sample_x - 0.13, high.b_y, sample_x + 0.13, HEIGHT, "sample_clock")
-    width = x + 2.0
+    x += pitch
+
+    # pmos starver bias, beside the starvers of stage 0
+    replica_n = nmos(8.5, 1.2, 4, x, ("vss", "control", "replica_mid"))
+    replica_switch = nmos(4, 0.15, 2, x + 6.9, ("pbias", "enable", "replica_mid"))
+    replica_p = pmos(27.2, 1.5, 4, x, ("vdd", "pbias", "pbias"))
+    replica_release = pmos(1, 0.15, 1, x + 8.4, ("vdd", "enable", "pbias"))
+    bridge(cell, "replica_mid", replica_n, replica_switch)
+    reach("control", replica_n.g_x, [replica_n.g_y])
+    reach("pbias", replica_switch.a_x[0], [replica_switch.a_y])
+    reach("enable", replica_switch.g_x, [replica_switch.g_y])
+    reach("pbias", replica_p.g_x, [replica_p.g_y])
+    reach("pbias", replica_p.b_x[0], [replica_p.b_y])
+    reach("enable", replica_release.g_x, [replica_release.g_y])
+    reach("pbias", replica_release.b_x[0], [replica_release.b_y])
+    width = x + 10.3
 
     for device in devices:
         if device.a_net == "vss":
@@ -486,7 +487,7 @@ def draw_front():
         if net not in ("control", "band1", "band2", "band1_b", "band2_b", "pbias", "gated",
                        "square0", "sample_clock"):
             track(cell, net, t[net], low_x - 0.3, high_x + 0.3)
-    return cell, width
+    return cell, width, replica_p.b_x[0]
 
 
 def pin(cell, net, layer, x, y):
@@ -498,7 +499,7 @@ def pin(cell, net, layer, x, y):
 def draw_line():
     top = layout.create_cell("delayline")
     stage, n, p = draw_slice()
-    front, front_width = draw_front()
+    front, front_width, anchor = draw_front()
     top.insert(db.DCellInstArray(front.cell_index(), db.DTrans()))
     for k in range(10):
         place = db.DTrans(db.DVector(front_width + k * SLICE_WIDTH, 0))
@@ -510,18 +511,17 @@ def draw_line():
     track(top, "square0", TRACKS["square"], front_width - 0.5, front_width + square_start + 0.5)
 
     # pbias decoupling over the input gate, its plate on vdd
-    x1, y1, side = 12.0, 1.0, 20.0
+    x1, y1, side = 1.0, 1.0, 20.0
     box(top, "capm", x1, y1, x1 + side, y1 + side)
     box(top, "met3", x1 - 0.14, y1 - 0.14, x1 + side + 0.14, y1 + side + 0.14, "vdd")
     cuts(top, "via3", 0.2, 0.2, x1 + 0.14, y1 + 0.14, x1 + side - 0.14, y1 + side - 0.14)
     box(top, "met4", x1, y1, x1 + side, y1 + side, "pbias")
-    for x in (16.0, 22.0, 28.0):
+    for x in (4.0, 10.0, 16.0):
         box(top, "met3", x - 0.3, y1 + side, x + 0.3, 22.2, "vdd")
         via2(top, x, 21.95)
         box(top, "met2", x - 0.2, 21.75, x + 0.2, 22.15, "vdd")
         via1(top, x, 21.95)
-    anchor = 10.2
-    box(top, "met4", anchor - 0.25, TRACKS["pbias"] - 0.25, x1 + 1.0, TRACKS["pbias"] + 0.25,
+    box(top, "met4", x1 + side - 1.0, TRACKS["pbias"] - 0.25, anchor + 0.25, TRACKS["pbias"] + 0.25,
         "pbias")
     stack(top, "pbias", anchor, TRACKS["pbias"])
 
