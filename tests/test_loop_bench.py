@@ -16,7 +16,7 @@ def load_bench():
 
 def line_starver():
     netlist = (ROOT / "spice" / "delayline.spice").read_text()
-    sizes = set(re.findall(r"^xs\d_nstarve .* w=([\d.]+) l=([\d.]+)", netlist, re.M))
+    sizes = set(re.findall(r"^x(?:s\d_)?nstarve .* w=([\d.]+) l=([\d.]+)", netlist, re.M))
     assert len(sizes) == 1
     return sizes.pop()
 
