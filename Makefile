@@ -7,7 +7,10 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 LOOP_DIR := build/signoff/toucan.sim.loop/spec/loop/tt
 
-.PHONY: all loop loop-logic plots test pytest signoff dev-loop tuning crossings records tap-spacing clean
+# the klayout module lives in the EDA python, not in the venv
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+
+.PHONY: all layout layout-plot loop loop-logic plots test pytest signoff dev-loop tuning crossings records tap-spacing clean
 
 all: loop tuning plots
 
@@ -28,15 +31,24 @@ plots: $(VENV)/stamp
 	$(PY) -m toucan.plots lock $(LOOP_DIR)/loop.raw doc/plots/lock_transient.png
 	$(PY) -m toucan.plots tuning build/tuning/tuning.csv doc/plots/tuning_tt.png
 
+# the drawn delay line; the GDS is built, never committed
+layout:
+	mkdir -p build/layout
+	$(KLAYOUT_PYTHON) layout/delayline.py build/layout/delayline.gds
+
+# the front section and stages 0 and 1
+layout-plot: layout
+	$(KLAYOUT_PYTHON) layout/plot_delayline.py build/layout/delayline.gds doc/plots/delayline_layout.png 0 83
+
 tuning: $(VENV)/stamp
 	$(PY) benches/dev/tuning.py build/tuning
 
-test: pytest signoff
+test: layout pytest signoff
 
 pytest: $(VENV)/stamp
 	$(PY) -m pytest -q
 
-signoff: $(VENV)/stamp
+signoff: $(VENV)/stamp layout
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config; \
