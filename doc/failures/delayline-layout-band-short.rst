@@ -46,8 +46,19 @@ slow    3.908         11.85         5.785         21.19         6.867         26
 fast    2.187         4.807         2.935         7.565         3.327         8.969         27.61%
 ======  ============  ============  ============  ============  ============  ============  =======
 
+The schematic with the same sizes and no wire loads (signoff sim signoff/toucan.toml line
+--schematic) gives band 0's shortest delay as 2.039, 2.725 and 1.515 ns at tt, slow and fast,
+band 2's longest as 10.98, 19.46 and 6.631 ns, and overlaps of 11.7, 12.0 and 11.8%, so the
+extracted line runs at 0.69 to 0.70 of the schematic's speed at band 0's short end. The slow
+schematic figures are from the testbench copy with the bounded step, because the stock testbench
+refused band 2's long end there (19.11 to 19.36 ns). The wiring adds about the same capacitance to
+every band, which brings the bands of the drawn line closer together than those of the bare
+schematic. On the taps testbench at tt without mismatch (signoff sim signoff/toucan.toml taps
+--samples 0) the alternation of the doubled trigger is 2.37 ps with the extracted line and
+6.65 ps with the schematic.
+
 Not run
 -------
 
-The taps, pump, duty, loop and model testbenches were not run with the drawn line, and neither
-were the line testbench at the crossed corners or the taps testbench under mismatch.
+The pump, duty, loop and model testbenches were not run with the drawn line, the taps testbench
+ran only at tt without mismatch, and the line testbench did not run at the crossed corners.
