@@ -29,7 +29,7 @@ loop: $(VENV)/stamp
 
 plots: $(VENV)/stamp
 	$(PY) -m toucan.plots lock $(LOOP_DIR)/loop.raw doc/plots/lock_transient.png
-	$(PY) -m toucan.plots tuning build/tuning/tuning.csv doc/plots/tuning_tt.png
+	$(PY) -m toucan.plots tuning build/tuning/tuning_extracted.csv,build/tuning/tuning.csv doc/plots/tuning_tt.png
 
 # the drawn delay line; the GDS is built, never committed
 layout:
@@ -40,8 +40,11 @@ layout:
 layout-plot: layout
 	$(KLAYOUT_PYTHON) layout/plot_delayline.py build/layout/delayline.gds doc/plots/delayline_layout.png 0 83
 
-tuning: $(VENV)/stamp
+# the line's tuning on the schematic and on the extracted layout, at typical
+tuning: $(VENV)/stamp layout
+	signoff extract signoff/delayline.toml delayline
 	$(PY) benches/dev/tuning.py build/tuning
+	$(PY) benches/dev/tuning.py build/tuning build/extracted/delayline.spice tuning_extracted
 
 test: layout pytest signoff
 

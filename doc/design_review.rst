@@ -160,7 +160,10 @@ is named, and stays on the pending list (signoff/pending) until it exists.
      - serious
      - The drawn delay line gets a configuration of kind analog with DRC, LVS and the line and
        taps benches on the extracted netlist.
-     - delay line layout (pending: not drawn yet)
+     - signoff/delayline.toml: drc (the kit's KLayout deck and Magic's full rules), lvs (Magic
+       and netgen), and the line bench on the extracted netlist at tt, slow and fast; the layout
+       fault delayline_layout_band2_plate_open, which leaves the band 2 capacitor of every stage
+       unconnected, is aimed at lvs
    * - 16
      - The duty integrator has no reset value and every bench preset it with .ic. Started at
        ground at 240 MHz, the spine was still at 52.3% when run would rise 64 clocks after

@@ -32,22 +32,28 @@ def lock_transient(raw_path, png_path, vdd=1.8):
     figure.savefig(png_path, dpi=90)
 
 
-def tuning(csv_path, png_path):
-    rows = list(csv.DictReader(open(csv_path)))
-    if not rows:
-        raise SystemExit(f"{csv_path}: no rows")
+def tuning(csv_paths, png_path):
+    """Tuning curves from one or more sweeps, given as comma-separated CSV paths; a sweep whose
+    file name says extracted is drawn solid, the schematic dashed."""
     figure, axis = plt.subplots(figsize=(6, 4))
-    for band in sorted({row["band"] for row in rows}):
-        points = [(float(r["overdrive_v"]), float(r["delay_ns"])) for r in rows if r["band"] == band]
-        points.sort()
-        x, y = np.array(points).T
-        axis.plot(x, y, "o-", label=f"band {band}")
+    colours = {"0": "tab:blue", "1": "tab:orange", "2": "tab:green"}
+    for csv_path in csv_paths.split(","):
+        rows = list(csv.DictReader(open(csv_path)))
+        if not rows:
+            raise SystemExit(f"{csv_path}: no rows")
+        extracted = "extracted" in Path(csv_path).stem
+        for band in sorted({row["band"] for row in rows}):
+            points = sorted((float(r["overdrive_v"]), float(r["delay_ns"]))
+                            for r in rows if r["band"] == band)
+            x, y = np.array(points).T
+            axis.plot(x, y, "o-" if extracted else "x--", color=colours.get(band),
+                      label=f"band {band}, {'extracted' if extracted else 'schematic'}")
     axis.axhspan(1e9 / 240e6, 1e9 / 160e6, color="grey", alpha=0.15, label="160 to 240 MHz")
     axis.set_xlabel("control overdrive above the replica starver (V)")
     axis.set_ylabel("tap 0 to tap 8 delay, isolated edges (ns)")
-    axis.set_title("Delay line tuning, typical corner (schematic)")
+    axis.set_title("Delay line tuning, typical corner")
     axis.grid(True, alpha=0.3)
-    axis.legend()
+    axis.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(png_path, dpi=90)
 

@@ -89,60 +89,87 @@ sky130_fd_sc_hd with no latch: 397 cells, 113 of them flops, 4517 um² (logic be
 
 ## Results
 
-Every figure below is from the schematic (hand-written netlists with junction areas and estimated
-wire loads, no layout) or from the model fitted to it, as the table says. Each comes from
-`signoff sim signoff/toucan.toml BENCH --corner CORNER` on this tree, the same decks and scripts
-that `signoff run` judges in CI. signoff run runs only the benches that a row uses, so the
-benches of window, tapsample, divider, refloss and clockselect, which have no row, run through
-`signoff sim` alone. Rows that are not met or not built yet are listed in signoff/pending with
-their reasons and figures.
+The delay line is drawn (layout/delayline.py, `make layout`) and every bench of both
+configurations simulates its extracted netlist (Magic, capacitance only); every other block is
+simulated from its schematic (hand-written netlists with junction areas and estimated wire
+loads). Each figure below names its run and whether it comes from the extracted line, the
+schematic or the model. Runs are `signoff sim signoff/toucan.toml BENCH --corner CORNER` on this
+tree unless the table says otherwise, the same decks and scripts that `signoff run` judges in CI.
+signoff run runs only the benches that a row uses, so the benches of window, tapsample, divider,
+refloss and clockselect, which have no row, run through `signoff sim` alone. Rows that are not met
+or not built yet are listed in signoff/pending with their reasons and figures.
+
+### Drawn delay line
+
+One stage slice drawn once and repeated ten times, with the input gate, band inverters, pbias
+replica and its 20 by 20 um decoupling capacitor in a front section (doc/plots/delayline_layout.png).
+signoff/delayline.toml (kind analog) judges DRC in the kit's KLayout deck and in Magic's full
+rules, LVS through Magic and netgen, and the line bench on the extracted netlist. The extracted
+line carries 16.1 fF of wiring on each ramp, 6.6 fF on each square and 6.2 fF on each edge node,
+1121 fF in all. The first drawing was too slow in band 0 at slow (5.65 ns against 4.1667 ns), so
+each inverter's PMOS now sits over its NMOS, the restoring inverter has L = 0.5 and the plain
+inverter is 1.5/0.15 and 3/0.15 (doc/failures/delayline-layout-band-short.rst).
+
+| Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| band 0 shortest delay in the usable window | at most 4.1667 ns | 2.94 ns | 3.91 ns | 2.19 ns |
+| band 2 longest delay in the usable window | at least 6.25 ns | 15.03 ns | 26.25 ns | 8.97 ns |
+| smallest overlap of adjacent bands | at least 10% | 27.0% | 27.2% | 27.6% |
+
+(`signoff sim signoff/delayline.toml line --corner C`, extracted line; the tt run was made with
+the line bench's time step bounded at 50 ps, as benches/line.sp now does, and slow and fast
+before that bound, doc/failures/delayline-line-bench-step.rst.) Tap spacing against k/8 of the period, schematic and extracted side
+by side, is written by `make tap-spacing` into doc/tap_spacing.rst; at tt the extracted line's
+odd taps come 25 to 31 ps early and its even taps within 13 ps (taps bench, band 1), where the
+schematic gave 53 to 61 ps and 10 ps before the line was redrawn.
+
+### Closed loop
 
 Closed transistor loop at a 200 MHz reference with the control logic acting in it through
-d_cosim (loop bench, schematic). The run starts from reset, the logic picks the band, goes through
-check on the transistor tap samplers to locked and raises run 64 clocks later, then a 0.5 ns
-phase step and a 1% period step follow.
+d_cosim (loop bench, `make loop-logic`, schematic line before it was drawn). The run starts from
+reset, the logic picks the band, goes through check on the transistor tap samplers to locked and
+raises run 64 clocks later, then a 0.5 ns phase step and a 1% period step follow
+(doc/loop_logic.rst).
 
-| Figure | Limit | tt, logic in the loop |
-|---|---|---|
-| held cycles before the first step | at least 100 | 512 |
-| static phase error, tap 0 to tap 8 | at most 30 ps | 5.1 ps |
-| period alternation of the doubled clock | at most 50 ps | 20.3 ps |
-| duty cycle on the 1 pF spine | 48 to 52% | 50.29% |
-| bandwidth from the 1% period step | 2 to 8 MHz | 5.38 MHz |
-| supply power, 400 MHz into 1 pF | at most 7 mW | 4.33 mW |
-| band chosen by the logic, restarts | | 0, 0 |
-| model against transistors, phase step and period step | at most 20% | 29.4%, 20.1% (not met) |
-| CPU time | | 5237 s |
+| Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| held cycles before the first step | at least 100 | 512 | 492 | 423 |
+| static phase error, tap 0 to tap 8 | at most 30 ps | 5.2 ps | 7.0 ps | 8.4 ps |
+| period alternation of the doubled clock | at most 50 ps | 19.7 ps | 25.0 ps | 18.6 ps |
+| duty cycle on the 1 pF spine | 48 to 52% | 50.29% | 50.33% | 50.28% |
+| bandwidth from the 1% period step | 2 to 8 MHz | 5.55 MHz | 2.89 MHz | 5.00 MHz |
+| supply power, 400 MHz into 1 pF | at most 7 mW | 4.33 mW | 4.06 mW | 5.06 mW |
+| band chosen by the logic, restarts | | 0, 0 | 0, 0 | 1, 0 |
+| CPU time | 900 s | 6642 s | 4898 s | 7290 s |
 
-That run takes 85 to 95 CPU minutes a corner here, so CI runs the same bench from preset with the
-band given and the logic's outputs driven by the bench (doc/loop_logic.rst). With the logic in
-the loop, slow locked in band 0 at 691 ns and fast moved from band 0 to band 1 on the window's
-flag and locked there at 1191 ns, before those runs were stopped; the whole runs at slow and fast
-have not been made.
-
-CI runs the loop bench with `--band tt=0,slow=0,fast=2`: the deck starts from preset, the
-bench drives the logic's outputs in one step at 160 ns, and the steps come at 1.1 us. Its
-figures below come from the clean-clone CI run of commit e5b3f63 (schematic, judged by
-`signoff run`).
+Those runs take 82 to 122 CPU minutes a corner here, so CI runs the same bench from preset with
+the band given and the logic's outputs driven by the bench, `--band tt=0,slow=0,fast=2`: the deck
+starts from preset, the bench drives the logic's outputs in one step at 160 ns, and the steps
+come at 1.1 us. Its figures below are from `signoff sim signoff/toucan.toml loop --corner C` on
+the extracted line.
 
 | Figure | Limit | tt (band 0) | slow (band 0) | fast (band 2) |
 |---|---|---|---|---|
-| held cycles before the first step | at least 100 | 143 | 124 | 152 |
-| static phase error | at most 30 ps | 3.3 ps | 6.3 ps | 2.7 ps |
-| period alternation | at most 50 ps | 21.2 ps | 24.7 ps | 24.4 ps |
+| held cycles before the first step | at least 100 | 144 | 130 | 152 |
+| static phase error | at most 30 ps | 0.02 ps | 5.9 ps | 0.7 ps |
+| period alternation | at most 50 ps | 19.3 ps | 17.2 ps | 20.0 ps |
 | duty cycle on the spine | 48 to 52% | 50.28% | 50.32% | 50.28% |
-| bandwidth from the period step | 2 to 8 MHz | 5.02 MHz | 2.82 MHz | 6.74 MHz |
-| supply power | at most 7 mW (tt) | 4.33 mW | 4.06 mW | 5.29 mW |
-| model against transistors, phase and period step | at most 20% | 30.9%, 22.7% (not met) | 49.4%, 27.3% (not met) | 36.1%, 19.0% (model in band 1) |
-| CPU time | | 2134 s | 2095 s | 2374 s |
+| bandwidth from the period step | 2 to 8 MHz | 4.74 MHz | 3.07 MHz | 6.07 MHz |
+| supply power | at most 7 mW (tt) | 4.58 mW | 4.28 mW | 5.57 mW |
+| model against transistors, phase and period step | at most 20% | 45.4%, 23.6% (not met) | 64.2%, 14.2% (phase not met) | 26.8%, 24.2% (not met) |
+| CPU time | | 2132 s | 2120 s | 2481 s |
 
-Block benches (schematic).
+The model now carries the line's lag behind control through the PMOS starver bias and the pump's
+extra charge after turn-on, both measured by the fit (doc/model.rst). On the transistor runs of
+the schematic line kept from the previous CI run, that brought the phase-step figure to 20.8%,
+53.5% and 21.6% and the period-step figure to 22.0%, 17.9% and 20.1% (doc/attempts); on the
+extracted line the agreement is worse again, and the rows stay pending.
+
+Block benches (schematic, on the line before it was drawn; CI of this tree gives them on the
+extracted line).
 
 | Bench | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| line | band 0 shortest delay in the usable window | at most 4.1667 ns | 2.91 ns | 3.94 ns | 2.15 ns |
-| line | band 2 longest delay in the usable window | at least 6.25 ns | 13.46 ns | 23.24 ns | 8.25 ns |
-| line | smallest overlap of adjacent bands | at least 10% | 22.8% | 23.0% | 23.2% |
 | duty | spine duty at 160, 200, 240 MHz | 48 to 52% | 50.46, 50.56, 50.66% | 50.55, 50.65, 50.79% | 50.41, 50.50, 50.58% |
 | pump | static phase offset, nominal | at most 30 ps | 6.0 ps | 9.5 ps | 3.6 ps |
 | window | thresholds over the replica, rising | 0.25 and 0.7 V | 0.264, 0.701 V | 0.250, 0.681 V | 0.280, 0.732 V |
@@ -153,34 +180,34 @@ Block benches (schematic).
 | refloss | trip after the last reference edge | about 30 ns | 31.2 ns | 45.0 ns | 22.3 ns |
 | clockselect | runt pulses through every change of run and select_reference | 0 | 0 | 0 | 0 |
 
-Under mismatch at tt, 10 fixed-seed samples each (schematic, `signoff sim ... --samples 10`):
+Under mismatch at tt, 10 fixed-seed samples each (schematic line before it was drawn,
+`signoff sim ... --samples 10`):
 
 | Bench | Figure | Limit | Samples |
 |---|---|---|---|
-| taps | alternation from tap mismatch | at most 20 ps | 0.6 to 37.3 ps, samples 5 and 7 over, not met |
+| taps | alternation from tap mismatch | at most 20 ps | 0.6 to 37.3 ps, samples 5 and 7 over, not met; on the extracted line the first four samples gave 60.2, 10.5, 27.7 and 27.3 ps |
 | pump | static phase offset | at most 30 ps | 2.3 to 13.8 ps, met |
 | duty | spine duty at 200 MHz | 48 to 52% | judged in CI; 2 samples run here gave 50.57 and 50.68% |
 
 The window's 3-sigma offset is 6.6 mV (30 fixed-seed samples at tt, a configuration kept out of
 signoff/), and the line bench pulls the trip points in by it and by the hysteresis.
 
-Model fitted at each corner (model bench). The restart in lock_ns is forced as the model notes
+Model fitted at each corner to the extracted line and the other blocks' schematics (model
+bench). The restart in lock_ns is forced as the model notes
 say (doc/model.rst): a harmonic at two periods where a band the search reaches holds one, and a
 stuck first opening of the gate where none does.
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| lock from reset at 200 MHz with one forced restart | at most 2 us | 1088 ns | 1143 ns | 1588 ns |
+| lock from reset at 200 MHz with one forced restart | at most 2 us | 1088 ns | 1088 ns | 1088 ns |
 | restarts in that run | at least 1 | 1 | 1 | 1 |
-| lock from reset at 160 and 240 MHz, no forced restart | at most 2 us | 859, 595 ns | 859, 574 ns | 1184, 574 ns |
-| lock after standby re-entry at 200 MHz | at most 2 us | 600 ns | 655 ns | 600 ns |
-| lowest bandwidth over 160 to 240 MHz in every band the search can pick | at least 2 MHz | 0.84 MHz, not met | 0.88 MHz, not met | 2.92 MHz |
-| highest bandwidth over the same | at most 8 MHz | 3.75 MHz | 2.55 MHz | 5.21 MHz |
+| lock from reset at 160 and 240 MHz, no forced restart | at most 2 us | 859, 574 ns | 859, 574 ns | 1209, 574 ns |
+| lock after standby re-entry at 200 MHz | at most 2 us | 600 ns | 600 ns | 600 ns |
+| lowest bandwidth over 160 to 240 MHz in every band the search can pick | at least 2 MHz | 1.03 MHz, not met | 1.54 MHz, not met | 4.06 MHz |
+| highest bandwidth over the same | at most 8 MHz | 5.20 MHz | 3.84 MHz | 7.43 MHz |
 
 The lowest bandwidths come at 240 MHz with the lock point near the top of the window, where the
-line's delay is mostly its fixed part and changes little with control. The model's loop gain is
-about three quarters of the transistor loop's (doc/loop_logic.rst), so these model figures are
-low by about that much.
+line's delay is mostly its fixed part and changes little with control (doc/attempts/bandwidth_low-1.rst).
 
 Logic bench (RTL around the model at its nominal parameters): 29 cases, 0 failures, 0 unknown
 outputs after reset, synthesis clean.
@@ -192,6 +219,7 @@ crossings (`make crossings`, doc/crossings.rst).
 
 ![lock transient](doc/plots/lock_transient.png)
 ![tuning curves](doc/plots/tuning_tt.png)
+![delay line layout](doc/plots/delayline_layout.png)
 ![model lock from reset](doc/plots/model_lock.png)
 
 ## Use
@@ -201,15 +229,20 @@ plots into doc/plots. `make test` runs pytest and then `signoff run` on every co
 signoff/. `make crossings` runs each block's shortest bench at the crossings of
 benches/crossings.toml and writes doc/crossings.rst. `make records` runs the duty settling and
 gate benches of benches/records.toml at every corner. `make dev-loop` runs the behavioural
-development deck, and `make tuning` sweeps the line for the tuning plot.
+development deck, and `make tuning` sweeps the line for the tuning plot. `make layout` draws the
+delay line into build/layout/delayline.gds (CI builds it before signoff runs) and `make
+layout-plot` draws doc/plots/delayline_layout.png from it. `make tap-spacing` runs the taps, line
+and model benches on the schematic and on the extracted line at every corner and writes
+doc/tap_spacing.rst.
 
 CI (`.ci/run`) builds a fresh environment, runs `make test` and prints signoff/pending and its own
 elapsed time. A clean-clone run takes about an hour on 8 cores here, double the 30-minute aim;
 the loop bench's three corners and the pump bench's 13 runs are the largest shares.
 
 The project needs these tools on PATH: ngspice 45 (with XSPICE d_cosim and ivlng.so for Icarus),
-Icarus Verilog 13 (iverilog, vvp), yosys with read_slang, python3 (3.11) with venv, make, and
-`signoff`, the project's sign-off command. signoff runs every bench at the typical, slow and fast
+Icarus Verilog 13 (iverilog, vvp), yosys with read_slang, python3 (3.11) with venv, make, the
+Python at $PYTHON_EXE with the klayout module, Magic and netgen (which signoff calls for DRC, LVS
+and extraction), and `signoff`, the project's sign-off command. signoff runs every bench at the typical, slow and fast
 corners and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending,
 which CI prints. The Python packages are pinned in requirements.txt.
@@ -223,6 +256,7 @@ which CI prints. The Python packages are pinned in requirements.txt.
 | model/ | the real-number model of every block and its top around the logic |
 | benches/ | signed-off benches (loop.py, model.py, logic.py and the decks), benches/crossings.toml and benches/records.toml for runs outside CI, and development decks in benches/dev |
 | python/toucan | waveform reader, measurements, the model fit and runner, and the plots |
-| signoff/ | the configuration, the locked limits copied from the specification, and the pending list |
+| layout/ | the delay line's layout script and its plot script |
+| signoff/ | the configurations (toucan.toml, models; delayline.toml, the drawn line), the locked limits copied from the specification, and the pending list |
 | tests/ | pytest suites, test inputs in tests/cases, planted faults in tests/faults |
 | doc/ | design review table, model notes, notes on design failures, attempt records, plots |
