@@ -20,9 +20,7 @@ Cause
    1% limit.
 
 Fix
-   The delay line is unchanged. The testbench must bound its maximum step, for example to 50 ps,
-   so that the long ends of the bands are integrated finely enough to be judged. A copy of the
-   testbench with that bound, run outside the project on the extracted line at tt, settled at
-   every point and gave band 1's long end as 12.39 ns (see Drawn delay line too slow in band 0 at
-   the slow corner). Until the testbench itself is changed, band 1's long end at tt can fail the
-   line rows.
+   The delay line is unchanged. benches/line.sp bounds its maximum step at 50 ps, so the long
+   ends of the bands are integrated finely enough to be judged. With that bound,
+   `signoff sim signoff/delayline.toml line --corner tt` on the extracted line settled at every
+   point and gave band 0's short end 2.94 ns, band 2's long end 15.03 ns and 27.0% of overlap.
