@@ -217,6 +217,10 @@ doc/failures/dutybuffer-rail-settling.rst), which settles from either rail and f
 frequency's held value within 361 ns at every corner; the gate bench (doc/gate.rst); and the
 crossings (`make crossings`, doc/crossings.rst).
 
+The lock transient and tuning plots below are from the schematic line before it was drawn;
+`make tuning` now sweeps the schematic and the extracted line, and has not been rerun to redraw
+the plot.
+
 ![lock transient](doc/plots/lock_transient.png)
 ![tuning curves](doc/plots/tuning_tt.png)
 ![delay line layout](doc/plots/delayline_layout.png)
