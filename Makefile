@@ -51,11 +51,12 @@ test: layout pytest signoff
 pytest: $(VENV)/stamp
 	$(PY) -m pytest -q
 
+# every configuration runs whole, and any that fails fails the target
 signoff: $(VENV)/stamp layout
-	@set -e; for config in signoff/*.toml; do \
+	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config; \
-	done
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
 # each block's shortest bench at the crossings of benches/crossings.toml, outside CI; a run
 # that fails is recorded as it is

@@ -104,7 +104,10 @@ or not built yet are listed in signoff/pending with their reasons and figures.
 One stage slice drawn once and repeated ten times, with the input gate, band inverters, pbias
 replica and its 20 by 20 um decoupling capacitor in a front section (doc/plots/delayline_layout.png).
 signoff/delayline.toml (kind analog) judges DRC in the kit's KLayout deck and in Magic's full
-rules, LVS through Magic and netgen, and the line bench on the extracted netlist. The extracted
+rules and LVS through Magic and netgen, and runs the line bench on the extracted netlist. That
+bench also instances the bias and window cells, which are not drawn, so the analog configuration
+does not judge its three rows (listed in signoff/pending); the same rows on the extracted line are
+judged in signoff/toucan.toml. The extracted
 line carries 16.1 fF of wiring on each ramp, 6.6 fF on each square and 6.2 fF on each edge node,
 1121 fF in all. The first drawing was too slow in band 0 at slow (5.65 ns against 4.1667 ns), so
 each inverter's PMOS now sits over its NMOS, the restoring inverter has L = 0.5 and the plain
