@@ -1,0 +1,390 @@
+toucan-dll datasheet
+====================
+
+toucan-dll is the core clock of a many-core accelerator on SKY130. It takes a 160 to 240 MHz
+reference and drives a 50% clock of 320 to 480 MHz onto a 1 pF clock spine.
+
+Design
+------
+
+An eight-stage delay-locked loop aligns tap 8 of a current-starved delay line with the next
+rising edge of tap 0, so every stage delays one eighth of the reference period. The phase
+detector compares tap 0 with tap 8 through reset-dominant flops with a 150 ps reset path, and a
+cascoded pump with replica biasing moves the control voltage on 2.5 pF of cap_mim_m3_1. The pump
+current is the starving overdrive of a replica NMOS across 16 kOhm of res_high_po, so the loop
+bandwidth depends on that resistor and the loop capacitor rather than on the lock point. Two
+switched MIM capacitors on every stage give three delay bands, and window comparators on the
+control voltage tell the logic when to change band.
+
+Rising-edge detectors on taps 4 and 8 give one pulse each per reference cycle, half a period
+apart, and the combiner merges them into a train at twice the reference. That train triggers a
+retriggerable monostable whose pulse width an OTA integrator sets so that the averaged output
+sits at VDD/2. Once the clock is handed to the spine, the duty loop senses the spine itself, so
+the output buffer's own distortion is corrected too. A tapered inverter chain drives the spine.
+
+The control logic (SystemVerilog, sky130_fd_sc_hd) runs at a quarter of the reference from a
+TSPC divider. It brings the loop up from reset, searches the bands, checks taps 1 to 8 through
+transistor samplers for a harmonic or stuck lock before it reports lock, watches the lock, and
+hands the clock to the spine only after the duty loop has settled. A reference-loss detector acts
+on the analog blocks without the logic clock.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.8 V within 5%
+   * - ref
+     - in
+     - reference clock, 160 to 240 MHz
+   * - reset_b
+     - in
+     - chip reset, active low, released while the reference runs
+   * - request, write, address[1:0], write_data[7:0]
+     - in
+     - host register port, four-phase
+   * - acknowledge, read_data[7:0]
+     - out
+     - host register port
+   * - spine
+     - out
+     - core clock, 1 pF load
+   * - locked
+     - out
+     - high while the loop is locked
+   * - reference_lost
+     - out
+     - high from a lost reference until the logic has re-entered reset
+
+Registers
+---------
+
+The register port is a four-phase request and acknowledge. The host holds address, write and
+write_data from raising request until it sees acknowledge, then drops request, and the logic
+drops acknowledge. A host on any clock can write while the reference runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Bits
+     - Reset
+   * - 0
+     - mode
+     - 1:0, 00 standby, 01 bypass, 10 times one, 11 times two
+     - 11
+   * - 1
+     - band
+     - 2 override, 1:0 band the search starts in
+     - 000
+   * - 2
+     - status, read only
+     - 0 locked, 1 search failed, 2 reference lost, 4:3 band in use, 7:5 restarts (saturating)
+     -
+   * - 3
+     - command
+     - 0 restart, self-clearing
+     -
+
+The mode resets to times two, so the clock comes up with no register write.
+
+Start-up and lock
+-----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Action
+     - Leaves when
+   * - reset
+     - bias on, pump and detector held, line gated, duty integrator preset, spine low
+     - 12 logic clocks: preset
+   * - preset
+     - line gated until empty, control driven to the preset level inside the window, band set
+     - 4 clocks: track
+   * - track
+     - gate open, pump and detector released
+     - below twice: next band. above twice: previous band. 8 clocks inside the window: check.
+       64 clocks: restart
+   * - check
+     - taps 1, 3, 5 and 7 (and 2 and 6 on the lock pattern) from four agreeing samples
+     - lock: locked. Two or three periods: preset one band lower. Stuck: preset in the same
+       band. 32 clocks: restart. Fourth restart: failed
+   * - locked
+     - locked raised, duty buffer enabled, run raised 64 clocks later
+     - pattern wrong in two of four samples, or a window flag twice: track
+   * - failed
+     - search failed reported, pump held
+     - restart written or mode changed
+
+A band search that cannot succeed ends in failed with the pump held and status bit 1 set. With
+the band override set, a band change is taken as failed.
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Spine
+     - Line and bias
+   * - times two
+     - 320 to 480 MHz, 50%, from the duty buffer
+     - running
+   * - times one
+     - 160 to 240 MHz, 50%, tap-4 pulses gated off and the timing capacitor doubled
+     - running
+   * - bypass
+     - the squared reference
+     - running
+   * - standby
+     - held low after its last whole high phase
+     - stopped, band kept
+
+The clock selector changes only while both of its clocks are low. A change between times one and
+times two while locked drops run first, changes double one logic clock later and runs the 64
+settling clocks again, so the spine is held low for about 1.3 us at 200 MHz. Leaving standby goes
+through reset and preset in the kept band. On a lost reference (no edge for about 30 ns) the
+detector is cleared, the pump held, the duty buffer disabled with its integrator holding, and the
+spine parked low at once; when edges return the logic goes through reset and preset in the kept
+band.
+
+Input requirements
+------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Requirement
+   * - ref frequency
+     - 160 to 240 MHz
+   * - ref duty cycle
+     - 40 to 60%. The odd taps are inverted copies whose rising edges come from the reference's
+       falling edge, and the lock check relies on this range.
+   * - ref edges
+     - about 100 ps, from a 50 Ohm source
+   * - supply
+     - 1.8 V within 5%
+   * - temperature
+     - -40 to 125 C
+   * - reset_b
+     - low at power-up, released while the reference runs
+
+Results
+-------
+
+Corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, 125 C, high resistors and capacitors) and fast
+(ff, 1.89 V, -40 C, low resistors and capacitors). The delay line is simulated from its extracted
+layout (Magic, capacitance only). Every other block is simulated from its schematic, with junction
+areas and estimated wire loads. Runs named ``sim BENCH`` are
+``signoff sim signoff/toucan.toml BENCH --corner C`` on the tree that the README's results
+section names. Rows not met are written as such with their best figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Run, source
+   * - lock held on transistors at 200 MHz
+     - at least 100 cycles
+     - 144
+     - 130
+     - 152
+     - sim loop, band given; extracted line
+   * - lock with the logic acting in the loop
+     - at least 100 cycles
+     - 512
+     - 492
+     - 423
+     - make loop-logic; schematic line before drawing
+   * - band 0 shortest delay
+     - at most 4.1667 ns
+     - 2.94 ns
+     - 3.91 ns
+     - 2.19 ns
+     - sim line (delayline.toml); extracted
+   * - band 2 longest delay
+     - at least 6.25 ns
+     - 15.03 ns
+     - 26.25 ns
+     - 8.97 ns
+     - sim line (delayline.toml); extracted
+   * - adjacent band overlap
+     - at least 10%
+     - 27.0%
+     - 27.2%
+     - 27.6%
+     - sim line (delayline.toml); extracted
+   * - static phase error
+     - at most 30 ps
+     - 0.02 ps
+     - 5.9 ps
+     - 0.7 ps
+     - sim loop; extracted line
+   * - pump offset, nominal
+     - at most 30 ps
+     - 6.0 ps
+     - 9.5 ps
+     - 3.6 ps
+     - sim pump; schematic line
+   * - pump offset, 10 mismatch samples
+     - at most 30 ps
+     - 2.3 to 13.8 ps
+     -
+     -
+     - sim pump --samples 10; schematic line
+   * - loop bandwidth
+     - 2 to 8 MHz
+     - 4.74 MHz
+     - 3.07 MHz
+     - 6.07 MHz
+     - sim loop; extracted line
+   * - lowest bandwidth, 160 to 240 MHz
+     - at least 2 MHz
+     - 1.03 MHz, not met
+     - 1.54 MHz, not met
+     - 4.06 MHz
+     - sim model; model fitted to the extracted line
+   * - highest bandwidth, 160 to 240 MHz
+     - at most 8 MHz
+     - 5.20 MHz
+     - 3.84 MHz
+     - 7.43 MHz
+     - sim model; model fitted to the extracted line
+   * - duty cycle at 160, 200, 240 MHz
+     - 48 to 52%
+     - 50.46, 50.56, 50.66%
+     - 50.55, 50.65, 50.79%
+     - 50.41, 50.50, 50.58%
+     - sim duty; schematic line
+   * - duty cycle in the loop
+     - 48 to 52%
+     - 50.28%
+     - 50.32%
+     - 50.28%
+     - sim loop; extracted line
+   * - period alternation
+     - at most 50 ps
+     - 19.3 ps
+     - 17.2 ps
+     - 20.0 ps
+     - sim loop; extracted line
+   * - tap-mismatch alternation, 10 samples
+     - at most 20 ps
+     - 0.6 to 37.3 ps, not met
+     -
+     -
+     - sim taps --samples 10; schematic line. The extracted line's first four samples gave
+       60.2, 10.5, 27.7 and 27.3 ps
+   * - supply-induced jitter, 20 mV at 20 MHz
+     - at most 40 ps (stretch 25 ps)
+     - not built
+     -
+     -
+     - ripple bench not built
+   * - random jitter, 10 kHz to 100 MHz
+     - at most 10 ps rms
+     - not built
+     - not built
+     - not built
+     - noise estimate not built
+   * - power, 400 MHz into 1 pF
+     - at most 7 mW at tt
+     - 4.58 mW
+     - 4.28 mW
+     - 5.57 mW
+     - sim loop; extracted line
+   * - runt pulses through every mode change
+     - 0
+     - not built
+     - not built
+     - not built
+     - modes bench not built; the logic bench covers every mode change around the model
+   * - lock from reset with one false-lock restart
+     - at most 2 us
+     - 1088 ns
+     - 1088 ns
+     - 1088 ns
+     - sim model; model
+   * - lock from reset at 160 and 240 MHz
+     - at most 2 us
+     - 859, 574 ns
+     - 859, 574 ns
+     - 1209, 574 ns
+     - sim model; model
+   * - lock after standby re-entry
+     - at most 2 us
+     - 600 ns
+     - 600 ns
+     - 600 ns
+     - sim model; model
+   * - model against transistors, phase step
+     - at most 20%
+     - 45.4%, not met
+     - 64.2%, not met
+     - 26.8%, not met
+     - sim loop; extracted line and model
+   * - model against transistors, period step
+     - at most 20%
+     - 23.6%, not met
+     - 14.2%
+     - 24.2%, not met
+     - sim loop; extracted line and model
+   * - logic bench failures, cases
+     - 0, at least 8
+     - 0 of 29
+     -
+     -
+     - sim logic; RTL around the model
+   * - unknown outputs after reset
+     - 0
+     - 0
+     -
+     -
+     - sim logic; Icarus
+   * - routing violations, slack at slow and fast
+     - 0, at least 0 ns
+     - not built
+     -
+     -
+     - the OpenROAD flow is not built
+
+The drawn line's DRC gives zero errors in the kit's KLayout deck and in Magic's full rules, and
+its LVS matches (signoff/delayline.toml). The duty integrator settles from either rail and from
+the held value of the other frequency within 361 ns at every corner (make records, schematic).
+
+Plots
+-----
+
+.. image:: plots/tuning_tt.png
+
+Tuning at tt, tap 0 to tap 8 delay against the control overdrive for each band, extracted line
+and schematic (``make tuning``).
+
+.. image:: plots/lock_transient.png
+
+Lock transient at tt (loop bench, schematic line before it was drawn).
+
+.. image:: plots/model_lock.png
+
+Lock from reset in the model at tt (control, band and state against time).
+
+.. image:: plots/delayline_layout.png
+
+The delay line's front section and stages 0 and 1 (``make layout-plot``).
+
+The phase-noise-by-source plot waits for the noise estimate.

@@ -6,8 +6,10 @@ loop on a 160 to 240 MHz reference places its taps 45 degrees apart. Rising-edge
 duty-cycle control buffer turns that train into a 50% clock of 320 to 480 MHz on a 1 pF clock
 spine. The circuits are hand-written SPICE on the SKY130 PDK, the control logic is synthesisable
 SystemVerilog, and a real-number SystemVerilog model of every block closes the loop around the
-logic. The drawn delay line, the logic's place and route, the jitter estimates and the datasheet
-are later parts and are listed in `signoff/pending`.
+logic. The delay line is drawn and extracted. The reference manual is doc/datasheet.rst. The
+logic's place and route, the supply and random jitter benches and the mode-change bench on
+transistors are not built yet and are listed in `signoff/pending`; the measurement code of the
+last three (python/toucan/jitter.py, noise.py and modes.py) is built and tested.
 
 ```
  ref ─► clockin ─► gate ─► stage 0 ─► stages 1..8 (bands 0..2) ─► tap buffers ─► tap0 .. tap8
@@ -220,9 +222,10 @@ doc/failures/dutybuffer-rail-settling.rst), which settles from either rail and f
 frequency's held value within 361 ns at every corner; the gate bench (doc/gate.rst); and the
 crossings (`make crossings`, doc/crossings.rst).
 
-The lock transient and tuning plots below are from the schematic line before it was drawn;
-`make tuning` now sweeps the schematic and the extracted line, and has not been rerun to redraw
-the plot.
+The lock transient plot below is from the schematic line before it was drawn. The tuning plot
+shows the extracted line and the schematic side by side at tt (`make tuning`, isolated edges,
+control set from the replica starver): the extracted line is 1.3 to 1.8 times slower, most at
+band 0 and low overdrive.
 
 ![lock transient](doc/plots/lock_transient.png)
 ![tuning curves](doc/plots/tuning_tt.png)
@@ -266,4 +269,4 @@ which CI prints. The Python packages are pinned in requirements.txt.
 | layout/ | the delay line's layout script and its plot script |
 | signoff/ | the configurations (toucan.toml, models; delayline.toml, the drawn line), the locked limits copied from the specification, and the pending list |
 | tests/ | pytest suites, test inputs in tests/cases, planted faults in tests/faults |
-| doc/ | design review table, model notes, notes on design failures, attempt records, plots |
+| doc/ | the datasheet, design review table, model notes, notes on design failures, attempt records, plots |
