@@ -10,7 +10,7 @@ LOOP_DIR := build/signoff/toucan.sim.loop/spec/loop/tt
 # the klayout module lives in the EDA python, not in the venv
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all layout layout-plot loop loop-logic plots test pytest signoff dev-loop tuning crossings records tap-spacing clean
+.PHONY: all layout layout-plot loop loop-logic plots test pytest signoff dev-loop tuning crossings records tap-spacing flow flow-plot clean
 
 all: loop tuning plots
 
@@ -103,3 +103,12 @@ dev-loop: $(VENV)/stamp
 
 clean:
 	rm -rf build
+
+# the logic through the kit's stock OpenROAD flow, judged as the flow bench; outputs stay in build/
+FLOW_RESULTS := build/flow/spec/flow/tt/flow/results/sky130hd/toucan_logic/base
+flow: $(VENV)/stamp
+	signoff sim signoff/toucan.toml flow --out build/flow -j 1
+
+flow-plot:
+	QT_QPA_PLATFORM=offscreen $(KLAYOUT_PYTHON) layout/plot_delayline.py $(FLOW_RESULTS)/6_final.gds \
+	  doc/plots/logic_routed.png 0 122.28 600
