@@ -356,12 +356,18 @@ section names. Rows not met are written as such with their best figure.
      -
      -
      - sim logic; Icarus
-   * - routing violations, slack at slow and fast
-     - 0, at least 0 ns
-     - not built
+   * - logic routing violations
+     - 0
+     - 0
      -
      -
-     - the OpenROAD flow is not built
+     - sim flow; routed logic
+   * - logic setup and hold slack, 5% derate
+     - at least 0 ns
+     -
+     - 8.81, 0.50 ns
+     - 11.54, 0.07 ns
+     - sim flow; routed logic, kit Liberty at ss 1.60 V 100 C and ff 1.95 V -40 C
 
 The drawn line's DRC gives zero errors in the kit's KLayout deck and in Magic's full rules, and
 its LVS matches (signoff/delayline.toml). The duty integrator settles from either rail and from
@@ -386,5 +392,9 @@ Lock from reset in the model at tt (control, band and state against time).
 .. image:: plots/delayline_layout.png
 
 The delay line's front section and stages 0 and 1 (``make layout-plot``).
+
+.. image:: plots/logic_routed.png
+
+The control logic after the stock OpenROAD flow (``make flow-plot``).
 
 The phase-noise-by-source plot waits for the noise estimate.

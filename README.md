@@ -7,7 +7,7 @@ duty-cycle control buffer turns that train into a 50% clock of 320 to 480 MHz on
 spine. The circuits are hand-written SPICE on the SKY130 PDK, the control logic is synthesisable
 SystemVerilog, and a real-number SystemVerilog model of every block closes the loop around the
 logic. The delay line is drawn and extracted. The reference manual is doc/datasheet.rst. The
-logic's place and route, the supply and random jitter benches and the mode-change bench on
+logic goes through the kit's stock OpenROAD flow (doc/flow.rst). The supply and random jitter benches and the mode-change bench on
 transistors are not built yet and are listed in `signoff/pending`; the measurement code of the
 last three (python/toucan/jitter.py, noise.py and modes.py) is built and tested.
 
@@ -217,6 +217,11 @@ line's delay is mostly its fixed part and changes little with control (doc/attem
 Logic bench (RTL around the model at its nominal parameters): 29 cases, 0 failures, 0 unknown
 outputs after reset, synthesis clean.
 
+Logic through the stock OpenROAD flow (flow bench, `signoff sim signoff/toucan.toml flow`):
+routed with 0 violations, setup and hold slack 8.81 and 0.50 ns at slow and 11.54 and 0.07 ns at
+fast with a 5% derate (doc/flow.rst). LVS of the routed logic is not claimed, because the flow's
+own `make lvs` fails as installed.
+
 Runs outside CI, recorded: the duty settling bench (`make records`, figures in
 doc/failures/dutybuffer-rail-settling.rst), which settles from either rail and from the other
 frequency's held value within 361 ns at every corner; the gate bench (doc/gate.rst); and the
@@ -266,7 +271,8 @@ which CI prints. The Python packages are pinned in requirements.txt.
 | model/ | the real-number model of every block and its top around the logic |
 | benches/ | signed-off benches (loop.py, model.py, logic.py and the decks), benches/crossings.toml and benches/records.toml for runs outside CI, and development decks in benches/dev |
 | python/toucan | waveform reader, measurements, the model fit and runner, and the plots |
-| layout/ | the delay line's layout script and its plot script |
+| layout/ | the delay line's layout script and the plot script for it and the routed logic |
+| flow/ | the stock OpenROAD flow's configuration and constraints for the logic |
 | signoff/ | the configurations (toucan.toml, models; delayline.toml, the drawn line), the locked limits copied from the specification, and the pending list |
 | tests/ | pytest suites, test inputs in tests/cases, planted faults in tests/faults |
 | doc/ | the datasheet, design review table, model notes, notes on design failures, attempt records, plots |
