@@ -256,7 +256,7 @@ the loop bench's three corners and the pump bench's 13 runs are the largest shar
 
 The project needs these tools on PATH: ngspice 45 (with XSPICE d_cosim and ivlng.so for Icarus),
 Icarus Verilog 13 (iverilog, vvp), yosys with read_slang, python3 (3.11) with venv, make, the
-Python at $PYTHON_EXE with the klayout module, Magic and netgen (which signoff calls for DRC, LVS
+Python at $PYTHON_EXE with the klayout module, OpenROAD and OpenSTA (openroad, sta) with OpenROAD-flow-scripts in $FLOW_HOME, Magic and netgen (which signoff calls for DRC, LVS
 and extraction), and `signoff`, the project's sign-off command. signoff runs every bench at the typical, slow and fast
 corners and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending,

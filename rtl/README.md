@@ -115,7 +115,7 @@ The logic bench synthesises the RTL with yosys (read_slang, synth, dfflibmap and
 sky130_fd_sc_hd__tt_025C_1v80.lib, leaving out the lpflow and probe cells) and fails if a latch
 or a cell outside that library is left. The run of `signoff sim signoff/toucan.toml logic --out
 build/logic` gave 397 cells, of which 113 are flops (102 dfrtp, 11 dfstp), and 4517 um² of cell
-area. The logic has not been through the OpenROAD flow here.
+area. The kit's stock OpenROAD flow places and routes it (flow/, doc/flow.rst).
 
 ## Logic bench
 
