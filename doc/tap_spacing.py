@@ -110,11 +110,35 @@ def write(out, target):
         f"``signoff sim {CONFIG} BENCH --corner C --samples 0`` with ``--schematic`` for the",
         "schematic column and without it for the other.",
         "",
+        "The extracted line carries the drawn wiring (16.1 fF on each ramp node and 1121 fF in",
+        "all), which the schematic, stripped of its wire loads, does not. Every stage is therefore",
+        "slower, and the band ends move up by about 36 to 44%. The added capacitance is a fixed",
+        "part of each stage's delay, so at a given delay control moves a smaller share of it: the",
+        "line's gain at the 200 MHz lock point falls, most in the upper bands, whose lock points",
+        "also sit higher in the window, and the loop bandwidth falls with the gain. The odd taps,",
+        "timed on their falling edges, come earlier than k/8 of the period on both lines, by less",
+        "on the extracted one; the cause of that offset has not been isolated.",
+        "A figure written 'none' is a run that gave none; its log in build/tap_spacing names why.",
+        "",
     ]
     notes = {}
     for view in VIEWS:
         notes[view] = netlist_note((out / f"{run_folder(out, view, 'tt', 'taps').name}.log").read_text())
     text += [f"* {view}: {note}" for view, note in notes.items()] + [""]
+
+    failed = []
+    for view in VIEWS:
+        for corner in CORNERS:
+            for bench in BENCHES:
+                log = out / f"{run_folder(out, view, corner, bench).name}.log"
+                reasons = [line for line in log.read_text().splitlines()
+                           if "exited with" in line or "had not finished" in line] if log.is_file() \
+                    else [f"{bench} {corner}: no log"]
+                if reasons:
+                    failed.append(f"* {view}, {reasons[0].split(' (patience')[0].split('; see')[0]}")
+    if failed:
+        text += ["Runs that gave no figure, each with its reason as signoff printed it:", ""]
+        text += failed + [""]
 
     for corner in CORNERS:
         taps = {view: figures(out, view, corner, "taps") for view in VIEWS}

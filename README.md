@@ -124,7 +124,9 @@ inverter is 1.5/0.15 and 3/0.15 (doc/failures/delayline-layout-band-short.rst).
 (`signoff sim signoff/delayline.toml line --corner C`, extracted line; the tt run was made with
 the line bench's time step bounded at 50 ps, as benches/line.sp now does, and slow and fast
 before that bound, doc/failures/delayline-line-bench-step.rst.) Tap spacing against k/8 of the period, schematic and extracted side
-by side, is written by `make tap-spacing` into doc/tap_spacing.rst; at tt the extracted line's
+by side, with the band ends, line gain and bandwidth, is written by `make tap-spacing` into
+doc/tap_spacing.rst (the extracted line's taps run at slow and its line run at fast gave no
+figure there, as that file says); at tt the extracted line's
 odd taps come 25 to 31 ps early and its even taps within 13 ps (taps bench, band 1), where the
 schematic gave 53 to 61 ps and 10 ps before the line was redrawn.
 
