@@ -51,11 +51,18 @@ test: layout pytest signoff
 pytest: $(VENV)/stamp
 	$(PY) -m pytest -q
 
-# every configuration runs whole, and any that fails fails the target
+# every configuration runs whole, side by side, since the analog one uses three cores at most;
+# the logs are printed in turn, and any that fails fails the target
 signoff: $(VENV)/stamp layout
-	@status=0; for config in signoff/*.toml; do \
+	@rm -rf build/signoff-logs && mkdir -p build/signoff-logs; \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || status=1; \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/signoff-logs/$$name.log 2>&1; \
+	    echo $$? > build/signoff-logs/$$name.status ) & \
+	done; wait; \
+	status=0; for log in build/signoff-logs/*.log; do \
+	  cat $$log; [ "$$(cat $${log%.log}.status)" = 0 ] || status=1; \
 	done; exit $$status
 
 # each block's shortest bench at the crossings of benches/crossings.toml, outside CI; a run

@@ -160,7 +160,7 @@ foreach band 0 1 2
         meas tran count8 when v(tap8)=$level rise=18
 
         * tap 8 pulse 18 is the partner of tap 0 pulse 18 unless a pulse was lost
-        let mispaired = abs(count8 - first8) > $estimate / 4
+        let mispaired = abs(count8 - first8) gt $estimate / 4
         if first0 < 0 or first8 < 0 or count8 < 0 or mispaired
           set searched = 0
         else

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import os
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -238,12 +237,19 @@ def main():
     deck_path.write_text(deck_text(header, netlist, compiled, schedule, stop, vdd, band))
     log_path = workdir / "loop.log"
     with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=workdir,
-                                stdout=log, stderr=subprocess.STDOUT)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        simulation = subprocess.Popen(["ngspice", "-b", str(deck_path)], cwd=workdir,
+                                      stdout=log, stderr=subprocess.STDOUT)
+
+    # the block fit for the model needs nothing from the loop deck, so it runs meanwhile
+    try:
+        parameters = fit.measure(header, netlist, vdd, folder(workdir / "fit"))
+    except (fit.FitError, model.ModelError, edges.MeasurementError) as error:
+        parameters = error
+    _, status, usage = os.wait4(simulation.pid, 0)
+    returncode = simulation.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
-    if result.returncode != 0:
-        sys.exit(f"loop: ngspice exited with {result.returncode}; see {log_path}")
+    if returncode != 0:
+        sys.exit(f"loop: ngspice exited with {returncode}; see {log_path}")
 
     try:
         traces = waveform.read_raw(workdir / "loop.raw", SAVED)
@@ -276,7 +282,8 @@ def main():
         times, errors = edges.phase_errors(
             edges.crossings(t, traces["v(tap0)"][1], vdd / 2, "rise"),
             edges.crossings(t, traces["v(tap8)"][1], vdd / 2, "rise"))
-        parameters = fit.measure(header, netlist, vdd, folder(workdir / "fit"))
+        if isinstance(parameters, Exception):
+            raise parameters
         steps = fit.model_steps(parameters, folder(workdir / "model"), band=logic["band"])
         agreement = model_agreement(times, errors, schedule, stop, steps)
     except (fit.FitError, model.ModelError, edges.MeasurementError) as error:

@@ -1,6 +1,6 @@
 pump static phase offset, delay line, pfd and pump locked at 200 MHz
 .param vdd=1.8
-.param period=5n release=30n cycles=200
+.param period=5n release=30n cycles=150
 vdd vdd 0 {vdd}
 
 * bias_n as the bias block delivers it
@@ -96,8 +96,11 @@ let band1_level = $supply_text * pos(best_band - 0.5)
 let band2_level = $supply_text * pos(best_band - 1.5)
 alter vband1 dc = $&band1_level
 alter vband2 dc = $&band2_level
+* 150 cycles leave the last 40 after the slew from preset, and a 20 ps largest step gives 250
+* steps a cycle; against 200 cycles at 10 ps the tt offset moved from 5.09 to 4.41 ps in 0.63
+* of the CPU time
 let stop = release + cycles * period
-tran 10p $&stop 0 10p
+tran 10p $&stop 0 20p
 write pump.raw v(tap0) v(tap8) v(control)
 quit
 .endc

@@ -89,9 +89,10 @@ while step < 10
 end
 echo "search: control $&control_high V, tap0 to tap8 off by $&error s after $&step runs"
 
-* the post script measures cycles 14 to 25, around the timed edge
+* the post script measures cycles 14 to 25, around the timed edge; a 5 ps largest step moved
+* the tt alternation by 0.14 ps against 2 ps
 alter vcontrol dc = $&control_high
-tran 2p 131n 0 2p
+tran 5p 131n 0 5p
 write taps.raw v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(trigger)
 .endc
 .end
