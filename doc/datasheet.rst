@@ -188,7 +188,8 @@ Corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, 125 C, high resistors and capaci
 layout (Magic, capacitance only). Every other block is simulated from its schematic, with junction
 areas and estimated wire loads. Runs named ``sim BENCH`` are
 ``signoff sim signoff/toucan.toml BENCH --corner C`` on the tree that the README's results
-section names. Rows not met are written as such with their best figure.
+section names, and ``run delayline.toml`` is ``signoff run signoff/delayline.toml``, with the
+bias and window cells as schematic fixtures of the line bench. Rows not met are written as such with their best figure.
 
 .. list-table::
    :header-rows: 1
@@ -216,19 +217,19 @@ section names. Rows not met are written as such with their best figure.
      - 2.94 ns
      - 3.91 ns
      - 2.19 ns
-     - sim line (delayline.toml); extracted
+     - run delayline.toml; extracted
    * - band 2 longest delay
      - at least 6.25 ns
      - 15.03 ns
-     - 26.25 ns
-     - 8.97 ns
-     - sim line (delayline.toml); extracted
+     - 26.53 ns
+     - 9.04 ns
+     - run delayline.toml; extracted
    * - adjacent band overlap
      - at least 10%
      - 27.0%
-     - 27.2%
-     - 27.6%
-     - sim line (delayline.toml); extracted
+     - 26.8%
+     - 27.3%
+     - run delayline.toml; extracted
    * - static phase error
      - at most 30 ps
      - 0.02 ps

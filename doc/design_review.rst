@@ -161,8 +161,8 @@ is named, and stays on the pending list (signoff/pending) until it exists.
      - The drawn delay line gets a configuration of kind analog with DRC, LVS and the line and
        taps benches on the extracted netlist.
      - signoff/delayline.toml: drc (the kit's KLayout deck and Magic's full rules), lvs (Magic
-       and netgen), and the line bench on the extracted netlist at tt, slow and fast, whose rows
-       that configuration leaves unjudged while bias and window are not drawn (pending); the layout
+       and netgen), and the line bench on the extracted netlist at tt, slow and fast, with bias
+       and window schematic as its fixtures, where all three line rows are met; the layout
        fault delayline_layout_band2_plate_open, which leaves the band 2 capacitor of every stage
        unconnected, is aimed at lvs
    * - 16

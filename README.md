@@ -107,9 +107,9 @@ One stage slice drawn once and repeated ten times, with the input gate, band inv
 replica and its 20 by 20 um decoupling capacitor in a front section (doc/plots/delayline_layout.png).
 signoff/delayline.toml (kind analog) judges DRC in the kit's KLayout deck and in Magic's full
 rules and LVS through Magic and netgen, and runs the line bench on the extracted netlist. That
-bench also instances the bias and window cells, which are not drawn, so the analog configuration
-does not judge its three rows (listed in signoff/pending); the same rows on the extracted line are
-judged in signoff/toucan.toml. The extracted
+bench takes its usable control window from the window cell and runs it from the bias cell; neither
+is drawn, so both enter that configuration as schematic fixtures through its spice.include, and
+signoff notes the deck's devices that lie in no layout. The extracted
 line carries 16.1 fF of wiring on each ramp, 6.6 fF on each square and 6.2 fF on each edge node,
 1121 fF in all. The first drawing was too slow in band 0 at slow (5.65 ns against 4.1667 ns), so
 each inverter's PMOS now sits over its NMOS, the restoring inverter has L = 0.5 and the plain
@@ -118,12 +118,10 @@ inverter is 1.5/0.15 and 3/0.15 (doc/failures/delayline-layout-band-short.rst).
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | band 0 shortest delay in the usable window | at most 4.1667 ns | 2.94 ns | 3.91 ns | 2.19 ns |
-| band 2 longest delay in the usable window | at least 6.25 ns | 15.03 ns | 26.25 ns | 8.97 ns |
-| smallest overlap of adjacent bands | at least 10% | 27.0% | 27.2% | 27.6% |
+| band 2 longest delay in the usable window | at least 6.25 ns | 15.03 ns | 26.53 ns | 9.04 ns |
+| smallest overlap of adjacent bands | at least 10% | 27.0% | 26.8% | 27.3% |
 
-(`signoff sim signoff/delayline.toml line --corner C`, extracted line; the tt run was made with
-the line bench's time step bounded at 50 ps, as benches/line.sp now does, and slow and fast
-before that bound, doc/failures/delayline-line-bench-step.rst.) Tap spacing against k/8 of the period, schematic and extracted side
+(`signoff run signoff/delayline.toml`, extracted line, bias and window schematic.) Tap spacing against k/8 of the period, schematic and extracted side
 by side, with the band ends, line gain and bandwidth, is written by `make tap-spacing` into
 doc/tap_spacing.rst (the extracted line's taps run at slow and its line run at fast gave no
 figure there, as that file says); at tt the extracted line's
