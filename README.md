@@ -251,8 +251,12 @@ and model benches on the schematic and on the extracted line at every corner and
 doc/tap_spacing.rst.
 
 CI (`.ci/run`) builds a fresh environment, runs `make test` and prints signoff/pending and its own
-elapsed time. A clean-clone run takes about an hour on 8 cores here, double the 30-minute aim;
-the loop bench's three corners and the pump bench's 13 runs are the largest shares.
+elapsed time. `make signoff` runs the two configurations side by side, each bench run on one core,
+and prints their logs in turn. The largest shares of CPU time are the loop bench (about 35 minutes
+a corner), the ripple bench, the ten mismatch samples each of the pump, taps and duty benches, the
+line bench in both configurations and the model bench's nine runs with their block fits. Every deck
+solves with KLU and 10 Gohm node shunts, which took 17 to 27% off the taps and pump benches and
+moved their figures by under 0.1 ps.
 
 The project needs these tools on PATH: ngspice 45 (with XSPICE d_cosim and ivlng.so for Icarus),
 Icarus Verilog 13 (iverilog, vvp), yosys with read_slang, python3 (3.11) with venv, make, the
