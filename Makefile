@@ -10,7 +10,7 @@ LOOP_DIR := build/signoff/toucan.sim.loop/spec/loop/tt
 # the klayout module lives in the EDA python, not in the venv
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all layout layout-plot loop loop-logic plots test pytest signoff dev-loop tuning crossings records tap-spacing flow flow-plot clean
+.PHONY: all layout layout-plot loop loop-logic plots test pytest signoff dev-loop tuning crossings records tap-spacing flow flow-plot clean phase-noise phase-noise-plot
 
 all: loop tuning plots
 
@@ -112,3 +112,13 @@ flow: $(VENV)/stamp
 flow-plot:
 	QT_QPA_PLATFORM=offscreen $(KLAYOUT_PYTHON) layout/plot_delayline.py $(FLOW_RESULTS)/6_final.gds \
 	  doc/plots/logic_routed.png 0 122.28 600
+
+# the noise bench at typical, and the phase noise by source drawn from its loop-shaped spectra;
+# sim exits non-zero while the random-jitter row is pending, so the plot is drawn regardless
+NOISE_DIR := build/noise_tt/spec/noise/tt
+phase-noise: $(VENV)/stamp layout
+	signoff sim signoff/toucan.toml noise --corner tt -j 1 --out build/noise_tt || true
+	$(MAKE) phase-noise-plot
+
+phase-noise-plot: $(VENV)/stamp
+	$(PY) -m toucan.plots phase-noise $(NOISE_DIR)/shaped_spectra.txt doc/plots/phase_noise_tt.png

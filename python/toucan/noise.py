@@ -81,3 +81,127 @@ def worst(figures):
         raise NoiseError("no figure to pick from")
     name = max(figures, key=lambda key: figures[key])
     return name, figures[name]
+
+
+def edge_shifts(baseline, kicked, targets, quiet_until, tolerance=50e-15):
+    """Time shift (kicked less baseline) of each target edge, by index into the baseline edges.
+
+    Edges before quiet_until come before the first kick, so they must agree within tolerance;
+    a different edge count, an edge missing or a shift before the kicks fails.
+    """
+    baseline = np.asarray(baseline, dtype=float)
+    kicked = np.asarray(kicked, dtype=float)
+    if baseline.ndim != 1 or kicked.ndim != 1 or baseline.size < 2:
+        raise NoiseError("edge lists must be one-dimensional with at least two edges")
+    if baseline.size != kicked.size:
+        raise NoiseError(f"{kicked.size} kicked edges against {baseline.size} in the baseline")
+    if not (np.all(np.isfinite(baseline)) and np.all(np.isfinite(kicked))):
+        raise NoiseError("edge times that are not finite")
+    early = baseline < quiet_until
+    if np.any(np.abs(kicked[early] - baseline[early]) > tolerance):
+        raise NoiseError("edges moved before the first kick; the runs do not line up")
+    targets = np.asarray(targets, dtype=int)
+    if targets.size == 0 or np.any(targets < 0) or np.any(targets >= baseline.size):
+        raise NoiseError("a target edge outside the run")
+    return kicked[targets] - baseline[targets]
+
+
+def impulse_response(offsets, shifts, charge):
+    """Edge shift per coulomb against the kick's time, sorted by time.
+
+    offsets are the kick times relative to the node's own crossing in that cycle.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    shifts = np.asarray(shifts, dtype=float)
+    if offsets.shape != shifts.shape or offsets.ndim != 1 or offsets.size < 3:
+        raise NoiseError("an impulse response needs at least three kicks, one shift each")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(shifts))):
+        raise NoiseError("kick times or shifts that are not finite")
+    if not charge or not math.isfinite(charge):
+        raise NoiseError(f"kick charge {charge!r} is not usable")
+    order = np.argsort(offsets)
+    offsets, shifts = offsets[order], shifts[order]
+    if np.any(np.diff(offsets) <= 0):
+        raise NoiseError("two kicks at one time")
+    return offsets, shifts / charge
+
+
+def response_moments(offsets, response):
+    """Integrals of a piecewise-linear impulse response and of its square."""
+    offsets = np.asarray(offsets, dtype=float)
+    h = np.asarray(response, dtype=float)
+    step = np.diff(offsets)
+    area = float(np.sum(step * (h[:-1] + h[1:]) / 2))
+    energy = float(np.sum(step * (h[:-1] ** 2 + h[:-1] * h[1:] + h[1:] ** 2) / 3))
+    return area, energy
+
+
+def folded_density(frequency, density, offsets, response, rate, grid, points=512):
+    """One-sided density (s^2/Hz) of the edge-time sequence at rate, on grid (up to rate/2).
+
+    A current density (A^2/Hz) reaches each edge through the impulse response (s/C); every
+    alias n*rate +- f of the filtered noise folds onto f, so white noise far above the band
+    still counts. Beyond the spectrum's last frequency the density is taken as zero.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    offsets = np.asarray(offsets, dtype=float)
+    grid = np.asarray(grid, dtype=float)
+    if np.any(grid <= 0) or np.any(grid > rate / 2 * (1 + 1e-9)):
+        raise NoiseError("the folded grid must lie in (0, rate/2]")
+    top = frequency[-1]
+
+    # |H|^2 of the response from a zero-padded FFT, fine enough in frequency to interpolate
+    step = min((offsets[-1] - offsets[0]) / points, 1 / (4 * top))
+    length = 1 << int(math.ceil(math.log2(max(4 * points, 20 / (rate * step)))))
+    time = offsets[0] + step * np.arange(length)
+    h = np.interp(time, offsets, response, right=0.0)
+    transform = np.fft.rfft(h) * step
+    spacing = np.fft.rfftfreq(length, step)
+    power = np.abs(transform) ** 2
+
+    log_f, log_d = np.log(frequency), np.log(np.maximum(density, 1e-300))
+    aliases = int(math.ceil(top / rate)) + 1
+    n = np.arange(-aliases, aliases + 1)
+    shifted = np.abs(grid[None, :] + n[:, None] * rate)
+    inside = shifted <= top
+    s = np.exp(np.interp(np.log(np.maximum(shifted, frequency[0])), log_f, log_d))
+    gain = np.interp(shifted, spacing, power, right=0.0)
+    return np.sum(np.where(inside, s * gain, 0.0), axis=0)
+
+
+def write_spectra(path, grid, columns, kinds):
+    """A table of spectra: frequency, then one column a source, kinds in the header."""
+    names = list(columns)
+    with open(path, "w") as out:
+        out.write("# frequency " + " ".join(f"{name}:{kinds[name]}" for name in names) + "\n")
+        for k, f in enumerate(grid):
+            out.write(f"{f:.6e} " + " ".join(f"{columns[name][k]:.6e}" for name in names) + "\n")
+
+
+def read_spectra(path):
+    """Frequency, {source: density} and {source: kind} back from write_spectra's table."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise NoiseError(f"no spectra: {error}") from None
+    if not lines or not lines[0].startswith("# frequency "):
+        raise NoiseError(f"{path} has no spectra header")
+    heads = lines[0].split()[2:]
+    if not heads or any(head.count(":") != 1 for head in heads):
+        raise NoiseError(f"{path}: garbled header {lines[0]!r}")
+    names = [head.split(":")[0] for head in heads]
+    kinds = {head.split(":")[0]: head.split(":")[1] for head in heads}
+    rows = []
+    for line in lines[1:]:
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise NoiseError(f"unparsed line in {path}: {line!r}") from None
+        if len(values) != len(names) + 1:
+            raise NoiseError(f"{path}: {len(values)} columns in {line!r}")
+        rows.append(values)
+    table = np.array(rows)
+    if table.shape[0] < 2 or not np.all(np.isfinite(table)) or np.any(table < 0):
+        raise NoiseError(f"{path} is not a finite, non-negative table")
+    return table[:, 0], {name: table[:, k + 1] for k, name in enumerate(names)}, kinds

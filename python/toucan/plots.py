@@ -8,7 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from toucan import edges, waveform  # noqa: E402
+from toucan import edges, noise, waveform  # noqa: E402
 
 
 def lock_transient(raw_path, png_path, vdd=1.8):
@@ -109,8 +109,33 @@ def model_lock(include_path, png_path):
     figure.savefig(png_path, dpi=90)
 
 
+def phase_noise(spectra_path, png_path, output_frequency=400e6):
+    """Phase noise of the spine clock by source, from the noise bench's loop-shaped spectra."""
+    frequency, columns, kinds = noise.read_spectra(spectra_path)
+    figure, axis = plt.subplots(figsize=(7, 4.5))
+    scale = (2 * np.pi * output_frequency) ** 2 / 2
+    total = np.zeros_like(frequency)
+    for name, density in columns.items():
+        total += density
+        level = 10 * np.log10(np.maximum(density * scale, 1e-30))
+        axis.semilogx(frequency, level, label=f"{name.replace('_', ' ')} ({kinds[name]})")
+    axis.semilogx(frequency, 10 * np.log10(np.maximum(total * scale, 1e-30)), "k",
+                  linewidth=2, label="sum")
+    axis.set_xlim(1e4, frequency[-1])
+    axis.set_ylim(-200, -60)
+    axis.set_xlabel("offset frequency (Hz)")
+    axis.set_ylabel("L(f) at 400 MHz (dBc/Hz)")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=7, ncol=2, loc="lower left")
+    axis.set_title("Spine phase noise by source, estimate at typical\n"
+                   "(noise bench, extracted line, other blocks schematic)")
+    figure.tight_layout()
+    figure.savefig(png_path, dpi=90)
+
+
 if __name__ == "__main__":
-    kinds = {"lock": lock_transient, "tuning": tuning, "model-lock": model_lock}
+    kinds = {"lock": lock_transient, "tuning": tuning, "model-lock": model_lock,
+             "phase-noise": phase_noise}
     if len(sys.argv) != 4 or sys.argv[1] not in kinds:
-        raise SystemExit("usage: python -m toucan.plots lock|tuning|model-lock INPUT OUTPUT.png")
+        raise SystemExit("usage: python -m toucan.plots lock|tuning|model-lock|phase-noise INPUT OUTPUT.png")
     kinds[sys.argv[1]](sys.argv[2], sys.argv[3])
