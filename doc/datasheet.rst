@@ -296,12 +296,12 @@ section names. Rows not met are written as such with their best figure.
      -
      -
      - ripple bench not built
-   * - random jitter, 10 kHz to 100 MHz
+   * - random jitter, 10 kHz to 100 MHz, estimate
      - at most 10 ps rms
-     - not built
-     - not built
-     - not built
-     - noise estimate not built
+     - 2.65 ps
+     - 2.34 ps
+     - 1.71 ps
+     - sim noise; estimate from .noise and charge kicks, extracted line
    * - power, 400 MHz into 1 pF
      - at most 7 mW at tt
      - 4.58 mW
@@ -397,4 +397,7 @@ The delay line's front section and stages 0 and 1 (``make layout-plot``).
 
 The control logic after the stock OpenROAD flow (``make flow-plot``).
 
-The phase-noise-by-source plot waits for the noise estimate.
+.. image:: plots/phase_noise_tt.png
+
+Phase noise at 400 MHz by source after the loop's shaping, an estimate at tt from the noise
+bench (``make phase-noise-plot``).

@@ -23,5 +23,4 @@ Jitter
 ------
 
 Supply-induced jitter comes from the whole loop at typical with 20 mV of ripple at 20 MHz on vdd.
-Random jitter is estimated from .noise at the bias points of the cycle and from edge sensitivities
-found by small charge kicks in one transient, and every figure it gives is labelled an estimate.
+The random jitter estimate is built and is described in Random jitter estimate.

@@ -7,9 +7,10 @@ duty-cycle control buffer turns that train into a 50% clock of 320 to 480 MHz on
 spine. The circuits are hand-written SPICE on the SKY130 PDK, the control logic is synthesisable
 SystemVerilog, and a real-number SystemVerilog model of every block closes the loop around the
 logic. The delay line is drawn and extracted. The reference manual is doc/datasheet.rst. The
-logic goes through the kit's stock OpenROAD flow (doc/flow.rst). The supply and random jitter benches and the mode-change bench on
-transistors are not built yet and are listed in `signoff/pending`; the measurement code of the
-last three (python/toucan/jitter.py, noise.py and modes.py) is built and tested.
+logic goes through the kit's stock OpenROAD flow (doc/flow.rst). Random jitter is estimated by
+the noise bench (doc/noise.rst). The supply-jitter bench and the mode-change bench on transistors
+are not built yet and are listed in `signoff/pending`; their measurement code
+(python/toucan/jitter.py and modes.py) is built and tested.
 
 ```
  ref ─► clockin ─► gate ─► stage 0 ─► stages 1..8 (bands 0..2) ─► tap buffers ─► tap0 .. tap8
@@ -224,6 +225,27 @@ routed with 0 violations, setup and hold slack 8.81 and 0.50 ns at slow and 11.5
 fast with a 5% derate (doc/flow.rst). LVS of the routed logic is not claimed, because the flow's
 own `make lvs` fails as installed.
 
+Random jitter, an estimate (noise bench, `signoff sim signoff/toucan.toml noise --corner C -j 1
+--out build/noise_C`, extracted line, other blocks schematic). Device noise from `.noise` at
+the bias point of each conducting device is folded onto the edges through impulse sensitivities
+from charge kicks in one transient of the running line, doubler, duty buffer and spine, and
+shaped by the loop at the bandwidth that the same run gives (doc/noise.rst). It is the rms of
+the spine's edge time from 10 kHz to 100 MHz, on the worse of its rising and falling edges.
+
+| Figure (estimate) | Limit | tt (band 0) | slow (band 0) | fast (band 2) |
+|---|---|---|---|---|
+| random jitter, worse spine edge, 10 kHz to 100 MHz | at most 10 ps rms | 2.65 ps | 2.34 ps | 1.71 ps |
+| rising and falling edge | | 2.43, 2.65 ps | 2.01, 2.34 ps | 1.50, 1.71 ps |
+| loop bandwidth used, from Icp and a charge kick on control | | 3.48 MHz | 1.97 MHz | 4.10 MHz |
+| largest share of the variance | | line NMOS ramps, 33% | duty buffer ramp, 26% | line pbias, 28% |
+| worst change of a sensitivity at twice the kick charge | | 8.9% | 11.2% | 22.6% |
+| CPU time | | 627 s | 588 s | 927 s |
+
+The bandwidths used are below the loop bench's, because the pump's turn-on charge is left out,
+and a lower bandwidth passes more of the line's noise. The duty buffer's ramp noise is taken
+without the duty loop's correction, and the fast nodes of the gate, tap buffers, edge detectors
+and combiner are not counted (doc/noise.rst lists what is left out).
+
 Runs outside CI, recorded: the duty settling bench (`make records`, figures in
 doc/failures/dutybuffer-rail-settling.rst), which settles from either rail and from the other
 frequency's held value within 361 ns at every corner; the gate bench (doc/gate.rst); and the
@@ -238,6 +260,7 @@ band 0 and low overdrive.
 ![tuning curves](doc/plots/tuning_tt.png)
 ![delay line layout](doc/plots/delayline_layout.png)
 ![model lock from reset](doc/plots/model_lock.png)
+![phase noise by source, estimate](doc/plots/phase_noise_tt.png)
 
 ## Use
 
@@ -248,13 +271,15 @@ benches/crossings.toml and writes doc/crossings.rst. `make records` runs the dut
 gate benches of benches/records.toml at every corner. `make dev-loop` runs the behavioural
 development deck, and `make tuning` sweeps the line for the tuning plot. `make layout` draws the
 delay line into build/layout/delayline.gds (CI builds it before signoff runs) and `make
-layout-plot` draws doc/plots/delayline_layout.png from it. `make tap-spacing` runs the taps, line
+layout-plot` draws doc/plots/delayline_layout.png from it. `make phase-noise` runs the noise bench
+at tt and `make phase-noise-plot` draws doc/plots/phase_noise_tt.png from its spectra. `make tap-spacing` runs the taps, line
 and model benches on the schematic and on the extracted line at every corner and writes
 doc/tap_spacing.rst.
 
 CI (`.ci/run`) builds a fresh environment, runs `make test` and prints signoff/pending and its own
 elapsed time. A clean-clone run takes about an hour on 8 cores here, double the 30-minute aim;
-the loop bench's three corners and the pump bench's 13 runs are the largest shares.
+the loop bench's three corners and the pump bench's 13 runs are the largest shares. The noise bench
+adds 10 to 15 CPU minutes a corner (627, 588 and 927 s in the runs above).
 
 The project needs these tools on PATH: ngspice 45 (with XSPICE d_cosim and ivlng.so for Icarus),
 Icarus Verilog 13 (iverilog, vvp), yosys with read_slang, python3 (3.11) with venv, make, the
@@ -271,7 +296,7 @@ which CI prints. The Python packages are pinned in requirements.txt.
 | spice/ | one block a file, and the top level |
 | rtl/ | the control logic, one module a file, and its notes |
 | model/ | the real-number model of every block and its top around the logic |
-| benches/ | signed-off benches (loop.py, model.py, logic.py and the decks), benches/crossings.toml and benches/records.toml for runs outside CI, and development decks in benches/dev |
+| benches/ | signed-off benches (loop.py, model.py, logic.py, noise.py and the decks), benches/crossings.toml and benches/records.toml for runs outside CI, and development decks in benches/dev |
 | python/toucan | waveform reader, measurements, the model fit and runner, and the plots |
 | layout/ | the delay line's layout script and the plot script for it and the routed logic |
 | flow/ | the stock OpenROAD flow's configuration and constraints for the logic |
