@@ -185,15 +185,18 @@ def read_spectra(path):
         lines = open(path).read().splitlines()
     except OSError as error:
         raise NoiseError(f"no spectra: {error}") from None
-    if not lines or not lines[0].startswith("# frequency "):
-        raise NoiseError(f"{path} has no spectra header")
-    heads = lines[0].split()[2:]
+    headers = [line for line in lines if line.startswith("# frequency ")]
+    if len(headers) != 1:
+        raise NoiseError(f"{path} has {len(headers)} spectra headers, not one")
+    heads = headers[0].split()[2:]
     if not heads or any(head.count(":") != 1 for head in heads):
         raise NoiseError(f"{path}: garbled header {lines[0]!r}")
     names = [head.split(":")[0] for head in heads]
     kinds = {head.split(":")[0]: head.split(":")[1] for head in heads}
     rows = []
-    for line in lines[1:]:
+    for line in lines:
+        if line.startswith("#"):
+            continue
         try:
             values = [float(word) for word in line.split()]
         except ValueError:
