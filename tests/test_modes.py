@@ -68,3 +68,43 @@ def test_non_finite_spine_fails():
     v = np.array([0, 1.8, np.nan, 0, 1.8])
     with pytest.raises(MeasurementError):
         modes.count(t, v, 1.8, FASTER, SLOWER, [])
+
+
+def test_stuck_lists_only_the_silent_window(cases):
+    trace = modes.read_raw(cases / "modes_stuck.ngraw", ["v(spine)"])["v(spine)"]
+    times, _ = modes.spine_edges(trace[0], trace[1], 1.8)
+    bound = modes.STUCK_PERIODS * SLOWER
+    assert modes.stuck(times, RUNNING, bound) == ["times one"]
+    assert modes.stuck(times, RUNNING[::-1], bound) == ["times one"]
+    assert modes.stuck(times, RUNNING[:1], bound) == []
+
+
+def test_stuck_rejects_an_empty_window():
+    with pytest.raises(MeasurementError, match="empty"):
+        modes.stuck(np.array([1e-9, 2e-9]), [(5e-9, 5e-9, "none")], 20e-9)
+
+
+def test_held_edges_counts_edges_inside_held_windows(cases):
+    trace = modes.read_raw(cases / "modes_clean.ngraw", ["v(spine)"])["v(spine)"]
+    times, _ = modes.spine_edges(trace[0], trace[1], 1.8)
+    # the spine toggles through both windows, one edge every 1.25 ns from 10 to 100 ns
+    assert modes.held_edges(times, [(0.0, 9e-9, "before")]) == 0
+    assert modes.held_edges(times, [(20e-9, 30e-9, "inside")]) == 8
+    assert modes.held_edges(times, [(20e-9, 30e-9, "a"), (0.0, 9e-9, "b")]) == 8
+    assert modes.held_edges(times, [(0.0, 9e-9, "b"), (20e-9, 30e-9, "a")]) == 8
+    with pytest.raises(MeasurementError, match="empty"):
+        modes.held_edges(times, [(30e-9, 20e-9, "reversed")])
+
+
+def test_shortest_phase_picked_in_either_order():
+    kinds = np.array([1, 0, 1, 0, 1, 0])
+    # a 1.0 ns low phase, then a 0.8 ns low phase, among 1.25 ns high ones
+    times = np.array([0.0, 1.25, 2.25, 3.5, 4.3, 5.55]) * 1e-9
+    start, width, level = modes.shortest_phase(times, kinds)
+    assert start == pytest.approx(3.5e-9) and width == pytest.approx(0.8e-9) and level == 0
+    # a 0.8 ns high phase first, the 1.0 ns low phase later
+    times = np.array([0.0, 0.8, 2.05, 3.3, 4.3, 5.55]) * 1e-9
+    start, width, level = modes.shortest_phase(times, kinds)
+    assert start == pytest.approx(0.0) and width == pytest.approx(0.8e-9) and level == 1
+    with pytest.raises(MeasurementError):
+        modes.shortest_phase(np.array([1e-9]), np.array([1]))

@@ -45,6 +45,14 @@ def phases(times, kinds):
             for start, stop, kind in zip(times[:-1], times[1:], kinds[:-1])]
 
 
+def shortest_phase(times, kinds):
+    """The shortest whole phase as (start, duration, level)."""
+    found = phases(times, kinds)
+    if not found:
+        raise MeasurementError("the spine has no whole phase")
+    return min(found, key=lambda phase: phase[1])
+
+
 def runts(times, kinds, shortest):
     return [phase for phase in phases(times, kinds) if phase[1] < shortest]
 
@@ -62,6 +70,29 @@ def check_running(times, windows, bound):
             raise MeasurementError(
                 f"spine stuck in '{label}': no edge for {gaps[longest] * 1e9:.2f} ns from "
                 f"{marks[longest] * 1e9:.3f} ns, bound {bound * 1e9:.2f} ns")
+
+
+def stuck(times, windows, bound):
+    """Labels of the windows in which the spine holds still for longer than bound."""
+    found = []
+    for start, stop, label in windows:
+        try:
+            check_running(times, [(start, stop, label)], bound)
+        except MeasurementError as error:
+            if not str(error).startswith("spine stuck"):
+                raise
+            found.append(label)
+    return found
+
+
+def held_edges(times, windows):
+    """Edges that fall inside windows in which the spine must be held still."""
+    found = 0
+    for start, stop, label in windows:
+        if not stop > start:
+            raise MeasurementError(f"window '{label}' is empty ({start:.6g} to {stop:.6g} s)")
+        found += int(np.count_nonzero((times > start) & (times < stop)))
+    return found
 
 
 def count(t, v, vdd, faster_period, slower_period, running):

@@ -1,0 +1,127 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("modes_bench", ROOT / "benches" / "modes.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+bench = load_bench()
+
+
+@pytest.fixture
+def replay(cases):
+    return bench.parse_replay((cases / "modes_replay.log").read_text())
+
+
+@pytest.fixture
+def timeline(replay):
+    outputs, marks, _ = replay
+    start = bench.first_change(outputs, "duty_preset", 0, 0.0) - bench.BEFORE
+    stop = marks["running_after_loss"] + 2 * bench.AFTER
+    kept = bench.kept_spans(outputs, marks, start, stop)
+    bench.check_cuts(outputs, marks, kept)
+    return bench.Timeline(kept)
+
+
+def test_replay_reads_the_sequence(replay):
+    outputs, marks, states = replay
+    for name in ("running_times_two", "mode_times_one", "running_times_one", "mode_bypass",
+                 "mode_standby", "mode_reentry", "running_reentry", "mode_times_two",
+                 "running_back_to_times_two", "reference_stopped", "reference_returned",
+                 "running_after_loss"):
+        assert name in marks
+    assert marks["reference_returned"] - marks["reference_stopped"] == pytest.approx(1002.5e-9)
+    assert ("STATE_LOCKED" in [state for _, state in states])
+    # the change between times one and times two drops run, then moves double a clock later
+    fall = bench.first_change(outputs, "run", 0, marks["mode_times_one"])
+    double = bench.first_change(outputs, "double", 0, marks["mode_times_one"])
+    assert double - fall == pytest.approx(20e-9)
+
+
+def test_garbled_replay_fails(cases):
+    text = (cases / "modes_replay.log").read_text().replace("outputs 1987.7800 1 1", "outputs 1987.7800 1 q", 1)
+    with pytest.raises(bench.BenchError, match="garbled"):
+        bench.parse_replay(text)
+
+
+def test_short_replay_fails(cases):
+    lines = (cases / "modes_replay.log").read_text().splitlines()
+    with pytest.raises(bench.BenchError, match="ends before"):
+        bench.parse_replay("\n".join(lines[:-1]))
+    with pytest.raises(bench.BenchError, match="FAIL"):
+        bench.parse_replay("replay FAIL: run never rose for times_two\nreplay end 1.0")
+
+
+def test_cuts_are_whole_periods_and_keep_run(replay, timeline):
+    outputs, marks, _ = replay
+    kept = timeline.kept
+    for (_, end), (begin, _) in zip(kept, kept[1:]):
+        cut = (begin - end) / bench.PERIOD
+        assert cut == pytest.approx(round(cut), abs=1e-6) and round(cut) >= 1
+    # every span with run high is run whole, and lasts as long in the deck as in the replay
+    spans = bench.run_spans(outputs, kept[0][0], kept[-1][1])
+    windows = bench.deck_windows(outputs, marks, timeline)
+    assert len(windows) == len(spans) == 5
+    for (begin, end), (deck_begin, deck_end, _) in zip(spans, windows):
+        # the spine cannot run once the reference has stopped
+        if begin < marks["reference_stopped"] < end:
+            end = marks["reference_stopped"]
+        assert deck_end - deck_begin == pytest.approx(end - begin)
+    assert timeline.length < 0.5 * (kept[-1][1] - kept[0][0])
+
+
+def test_reference_keeps_its_phase_across_cuts(replay, timeline):
+    _, marks, _ = replay
+    rises = np.array(bench.deck_reference(marks, timeline))
+    gaps = np.diff(rises)
+    lost = gaps > 1.5 * bench.PERIOD
+    assert np.allclose(gaps[~lost], bench.PERIOD)
+    assert np.count_nonzero(lost) == 1
+    stopped = timeline.deck_time(marks["reference_stopped"])
+    assert rises[:-1][lost][0] == pytest.approx(stopped - bench.PERIOD / 2)
+
+
+def test_cut_over_a_change_fails(replay, timeline):
+    outputs, marks, _ = replay
+    kept = list(timeline.kept)
+    # join two spans over the first cut, then cut across the change of run in between
+    rise = bench.first_change(outputs, "run", 1, 0.0)
+    with pytest.raises(bench.BenchError, match="hides an output change"):
+        bench.check_cuts(outputs, marks, [(kept[0][0], rise - 10e-9), (rise + 10e-9, kept[-1][1])])
+
+
+def test_cut_while_run_high_fails(replay):
+    outputs, marks, _ = replay
+    rise = bench.first_change(outputs, "run", 1, 0.0)
+    fall = bench.first_change(outputs, "run", 0, rise)
+    with pytest.raises(bench.BenchError, match="run is high"):
+        bench.check_cuts(outputs, marks, [(0.0, rise + 5e-9), (fall - 5e-9, fall + 1e-6)])
+
+
+def test_held_windows_lie_between_run_spans(replay, timeline):
+    outputs, marks, _ = replay
+    running = bench.deck_windows(outputs, marks, timeline)
+    held = bench.held_windows(outputs, timeline)
+    assert len(held) == len(running)
+    for (_, stop, _), (start, _, _) in zip(running, held[1:]):
+        assert start == pytest.approx(stop + bench.HOLD_DELAY) or start > stop
+    # the last held span ends where run rises after the reference has returned
+    assert held[-1][1] == pytest.approx(running[-1][0])
+
+
+def test_replay_and_deck_times_agree(replay, timeline):
+    _, marks, _ = replay
+    for name in ("running_times_two", "reference_stopped", "running_after_loss"):
+        at = marks[name]
+        assert timeline.replay_time(timeline.deck_time(at)) == pytest.approx(at)
+    with pytest.raises(bench.BenchError):
+        timeline.replay_time(timeline.length + 1e-9)
