@@ -158,6 +158,10 @@ detector is cleared, the pump held, the duty buffer disabled with its integrator
 spine parked low at once; when edges return the logic goes through reset and preset in the kept
 band.
 
+On transistors the change to bypass leaves the spine low, and the duty buffer's first pulses reach
+the spine while run is low at re-entry and after a lost reference, because the clock selector lets
+go of a clock only on that clock's own falling edges (doc/modes.rst).
+
 Input requirements
 ------------------
 
@@ -310,10 +314,10 @@ section names. Rows not met are written as such with their best figure.
      - sim loop; extracted line
    * - runt pulses through every mode change
      - 0
-     - not built
-     - not built
-     - not built
-     - modes bench not built; the logic bench covers every mode change around the model
+     - 0
+     - 1, not met
+     - 45, not met
+     - sim modes; extracted line, schematic blocks, logic outputs replayed (doc/modes.rst)
    * - lock from reset with one false-lock restart
      - at most 2 us
      - 1088 ns

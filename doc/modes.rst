@@ -41,26 +41,28 @@ the control level at which tap 8 trails tap 0 by one period within 10 ps, by a s
 80 ns runs of the same deck. ``--control`` gives each corner's starting level, taken from this
 bench's own search.
 
-The logic does not act in this run. A 200 ns cut of the loop deck with the logic in it through
-d_cosim took 216 CPU seconds at tt, so the 11 us of the sequence would take about 200 CPU minutes
-a corner. The bench therefore compiles and runs benches/modes_replay.sv in Icarus at every run:
-the RTL around the real-number model at its nominal parameters, reset, locked and running in
-times two, then mode writes on the register port in the order times one, bypass, standby, times
-one (re-entry) and times two, and a reference stopped for 1 us. Each change of the logic's
-outputs into the clock path (enable, gate, duty_enable, duty_preset, double, sense_spine,
-select_reference, run) is replayed as a PWL source with 100 ps edges through an inverter pair sized
-like sky130_fd_sc_hd__buf_1. The band bits are held at the corner's band, since none of these
-changes moves the band. The reference-loss flag comes from the model's detector, which trips 30 ns
-after the last edge; the refloss bench gives 22 to 45 ns over the corners.
+The logic does not act in this bench. A 200 ns cut of the loop deck with the logic in it through
+d_cosim took 216 CPU seconds at tt (benches/dev/modes_price.toml, bench price_cosim), so the 11 us
+of the sequence would take about 200 CPU minutes a corner. The same cut of the clock path alone took
+91 CPU seconds at a 20 ps largest step and 55 at 50 ps. The bench therefore compiles and runs
+benches/modes_replay.sv in Icarus at every run: the RTL around the real-number model at its nominal
+parameters, reset, locked and running in times two, then mode writes on the register port in the
+order times one, bypass, standby, times one (re-entry) and times two, and a reference stopped
+for 1 us. Each change of the logic's outputs into the clock path (enable, gate, duty_enable, duty_preset,
+double, sense_spine, select_reference, run) is replayed as a PWL source with 100 ps edges through an
+inverter pair sized like sky130_fd_sc_hd__buf_1. The band bits are held at the corner's band, since
+none of these changes moves the band. The reference-loss flag comes from the model's detector, which
+trips 30 ns after the last edge. The refloss bench gives 22 to 45 ns over the corners.
 
 The deck runs one continuous transient from the preset before the first opening of the gate, so
-every state is one that the product reaches. Every wait in which the logic's outputs hold still
-and run is low is cut short to a whole number of reference periods, and the reference keeps its
-phase across each cut. The duty loop gets 500 ns of each 64-clock settling (1.28 us), and the
-bench prints the largest drift of its integrator over the last 50 ns of those settlings
-(``integrator_drift_mv``). The line gets 60 ns after every opening of the gate and 150 ns after
-every change of enable. Standby lasts 150 ns in the deck and the lost reference 82.5 ns, during
-which the loss flag trips and the spine is parked. The cut sequence runs 4.43 us at a 50 ps
+the bench sets no node of its own after the operating point at the start. Every wait in which the logic's outputs hold still and
+run is low is cut short to a whole number of reference periods, and the reference keeps its phase
+across each cut. The duty loop gets 500 ns of each 64-clock settling (1.28 us), more than the 361 ns
+in which the duty settling record settles from either rail and from the other frequency's held value
+at every corner. The bench prints the largest drift of the integrator over the last 50 ns of those
+settlings (``integrator_drift_mv``). The line gets 60 ns after every opening of the gate and 150 ns
+after every change of enable. Standby lasts 150 ns in the deck and the lost reference 82.5 ns,
+during which the loss flag trips and the spine is parked. The cut sequence runs 4.43 us at a 50 ps
 largest step, which is 50 steps in a period of the doubled clock.
 
 Every high or low phase of the spine shorter than 45% of the doubled clock's period (1.125 ns) is
@@ -72,7 +74,55 @@ finds there (``held_edges``), which no row judges. The measurement is python/tou
 Results
 -------
 
-RESULTS
+The figures come from ``signoff sim signoff/toucan.toml modes --corner C -j 1`` on this tree
+(schematic blocks, the delay line extracted). The fast run was made before the bench printed
+``shortest_phase_ps``, so that figure was read from the run's own waveform with the same function
+(python/toucan/modes.py), and its control search started from 0.9 V. Its deck and every other
+figure are those of the tree.
+
+============================================  ==============  ==============  ==============
+Figure                                        tt              slow            fast
+============================================  ==============  ==============  ==============
+runt_pulses (row mode_changes, at most 0)     0               1               45
+stuck                                         1               1               1
+held_edges                                    8               8               14
+shortest_phase_ps                             1130.5          1020.8          860.7 (note)
+control_v, line_delay_ns                      0.874, 4.9993   0.9074, 5.0054  0.9818, 4.9973
+integrator_drift_mv                           -0.88           -0.65           -4
+cpu_s (budget 900)                            801.9           698             1533
+============================================  ==============  ==============  ==============
+
+The row is not met, and the bench shows two faults of the handover between the logic and the
+clock selector. The transistor selector lets go of a clock only on two falling edges of that same
+clock. The model's selector (model/clockselect.sv) moves whenever both clocks are low, so the
+logic bench around the model cannot show either fault.
+
+- On the change from times one to bypass the logic lowers duty_enable in the same clock as it
+  raises select_reference. The duty buffer's output stops low at once, so the selector never sees
+  the falling edges that release the DLL side, never grants the reference, and holds the spine low
+  through bypass while run is high (from 3607.8 ns of the replay to standby at 3787.8 ns, at tt
+  and slow). This is the ``stuck`` figure.
+- The DLL side stays granted through bypass and standby, and likewise through a lost reference,
+  in which the DLL clock stops with the reference. When duty_enable rises again, at re-entry
+  (5047.8 ns) and after the loss (9667.8 ns), the duty buffer's first two pulses reach the spine
+  while run is low, until the selector's synchroniser drops the DLL enable. These are the 8
+  ``held_edges``. At slow the low phase between the two pulses after the loss is 1021 ps, the runt
+  counted.
+
+At fast both faults appear as runts. The first two pulses after duty_enable rises reach the
+spine with high phases of 861 to 884 ps, after the preset at the start of the deck (the deck's
+operating point leaves the DLL side granted) and after the loss. The operating point also leaves
+the reference side granted, so one reference pulse reaches the spine in the first 10 ns while run
+is low. The selector has no reset, so its state at power-up is not defined.
+
+The duty sense also costs margin. At fast every rise of run in times two is followed by runts, low
+phases down to 1024 ps over about 35 ns. Outside the two faults the shortest phase at tt is a low
+phase of 1130.5 ps, 5 ps above the runt limit, in times two about 50 ns after run rises (7861.2 ns
+of the replay). When run rises the duty sense moves from the monostable to the spine, which is still
+low for the selector's delay, and the duty loop answers with a swing of about 5% before it settles.
+
+The fast run took 1533 CPU seconds against the 900 of the budget. At tt and slow the same deck
+took 802 and 698 seconds, and the shortest phase outside the faults at slow is 1181 ps (read from the slow run's waveform).
 
 Not covered
 -----------

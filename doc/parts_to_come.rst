@@ -17,7 +17,9 @@ Logic flow and mode changes
 
 The logic goes through the kit's stock OpenROAD flow. Its paths from the reference-loss flag to the
 outputs are combinational by design and are timed as false paths. The modes bench runs the clock
-path through every mode change and standby re-entry on transistors and counts runt pulses.
+path through the mode changes and standby re-entry on transistors and counts runt pulses
+(doc/modes.rst). Its row is not met: the handover between the logic and the clock selector and
+the duty loop's swing when its sense moves to the spine still have to be mended.
 
 Jitter
 ------

@@ -7,9 +7,10 @@ duty-cycle control buffer turns that train into a 50% clock of 320 to 480 MHz on
 spine. The circuits are hand-written SPICE on the SKY130 PDK, the control logic is synthesisable
 SystemVerilog, and a real-number SystemVerilog model of every block closes the loop around the
 logic. The delay line is drawn and extracted. The reference manual is doc/datasheet.rst. The
-logic goes through the kit's stock OpenROAD flow (doc/flow.rst). The supply and random jitter benches and the mode-change bench on
-transistors are not built yet and are listed in `signoff/pending`; the measurement code of the
-last three (python/toucan/jitter.py, noise.py and modes.py) is built and tested.
+logic goes through the kit's stock OpenROAD flow (doc/flow.rst). The mode-change bench runs the
+clock path on transistors (doc/modes.rst). The supply and random jitter benches are not built yet
+and are listed in `signoff/pending`; their measurement code (python/toucan/jitter.py and
+noise.py) is built and tested.
 
 ```
  ref ─► clockin ─► gate ─► stage 0 ─► stages 1..8 (bands 0..2) ─► tap buffers ─► tap0 .. tap8
@@ -223,6 +224,16 @@ Logic through the stock OpenROAD flow (flow bench, `signoff sim signoff/toucan.t
 routed with 0 violations, setup and hold slack 8.81 and 0.50 ns at slow and 11.54 and 0.07 ns at
 fast with a 5% derate (doc/flow.rst). LVS of the routed logic is not claimed, because the flow's
 own `make lvs` fails as installed.
+
+Mode changes on the clock path (modes bench, `signoff sim signoff/toucan.toml modes --corner C`,
+extracted line and schematic blocks, the logic's outputs replayed from the RTL around the model in
+Icarus, doc/modes.rst): runt pulses 0 at tt, 1 at slow and 45 at fast against the
+specification's 0, not met. Bypass never reaches the spine at any corner (stuck 1), and the
+first two pulses of the duty buffer reach the spine while run is low at re-entry and after a lost
+reference (8 edges), because the clock selector lets go of a clock only on that clock's own falling
+edges and the logic stops the duty buffer before the selector has let go. At fast the duty loop's
+swing when its sense moves to the spine also gives low phases down to 1024 ps after every rise of
+run in times two. The fast run took 1533 CPU seconds against the bench's 900.
 
 Runs outside CI, recorded: the duty settling bench (`make records`, figures in
 doc/failures/dutybuffer-rail-settling.rst), which settles from either rail and from the other
