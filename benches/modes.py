@@ -263,38 +263,8 @@ def level_at(outputs, name, time):
     return int(value)
 
 
-def segment_levels(outputs, start, stop, lead, vdd):
-    """PWL points of every replayed output over start to stop, shifted to begin at lead."""
-    levels = {}
-    for name in REPLAYED:
-        level = level_at(outputs, name, start)
-        points = [(0.0, level * vdd)]
-        for at, values in outputs:
-            if start < at <= stop and values[name] in ("0", "1") and int(values[name]) != level:
-                moved = at - start + lead
-                points += [(moved, level * vdd), (moved + LOGIC_EDGE, int(values[name]) * vdd)]
-                level = int(values[name])
-        levels[name] = points
-    return levels
-
-
-def segment_reference(marks, start, stop, lead):
-    """Rising reference edges over the segment, on the replay's 5 ns grid, shifted like the levels."""
-    stopped = marks.get("reference_stopped", np.inf)
-    returned = marks.get("reference_returned", np.inf)
-    first = int(np.ceil((start - lead - FIRST_RISE) / PERIOD - 1e-9))
-    rises = []
-    for k in range(max(first, 0), int((stop - FIRST_RISE) / PERIOD) + 1):
-        at = FIRST_RISE + k * PERIOD
-        if stopped - 1e-12 < at < returned - 1e-12:
-            continue
-        rises.append(at - start + lead)
-    return [rise for rise in rises if rise >= 0]
-
-
 # waits shortened
-
-# Every wait in which the logic's outputs hold still and run is low (the 64 settling clocks, the
+# every wait in which the logic's outputs hold still and run is low (the 64 settling clocks, the
 # track and check time, standby, the lost reference) is cut short to a whole number of reference
 # periods, so the reference keeps its phase across the cut. The duty loop gets SETTLE of its 64
 # clocks, and the bench prints how far its integrator still moves at the end of each settling.
