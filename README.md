@@ -8,9 +8,9 @@ spine. The circuits are hand-written SPICE on the SKY130 PDK, the control logic 
 SystemVerilog, and a real-number SystemVerilog model of every block closes the loop around the
 logic. The delay line is drawn and extracted. The reference manual is doc/datasheet.rst. The
 logic goes through the kit's stock OpenROAD flow (doc/flow.rst). Random jitter is estimated by
-the noise bench (doc/noise.rst). The supply-jitter bench and the mode-change bench on transistors
-are not built yet and are listed in `signoff/pending`; their measurement code
-(python/toucan/jitter.py and modes.py) is built and tested.
+the noise bench (doc/noise.rst), and the mode-change bench runs the clock path on transistors
+(doc/modes.rst). The supply-jitter bench is not built yet and is listed in `signoff/pending`; its
+measurement code (python/toucan/jitter.py) is built and tested.
 
 ```
  ref ─► clockin ─► gate ─► stage 0 ─► stages 1..8 (bands 0..2) ─► tap buffers ─► tap0 .. tap8
@@ -243,6 +243,16 @@ The bandwidths used are below the loop bench's, because the pump's turn-on charg
 and a lower bandwidth passes more of the line's noise. The duty buffer's ramp noise is taken
 without the duty loop's correction, and the fast nodes of the gate, tap buffers, edge detectors
 and combiner are not counted (doc/noise.rst lists what is left out).
+
+Mode changes on the clock path (modes bench, `signoff sim signoff/toucan.toml modes --corner C`,
+extracted line and schematic blocks, the logic's outputs replayed from the RTL around the model in
+Icarus, doc/modes.rst): runt pulses 0 at tt, 1 at slow and 45 at fast against the
+specification's 0, not met. Bypass never reaches the spine at any corner (stuck 1), and the
+first two pulses of the duty buffer reach the spine while run is low at re-entry and after a lost
+reference (8 edges), because the clock selector lets go of a clock only on that clock's own falling
+edges and the logic stops the duty buffer before the selector has let go. At fast the duty loop's
+swing when its sense moves to the spine also gives low phases down to 1024 ps after every rise of
+run in times two. The fast run took 1533 CPU seconds against the bench's 900.
 
 Runs outside CI, recorded: the duty settling bench (`make records`, figures in
 doc/failures/dutybuffer-rail-settling.rst), which settles from either rail and from the other
