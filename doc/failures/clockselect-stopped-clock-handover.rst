@@ -15,7 +15,7 @@ duty_enable rises again with run still low, the first pulse passes before its ow
 releases the selector. The logic bench did not see this because the model's selector releases a
 clock that is already low without waiting for an edge.
 
-Not fixed yet. The fix under way keeps the outgoing clock running until the selector has let go of
+Not fixed yet. The intended fix keeps the outgoing clock running until the selector has let go of
 it (duty_enable falls some logic clocks after select_reference rises or run falls), lets the
 selector release a clock that is held low, and gives the model's selector the transistor cell's
 rule, so that the logic bench catches the same fault. mode_changes stays in signoff/pending with
