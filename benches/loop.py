@@ -7,13 +7,15 @@ import sys
 from pathlib import Path
 
 from toucan import edges, fit, model, waveform
+from toucan.deck import (LOGIC_BUFFER, LOGIC_EDGE, LOGIC_INPUT_LOAD, LOGIC_INPUTS,
+                         LOGIC_OUTPUTS, LOGIC_SOURCE_OHMS, PIN_OUTPUTS, REFERENCE_SOURCE_OHMS,
+                         RESET_RELEASE, pwl, reference_points, replay_levels, replay_sources)
 from toucan.loop import (Schedule, lock_figures, logic_figures, model_agreement, read_trace,
                          spine_figures)
 
 ROOT = Path(__file__).resolve().parent.parent
 
 PERIOD = 1 / 200e6
-RESET_RELEASE = 20e-9
 # a search through every band raises run near 2.7 us, which leaves 100 cycles with run high
 PHASE_STEP_AT = 3.2e-6
 
@@ -21,27 +23,9 @@ PHASE_STEP_AT = 3.2e-6
 # then the sequence the logic gives on entering track and locked, in one step
 REPLAY_RELEASE = 160e-9
 REPLAY_PHASE_STEP_AT = 1100e-9
-# band1 and band2 for each band
-BAND_BITS = {0: (0, 0), 1: (1, 0), 2: (1, 1)}
-
-LOGIC_EDGE = 100e-12
-LOGIC_SOURCE_OHMS = 100
-REFERENCE_SOURCE_OHMS = 50
-
 # sky130_fd_sc_hd flop clock to output, and the input bridges' own delay
 LOGIC_DELAY = 300e-12
 BRIDGE_DELAY = 50e-12
-# synchroniser flop input and wire on every logic input
-LOGIC_INPUT_LOAD = 7e-15
-
-LOGIC_INPUTS = ["divided", "reset_b", "below", "above", "sample8", "sample7", "sample6",
-                "sample5", "sample4", "sample3", "sample2", "sample1", "lost"]
-LOGIC_OUTPUTS = ["enable", "gate", "band1", "band2", "pfd_enable", "pfd_clear", "pump_hold",
-                 "pump_preset", "duty_enable", "duty_preset", "double", "sense_spine", "select_reference", "run",
-                 "refloss_clear", "locked", "reference_lost"]
-# outputs that leave the ip as pins, not into a block
-PIN_OUTPUTS = ("locked", "reference_lost")
-
 SAVED = ["v(tap0)", "v(tap4)", "v(tap8)", "v(spine)", "v(control)", "i(vdd)", "v(run)",
          "v(locked)", "v(band1)", "v(band2)", "v(gate)", "v(pump_preset)", "v(duty_enable)"]
 
@@ -56,22 +40,6 @@ def env(name):
 def folder(path):
     path.mkdir(exist_ok=True)
     return path
-
-
-def pwl(points):
-    lines = []
-    for i in range(0, len(points), 4):
-        lines.append("+ " + " ".join(f"{t:.6e} {v:.4g}" for t, v in points[i:i + 4]))
-    return "\n".join(lines)
-
-
-def reference_points(schedule, stop, vdd):
-    points = [(0.0, 0.0)]
-    for rise in schedule.reference_edges(stop):
-        high = schedule.period / 2
-        points += [(rise, 0.0), (rise + schedule.edge, vdd),
-                   (rise + high, vdd), (rise + high + schedule.edge, 0.0)]
-    return points
 
 
 def rtl_sources():
@@ -119,54 +87,11 @@ def logic_bridges(vdd, compiled):
     return "\n".join(lines)
 
 
-# an inverter pair sized as sky130_fd_sc_hd__buf_1
-LOGIC_BUFFER = """.subckt logic_buffer vdd vss in out
-xfirst_n middle in vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 as=0.1508 ad=0.1508 ps=1.62 pd=1.62
-xfirst_p middle in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15 as=0.2291 ad=0.2291 ps=2.16 pd=2.16
-xsecond_n out middle vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 as=0.1508 ad=0.1508 ps=1.62 pd=1.62
-xsecond_p out middle vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15 as=0.2291 ad=0.2291 ps=2.16 pd=2.16
-.ends logic_buffer"""
-
-
 def corner_band(argument, corner):
     bands = dict(pair.split("=", 1) for pair in argument.split(",") if "=" in pair)
     if corner not in bands or bands[corner] not in ("0", "1", "2"):
         sys.exit(f"loop: no band 0, 1 or 2 given for corner {corner} in '{argument}'")
     return int(bands[corner])
-
-
-def replay_levels(band, release):
-    """Each logic output as (level before, level after, time of the change)."""
-    band1, band2 = BAND_BITS[band]
-    arm = release - 40e-9
-    return {
-        "enable": (1, 1, release), "gate": (0, 1, release),
-        "band1": (band1, band1, release), "band2": (band2, band2, release),
-        "pfd_enable": (0, 1, arm), "pfd_clear": (1, 0, release),
-        "pump_hold": (1, 0, release), "pump_preset": (1, 0, release),
-        "duty_enable": (0, 1, release), "duty_preset": (1, 0, arm),
-        "double": (1, 1, release), "sense_spine": (0, 1, release),
-        "select_reference": (0, 0, release), "run": (0, 1, release),
-        "refloss_clear": (1, 1, release), "locked": (0, 1, release),
-        "reference_lost": (0, 0, release),
-    }
-
-
-def replay_sources(band, release, vdd):
-    lines = [f"vreset reset_source 0 pwl(0 0 {RESET_RELEASE:.6e} 0 "
-             f"{RESET_RELEASE + LOGIC_EDGE:.6e} {vdd})",
-             f"rreset reset_source reset_b {LOGIC_SOURCE_OHMS}"]
-    for name, (before, after, at) in replay_levels(band, release).items():
-        low, high = before * vdd, after * vdd
-        lines.append(f"v{name} {name}_bridge 0 pwl(0 {low} {at:.6e} {low} "
-                     f"{at + LOGIC_EDGE:.6e} {high})")
-        lines.append(f"xbuffer_{name} vdd 0 {name}_bridge {name} logic_buffer")
-        if name in PIN_OUTPUTS:
-            lines.append(f"cload_{name} {name} 0 {LOGIC_INPUT_LOAD:.3e}")
-    for name in LOGIC_INPUTS:
-        if name != "reset_b":
-            lines.append(f"cload_{name} {name} 0 {LOGIC_INPUT_LOAD:.3e}")
-    return "\n".join(lines)
 
 
 def deck_text(header, netlist, compiled, schedule, stop, vdd, band=None):
