@@ -1,0 +1,239 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from toucan import edges, jitter, ripple, waveform
+from toucan.deck import LOGIC_BUFFER, REFERENCE_SOURCE_OHMS, REPLAY_RELEASE, pwl, reference_points, replay_sources
+from toucan.fit import TAP_LOAD
+from toucan.loop import HELD_LIMIT, Schedule, check_one_period
+
+ROOT = Path(__file__).resolve().parent.parent
+
+PERIOD = 1 / 200e6
+BAND = 0
+
+# the ripple is 20 mV peak to peak on the ip's own vdd pin, after the package; the source
+# amplitude is set from the supply network's gain at 20 MHz and the pin is measured
+RIPPLE_FREQUENCY = 20e6
+RIPPLE_PP = 20e-3
+
+# one power bond wire and its package trace feed the pin; the surrounding die holds 1 nF of
+# mos decoupling on this supply near the ip, with its channel resistance as esr, which damps
+# the resonance with the wire (159 MHz, q near 3). none of it is part of the ip.
+PACKAGE_OHMS = 0.1
+PACKAGE_HENRY = 1e-9
+DECOUPLING_FARAD = 1e-9
+DECOUPLING_OHMS = 0.2
+
+# the band 0 replay locks near 400 ns, and 40 ripple periods are measured from 550 ns
+MEASURE_START = 550e-9
+MEASURE_STOP = MEASURE_START + 40 / RIPPLE_FREQUENCY
+STOP = MEASURE_STOP + 4 * PERIOD
+# 200 steps a doubled-clock period at most; 10 ps cost half as much again over a 200 ns cut
+MAXIMUM_STEP = 12.5e-12
+
+# the line alone settles for 100 ns and is measured over five ripple periods
+LINE_SETTLE = 100e-9
+LINE_STOP = LINE_SETTLE + 5 / RIPPLE_FREQUENCY + 2 * PERIOD
+
+SAVED = ["v(vdd)", "v(tap0)", "v(tap4)", "v(tap8)", "v(spine)", "v(control)"]
+# the clock along its path, for the share of each block
+PATH = {"trigger": "v(xdut.trigger)", "duty": "v(xdut.dll_clock)", "select": "v(xdut.selected)"}
+LINE_SAVED = ["v(vdd)", "v(tap0)", "v(tap8)"]
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        sys.exit(f"ripple: {name} is not set; run this bench through signoff")
+    return value
+
+
+def pin_gain(frequency):
+    omega = 2 * math.pi * frequency
+    shunt = DECOUPLING_OHMS + 1 / (1j * omega * DECOUPLING_FARAD)
+    series = PACKAGE_OHMS + 1j * omega * PACKAGE_HENRY
+    return abs(shunt / (shunt + series))
+
+
+def supply_lines(vdd):
+    amplitude = RIPPLE_PP / 2 / pin_gain(RIPPLE_FREQUENCY)
+    return f"""vsupply supply_source 0 sin({vdd} {amplitude:.6e} {RIPPLE_FREQUENCY:.6e})
+rpackage supply_source package {PACKAGE_OHMS}
+lpackage package vdd {PACKAGE_HENRY}
+cdecoupling vdd decoupling {DECOUPLING_FARAD}
+rdecoupling decoupling 0 {DECOUPLING_OHMS}"""
+
+
+def loop_deck(header, netlist, vdd, stop):
+    schedule = Schedule(period=PERIOD, release=REPLAY_RELEASE, phase_step_at=2 * stop,
+                        period_step_at=2 * stop)
+    return f"""toucan loop at 200 MHz in band {BAND} with 20 mV of ripple at 20 MHz on vdd
+.include {header}
+.include {netlist}
+.include {ROOT}/spice/toucan.spice
+.options method=trap klu rshunt=1e10
+{LOGIC_BUFFER}
+{supply_lines(vdd)}
+vref ref_source 0 pwl(
+{pwl(reference_points(schedule, stop, vdd))} )
+rref ref_source ref {REFERENCE_SOURCE_OHMS}
+{replay_sources(BAND, schedule.release, vdd)}
+xdut vdd 0 ref enable gate band1 band2 pfd_enable pfd_clear pump_hold pump_preset
++ duty_enable duty_preset double sense_spine select_reference run refloss_clear reset_b
++ divided below above sample1 sample2 sample3 sample4 sample5 sample6 sample7 sample8 lost
++ spine control tap0 tap4 tap8 toucan
+cspine spine 0 1p
+.tran 10p {stop:.6e} 0 {MAXIMUM_STEP:.3e}
+.control
+set num_threads=1
+set filetype=binary
+save {' '.join(SAVED + list(PATH.values()))}
+run
+write ripple.raw {' '.join(SAVED + list(PATH.values()))}
+quit
+.endc
+.end
+"""
+
+
+def line_deck(header, netlist, vdd, control):
+    loads = [f"xedge{k} vdd 0 tap{k} pulse{k} edgedetect" if k in (0, 4, 8)
+             else f"xload{k} vdd 0 tap{k} tapload" for k in range(9)]
+    return f"""toucan line alone in band {BAND} at its locked control with 20 mV of ripple at 20 MHz on vdd
+.include {header}
+.include {netlist}
+{TAP_LOAD}
+vsupply vdd 0 sin({vdd} {RIPPLE_PP / 2:.6e} {RIPPLE_FREQUENCY:.6e})
+vcontrol control 0 {control:.6f}
+venable enable_source 0 {vdd}
+renable enable_source enable 100
+vgate gate_source 0 pwl(0 0 0.5n 0 0.6n {vdd})
+rgate gate_source gate 100
+vband1 band1 0 0
+vband2 band2 0 0
+vclock clock_source 0 pulse(0 {vdd} 2n 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})
+rclock clock_source in {REFERENCE_SOURCE_OHMS}
+xline vdd 0 enable gate in control band1 band2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
++ sample_clock delayline
+xload_sample vdd 0 sample_clock tapload
+{chr(10).join(loads)}
+.options method=trap
+.tran 10p {LINE_STOP:.6e} 0 {MAXIMUM_STEP:.3e}
+.control
+set num_threads=1
+set filetype=binary
+save {' '.join(LINE_SAVED)}
+run
+write line.raw {' '.join(LINE_SAVED)}
+quit
+.endc
+.end
+"""
+
+
+def simulate(workdir, name, text):
+    deck = workdir / f"{name}.sp"
+    deck.write_text(text)
+    log = workdir / f"{name}.log"
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", str(deck.resolve())], cwd=workdir,
+                                stdout=output, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        sys.exit(f"ripple: ngspice exited with {result.returncode}; see {log}")
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def loop_figures(traces, vdd):
+    t = traces["v(tap0)"][0]
+    level = vdd / 2
+    tap0 = edges.crossings(t, traces["v(tap0)"][1], level, "rise")
+    tap8 = edges.crossings(t, traces["v(tap8)"][1], level, "rise")
+    worst = ripple.check_locked(tap0, tap8, MEASURE_START, MEASURE_STOP, HELD_LIMIT)
+    check_one_period(tap0, edges.crossings(t, traces["v(tap4)"][1], level, "rise"),
+                     MEASURE_START, MEASURE_STOP, PERIOD)
+
+    spine = ripple.spine_edges(edges.crossings(t, traces["v(spine)"][1], level, "rise"),
+                               MEASURE_START, MEASURE_STOP, PERIOD / 2)
+    periods = jitter.even_odd_jitter(spine)
+    pin_pp = ripple.tone_pp(t, traces["v(vdd)"][1], RIPPLE_FREQUENCY, MEASURE_START, MEASURE_STOP)
+    ripple.check_ripple(pin_pp, RIPPLE_PP)
+
+    inside = (t >= MEASURE_START) & (t <= MEASURE_STOP)
+    figures = {
+        "jitter_pp_ps": periods["jitter_pp"] * 1e12,
+        "even_pp_ps": periods["even_pp"] * 1e12,
+        "odd_pp_ps": periods["odd_pp"] * 1e12,
+        "ripple_pp_mv": pin_pp * 1e3,
+        "pin_total_pp_mv": float(np.ptp(traces["v(vdd)"][1][inside])) * 1e3,
+        "spine_edges": int(spine.size),
+        "phase_error_max_ps": worst * 1e12,
+        "control_v": float(np.mean(traces["v(control)"][1][inside])),
+    }
+    for name, trace in PATH.items():
+        clock = ripple.spine_edges(edges.crossings(t, traces[trace][1], level, "rise"),
+                                   MEASURE_START, MEASURE_STOP, PERIOD / 2)
+        figures[f"{name}_jitter_pp_ps"] = jitter.even_odd_jitter(clock)["jitter_pp"] * 1e12
+    return figures
+
+
+def line_sensitivity(traces, vdd):
+    t = traces["v(tap0)"][0]
+    level = vdd / 2
+    tap0 = edges.crossings(t, traces["v(tap0)"][1], level, "rise")
+    tap0 = tap0[(tap0 >= LINE_SETTLE) & (tap0 <= LINE_STOP - 1.5 * PERIOD)]
+    tap8 = edges.crossings(t, traces["v(tap8)"][1], level, "rise")
+    times, delays = ripple.line_delays(tap0, tap8, PERIOD)
+    if times.size != tap0.size:
+        raise edges.MeasurementError(f"{tap0.size - times.size} line pulses have no tap 8 edge")
+    return {
+        "line_supply_pct_per_pct": ripple.supply_sensitivity(times, delays, t, traces["v(vdd)"][1],
+                                                             RIPPLE_FREQUENCY),
+        "line_delay_ns": float(np.mean(delays)) * 1e9,
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--stop", type=float, default=STOP,
+                        help="end of the loop run in seconds; a shorter cut only times the run")
+    args = parser.parse_args()
+
+    header = env("SIGNOFF_HEADER")
+    netlist = env("SIGNOFF_NETLIST")
+    workdir = Path(env("SIGNOFF_DIR"))
+    vdd = float(env("SIGNOFF_VDD"))
+
+    simulate(workdir, "ripple", loop_deck(header, netlist, vdd, args.stop))
+    print(f"loop_cpu_s = {cpu_seconds()}")
+    sys.stdout.flush()
+    try:
+        traces = waveform.read_raw(workdir / "ripple.raw", SAVED + list(PATH.values()))
+        figures = loop_figures(traces, vdd)
+    except (waveform.WaveformError, edges.MeasurementError) as error:
+        sys.exit(f"ripple: {error}")
+
+    simulate(workdir, "line", line_deck(header, netlist, vdd, figures["control_v"]))
+    try:
+        figures.update(line_sensitivity(waveform.read_raw(workdir / "line.raw", LINE_SAVED), vdd))
+    except (waveform.WaveformError, edges.MeasurementError) as error:
+        sys.exit(f"ripple: line alone: {error}")
+
+    figures["cpu_s"] = cpu_seconds()
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main()

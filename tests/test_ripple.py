@@ -1,0 +1,119 @@
+import numpy as np
+import pytest
+
+from toucan import edges, ripple
+
+RIPPLE = 20e6
+PERIOD = 5e-9
+
+
+def supply_wave(pp=20e-3, sign=1, spikes=0.0, stop=500e-9):
+    # nonuniform steps, finer on the spikes as a simulator takes them
+    fine = (np.arange(0, stop, 2.5e-9)[:, None] + np.linspace(0, 50e-12, 11)).ravel()
+    t = np.unique(np.concatenate((np.linspace(0, stop, 4001), fine)))
+    t = t[t <= stop]
+    v = 1.8 + sign * pp / 2 * np.sin(2 * np.pi * RIPPLE * t)
+    v -= spikes * (np.mod(t, 2.5e-9) < 50e-12)
+    return t, v
+
+
+def test_tone_gives_the_ripple_past_switching_spikes():
+    t, v = supply_wave(spikes=30e-3)
+    assert ripple.tone_pp(t, v, RIPPLE, 50e-9, 450e-9) == pytest.approx(20e-3, rel=0.02)
+    t, v = supply_wave(pp=40e-3)
+    assert ripple.tone_pp(t, v, RIPPLE, 50e-9, 450e-9) == pytest.approx(40e-3, rel=0.01)
+
+
+def test_tone_phase_follows_the_sign():
+    t, v = supply_wave()
+    rising = ripple.tone(t, v, RIPPLE, 0, 400e-9)[1]
+    t, v = supply_wave(sign=-1)
+    falling = ripple.tone(t, v, RIPPLE, 0, 400e-9)[1]
+    assert rising == pytest.approx(-falling, abs=1e-5)
+    assert rising.imag == pytest.approx(-10e-3, rel=0.01)
+
+
+@pytest.mark.parametrize("case", ["short", "outside", "nan", "backwards", "empty"])
+def test_tone_refuses_bad_input(case):
+    t, v = supply_wave()
+    start, stop = 50e-9, 450e-9
+    if case == "short":
+        stop = start + 60e-9
+    elif case == "outside":
+        stop = 600e-9
+    elif case == "nan":
+        v[100] = np.nan
+    elif case == "backwards":
+        t = t[::-1]
+    else:
+        t, v = np.array([]), np.array([])
+    with pytest.raises(edges.MeasurementError):
+        ripple.tone(t, v, RIPPLE, start, stop)
+
+
+@pytest.mark.parametrize("measured, passes", [(20.3e-3, True), (19.2e-3, True),
+                                              (10e-3, False), (40e-3, False)])
+def test_pin_ripple_must_match(measured, passes):
+    if passes:
+        ripple.check_ripple(measured, 20e-3)
+    else:
+        with pytest.raises(edges.MeasurementError):
+            ripple.check_ripple(measured, 20e-3)
+
+
+def line_edges(sensitivity, t, v, count=100, delay=PERIOD):
+    launches = 10e-9 + PERIOD * np.arange(count)
+    supply = np.interp(launches + delay / 2, t, v)
+    arrivals = launches + delay * (1 + sensitivity * (supply / 1.8 - 1))
+    return launches, arrivals
+
+
+@pytest.mark.parametrize("sensitivity", [-0.5, -0.25, 0.4])
+def test_line_sensitivity_has_its_size_and_sign(sensitivity):
+    t, v = supply_wave(stop=600e-9)
+    launches, arrivals = line_edges(sensitivity, t, v)
+    times, delays = ripple.line_delays(launches, arrivals, PERIOD)
+    assert delays == pytest.approx(arrivals - launches, abs=1e-15)
+    found = ripple.supply_sensitivity(times, delays, t, v, RIPPLE)
+    assert found == pytest.approx(sensitivity, rel=0.03)
+
+
+def test_line_sensitivity_refuses_too_few_delays():
+    t, v = supply_wave()
+    launches, arrivals = line_edges(-0.5, t, v, count=12)
+    times, delays = ripple.line_delays(launches, arrivals, PERIOD)
+    with pytest.raises(edges.MeasurementError):
+        ripple.supply_sensitivity(times, delays, t, v, RIPPLE)
+    with pytest.raises(edges.MeasurementError):
+        ripple.supply_sensitivity(times[:5], delays[:4], t, v, RIPPLE)
+
+
+def test_lock_check_gives_the_worst_error_in_the_window():
+    tap0 = PERIOD * np.arange(1, 101)
+    errors = np.full(100, 5e-12)
+    errors[10] = 80e-12
+    errors[60] = -20e-12
+    tap8 = tap0 + errors
+    assert ripple.check_locked(tap0, tap8, 200e-9, 450e-9, 50e-12) == pytest.approx(20e-12)
+    with pytest.raises(edges.MeasurementError):
+        ripple.check_locked(tap0, tap8, 20e-9, 450e-9, 50e-12)
+
+
+def test_lock_check_refuses_a_missing_tap8_edge():
+    tap0 = PERIOD * np.arange(1, 101)
+    tap8 = np.delete(tap0 + 5e-12, 70)
+    with pytest.raises(edges.MeasurementError):
+        ripple.check_locked(tap0, tap8, 200e-9, 450e-9, 50e-12)
+
+
+def test_spine_edges_are_kept_whole():
+    half = PERIOD / 2
+    spine = half * np.arange(1, 401) + 10e-12 * (np.arange(400) % 2)
+    inside = ripple.spine_edges(spine, 100e-9, 900e-9, half)
+    assert inside.size == 320
+    with pytest.raises(edges.MeasurementError):
+        ripple.spine_edges(np.delete(spine, 200), 100e-9, 900e-9, half)
+    with pytest.raises(edges.MeasurementError):
+        ripple.spine_edges(np.sort(np.append(spine, 500.3e-9)), 100e-9, 900e-9, half)
+    with pytest.raises(edges.MeasurementError):
+        ripple.spine_edges(spine[:100], 100e-9, 900e-9, half)
