@@ -1,3 +1,7 @@
+import importlib.util
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -117,3 +121,44 @@ def test_spine_edges_are_kept_whole():
         ripple.spine_edges(np.sort(np.append(spine, 500.3e-9)), 100e-9, 900e-9, half)
     with pytest.raises(edges.MeasurementError):
         ripple.spine_edges(spine[:100], 100e-9, 900e-9, half)
+
+
+def load_bench():
+    root = Path(__file__).resolve().parent.parent
+    spec = importlib.util.spec_from_file_location("ripple_bench", root / "benches" / "ripple.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_source_amplitude_gives_the_pin_its_ripple():
+    bench = load_bench()
+    deck = bench.loop_deck("header", "netlist", 1.8, 1e-6)
+    amplitude = float(re.search(r"^vsupply supply_source 0 sin\(1.8 (\S+) ", deck, re.M).group(1))
+    assert 2 * amplitude * bench.pin_gain(bench.RIPPLE_FREQUENCY) == pytest.approx(20e-3, rel=1e-6)
+    # the network passes 20 MHz almost whole and the pin ripple is what the row is about
+    assert 0.9 < bench.pin_gain(bench.RIPPLE_FREQUENCY) < 1.1
+    assert re.search(r"^xdut vdd 0 ref ", deck, re.M)
+
+
+def test_ripple_bench_measures_forty_ripple_periods():
+    bench = load_bench()
+    assert (bench.MEASURE_STOP - bench.MEASURE_START) * bench.RIPPLE_FREQUENCY >= 40
+    assert bench.STOP > bench.MEASURE_STOP
+
+
+def test_ripple_bench_refuses_a_missing_environment(monkeypatch):
+    bench = load_bench()
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(SystemExit):
+        bench.env("SIGNOFF_NETLIST")
+
+
+def test_ripple_deck_instance_matches_the_loop_deck():
+    root = Path(__file__).resolve().parent.parent
+
+    def instance(name):
+        text = (root / "benches" / name).read_text()
+        return re.search(r"^xdut (?:.|\n\+)*? toucan$", text, re.M).group(0)
+
+    assert instance("ripple.py") == instance("loop.py")
