@@ -9,7 +9,8 @@ from pathlib import Path
 from toucan import edges, fit, model, waveform
 from toucan.deck import (LOGIC_BUFFER, LOGIC_EDGE, LOGIC_INPUT_LOAD, LOGIC_INPUTS,
                          LOGIC_OUTPUTS, LOGIC_SOURCE_OHMS, PIN_OUTPUTS, REFERENCE_SOURCE_OHMS,
-                         RESET_RELEASE, pwl, reference_points, replay_levels, replay_sources)
+                         REPLAY_RELEASE, RESET_RELEASE, pwl, reference_points, replay_levels,
+                         replay_sources)
 from toucan.loop import (Schedule, lock_figures, logic_figures, model_agreement, read_trace,
                          spine_figures)
 
@@ -18,14 +19,12 @@ ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 1 / 200e6
 # a search through every band raises run near 2.7 us, which leaves 100 cycles with run high
 PHASE_STEP_AT = 3.2e-6
-
-# with the band given, the bench drives the logic's outputs itself: preset until the release,
-# then the sequence the logic gives on entering track and locked, in one step
-REPLAY_RELEASE = 160e-9
 REPLAY_PHASE_STEP_AT = 1100e-9
+
 # sky130_fd_sc_hd flop clock to output, and the input bridges' own delay
 LOGIC_DELAY = 300e-12
 BRIDGE_DELAY = 50e-12
+
 SAVED = ["v(tap0)", "v(tap4)", "v(tap8)", "v(spine)", "v(control)", "i(vdd)", "v(run)",
          "v(locked)", "v(band1)", "v(band2)", "v(gate)", "v(pump_preset)", "v(duty_enable)"]
 

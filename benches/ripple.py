@@ -161,8 +161,8 @@ def loop_figures(traces, vdd):
     tap0 = edges.crossings(t, traces["v(tap0)"][1], level, "rise")
     tap8 = edges.crossings(t, traces["v(tap8)"][1], level, "rise")
     worst = ripple.check_locked(tap0, tap8, MEASURE_START, MEASURE_STOP, HELD_LIMIT)
-    check_one_period(tap0, edges.crossings(t, traces["v(tap4)"][1], level, "rise"),
-                     MEASURE_START, MEASURE_STOP, PERIOD)
+    tap4 = edges.crossings(t, traces["v(tap4)"][1], level, "rise")
+    check_one_period(tap0, tap4, MEASURE_START, MEASURE_STOP, PERIOD)
 
     spine = ripple.spine_edges(edges.crossings(t, traces["v(spine)"][1], level, "rise"),
                                MEASURE_START, MEASURE_STOP, PERIOD / 2)
@@ -181,6 +181,10 @@ def loop_figures(traces, vdd):
         "phase_error_max_ps": worst * 1e12,
         "control_v": float(np.mean(traces["v(control)"][1][inside])),
     }
+    # taps 4 and 8 merged are the doubled clock as the line gives it, before the edge detectors
+    taps = ripple.spine_edges(np.sort(np.concatenate((tap4, tap8))), MEASURE_START, MEASURE_STOP,
+                              PERIOD / 2)
+    figures["taps_jitter_pp_ps"] = jitter.even_odd_jitter(taps)["jitter_pp"] * 1e12
     for name, trace in PATH.items():
         clock = ripple.spine_edges(edges.crossings(t, traces[trace][1], level, "rise"),
                                    MEASURE_START, MEASURE_STOP, PERIOD / 2)

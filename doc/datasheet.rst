@@ -290,12 +290,12 @@ section names. Rows not met are written as such with their best figure.
      -
      - sim taps --samples 10; schematic line. The extracted line's first four samples gave
        60.2, 10.5, 27.7 and 27.3 ps
-   * - supply-induced jitter, 20 mV at 20 MHz
+   * - supply-induced jitter, 20 mV at 20 MHz on the supply pin
      - at most 40 ps (stretch 25 ps)
-     - not built
+     - 42.6 ps, not met
      -
      -
-     - ripple bench not built
+     - sim ripple; extracted line, tt only
    * - random jitter, 10 kHz to 100 MHz
      - at most 10 ps rms
      - not built

@@ -1,5 +1,9 @@
 RESET_RELEASE = 20e-9
 
+# with the band given, the bench drives the logic's outputs itself: preset until the release,
+# then the sequence the logic gives on entering track and locked, in one step
+REPLAY_RELEASE = 160e-9
+
 # band1 and band2 for each band
 BAND_BITS = {0: (0, 0), 1: (1, 0), 2: (1, 1)}
 

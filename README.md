@@ -7,9 +7,9 @@ duty-cycle control buffer turns that train into a 50% clock of 320 to 480 MHz on
 spine. The circuits are hand-written SPICE on the SKY130 PDK, the control logic is synthesisable
 SystemVerilog, and a real-number SystemVerilog model of every block closes the loop around the
 logic. The delay line is drawn and extracted. The reference manual is doc/datasheet.rst. The
-logic goes through the kit's stock OpenROAD flow (doc/flow.rst). The supply and random jitter benches and the mode-change bench on
+logic goes through the kit's stock OpenROAD flow (doc/flow.rst). The random jitter bench and the mode-change bench on
 transistors are not built yet and are listed in `signoff/pending`; the measurement code of the
-last three (python/toucan/jitter.py, noise.py and modes.py) is built and tested.
+last two (python/toucan/noise.py and modes.py) is built and tested.
 
 ```
  ref ─► clockin ─► gate ─► stage 0 ─► stages 1..8 (bands 0..2) ─► tap buffers ─► tap0 .. tap8
@@ -171,6 +171,12 @@ extra charge after turn-on, both measured by the fit (doc/model.rst). On the tra
 the schematic line kept from the previous CI run, that brought the phase-step figure to 20.8%,
 53.5% and 21.6% and the period-step figure to 22.0%, 17.9% and 20.1% (doc/attempts); on the
 extracted line the agreement is worse again, and the rows stay pending.
+
+Supply-induced jitter (ripple bench, `signoff sim signoff/toucan.toml ripple --corner tt`,
+extracted line, 20 mV peak to peak at 20 MHz on the supply pin behind a package and 1 nF of die
+decoupling, band 0 from preset as above): 42.6 ps peak to peak on the spine against 40 ps, not
+met, of which the line's taps already give 39.2 ps; the line alone gives -0.40 %/% against its
+0.3 %/% target, and the run took 3963 CPU seconds (doc/ripple.rst).
 
 Block benches (schematic, on the line before it was drawn; CI of this tree gives them on the
 extracted line).
