@@ -10,7 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from toucan import edges, jitter, ripple, waveform
-from toucan.deck import LOGIC_BUFFER, REFERENCE_SOURCE_OHMS, REPLAY_RELEASE, pwl, reference_points, replay_sources
+from toucan.deck import (LOGIC_BUFFER, REFERENCE_SOURCE_OHMS, REPLAY_RELEASE, pwl, reference_points,
+                         replay_sources)
 from toucan.fit import TAP_LOAD
 from toucan.loop import HELD_LIMIT, Schedule, check_one_period
 
@@ -36,7 +37,7 @@ DECOUPLING_OHMS = 0.2
 MEASURE_START = 550e-9
 MEASURE_STOP = MEASURE_START + 40 / RIPPLE_FREQUENCY
 STOP = MEASURE_STOP + 4 * PERIOD
-# 200 steps a doubled-clock period at most; 10 ps cost half as much again over a 200 ns cut
+# 200 steps a doubled-clock period
 MAXIMUM_STEP = 12.5e-12
 
 # the line alone settles for 100 ns and is measured over five ripple periods
@@ -164,7 +165,7 @@ def loop_figures(traces, vdd):
     tap4 = edges.crossings(t, traces["v(tap4)"][1], level, "rise")
     check_one_period(tap0, tap4, MEASURE_START, MEASURE_STOP, PERIOD)
 
-    spine = ripple.spine_edges(edges.crossings(t, traces["v(spine)"][1], level, "rise"),
+    spine = ripple.clock_edges(edges.crossings(t, traces["v(spine)"][1], level, "rise"),
                                MEASURE_START, MEASURE_STOP, PERIOD / 2)
     periods = jitter.even_odd_jitter(spine)
     pin_pp = ripple.tone_pp(t, traces["v(vdd)"][1], RIPPLE_FREQUENCY, MEASURE_START, MEASURE_STOP)
@@ -182,11 +183,11 @@ def loop_figures(traces, vdd):
         "control_v": float(np.mean(traces["v(control)"][1][inside])),
     }
     # taps 4 and 8 merged are the doubled clock as the line gives it, before the edge detectors
-    taps = ripple.spine_edges(np.sort(np.concatenate((tap4, tap8))), MEASURE_START, MEASURE_STOP,
+    taps = ripple.clock_edges(np.sort(np.concatenate((tap4, tap8))), MEASURE_START, MEASURE_STOP,
                               PERIOD / 2)
     figures["taps_jitter_pp_ps"] = jitter.even_odd_jitter(taps)["jitter_pp"] * 1e12
     for name, trace in PATH.items():
-        clock = ripple.spine_edges(edges.crossings(t, traces[trace][1], level, "rise"),
+        clock = ripple.clock_edges(edges.crossings(t, traces[trace][1], level, "rise"),
                                    MEASURE_START, MEASURE_STOP, PERIOD / 2)
         figures[f"{name}_jitter_pp_ps"] = jitter.even_odd_jitter(clock)["jitter_pp"] * 1e12
     return figures

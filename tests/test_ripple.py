@@ -110,17 +110,17 @@ def test_lock_check_refuses_a_missing_tap8_edge():
         ripple.check_locked(tap0, tap8, 200e-9, 450e-9, 50e-12)
 
 
-def test_spine_edges_are_kept_whole():
+def test_clock_edges_are_kept_whole():
     half = PERIOD / 2
     spine = half * np.arange(1, 401) + 10e-12 * (np.arange(400) % 2)
-    inside = ripple.spine_edges(spine, 100e-9, 900e-9, half)
+    inside = ripple.clock_edges(spine, 100e-9, 900e-9, half)
     assert inside.size == 320
     with pytest.raises(edges.MeasurementError):
-        ripple.spine_edges(np.delete(spine, 200), 100e-9, 900e-9, half)
+        ripple.clock_edges(np.delete(spine, 200), 100e-9, 900e-9, half)
     with pytest.raises(edges.MeasurementError):
-        ripple.spine_edges(np.sort(np.append(spine, 500.3e-9)), 100e-9, 900e-9, half)
+        ripple.clock_edges(np.sort(np.append(spine, 500.3e-9)), 100e-9, 900e-9, half)
     with pytest.raises(edges.MeasurementError):
-        ripple.spine_edges(spine[:100], 100e-9, 900e-9, half)
+        ripple.clock_edges(spine[:100], 100e-9, 900e-9, half)
 
 
 def load_bench():

@@ -4,7 +4,7 @@ from toucan import edges
 
 # the measured pin ripple must come this close to the ripple asked for
 RIPPLE_TOLERANCE = 0.05
-# a spine period further than this share from half the reference period is a lost or extra edge
+# a clock period further than this share from half the reference period is a lost or extra edge
 SPINE_PERIOD_TOLERANCE = 0.2
 MINIMUM_CYCLES = 2
 RESAMPLED_POINTS = 20000
@@ -99,18 +99,18 @@ def check_locked(tap0_edges, tap8_edges, start, stop, limit):
     return worst
 
 
-def spine_edges(rising_edges, start, stop, period):
-    """Rising spine edges in [start, stop], refused if one is lost or added."""
+def clock_edges(rising_edges, start, stop, period):
+    """Rising clock edges in [start, stop], refused if one is lost or added."""
     rising_edges = np.asarray(rising_edges, dtype=float)
     inside = rising_edges[(rising_edges >= start) & (rising_edges <= stop)]
     expected = (stop - start) / period
     if inside.size < expected - 1:
         raise edges.MeasurementError(
-            f"the spine has {inside.size} rising edges in the measured window, {expected:.0f} expected")
+            f"the clock has {inside.size} rising edges in the measured window, {expected:.0f} expected")
     spread = np.abs(edges.periods(inside) / period - 1)
     if np.any(spread > SPINE_PERIOD_TOLERANCE):
         first = int(np.argmax(spread > SPINE_PERIOD_TOLERANCE))
         raise edges.MeasurementError(
-            f"the spine period at {inside[first] * 1e9:.3f} ns is {np.diff(inside)[first] * 1e9:.3f} ns, "
+            f"the clock period at {inside[first] * 1e9:.3f} ns is {np.diff(inside)[first] * 1e9:.3f} ns, "
             f"a lost or extra edge")
     return inside
