@@ -96,7 +96,9 @@ line extracted and every other block from its schematic.
      -
      - 3963 s
 
-The taps carry 39.2 of the 42.6 ps, so the line is the dominant path. The edge detectors and
+The figure for taps 4 and 8 was added to the bench after this run, and was computed by the
+bench's own code from the run's waveform. The taps carry 39.2 of the 42.6 ps, so the line is the
+dominant path. The edge detectors and
 combiner add about 1 ps, and the duty buffer, clock selector and output buffer about 2.4 ps
 between them. The line's measured sensitivity of -0.40 %/% meets the 0.5 %/% that the budget
 allows but not its 0.3 %/% target. The row stays pending (doc/attempts/supply_jitter-1.rst).
