@@ -104,7 +104,8 @@ between them. The line's measured sensitivity of -0.40 %/% meets the 0.5 %/% tha
 allows but not its 0.3 %/% target. The row stays pending (doc/attempts/supply_jitter-1.rst).
 
 The run took 66 CPU minutes, of which 64 went to the loop deck, against the 10 minutes that the
-architecture's CPU budget gives this bench. Over a 200 ns cut from the start, a 10 ps step cost
-1.56 times as much as a 20 ps step, so a 20 ps bound is the first saving to try, once its effect on
-the figure has been measured. Only tt was run, because the row is judged at tt alone, and no
+architecture's CPU budget gives this bench. The same bench with its step bounded at 20 ps (a copy
+run as ``signoff sim`` of a configuration kept out of signoff/, ``--out build/ripple_tt20``) took
+2624 CPU seconds and gave 41.3 ps on the spine (even 41.3 ps, odd 25.4 ps), 39.6 ps on the taps
+and -0.40 %/% for the line alone. The row is missed at either step, and the bench keeps 12.5 ps. Only tt was run, because the row is judged at tt alone, and no
 mismatch sample was run.
