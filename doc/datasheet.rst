@@ -295,12 +295,12 @@ bias and window cells as schematic fixtures of the line bench. Rows not met are 
      -
      - sim taps --samples 10; schematic line. The extracted line's first four samples gave
        60.2, 10.5, 27.7 and 27.3 ps
-   * - supply-induced jitter, 20 mV at 20 MHz
+   * - supply-induced jitter, 20 mV at 20 MHz on the supply pin
      - at most 40 ps (stretch 25 ps)
-     - not built
+     - 41.3 ps, not met
      -
      -
-     - ripple bench not built
+     - sim ripple at 20 ps step (42.6 ps at 12.5 ps); extracted line, tt only
    * - random jitter, 10 kHz to 100 MHz, estimate
      - at most 10 ps rms
      - 2.65 ps
