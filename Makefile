@@ -10,7 +10,7 @@ LOOP_DIR := build/signoff/toucan.sim.loop/spec/loop/tt
 # the klayout module lives in the EDA python, not in the venv
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all layout layout-plot loop loop-logic plots test pytest signoff dev-loop tuning crossings records tap-spacing flow flow-plot clean phase-noise phase-noise-plot
+.PHONY: all layout layout-plot loop loop-logic plots test pytest signoff dev-loop tuning crossings records tap-spacing flow flow-plot clean phase-noise phase-noise-plot ripple
 
 all: loop tuning plots
 
@@ -129,3 +129,9 @@ phase-noise: $(VENV)/stamp layout
 
 phase-noise-plot: $(VENV)/stamp
 	$(PY) -m toucan.plots phase-noise $(NOISE_DIR)/shaped_spectra.txt doc/plots/phase_noise_tt.png
+
+# the ripple bench at typical, outside CI; sim exits non-zero when its row misses
+ripple: $(VENV)/stamp layout
+	mkdir -p build/records
+	signoff sim benches/records.toml ripple --corner tt -j 1 --out build/records/ripple_tt \
+	  | tee build/records/ripple_tt.log || true

@@ -300,7 +300,7 @@ bias and window cells as schematic fixtures of the line bench. Rows not met are 
      - 41.3 ps, not met
      -
      -
-     - sim ripple at 20 ps step (42.6 ps at 12.5 ps); extracted line, tt only
+     - make ripple, outside CI, at 20 ps step (42.6 ps at 12.5 ps); extracted line, tt only
    * - random jitter, 10 kHz to 100 MHz, estimate
      - at most 10 ps rms
      - 2.65 ps

@@ -110,5 +110,8 @@ architecture's CPU budget gives this bench. The same bench with its step bounded
 run as ``signoff sim`` of a configuration kept out of signoff/, ``--out build/ripple_tt20``) took
 2624 CPU seconds and gave 41.3 ps on the spine (even 41.3 ps, odd 25.4 ps), 39.6 ps on the taps
 and -0.40 %/% for the line alone. The row is missed at either step. The bench bounds its step at
-20 ps, the loop bench's own, so that CI can hold it, and CI's run gives the row's figure. Only tt was run, because the row is judged at tt alone, and no
+20 ps, the loop bench's own. It still takes 44 CPU minutes, and signoff run starts a bench only
+after those of the rows listed before its row, so in CI it would begin some 45 minutes in and end
+near CI's two-hour limit. It therefore runs outside CI (``make ripple``, from benches/records.toml),
+and the row stays in signoff/pending with its figure. Only tt was run, because the row is judged at tt alone, and no
 mismatch sample was run.

@@ -177,7 +177,8 @@ decoupling, band 0 from preset as above): 42.6 ps peak to peak on the spine agai
 met, of which the line's taps already give 39.2 ps; the line alone gives -0.40 %/% against its
 0.3 %/% target, and the run took 3963 CPU seconds with its step bounded at 12.5 ps. At the 20 ps
 bound that the bench now takes, as the loop bench does, the spine gave 41.3 ps and the taps
-39.6 ps in 2624 CPU seconds (doc/ripple.rst).
+39.6 ps in 2624 CPU seconds (doc/ripple.rst). The ripple bench runs outside CI (`make ripple`),
+because signoff would start it too late in the run for CI's two hours.
 
 Block benches (schematic, on the line before it was drawn; CI of this tree gives them on the
 extracted line).
@@ -262,7 +263,7 @@ edges and the logic stops the duty buffer before the selector has let go. At fas
 swing when its sense moves to the spine also gives low phases down to 1024 ps after every rise of
 run in times two. The fast run took 1533 CPU seconds against the bench's 900.
 
-Runs outside CI, recorded: the duty settling bench (`make records`, figures in
+Runs outside CI, recorded: the ripple bench above (`make ripple`); the duty settling bench (`make records`, figures in
 doc/failures/dutybuffer-rail-settling.rst), which settles from either rail and from the other
 frequency's held value within 361 ns at every corner; the gate bench (doc/gate.rst); and the
 crossings (`make crossings`, doc/crossings.rst).
@@ -284,7 +285,8 @@ band 0 and low overdrive.
 plots into doc/plots. `make test` runs pytest and then `signoff run` on every configuration in
 signoff/. `make crossings` runs each block's shortest bench at the crossings of
 benches/crossings.toml and writes doc/crossings.rst. `make records` runs the duty settling and
-gate benches of benches/records.toml at every corner. `make dev-loop` runs the behavioural
+gate benches of benches/records.toml at every corner, and `make ripple` its ripple bench at tt.
+`make dev-loop` runs the behavioural
 development deck, and `make tuning` sweeps the line for the tuning plot. `make layout` draws the
 delay line into build/layout/delayline.gds (CI builds it before signoff runs) and `make
 layout-plot` draws doc/plots/delayline_layout.png from it. `make phase-noise` runs the noise bench
@@ -295,7 +297,7 @@ doc/tap_spacing.rst.
 CI (`.ci/run`) builds a fresh environment, runs `make test` and prints signoff/pending and its own
 elapsed time. `make signoff` runs the two configurations side by side, each bench run on one core,
 and prints their logs in turn. The largest shares of CPU time are the loop bench (about 35 minutes
-a corner), the ripple bench, the ten mismatch samples each of the pump, taps and duty benches, the
+a corner), the modes bench, the ten mismatch samples each of the pump, taps and duty benches, the
 line bench in both configurations, the model bench's nine runs with their block fits, and the noise
 bench at 10 to 15 minutes a corner. Every deck
 solves with KLU and 10 Gohm node shunts, which took 17 to 27% off the taps and pump benches and
