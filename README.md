@@ -200,8 +200,8 @@ Under mismatch at tt, 10 fixed-seed samples each (schematic line before it was d
 
 | Bench | Figure | Limit | Samples |
 |---|---|---|---|
-| taps | alternation from tap mismatch | at most 20 ps | 0.6 to 37.3 ps, samples 5 and 7 over, not met; on the extracted line the first four samples gave 60.2, 10.5, 27.7 and 27.3 ps |
-| pump | static phase offset | at most 30 ps | 2.3 to 13.8 ps, met |
+| taps | alternation from tap mismatch | at most 20 ps | 0.6 to 37.3 ps, samples 5 and 7 over, not met; on the extracted line in this tree's CI run 2.1 to 60.0 ps, samples 1, 3, 4 and 9 over, not met |
+| pump | static phase offset | at most 30 ps | 2.3 to 13.8 ps, met; on the extracted line in this tree's CI run (150 cycles, 20 ps step) 1.4 to 20.8 ps, met |
 | duty | spine duty at 200 MHz | 48 to 52% | judged in CI; 2 samples run here gave 50.57 and 50.68% |
 
 The window's 3-sigma offset is 6.6 mV (30 fixed-seed samples at tt, a configuration kept out of
