@@ -8,8 +8,8 @@ from pathlib import Path
 from toucan import edges, fit, model, waveform
 from toucan.deck import (LOGIC_BUFFER, LOGIC_EDGE, LOGIC_INPUT_LOAD, LOGIC_INPUTS,
                          LOGIC_OUTPUTS, LOGIC_SOURCE_OHMS, PIN_OUTPUTS, REFERENCE_SOURCE_OHMS,
-                         REPLAY_RELEASE, RESET_RELEASE, pwl, reference_points, replay_levels,
-                         replay_sources)
+                         REPLAY_RELEASE, RESET_RELEASE, corner_band, pwl, reference_points,
+                         replay_levels, replay_sources)
 from toucan.loop import (Schedule, lock_figures, logic_figures, model_agreement, read_trace,
                          spine_figures)
 
@@ -85,13 +85,6 @@ def logic_bridges(vdd, compiled):
     return "\n".join(lines)
 
 
-def corner_band(argument, corner):
-    bands = dict(pair.split("=", 1) for pair in argument.split(",") if "=" in pair)
-    if corner not in bands or bands[corner] not in ("0", "1", "2"):
-        sys.exit(f"loop: no band 0, 1 or 2 given for corner {corner} in '{argument}'")
-    return int(bands[corner])
-
-
 def deck_text(header, netlist, compiled, schedule, stop, vdd, band=None):
     if band is None:
         title = "toucan loop at 200 MHz with the logic in the loop"
@@ -147,7 +140,7 @@ def main():
     workdir = Path(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
 
-    band = corner_band(args.band, env("SIGNOFF_CORNER")) if args.band else None
+    band = corner_band(args.band, env("SIGNOFF_CORNER"), "loop") if args.band else None
     if band is None:
         release, step_at = RESET_RELEASE, PHASE_STEP_AT
     else:

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from toucan import edges, modes, waveform
+from toucan.deck import LOGIC_BUFFER, corner_band
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -29,14 +30,6 @@ REPLAYED = ["enable", "gate", "band1", "band2", "duty_enable", "duty_preset", "d
 INTEGRATOR_NODES = ["v(xduty.integrate)", "v(xduty.filtered)", "v(xduty.average)"]
 SAVED = ["v(spine)", "v(tap0)", "v(tap8)", "v(dll_clock)", "v(run)", "v(select_reference)",
          "v(double)", "v(enable)", "v(gate)"] + INTEGRATOR_NODES
-
-# an inverter pair sized as sky130_fd_sc_hd__buf_1
-LOGIC_BUFFER = """.subckt logic_buffer vdd vss in out
-xfirst_n middle in vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 as=0.1508 ad=0.1508 ps=1.62 pd=1.62
-xfirst_p middle in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15 as=0.2291 ad=0.2291 ps=2.16 pd=2.16
-xsecond_n out middle vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 as=0.1508 ad=0.1508 ps=1.62 pd=1.62
-xsecond_p out middle vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15 as=0.2291 ad=0.2291 ps=2.16 pd=2.16
-.ends logic_buffer"""
 
 
 class BenchError(Exception):
@@ -473,10 +466,7 @@ def main():
     workdir = Path(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
     corner = env("SIGNOFF_CORNER")
-    bands = dict(pair.split("=", 1) for pair in args.band.split(",") if "=" in pair)
-    if bands.get(corner) not in ("0", "1", "2"):
-        sys.exit(f"modes: no band 0, 1 or 2 given for corner {corner} in '{args.band}'")
-    band = int(bands[corner])
+    band = corner_band(args.band, corner, "modes")
     starts = dict(pair.split("=", 1) for pair in args.control.split(",") if "=" in pair)
     try:
         start_control = float(starts[corner])

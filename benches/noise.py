@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from toucan import edges, fit, noise
+from toucan.deck import corner_band
 from toucan.fit import FitError, figures_from, instance, subckt_ports
 
 FREF = 200e6
@@ -63,13 +64,6 @@ def env(name):
     if not value:
         sys.exit(f"noise: {name} is not set; run this bench through signoff")
     return value
-
-
-def corner_band(argument, corner):
-    bands = dict(pair.split("=", 1) for pair in argument.split(",") if "=" in pair)
-    if corner not in bands or bands[corner] not in ("0", "1", "2"):
-        sys.exit(f"noise: no band 0, 1 or 2 given for corner {corner} in '{argument}'")
-    return int(bands[corner])
 
 
 def run_ngspice(deck, path):
@@ -551,7 +545,7 @@ def main():
     netlist = env("SIGNOFF_NETLIST")
     workdir = Path(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
-    band = corner_band(args.band, env("SIGNOFF_CORNER"))
+    band = corner_band(args.band, env("SIGNOFF_CORNER"), "noise")
     text = Path(netlist).read_text()
     nodes = line_nodes(text)
     nodes.update({"duty_ramp": "xduty.ramp", "stage3": "xout.stage3"})

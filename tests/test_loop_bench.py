@@ -152,8 +152,8 @@ def test_band_given_deck_drives_every_logic_output_once():
 
 def test_band_for_a_missing_corner_is_refused():
     bench = load_bench()
-    assert bench.corner_band("tt=0,slow=0,fast=2", "fast") == 2
+    assert bench.corner_band("tt=0,slow=0,fast=2", "fast", "loop") == 2
     with pytest.raises(SystemExit):
-        bench.corner_band("tt=0,slow=0", "fast")
+        bench.corner_band("tt=0,slow=0", "fast", "loop")
     with pytest.raises(SystemExit):
-        bench.corner_band("tt=3", "tt")
+        bench.corner_band("tt=3", "tt", "loop")

@@ -1,3 +1,5 @@
+import sys
+
 RESET_RELEASE = 20e-9
 
 # with the band given, the bench drives the logic's outputs itself: preset until the release,
@@ -80,3 +82,11 @@ def replay_sources(band, release, vdd):
         if name != "reset_b":
             lines.append(f"cload_{name} {name} 0 {LOGIC_INPUT_LOAD:.3e}")
     return "\n".join(lines)
+
+
+def corner_band(argument, corner, bench):
+    """The band given for corner in pairs such as tt=0,slow=0,fast=2; the bench exits without one."""
+    bands = dict(pair.split("=", 1) for pair in argument.split(",") if "=" in pair)
+    if bands.get(corner) not in ("0", "1", "2"):
+        sys.exit(f"{bench}: no band 0, 1 or 2 given for corner {corner} in '{argument}'")
+    return int(bands[corner])
