@@ -22,7 +22,7 @@ $(VENV)/stamp: requirements.txt pyproject.toml
 
 # sim exits non-zero while rows of the loop bench are still pending (the model's), so the
 # run is judged by its own output here and by signoff run in make test
-loop: $(VENV)/stamp
+loop: $(VENV)/stamp layout
 	mkdir -p build
 	signoff sim signoff/toucan.toml loop --corner tt | tee build/loop_tt.log || true
 	grep -q '^row lock_typical, met' build/loop_tt.log
@@ -71,7 +71,7 @@ CROSSING_JOBS ?= 6
 CROSSINGS := slow_cold fast_hot_low tt_passives_high tt_passives_low slow_passives_low fast_passives_high
 CROSSING_BENCHES := divider refloss tapsample clockselect window taps pump line duty
 
-crossings: $(VENV)/stamp
+crossings: $(VENV)/stamp layout
 	rm -rf build/crossings && mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done | \
 	  xargs -P $(CROSSING_JOBS) -n 2 sh -c 'signoff sim benches/crossings.toml $$0 --corner $$1 --samples 0 -j 1 \
@@ -80,7 +80,7 @@ crossings: $(VENV)/stamp
 
 # the duty settling and gate benches, too long for CI, at every corner; their figures are
 # recorded in doc/failures/dutybuffer-rail-settling.rst and doc/gate.rst
-records: $(VENV)/stamp
+records: $(VENV)/stamp layout
 	mkdir -p build/records
 	for bench in dutysettle gate; do for corner in tt slow fast; do echo $$bench $$corner; done; done | \
 	  xargs -P 6 -n 2 sh -c 'signoff sim benches/records.toml $$0 --corner $$1 -j 1 \
@@ -90,7 +90,7 @@ records: $(VENV)/stamp
 # the loop with the logic acting in it through d_cosim, from reset, at every corner; about 90
 # CPU minutes a corner here, so it runs outside CI and its figures are recorded in
 # doc/loop_logic.rst
-loop-logic: $(VENV)/stamp
+loop-logic: $(VENV)/stamp layout
 	mkdir -p build/records
 	for corner in tt slow fast; do echo $$corner; done | \
 	  xargs -P 3 -n 1 sh -c 'signoff sim benches/records.toml looplogic --corner $$0 \
@@ -100,10 +100,10 @@ loop-logic: $(VENV)/stamp
 # tap spacing, band ends, line gain and bandwidth, schematic against the configuration's own
 # netlists at tt, slow and fast, written to doc/tap_spacing.rst; outside CI
 TAP_SPACING_JOBS ?= 3
-tap-spacing: $(VENV)/stamp
+tap-spacing: $(VENV)/stamp layout
 	$(PY) doc/tap_spacing.py --jobs $(TAP_SPACING_JOBS)
 
-dev-loop: $(VENV)/stamp
+dev-loop: $(VENV)/stamp layout
 	mkdir -p build/dev
 	cd build/dev && ngspice -b $(CURDIR)/benches/dev/loop_behavioural.sp > loop_behavioural.log
 	$(PY) benches/dev/loop_behavioural.py build/dev/loop_behavioural.raw
