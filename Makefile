@@ -51,18 +51,22 @@ test: layout pytest signoff
 pytest: $(VENV)/stamp
 	$(PY) -m pytest -q
 
-# every configuration runs whole, side by side, since the analog one uses three cores at most;
-# the logs are printed in turn, and any that fails fails the target
+# never more simulations at once than cores: with four or more, the analog configuration runs its
+# line corners one at a time beside the models configuration on the other cores, and with fewer
+# the two run one after the other on every core; the logs are printed in turn, and any that fails
+# fails the target
+CORES ?= $(shell nproc)
 signoff: $(VENV)/stamp layout
 	@rm -rf build/signoff-logs && mkdir -p build/signoff-logs; \
-	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  name=$$(basename $$config .toml); \
-	  ( signoff run $$config > build/signoff-logs/$$name.log 2>&1; \
-	    echo $$? > build/signoff-logs/$$name.status ) & \
-	done; wait; \
-	status=0; for log in build/signoff-logs/*.log; do \
-	  cat $$log; [ "$$(cat $${log%.log}.status)" = 0 ] || status=1; \
+	run() { signoff run -j $$2 signoff/$$1.toml > build/signoff-logs/$$1.log 2>&1; \
+	        echo $$? > build/signoff-logs/$$1.status; }; \
+	if [ $(CORES) -ge 4 ]; then \
+	  run delayline 1 & run toucan $$(( $(CORES) - 1 )); wait; \
+	else \
+	  run toucan $(CORES); run delayline $(CORES); \
+	fi; \
+	status=0; for name in toucan delayline; do \
+	  cat build/signoff-logs/$$name.log; [ "$$(cat build/signoff-logs/$$name.status)" = 0 ] || status=1; \
 	done; exit $$status
 
 # each block's shortest bench at the crossings of benches/crossings.toml, outside CI; a run
@@ -130,8 +134,8 @@ phase-noise: $(VENV)/stamp layout
 phase-noise-plot: $(VENV)/stamp
 	$(PY) -m toucan.plots phase-noise $(NOISE_DIR)/shaped_spectra.txt doc/plots/phase_noise_tt.png
 
-# the ripple bench at typical, outside CI; sim exits non-zero when its row misses
+# the ripple bench at typical; sim exits non-zero when its row misses
 ripple: $(VENV)/stamp layout
 	mkdir -p build/records
-	signoff sim benches/records.toml ripple --corner tt -j 1 --out build/records/ripple_tt \
+	signoff sim signoff/toucan.toml ripple --corner tt -j 1 --out build/records/ripple_tt \
 	  | tee build/records/ripple_tt.log || true

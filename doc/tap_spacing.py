@@ -16,6 +16,8 @@ sys.path.insert(0, str(ROOT / "python"))
 from toucan import fit  # noqa: E402
 
 CONFIG = "signoff/toucan.toml"
+# the line bench runs only in the analog configuration
+BENCH_CONFIG = {"line": "signoff/delayline.toml"}
 CORNERS = ("tt", "slow", "fast")
 VIEWS = {"schematic": ["--schematic"], "extracted": []}
 BENCHES = ("taps", "line", "model")
@@ -29,7 +31,7 @@ def run_folder(out, view, corner, bench):
 
 def simulate(out, view, corner, bench):
     folder = run_folder(out, view, corner, bench)
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1",
+    command = ["signoff", "sim", BENCH_CONFIG.get(bench, CONFIG), bench, "--corner", corner, "--samples", "0", "-j", "1",
                "--out", str(folder)] + VIEWS[view]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (out / f"{folder.name}.log").write_text(result.stdout + result.stderr)
@@ -108,7 +110,8 @@ def write(out, target):
         "(delay against control at the 200 MHz lock point of each band in the window) and the loop",
         "bandwidth at 200 MHz from the model bench's fit at the same corner. Runs:",
         f"``signoff sim {CONFIG} BENCH --corner C --samples 0`` with ``--schematic`` for the",
-        "schematic column and without it for the other.",
+        "schematic column and without it for the other, the line bench from",
+        f"{BENCH_CONFIG['line']}.",
         "",
         "The extracted line carries the drawn wiring (16.1 fF on each ramp node and 1121 fF in",
         "all), which the schematic, stripped of its wire loads, does not. Every stage is therefore",
