@@ -10,6 +10,7 @@ from toucan import edges, fit, model
 
 FREF = 200e6
 BANDWIDTH_FREFS = (160e6, 200e6, 240e6)
+RANGE_FREFS = (160e6, 240e6)
 
 
 def env(name):
@@ -53,12 +54,41 @@ def lock_figures(run, event, names):
         return None
 
 
+def range_locks(program, workdir):
+    """Locks from reset with nothing forced at each end of the reference range, the longer of
+    them as plain_lock_ns, and how many of the runs did not lock."""
+    figures = {}
+    locks = []
+    for fref in RANGE_FREFS:
+        mhz = f"{fref / 1e6:.0f}"
+        run = model.run_bench(program, workdir, allow_timeout=True, fref_mhz=fref / 1e6)
+        lock = lock_figures(run, "reset_release",
+                            (f"plain_lock_{mhz}_ns", f"plain_logic_lock_{mhz}_ns"))
+        if lock is None:
+            locks.append(None)
+        else:
+            locks.append(lock[f"plain_lock_{mhz}_ns"])
+            figures.update(lock)
+            figures[f"plain_restarts_{mhz}"] = model.restarts(run)
+            figures[f"plain_band_{mhz}"] = (run.status >> 3) & 3
+    longest = longer_lock(locks)
+    if longest is not None:
+        figures["plain_lock_ns"] = longest
+    return figures, sum(lock is None for lock in locks)
+
+
+def longer_lock(locks):
+    """The longest of the lock times, or None when any end did not lock."""
+    if not locks or any(lock is None for lock in locks):
+        return None
+    return edges.worst(locks, "max")
+
+
 def main():
     header = env("SIGNOFF_HEADER")
     netlist = env("SIGNOFF_NETLIST")
     workdir = Path(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
-    fref = os.environ.get("SIGNOFF_FREF")
 
     try:
         parameters = fit.measure(header, netlist, vdd, workdir)
@@ -66,65 +96,57 @@ def main():
         figures = {}
         unlocked = 0
 
-        if fref:
-            # lock at the ends of the range, with nothing forced
-            program = model.compile_bench(workdir, include, name="plain")
-            run = model.run_bench(program, workdir, allow_timeout=True,
-                                  fref_mhz=float(fref) / 1e6)
-            lock = lock_figures(run, "reset_release", ("plain_lock_ns", "plain_logic_lock_ns"))
-            if lock is None:
-                unlocked += 1
-            else:
-                figures.update(lock)
-                figures["plain_restarts"] = model.restarts(run)
-                figures["plain_band"] = (run.status >> 3) & 3
+        run, forcing = forced_restart_run(parameters, include, workdir)
+        lock = lock_figures(run, "reset_release", ("lock_ns", "logic_lock_ns"))
+        if lock is None:
+            unlocked += 1
         else:
-            run, forcing = forced_restart_run(parameters, include, workdir)
-            lock = lock_figures(run, "reset_release", ("lock_ns", "logic_lock_ns"))
-            if lock is None:
-                unlocked += 1
-            else:
-                figures.update(lock)
-                figures["restarts"] = model.restarts(run)
-                figures["lock_band"] = (run.status >> 3) & 3
-            figures.update(forcing)
+            figures.update(lock)
+            figures["restarts"] = model.restarts(run)
+            figures["lock_band"] = (run.status >> 3) & 3
+        figures.update(forcing)
 
-            program = model.compile_bench(workdir, include, name="plain")
-            run = model.run_bench(program, workdir, allow_timeout=True, fref_mhz=FREF / 1e6,
-                                  reentry=1, stop_ns=10000)
-            lock = lock_figures(run, "reentry", ("reentry_ns", "logic_reentry_ns"))
-            if lock is None:
-                unlocked += 1
-            else:
-                figures.update(lock)
+        # lock at the ends of the range, with nothing forced
+        program = model.compile_bench(workdir, include, name="plain")
+        ends, missed = range_locks(program, workdir)
+        figures.update(ends)
+        unlocked += missed
 
-            # bandwidth from the per-cycle gain at every lock point inside the window
-            rows = fit.bandwidths(parameters, BANDWIDTH_FREFS)
-            for fref_row, band, overdrive, gain, bandwidth in rows:
-                figures[f"bandwidth_{fref_row / 1e6:.0f}_band{band}_mhz"] = bandwidth / 1e6
-            figures["bandwidth_min_mhz"] = edges.worst([row[4] for row in rows], "min") / 1e6
-            figures["bandwidth_max_mhz"] = edges.worst([row[4] for row in rows], "max") / 1e6
+        run = model.run_bench(program, workdir, allow_timeout=True, fref_mhz=FREF / 1e6,
+                              reentry=1, stop_ns=10000)
+        lock = lock_figures(run, "reentry", ("reentry_ns", "logic_reentry_ns"))
+        if lock is None:
+            unlocked += 1
+        else:
+            figures.update(lock)
 
-            # the band a search from reset settles in, the lowest that locks in the window
-            first = [min((row for row in rows if row[0] == f), key=lambda row: row[1])
-                     for f in BANDWIDTH_FREFS]
-            figures["bandwidth_search_min_mhz"] = edges.worst([row[4] for row in first], "min") / 1e6
+        # bandwidth from the per-cycle gain at every lock point inside the window
+        rows = fit.bandwidths(parameters, BANDWIDTH_FREFS)
+        for fref_row, band, overdrive, gain, bandwidth in rows:
+            figures[f"bandwidth_{fref_row / 1e6:.0f}_band{band}_mhz"] = bandwidth / 1e6
+        figures["bandwidth_min_mhz"] = edges.worst([row[4] for row in rows], "min") / 1e6
+        figures["bandwidth_max_mhz"] = edges.worst([row[4] for row in rows], "max") / 1e6
 
-            # the model's own decay after the period step, as a check on the gain; the error
-            # settles back to its value before the step, which a slow loop does not reach in
-            # 60 cycles, so that value is given rather than taken from the tail
-            try:
-                steps = fit.model_steps(parameters, workdir, FREF)
-            except model.NotLocked as error:
-                print(f"model: bandwidth_step_mhz not measured: {error}", file=sys.stderr)
-                unlocked += 1
-            else:
-                start = steps["period_index"]
-                settled = float(np.mean(steps["errors"][start - 10:start]))
-                rate = edges.decay_rate(steps["times"][start:start + 60],
-                                        steps["errors"][start:start + 60], final=settled)
-                figures["bandwidth_step_mhz"] = rate / (2 * np.pi) / 1e6
-                figures["step_band"] = steps["band"]
+        # the band a search from reset settles in, the lowest that locks in the window
+        first = [min((row for row in rows if row[0] == f), key=lambda row: row[1])
+                 for f in BANDWIDTH_FREFS]
+        figures["bandwidth_search_min_mhz"] = edges.worst([row[4] for row in first], "min") / 1e6
+
+        # the model's own decay after the period step, as a check on the gain; the error
+        # settles back to its value before the step, which a slow loop does not reach in
+        # 60 cycles, so that value is given rather than taken from the tail
+        try:
+            steps = fit.model_steps(parameters, workdir, FREF)
+        except model.NotLocked as error:
+            print(f"model: bandwidth_step_mhz not measured: {error}", file=sys.stderr)
+            unlocked += 1
+        else:
+            start = steps["period_index"]
+            settled = float(np.mean(steps["errors"][start - 10:start]))
+            rate = edges.decay_rate(steps["times"][start:start + 60],
+                                    steps["errors"][start:start + 60], final=settled)
+            figures["bandwidth_step_mhz"] = rate / (2 * np.pi) / 1e6
+            figures["step_band"] = steps["band"]
 
         line = parameters["delayline"]
         pump = parameters["pump"]

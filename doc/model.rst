@@ -89,16 +89,52 @@ Fitting
 -------
 
 ``python/toucan/fit.py`` measures the blocks at the corner of ``$SIGNOFF_HEADER`` and
-``$SIGNOFF_NETLIST`` in two decks of its own, and writes ``fit.svh`` in the run folder.
+``$SIGNOFF_NETLIST`` in eight decks of its own, each holding only the blocks it measures, and
+writes ``fit.svh`` in the run folder. Every block is measured once per corner.
+
+.. list-table:: Fit decks
+   :header-rows: 1
+
+   * - Deck
+     - Blocks
+     - Analyses
+   * - fit_line.sp
+     - delayline with its tap loads, replica starver
+     - op, ac at 1 MHz, 27 transients of one edge
+   * - fit_pump.sp
+     - bias, pump
+     - two dc sweeps of control, ac at 1 MHz
+   * - fit_pfd.sp
+     - pfd with its output loads
+     - 15 ns transient
+   * - fit_cells.sp
+     - divider, refloss
+     - 250 ns transient
+   * - fit_window.sp
+     - bias, window, pump as the preset load
+     - 25.5 us transient
+   * - fit_sampler.sp
+     - tapsample
+     - 127 ns transient
+   * - fit_step.sp
+     - delayline with its tap loads, replica starver
+     - 241 ns transient
+   * - fit_charge.sp
+     - bias, pump, pfd
+     - 161 ns transient
 
 * Line delay. Control is held at a replica NMOS starver (w = 17 um, l = 1.2 um, 0.1 uA per
-  square) plus 0.24, 0.27, 0.30, 0.38, 0.50, 0.60 and 0.72 V in each band, and one reference edge
-  goes through the line, loaded by edge detectors on taps 0, 4 and 8 and an inverter on every
-  other tap. The delay is taken from tap 0 to tap 8 at half the supply. vt and α are shared by the
+  square) plus 0.24, 0.27, 0.30, 0.34, 0.38, 0.42, 0.50, 0.60 and 0.72 V in each band, and one
+  reference edge goes through the line, loaded by edge detectors on taps 0, 4 and 8 and an
+  inverter on every other tap. The delay is taken from tap 0 to tap 8 at half the supply. Each
+  transient stops once tap 8 has passed 75% of the supply, so nothing after the measured edge is
+  simulated. A run that ends before tap 8 rises is repeated once, 2.5 times longer. vt and α are shared by the
   bands, since the starved current is the same in all of them, and fixed_b and scale_b are solved
   by least squares on relative error over a grid of vt and α.
 * Pump. With bias from the bias block, up alone and then down alone are held on while control is
-  swept by a voltage source from 0.3 to 1.5 V. A straight line through the current from vrep +
+  swept by a voltage source in 25 mV steps on a grid from 0.3 V, from the last grid point below
+  vrep + 0.25 V to the first above vrep + 0.7 V (0.775 to 1.25 V at tt). Each point of these
+  sweeps converges only after gmin stepping, so the sweep covers the fitted range alone. A straight line through the current from vrep +
   0.25 V to vrep + 0.7 V gives each side's slope and zero. R is the inverse of the mean slope, the
   pump's replica_v the mean zero, and up_gain and down_gain the slopes over their mean.
 * Loop capacitance. The pump's own capacitance on control is the imaginary part of the current
@@ -106,7 +142,7 @@ Fitting
   0.45 V is measured the same way and printed, but the line's share of C comes from the running
   line below, since the starver gates hold less charge at rest than with edges passing.
 * PFD. Two 200 MHz edges 0.3 ns apart after the enable flop has armed give the reset overlap (the
-  width of the later output) and the clock-to-output delay.
+  width of the later output) and the clock-to-output delay. Each output is loaded by an inverter.
 
 * Running line. The line runs at 200 MHz in the lowest band whose 200 MHz lock point lies inside
   the window, with control held at that point by an ideal source, and control steps 3 mV down
@@ -129,9 +165,9 @@ Fitting
   vrep + 0.18 V to vrep + 0.78 V and back at 50 mV/us. The four trip levels give the two
   thresholds, where each flag rises, and the hysteresis, the mean of the two release offsets; the
   comparators' delay at that rate adds a few millivolts to it. preset_level is read before the
-  ramp. A 200 MHz reference that runs for 30 edges and stops low gives the divider's delay from
-  the clock edge that moves it (and checks the ratio of four) and the trip time of the
-  reference-loss detector from the last rising edge.
+  ramp. In a deck of its own, a 200 MHz reference that runs for 30 edges and stops low gives the
+  divider's delay from the clock edge that moves it (and checks the ratio of four) and the trip
+  time of the reference-loss detector from the last rising edge.
 
 * Tap samplers, when the cell is in the netlist. At 240 MHz, tap 1 toggles once a period, from
   10 ps before to 68 ps after the sample clock's crossing at the cell's pin in 3 ps steps, and
@@ -139,7 +175,9 @@ Fitting
   aperture runs from the last offset of the leading run of new samples to the first of the
   trailing run of old ones, so it is resolved to the 3 ps step, and its middle is the decision
   delay, at which the model judges the taps. The clock to output is the median delay of the
-  new samples.
+  new samples. The largest time step is 10 ps. At tt, against 5 ps, the aperture and decision delay
+  moved by less than 0.003 ps and the clock to output by 0.13 ps, while 20 ps moved the clock to
+  output by 21 ps.
 
 The clock selector is not measured, so its delay stays nominal, as do the bias settling, the duty loop settling and the delays of
 clockin, edge detectors, combiner and output buffer. The nominal values come from the budgets in
@@ -168,7 +206,9 @@ near 100 ps at the slow corner, so the flag alone (``logic_lock_ns``) can be ear
   the window, the first attempt gets a line that passes no edge (``stuck_attempts``), which the
   check restarts in the same band. ``forced_harmonic_band`` prints the band used, or -1 for the
   stuck line.
-* ``plain_lock_ns`` at ``$SIGNOFF_FREF``: lock from reset with nothing forced.
+* ``plain_lock_160_ns`` and ``plain_lock_240_ns``: lock from reset with nothing forced at 160
+  and 240 MHz, the ends of the reference range, both with the parameters of the one fit.
+  ``plain_lock_ns`` is the longer of the two, and it is not printed unless both runs lock.
 * ``reentry_ns``: lock at 200 MHz, standby, and lock again from the write that leaves standby.
 * ``bandwidth_min_mhz`` and ``bandwidth_max_mhz``: the per-cycle gain g = Icp·Kdl/C at every lock
   point at 160, 200 and 240 MHz that lies inside the window (pulled in by half the hysteresis), in
@@ -188,9 +228,309 @@ reset with the forced restart.
 Results
 -------
 
-Every figure is from the model fitted to the schematic blocks at that corner, each made by
-``signoff sim signoff/toucan.toml model --corner CORNER --out build/model_CORNER`` on this tree,
-with the window, divider, reference-loss detector and tap samplers measured as cells.
+Every figure in this section is from the models configuration, which simulates the extracted
+delay line and the schematic of every other block, each made by ``signoff sim
+signoff/toucan.toml model --corner CORNER -j 1 --out build/sim/model_new_CORNER`` on this tree.
+The window, divider, reference-loss detector and tap samplers were measured as cells.
+
+.. list-table:: Model bench (model, extracted line, schematic blocks)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - lock from reset at 200 MHz with one restart (ns)
+     - at most 2000
+     - 1088.0
+     - 1088.1
+     - 1087.9
+   * - restarts in that run
+     - at least 1
+     - 1
+     - 1
+     - 1
+   * - how the restart was forced
+     -
+     - harmonic in band 2
+     - harmonic in band 1
+     - stuck line
+   * - lock from reset at 160 MHz (ns), band
+     -
+     - 858.6, 0
+     - 858.8, 0
+     - 1183.6, 1
+   * - lock from reset at 240 MHz (ns), band
+     -
+     - 574.3, 0
+     - 574.4, 0
+     - 574.2, 0
+   * - longer of the two (``plain_lock_ns``)
+     - at most 2000
+     - 858.6
+     - 858.8
+     - 1183.6
+   * - lock after standby re-entry (ns)
+     - at most 2000
+     - 600
+     - 600
+     - 600
+   * - lowest bandwidth, every band locking in the window (MHz)
+     - at least 2
+     - 1.28, not met
+     - 1.54, not met
+     - 4.12
+   * - highest bandwidth (MHz)
+     - at most 8
+     - 6.37
+     - 3.81
+     - 7.53
+   * - lowest bandwidth, bands a search from reset picks (MHz)
+     -
+     - 4.69
+     - 1.54
+     - 6.72
+   * - model's period-step decay at 200 MHz (MHz)
+     -
+     - 7.20
+     - 3.21
+     - 9.19
+   * - CPU (s)
+     -
+     - 188.5
+     - 188.8
+     - 214.9
+
+The lowest bandwidth falls at 240 MHz in band 1 at tt and in band 0 at slow, lock points near
+the top of the window, where the line's delay flattens with control.
+
+.. list-table:: Fitted parameters
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+   * - replica voltage (V)
+     - 0.533
+     - 0.470
+     - 0.573
+   * - line vt above the replica (V), alpha
+     - −0.745, 10.47
+     - −0.618, 9.16
+     - −0.845, 11.81
+   * - worst relative error of the line fit
+     - 1.29%
+     - 1.35%
+     - 1.42%
+   * - pump R (kOhm), up over down
+     - 15.75, 0.996
+     - 18.92, 0.997
+     - 13.28, 0.996
+   * - capacitance on control, fast and slow (pF)
+     - 3.56, 0
+     - 4.68, 0.06
+     - 3.99, 0
+   * - line's prompt share, lag (ns)
+     - 0.645, 12.98
+     - 0.645, 13.46
+     - 0.679, 10.96
+   * - pump charge per ps of small error over DC current
+     - 1.343
+     - 1.464
+     - 1.390
+   * - running line's slope at the 200 MHz lock point (ns/V)
+     - 23.4
+     - 13.1
+     - 35.2
+   * - PFD reset overlap (ps)
+     - 183.7
+     - 244.4
+     - 142.0
+   * - window thresholds above the replica (V), hysteresis (mV)
+     - 0.2476, 0.7020, 16.84
+     - 0.2327, 0.6823, 17.80
+     - 0.2645, 0.7328, 16.33
+   * - preset level above the replica (V)
+     - 0.599
+     - 0.582
+     - 0.625
+   * - divider delay (ps), reference-loss trip (ns)
+     - 432.6, 33.74
+     - 546.0, 47.51
+     - 355.2, 24.83
+   * - sampler aperture (ps), decision delay (ps)
+     - 3.04, 23.33
+     - 9.04, 32.39
+     - 2.94, 14.23
+
+The fitted α is far above the 1.3 to 2 of a square-law starver because the line's delay has a
+large fixed part (the restoring inverters and the tap buffers) and the form fits the whole window
+best with a distant vt. It is a fit over 0.24 to 0.72 V of overdrive and is not used outside it.
+
+With tests/faults/pump_loop_capacitor_slip.patch (the loop capacitor drawn at 3.5 by 3.5 um)
+applied to a copy of this tree, the same command at tt found 1.11 pF on control, and
+bandwidth_max_mhz rose to 20.4 MHz, over its limit of 8. The lock rows were met in that run.
+
+Fit decks against their earlier form
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The decks were changed for CPU time (doc/cpu/model.rst) without changing what they measure.
+The before figures come from ``signoff sim signoff/toucan.toml model --corner tt -j 1 --out
+build/sim/model_base_tt`` at commit 7c4787d, with the 160 MHz lock from the same command with
+``--at fref=160e6``. The 240 MHz lock before is from the bench that runs both ends, with the fit
+decks of that commit (``--at fref=240e6``, which that bench does not read). The after figures
+come from the tt run above. Every model figure not listed was unchanged.
+
+.. list-table:: Model figures at tt, before and after
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - lock_ns, restarts, reentry_ns
+     - 1088.01, 1, 600
+     - 1088.01, 1, 600
+   * - plain lock at 160 and 240 MHz (ns)
+     - 858.638, 574.263
+     - 858.638, 574.263
+   * - bandwidth_min_mhz, bandwidth_max_mhz
+     - 1.28077, 6.37489
+     - 1.28077, 6.37489
+   * - bandwidth_step_mhz
+     - 7.1965
+     - 7.1965
+   * - window_low_overdrive_v, window_high_overdrive_v
+     - 0.24769, 0.702101
+     - 0.247621, 0.702028
+   * - window_hysteresis_mv
+     - 16.8279
+     - 16.8409
+   * - divider_delay_ps
+     - 432.606
+     - 432.605
+   * - tapsample_aperture_ps, tapsample_decision_delay_ps
+     - 3.04256, 23.3305
+     - 3.04026, 23.3280
+   * - CPU (s)
+     - 245.6 (and 239.6 for the 160 MHz run)
+     - 188.5
+
+The line, pump and PFD decks gave the same values to every printed digit. The window and timing
+runs, once in one deck, now run apart, and the ramp's own time steps moved the window's levels by
+less than 0.1 mV. The sampler's 10 ps step moved its figures by less than 0.13 ps.
+
+.. list-table:: Fitted parameters at tt, before and after (fit.svh)
+   :header-rows: 1
+
+   * - Parameter
+     - Before
+     - After
+   * - delayline.replica_v
+     - 0.532736
+     - 0.532736
+   * - delayline.threshold_overdrive
+     - -0.745
+     - -0.745
+   * - delayline.alpha
+     - 10.47
+     - 10.47
+   * - delayline.band0_fixed_ns
+     - 2.75813
+     - 2.75813
+   * - delayline.band0_scale_ns
+     - 5.16021
+     - 5.16021
+   * - delayline.band1_fixed_ns
+     - 3.88836
+     - 3.88836
+   * - delayline.band1_scale_ns
+     - 9.73724
+     - 9.73724
+   * - delayline.band2_fixed_ns
+     - 4.51839
+     - 4.51839
+   * - delayline.band2_scale_ns
+     - 12.1928
+     - 12.1928
+   * - delayline.prompt_share
+     - 0.645394
+     - 0.645394
+   * - delayline.lag_ns
+     - 12.9766
+     - 12.9766
+   * - pump.replica_v
+     - 0.538112
+     - 0.538112
+   * - pump.resistance
+     - 15745.7
+     - 15745.7
+   * - pump.capacitance
+     - 3.55779e-12
+     - 3.55779e-12
+   * - pump.up_gain
+     - 0.998217
+     - 0.998217
+   * - pump.down_gain
+     - 1.00178
+     - 1.00178
+   * - pump.slow_capacitance
+     - 0
+     - 0
+   * - pump.lag_ns
+     - 12.9766
+     - 12.9766
+   * - pump.turn_on_boost
+     - 3.16702
+     - 3.16702
+   * - pump.turn_on_ns
+     - 0.0871094
+     - 0.0871094
+   * - pfd.reset_delay_ns
+     - 0.18372
+     - 0.18372
+   * - pfd.clock_to_output_ns
+     - 0.323488
+     - 0.323488
+   * - window.replica_v
+     - 0.532736
+     - 0.532736
+   * - window.low_overdrive
+     - 0.24769
+     - 0.247621
+   * - window.high_overdrive
+     - 0.702101
+     - 0.702028
+   * - window.hysteresis
+     - 0.0168279
+     - 0.0168409
+   * - window.preset_overdrive
+     - 0.598789
+     - 0.598789
+   * - divider.delay_ns
+     - 0.432606
+     - 0.432605
+   * - refloss.trip_ns
+     - 33.7361
+     - 33.7361
+   * - tapsample.aperture_ps
+     - 3.04256
+     - 3.04026
+   * - tapsample.clock_to_output_ns
+     - 0.260191
+     - 0.260317
+   * - tapsample.decision_delay_ps
+     - 23.3305
+     - 23.328
+
+Earlier runs on the schematic line
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below are from the model fitted to the schematic blocks and the schematic line
+before it was drawn, each made by ``signoff sim signoff/toucan.toml model --corner CORNER --out
+build/model_CORNER`` on that tree, with the window, divider, reference-loss detector and tap
+samplers measured as cells. The 160 and 240 MHz locks then came from runs of their own.
 
 .. list-table:: Model bench (model, fitted to the schematic)
    :header-rows: 1
@@ -301,10 +641,6 @@ band 1 and the transistor run was made in band 2.
      - 184
      - 244
      - 142
-
-The fitted α is far above the 1.3 to 2 of a square-law starver because the line's delay has a
-large fixed part (the restoring inverters and the tap buffers) and the form fits the whole window
-best with a distant vt. It is a fit over 0.24 to 0.72 V of overdrive and is not used outside it.
 
 The window, divider, reference-loss detector and tap samplers were also measured in a copy of
 this tree with their netlists as built at the time added as cells, and the new delay line with

@@ -447,3 +447,85 @@ def test_pump_charge_refuses_a_reversed_pump_and_a_short_run():
 def test_model_steps_run_in_the_band_given(tmp_path):
     assert fit.model_steps(None, str(tmp_path))["band"] == 0
     assert fit.model_steps(None, str(tmp_path), band=1)["band"] == 1
+
+
+# decks
+
+def _netlist(tmp_path, cells=None):
+    """The project's own subcircuits in one file, or only those of cells."""
+    texts = []
+    for path in sorted((fit.ROOT / "spice").glob("*.spice")):
+        if cells is None or path.stem in cells:
+            texts.append(path.read_text())
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text("\n".join(texts))
+    return str(netlist)
+
+
+def test_pump_sweep_covers_the_fit_range_on_the_grid():
+    first, last = fit.pump_sweep(0.532736)
+
+    # the fit uses 0.7827 to 1.2327 V, grid points 0.8 to 1.225 V
+    assert first == pytest.approx(0.775)
+    assert last == pytest.approx(1.25)
+    for replica in (0.47, 0.55, 0.573):
+        first, last = fit.pump_sweep(replica)
+        assert first < replica + fit.PUMP_FIT_LOW < first + 2 * fit.PUMP_SWEEP_STEP
+        assert last > replica + fit.PUMP_FIT_HIGH > last - 2 * fit.PUMP_SWEEP_STEP
+        for level in (first, last):
+            steps = (level - fit.PUMP_SWEEP_START) / fit.PUMP_SWEEP_STEP
+            assert steps == pytest.approx(round(steps))
+    with pytest.raises(fit.FitError, match="replica"):
+        fit.pump_sweep(math.nan)
+
+
+def test_pump_and_pfd_decks_hold_their_own_blocks(tmp_path):
+    netlist = _netlist(tmp_path)
+    pump = fit.pump_deck("header.spice", netlist, 1.8, 0.532736, tmp_path)
+    pfd = fit.pfd_deck("header.spice", netlist, 1.8)
+
+    assert pump.count("dc vcontrol 0.7750 1.2500 0.025") == 2
+    assert "xpump " in pump and "xbias " in pump and "xpfd " not in pump
+    assert "xpfd " in pfd and "xpump " not in pfd and "xbias " not in pfd
+    assert "tran 5p 15n 0 5p" in pfd
+
+
+def test_line_deck_ends_each_run_once_tap8_has_risen(tmp_path):
+    deck = fit.line_deck("header.spice", _netlist(tmp_path), 1.8)
+    runs = len(fit.BANDS) * len(fit.LINE_OVERDRIVES)
+
+    assert deck.count("tran 20p") == 2 * runs
+    assert deck.count("stop when v(tap8) > 1.35") == 2 * runs
+    assert deck.count("delete all") == 2 * runs
+    lines = [line.strip() for line in deck.splitlines()]
+    for index, line in enumerate(lines):
+        if line.startswith("tran 20p"):
+            assert lines[index - 1] == "stop when v(tap8) > 1.35"
+            assert lines[index + 1] == "delete all"
+
+
+def test_cells_decks_keep_the_window_apart(tmp_path):
+    decks, cells, vectors = fit.cells_deck("header.spice", _netlist(tmp_path), 1.8, 0.53,
+                                           tmp_path)
+
+    assert set(decks) == {"fit_cells.sp", "fit_window.sp"}
+    assert "xwindow " in decks["fit_window.sp"] and "xdivider " not in decks["fit_window.sp"]
+    assert "xdivider " in decks["fit_cells.sp"] and "xrefloss " in decks["fit_cells.sp"]
+    assert "xwindow " not in decks["fit_cells.sp"] and "xbias " not in decks["fit_cells.sp"]
+    assert vectors["cells_timing.txt"] == ["time", "v(clock)", "v(divided)", "v(lost)"]
+
+    decks, cells, _ = fit.cells_deck("header.spice",
+                                     _netlist(tmp_path, ["bias", "pump", "divider"]), 1.8,
+                                     0.53, tmp_path)
+    assert set(decks) == {"fit_cells.sp"} and cells == ["divider"]
+    assert fit.cells_deck("header.spice", _netlist(tmp_path, ["bias"]), 1.8, 0.53,
+                          tmp_path) is None
+
+
+def test_sampler_deck_steps_at_most_10_ps(tmp_path):
+    deck, names = fit.sampler_deck("header.spice", _netlist(tmp_path), 1.8, tmp_path)
+    tran = [line for line in deck.splitlines() if line.startswith("tran ")]
+
+    assert len(tran) == 1 and tran[0].split()[-1] == "10p"
+    assert names == ["time", "v(sample_clock)", "v(swept)", "v(sample1)"]
+    assert fit.sampler_deck("header.spice", _netlist(tmp_path, ["bias"]), 1.8, tmp_path) is None

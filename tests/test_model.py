@@ -149,3 +149,31 @@ def test_lock_figures_time_a_held_lock():
     # the flag rose at 100 ns and the 10 ps error is held from the first tap pair at 205 ns
     assert figures["b_ns"] == pytest.approx(80.0)
     assert figures["a_ns"] == pytest.approx(185.0, abs=1e-6)
+
+
+def test_longer_lock_picks_the_longest_end_in_either_order():
+    bench = _model_bench()
+
+    assert bench.longer_lock([859.0, 587.0]) == 859.0
+    assert bench.longer_lock([587.0, 859.0]) == 859.0
+
+
+def test_longer_lock_has_no_value_when_an_end_did_not_lock():
+    bench = _model_bench()
+
+    assert bench.longer_lock([None, 587.0]) is None
+    assert bench.longer_lock([859.0, None]) is None
+    assert bench.longer_lock([]) is None
+
+
+def test_range_locks_run_both_ends_of_the_range(tmp_path):
+    bench = _model_bench()
+    program = model.compile_bench(tmp_path, None, name="plain")
+    figures, missed = bench.range_locks(program, tmp_path)
+
+    assert missed == 0
+    assert 0 < figures["plain_lock_160_ns"] < 2000
+    assert 0 < figures["plain_lock_240_ns"] < 2000
+    assert figures["plain_lock_160_ns"] != figures["plain_lock_240_ns"]
+    assert figures["plain_lock_ns"] == max(figures["plain_lock_160_ns"],
+                                           figures["plain_lock_240_ns"])

@@ -135,14 +135,17 @@ def line_deck(header, netlist, vdd):
         runs.append(f"alter vband1 dc = {band1 * vdd}")
         runs.append(f"alter vband2 dc = {band2 * vdd}")
         for overdrive in LINE_OVERDRIVES:
-            # a run too short for the corner is repeated once, two and a half times longer
+            # the run ends once tap 8 has risen, and a run too short for the corner is
+            # repeated once, two and a half times longer
             stop = 3e-9 + 1.8 * nominal_line_delay_ns(band, overdrive) * 1e-9
             name = f"line_{band}_{int(round(overdrive * 1000))}"
             runs += [f"alter voverdrive dc = {overdrive}", "set found = 0"]
             for length in (stop, 2.5 * stop):
                 runs += [
                     "if $found = 0",
+                    f"  stop when v(tap8) > {0.75 * vdd:.4g}",
                     f"  tran 20p {length:.4e} 0 20p",
+                    "  delete all",
                     "  let launch = -1",
                     "  let arrival = -1",
                     f"  meas tran launch when v(tap0)={vdd / 2} rise=1",
@@ -203,9 +206,30 @@ quit
 """
 
 
-# pump currents, its own capacitance on control, and the pfd reset overlap
+# pump currents and its own capacitance on control
 
-def blocks_deck(header, netlist, vdd, workdir):
+# control is swept on a grid of PUMP_SWEEP_STEP from PUMP_SWEEP_START, over the fit's range only
+PUMP_SWEEP_START = 0.3
+PUMP_SWEEP_STEP = 0.025
+
+
+def pump_sweep(replica):
+    """First and last control of the pump's current sweeps: the grid points inside the fit's
+    range and one more on each side."""
+    if not math.isfinite(replica):
+        raise FitError(f"pump sweep: the replica level is {replica}")
+    low = math.ceil((replica + PUMP_FIT_LOW - PUMP_SWEEP_START) / PUMP_SWEEP_STEP - 1e-6) - 1
+    high = math.floor((replica + PUMP_FIT_HIGH - PUMP_SWEEP_START) / PUMP_SWEEP_STEP + 1e-6) + 1
+    return (PUMP_SWEEP_START + max(low, 0) * PUMP_SWEEP_STEP,
+            PUMP_SWEEP_START + high * PUMP_SWEEP_STEP)
+
+
+def _logic(name, level):
+    return (f"v{name} {name}_source 0 {level}\n"
+            f"r{name} {name}_source {name} {SOURCE_OHMS}")
+
+
+def pump_deck(header, netlist, vdd, replica, workdir):
     text = Path(netlist).read_text()
     bias = instance("bias", "bias", subckt_ports(text, "bias"),
                     {"vdd": "vdd", "vss": "0", "enable": "enable", "bias_n": "bias_n",
@@ -214,36 +238,70 @@ def blocks_deck(header, netlist, vdd, workdir):
                     {"vdd": "vdd", "vss": "0", "bias_n": "bias_n", "up": "up", "up_b": "up_b",
                      "down": "down", "down_b": "down_b", "hold": "hold", "preset": "preset",
                      "preset_level": "preset_level", "control": "control"})
+    currents = Path(workdir) / "pump_currents.txt"
+    first, last = pump_sweep(replica)
+    sweep = f"dc vcontrol {first:.4f} {last:.4f} {PUMP_SWEEP_STEP}"
+    return f"""model fit, pump currents and capacitance
+.include {header}
+.include {netlist}
+vdd vdd 0 {vdd}
+{_logic("enable", vdd)}
+{_logic("up", 0)}
+{_logic("up_b", vdd)}
+{_logic("down", 0)}
+{_logic("down_b", vdd)}
+{_logic("hold", 0)}
+{_logic("preset", 0)}
+vpreset_level preset_level 0 0.9
+vcontrol control 0 dc 0.9 ac 0
+{bias}
+{pump}
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+alter vup dc = {vdd}
+alter vup_b dc = 0
+{sweep}
+wrdata {currents.with_suffix(".up")} v(control) i(vcontrol)
+destroy all
+alter vup dc = 0
+alter vup_b dc = {vdd}
+alter vdown dc = {vdd}
+alter vdown_b dc = 0
+{sweep}
+wrdata {currents.with_suffix(".down")} v(control) i(vcontrol)
+destroy all
+alter vdown dc = 0
+alter vdown_b dc = {vdd}
+alter vhold dc = {vdd}
+alter vcontrol ac = 1
+ac lin 1 {CAPACITANCE_FREQUENCY:g} {CAPACITANCE_FREQUENCY:g}
+let pump_capacitance = abs(imag(i(vcontrol))) / (2 * 3.14159265 * {CAPACITANCE_FREQUENCY:g})
+echo "pump_capacitance = $&pump_capacitance"
+quit
+.endc
+.end
+"""
+
+
+# pfd reset overlap and clock to output
+
+def pfd_deck(header, netlist, vdd):
+    text = Path(netlist).read_text()
     pfd = instance("pfd", "pfd", subckt_ports(text, "pfd"),
                    {"vdd": "vdd", "vss": "0", "reference": "reference", "feedback": "feedback",
                     "enable": "pfd_enable", "clear": "clear", "up": "pfd_up",
                     "up_b": "pfd_up_b", "down": "pfd_down", "down_b": "pfd_down_b"})
     period = 5e-9
-    currents = Path(workdir) / "pump_currents.txt"
-
-    def logic(name, level):
-        return (f"v{name} {name}_source 0 {level}\n"
-                f"r{name} {name}_source {name} {SOURCE_OHMS}")
-
-    return f"""model fit, pump currents and capacitance, pfd reset overlap
+    return f"""model fit, pfd reset overlap
 .include {header}
 .include {netlist}
 {TAP_LOAD}
 vdd vdd 0 {vdd}
-{logic("enable", vdd)}
-{logic("up", 0)}
-{logic("up_b", vdd)}
-{logic("down", 0)}
-{logic("down_b", vdd)}
-{logic("hold", 0)}
-{logic("preset", 0)}
-vpreset_level preset_level 0 0.9
-vcontrol control 0 dc 0.9 ac 0
-{bias}
-{pump}
 vpfd_enable pfd_enable_source 0 pwl(0 0 0.3n 0 {0.3e-9 + EDGE:.4e} {vdd})
 rpfd_enable pfd_enable_source pfd_enable {SOURCE_OHMS}
-{logic("clear", 0)}
+{_logic("clear", 0)}
 vreference reference_source 0 pulse(0 {vdd} 1n {EDGE} {EDGE} {period / 2 - EDGE:.4e} {period:.4e})
 rreference reference_source reference {REFERENCE_OHMS}
 vfeedback feedback_source 0 pulse(0 {vdd} {1e-9 + period + 0.3e-9:.4e} {EDGE} {EDGE} {period / 2 - EDGE:.4e} {period:.4e})
@@ -256,28 +314,6 @@ xload_down_b vdd 0 pfd_down_b tapload
 .options method=trap
 .control
 set num_threads=1
-set wr_singlescale
-alter vup dc = {vdd}
-alter vup_b dc = 0
-dc vcontrol 0.3 1.5 0.025
-wrdata {currents.with_suffix(".up")} v(control) i(vcontrol)
-destroy all
-alter vup dc = 0
-alter vup_b dc = {vdd}
-alter vdown dc = {vdd}
-alter vdown_b dc = 0
-dc vcontrol 0.3 1.5 0.025
-wrdata {currents.with_suffix(".down")} v(control) i(vcontrol)
-destroy all
-alter vdown dc = 0
-alter vdown_b dc = {vdd}
-alter vhold dc = {vdd}
-alter vcontrol ac = 1
-ac lin 1 {CAPACITANCE_FREQUENCY:g} {CAPACITANCE_FREQUENCY:g}
-let pump_capacitance = abs(imag(i(vcontrol))) / (2 * 3.14159265 * {CAPACITANCE_FREQUENCY:g})
-echo "pump_capacitance = $&pump_capacitance"
-destroy all
-alter vcontrol ac = 0
 tran 5p 15n 0 5p
 let reference_edge = -1
 let up_rise = -1
@@ -336,9 +372,12 @@ def present_cells(netlist_text):
 
 
 def cells_deck(header, netlist, vdd, replica, workdir):
-    """Deck for the present cells of CELL_BLOCKS, with the vectors each of its two runs writes.
+    """Decks for the present cells of CELL_BLOCKS by file name, the cells, and the vectors each
+    run writes by file name.
 
-    Returns None when the netlist holds none of them.
+    The window runs in a deck of its own, since its slow ramp and the fast timing run of the
+    divider and reference-loss detector share nothing but the supply. Returns None when the
+    netlist holds none of the cells.
     """
     text = Path(netlist).read_text()
     cells = present_cells(text)
@@ -356,8 +395,9 @@ def cells_deck(header, netlist, vdd, replica, workdir):
              f"rclock clock_source clock {REFERENCE_OHMS}"]
     timing = ["v(clock)"]
     window = []
+    window_lines = []
     if "window" in cells:
-        lines += [
+        window_lines += [
             instance("bias", "bias", subckt_ports(text, "bias"),
                      {"vdd": "vdd", "vss": "0", "enable": "enable", "bias_n": "bias_n",
                       "bias_p": "bias_p"}),
@@ -399,15 +439,23 @@ def cells_deck(header, netlist, vdd, replica, workdir):
             "xload_lost vdd 0 lost tapload",
         ]
         timing.append("v(lost)")
-    runs = [f"tran 20p {CELL_STOP:.4e} 0 20p",
-            f"wrdata {Path(workdir) / 'cells_timing.txt'} {' '.join(timing)}",
-            "destroy all"]
+    decks = {"fit_cells.sp": _cells_text(
+        "model fit, divider and reference-loss detector", header, netlist, vdd, lines,
+        [f"tran 20p {CELL_STOP:.4e} 0 20p",
+         f"wrdata {Path(workdir) / 'cells_timing.txt'} {' '.join(timing)}"])}
     if window:
-        runs += [f"tran 5n {RAMP_START + 2 * ramp + 0.5e-6:.4e} 0 5n",
-                 f"wrdata {Path(workdir) / 'cells_window.txt'} {' '.join(window)}"]
+        decks["fit_window.sp"] = _cells_text(
+            "model fit, window", header, netlist, vdd, window_lines,
+            [f"tran 5n {RAMP_START + 2 * ramp + 0.5e-6:.4e} 0 5n",
+             f"wrdata {Path(workdir) / 'cells_window.txt'} {' '.join(window)}"])
+    return decks, cells, {"cells_timing.txt": ["time"] + timing,
+                          "cells_window.txt": ["time"] + window}
+
+
+def _cells_text(title, header, netlist, vdd, lines, runs):
     body = "\n".join(lines)
     control = "\n".join(runs)
-    deck = f"""model fit, window, divider and reference-loss detector
+    return f"""{title}
 .include {header}
 .include {netlist}
 {TAP_LOAD}
@@ -422,8 +470,6 @@ quit
 .endc
 .end
 """
-    return deck, cells, {"cells_timing.txt": ["time"] + timing,
-                         "cells_window.txt": ["time"] + window}
 
 
 def sampler_deck(header, netlist, vdd, workdir):
@@ -469,7 +515,7 @@ vdd vdd 0 {vdd}
 .control
 set num_threads=1
 set wr_singlescale
-tran 5p {stop:.4e} 0 5p
+tran 5p {stop:.4e} 0 10p
 wrdata {Path(workdir) / 'cells_sampler.txt'} {' '.join(sampler)}
 quit
 .endc
@@ -1037,22 +1083,25 @@ def measure(header, netlist, vdd, workdir):
         for overdrive in LINE_OVERDRIVES]
     line_values = figures_from(run_ngspice(line_path, workdir), names)
 
-    blocks_path = workdir / "fit_blocks.sp"
-    blocks_path.write_text(blocks_deck(header, netlist, vdd, workdir))
-    block_values = figures_from(run_ngspice(blocks_path, workdir),
-                                ["pump_capacitance", "reset_overlap", "clock_to_output"])
+    replica = line_values["replica_v"]
+    pump_path = workdir / "fit_pump.sp"
+    pump_path.write_text(pump_deck(header, netlist, vdd, replica, workdir))
+    block_values = figures_from(run_ngspice(pump_path, workdir), ["pump_capacitance"])
+    pfd_path = workdir / "fit_pfd.sp"
+    pfd_path.write_text(pfd_deck(header, netlist, vdd))
+    block_values.update(figures_from(run_ngspice(pfd_path, workdir),
+                                     ["reset_overlap", "clock_to_output"]))
     up_sweep = read_sweep(workdir / "pump_currents.up")
     down_sweep = read_sweep(workdir / "pump_currents.down")
     parameters = parameters_from(line_values, block_values, up_sweep, down_sweep)
 
-    replica = line_values["replica_v"]
     cells = cells_deck(header, netlist, vdd, replica, workdir)
     measured = []
     if cells is not None:
-        deck, names, vectors = cells
-        cells_path = workdir / "fit_cells.sp"
-        cells_path.write_text(deck)
-        run_ngspice(cells_path, workdir)
+        decks, names, vectors = cells
+        for file_name, deck in decks.items():
+            (workdir / file_name).write_text(deck)
+            run_ngspice(workdir / file_name, workdir)
         timing = read_waves(workdir / "cells_timing.txt", vectors["cells_timing.txt"])
         window = None
         if "window" in names:
