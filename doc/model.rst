@@ -123,20 +123,22 @@ writes ``fit.svh`` in the run folder. Every block is measured once per corner.
      - bias, pump, pfd
      - 161 ns transient
 
-* Line delay. Control is held at a replica NMOS starver (w = 17 um, l = 1.2 um, 0.1 uA per
-  square) plus 0.24, 0.27, 0.30, 0.34, 0.38, 0.42, 0.50, 0.60 and 0.72 V in each band, and one
-  reference edge goes through the line, loaded by edge detectors on taps 0, 4 and 8 and an
-  inverter on every other tap. The delay is taken from tap 0 to tap 8 at half the supply. Each
-  transient stops once tap 8 has passed 75% of the supply, so nothing after the measured edge is
-  simulated. A run that ends before tap 8 rises is repeated once, 2.5 times longer. vt and α are shared by the
-  bands, since the starved current is the same in all of them, and fixed_b and scale_b are solved
-  by least squares on relative error over a grid of vt and α.
+* Line delay. Control is held at a replica NMOS starver (w = 17 um, l = 1.2 um, 0.1 uA per square)
+  plus 0.24, 0.27, 0.30, 0.34, 0.38, 0.42, 0.50, 0.60 and 0.72 V in each band, and one reference
+  edge goes through the line, loaded by edge detectors on taps 0, 4 and 8 and an inverter on every
+  other tap. The edge leaves its source 0.5 ns after the start of each transient. The delay is
+  taken from tap 0 to tap 8 at half the supply. Each transient stops once tap 8 has passed 75% of
+  the supply, so nothing after the measured edge is simulated. A run that ends before tap 8 rises
+  is repeated once, 2.5 times longer. vt and α are shared by the bands, since the starved current
+  is the same in all of them, and fixed_b and scale_b are solved by least squares on relative
+  error over a grid of vt and α.
 * Pump. With bias from the bias block, up alone and then down alone are held on while control is
   swept by a voltage source in 25 mV steps on a grid from 0.3 V, from the last grid point below
   vrep + 0.25 V to the first above vrep + 0.7 V (0.775 to 1.25 V at tt). Each point of these
-  sweeps converges only after gmin stepping, so the sweep covers the fitted range alone. A straight line through the current from vrep +
-  0.25 V to vrep + 0.7 V gives each side's slope and zero. R is the inverse of the mean slope, the
-  pump's replica_v the mean zero, and up_gain and down_gain the slopes over their mean.
+  sweeps converges only after gmin stepping, so the sweep covers the fitted range alone. A
+  straight line through the current from vrep + 0.25 V to vrep + 0.7 V gives each side's slope and
+  zero. R is the inverse of the mean slope, the pump's replica_v the mean zero, and up_gain and
+  down_gain the slopes over their mean.
 * Loop capacitance. The pump's own capacitance on control is the imaginary part of the current
   of a 1 V AC source at 1 MHz with hold high. The line's capacitance at rest in band 1 at vrep +
   0.45 V is measured the same way and printed, but the line's share of C comes from the running
@@ -230,7 +232,7 @@ Results
 
 Every figure in this section is from the models configuration, which simulates the extracted
 delay line and the schematic of every other block, each made by ``signoff sim
-signoff/toucan.toml model --corner CORNER -j 1 --out build/sim/model_new_CORNER`` on this tree.
+signoff/toucan.toml model --corner CORNER -j 1 --out build/sim/model_final_CORNER`` on this tree.
 The window, divider, reference-loss detector and tap samplers were measured as cells.
 
 .. list-table:: Model bench (model, extracted line, schematic blocks)
@@ -298,9 +300,9 @@ The window, divider, reference-loss detector and tap samplers were measured as c
      - 9.19
    * - CPU (s)
      -
-     - 188.5
-     - 188.8
-     - 214.9
+     - 180.9
+     - 187.4
+     - 206.5
 
 The lowest bandwidth falls at 240 MHz in band 1 at tt and in band 0 at slow, lock points near
 the top of the window, where the line's delay flattens with control.
@@ -415,9 +417,10 @@ come from the tt run above. Every model figure not listed was unchanged.
      - 3.04026, 23.3280
    * - CPU (s)
      - 245.6 (and 239.6 for the 160 MHz run)
-     - 188.5
+     - 180.9
 
-The line, pump and PFD decks gave the same values to every printed digit. The window and timing
+The pump and PFD decks gave the same values to every printed digit, and the line's delays moved
+by at most 1.5 ppm, which moved bandwidth_200_band1_mhz from 3.57131 to 3.5713. The window and timing
 runs, once in one deck, now run apart, and the ramp's own time steps moved the window's levels by
 less than 0.1 mV. The sampler's 10 ps step moved its figures by less than 0.13 ps.
 

@@ -495,6 +495,7 @@ def test_line_deck_ends_each_run_once_tap8_has_risen(tmp_path):
     runs = len(fit.BANDS) * len(fit.LINE_OVERDRIVES)
 
     assert deck.count("tran 20p") == 2 * runs
+    assert "vin in_source 0 pwl(0 0 0.5n 0 6.0000e-10 1.8)" in deck
     assert deck.count("stop when v(tap8) > 1.35") == 2 * runs
     assert deck.count("delete all") == 2 * runs
     lines = [line.strip() for line in deck.splitlines()]

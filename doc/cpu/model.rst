@@ -9,8 +9,8 @@ corner takes one run.
 
 Every time below is user plus system CPU, from ``/usr/bin/time`` around the command and, for
 each deck, around each ngspice call. The machine was shared by about ten simulations, and an
-unchanged deck varied by up to 15% between runs (fit_step.sp took 37.8 s and then 43.3 s at
-tt). The models configuration simulates the extracted delay line and the schematic of every
+unchanged deck varied by up to 15% between runs (fit_step.sp took 37.8, 43.3 and 41.4 s in three
+runs at tt). The models configuration simulates the extracted delay line and the schematic of every
 other block.
 
 Runs
@@ -32,22 +32,22 @@ Runs
      - the same with ``--at fref=240e6``, which the bench no longer reads
      - 247.5
    * - after, tt
-     - ``signoff sim signoff/toucan.toml model --corner tt -j 1 --out build/sim/model_new_tt``
-     - 188.5
+     - ``signoff sim signoff/toucan.toml model --corner tt -j 1 --out build/sim/model_final_tt``
+     - 180.9
    * - after, slow
      - the same with ``--corner slow``
-     - 188.8
+     - 187.4
    * - after, fast
      - the same with ``--corner fast``
-     - 214.9
+     - 206.5
    * - after, tt, with tests/faults/pump_loop_capacitor_slip.patch
      - the same at tt in a patched copy of the tree
-     - 178.5
+     - 180.7
 
-A corner took three runs of about 240 s before, about 730 s in all, and takes one run of 188 s
-at tt and slow and 215 s at fast now. The fault reruns the bench at every corner, so it
+A corner took three runs of about 240 s before, about 730 s in all, and takes one run of 181 to
+207 s now. The fault reruns the bench at every corner, so it
 now costs one run a corner as well. The bench's ``minutes`` in signoff/toucan.toml is 30,
-because its longest run, 215 s at fast, takes about 9 minutes on a machine 2.5 times slower.
+because its longest run, 207 s at fast, takes about 9 minutes on a machine 2.5 times slower.
 
 Fit decks
 ---------
@@ -61,23 +61,23 @@ Fit decks
      - Change
    * - fit_line.sp
      - 56.2
-     - 48.2
-     - each transient stops once tap 8 has risen
+     - 46.7
+     - each transient stops once tap 8 has risen, and its edge enters at 0.5 ns, not 2 ns
    * - fit_blocks.sp, now fit_pump.sp and fit_pfd.sp
      - 38.5
-     - 6.2 and 3.0
+     - 6.3 and 3.1
      - pump sweeps over the fitted range only, PFD in its own deck
    * - fit_cells.sp, now fit_cells.sp and fit_window.sp
      - 37.3
-     - 5.2 and 14.7
+     - 5.5 and 11.9
      - window ramp in its own deck
    * - fit_sampler.sp
      - 27.7
-     - 17.2
+     - 15.6
      - largest time step 10 ps instead of 5 ps
    * - fit_step.sp
      - 37.8
-     - 43.3
+     - 41.4
      - unchanged
    * - fit_charge.sp
      - 44.3
@@ -97,7 +97,11 @@ results, but the setting is signoff's and stays. With the PFD out of the sweeps 
 on the 19 grid points of the fit's range plus one on each side, they cost 6 s and give the same
 currents at the same points, so R, the gains and the pump's replica level are unchanged.
 
-The fit_line.sp, fit_pump.sp and fit_pfd.sp results were unchanged to every printed digit. The
+The fit_pump.sp and fit_pfd.sp results were unchanged to every printed digit, and the line
+delays moved by at most 1.5 ppm. Run alone on the netlist of the tt run, one after the other,
+the line deck took 48.3 s with the stop on tap 8 and 38.4 s with the earlier edge as well. A largest step of 50 ps
+in place of 20 ps would have cut it to 27 s, but it moved the delays by up to 0.76%, so the
+20 ps stays. The
 split window deck moved its thresholds by less than 0.1 mV, and the 10 ps step moved the sampler
 figures by less than 0.13 ps (doc/model.rst gives every figure before and after).
 

@@ -183,7 +183,7 @@ vband1 band1_source 0 {vdd}
 rband1 band1_source band1 {SOURCE_OHMS}
 vband2 band2_source 0 0
 rband2 band2_source band2 {SOURCE_OHMS}
-vin in_source 0 pwl(0 0 2n 0 {2e-9 + EDGE:.4e} {vdd})
+vin in_source 0 pwl(0 0 0.5n 0 {0.5e-9 + EDGE:.4e} {vdd})
 rin in_source in {REFERENCE_OHMS}
 {line}
 {chr(10).join(loads)}
