@@ -46,8 +46,10 @@ Runs
 
 A corner took three runs of about 240 s before, about 730 s in all, and takes one run of 181 to
 207 s now. The fault reruns the bench at every corner, so it
-now costs one run a corner as well. The bench's ``minutes`` in signoff/toucan.toml is 30,
-because its longest run, 207 s at fast, takes about 9 minutes on a machine 2.5 times slower.
+now costs one run a corner as well. The bench's ``minutes`` in signoff/toucan.toml is 35. Its
+longest run, at fast, took 207 s of CPU and 227 s of wall time on the loaded machine, about 9.5
+minutes on a machine 2.5 times slower, so 29 minutes would be a bare third, and 35 leaves room
+for the 15% by which a run varies with load.
 
 Fit decks
 ---------
