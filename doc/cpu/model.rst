@@ -1,17 +1,17 @@
 Model bench CPU time
 ====================
 
-The model bench (benches/model.py) fits the model to block measurements at its corner and runs
-the RTL around it in Icarus. Its budget is 6 CPU-minutes a corner. The lock_range row once had an
+The model bench (benches/model.py) fits the model to block measurements at its corner and runs the
+RTL around it in Icarus. Its budget is 6 CPU-minutes a corner. The lock_range row once had an
 ``at`` key over 160 and 240 MHz, so signoff ran the whole bench three times a corner, fits and
-all. The bench now runs both ends of the range itself with the parameters of one fit, so a
-corner takes one run.
+all. The bench now runs both ends of the range itself with the parameters of one fit, so a corner
+takes one run.
 
-Every time below is user plus system CPU, from ``/usr/bin/time`` around the command and, for
-each deck, around each ngspice call. The machine was shared by about ten simulations, and an
-unchanged deck varied by up to 15% between runs (fit_step.sp took 37.8, 43.3 and 41.4 s in three
-runs at tt). The models configuration simulates the extracted delay line and the schematic of every
-other block.
+Every time below is user plus system CPU, from ``/usr/bin/time`` around the command and, for each
+deck, around each ngspice call. The machine was shared by about ten simulations, and an unchanged
+deck varied by up to 15% between runs (fit_step.sp took 37.8, 43.3 and 41.4 s in three runs at
+tt). The models configuration simulates the extracted delay line and the schematic of every other
+block.
 
 Runs
 ----
@@ -45,11 +45,10 @@ Runs
      - 180.7
 
 A corner took three runs of about 240 s before, about 730 s in all, and takes one run of 181 to
-207 s now. The fault reruns the bench at every corner, so it
-now costs one run a corner as well. The bench's ``minutes`` in signoff/toucan.toml is 35. Its
-longest run, at fast, took 207 s of CPU and 227 s of wall time on the loaded machine, about 9.5
-minutes on a machine 2.5 times slower, so 29 minutes would be a bare third, and 35 leaves room
-for the 15% by which a run varies with load.
+207 s now. The fault reruns the bench at every corner, so it now costs one run a corner as well.
+The bench's ``minutes`` in signoff/toucan.toml is 35. Its longest run, at fast, took 207 s of CPU
+and 227 s of wall time on the loaded machine, about 9.5 minutes on a machine 2.5 times slower, so
+29 minutes would be a bare third, and 35 leaves room for the 15% by which a run varies with load.
 
 Fit decks
 ---------
@@ -95,26 +94,26 @@ nothing extra, while a block that shares a deck is solved at every time point of
 block's analysis. Under the ``set ngbehavior=hsa`` that signoff's start-up file gives, every point
 of the pump's current sweeps falls back to gmin stepping (100 times in the old deck), which made
 the two sweeps of 49 points cost 31 s. Without that setting the same deck took 7 s with the same
-results, but the setting is signoff's and stays. With the PFD out of the sweeps and the sweeps
-on the 19 grid points of the fit's range plus one on each side, they cost 6 s and give the same
-currents at the same points, so R, the gains and the pump's replica level are unchanged.
+results, but the setting is signoff's and stays. With the PFD out of the sweeps and the sweeps on
+the grid points of the fit's range (18 at tt) plus one on each side, they cost 6 s and give the
+same currents at the same points, so R, the gains and the pump's replica level are unchanged.
 
-The fit_pump.sp and fit_pfd.sp results were unchanged to every printed digit, and the line
-delays moved by at most 1.5 ppm. Run alone on the netlist of the tt run, one after the other,
-the line deck took 48.3 s with the stop on tap 8 and 38.4 s with the earlier edge as well. A largest step of 50 ps
-in place of 20 ps would have cut it to 27 s, but it moved the delays by up to 0.76%, so the
-20 ps stays. The
-split window deck moved its thresholds by less than 0.1 mV, and the 10 ps step moved the sampler
-figures by less than 0.13 ps (doc/model.rst gives every figure before and after).
+The fit_pump.sp and fit_pfd.sp results were unchanged to every printed digit, and the line delays
+moved by at most 1.5 ppm. Run alone on the netlist of the tt run, one after the other, the line
+deck took 48.3 s with the stop on tap 8 and 38.4 s with the earlier edge as well. A largest step
+of 50 ps in place of 20 ps would have cut it to 27 s, but it moved the delays by up to 0.76%, so
+the 20 ps stays. The split window deck moved its thresholds by less than 0.1 mV, and the 10 ps
+step moved the sampler figures by less than 0.13 ps (doc/model.rst gives every figure before and
+after).
 
 What was not cut
 ----------------
 
-* fit_charge.sp. Its figures rest on the difference in charge per cycle between offsets of
-  +20 and -20 ps, about 1.1 fC at tt, and they depend on the time step: at tt, a 10 ps step in place of 5 ps raised charge_gain from
-  1.343 to 1.359 and turn_on_boost from 3.17 to 3.42, and 20 ns of settling in place of 40 ns
-  moved charge_gain by a further 0.3%. Both stay.
-* fit_step.sp. Before the step the running line's delay still drifts by 0.5 ps over the last
+* fit_charge.sp. Its figures rest on the difference in charge per cycle between offsets of +20 and
+  -20 ps, about 1.1 fC at tt, and they depend on the time step: at tt, a 10 ps step in place of 5
+  ps raised charge_gain from 1.343 to 1.359 and turn_on_boost from 3.17 to 3.42, and 20 ns of
+  settling in place of 40 ns moved charge_gain by a further 0.3%. Both stay.
+* fit_step.sp. Before the step the running line's delay still drifts by about 0.6 ps over the last
   seven of its 24 cycles, so fewer cycles before the step would move the prompt share and the
   slope. After the step 24 cycles are about nine lags, which the settled delay and the slow
   capacitance rest on.
