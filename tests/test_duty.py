@@ -1,8 +1,9 @@
 import shutil
 
+import numpy as np
 import pytest
 
-from toucan.edges import MeasurementError
+from toucan.edges import MeasurementError, crossings
 from toucan.post import duty
 from toucan.waveform import WaveformError, read_raw
 
@@ -33,6 +34,21 @@ def test_line_off_one_period_refused(tmp_path, cases):
 def test_line_on_harmonic_refused(tmp_path, cases):
     with pytest.raises(MeasurementError, match="2.00 periods, not one"):
         duty.main(run_dir_with(tmp_path, cases, "duty_line_harmonic.ngraw"))
+
+
+@pytest.mark.parametrize("name", ["duty_drift_up.ngraw", "duty_drift_down.ngraw"])
+def test_unsettled_duty_refused(tmp_path, cases, name):
+    with pytest.raises(MeasurementError, match="has not settled"):
+        duty.main(run_dir_with(tmp_path, cases, name))
+
+
+def test_cycle_duties_known_answer(tmp_path, cases):
+    # 2 ps more high time every 2.5 ns period moves the duty by 0.16 points a reference cycle
+    waves = read_raw(run_dir_with(tmp_path, cases, "duty_drift_up.ngraw") / "duty.raw", ["v(spine)"])
+    time, spine = waves["v(spine)"]
+    rises = crossings(time, spine, 0.9, "rise")[-9:]
+    steps = np.diff(duty.cycle_duties(time, spine, 0.9, rises))
+    assert steps == pytest.approx([0.16] * 3, abs=2e-3)
 
 
 def test_line_timing_known_answer(tmp_path, cases):

@@ -5,8 +5,13 @@ import numpy as np
 from toucan.edges import MeasurementError, crossings, duty_cycle
 from toucan.waveform import read_raw
 
-# ten reference cycles, both doubled periods of each
+# ten reference cycles, both doubled periods of each; the duty of single cycles scatters by up
+# to 0.14 points at the fast corner
 MEASURED_PERIODS = 20
+
+# the mean duty of the first five measured cycles against that of the last five, which a loop
+# still settling (time constant about 40 ns) moves by about half its remaining error
+SETTLED_LIMIT = 0.1
 
 # the line must hold one period, tap 4 then sits half way; the first edge through the line
 # differs from the settled delay by about 1%, so a line at two periods is far outside
@@ -31,6 +36,11 @@ def line_period_error(time, tap0, tap8, level, start, stop):
     if first.size == 0:
         raise MeasurementError("no tap 8 edge after the first tap 0 edge")
     return alignment, float(first[0] - references[0]) / period
+
+
+def cycle_duties(time, spine, level, rises):
+    """Duty of each reference cycle, from every other rise to the rise two later."""
+    return [duty_cycle(time, spine, level, rises[k], rises[k + 2]) for k in range(0, rises.size - 2, 2)]
 
 
 def main(run_dir):
@@ -62,5 +72,15 @@ def main(run_dir):
         )
     if abs(first_delay - 1) > FIRST_DELAY_LIMIT:
         raise MeasurementError(f"the line delays the first edge by {first_delay:.2f} periods, not one")
+
+    # the duty loop must have settled
+    cycles = cycle_duties(time, spine, level, rises[-MEASURED_PERIODS - 1:])
+    half = len(cycles) // 2
+    shift = float(np.mean(cycles[half:]) - np.mean(cycles[:half]))
+    if abs(shift) > SETTLED_LIMIT:
+        raise MeasurementError(
+            f"the duty moves by {shift:+.3f} points between the halves of the measured cycles, "
+            f"at most {SETTLED_LIMIT}: the duty loop has not settled"
+        )
 
     return {"duty_pct": duty_cycle(time, spine, level, start, stop)}
