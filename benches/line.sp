@@ -54,14 +54,20 @@ xload8 vdd 0 tap8 tapload
 * pulled in by window_offset, the largest three-sigma spread of the trip
 * points in 30 mismatch samples of the window bench at tt (sigma 1.9 to
 * 2.2 mV). The trip points are found first, with the clock stopped, by
-* sweeping control at 20 mV/us over the replica.
+* sweeping control at 20 mV/us over the replica. The high sweep runs from
+* 0.79 V down to 0.55 V, because at ss, 1.71 V and -40 C the high trip lies
+* near 0.6 V. Each sweep stops once its comparator output has fallen.
 *
-* Each point takes four runs. A single edge gives the isolated delay, two
-* continuous runs and a secant step set the clock period equal to the delay,
-* and the last run at that period is written for the post script, which
-* checks that the period matches the delay and that no pulse was lost.
-* A searching run that loses a pulse keeps the last period and clears the
-* vector searched in the written run, and the post script refuses the point.
+* Each point takes two runs. A single edge gives the isolated delay, which
+* is the first clock period. The second run is written for the post script.
+* It stops after the ninth rising edge of the clock, the clock takes the
+* delay of pulse 7 as its period from the tenth edge on, and the run goes
+* on to eight of those periods after the ninth edge. The post script checks
+* that the period matches the delay and that no pulse was lost. The delay
+* hardly follows the period, but should the written run miss its period by
+* more than 1%, it is repeated with the delay it measured as its first
+* period. A searching run that loses a pulse clears the vector searched in
+* the written run, and the post script refuses the point.
 .control
 set num_threads=1
 set filetype=binary
@@ -72,16 +78,21 @@ alterparam overdrive = 0.17
 alterparam overdrive_end = 0.35
 alterparam sweep_time = 9u
 reset
+stop when v(below) < 0.5
 tran 5n 10u 0 5n
+delete all
 let half = v(vdd)[0] / 2
 set level = $&half
 meas tran low_trip when v(below)=$level fall=1
 let low_limit = 0.17 + (low_trip - 1u) * 0.02e6 + window_offset
 set low_limit = $&low_limit
 alterparam overdrive = 0.79
-alterparam overdrive_end = 0.61
+alterparam overdrive_end = 0.55
+alterparam sweep_time = 12u
 reset
-tran 5n 10u 0 5n
+stop when v(above) < 0.5
+tran 5n 13u 0 5n
+delete all
 meas tran high_trip when v(above)=$level fall=1
 let high_limit = 0.79 - (high_trip - 1u) * 0.02e6 - window_offset
 set high_limit = $&high_limit
@@ -113,12 +124,12 @@ foreach band 0 1 2
     alterparam overdrive_end = $overdrive
     set searched = 1
 
-    * single edge
+    * single edge, stopped once tap 8 has risen
     alterparam period = 200n
     reset
+    stop when v(tap8) > 1.2
     tran 20p 70n 0 20p
-    let half = v(vdd)[0] / 2
-    set level = $&half
+    delete all
     let first0 = -1
     let first8 = -1
     meas tran first0 when v(tap0)=$level rise=1
@@ -131,79 +142,68 @@ foreach band 0 1 2
       set estimate = $&estimate
     end
 
-    * two continuous runs, the eighteenth pulse each, settle the period
-    set period1 = $estimate
-    set delay1 = $estimate
-    set period2 = $estimate
-    set delay2 = $estimate
-    * a hundredth of the period, at most 50 ps: coarser steps leave the slow ramps of a band's
-    * long end scattering by more than the settling test allows
-    let step = $estimate / 100
-    if step > 50p
-      let step = 50p
-    end
-    let stop = 2n + 20 * $estimate
-    set step = $&step
-    set stop = $&stop
+    * measured run
+    set written = 0
     foreach pass 1 2
-      if $searched = 1
+      if $written = 0
+        set written = 1
         alterparam period = $estimate
         reset
-        tran $step $stop 0 $step
+        * a hundredth of the period, at most 50 ps: coarser steps leave the slow ramps of a band's
+        * long end scattering by more than the settling test allows
+        let step = $estimate / 100
+        if step > 50p
+          let step = 50p
+        end
+        let switch = 2n + 8.75 * $estimate
+        let stop = 2n + 20 * $estimate
+        stop when time > $&switch
+        tran $&step $&stop 0 $&step
+        delete all
+
+        * tap 8 pulse 7 is the partner of tap 0 pulse 7 unless a pulse was lost
         let first0 = -1
         let first8 = -1
         let count8 = -1
-        meas tran first0 when v(tap0)=$level rise=18
+        meas tran first0 when v(tap0)=$level rise=7
         let window = first0 + $estimate / 2
         set window = $&window
         meas tran first8 when v(tap8)=$level rise=1 td=$window
-        meas tran count8 when v(tap8)=$level rise=18
-
-        * tap 8 pulse 18 is the partner of tap 0 pulse 18 unless a pulse was lost
+        meas tran count8 when v(tap8)=$level rise=7
         let mispaired = abs(count8 - first8) gt $estimate / 4
-        if first0 < 0 or first8 < 0 or count8 < 0 or mispaired
+        let clock_period = first8 - first0
+        if first0 < 0 or first8 < 0 or count8 < 0 or mispaired or clock_period < 0.8 * $estimate
           set searched = 0
-        else
-          let delay = first8 - first0
-          if $pass = 1
-            set delay1 = $&delay
-          else
-            set period2 = $estimate
-            set delay2 = $&delay
+        end
+
+        * the clock is low from 8.5 periods on, so the new period starts cleanly at its next rise
+        if $searched = 1
+          let next = 2n + 8 * $estimate + clock_period
+          let width = clock_period / 2 - 100p
+          let rail = v(vdd)[0]
+          alter @vclock[pulse] = [ 0 $&rail $&next 100p 100p $&width $&clock_period ]
+          let finish = next + 7 * clock_period
+          stop when time > $&finish
+          resume
+          delete all
+
+          * period check on the last full pulse
+          let first0 = -1
+          let first8 = -1
+          meas tran first0 when v(tap0)=$level rise=14
+          let window = first0 + clock_period / 2
+          set window = $&window
+          meas tran first8 when v(tap8)=$level rise=1 td=$window
+          if $pass = 1 and first0 > 0 and first8 > 0
+            let delay = first8 - first0
+            if abs(delay - clock_period) > 0.01 * delay
+              set estimate = $&delay
+              set written = 0
+            end
           end
-          set estimate = $&delay
         end
       end
     end
-
-    * the delay follows the period a little, so a secant step finds where
-    * they meet, with the slope held to 0.5 because drift between runs can
-    * fake a steep one
-    if $searched = 1
-      let slope = 0
-      let spread = $period2 - $period1
-      if abs(spread) > 1e-14
-        let slope = ($delay2 - $delay1) / spread
-      end
-      if slope > 0.5
-        let slope = 0.5
-      end
-      if slope < 0
-        let slope = 0
-      end
-      let estimate = $period2 + ($delay2 - $period2) / (1 - slope)
-      set estimate = $&estimate
-    end
-
-    * measured run
-    alterparam period = $estimate
-    reset
-    let step = $estimate / 100
-    if step > 50p
-      let step = 50p
-    end
-    let stop = 2n + 24 * $estimate
-    tran $&step $&stop 0 $&step
     let searched = v(in) * 0 + $searched
     write band{$band}_{$end}.raw v(in) v(tap0) v(tap8) v(replica) searched
   end

@@ -45,6 +45,10 @@ def test_line_delay_is_tap8_after_tap0(cases):
     assert line.line_delay(cases / "line_band0_high.ngraw") == pytest.approx(3e-9, rel=1e-9)
 
 
+def test_line_delay_reads_period_after_switch(cases):
+    assert line.line_delay(cases / "line_period_switch.ngraw") == pytest.approx(7.4e-9, rel=1e-9)
+
+
 # worst-case pick
 
 def test_overlap_picks_smaller_of_first_pair():
@@ -89,6 +93,11 @@ def test_lost_edge_refused(cases):
 def test_period_off_the_delay_refused(cases):
     with pytest.raises(MeasurementError, match="clock period 10 ns does not match the delay 9 ns"):
         line.line_delay(cases / "line_period_mismatch.ngraw")
+
+
+def test_period_off_after_switch_refused(cases):
+    with pytest.raises(MeasurementError, match="clock period 8 ns does not match the delay 7.4 ns"):
+        line.line_delay(cases / "line_period_switch_off.ngraw")
 
 
 def test_pulse_lost_in_search_refused(cases):

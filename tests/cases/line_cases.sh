@@ -31,6 +31,35 @@ DECK
     cp "$work/$name.ngraw" .
 }
 
+# nine pulses at a first period, then the rest at a second one, as the
+# bench's written run; tap 8 follows by a known delay throughout
+write_switch_case() {
+    name=$1 first=$2 second=$3 delay=$4
+    stop=$(python3 -c "print(f'{2 + 8 * $first + 8 * $second}n')")
+    next=$(python3 -c "print(f'{2 + 8 * $first + $second}n')")
+    cat > "$work/$name.cir" <<DECK
+toucan line case $name, written by tests/cases/line_cases.sh
+vin in in_second pulse(0 1.8 2n 0.1n 0.1n {${first}n/2 - 0.1n} ${first}n 9)
+vin_second in_second 0 pulse(0 1.8 $next 0.1n 0.1n {${second}n/2 - 0.1n} ${second}n 7)
+vtap0 tap0 tap0_second pulse(0 1.8 2n 0.1n 0.1n {${first}n/2 - 0.1n} ${first}n 9)
+vtap0_second tap0_second 0 pulse(0 1.8 $next 0.1n 0.1n {${second}n/2 - 0.1n} ${second}n 7)
+vtap8 tap8 tap8_second pulse(0 1.8 {2n + $delay} 0.1n 0.1n {${first}n/2 - 0.1n} ${first}n 9)
+vtap8_second tap8_second 0 pulse(0 1.8 {$next + $delay} 0.1n 0.1n {${second}n/2 - 0.1n} ${second}n 6)
+vreplica replica 0 0.5
+.options method=trap interp
+.control
+set num_threads=1
+set filetype=binary
+tran 0.05n $stop
+let searched = v(in) * 0 + 1
+write $name.ngraw v(in) v(tap0) v(tap8) v(replica) searched
+.endc
+.end
+DECK
+    (cd "$work" && ngspice -b "$name.cir" > "$name.log" 2>&1) || { cat "$work/$name.log"; exit 1; }
+    cp "$work/$name.ngraw" .
+}
+
 # long ends at 0.275 V of overdrive, short ends at 0.675 V
 write_case line_band0_low 9 9n 13
 write_case line_band0_high 3 3n 13
@@ -47,6 +76,12 @@ write_case line_search_lost 9 9n 13 0
 
 # clock period left far from the delay
 write_case line_period_mismatch 10 9n 13
+
+# first period 12% short of the delay, second period equal to it
+write_switch_case line_period_switch 6.5 7.4 7.4n
+
+# second period 8% long of the delay
+write_switch_case line_period_switch_off 6.5 8 7.4n
 
 # garbled copy: cut short in its data
 head -c 1200 line_band0_low.ngraw > line_truncated.ngraw
