@@ -73,13 +73,14 @@ set num_threads=1
 set filetype=binary
 
 * window trip points
+* steps of up to 20 ns moved the window limits by at most 0.2 mV against 5 ns
 alterparam period = 1
 alterparam overdrive = 0.17
 alterparam overdrive_end = 0.35
 alterparam sweep_time = 9u
 reset
 stop when v(below) < 0.5
-tran 5n 10u 0 5n
+tran 20n 10u 0 20n
 delete all
 let half = v(vdd)[0] / 2
 set level = $&half
@@ -91,7 +92,7 @@ alterparam overdrive_end = 0.55
 alterparam sweep_time = 12u
 reset
 stop when v(above) < 0.5
-tran 5n 13u 0 5n
+tran 20n 13u 0 20n
 delete all
 meas tran high_trip when v(above)=$level fall=1
 let high_limit = 0.79 - (high_trip - 1u) * 0.02e6 - window_offset
