@@ -12,10 +12,11 @@ Method
 ------
 
 The window limits are the trip points of the two comparators, swept at 20 mV/us over the replica
-with the clock stopped and pulled in by 6.6 mV of three-sigma offset. Each sweep stops at the
-first time point after its comparator output has fallen, which saves the rest of the
-transient. The high sweep runs from 0.79 V down to 0.55 V, so that the high trip at slow_cold
-(0.597 V) lies inside it (doc/failures/delayline-line-bench-window-sweep.rst).
+with the clock stopped and pulled in by 6.6 mV of three-sigma offset. Each sweep stops at the first
+time point after its comparator output has fallen, which saves the rest of the transient, and takes
+steps of up to 20 ns instead of 5 ns, which took 21 to 50 s off each corner. The high sweep runs
+from 0.79 V down to 0.55 V, so that the high trip at slow_cold (0.597 V) lies inside it
+(doc/failures/delayline-line-bench-window-sweep.rst).
 
 Each of the six band ends then takes two transients instead of four.
 
@@ -49,7 +50,9 @@ delay per period, and at the short ends the period moved by under 1% and the del
 Should a written run still miss its period by more than 1%, the bench repeats it with the measured
 delay as its first period. The post script (python/toucan/post/line.py) is unchanged. It still
 refuses a run whose period is more than 3% from the delay, whose last four delays spread by more
-than 1%, or which lost a pulse.
+than 1%, or which lost a pulse. Two ngspice cases with a clock that changes its period after nine
+pulses (tests/cases/line_period_switch.ngraw and line_period_switch_off.ngraw) check that it reads
+the second period.
 
 CPU time
 --------
@@ -66,18 +69,18 @@ with a load average of 8 to 9 on 8 cores. CPU time is user plus system time of t
      - After (s)
    * - tt
      - 339.7
-     - 121.3
+     - 77.8
    * - slow
      - 416.3
-     - 123.0
+     - 101.9
    * - fast
      - 601.9
-     - 183.2
+     - 133.4
    * - slow_cold
      - no figure (stopped at 63.3 s)
-     - 117.6
+     - 95.5
 
-The four corners take 545.1 s together, against 1357.9 s for tt, slow and fast before. At
+The four corners take 408.6 s together, against 1357.9 s for tt, slow and fast before. At
 slow_cold the old bench's measure of high_trip failed, after which ngspice went on through the
 band ends at a stale control level. That run was stopped after 63.3 s, and signoff reports it as
 not measured.
@@ -102,62 +105,62 @@ after is the bench of this change, both from the runs of the CPU table.
    * - tt
      - max_delay_ns
      - 15.042
-     - 15.046
+     - 15.045
    * - tt
      - overlap_pct
      - 27.029
-     - 27.111
+     - 27.035
    * - slow
      - min_delay_ns
      - 3.9083
-     - 3.9110
+     - 3.9107
    * - slow
      - max_delay_ns
      - 26.575
-     - 26.575
+     - 26.576
    * - slow
      - overlap_pct
      - 26.823
-     - 26.825
+     - 26.828
    * - fast
      - min_delay_ns
      - 2.1868
-     - 2.1867
+     - 2.1866
    * - fast
      - max_delay_ns
      - 9.0454
-     - 9.0390
+     - 9.0410
    * - fast
      - overlap_pct
      - 27.400
-     - 27.506
+     - 27.560
    * - slow_cold
      - min_delay_ns
      - none
-     - 3.7677
+     - 3.7675
    * - slow_cold
      - max_delay_ns
      - none
-     - 19.412
+     - 19.400
    * - slow_cold
      - overlap_pct
      - none
-     - 22.237
+     - 22.120
 
-At tt the band ends moved by -0.07% to +0.18%, and at slow and fast by -0.09% to +0.07%. Only the
-high window limit moved, by at most 0.06 mV, because its sweep keeps its slope but has a new end
-point and so takes other time steps. The largest move is band 0's short end at tt (2.9344 to 2.9398
+At tt the band ends moved by -0.11% to +0.18%, and at slow and fast by -0.10% to +0.16%. The window
+limits moved by at most 0.25 mV (the high limit at slow), because the sweeps take larger steps and
+the high sweep has a new end point. The largest move at tt is band 0's short end (2.9344 to 2.9398
 ns), where both runs settled to within 0.1 ps. It follows the time step rather than the method. The
 old bench's second search run at that point, at the same 29.2 ps step as the new written run,
 measured 2.9396 ns, while its written run at a 29.4 ps step gave 2.9344 ns. At slow_cold every band
-row is met (3.768 ns against at most 4.1667 ns, 19.41 ns against at least 6.25 ns, 22.24% against
+row is met (3.768 ns against at most 4.1667 ns, 19.40 ns against at least 6.25 ns, 22.12% against
 at least 10%).
 
 Whole configuration
 -------------------
 
 `signoff run signoff/delayline.toml -j 4` with this bench ran DRC, LVS, extraction, the three band
-rows at the four corners and the layout fault, and gave SIGNOFF PASS. It took 670.5 s of CPU and
-650 s of wall time beside other simulations (load average near 13 on 8 cores). Its band figures
-equal those of the single-corner runs above. The worst were 3.911 ns at slow, 9.039 ns at fast and
-22.24% at slow_cold.
+rows at the four corners and the layout fault, and gave SIGNOFF PASS. It took 470.6 s of CPU and
+286 s of wall time beside other simulations (load average 8 to 10 on 8 cores), 282 s of which were
+the band rows. Its band figures equal those of the single-corner runs above. The worst were 3.9107
+ns at slow, 9.041 ns at fast and 22.12% at slow_cold.

@@ -22,12 +22,12 @@ Fix
 
 Results
    `signoff sim signoff/delayline.toml line --corner slow_cold -j 1` on the extracted line put the
-   low window limit at 0.2309 V and the high limit at 0.5900 V, and every band row was met there.
+   low window limit at 0.2309 V and the high limit at 0.5902 V, and every band row was met there.
 
    ======================= ========== ========== ======
    Row                     Figure     Limit      Status
    ======================= ========== ========== ======
    band_cover_short        3.768 ns   4.1667 max met
-   band_cover_long         19.41 ns   6.25 min   met
-   band_overlap            22.24 %    10 min     met
+   band_cover_long         19.40 ns   6.25 min   met
+   band_overlap            22.12 %    10 min     met
    ======================= ========== ========== ======
