@@ -6,7 +6,6 @@ import re
 import resource
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -22,9 +21,6 @@ REFERENCE_OHMS = 50
 SOURCE_OHMS = 100
 BAND_BITS = {0: (0, 0), 1: (1, 0), 2: (1, 1)}
 
-# lock search over the window's usable overdrive, a little past both trips
-SEARCH_OVERDRIVES = (0.24, 0.32, 0.42, 0.55, 0.72)
-
 # the pump presets control to the lock point, then holds it on the loop capacitor
 PRESET_END = 30e-9
 WARM_CYCLES = 8
@@ -32,9 +28,20 @@ CONTROL_TAIL_CYCLES = 10
 KICK_WIDTH = 40e-12
 SPINE_LOAD = 1e-12
 
-# kicked nodes: node, its crossing, the spine edge it moves, kicks, charge of the small run.
-# The charges give edge shifts near 10 ps, against about 0.5 ps of spread from the changed
-# time steps, and move each node by well under a tenth of its swing (the large run doubles them).
+# the line is read 3% of a period off lock at most, about 6 mV of control
+LOCK_TOLERANCE = 150e-12
+
+# the warm-up runs once, with 50 steps a cycle, and the baseline and the kicked run restart
+# from its state 1 ns before the reference edge that launches the first kicked wave
+RESTART = WARM_CYCLES * PERIOD
+PREFIX_STEP = PERIOD / 50
+
+# 200 steps a doubled-clock cycle where the edge shifts are read
+KICK_STEP = 12.5e-12
+
+# kicked nodes: node, its crossing, the spine edge it moves, kicks, charge. The charges give
+# edge shifts near 10 ps, against about 0.5 ps of spread from the changed time steps, and
+# move each node by well under a tenth of its swing.
 KICKS = {
     "line_nmos": ("ramp2", "fall", "rise", 7, 1e-15),
     "line_pmos": ("ramp3", "rise", "rise", 7, 1e-15),
@@ -46,6 +53,9 @@ KICKS = {
 CONTROL_CHARGE = 4e-15
 LINE_KEYS = ("ramp2", "ramp3", "square2")
 KICK_SPAN = (-2.0, 0.7)
+LINE_SOURCES = ("line_nmos", "line_pmos", "line_inverters")
+FALL_SOURCES = ("duty_ramp",)
+RISE_SOURCES = ("outbuf", "spine")
 
 # stages whose noise reaches the spine edge launched by tap 8: falling ramps in stages
 # 0, 2, 4, 6 and 8, rising ramps in 1, 3, 5 and 7, a restoring inverter in every one
@@ -85,12 +95,24 @@ def line_nodes(text):
             "square2": "xline.square2", "pbias": "xline.pbias"}
 
 
-def replica_lines(vdd):
+def replica_lines():
     current = 0.1e-6 * fit.STARVER_W / fit.STARVER_L
     w, length = fit.STARVER_W, fit.STARVER_L
     return (f"irep vdd replica {current:.5e}\n"
             f"xreplica replica replica 0 0 sky130_fd_pr__nfet_01v8 w={w} l={length} "
             f"as={w * 0.29:.4g} ad={w * 0.29:.4g} ps={2 * (w + 0.29):.4g} pd={2 * (w + 0.29):.4g}")
+
+
+def corner_levels(argument, corner):
+    """The lock overdrive given for corner in pairs such as tt=0.338,slow=0.432."""
+    levels = dict(pair.split("=", 1) for pair in argument.split(",") if "=" in pair)
+    try:
+        level = float(levels[corner])
+    except (KeyError, ValueError):
+        sys.exit(f"noise: no lock overdrive given for corner {corner} in '{argument}'")
+    if not 0.1 < level < 1.0:
+        sys.exit(f"noise: lock overdrive {level} V at {corner} is outside 0.1 to 1 V")
+    return level
 
 
 def line_instance(text, control):
@@ -103,10 +125,12 @@ def line_instance(text, control):
                     {port: node for port, node in connections.items() if port in ports})
 
 
-def clock_front(text, vdd, band):
+def clock_front(text, vdd, band, start=0.0):
     band1, band2 = BAND_BITS[band]
+    delay = (1e-9 - start) % PERIOD
     return "\n".join([
-        f"vref ref_source 0 pulse(0 {vdd} 1n {EDGE} {EDGE} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})",
+        f"vref ref_source 0 pulse(0 {vdd} {delay:.6e} {EDGE} {EDGE} {PERIOD / 2 - EDGE:.4e} "
+        f"{PERIOD:.4e})",
         f"rref ref_source ref {REFERENCE_OHMS}",
         instance("clockin", "clockin", subckt_ports(text, "clockin"),
                  {"vdd": "vdd", "vss": "0", "ref": "ref", "clock": "ref_clock"}),
@@ -117,79 +141,10 @@ def clock_front(text, vdd, band):
     ])
 
 
-# lock point
-
-def search_deck(header, netlist, vdd, band, overdrives):
-    text = Path(netlist).read_text()
-    loads = "\n".join(f"xload{k} vdd 0 tap{k} tapload" for k in range(9))
-    runs = []
-    for overdrive in overdrives:
-        name = f"delay_{int(round(overdrive * 1000))}"
-        runs += [
-            f"alter voverdrive dc = {overdrive}",
-            "tran 10p 36n 0 20p",
-            "let launch = -1",
-            "let arrival = -1",
-            f"meas tran launch when v(tap0)={vdd / 2} rise=3",
-            f"meas tran arrival when v(tap8)={vdd / 2} rise=3",
-            "if launch > 0 and arrival > launch",
-            "  let delay = arrival - launch",
-            f"  echo \"{name} = $&delay\"",
-            "else",
-            f"  echo \"{name} = failed\"",
-            "end",
-            "destroy all",
-        ]
-    return f"""noise bench, line delay against control for the lock point
-.include {header}
-.include {netlist}
-{fit.TAP_LOAD}
-.options method=trap klu
-vdd vdd 0 {vdd}
-{replica_lines(vdd)}
-ereplica control_base 0 replica 0 1
-voverdrive control control_base dc {overdrives[0]}
-{clock_front(text, vdd, band)}
-{line_instance(text, "control")}
-{loads}
-xload_sample vdd 0 sample_clock tapload
-.control
-set num_threads=1
-op
-let replica_level = v(replica)
-echo "replica_v = $&replica_level"
-destroy all
-{chr(10).join(runs)}
-quit
-.endc
-.end
-"""
-
-
-def lock_point(values, overdrives):
-    """Overdrive at which the line delays one period, from the search's delays."""
-    points = []
-    for overdrive in overdrives:
-        delay = values.get(f"delay_{int(round(overdrive * 1000))}")
-        if delay is not None and math.isfinite(delay) and delay > 0:
-            points.append((overdrive, delay))
-    for (low, low_delay), (high, high_delay) in zip(points, points[1:]):
-        if low_delay >= PERIOD >= high_delay:
-            share = math.log(low_delay / PERIOD) / math.log(low_delay / high_delay)
-            return low + share * (high - low)
-
-    # two close points that just miss the period are extended by at most their spacing
-    if len(points) == 2 and points[0][1] > points[1][1]:
-        (low, low_delay), (high, high_delay) = points
-        share = math.log(low_delay / PERIOD) / math.log(low_delay / high_delay)
-        if -1 <= share <= 2:
-            return low + share * (high - low)
-    raise FitError(f"no lock point at {FREF / 1e6:g} MHz in the search: {points}")
-
-
 # running path with charge kicks
 
-def kick_deck(header, netlist, vdd, band, control, waves, kicks, nodes):
+def path_deck(header, netlist, vdd, band, overdrive, start, extra, analysis):
+    """The running line, doubler, duty buffer and spine with time taken from start."""
     text = Path(netlist).read_text()
 
     def logic(name, level):
@@ -235,96 +190,178 @@ def kick_deck(header, netlist, vdd, band, control, waves, kicks, nodes):
     ]
     loads = [f"xload{k} vdd 0 tap{k} tapload" for k in range(9)]
     loads.append("xload_sample vdd 0 sample_clock tapload")
+    if start == 0:
+        preset = f"pwl(0 {vdd} {PRESET_END:.4e} {vdd} {PRESET_END + EDGE:.4e} 0)"
+    elif start > PRESET_END + EDGE:
+        preset = "0"
+    else:
+        raise FitError(f"a run can not restart at {start:g} s, inside the preset")
     sources = [
         logic("pfd_enable", 0), logic("pfd_clear", vdd), logic("pump_hold", vdd),
-        f"vpump_preset pump_preset_source 0 pwl(0 {vdd} {PRESET_END:.4e} {vdd} "
-        f"{PRESET_END + EDGE:.4e} 0)",
+        f"vpump_preset pump_preset_source 0 {preset}",
         f"rpump_preset pump_preset_source pump_preset {SOURCE_OHMS}",
-        f"vpreset_level preset_level 0 {control:.6f}",
+        f"bpreset_level preset_level 0 v = v(replica) + {overdrive:.6f}",
         # the integrator stays on its preset, so the pulse width is fixed and the duty loop
         # adds nothing to the edges
         logic("duty_enable", vdd), logic("duty_preset", vdd), logic("double", vdd),
         logic("sense_spine", vdd), logic("select_reference", 0), logic("run", vdd),
     ]
-    stimuli = []
-    for index, (node, time, charge) in enumerate(kicks):
-        peak = 2 * charge / KICK_WIDTH
-        stimuli.append(f"ikick{index} 0 {node} pwl(0 0 {time - KICK_WIDTH / 2:.6e} 0 "
-                       f"{time:.6e} {peak:.6e} {time + KICK_WIDTH / 2:.6e} 0)")
-    stop = 1e-9 + (WARM_CYCLES + sum(k[3] for k in KICKS.values()) + 1
-                   + CONTROL_TAIL_CYCLES) * PERIOD
-    saved = " ".join(f"v({node})" for node in nodes.values())
-    return f"""noise bench, the running line, doubler, duty buffer and spine with charge kicks
+    return f"""noise bench, the running line, doubler, duty buffer and spine
 .include {header}
 .include {netlist}
 {fit.TAP_LOAD}
 .options method=trap klu rshunt=1e10
 vdd vdd 0 {vdd}
-{clock_front(text, vdd, band)}
+{replica_lines()}
+{clock_front(text, vdd, band, start)}
 {chr(10).join(sources)}
 {chr(10).join(blocks)}
 {chr(10).join(loads)}
 cspine spine 0 {SPINE_LOAD}
-{chr(10).join(stimuli)}
+{chr(10).join(extra)}
 .control
 set num_threads=1
-set wr_singlescale
-save v(spine) v(tap0) v(tap8) v(control) {saved}
-tran 10p {stop:.6e} 0 20p
-wrdata {waves} v(spine) v(tap0) v(tap8) v(control) {saved}
+{analysis}
 quit
 .endc
 .end
-""", stop
+"""
+
+
+def run_stop():
+    return 1e-9 + (WARM_CYCLES + len(kick_cycles()) + 1 + CONTROL_TAIL_CYCLES) * PERIOD
+
+
+def prefix_deck(header, netlist, vdd, band, overdrive, state):
+    """From power-up through the preset to the restart, every node written at its end."""
+    analysis = (f"tran 10p {RESTART:.6e} {RESTART - 20e-12:.6e} {PREFIX_STEP:.4e}\n"
+                f"set filetype=binary\nwrite {state}")
+    return path_deck(header, netlist, vdd, band, overdrive, 0.0, [], analysis)
+
+
+def kick_deck(header, netlist, vdd, band, overdrive, state, kicks, nodes, waves):
+    """From the prefix's state on, with a triangle of current for every kick."""
+    lines = [f".ic v({node})={value:.12g}" for node, value in state.items()]
+    for index, (node, time, charge) in enumerate(kicks):
+        peak = 2 * charge / KICK_WIDTH
+        at = time - RESTART
+        lines.append(f"ikick{index} 0 {node} pwl(0 0 {at - KICK_WIDTH / 2:.6e} 0 "
+                     f"{at:.6e} {peak:.6e} {at + KICK_WIDTH / 2:.6e} 0)")
+    saved = " ".join(["v(spine) v(tap0) v(tap8) v(control) v(preset_level)"]
+                     + [f"v({node})" for node in nodes.values()])
+    analysis = (f"set wr_singlescale\nsave {saved}\n"
+                f"tran 10p {run_stop() - RESTART:.6e} 0 {KICK_STEP:.4e}\n"
+                f"wrdata {waves} {saved}")
+    return path_deck(header, netlist, vdd, band, overdrive, RESTART, lines, analysis)
 
 
 def read_run(path, nodes):
-    names = ["time", "v(spine)", "v(tap0)", "v(tap8)", "v(control)"] + [
+    """A restarted run's waves, with time counted from power-up."""
+    names = ["time", "v(spine)", "v(tap0)", "v(tap8)", "v(control)", "v(preset_level)"] + [
         f"v({node})" for node in nodes.values()]
     waves = fit.read_waves(path, names)
-    keys = ["time", "spine", "tap0", "tap8", "control"] + list(nodes)
-    return {key: waves[name] for key, name in zip(keys, names)}
+    keys = ["time", "spine", "tap0", "tap8", "control", "preset_level"] + list(nodes)
+    run = {key: waves[name] for key, name in zip(keys, names)}
+    run["time"] = run["time"] + RESTART
+    return run
+
+
+def lock_error(run, vdd):
+    """Tap 8 less one period over the run's last six cycles, failing far from lock."""
+    launches = edges.crossings(run["time"], run["tap0"], vdd / 2, "rise")
+    arrivals = edges.crossings(run["time"], run["tap8"], vdd / 2, "rise")
+
+    # a restarted run meets the last wave launched before it at tap 8 first
+    if launches.size:
+        arrivals = arrivals[arrivals > launches[0] + PERIOD / 2]
+    count = min(launches.size, arrivals.size)
+    if count < WARM_CYCLES:
+        raise FitError("the line did not run in the baseline")
+    delay = float(np.median(arrivals[count - 6:count] - launches[count - 6:count]))
+    if abs(delay - PERIOD) > LOCK_TOLERANCE:
+        raise FitError(f"the line runs {(delay - PERIOD) * 1e12:.0f} ps from one period at the "
+                       "given overdrive; measure the corner's lock level again")
+    return delay - PERIOD
+
+
+def kick_cycles():
+    """Each cycle's kicks after the warm-up as (source, offset in transition times)."""
+    def offsets(source):
+        return [(source, offset) for offset in np.linspace(*KICK_SPAN, KICKS[source][3])]
+
+    cycles = [[kick] for source in LINE_SOURCES for kick in offsets(source)]
+
+    # an idle cycle, so that no pulse read for a kick after the line comes from a kicked wave
+    cycles.append([])
+
+    # a monostable kick and an output kick share a cycle: the rising edge that the second moves
+    # comes after the falling edge that the first is read on, and with the integrator held
+    # nothing after the monostable reaches the ramp
+    falls = [kick for source in FALL_SOURCES for kick in offsets(source)]
+    rises = [kick for source in RISE_SOURCES for kick in offsets(source)]
+    for index in range(max(len(falls), len(rises))):
+        cycles.append(falls[index:index + 1] + rises[index:index + 1])
+    return cycles
 
 
 def kick_schedule(run, nodes, vdd):
-    """Kick times for every node from the baseline, with each kick's target spine edge."""
+    """Kick times for every node from the baseline, with each kick's target edge."""
     time = run["time"]
-    spine = {edge: edges.crossings(time, run["spine"], vdd / 2, edge) for edge in ("rise", "fall")}
-    taps = edges.crossings(time, run["tap8"], vdd / 2, "rise")
-    cycle = WARM_CYCLES
-    kicks, plan = [], []
-    for source, (key, crossing, target, count, charge) in KICKS.items():
-        wave = run[key]
-        mids = edges.crossings(time, wave, vdd / 2, crossing)
-        outer = edges.crossings(time, wave, (0.9 if crossing == "fall" else 0.1) * vdd,
+    measured = {edge: edges.crossings(time, run["spine"], vdd / 2, edge)
+                for edge in ("rise", "fall")}
+    measured["tap8"] = edges.crossings(time, run["tap8"], vdd / 2, "rise")
+    crossings = {}
+    for source, (key, crossing, _, _, _) in KICKS.items():
+        mids = edges.crossings(time, run[key], vdd / 2, crossing)
+        outer = edges.crossings(time, run[key], (0.9 if crossing == "fall" else 0.1) * vdd,
                                 crossing)
         if mids.size < 4 or outer.size < 4:
             raise FitError(f"{source}: node {key} does not toggle in the baseline")
-        for offset in np.linspace(KICK_SPAN[0], KICK_SPAN[1], count):
-            start = 1e-9 + cycle * PERIOD
-            mid = mids[mids >= start][0]
+        crossings[source] = (mids, outer)
+
+    cycles = kick_cycles()
+    kicks, plan = [], []
+    for cycle, sources in enumerate(cycles):
+        start = 1e-9 + (WARM_CYCLES + cycle) * PERIOD
+        for source, offset in sources:
+            key, _, edge, _, charge = KICKS[source]
+            mids, outer = crossings[source]
+            later = mids[mids >= start]
+            if later.size == 0:
+                raise FitError(f"{source}: node {key} stops toggling before cycle {cycle}")
+            mid = later[0]
             leave = outer[outer <= mid][-1]
             slope = mid - leave
             at = mid + offset * slope
+
             # a line node is measured on tap 8 of its own wave, because the monostable shares
             # one wave's shift unevenly between the tap-4 and tap-8 spine edges after it
-            measured = taps if key in LINE_KEYS else spine[target]
-            following = measured[measured >= mid - 2e-12]
+            target = "tap8" if key in LINE_KEYS else edge
+            following = measured[target][measured[target] >= mid - 2e-12]
             if following.size == 0:
                 raise FitError(f"{source}: no edge after the kick at {at:.4e}")
-            index = int(np.searchsorted(measured, following[0]))
+            index = int(np.searchsorted(measured[target], following[0]))
             kicks.append((nodes.get(key, key), at, charge))
             plan.append({"source": source, "offset": at - mid, "slope": slope,
-                         "target": "tap8" if key in LINE_KEYS else target,
-                         "index": index, "time": at})
-            cycle += 1
-    at = 1e-9 + cycle * PERIOD + PERIOD / 4
+                         "target": target, "index": index, "time": at,
+                         "read": float(following[0])})
+
+    # every edge is read before the next kick starts, so no kick moves another's edge
+    ordered = sorted(plan, key=lambda item: item["time"])
+    for item, after in zip(ordered, ordered[1:]):
+        if item["read"] >= after["time"] - KICK_WIDTH / 2:
+            raise FitError(f"{item['source']} kick at {item['time']:.4e} is read at "
+                           f"{item['read']:.4e}, after the {after['source']} kick starts")
+
+    at = 1e-9 + (WARM_CYCLES + len(cycles)) * PERIOD + PERIOD / 4
+    if ordered[-1]["read"] >= at - KICK_WIDTH / 2:
+        raise FitError("the last kick is read after the control kick")
     kicks.append(("control", at, CONTROL_CHARGE))
     plan.append({"source": "control", "time": at})
     return kicks, plan
 
 
-def sensitivities(baseline, kicked, plan, scale, vdd):
+def sensitivities(baseline, kicked, plan, vdd):
     """Impulse response of each kicked node (s/C against time from its crossing), and the
     control's prompt and settled edge shift per coulomb."""
     base = {edge: edges.crossings(baseline["time"], baseline["spine"], vdd / 2, edge)
@@ -341,7 +378,7 @@ def sensitivities(baseline, kicked, plan, scale, vdd):
         shifts = noise.edge_shifts(base[target], moved[target],
                                    [item["index"] for item in items], first)
         responses[source] = noise.impulse_response([item["offset"] for item in items],
-                                                   shifts, charge * scale)
+                                                   shifts, charge)
     # control moves tap 8 against tap 0, which is what the pfd sees; the pbias replica
     # follows control over some ten cycles, so the settled shift is taken at the run's end
     control = [item for item in plan if item["source"] == "control"][0]
@@ -353,9 +390,8 @@ def sensitivities(baseline, kicked, plan, scale, vdd):
         if later.size < CONTROL_TAIL_CYCLES - 2:
             raise FitError(f"too few {name} edges after the control kick")
         taps[name] = noise.edge_shifts(before, after, later, first)
-    charge = CONTROL_CHARGE * scale
-    prompt = (taps["tap8"][0] - taps["tap0"][0]) / charge
-    settled = (np.mean(taps["tap8"][-3:]) - np.mean(taps["tap0"][-3:])) / charge
+    prompt = (taps["tap8"][0] - taps["tap0"][0]) / CONTROL_CHARGE
+    settled = (np.mean(taps["tap8"][-3:]) - np.mean(taps["tap0"][-3:])) / CONTROL_CHARGE
     return responses, prompt, settled
 
 
@@ -540,85 +576,53 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--band", required=True,
                         help="band of the lock point at each corner, e.g. tt=0,slow=0,fast=2")
+    parser.add_argument("--overdrive", required=True,
+                        help="lock overdrive over the replica at each corner in volts, "
+                             "e.g. tt=0.338,slow=0.432,fast=0.407")
     args = parser.parse_args()
     header = env("SIGNOFF_HEADER")
     netlist = env("SIGNOFF_NETLIST")
     workdir = Path(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
-    band = corner_band(args.band, env("SIGNOFF_CORNER"), "noise")
+    corner = env("SIGNOFF_CORNER")
+    band = corner_band(args.band, corner, "noise")
+    overdrive = corner_levels(args.overdrive, corner)
     text = Path(netlist).read_text()
     nodes = line_nodes(text)
     nodes.update({"duty_ramp": "xduty.ramp", "stage3": "xout.stage3"})
-    figures = {}
+    figures = {"band": band, "lock_overdrive_v": overdrive}
 
     try:
-        # lock point at 200 MHz in the band, then once more between two close points
-        overdrive, values = None, {}
-        for step, overdrives in enumerate((SEARCH_OVERDRIVES, None)):
-            if overdrives is None:
-                overdrives = (round(overdrive - 0.01, 4), round(overdrive + 0.01, 4))
-            output = run_ngspice(search_deck(header, netlist, vdd, band, overdrives),
-                                 workdir / f"search{step}.sp")
-            for line in output.splitlines():
-                match = re.match(r"\s*(delay_\d+|replica_v)\s*=\s*(\S+)\s*$", line)
-                if match:
-                    try:
-                        values[match.group(1)] = float(match.group(2))
-                    except ValueError:
-                        pass
-            overdrive = lock_point(values, overdrives)
-        if "replica_v" not in values:
-            raise FitError("the search gave no replica voltage")
-        control = values["replica_v"] + overdrive
-        figures.update({"band": band, "lock_overdrive_v": overdrive, "control_v": control})
-
-        # baseline, then the small and large kicks side by side
-        deck, stop = kick_deck(header, netlist, vdd, band, control,
-                               workdir / "baseline.txt", [], nodes)
-        run_ngspice(deck, workdir / "baseline.sp")
+        # warm-up at the corner's lock level, then the baseline and the kicks from its end
+        run_ngspice(prefix_deck(header, netlist, vdd, band, overdrive, workdir / "prefix.raw"),
+                    workdir / "prefix.sp")
+        state = noise.final_state(workdir / "prefix.raw", RESTART)
+        run_ngspice(kick_deck(header, netlist, vdd, band, overdrive, state, [], nodes,
+                              workdir / "baseline.txt"), workdir / "baseline.sp")
         baseline = read_run(workdir / "baseline.txt", nodes)
+        control = float(np.median(baseline["preset_level"]))
+        figures["control_v"] = control
+
+        # the line's own lock error, from the baseline
+        figures["lock_error_ps"] = lock_error(baseline, vdd) * 1e12
+
         kicks, plan = kick_schedule(baseline, nodes, vdd)
+        run_ngspice(kick_deck(header, netlist, vdd, band, overdrive, state, kicks, nodes,
+                              workdir / "kicked.txt"), workdir / "kicked.sp")
+        kicked = read_run(workdir / "kicked.txt", nodes)
 
-        def kicked(scale):
-            name = f"kicked_{scale}"
-            deck, _ = kick_deck(header, netlist, vdd, band, control, workdir / f"{name}.txt",
-                                [(node, at, charge * scale) for node, at, charge in kicks],
-                                nodes)
-            run_ngspice(deck, workdir / f"{name}.sp")
-            return read_run(workdir / f"{name}.txt", nodes)
-
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            small, large = pool.map(kicked, (1, 2))
-
-        # the line's own lock error at the kicks, from the baseline
         time = baseline["time"]
-        launches = edges.crossings(time, baseline["tap0"], vdd / 2, "rise")
-        arrivals = edges.crossings(time, baseline["tap8"], vdd / 2, "rise")
-        count = min(launches.size, arrivals.size)
-        if count < WARM_CYCLES:
-            raise FitError("the line did not run in the baseline")
-        delay = float(np.median(arrivals[count - 6:count] - launches[count - 6:count]))
-        figures["lock_error_ps"] = (delay - PERIOD) * 1e12
         figures["control_drift_mv"] = float(
-            np.interp(stop - PERIOD, time, baseline["control"])
+            np.interp(run_stop() - PERIOD, time, baseline["control"])
             - np.interp(PRESET_END + 10e-9, time, baseline["control"])) * 1e3
 
-        responses, prompt, settled = sensitivities(baseline, small, plan, 1, vdd)
-        doubled, _, settled_large = sensitivities(baseline, large, plan, 2, vdd)
-        linearity = {}
+        responses, prompt, settled = sensitivities(baseline, kicked, plan, vdd)
         for source in KICKS:
-            area, _ = noise.response_moments(*responses[source])
-            area_large, _ = noise.response_moments(*doubled[source])
-            linearity[source] = abs(area_large - area) / abs(area) * 100
             peak = float(np.max(np.abs(responses[source][1])))
             figures[f"{source}_peak_ps_per_fc"] = peak * 1e-15 * 1e12
-        linearity["control"] = abs(settled_large - settled) / abs(settled) * 100
-        for source, value in linearity.items():
-            figures[f"{source}_linearity_pct"] = value
-        figures["linearity_worst_pct"] = noise.worst(linearity)[1]
         figures["control_prompt_ps_per_fc"] = prompt * 1e-15 * 1e12
         figures["control_settled_ps_per_fc"] = settled * 1e-15 * 1e12
-        step = small["control"][-1] - baseline["control"][-1]
+        step = kicked["control"][-1] - baseline["control"][-1]
         figures["control_capacitance_pf"] = CONTROL_CHARGE / step * 1e12
 
         # device noise at the lock point

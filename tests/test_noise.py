@@ -1,3 +1,4 @@
+import importlib.util
 import math
 from pathlib import Path
 
@@ -143,3 +144,165 @@ def test_spectra_table_round_trip(tmp_path):
 def test_bad_spectra_table_fails(name):
     with pytest.raises(noise.NoiseError):
         noise.read_spectra(CASES / name)
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location(
+        "noise_bench", Path(__file__).resolve().parent.parent / "benches" / "noise.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+VDD = 1.8
+PERIOD = 5e-9
+
+# transition phases in each cycle and durations, near those of the tt baseline
+PHASES = {
+    "tap0": [("rise", 1.48e-9, 60e-12), ("fall", 3.98e-9, 60e-12)],
+    "tap8": [("rise", 1.55e-9, 60e-12), ("fall", 4.05e-9, 60e-12)],
+    "ramp2": [("fall", 2.19e-9, 540e-12), ("rise", 4.69e-9, 540e-12)],
+    "ramp3": [("rise", 2.97e-9, 750e-12), ("fall", 0.47e-9, 750e-12)],
+    "square2": [("rise", 2.56e-9, 285e-12), ("fall", 0.06e-9, 285e-12)],
+    "duty_ramp": [("fall", 0.40e-9, 1.4e-9), ("rise", 1.6e-9, 100e-12),
+                  ("fall", 2.94e-9, 1.4e-9), ("rise", 4.1e-9, 100e-12)],
+    "stage3": [("fall", 2.29e-9, 86e-12), ("rise", 3.49e-9, 86e-12),
+               ("fall", 4.76e-9, 86e-12), ("rise", 0.95e-9, 86e-12)],
+    "spine": [("fall", 1.02e-9, 108e-12), ("rise", 2.36e-9, 108e-12),
+              ("fall", 3.56e-9, 108e-12), ("rise", 4.83e-9, 108e-12)],
+}
+
+
+def periodic_wave(time, transitions, cycles):
+    """Linear transitions between the rails at the given phases of every cycle."""
+    events = sorted((1e-9 + k * PERIOD + phase, edge, width)
+                    for k in range(-1, cycles + 1) for edge, phase, width in transitions)
+    level = 0.0 if events[0][1] == "rise" else VDD
+    wave = np.full_like(time, level)
+    for at, edge, width in events:
+        ramp = np.clip((time - (at - width / 2)) / width, 0, 1)
+        wave = np.where(time >= at - width / 2,
+                        ramp * VDD if edge == "rise" else (1 - ramp) * VDD, wave)
+    return wave
+
+
+def synthetic_run(bench, phases=PHASES):
+    cycles = bench.WARM_CYCLES + len(bench.kick_cycles()) + bench.CONTROL_TAIL_CYCLES + 2
+    time = np.arange(0, 1e-9 + cycles * PERIOD, 2e-12)
+    run = {name: periodic_wave(time, transitions, cycles) for name, transitions in phases.items()}
+
+    # the first wave reaches tap 8 a period after it leaves tap 0
+    run["tap8"] = np.where(time < 1e-9 + PERIOD + 1e-9, 0.0, run["tap8"])
+    return run | {"time": time}
+
+
+NODES = {"ramp2": "xline.xs2_ramp", "ramp3": "xline.xs3_ramp", "square2": "xline.square2",
+         "duty_ramp": "xduty.ramp", "stage3": "xout.stage3"}
+
+
+def test_kick_cycles_hold_every_kick_once():
+    bench = load_bench()
+    cycles = bench.kick_cycles()
+    counts = {source: sum(kick[0] == source for cycle in cycles for kick in cycle)
+              for source in bench.KICKS}
+    assert counts == {source: value[3] for source, value in bench.KICKS.items()}
+    assert 20 <= sum(counts.values()) + 1 <= 50
+    line = sum(bench.KICKS[source][3] for source in bench.LINE_SOURCES)
+    assert all(len(cycle) == 1 for cycle in cycles[:line])
+    assert cycles[line] == []
+    for cycle in cycles[line + 1:]:
+        assert [kick[0] in bench.FALL_SOURCES for kick in cycle][:1] in ([True], [False])
+        assert len({kick[0] for kick in cycle}) == len(cycle) <= 2
+
+
+def test_kick_schedule_places_kicks_on_the_transition():
+    bench = load_bench()
+    run = synthetic_run(bench)
+    kicks, plan = bench.kick_schedule(run, NODES, VDD)
+    assert len(kicks) == len(plan) == sum(value[3] for value in bench.KICKS.values()) + 1
+
+    # first kick: two transition times (mid less the 90% crossing) before stage 2's fall
+    start = 1e-9 + bench.WARM_CYCLES * PERIOD
+    slope = 0.4 * 540e-12
+    assert plan[0]["source"] == "line_nmos"
+    assert plan[0]["slope"] == pytest.approx(slope, rel=1e-3)
+    assert kicks[0][0] == "xline.xs2_ramp"
+    assert kicks[0][1] == pytest.approx(start + 2.19e-9 - 2 * slope, abs=2e-12)
+    assert plan[0]["read"] == pytest.approx(start + PERIOD + 1.55e-9, abs=1e-12)
+
+    # the monostable kick is read on the falling spine edge, the output kick on the rising one
+    fall = next(item for item in plan if item["source"] == "duty_ramp")
+    rise = next(item for item in plan if item["source"] == "outbuf")
+    assert fall["target"] == "fall" and rise["target"] == "rise"
+    assert fall["read"] < rise["time"] < rise["read"]
+    assert plan[-1]["source"] == "control"
+    assert plan[-1]["time"] > max(item.get("read", 0) for item in plan)
+
+
+def test_kick_schedule_fails_when_a_kick_lands_before_an_edge_is_read():
+    bench = load_bench()
+    phases = dict(PHASES)
+
+    # a monostable ramp late in the cycle is read after the output kick that shares its cycle
+    phases["duty_ramp"] = [("fall", 2.0e-9, 1.4e-9), ("rise", 3.2e-9, 100e-12),
+                           ("fall", 4.54e-9, 1.4e-9), ("rise", 0.7e-9, 100e-12)]
+    with pytest.raises(bench.FitError):
+        bench.kick_schedule(synthetic_run(bench, phases), NODES, VDD)
+
+
+def test_kick_schedule_fails_on_a_still_node():
+    bench = load_bench()
+    run = synthetic_run(bench)
+    run["stage3"] = np.zeros_like(run["time"])
+    with pytest.raises(bench.FitError):
+        bench.kick_schedule(run, NODES, VDD)
+
+
+@pytest.mark.parametrize("late", [70e-12, -70e-12])
+def test_lock_error_sign(late):
+    bench = load_bench()
+    phases = dict(PHASES)
+    phases["tap8"] = [("rise", 1.48e-9 + late, 60e-12), ("fall", 3.98e-9 + late, 60e-12)]
+    run = synthetic_run(bench, phases)
+    assert bench.lock_error(run, VDD) == pytest.approx(late, abs=0.5e-12)
+
+    # a restarted run sees tap 8 toggle before the first launch of its own
+    restarted = synthetic_run(bench, phases)
+    restarted["tap8"] = periodic_wave(restarted["time"], phases["tap8"], 60)
+    assert bench.lock_error(restarted, VDD) == pytest.approx(late, abs=0.5e-12)
+
+
+def test_lock_error_fails_off_lock():
+    bench = load_bench()
+    phases = dict(PHASES)
+    phases["tap8"] = [("rise", 1.48e-9 + 200e-12, 60e-12), ("fall", 3.98e-9 + 200e-12, 60e-12)]
+    with pytest.raises(bench.FitError):
+        bench.lock_error(synthetic_run(bench, phases), VDD)
+
+
+def test_corner_levels_pick_the_corner():
+    bench = load_bench()
+    assert bench.corner_levels("tt=0.338,slow=0.432", "slow") == pytest.approx(0.432)
+    assert bench.corner_levels("slow=0.432,tt=0.338", "tt") == pytest.approx(0.338)
+
+
+@pytest.mark.parametrize("argument", ["slow=0.432", "tt=0.3x8", "tt=", "tt=1.5", "0.338"])
+def test_corner_levels_refuse_a_missing_or_garbled_level(argument):
+    bench = load_bench()
+    with pytest.raises(SystemExit):
+        bench.corner_levels(argument, "tt")
+
+
+def test_final_state_reads_every_node_at_the_end():
+    state = noise.final_state(CASES / "noise_state.ngraw", 2e-9)
+    assert state == pytest.approx({"in": 1.2, "xhalf.inner": 0.96, "middle": 0.72, "out": 0.48},
+                                  abs=1e-9)
+
+
+@pytest.mark.parametrize("name, end", [("noise_state_truncated.ngraw", 2e-9),
+                                       ("noise_state_missing.ngraw", 2e-9),
+                                       ("noise_state.ngraw", 2.5e-9),
+                                       ("noise_flat.txt", 2e-9)])
+def test_final_state_fails_on_a_bad_or_early_file(name, end):
+    with pytest.raises(noise.NoiseError):
+        noise.final_state(CASES / name, end)

@@ -1,6 +1,13 @@
+import logging
 import math
+import re
+from pathlib import Path
 
 import numpy as np
+from spicelib import RawRead
+
+# spicelib logs a complaint before raising, so the message would appear twice
+logging.getLogger("spicelib").setLevel(logging.CRITICAL)
 
 BAND_LOW = 10e3
 BAND_HIGH = 100e6
@@ -208,3 +215,35 @@ def read_spectra(path):
     if table.shape[0] < 2 or not np.all(np.isfinite(table)) or np.any(table < 0):
         raise NoiseError(f"{path} is not a finite, non-negative table")
     return table[:, 0], {name: table[:, k + 1] for k, name in enumerate(names)}, kinds
+
+
+def final_state(path, end, tolerance=1e-12):
+    """Node voltages {node: volts} at the last point of an ngspice transient raw file, which
+    must end at end. Device-internal nodes (names holding '#') are left out."""
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseError(f"{path}: no state file")
+    try:
+        raw = RawRead(path, verbose=False)
+        plots = [plot for plot in raw.plots if plot.get_trace_names()[:1] == ["time"]]
+        if len(plots) != 1:
+            raise NoiseError(f"{path}: {len(plots)} transient analyses, expected one")
+        plot = plots[0]
+        time = np.asarray(plot.get_wave("time"), dtype=float)
+        state = {}
+        for name in plot.get_trace_names()[1:]:
+            match = re.fullmatch(r"v\((.+)\)", name.lower())
+            if match and "#" not in name:
+                state[match.group(1)] = float(np.asarray(plot.get_wave(name))[-1])
+    except NoiseError:
+        raise
+    except Exception as error:
+        raise NoiseError(f"{path}: unreadable state file ({error})") from None
+    if time.size == 0 or abs(time[-1] - end) > tolerance:
+        raise NoiseError(f"{path} ends at {time[-1] if time.size else 'no point'}, not {end:g} s")
+    if not state:
+        raise NoiseError(f"{path} holds no node voltage")
+    bad = [node for node, value in state.items() if not math.isfinite(value)]
+    if bad:
+        raise NoiseError(f"{path}: node {bad[0]} is not finite")
+    return state
