@@ -294,8 +294,8 @@ def kick_cycles():
     # an idle cycle, so that no pulse read for a kick after the line comes from a kicked wave
     cycles.append([])
 
-    # a monostable kick and an output kick share a cycle: the rising edge that the second moves
-    # comes after the falling edge that the first is read on, and with the integrator held
+    # a monostable kick and an output kick share a cycle: the output kick goes on a rising edge
+    # after the falling edge that the monostable kick is read on, and with the integrator held
     # nothing after the monostable reaches the ramp
     falls = [kick for source in FALL_SOURCES for kick in offsets(source)]
     rises = [kick for source in RISE_SOURCES for kick in offsets(source)]
@@ -323,15 +323,22 @@ def kick_schedule(run, nodes, vdd):
     kicks, plan = [], []
     for cycle, sources in enumerate(cycles):
         start = 1e-9 + (WARM_CYCLES + cycle) * PERIOD
+        free = None
         for source, offset in sources:
             key, _, edge, _, charge = KICKS[source]
             mids, outer = crossings[source]
-            later = mids[mids >= start]
-            if later.size == 0:
+
+            # a cycle's first kick goes on the node's first crossing in the cycle, a second one
+            # on the first crossing whose earliest kick comes after the first kick's edge
+            for mid in mids[mids >= start]:
+                leave = outer[outer <= mid]
+                if leave.size == 0:
+                    continue
+                slope = mid - leave[-1]
+                if free is None or mid + KICK_SPAN[0] * slope - KICK_WIDTH / 2 > free:
+                    break
+            else:
                 raise FitError(f"{source}: node {key} stops toggling before cycle {cycle}")
-            mid = later[0]
-            leave = outer[outer <= mid][-1]
-            slope = mid - leave
             at = mid + offset * slope
 
             # a line node is measured on tap 8 of its own wave, because the monostable shares
@@ -345,6 +352,7 @@ def kick_schedule(run, nodes, vdd):
             plan.append({"source": source, "offset": at - mid, "slope": slope,
                          "target": target, "index": index, "time": at,
                          "read": float(following[0])})
+            free = float(following[0])
 
     # every edge is read before the next kick starts, so no kick moves another's edge
     ordered = sorted(plan, key=lambda item: item["time"])

@@ -239,13 +239,31 @@ def test_kick_schedule_places_kicks_on_the_transition():
     assert plan[-1]["time"] > max(item.get("read", 0) for item in plan)
 
 
+def test_output_kick_waits_for_the_monostable_edge():
+    bench = load_bench()
+    phases = dict(PHASES)
+
+    # with the ramp late in the cycle, as at fast, the output kick moves to the second rise
+    phases["duty_ramp"] = [("fall", 2.33e-9, 1.0e-9), ("rise", 3.2e-9, 100e-12),
+                           ("fall", 4.83e-9, 1.0e-9), ("rise", 0.7e-9, 100e-12)]
+    phases["spine"] = [("fall", 2.82e-9, 108e-12), ("rise", 1.92e-9, 108e-12),
+                       ("fall", 0.31e-9, 108e-12), ("rise", 4.41e-9, 108e-12)]
+    phases["stage3"] = [("fall", 1.87e-9, 65e-12), ("rise", 3.0e-9, 65e-12),
+                        ("fall", 4.35e-9, 65e-12), ("rise", 0.5e-9, 65e-12)]
+    _, plan = bench.kick_schedule(synthetic_run(bench, phases), NODES, VDD)
+    fall = next(item for item in plan if item["source"] == "duty_ramp")
+    rise = next(item for item in plan if item["source"] == "outbuf")
+    start = fall["time"] - (fall["time"] - 1e-9) % PERIOD
+    assert fall["read"] == pytest.approx(start + 2.82e-9, abs=1e-12)
+    assert rise["read"] == pytest.approx(start + 4.41e-9, abs=1e-12)
+
+
 def test_kick_schedule_fails_when_a_kick_lands_before_an_edge_is_read():
     bench = load_bench()
     phases = dict(PHASES)
 
-    # a monostable ramp late in the cycle is read after the output kick that shares its cycle
-    phases["duty_ramp"] = [("fall", 2.0e-9, 1.4e-9), ("rise", 3.2e-9, 100e-12),
-                           ("fall", 4.54e-9, 1.4e-9), ("rise", 0.7e-9, 100e-12)]
+    # a wave this late at tap 8 is read after the next wave's stage 2 is kicked
+    phases["tap8"] = [("rise", 2.5e-9, 60e-12), ("fall", 5.0e-9, 60e-12)]
     with pytest.raises(bench.FitError):
         bench.kick_schedule(synthetic_run(bench, phases), NODES, VDD)
 
