@@ -210,9 +210,9 @@ def test_kick_cycles_hold_every_kick_once():
     line = sum(bench.KICKS[source][3] for source in bench.LINE_SOURCES)
     assert all(len(cycle) == 1 for cycle in cycles[:line])
     assert cycles[line] == []
-    for cycle in cycles[line + 1:]:
-        assert [kick[0] in bench.FALL_SOURCES for kick in cycle][:1] in ([True], [False])
-        assert len({kick[0] for kick in cycle}) == len(cycle) <= 2
+    kinds = [["fall" if kick[0] in bench.FALL_SOURCES else "rise" for kick in cycle]
+             for cycle in cycles[line + 1:]]
+    assert kinds == [["fall", "rise"]] * 7 + [["rise"]]
 
 
 def test_kick_schedule_places_kicks_on_the_transition():
