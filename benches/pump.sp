@@ -1,15 +1,17 @@
 pump static phase offset, delay line, pfd and pump locked at 200 MHz
 .param vdd=1.8
-.param period=5n release=30n cycles=150
+.param period=5n release=30n
 vdd vdd 0 {vdd}
 
 * bias_n as the bias block delivers it
 ibias vdd bias_n 10u
 xbias_n bias_n bias_n 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* preset level from the window cell, near the short-delay end of the window so that the line
-* starts shorter than a period
-xwindow vdd 0 control bias_n below above preset_level window
+* the window cell loads control as in the loop. the pump presets control to the level set below,
+* the corner's settled control or else the window's own preset level.
+xwindow vdd 0 control bias_n below above window_level window
+vpreset_level preset_level 0 1
+btemperature temperature 0 v=temper
 
 * reference
 vclock clock_source 0 pulse(0 {vdd} 2n 100p 100p {period/2-100p} {period})
@@ -48,57 +50,114 @@ xedge4 vdd 0 tap4 pulse4 edgedetect
 xedge8 vdd 0 tap8 pulse8 edgedetect
 
 .options method=trap
-.csparam release={release} cycles={cycles} period={period}
+.csparam release={release} period={period}
 
 .control
 set num_threads=1
 set filetype=binary
-
-* band choice: each band with control held at the window's preset level through the preset, and
-* of the bands whose first edge through the line is shorter than one period there, the one nearest
-* it, by ratio, is kept. the loop then starts short of lock and lengthens the line, as it does
-* after a preset in the band search. band 0 stays when no band is short enough, and the run then
-* fails to settle.
 op
 let operating_supply = v(vdd)
 let operating_half = v(vdd) / 2
+let operating_temperature = v(temperature)
+let operating_window = v(window_level)
 set supply_text = $&operating_supply
 set half_text = $&operating_half
+set temperature_text = $&operating_temperature
+set window_text = $&operating_window
 setplot const
 destroy all
-let best_band = 0
-let best_distance = 1e3
-let band = 0
-while band < 3
-  let band1_level = $supply_text * pos(band - 0.5)
-  let band2_level = $supply_text * pos(band - 1.5)
+let supply = $supply_text
+let temperature = $temperature_text
+let window = $window_text
+
+* band and settled control of the nominal loop at each corner, from signoff sim runs of the
+* earlier bench with --samples 0 (extracted line). the loop starts there, and 100 cycles after
+* the release take out what mismatch moves, about three time constants of the loop at tt. the
+* window's preset level at the operating point tells the process apart where supply and
+* temperature are shared.
+let band = -1
+let cycles = 100
+if abs(supply - 1.8) < 1m and abs(temperature - 27) < 0.5 and abs(window - 1.1315) < 20m
+  let band = 1
+  let level = 1.02124
+end
+if abs(supply - 1.71) < 1m and abs(temperature - 125) < 0.5 and abs(window - 1.0511) < 20m
+  let band = 0
+  let level = 0.906992
+end
+if abs(supply - 1.89) < 1m and abs(temperature + 40) < 0.5 and abs(window - 1.1987) < 20m
+  let band = 2
+  let level = 0.981358
+end
+
+* the line at the table's preset must come within 150 ps of one period a few cycles after start,
+* so that a line unlike the table's (the schematic line, other passives) takes the band choice
+if band >= 0
+  let band1_level = supply * pos(band - 0.5)
+  let band2_level = supply * pos(band - 1.5)
   alter vband1 dc = $&band1_level
   alter vband2 dc = $&band2_level
+  alter vpreset_level dc = $&level
   tran 10p 25n
-  meas tran launch when v(tap0)=$half_text rise=1
-  meas tran arrival when v(tap8)=$half_text rise=1 td=$&launch
-  let first = arrival - launch
-  set first_text = $&first
+  meas tran launch when v(tap0)=$half_text rise=4
+  let window_start = launch + period / 2
+  meas tran arrival when v(tap8)=$half_text rise=1 td=$&window_start
+  let check = arrival - launch - period
+  set check_text = $&check
   setplot const
   destroy all
-  let distance = abs(ln($first_text / 5n))
-  echo "band $&band: first edge through the line $first_text s at the preset level"
-  if $first_text < 5n
-    if distance < best_distance
-      let best_distance = distance
-      let best_band = band
-    end
+  echo "line at the table's preset: tap8 $check_text s from one period"
+  if abs($check_text) > 150p
+    let band = -1
   end
-  let band = band + 1
 end
-echo "band chosen: $&best_band"
-let band1_level = $supply_text * pos(best_band - 0.5)
-let band2_level = $supply_text * pos(best_band - 1.5)
+
+* elsewhere the band is chosen as the band search would: each band with control held at the
+* window's preset level through the preset, and of the bands whose first edge through the line
+* is shorter than one period there, the one nearest it, by ratio, is kept. the loop then starts
+* short of lock and lengthens the line, which takes about 110 cycles at tt. band 0 stays when no
+* band is short enough, and the run then fails to settle.
+if band < 0
+  let level = $window_text
+  let cycles = 150
+  alter vpreset_level dc = $&level
+  let best_band = 0
+  let best_distance = 1e3
+  let trial = 0
+  while trial < 3
+    let band1_level = supply * pos(trial - 0.5)
+    let band2_level = supply * pos(trial - 1.5)
+    alter vband1 dc = $&band1_level
+    alter vband2 dc = $&band2_level
+    tran 10p 25n
+    meas tran launch when v(tap0)=$half_text rise=1
+    meas tran arrival when v(tap8)=$half_text rise=1 td=$&launch
+    let first = arrival - launch
+    set first_text = $&first
+    setplot const
+    destroy all
+    let distance = abs(ln($first_text / 5n))
+    echo "band $&trial: first edge through the line $first_text s at the preset level"
+    if $first_text < 5n
+      if distance < best_distance
+        let best_distance = distance
+        let best_band = trial
+      end
+    end
+    let trial = trial + 1
+  end
+  let band = best_band
+end
+echo "band $&band, preset $&level V, $&cycles cycles after the release"
+let band1_level = supply * pos(band - 0.5)
+let band2_level = supply * pos(band - 1.5)
 alter vband1 dc = $&band1_level
 alter vband2 dc = $&band2_level
-* 150 cycles leave the last 40 after the slew from preset, and a 20 ps largest step gives 250
-* steps a cycle; against 200 cycles at 10 ps the tt offset moved from 5.09 to 4.41 ps in 0.63
-* of the CPU time
+alter vpreset_level dc = $&level
+
+* the post script takes the last 40 cycles. a 20 ps largest step gives 250 steps a cycle. the
+* offset depends on the step: against 10 ps the tt offset moved from 5.09 to 4.41 ps, and a
+* 40 ps step moved it from -4.62 to -0.13 ps, so the step stays at 20 ps
 let stop = release + cycles * period
 tran 10p $&stop 0 20p
 write pump.raw v(tap0) v(tap8) v(control)

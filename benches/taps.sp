@@ -28,6 +28,9 @@ vdouble double_source 0 {vdd}
 rdouble double_source double_retimed 100
 xcombiner vdd 0 pulse4 pulse8 double_retimed trigger combiner
 
+* corner temperature for the search's start
+btemperature temperature 0 v=temper
+
 * trigger load, a copy of the duty buffer's trigger nand with enable high
 xload_n1 load_out trigger load_stack 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xload_n2 load_stack vdd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -37,31 +40,68 @@ xload_p2 load_out vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29
 .control
 set num_threads=1
 set filetype=binary
+op
+let operating_supply = v(vdd)
+let operating_temperature = v(temperature)
+set supply_text = $&operating_supply
+set temperature_text = $&operating_temperature
+setplot const
+destroy all
+let supply = $supply_text
+let temperature = $temperature_text
 let target = 5n
-let control_next = 1.0
-let control_low = 0
-let control_high = 0
-let delay_low = 0
-let delay_high = 0
-let error = 1
 let step = 0
+let error = 1
+let control_low = 0
+let delay_low = 0
+let control_high = 0
+let delay_high = 0
 
-* secant search on control for tap0 to tap8 = one reference period
-* on the inverse of the delay, which is nearly linear in control, with steps held to 50 mV, because the line swallows pulses when starved too far
-* the line drifts for tens of cycles after start, so the eighteenth reference edge is timed
-* to the next tap8 edge; counting tap8 edges fails when the line swallows the first pulse
+* band 1 lock at 200 MHz on the extracted line, from signoff sim runs at tt (mismatch samples)
+* and fast, and the slope of 1/delay against control at tt. mismatch moves the lock by about a
+* millivolt, so one or two runs usually close the search. elsewhere the search starts at 1.0 V.
+* band 1 holds no lock at slow: at 1.45 V tap 8 still trails one period by 184 ps.
+let control_next = 1.0
+let speed_slope = 3.8e8
+let coarse = 1
+if abs(supply - 1.8) < 1m and abs(temperature - 27) < 0.5
+  let control_next = 1.02225
+  let coarse = 0
+end
+if abs(supply - 1.89) < 1m and abs(temperature + 40) < 0.5
+  let control_next = 0.93962
+  let coarse = 0
+end
+
+* secant search on control for tap0 to tap8 = one reference period, on the inverse of the
+* delay, which is nearly linear in control, with steps held to 50 mV, because the line swallows
+* pulses when starved too far. the line settles for about 13 cycles after start, so the 18th
+* reference edge is timed to the next tap8 edge; counting tap8 edges fails when the line
+* swallows the first pulse. such a run is long and fine enough for the post script, which
+* measures cycles 14 to 17 of the run that closes the search. while the line is more than 20 ps
+* from one period a shorter, coarser run times the tenth edge instead, within about 2 ps of the
+* settled delay.
 while step < 10
   alter vcontrol dc = $&control_next
-  tran 10p 100n
-  meas tran supply find v(vdd) at=1n
   let half = supply / 2
   set level = $&half
-  meas tran edge0 when v(tap0)=$level rise=18
+  if coarse
+    tran 10p 57n 0 10p
+    meas tran edge0 when v(tap0)=$level rise=10
+  else
+    tran 5p 96n 0 5p
+    meas tran edge0 when v(tap0)=$level rise=18
+  end
   let window = edge0 + target / 2
   set window = $&window
   meas tran edge8 when v(tap8)=$level rise=1 td=$window
   let pair = edge8 - edge0
   set delay = $&pair
+  let closed = (abs(pair - target) lt 0.1p) * (1 - coarse)
+  set closed = $&closed
+  if closed
+    write taps.raw v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(trigger)
+  end
   setplot const
   destroy all
   let control_low = control_high
@@ -70,11 +110,12 @@ while step < 10
   let delay_high = $delay
   let error = delay_high - target
   let step = step + 1
-  if abs(error) < 0.1p
+  if $closed = 1
     break
   end
+  let coarse = abs(error) gt 20p
   if step = 1
-    let control_next = control_high - 0.05
+    let control_next = control_high + (1 / target - 1 / delay_high) / speed_slope
   else
     let speed_low = 1 / delay_low
     let speed_high = 1 / delay_high
@@ -87,12 +128,8 @@ while step < 10
     let control_next = control_high - 0.05
   end
 end
-echo "search: control $&control_high V, tap0 to tap8 off by $&error s after $&step runs"
 
-* the post script measures cycles 14 to 25, around the timed edge; a 5 ps largest step moved
-* the tt alternation by 0.14 ps against 2 ps
-alter vcontrol dc = $&control_high
-tran 5p 131n 0 5p
-write taps.raw v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(trigger)
+* a search that does not close writes no waveform, so the post script fails the run
+echo "search: control $&control_high V, tap0 to tap8 off by $&error s after $&step runs"
 .endc
 .end

@@ -1,5 +1,6 @@
 import shutil
 
+import numpy as np
 import pytest
 
 from toucan.edges import MeasurementError
@@ -41,6 +42,30 @@ def test_odd_tap_with_the_wrong_edge_refused(tmp_path, cases):
 def test_largest_difference_in_either_order(tmp_path, cases, name):
     figures = taps.main(run_folder(tmp_path, cases, name))
     assert figures["alternation_ps"] == pytest.approx(18.0, abs=0.1)
+
+
+def cut_short(cases, tmp_path, stop):
+    # the known case with its data cut at stop; tap 0 rises every 5 ns from 5 ns
+    content = (cases / "taps_known.ngraw").read_bytes()
+    marker = content.index(b"Binary:\n") + len(b"Binary:\n")
+    header = content[:marker].decode("ascii")
+    variables = int(header.split("No. Variables:")[1].split()[0])
+    data = np.frombuffer(content[marker:], dtype="<f8").reshape(-1, variables)
+    data = data[data[:, 0] < stop]
+    lines = [f"No. Points: {len(data)}" if line.startswith("No. Points:") else line for line in header.split("\n")]
+    header = "\n".join(lines)
+    (tmp_path / "taps.raw").write_bytes(header.encode("ascii") + data.tobytes())
+    return tmp_path
+
+
+def test_four_measured_cycles_are_enough(tmp_path, cases):
+    figures = taps.main(cut_short(cases, tmp_path, 92.5e-9))
+    assert figures["alternation_ps"] == pytest.approx(12.0, abs=0.1)
+
+
+def test_three_measured_cycles_refused(tmp_path, cases):
+    with pytest.raises(MeasurementError, match="at least 18"):
+        taps.main(cut_short(cases, tmp_path, 87.5e-9))
 
 
 def test_line_off_one_period_refused(tmp_path, cases):

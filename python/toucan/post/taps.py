@@ -6,9 +6,9 @@ from toucan.edges import MeasurementError, alternation, crossings, phase_errors
 from toucan.waveform import read_raw
 
 SETTLING_CYCLES = 13
+MEASURED_CYCLES = 4
 
-# a line further than this from one period of delay was not set up by the search; the
-# line still drifts by about 1 ps a cycle in the measured cycles, which stays inside it
+# a line further than this from one period of delay was not set up by the search
 DELAY_TOLERANCE = 5e-12
 
 TAPS = [f"v(tap{k})" for k in range(9)]
@@ -48,8 +48,10 @@ def main(run_dir):
 
     level = (tap0.max() + tap0.min()) / 2
     reference = crossings(time, tap0, level, "rise")
-    if reference.size < SETTLING_CYCLES + 3:
-        raise MeasurementError(f"{reference.size} tap0 edges, at least {SETTLING_CYCLES + 3} are needed")
+    if reference.size < SETTLING_CYCLES + MEASURED_CYCLES + 1:
+        raise MeasurementError(
+            f"{reference.size} tap0 edges, at least {SETTLING_CYCLES + MEASURED_CYCLES + 1} are needed"
+        )
     start, stop = reference[SETTLING_CYCLES], reference[-1]
 
     # tap8 must sit on the next tap0 edge
