@@ -68,30 +68,28 @@ setplot const
 destroy all
 let supply = $supply_text
 let temperature = $temperature_text
-let window = $window_text
 
 * band and settled control of the nominal loop at each corner, from signoff sim runs of the
 * earlier bench with --samples 0 (extracted line). the loop starts there, and 100 cycles after
-* the release take out what mismatch moves, about three time constants of the loop at tt. the
-* window's preset level at the operating point tells the process apart where supply and
-* temperature are shared.
+* the release take out what mismatch moves, about three time constants of the loop at tt.
 let band = -1
 let cycles = 100
-if abs(supply - 1.8) < 1m and abs(temperature - 27) < 0.5 and abs(window - 1.1315) < 20m
+if abs(supply - 1.8) < 1m and abs(temperature - 27) < 0.5
   let band = 1
   let level = 1.02124
 end
-if abs(supply - 1.71) < 1m and abs(temperature - 125) < 0.5 and abs(window - 1.0511) < 20m
+if abs(supply - 1.71) < 1m and abs(temperature - 125) < 0.5
   let band = 0
   let level = 0.906992
 end
-if abs(supply - 1.89) < 1m and abs(temperature + 40) < 0.5 and abs(window - 1.1987) < 20m
+if abs(supply - 1.89) < 1m and abs(temperature + 40) < 0.5
   let band = 2
   let level = 0.981358
 end
 
 * the line at the table's preset must come within 150 ps of one period a few cycles after start,
-* so that a line unlike the table's (the schematic line, other passives) takes the band choice
+* so that another process, the schematic line or other passives at the same supply and
+* temperature take the band choice
 if band >= 0
   let band1_level = supply * pos(band - 0.5)
   let band2_level = supply * pos(band - 1.5)

@@ -21,13 +21,19 @@ control there for 30 ns and ran 150 cycles. The window's preset level sits near 
 the window (1.13 V at tt against a lock near 1.02 V), so the loop spent about 100 cycles slewing
 before it reached lock. The deck now carries, for each corner, the band and the settled control
 that the earlier deck gave without mismatch, presets control to that level through the pump's
-own preset switch and runs 100 cycles after the release. A corner is recognised by its supply,
-its temperature and the window's preset level at the operating point, which separates ss from
-ff at 1.71 V and 125 C. Before the closed run, one 25 ns transient holds the line at the preset
-and requires tap 8 within 150 ps of one period at the fourth tap 0 edge. A corner outside the
-table, or a line that fails that check, falls back to the earlier band choice, window preset and
-150 cycles. The check is meant for the schematic line and for passive corners that share a
-table entry's supply and temperature; neither case was run.
+own preset switch and runs 100 cycles after the release. A corner is recognised by its supply
+and temperature. Before the closed run, one 25 ns transient holds the line at the preset and
+requires tap 8 within 150 ps of one period at the fourth tap 0 edge. A corner outside the table,
+or a line that fails that check, falls back to the earlier band choice, window preset and 150
+cycles. The check separates corners that share a table entry's supply and temperature: at ff,
+1.71 V and 125 C (fast_hot_low in benches/crossings.toml) the line at the slow entry's preset
+came 1.28 ns short of one period, so the run took the band choice (band 1) and gave an offset of
+-0.37 ps with 0.08 ps of drift in 297 CPU seconds (``signoff sim benches/crossings.toml pump
+--corner fast_hot_low --samples 0 -j 1``, extracted line). The schematic line and the passive
+corners were not run. The tt, slow and fast runs below were made with one more condition on a
+table entry, the window's preset level at the operating point within 20 mV of 1.1315, 1.0511 and
+1.1987 V. It held at all three corners and was removed, because fast_hot_low gave 1.0418 V,
+within 10 mV of the slow entry.
 
 .. list-table:: Corner table of benches/pump.sp
    :header-rows: 1
@@ -35,22 +41,18 @@ table entry's supply and temperature; neither case was run.
    * - Corner
      - Band
      - Preset (V)
-     - Window preset level at the operating point (V)
      - Source run
    * - tt
      - 1
      - 1.02124
-     - 1.1315
      - ``signoff sim signoff/toucan.toml pump --corner tt --samples 0 -j 1 --out build/sim/pump_old_tt`` (earlier deck)
    * - slow
      - 0
      - 0.906992
-     - 1.0511
      - the same with ``--corner slow``
    * - fast
      - 2
      - 0.981358
-     - 1.1987
      - the same with ``--corner fast``
 
 The preset is the time average of control over the last 41 cycles of those runs. The control
