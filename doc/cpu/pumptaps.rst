@@ -110,13 +110,13 @@ until tap 0 to tap 8 is one period within 0.1 ps, and the post script takes the 
 of adjacent periods of the doubled trigger over the settled cycles. The band, the tolerance, the
 5 ps largest step of the measured run and the post script's checks are unchanged.
 
-The earlier deck searched in up to ten 100 ns transients at a 10 ps step, starting at 1.0 V with
-a fixed 50 mV first step, then ran the found control again for 131 ns at 5 ps and measured cycles
-14 to 25. Because the search and the measured run used different steps, the measured line sat
-0.64 to 0.94 ps short of one period in every run below, and the alternation moves with that
-offset almost one for one, which accounts for the difference between the old and new figures. The line settles within 13 cycles of its start and
-the alternation is then constant to 0.01 ps, so the measured run needs no more than a few cycles
-after them.
+The earlier deck searched in up to ten 100 ns transients at a 10 ps step, starting at 1.0 V with a
+fixed 50 mV first step, then ran the found control again for 131 ns at 5 ps and measured cycles 14
+to 25. Because the search and the measured run used different steps, the measured line sat 0.64 to
+0.94 ps short of one period in every run below, and the alternation moves with that offset almost
+one for one, which accounts for the difference between the old and new figures. The line settles
+within 13 cycles of its start and the alternation is then constant to 0.01 ps, so the measured run
+needs no more than a few cycles after them.
 
 Every search run is now a measured run: 96 ns at 5 ps, timing the 18th tap 0 edge as before, and
 the run that closes the search writes the waveform, of which the post script measures cycles 14 to
@@ -233,10 +233,12 @@ CPU lines
 ---------
 
 Over the 13 runs that CI makes of each bench (ten tt samples, tt, slow and fast), priced with the
-per-run times above, the pump bench falls from about 3500 to 2170 CPU seconds (38% less) and
-the taps bench from about 3040 to 885 CPU seconds (71% less). The taps bench's time a sample falls by
-74%, from 219.9 to 57.9 s, which brings CI's 6.3 CPU-minutes a sample to about 1.7, near its
-1.5-minute line; the slow run, which finds no lock, costs 157 s of it.
+per-run times above, the pump bench falls from about 3500 to 2170 CPU seconds (38% less) and the
+taps bench from about 3040 to 885 CPU seconds (71% less). The taps bench's time a sample falls by
+74%, from 219.9 to 57.9 s. By the same ratio CI's 6.3 CPU-minutes a sample would become about
+1.7, near the bench's line of 1.5 minutes a run. The slow run finds no lock and still costs 157 s.
+The pump bench's time a sample falls by 37%, from 260.4 to 164.9 s, which by the same ratio would
+take CI's 12.6 CPU-minutes a sample to about 8.
 
 The pump bench does not reach its line of 1 CPU-minute a run, which would need its time a sample
 cut by 92% from CI's 12.6 minutes. The closed run takes 100 cycles after the release, and at the
