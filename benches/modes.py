@@ -66,10 +66,12 @@ def run_ngspice(deck_path, log_path):
         raise BenchError(f"ngspice reported an error; see {log_path}")
 
 
-def clock_path(vdd, control, band, levels, reference, stop, initial=None, step=20e-12):
+def clock_path(vdd, control, band, levels, reference, stop, initial=None, step=20e-12,
+               forcing=()):
     """Deck of the clock path with the logic's outputs as PWL sources.
 
-    levels maps each replayed output to its PWL points, reference lists the rising edges.
+    levels maps each replayed output to its PWL points, reference lists the rising edges, and
+    forcing lists (begin, end, node, volts) spans in which a node is held.
     """
     band1, band2 = BAND_BITS[band]
     drives = []
@@ -90,6 +92,14 @@ def clock_path(vdd, control, band, levels, reference, stop, initial=None, step=2
     start = ""
     if initial:
         start = ".ic " + " ".join(f"{node}={value:.5f}" for node, value in initial.items())
+    if forcing:
+        drives.append(f".model forcing sw vt={vdd / 2:.4g} vh=0 ron={FORCE_OHMS} roff=1e12")
+    for index, (begin, end, node, volts) in enumerate(forcing):
+        gate = [(0.0, 0.0), (begin, 0.0), (begin + LOGIC_EDGE, vdd), (end, vdd),
+                (end + LOGIC_EDGE, 0.0)]
+        drives.append(f"vforce_gate{index} force_gate{index} 0 pwl(\n{pwl(gate)} )")
+        drives.append(f"vforce_level{index} force_level{index} 0 {volts:.5f}")
+        drives.append(f"sforce{index} {node} force_level{index} force_gate{index} 0 forcing")
     drives_text = "\n".join(drives)
     return f"""toucan clock path through mode changes, the logic's outputs replayed
 .include {{header}}
@@ -259,17 +269,60 @@ def level_at(outputs, name, time):
 # waits shortened
 # every wait in which the logic's outputs hold still and run is low (the 64 settling clocks, the
 # track and check time, standby, the lost reference) is cut short to a whole number of reference
-# periods, so the reference keeps its phase across the cut. The duty loop gets SETTLE of its 64
-# clocks, and the bench prints how far its integrator still moves at the end of each settling.
+# periods, so the reference keeps its phase across the cut.
 BEFORE = 20e-9
 AFTER = 30e-9
 # the clock selector lets go of a clock on its second falling edge after run falls
 HOLD_DELAY = 4 * PERIOD
-SETTLE = 500e-9
 LINE_SETTLE = 60e-9
 # the line's starver bias parks and returns with enable
 BIAS_SETTLE = 150e-9
 STEP = 50e-12
+
+# settled duty loop
+# the 64 settling clocks are not simulated. From AFTER past the change that starts them until
+# SETTLED before run rises, the duty integrator is held through a switch at the level it settles
+# to in that mode at that corner. The filter nodes are held at half supply, where the loop puts
+# their average, until FILTER_FREE before that, so their ripple builds up while the integrator
+# still holds. A level that is off shows as drift over the last DRIFT_SPAN before run rises.
+SETTLED = 60e-9
+DRIFT_SPAN = 50e-9
+DRIFT_LIMIT = 5e-3
+FORCE_LEAD = 5e-9
+FILTER_FREE = 30e-9
+FORCE_OHMS = 10
+HOLD_TOLERANCE = 1e-3
+
+
+def settlings(outputs, start, stop):
+    """Spans in which the duty integrator is held at its settled level, as (begin, end, double).
+
+    Each ends SETTLED before a rise of run and begins AFTER past the last change before it that
+    starts the duty loop's settling: duty_enable rising, or double or run moving while the duty
+    buffer runs.
+    """
+    found = []
+    previous = {name: level_at(outputs, name, start) for name in REPLAYED}
+    begun = None
+    for at, values in outputs:
+        if not start < at <= stop:
+            continue
+        moved = {name for name in REPLAYED
+                 if values[name] in ("0", "1") and int(values[name]) != previous[name]}
+        for name in moved:
+            previous[name] = int(values[name])
+        if "run" in moved and previous["run"]:
+            if begun is not None and at - SETTLED - begun >= 2 * PERIOD:
+                found.append((begun, at - SETTLED, previous["double"]))
+            begun = None
+            continue
+        starts = ("duty_enable" in moved and previous["duty_enable"]) or (
+            previous["duty_enable"] and moved & {"double", "run"})
+        if starts:
+            begun = at + AFTER
+        elif moved:
+            begun = None
+    return found
 
 
 def first_change(outputs, name, level, after):
@@ -283,7 +336,6 @@ def kept_spans(outputs, marks, start, stop):
     """Spans of the replay that the deck runs, the rest cut out."""
     spans = []
     previous = {name: level_at(outputs, name, start) for name in REPLAYED}
-    settle_from = []
     for at, values in outputs:
         if not start < at <= stop:
             continue
@@ -296,15 +348,11 @@ def kept_spans(outputs, marks, start, stop):
                 after = LINE_SETTLE
             if name == "enable":
                 after = BIAS_SETTLE
-            if name in ("duty_enable", "double") and level == int(name == "duty_enable" or
-                                                                   values["duty_enable"] == "1"):
-                settle_from.append(at)
-            if name == "run" and not level and values["duty_enable"] == "1":
-                settle_from.append(at)
             spans.append((at - BEFORE, at + after))
             previous[name] = level
-    for at in settle_from:
-        spans.append((at - BEFORE, at + SETTLE))
+    for begin, end, _ in settlings(outputs, start, stop):
+        spans.append((begin, begin + FORCE_LEAD))
+        spans.append((end - FILTER_FREE - FORCE_LEAD, end + SETTLED))
     for name in ("reference_stopped", "reference_returned"):
         if name in marks and start < marks[name] < stop:
             spans.append((marks[name] - BEFORE, marks[name] + LINE_SETTLE))
@@ -454,11 +502,53 @@ def held_windows(outputs, timeline):
             for a, b in windows]
 
 
+def settled_levels(argument, corner):
+    """Settled integrator levels for corner from pairs such as tt=0.95/0.87, keyed by double."""
+    pairs = dict(pair.split("=", 1) for pair in argument.split(",") if "=" in pair)
+    try:
+        times_two, times_one = (float(value) for value in pairs[corner].split("/"))
+    except (KeyError, ValueError):
+        sys.exit(f"modes: no settled levels TIMES_TWO/TIMES_ONE given for corner {corner} in "
+                 f"'{argument}'")
+    return {1: times_two, 0: times_one}
+
+
+def check_holds(trace, holds):
+    """Fail unless the integrator sits at its level at the end of every hold."""
+    t, v = trace
+    for begin, end, volts in holds:
+        at = end - LOGIC_EDGE
+        if not t[0] <= begin < at <= t[-1]:
+            raise BenchError(f"the integrator trace does not cover the hold ending at "
+                             f"{end * 1e9:.2f} ns")
+        missed = float(np.interp(at, t, v)) - volts
+        if abs(missed) > HOLD_TOLERANCE:
+            raise BenchError(f"the integrator is {missed * 1e3:.2f} mV off its held level "
+                             f"{volts:.4f} V at {at * 1e9:.2f} ns of the deck")
+
+
+def integrator_drifts(trace, holds):
+    """How far the integrator moves in the DRIFT_SPAN before each rise of run that follows a hold."""
+    if not holds:
+        raise BenchError("no settling of the duty integrator found in the sequence")
+    t, v = trace
+    drifts = []
+    for _, end, _ in holds:
+        rise = end + SETTLED
+        if not (t[0] <= rise - DRIFT_SPAN and rise <= t[-1]):
+            raise BenchError(f"the integrator trace does not cover {rise * 1e9:.2f} ns")
+        drifts.append(float(np.interp(rise, t, v) - np.interp(rise - DRIFT_SPAN, t, v)))
+    return drifts
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--band", required=True, help="CORNER=BAND pairs such as tt=0,slow=0,fast=2")
     parser.add_argument("--control", required=True,
                         help="CORNER=VOLTS pairs, the control level the search starts from")
+    parser.add_argument("--settled", required=True,
+                        help="CORNER=TIMES_TWO/TIMES_ONE pairs, the duty integrator's settled "
+                             "levels in volts")
     args = parser.parse_args()
 
     header = env("SIGNOFF_HEADER")
@@ -472,6 +562,7 @@ def main():
         start_control = float(starts[corner])
     except (KeyError, ValueError):
         sys.exit(f"modes: no control level given for corner {corner} in '{args.control}'")
+    settled = settled_levels(args.settled, corner)
 
     figures = {"band": band}
     try:
@@ -490,8 +581,16 @@ def main():
         with open(workdir / "kept.txt", "w") as listing:
             for (begin, end), offset in zip(kept, timeline.offsets):
                 listing.write(f"{begin * 1e9:.2f} {end * 1e9:.2f} {(begin + offset) * 1e9:.2f}\n")
+        holds = [(timeline.deck_time(begin), timeline.deck_time(end), settled[double])
+                for begin, end, double in settlings(outputs, start, stop)]
+        forcing = []
+        for begin, end, volts in holds:
+            forcing.append((begin, end, "xduty.integrate", volts))
+            forcing += [(begin, end - FILTER_FREE, node, vdd / 2)
+                        for node in ("xduty.filtered", "xduty.average")]
         text = clock_path(vdd, control, band, deck_levels(outputs, timeline, vdd),
-                          deck_reference(marks, timeline), timeline.length, step=STEP)
+                          deck_reference(marks, timeline), timeline.length, step=STEP,
+                          forcing=forcing)
         traces = run_deck(text, workdir / "sequence", "sequence", header, netlist)
 
         t, spine = traces["v(spine)"]
@@ -515,15 +614,12 @@ def main():
         for window in stuck:
             print(f"modes: spine stuck with {window}", file=sys.stderr)
 
-        # integrator drift over the last 50 ns of each shortened settling
-        integrate = traces["v(xduty.integrate)"]
-        drifts = []
-        for (_, end), offset in zip(kept[:-1], timeline.offsets):
-            if level_at(outputs, "duty_enable", end):
-                at = end + offset
-                drifts.append(float(np.interp(at, *integrate) - np.interp(at - 50e-9, *integrate)))
-        if not drifts:
-            raise BenchError("no settling of the duty integrator found in the sequence")
+        check_holds(traces["v(xduty.integrate)"], holds)
+        drifts = integrator_drifts(traces["v(xduty.integrate)"], holds)
+        for (_, end, _), drift in zip(holds, drifts):
+            print(f"modes: integrator drift {drift * 1e3:.2f} mV in the {DRIFT_SPAN * 1e9:.0f} ns "
+                  f"before run rises at {timeline.replay_time(end + SETTLED) * 1e9:.2f} ns of the "
+                  f"replay", file=sys.stderr)
         shortest = modes.shortest_phase(times, kinds)
         print(f"modes: shortest phase {shortest[1] * 1e12:.0f} ps, "
               f"{'high' if shortest[2] else 'low'}, at {shortest[0] * 1e9:.2f} ns of the deck, "
@@ -532,7 +628,13 @@ def main():
         figures["shortest_phase_ps"] = round(shortest[1] * 1e12, 1)
         figures["held_edges"] = held
         figures["integrator_drift_mv"] = round(max(drifts, key=abs) * 1e3, 2)
+        figures["integrator_holds"] = len(holds)
         figures["simulated_ns"] = round(timeline.length * 1e9, 1)
+        worst = max(drifts, key=abs)
+        if abs(worst) > DRIFT_LIMIT:
+            raise BenchError(f"the duty integrator moves {worst * 1e3:.2f} mV in the "
+                             f"{DRIFT_SPAN * 1e9:.0f} ns before run rises, more than "
+                             f"{DRIFT_LIMIT * 1e3:.0f} mV; the settled levels for {corner} are off")
     except (BenchError, waveform.WaveformError, edges.MeasurementError) as error:
         sys.exit(f"modes: {error}")
 

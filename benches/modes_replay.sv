@@ -82,11 +82,14 @@ module modes_replay;
     $display("running %0.4f %s", $realtime, what);
   endtask
 
+  // hold_ns after run rises, and after bypass reaches the clock selector, before the next write
+  real hold_ns = 0.0;
   real dwell_ns = 60.0;
   real standby_ns = 500.0;
   real lost_ns = 1000.0;
 
   initial begin
+    void'($value$plusargs("hold=%f", hold_ns));
     void'($value$plusargs("dwell=%f", dwell_ns));
     void'($value$plusargs("standby=%f", standby_ns));
     void'($value$plusargs("lost=%f", lost_ns));
@@ -95,15 +98,16 @@ module modes_replay;
     #19 reset_b = 1'b1;
     wait_run("times_two");
 
-    #(dwell_ns) set_mode("times_one", 2'b10);
+    #(hold_ns) set_mode("times_one", 2'b10);
     wait_run("times_one");
 
-    #(dwell_ns) set_mode("bypass", 2'b01);
-    #(dwell_ns) set_mode("standby", 2'b00);
+    #(hold_ns) set_mode("bypass", 2'b01);
+    wait (model.select_reference === 1'b1);
+    #(hold_ns) set_mode("standby", 2'b00);
     #(standby_ns) set_mode("reentry", 2'b10);
     wait_run("reentry");
 
-    #(dwell_ns) set_mode("times_two", 2'b11);
+    #(hold_ns) set_mode("times_two", 2'b11);
     wait_run("back_to_times_two");
 
     // the reference stops low after a falling edge

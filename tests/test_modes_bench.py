@@ -125,3 +125,98 @@ def test_replay_and_deck_times_agree(replay, timeline):
         assert timeline.replay_time(timeline.deck_time(at)) == pytest.approx(at)
     with pytest.raises(bench.BenchError):
         timeline.replay_time(timeline.length + 1e-9)
+
+
+def test_holds_end_before_every_rise_of_run(replay):
+    outputs, marks, _ = replay
+    start = bench.first_change(outputs, "duty_preset", 0, 0.0) - bench.BEFORE
+    stop = marks["running_after_loss"] + 2 * bench.AFTER
+    holds = bench.settlings(outputs, start, stop)
+    rises = [begin for begin, _ in bench.run_spans(outputs, start, stop)]
+    assert [end + bench.SETTLED for _, end, _ in holds] == pytest.approx(rises)
+    assert [double for _, _, double in holds] == [1, 0, 0, 1, 1]
+    # times two to times one settles from the fall of double, a clock after run falls
+    fall = bench.first_change(outputs, "double", 0, marks["mode_times_one"])
+    assert holds[1][0] == pytest.approx(fall + bench.AFTER)
+    # re-entry settles from the rise of duty_enable
+    enabled = bench.first_change(outputs, "duty_enable", 1, marks["mode_reentry"])
+    assert holds[2][0] == pytest.approx(enabled + bench.AFTER)
+
+
+def test_holds_lie_in_the_deck(replay, timeline):
+    outputs, marks, _ = replay
+    start, stop = timeline.kept[0][0], timeline.kept[-1][1]
+    for begin, end, _ in bench.settlings(outputs, start, stop):
+        assert timeline.inside(begin) and timeline.inside(end)
+        assert timeline.inside(end + bench.SETTLED) and timeline.inside(end - bench.FILTER_FREE)
+        held = timeline.deck_time(end) - timeline.deck_time(begin)
+        assert held == pytest.approx(2 * bench.FORCE_LEAD + bench.FILTER_FREE, abs=bench.PERIOD)
+
+
+def test_other_change_in_a_settling_drops_its_hold(cases):
+    text = (cases / "modes_replay.log").read_text().replace(
+        "outputs 1987.7800", "outputs 1500.0000 1 1 0 0 1 0 1 0 1 0\noutputs 1987.7800", 1)
+    outputs, marks, _ = bench.parse_replay(text)
+    holds = bench.settlings(outputs, 300e-9, marks["running_after_loss"])
+    assert len(holds) == 4
+    assert holds[0][0] > 2e-6
+
+
+def test_settled_levels_by_mode():
+    assert bench.settled_levels("tt=0.9519/0.8692,fast=1/0.9", "tt") == {1: 0.9519, 0: 0.8692}
+    with pytest.raises(SystemExit):
+        bench.settled_levels("tt=0.9519/0.8692", "slow")
+    with pytest.raises(SystemExit):
+        bench.settled_levels("tt=0.9519", "tt")
+
+
+def ramp(slope):
+    t = np.linspace(0.0, 400e-9, 4001)
+    return t, 0.95 + slope * t
+
+
+def test_integrator_drift_before_run():
+    holds = [(50e-9, 150e-9, 0.95), (200e-9, 250e-9, 0.95)]
+    drifts = bench.integrator_drifts(ramp(20e3), holds)
+    assert drifts == pytest.approx([20e3 * bench.DRIFT_SPAN] * 2)
+    assert bench.integrator_drifts(ramp(-20e3), holds)[0] < 0
+    with pytest.raises(bench.BenchError):
+        bench.integrator_drifts(ramp(0.0), [])
+    with pytest.raises(bench.BenchError, match="does not cover"):
+        bench.integrator_drifts(ramp(0.0), [(300e-9, 350e-9, 0.95)])
+
+
+def test_integrator_off_its_hold_fails():
+    t = np.linspace(0.0, 400e-9, 4001)
+    bench.check_holds((t, np.full_like(t, 0.9519)), [(100e-9, 200e-9, 0.9519)])
+    with pytest.raises(bench.BenchError, match="off its held level"):
+        bench.check_holds((t, np.full_like(t, 0.9540)), [(100e-9, 200e-9, 0.9519)])
+    with pytest.raises(bench.BenchError, match="does not cover"):
+        bench.check_holds((t, np.full_like(t, 0.9519)), [(300e-9, 500e-9, 0.9519)])
+
+
+def test_deck_holds_the_integrator():
+    levels = {name: [(0.0, 0.0)] for name in bench.REPLAYED}
+    forcing = [(10e-9, 20e-9, "xduty.integrate", 0.9519), (10e-9, 15e-9, "xduty.average", 0.9),
+               (40e-9, 60e-9, "xduty.integrate", 0.8692)]
+    text = bench.clock_path(1.8, 0.9, 0, levels, [2.5e-9], 100e-9, forcing=forcing)
+    lines = text.splitlines()
+    assert "sforce0 xduty.integrate force_level0 force_gate0 0 forcing" in lines
+    assert "sforce1 xduty.average force_level1 force_gate1 0 forcing" in lines
+    assert "vforce_level2 force_level2 0 0.86920" in lines
+    gate = text[text.index("vforce_gate1"):].split(")")[0]
+    assert "1.000000e-08 0" in gate and "1.500000e-08 1.8" in gate
+    assert sum(line.startswith(".model forcing sw") for line in lines) == 1
+    assert "sforce" not in bench.clock_path(1.8, 0.9, 0, levels, [2.5e-9], 100e-9)
+
+
+def test_each_mode_holds_for_the_write_latency(replay):
+    outputs, marks, _ = replay
+    # standby is written only once bypass has reached the clock selector
+    selected = bench.first_change(outputs, "select_reference", 1, marks["mode_bypass"])
+    assert marks["mode_bypass"] < selected <= marks["mode_standby"]
+    stopped = bench.first_change(outputs, "run", 0, selected)
+    assert stopped - selected == pytest.approx(120e-9, abs=2 * bench.PERIOD)
+    # run stays high long enough to show the duty loop's swing after it rises
+    for begin, end in bench.run_spans(outputs, 300e-9, marks["reference_stopped"]):
+        assert end - begin >= 60e-9
