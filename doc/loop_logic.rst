@@ -51,6 +51,34 @@ At fast the check passed while control was still falling out of the bottom of ba
 because the window flags are not watched during check, so locked was high for one logic clock.
 run never rose in that time, since it waits 64 clocks in locked.
 
-These runs used the delay line as it was before it was drawn. The drawn line has a shorter
-restoring inverter and a larger plain inverter, and every bench of the models configuration now
-simulates its extracted netlist; the runs with the logic have not been repeated on it.
+These runs used the delay line as it was before it was drawn.
+
+Whole runs on the drawn line
+----------------------------
+
+``make loop-logic`` ran again at commit 1e7ba02, on the drawn line's extracted netlist with every
+other block schematic, three corners side by side beside other simulations. The figures are read
+from build/records/looplogic_C.log. Model agreement is given as printed, with the fit of that
+commit, and is not the judged figure (the judged one comes from the loop bench in CI).
+
+==========================  ==============  ==========  ==========  ==========
+Figure                      Limit           tt          slow        fast
+==========================  ==============  ==========  ==========  ==========
+held cycles                 at least 100    514         502         525
+static phase error          at most 30 ps   3.2 ps      6.0 ps      10.6 ps
+period alternation          at most 50 ps   17.6 ps     18.5 ps     21.1 ps
+duty cycle on the spine     48 to 52%       50.29%      50.33%      50.30%
+bandwidth, period step      2 to 8 MHz      5.34 MHz    3.07 MHz    5.27 MHz
+power                       at most 7 mW    4.58 mW     4.28 mW     4.95 mW
+band chosen, restarts                       0, 0        0, 0        0, 0
+logic locked, run raised    at most 2 us    691, 1991   691, 1991   691, 1991 ns
+model, phase step           at most 20%     30.5%       63.5%       31.8%
+model, period step          at most 20%     17.8%       10.3%       26.6%
+CPU time                                    5427 s      4426 s      6125 s
+==========================  ==============  ==========  ==========  ==========
+
+At every corner the logic's trace shows reset released, preset at 291 ns, track at 371 ns, check
+at 571 ns and locked in band 0 at 691 ns with no restart. At fast the drawn line therefore locks in
+band 0, where the schematic line fell out of band 0's window and locked in band 1; CI's loop
+bench still runs fast in band 2 from preset. The runs took 74 to 102 CPU minutes a corner against
+the loop's 22 in the CI budget, so the exception stands.
