@@ -181,7 +181,9 @@ near 100 ps at the slow corner, so the flag alone (``logic_lock_ns``) can be ear
 
 ``toucan.fit.model_steps(parameters, workdir, fref)`` runs the model from reset to lock, then a
 0.5 ns reference phase step and, 60 cycles later, a 1% period step, and returns the phase error
-of every cycle with the indices of the two steps (its docstring gives the fields).
+of every cycle with the indices of the two steps (its docstring gives the fields). With
+``period_first=True``, as the loop bench calls it, the 1% period step comes 40 cycles after run
+and the phase step 60 cycles after that, the order of the loop bench's own run.
 ``python3 -m toucan.plots model-lock FIT_SVH doc/plots/model_lock.png`` draws the lock from
 reset with the forced restart.
 

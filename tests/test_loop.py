@@ -2,8 +2,9 @@ import numpy as np
 import pytest
 
 from toucan.edges import MeasurementError
-from toucan.loop import (Schedule, logic_figures, measure, model_agreement, period_step_error_pct,
-                         phase_step_error_pct, read_trace, step_edges, step_response)
+from toucan.loop import (Schedule, largest_step, logic_figures, measure, model_agreement,
+                         period_step_error_pct, phase_step_error_pct, read_trace, step_edges,
+                         step_response)
 
 VDD = 1.8
 PERIOD = 5e-9
@@ -322,3 +323,84 @@ def test_model_agreement_refuses_an_incomplete_model_run():
         model_agreement(times, errors, schedule, 1000e-9,
                         {"times": times[:100], "errors": errors[:100], "phase_index": phase_index,
                          "period_index": period_index})
+
+
+def period_first_run(schedule, error_before=10e-12, rate=2 * np.pi * 4e6,
+                     phase_rate=2 * np.pi * 9e6):
+    stop = schedule.phase_step_at + 60 * PERIOD
+    tap0 = schedule.reference_edges(stop) + LATENCY
+    errors = np.full(tap0.size, error_before)
+    errors[:20] = 300e-12
+    period = tap0 > schedule.period_step_at + LATENCY
+    errors[period] += -50e-12 * np.exp(-rate * (tap0[period] - tap0[period][0]))
+    phase = tap0 > schedule.phase_step_at + LATENCY
+    errors[phase] += -500e-12 * np.exp(-phase_rate * (tap0[phase] - tap0[phase][0]))
+    tap8 = tap0 + errors
+    t = np.arange(0.0, stop, 1e-12)
+    half = PERIOD / 2
+    first = tap0[:-1] + 0.3e-9
+    spine_rises = np.sort(np.concatenate([first, first + 0.49 * np.diff(tap0)]))
+    return (t, square(t, tap0, tap0 + half), square(t, tap0 + half, tap0 + PERIOD),
+            square(t, tap8, tap8 + half), square(t, spine_rises, spine_rises + 0.25 * PERIOD),
+            np.full(t.size, -1e-3))
+
+
+@pytest.fixture(scope="module")
+def period_first():
+    return Schedule(period=PERIOD, release=160e-9, phase_step_at=740e-9 + 60 * 1.01 * PERIOD,
+                    period_step_at=740e-9)
+
+
+def test_period_step_first_is_the_first_step(period_first):
+    assert period_first.first_step == pytest.approx(740e-9)
+    edges = period_first.reference_edges(1400e-9)
+    steps = np.diff(edges)
+    assert steps[(edges[:-1] > 200e-9) & (edges[:-1] < 735e-9)] == pytest.approx(PERIOD)
+    assert np.count_nonzero(np.isclose(steps, 1.01 * PERIOD + 0.5e-9, rtol=1e-6, atol=0)) == 1
+    assert steps[edges[:-1] > 1100e-9] == pytest.approx(1.01 * PERIOD)
+
+
+def test_period_first_known_answers(period_first):
+    figures = measure(*period_first_run(period_first), VDD, period_first)
+    cycles_before = np.count_nonzero(period_first.reference_edges(740e-9) + LATENCY < 737.5e-9)
+    assert figures["held_cycles"] == cycles_before - 20
+    assert figures["phase_error_ps"] == pytest.approx(10, abs=0.1)
+    assert figures["alternation_ps"] == pytest.approx(0.02 * PERIOD * 1e12, abs=1)
+    # the decay is read up to the phase step, whose faster response would pull it up
+    assert figures["bandwidth_mhz"] == pytest.approx(4, rel=0.05)
+
+
+def test_period_first_lock_inside_the_window_is_refused(period_first):
+    t, tap0, tap4, tap8, spine, current = period_first_run(period_first)
+    late = Schedule(period=PERIOD, release=160e-9, phase_step_at=period_first.phase_step_at,
+                    period_step_at=600e-9)
+    figures = measure(t, tap0, tap4, tap8, spine, current, VDD, late)
+    assert figures["held_cycles"] < 100
+
+
+def test_largest_step_known_answer():
+    t = np.concatenate([np.arange(0, 100e-12, 20e-12), np.arange(100e-12, 200e-12, 12.5e-12),
+                        np.arange(200e-12, 300e-12, 20e-12)])
+    assert largest_step(t, 110e-12, 190e-12) == pytest.approx(12.5e-12)
+    assert largest_step(t, 90e-12, 190e-12) == pytest.approx(20e-12)
+    assert largest_step(t, 110e-12, 225e-12) == pytest.approx(20e-12)
+
+
+def test_largest_step_refuses_a_window_outside_the_run_or_garbled_times():
+    t = np.arange(0, 1e-9, 10e-12)
+    with pytest.raises(MeasurementError):
+        largest_step(t, 0.5e-9, 2e-9)
+    with pytest.raises(MeasurementError):
+        largest_step(t, 0.6e-9, 0.5e-9)
+    with pytest.raises(MeasurementError):
+        largest_step(t[::-1], 0.1e-9, 0.5e-9)
+
+
+def test_model_steps_period_first(tmp_path):
+    from toucan import fit
+    steps = fit.model_steps(None, tmp_path, period_first=True)
+    phase, period = steps["phase_index"], steps["period_index"]
+    assert phase - period == pytest.approx(60, abs=1)
+    assert steps["errors"][period] == pytest.approx(-0.01 * steps["period"], rel=0.05)
+    assert steps["errors"][phase] == pytest.approx(-0.5e-9, abs=10e-12)
+    assert np.diff(steps["times"])[phase + 10] == pytest.approx(1.01 * steps["period"], rel=1e-3)

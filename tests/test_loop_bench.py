@@ -157,3 +157,52 @@ def test_band_for_a_missing_corner_is_refused():
         bench.corner_band("tt=0,slow=0", "fast", "loop")
     with pytest.raises(SystemExit):
         bench.corner_band("tt=3", "tt", "loop")
+
+
+def test_control_level_for_the_corner():
+    bench = load_bench()
+    assert bench.corner_control("tt=0.874,slow=0.9074,fast=0.9818", "slow") == pytest.approx(0.9074)
+    with pytest.raises(SystemExit):
+        bench.corner_control("tt=0.874,slow=0.9074", "fast")
+    with pytest.raises(SystemExit):
+        bench.corner_control("tt=high", "tt")
+    with pytest.raises(SystemExit):
+        bench.corner_control("tt=1.8", "tt")
+
+
+def test_replay_changes_replace_only_what_they_name():
+    bench = load_bench()
+    levels = bench.replay_levels(0, 160e-9, {"pump_preset": (0, 0, 160e-9)})
+    assert levels["pump_preset"] == (0, 0, 160e-9)
+    assert levels["pump_hold"] == bench.replay_levels(0, 160e-9)["pump_hold"]
+    with pytest.raises(ValueError):
+        bench.replay_levels(0, 160e-9, {"pump_presets": (0, 0, 160e-9)})
+
+
+def test_band_deck_starts_from_the_control_level_with_the_pump_preset_off():
+    bench = load_bench()
+    from toucan.loop import Schedule
+    schedule = Schedule(period=5e-9, release=160e-9, phase_step_at=1043e-9, period_step_at=740e-9)
+    text = bench.deck_text("header.spice", "cells.spice", None, schedule, 1316e-9, 1.8, band=0,
+                           control=0.8812)
+    assert ".ic v(control)=0.8812" in text
+    preset = r"^vpump_preset pump_preset_bridge 0 pwl\(0 0\.0 \S+ 0\.0 \S+ 0\.0\)$"
+    assert re.search(preset, text, re.M)
+    assert re.search(r"^\.tran 10p 1\.316\d*e-06 0 2\.000e-11$", text, re.M)
+
+
+def test_step_guard_runs_only_over_its_window():
+    from toucan.deck import GUARD_RADIANS, step_guard
+    text = step_guard(200e-9, 700e-9, 12.5e-12)
+    envelope = re.search(r"^vguard_envelope guard_envelope 0 pwl\(([^)]*)\)$", text, re.M)
+    values = [float(value) for value in envelope.group(1).split()]
+    assert values[0::2] == pytest.approx([0, 199e-9, 200e-9, 700e-9, 701e-9])
+    assert values[1::2] == [0, 0, 1, 1, 0]
+    omegas = [float(value) for value in re.findall(r"\* (?:sin|cos)\(([\d.e+-]+) \* time\)", text)]
+    assert omegas == pytest.approx([GUARD_RADIANS / 12.5e-12] * 2)
+    with pytest.raises(ValueError):
+        step_guard(700e-9, 200e-9, 12.5e-12)
+    with pytest.raises(ValueError):
+        step_guard(200e-9, 700e-9, 0.0)
+    with pytest.raises(ValueError):
+        step_guard(0.5e-9, 700e-9, 12.5e-12)

@@ -50,11 +50,15 @@ xsecond_p out middle vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15 as=0.2291
 .ends logic_buffer"""
 
 
-def replay_levels(band, release):
-    """Each logic output as (level before, level after, time of the change)."""
+def replay_levels(band, release, changes=None):
+    """Each logic output as (level before, level after, time of the change).
+
+    changes replaces the entries it names, such as {"pump_preset": (0, 0, release)} for a bench
+    that sets control itself.
+    """
     band1, band2 = BAND_BITS[band]
     arm = release - 40e-9
-    return {
+    levels = {
         "enable": (1, 1, release), "gate": (0, 1, release),
         "band1": (band1, band1, release), "band2": (band2, band2, release),
         "pfd_enable": (0, 1, arm), "pfd_clear": (1, 0, release),
@@ -65,13 +69,18 @@ def replay_levels(band, release):
         "refloss_clear": (1, 1, release), "locked": (0, 1, release),
         "reference_lost": (0, 0, release),
     }
+    unknown = set(changes or ()) - set(levels)
+    if unknown:
+        raise ValueError(f"no logic output named {', '.join(sorted(unknown))}")
+    levels.update(changes or {})
+    return levels
 
 
-def replay_sources(band, release, vdd):
+def replay_sources(band, release, vdd, changes=None):
     lines = [f"vreset reset_source 0 pwl(0 0 {RESET_RELEASE:.6e} 0 "
              f"{RESET_RELEASE + LOGIC_EDGE:.6e} {vdd})",
              f"rreset reset_source reset_b {LOGIC_SOURCE_OHMS}"]
-    for name, (before, after, at) in replay_levels(band, release).items():
+    for name, (before, after, at) in replay_levels(band, release, changes).items():
         low, high = before * vdd, after * vdd
         lines.append(f"v{name} {name}_bridge 0 pwl(0 {low} {at:.6e} {low} "
                      f"{at + LOGIC_EDGE:.6e} {high})")
@@ -90,3 +99,33 @@ def corner_band(argument, corner, bench):
     if bands.get(corner) not in ("0", "1", "2"):
         sys.exit(f"{bench}: no band 0, 1 or 2 given for corner {corner} in '{argument}'")
     return int(bands[corner])
+
+
+# a guard's sine runs this many radians in its largest time step, which gave 12.0 ps steps at
+# most for 12.5 ps on a small deck
+GUARD_RADIANS = 0.925
+GUARD_RAMP = 1e-9
+
+
+def step_guard(start, stop, step):
+    """Deck lines that bound ngspice's time step near step from start to stop, and nowhere else.
+
+    Two ideal sources in quadrature drive a capacitor each, so the truncation error of one of
+    them limits every time step inside the window to about GUARD_RADIANS over the sines' radian
+    frequency. Nothing else loads them. The capacitors hold far more than chgtol, so the step
+    follows from reltol alone. A pulse source would bound the step exactly, but every breakpoint
+    cuts the next step to a tenth, which took 20 times the time points on a small deck. The run's
+    own time points show the step that was taken.
+    """
+    if not (0 < step and GUARD_RAMP < start and start + 2 * GUARD_RAMP < stop):
+        raise ValueError("a step guard needs a positive step and a window longer than its ramps")
+    omega = GUARD_RADIANS / step
+    envelope = (f"0 0 {start - GUARD_RAMP:.6e} 0 {start:.6e} 1 {stop:.6e} 1 "
+                f"{stop + GUARD_RAMP:.6e} 0")
+    return "\n".join([
+        f"vguard_envelope guard_envelope 0 pwl({envelope})",
+        f"bguard_sine guard_sine 0 v = v(guard_envelope) * sin({omega:.6e} * time)",
+        "cguard_sine guard_sine 0 1p",
+        f"bguard_cosine guard_cosine 0 v = v(guard_envelope) * cos({omega:.6e} * time)",
+        "cguard_cosine guard_cosine 0 1p",
+    ])

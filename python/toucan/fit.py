@@ -1223,16 +1223,18 @@ def harmonic_plan(parameters, fref):
     return None
 
 
-def model_steps(parameters=None, workdir=None, fref=200e6, band=None):
+def model_steps(parameters=None, workdir=None, fref=200e6, band=None, period_first=False):
     """Run the model through a reference phase step and a period step, and return its phase errors.
 
     The model starts from reset at fref, with the parameters fitted by measure() (a dict by
     block, as it returns) or its nominal parameters when parameters is None. Once locked with
     run high, and 40 reference cycles later, every reference edge is delayed by 0.5 ns, and 60
-    cycles after that the reference period grows by 1% for 60 more cycles. workdir holds
-    fit.svh and the compiled bench (a temporary folder when None). With band, the search starts
-    in that band (band register without override, then a restart), so that the model is compared
-    in the band a transistor run holds.
+    cycles after that the reference period grows by 1% for 60 more cycles. With period_first,
+    the period grows by 1% 40 cycles after run and the phase step follows 60 cycles later, as
+    in the loop bench; the model bench's own period step then comes 60 cycles after the phase
+    step and is not used. workdir holds fit.svh and the compiled bench (a temporary folder when
+    None). With band, the search starts in that band (band register without override, then a
+    restart), so that the model is compared in the band a transistor run holds.
 
     Returns a dict, every time in seconds:
       period        reference period before the steps
@@ -1254,8 +1256,34 @@ def model_steps(parameters=None, workdir=None, fref=200e6, band=None):
     if workdir is None:
         workdir = tempfile.mkdtemp(prefix="toucan_model_")
     include = include_text(parameters) if parameters else None
-    program = model.compile_bench(workdir, include, name="steps")
     start = {} if band is None else {"start_band": int(band)}
+    if not period_first:
+        program = model.compile_bench(workdir, include, name="steps")
+    else:
+        # a second top sets the bench's next period through its own variables, 40 cycles
+        # after run, and the bench's phase step is pushed 60 cycles past it
+        top = model.BENCH_TOP
+        driver = Path(workdir) / "period_first.sv"
+        driver.write_text(f"""`timescale 1ns/1fs
+module period_first;
+  initial begin
+    wait ({top}.dut.run === 1'b1);
+    repeat (40) @(posedge {top}.reference);
+    #({top}.period_ns * {top}.duty / 2.0);
+    {top}.next_period_ns = {top}.period_ns * (1.0 + {top}.period_step);
+  end
+endmodule
+""")
+        program = Path(workdir) / "steps_period_first.vvp"
+        command = ["iverilog", "-g2012", "-o", str(program), "-s", top, "-s", "period_first"]
+        if include is not None:
+            (Path(workdir) / "fit.svh").write_text(include)
+            command += ["-DTOUCAN_FIT", "-I", str(workdir)]
+        command += [str(path) for path in model.source_files()] + [str(driver)]
+        result = subprocess.run(command, capture_output=True, text=True)
+        if result.returncode != 0:
+            raise model.ModelError(f"iverilog failed:\n{result.stderr[-3000:]}")
+        start["settle_cycles"] = 100
     run = model.run_bench(program, workdir, allow_timeout=True, fref_mhz=fref / 1e6, steps=1,
                           stop_ns=20000, **start)
     locked = run.rises("run")
@@ -1267,7 +1295,16 @@ def model_steps(parameters=None, workdir=None, fref=200e6, band=None):
     after = times > locked[0]
     times, errors = times[after], errors[after]
     phase_edge = run.reference[run.reference > run.event("phase_step")][0]
-    period_edge = run.reference[run.reference > run.event("period_step")][0]
+    if period_first:
+        # the first lengthened period after run starts at period_edge
+        reference = run.reference[run.reference > locked[0]]
+        longer = np.flatnonzero(np.isclose(np.diff(reference), run.period * 1.01, rtol=2e-3,
+                                           atol=0))
+        if longer.size == 0 or reference[longer[0]] >= phase_edge:
+            raise model.ModelError("the model's period step did not come before its phase step")
+        period_edge = reference[longer[0]]
+    else:
+        period_edge = run.reference[run.reference > run.event("period_step")][0]
     return {
         "period": run.period,
         "band": (run.status >> 3) & 3,

@@ -18,6 +18,10 @@ class Schedule:
     period_step: float = 0.01
     edge: float = 100e-12
 
+    @property
+    def first_step(self):
+        return min(self.phase_step_at, self.period_step_at)
+
     def reference_edges(self, stop):
         # rising edge starts; the phase step delays every edge from phase_step_at on,
         # and the period step stretches every period from period_step_at on
@@ -35,7 +39,7 @@ class Schedule:
 
 
 def locked_window(times, errors, schedule):
-    before = times < schedule.phase_step_at - schedule.period / 2
+    before = times < schedule.first_step - schedule.period / 2
     if np.count_nonzero(before) < LOCKED_CYCLES + 1:
         raise edges.MeasurementError(
             f"only {np.count_nonzero(before)} tap 0 cycles before the first step")
@@ -63,7 +67,10 @@ def lock_figures(t, tap0, tap4, tap8, supply_current, vdd, schedule):
     check_one_period(tap0_edges, edges.crossings(t, tap4, level, "rise"), start, stop,
                      schedule.period)
     held = edges.held_cycles(errors[before], HELD_LIMIT)
+    # the period step decays until the phase step when that comes later
     after = times > schedule.period_step_at + schedule.period
+    if schedule.phase_step_at > schedule.period_step_at:
+        after &= times < schedule.phase_step_at - schedule.period / 2
     figures = {
         "held_cycles": held,
         "phase_error_ps": abs(float(np.mean(errors[before][-LOCKED_CYCLES:]))) * 1e12,
@@ -90,6 +97,18 @@ def spine_figures(t, spine, vdd, window, period):
         "alternation_ps": edges.alternation(inside) * 1e12,
         "duty_pct": edges.duty_cycle(t, spine, vdd / 2, start, stop),
     }
+
+
+def largest_step(t, start, stop):
+    """Largest simulator time step that ends inside [start, stop]."""
+    t = np.asarray(t, dtype=float)
+    if t.ndim != 1 or t.size < 2 or np.any(np.diff(t) <= 0):
+        raise edges.MeasurementError("time points must rise")
+    if not t[0] < start < stop <= t[-1]:
+        raise edges.MeasurementError(
+            f"window {start:.6g} to {stop:.6g} s lies outside the run, {t[0]:.6g} to {t[-1]:.6g} s")
+    inside = np.flatnonzero((t > start) & (t <= stop))
+    return float(np.max(t[inside] - t[inside - 1]))
 
 
 def measure(t, tap0, tap4, tap8, spine, supply_current, vdd, schedule):
@@ -136,7 +155,7 @@ def band_at(t, band1, band2, vdd, at):
 
 
 def logic_figures(trace, t, run, band1, band2, vdd, schedule):
-    step = schedule.phase_step_at
+    step = schedule.first_step
     before = [entry for entry in trace if entry.time <= step]
     if not before:
         raise edges.MeasurementError("the logic trace starts after the first step")
