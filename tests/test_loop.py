@@ -326,14 +326,16 @@ def test_model_agreement_refuses_an_incomplete_model_run():
 
 
 def period_first_run(schedule, error_before=10e-12, rate=2 * np.pi * 4e6,
-                     phase_rate=2 * np.pi * 9e6):
+                     phase_rate=2 * np.pi * 9e6, latency=1.5e-9):
     stop = schedule.phase_step_at + 60 * PERIOD
-    tap0 = schedule.reference_edges(stop) + LATENCY
+    tap0 = schedule.reference_edges(stop) + latency
     errors = np.full(tap0.size, error_before)
     errors[:20] = 300e-12
-    period = tap0 > schedule.period_step_at + LATENCY
+    # the first tap 0 edge to move is the one launched at the end of the first stretched period
+    _, period_edge = step_edges(schedule, stop)
+    period = tap0 >= period_edge + latency - 1e-12
     errors[period] += -50e-12 * np.exp(-rate * (tap0[period] - tap0[period][0]))
-    phase = tap0 > schedule.phase_step_at + LATENCY
+    phase = tap0 > schedule.phase_step_at + latency
     errors[phase] += -500e-12 * np.exp(-phase_rate * (tap0[phase] - tap0[phase][0]))
     tap8 = tap0 + errors
     t = np.arange(0.0, stop, 1e-12)
@@ -347,12 +349,12 @@ def period_first_run(schedule, error_before=10e-12, rate=2 * np.pi * 4e6,
 
 @pytest.fixture(scope="module")
 def period_first():
-    return Schedule(period=PERIOD, release=160e-9, phase_step_at=740e-9 + 60 * 1.01 * PERIOD,
-                    period_step_at=740e-9)
+    return Schedule(period=PERIOD, release=160e-9, phase_step_at=741.25e-9 + 60 * 1.01 * PERIOD,
+                    period_step_at=741.25e-9)
 
 
 def test_period_step_first_is_the_first_step(period_first):
-    assert period_first.first_step == pytest.approx(740e-9)
+    assert period_first.first_step == pytest.approx(741.25e-9)
     edges = period_first.reference_edges(1400e-9)
     steps = np.diff(edges)
     assert steps[(edges[:-1] > 200e-9) & (edges[:-1] < 735e-9)] == pytest.approx(PERIOD)
@@ -362,7 +364,7 @@ def test_period_step_first_is_the_first_step(period_first):
 
 def test_period_first_known_answers(period_first):
     figures = measure(*period_first_run(period_first), VDD, period_first)
-    cycles_before = np.count_nonzero(period_first.reference_edges(740e-9) + LATENCY < 737.5e-9)
+    cycles_before = np.count_nonzero(period_first.reference_edges(741.25e-9) + 1.5e-9 < 738.75e-9)
     assert figures["held_cycles"] == cycles_before - 20
     assert figures["phase_error_ps"] == pytest.approx(10, abs=0.1)
     assert figures["alternation_ps"] == pytest.approx(0.02 * PERIOD * 1e12, abs=1)

@@ -67,8 +67,13 @@ def lock_figures(t, tap0, tap4, tap8, supply_current, vdd, schedule):
     check_one_period(tap0_edges, edges.crossings(t, tap4, level, "rise"), start, stop,
                      schedule.period)
     held = edges.held_cycles(errors[before], HELD_LIMIT)
-    # the period step decays until the phase step when that comes later
-    after = times > schedule.period_step_at + schedule.period
+    # the decay starts at the tap 0 edge launched at the end of the first stretched period, as
+    # in step_response, and runs until the phase step when that comes later
+    stretched = schedule.reference_edges(times[-1] + 2 * schedule.period)
+    stretched = stretched[stretched >= schedule.period_step_at]
+    if stretched.size < 2:
+        raise edges.MeasurementError("the run stops before the period step")
+    after = times >= stretched[1] - schedule.period / 4
     if schedule.phase_step_at > schedule.period_step_at:
         after &= times < schedule.phase_step_at - schedule.period / 2
     figures = {
