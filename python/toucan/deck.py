@@ -114,8 +114,8 @@ def step_guard(start, stop, step):
     them limits every time step inside the window to about GUARD_RADIANS over the sines' radian
     frequency. Nothing else loads them. The capacitors hold far more than chgtol, so the step
     follows from reltol alone. A pulse source would bound the step exactly, but every breakpoint
-    cuts the next step to a tenth, which took 20 times the time points on a small deck. The run's
-    own time points show the step that was taken.
+    cuts the next step to a tenth, which took 13 times the time points of a 12.5 ps largest step
+    on a small deck. The run's own time points show the step that was taken.
     """
     if not (0 < step and GUARD_RAMP < start and start + 2 * GUARD_RAMP < stop):
         raise ValueError("a step guard needs a positive step and a window longer than its ramps")
