@@ -134,8 +134,9 @@ phase-noise: $(VENV)/stamp layout
 phase-noise-plot: $(VENV)/stamp
 	$(PY) -m toucan.plots phase-noise $(NOISE_DIR)/shaped_spectra.txt doc/plots/phase_noise_tt.png
 
-# the ripple bench at typical; sim exits non-zero when its row misses
+# the ripple bench's record at typical, outside CI: 40 ripple periods and the line alone; the
+# figures are recorded in doc/ripple.rst
 ripple: $(VENV)/stamp layout
 	mkdir -p build/records
-	signoff sim signoff/toucan.toml ripple --corner tt -j 1 --out build/records/ripple_tt \
+	signoff sim benches/ripple.toml ripplerecord --corner tt -j 1 --out build/records/ripple_tt \
 	  | tee build/records/ripple_tt.log || true

@@ -10,10 +10,10 @@ from pathlib import Path
 import numpy as np
 
 from toucan import edges, jitter, ripple, waveform
-from toucan.deck import (LOGIC_BUFFER, REFERENCE_SOURCE_OHMS, REPLAY_RELEASE, pwl, reference_points,
-                         replay_sources)
+from toucan.deck import (LOGIC_BUFFER, LOGIC_EDGE, LOGIC_INPUT_LOAD, LOGIC_INPUTS, LOGIC_SOURCE_OHMS,
+                         PIN_OUTPUTS, REFERENCE_SOURCE_OHMS, RESET_RELEASE, pwl, replay_levels)
 from toucan.fit import TAP_LOAD
-from toucan.loop import HELD_LIMIT, Schedule, check_one_period
+from toucan.loop import HELD_LIMIT, check_one_period
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -25,6 +25,8 @@ BAND = 0
 RIPPLE_FREQUENCY = 20e6
 RIPPLE_PP = 20e-3
 
+INTEGRATOR = "v(xdut.xduty.integrate)"
+
 # one power bond wire and its package trace feed the pin; the surrounding die holds 1 nF of
 # mos decoupling on this supply near the ip, with its channel resistance as esr, which damps
 # the resonance with the wire (159 MHz, q near 3). none of it is part of the ip.
@@ -33,19 +35,32 @@ PACKAGE_HENRY = 1e-9
 DECOUPLING_FARAD = 1e-9
 DECOUPLING_OHMS = 0.2
 
-# the band 0 replay locks near 400 ns, and 40 ripple periods are measured from 550 ns
-MEASURE_START = 550e-9
-MEASURE_STOP = MEASURE_START + 40 / RIPPLE_FREQUENCY
-STOP = MEASURE_STOP + 4 * PERIOD
-# the loop bench's 20 ps; 12.5 ps, 200 steps a doubled-clock period, gave 42.6 ps against 41.3 ps
-# at tt and took 3963 CPU seconds against 2624
-MAXIMUM_STEP = 20e-12
+# control, the duty integrator and its filter start through .ic at the levels they settle to
+# at tt, with both presets left off, and the loop is released before the first reference edge.
+# the loop's first cycles still move the duty integrator by 20 mV, and it rings until about
+# 170 ns, where the measurement starts. a release at 20 ns, as the replay has it, leaves the
+# filter empty at the first spine pulse and the integrator needs 300 ns.
+PRESETS = {"tt": {"v(control)": 0.8738, INTEGRATOR: 0.9594, "v(xdut.xduty.filtered)": 0.9,
+                  "v(xdut.xduty.average)": 0.9}}
+ARM = 0.5e-9
+RELEASE = 1e-9
+FIRST_RISE = 2.5e-9
+REFERENCE_EDGE = 100e-12
+MEASURE_START = 170e-9
+MEASURED_PERIODS = 10
+# 200 steps a doubled-clock period, where the jitter is read
+MAXIMUM_STEP = 12.5e-12
+
+# settled: the ripple-period means over the window spread no further than this
+SETTLED_PHASE = 3e-12
+SETTLED_CONTROL = 0.5e-3
+SETTLED_INTEGRATOR = 5e-3
 
 # the line alone settles for 100 ns and is measured over five ripple periods
 LINE_SETTLE = 100e-9
 LINE_STOP = LINE_SETTLE + 5 / RIPPLE_FREQUENCY + 2 * PERIOD
 
-SAVED = ["v(vdd)", "v(tap0)", "v(tap4)", "v(tap8)", "v(spine)", "v(control)"]
+SAVED = ["v(vdd)", "v(tap0)", "v(tap4)", "v(tap8)", "v(spine)", "v(control)", INTEGRATOR]
 # the clock along its path, for the share of each block
 PATH = {"trigger": "v(xdut.trigger)", "duty": "v(xdut.dll_clock)", "select": "v(xdut.selected)"}
 LINE_SAVED = ["v(vdd)", "v(tap0)", "v(tap8)"]
@@ -74,9 +89,38 @@ cdecoupling vdd decoupling {DECOUPLING_FARAD}
 rdecoupling decoupling 0 {DECOUPLING_OHMS}"""
 
 
-def loop_deck(header, netlist, vdd, stop):
-    schedule = Schedule(period=PERIOD, release=REPLAY_RELEASE, phase_step_at=2 * stop,
-                        period_step_at=2 * stop)
+def preset_sources(vdd):
+    # the replay of deck.py with both presets left off and the detector armed earlier
+    levels = replay_levels(BAND, RELEASE)
+    levels.update({"pfd_enable": (0, 1, ARM), "pump_preset": (0, 0, RELEASE),
+                   "duty_preset": (0, 0, RELEASE)})
+    lines = [f"vreset reset_source 0 pwl(0 0 {RESET_RELEASE:.6e} 0 "
+             f"{RESET_RELEASE + LOGIC_EDGE:.6e} {vdd})",
+             f"rreset reset_source reset_b {LOGIC_SOURCE_OHMS}"]
+    for name, (before, after, at) in levels.items():
+        low, high = before * vdd, after * vdd
+        lines.append(f"v{name} {name}_bridge 0 pwl(0 {low} {at:.6e} {low} "
+                     f"{at + LOGIC_EDGE:.6e} {high})")
+        lines.append(f"xbuffer_{name} vdd 0 {name}_bridge {name} logic_buffer")
+        if name in PIN_OUTPUTS:
+            lines.append(f"cload_{name} {name} 0 {LOGIC_INPUT_LOAD:.3e}")
+    for name in LOGIC_INPUTS:
+        if name != "reset_b":
+            lines.append(f"cload_{name} {name} 0 {LOGIC_INPUT_LOAD:.3e}")
+    return "\n".join(lines)
+
+
+def reference_points(stop, vdd):
+    points = [(0.0, 0.0)]
+    for rise in np.arange(FIRST_RISE, stop, PERIOD):
+        points += [(rise, 0.0), (rise + REFERENCE_EDGE, vdd), (rise + PERIOD / 2, vdd),
+                   (rise + PERIOD / 2 + REFERENCE_EDGE, 0.0)]
+    return points
+
+
+def loop_deck(header, netlist, vdd, stop, preset):
+    saved = " ".join(SAVED + list(PATH.values()))
+    start = " ".join(f"{node}={level:.4f}" for node, level in preset.items())
     return f"""toucan loop at 200 MHz in band {BAND} with 20 mV of ripple at 20 MHz on vdd
 .include {header}
 .include {netlist}
@@ -85,21 +129,22 @@ def loop_deck(header, netlist, vdd, stop):
 {LOGIC_BUFFER}
 {supply_lines(vdd)}
 vref ref_source 0 pwl(
-{pwl(reference_points(schedule, stop, vdd))} )
+{pwl(reference_points(stop, vdd))} )
 rref ref_source ref {REFERENCE_SOURCE_OHMS}
-{replay_sources(BAND, schedule.release, vdd)}
+{preset_sources(vdd)}
 xdut vdd 0 ref enable gate band1 band2 pfd_enable pfd_clear pump_hold pump_preset
 + duty_enable duty_preset double sense_spine select_reference run refloss_clear reset_b
 + divided below above sample1 sample2 sample3 sample4 sample5 sample6 sample7 sample8 lost
 + spine control tap0 tap4 tap8 toucan
 cspine spine 0 1p
+.ic {start}
 .tran 10p {stop:.6e} 0 {MAXIMUM_STEP:.3e}
 .control
 set num_threads=1
 set filetype=binary
-save {' '.join(SAVED + list(PATH.values()))}
+save {saved}
 run
-write ripple.raw {' '.join(SAVED + list(PATH.values()))}
+write ripple.raw {saved}
 quit
 .endc
 .end
@@ -157,39 +202,69 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def loop_figures(traces, vdd):
+def loop_figures(traces, vdd, periods):
+    start = MEASURE_START
+    stop = start + periods / RIPPLE_FREQUENCY
     t = traces["v(tap0)"][0]
     level = vdd / 2
     tap0 = edges.crossings(t, traces["v(tap0)"][1], level, "rise")
     tap8 = edges.crossings(t, traces["v(tap8)"][1], level, "rise")
-    worst = ripple.check_locked(tap0, tap8, MEASURE_START, MEASURE_STOP, HELD_LIMIT)
+    worst = ripple.check_locked(tap0, tap8, start, stop, HELD_LIMIT)
     tap4 = edges.crossings(t, traces["v(tap4)"][1], level, "rise")
-    check_one_period(tap0, tap4, MEASURE_START, MEASURE_STOP, PERIOD)
+    check_one_period(tap0, tap4, start, stop, PERIOD)
 
-    spine = ripple.clock_edges(edges.crossings(t, traces["v(spine)"][1], level, "rise"),
-                               MEASURE_START, MEASURE_STOP, PERIOD / 2)
-    periods = jitter.even_odd_jitter(spine)
-    pin_pp = ripple.tone_pp(t, traces["v(vdd)"][1], RIPPLE_FREQUENCY, MEASURE_START, MEASURE_STOP)
+    # settled: every ripple period of the window has the same mean phase error, control and
+    # integrator, within bounds far below what would move a period
+    launches = tap0[(tap0 >= start) & (tap0 < stop)]
+    launches, errors = edges.phase_errors(launches, tap8)
+    phase_drift = ripple.check_settled(
+        "the phase error", ripple.event_period_means(launches, errors, start, RIPPLE_FREQUENCY, periods),
+        SETTLED_PHASE)
+    control_drift = ripple.check_settled(
+        "control", ripple.ripple_period_means(t, traces["v(control)"][1], start, RIPPLE_FREQUENCY,
+                                              periods), SETTLED_CONTROL)
+    integrator_drift = ripple.check_settled(
+        "the duty integrator", ripple.ripple_period_means(t, traces[INTEGRATOR][1], start,
+                                                          RIPPLE_FREQUENCY, periods), SETTLED_INTEGRATOR)
+
+    spine = ripple.clock_edges(edges.crossings(t, traces["v(spine)"][1], level, "rise"), start, stop,
+                               PERIOD / 2)
+    split = jitter.even_odd_jitter(spine)
+    pin_pp = ripple.tone_pp(t, traces["v(vdd)"][1], RIPPLE_FREQUENCY, start, stop)
     ripple.check_ripple(pin_pp, RIPPLE_PP)
 
-    inside = (t >= MEASURE_START) & (t <= MEASURE_STOP)
+    inside = (t >= start) & (t <= stop)
+    middle = start + periods // 2 / RIPPLE_FREQUENCY
     figures = {
-        "jitter_pp_ps": periods["jitter_pp"] * 1e12,
-        "even_pp_ps": periods["even_pp"] * 1e12,
-        "odd_pp_ps": periods["odd_pp"] * 1e12,
+        "jitter_pp_ps": split["jitter_pp"] * 1e12,
+        "even_pp_ps": split["even_pp"] * 1e12,
+        "odd_pp_ps": split["odd_pp"] * 1e12,
+        "first_half_pp_ps": jitter.even_odd_jitter(spine[spine <= middle])["jitter_pp"] * 1e12,
+        "second_half_pp_ps": jitter.even_odd_jitter(spine[spine >= middle])["jitter_pp"] * 1e12,
         "ripple_pp_mv": pin_pp * 1e3,
         "pin_total_pp_mv": float(np.ptp(traces["v(vdd)"][1][inside])) * 1e3,
         "spine_edges": int(spine.size),
         "phase_error_max_ps": worst * 1e12,
+        "phase_error_mean_ps": float(np.mean(errors)) * 1e12,
+        "phase_error_drift_ps": phase_drift * 1e12,
         "control_v": float(np.mean(traces["v(control)"][1][inside])),
+        "control_drift_mv": control_drift * 1e3,
+        "integrator_v": float(np.mean(traces[INTEGRATOR][1][inside])),
+        "integrator_drift_mv": integrator_drift * 1e3,
     }
+    # a longer run also gives every block of the bench's own length, to compare with the whole
+    if periods > MEASURED_PERIODS:
+        for block in range(periods // MEASURED_PERIODS):
+            first = start + block * MEASURED_PERIODS / RIPPLE_FREQUENCY
+            last = first + MEASURED_PERIODS / RIPPLE_FREQUENCY
+            inside_block = spine[(spine >= first) & (spine <= last)]
+            figures[f"block{block + 1}_pp_ps"] = jitter.even_odd_jitter(inside_block)["jitter_pp"] * 1e12
     # taps 4 and 8 merged are the doubled clock as the line gives it, before the edge detectors
-    taps = ripple.clock_edges(np.sort(np.concatenate((tap4, tap8))), MEASURE_START, MEASURE_STOP,
-                              PERIOD / 2)
+    taps = ripple.clock_edges(np.sort(np.concatenate((tap4, tap8))), start, stop, PERIOD / 2)
     figures["taps_jitter_pp_ps"] = jitter.even_odd_jitter(taps)["jitter_pp"] * 1e12
     for name, trace in PATH.items():
-        clock = ripple.clock_edges(edges.crossings(t, traces[trace][1], level, "rise"),
-                                   MEASURE_START, MEASURE_STOP, PERIOD / 2)
+        clock = ripple.clock_edges(edges.crossings(t, traces[trace][1], level, "rise"), start, stop,
+                                   PERIOD / 2)
         figures[f"{name}_jitter_pp_ps"] = jitter.even_odd_jitter(clock)["jitter_pp"] * 1e12
     return figures
 
@@ -212,29 +287,38 @@ def line_sensitivity(traces, vdd):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--stop", type=float, default=STOP,
-                        help="end of the loop run in seconds; a shorter cut only times the run")
+    parser.add_argument("--periods", type=int, default=MEASURED_PERIODS,
+                        help="ripple periods measured after the settling")
+    parser.add_argument("--line", action="store_true",
+                        help="also run the line alone for its supply sensitivity")
     args = parser.parse_args()
+    if args.periods < MEASURED_PERIODS:
+        sys.exit(f"ripple: at least {MEASURED_PERIODS} ripple periods are measured")
 
     header = env("SIGNOFF_HEADER")
     netlist = env("SIGNOFF_NETLIST")
     workdir = Path(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
+    corner = env("SIGNOFF_CORNER")
+    if corner not in PRESETS:
+        sys.exit(f"ripple: no locked control or integrator level is known for corner {corner}")
 
-    simulate(workdir, "ripple", loop_deck(header, netlist, vdd, args.stop))
+    stop = MEASURE_START + args.periods / RIPPLE_FREQUENCY + PERIOD
+    simulate(workdir, "ripple", loop_deck(header, netlist, vdd, stop, PRESETS[corner]))
     print(f"loop_cpu_s = {cpu_seconds()}")
     sys.stdout.flush()
     try:
         traces = waveform.read_raw(workdir / "ripple.raw", SAVED + list(PATH.values()))
-        figures = loop_figures(traces, vdd)
+        figures = loop_figures(traces, vdd, args.periods)
     except (waveform.WaveformError, edges.MeasurementError) as error:
         sys.exit(f"ripple: {error}")
 
-    simulate(workdir, "line", line_deck(header, netlist, vdd, figures["control_v"]))
-    try:
-        figures.update(line_sensitivity(waveform.read_raw(workdir / "line.raw", LINE_SAVED), vdd))
-    except (waveform.WaveformError, edges.MeasurementError) as error:
-        sys.exit(f"ripple: line alone: {error}")
+    if args.line:
+        simulate(workdir, "line", line_deck(header, netlist, vdd, figures["control_v"]))
+        try:
+            figures.update(line_sensitivity(waveform.read_raw(workdir / "line.raw", LINE_SAVED), vdd))
+        except (waveform.WaveformError, edges.MeasurementError) as error:
+            sys.exit(f"ripple: line alone: {error}")
 
     figures["cpu_s"] = cpu_seconds()
     for name, value in figures.items():

@@ -133,7 +133,7 @@ def load_bench():
 
 def test_source_amplitude_gives_the_pin_its_ripple():
     bench = load_bench()
-    deck = bench.loop_deck("header", "netlist", 1.8, 1e-6)
+    deck = bench.loop_deck("header", "netlist", 1.8, 1e-6, bench.PRESETS["tt"])
     amplitude = float(re.search(r"^vsupply supply_source 0 sin\(1.8 (\S+) ", deck, re.M).group(1))
     assert 2 * amplitude * bench.pin_gain(bench.RIPPLE_FREQUENCY) == pytest.approx(20e-3, rel=1e-6)
     # the network passes 20 MHz almost whole and the pin ripple is what the row is about
@@ -141,10 +141,37 @@ def test_source_amplitude_gives_the_pin_its_ripple():
     assert re.search(r"^xdut vdd 0 ref ", deck, re.M)
 
 
-def test_ripple_bench_measures_forty_ripple_periods():
+def test_ripple_bench_measures_ten_ripple_periods_at_a_fine_step():
     bench = load_bench()
-    assert (bench.MEASURE_STOP - bench.MEASURE_START) * bench.RIPPLE_FREQUENCY >= 40
-    assert bench.STOP > bench.MEASURE_STOP
+    assert bench.MEASURED_PERIODS >= 10
+    assert bench.MEASURE_START - bench.RELEASE >= 2 / bench.RIPPLE_FREQUENCY
+    assert bench.MAXIMUM_STEP <= 12.5e-12
+    deck = bench.loop_deck("header", "netlist", 1.8, 1e-6, bench.PRESETS["tt"])
+    assert re.search(r"^\.tran 10p 1\.000000e-06 0 1\.250e-11$", deck, re.M)
+
+
+def pwl_levels(deck, name):
+    text = re.search(rf"^v{name} {name}_bridge 0 pwl\(([^)]*)\)", deck, re.M).group(1)
+    values = [float(value) for value in text.split()]
+    return values[0::2], values[1::2]
+
+
+def test_ripple_deck_starts_from_its_preset_levels():
+    bench = load_bench()
+    deck = bench.loop_deck("header", "netlist", 1.8, 1e-6, {"v(control)": 0.9, bench.INTEGRATOR: 1.05})
+    assert re.search(r"^\.ic v\(control\)=0\.9000 v\(xdut\.xduty\.integrate\)=1\.0500$", deck, re.M)
+    assert set(bench.PRESETS["tt"]) >= {"v(control)", bench.INTEGRATOR}
+    # a preset switch that closed would pull control or the integrator off its start
+    for name in ("pump_preset", "duty_preset"):
+        assert max(pwl_levels(deck, name)[1]) == 0
+    for name in ("gate", "pump_hold", "pfd_enable", "duty_enable"):
+        times, levels = pwl_levels(deck, name)
+        assert all(later > earlier for earlier, later in zip(times, times[1:]))
+        assert levels[0] != levels[-1]
+    assert pwl_levels(deck, "pfd_enable")[0][1] < pwl_levels(deck, "pfd_clear")[0][1]
+    # the gate opens while the reference is still low
+    reference = re.search(r"^vref ref_source 0 pwl\(\n\+ (\S+) (\S+) (\S+) (\S+) (\S+)", deck, re.M)
+    assert pwl_levels(deck, "gate")[0][2] < float(reference.group(3))
 
 
 def test_ripple_bench_refuses_a_missing_environment(monkeypatch):
@@ -162,3 +189,55 @@ def test_ripple_deck_instance_matches_the_loop_deck():
         return re.search(r"^xdut (?:.|\n\+)*? toucan$", text, re.M).group(0)
 
     assert instance("ripple.py") == instance("loop.py")
+
+
+def drifting_wave(drift, stop=600e-9):
+    t = np.unique(np.concatenate((np.linspace(0, stop, 3001), np.linspace(100e-9, 101e-9, 200))))
+    return t, 0.9 + drift * t / stop + 5e-3 * np.sin(2 * np.pi * RIPPLE * t)
+
+
+def test_ripple_period_means_take_out_the_tone_and_keep_the_drift():
+    t, v = drifting_wave(6e-3)
+    means = ripple.ripple_period_means(t, v, 50e-9, RIPPLE, 10)
+    assert means.size == 10
+    middles = 50e-9 + (np.arange(10) + 0.5) / RIPPLE
+    assert means == pytest.approx(0.9 + 6e-3 * middles / 600e-9, abs=2e-5)
+    assert np.ptp(means) == pytest.approx(6e-3 * 9 / RIPPLE / 600e-9, rel=0.01)
+
+
+def test_ripple_period_means_refuse_a_window_past_the_data():
+    t, v = drifting_wave(0)
+    with pytest.raises(edges.MeasurementError):
+        ripple.ripple_period_means(t, v, 150e-9, RIPPLE, 10)
+    with pytest.raises(edges.MeasurementError):
+        ripple.ripple_period_means(t, v, 50e-9, RIPPLE, 1)
+    v[50] = np.nan
+    with pytest.raises(edges.MeasurementError):
+        ripple.ripple_period_means(t, v, 50e-9, RIPPLE, 5)
+
+
+def test_event_period_means_average_each_ripple_period():
+    times = 100e-9 + PERIOD * np.arange(100)
+    values = np.where(times < 150e-9, 4e-12, 1e-12) + 2e-12 * np.sin(2 * np.pi * RIPPLE * times)
+    means = ripple.event_period_means(times, values, 100e-9, RIPPLE, 10)
+    assert means[0] == pytest.approx(4e-12, abs=1e-16)
+    assert means[1:] == pytest.approx(np.full(9, 1e-12), abs=1e-16)
+    with pytest.raises(edges.MeasurementError):
+        ripple.event_period_means(times[(times < 300e-9) | (times >= 350e-9)],
+                                  values[(times < 300e-9) | (times >= 350e-9)], 100e-9, RIPPLE, 10)
+    with pytest.raises(edges.MeasurementError):
+        ripple.event_period_means(times, values, 100e-9, RIPPLE, 12)
+
+
+@pytest.mark.parametrize("means", [[1.0, 1.0, 3.5, 1.5], [3.5, 1.0, 1.5, 1.0]])
+def test_settled_check_gives_the_spread_in_either_order(means):
+    assert ripple.check_settled("control", means, 3.0) == pytest.approx(2.5)
+    with pytest.raises(edges.MeasurementError):
+        ripple.check_settled("control", means, 2.0)
+
+
+def test_settled_check_refuses_no_means():
+    with pytest.raises(edges.MeasurementError):
+        ripple.check_settled("control", [1.0], 3.0)
+    with pytest.raises(edges.MeasurementError):
+        ripple.check_settled("control", [1.0, np.nan, 1.0], 3.0)

@@ -114,3 +114,41 @@ def clock_edges(rising_edges, start, stop, period):
             f"the clock period at {inside[first] * 1e9:.3f} ns is {np.diff(inside)[first] * 1e9:.3f} ns, "
             f"a lost or extra edge")
     return inside
+
+
+def ripple_period_means(t, v, start, frequency, count):
+    """Mean of a waveform over each of count whole ripple periods from start."""
+    t, v = _checked(t, v, "ripple period means")
+    stop = start + count / frequency
+    if count < MINIMUM_CYCLES or not t[0] <= start < stop <= t[-1]:
+        raise edges.MeasurementError(
+            f"{count} ripple periods from {start:.6g} s do not fit the data ({t[0]:.6g} to {t[-1]:.6g} s)")
+    grid = np.linspace(start, stop, count * (RESAMPLED_POINTS // count) + 1)
+    values = np.interp(grid, t, v)
+    # each period's trapezoid integral over the shared grid, so no sample counts twice
+    steps = (values[1:] + values[:-1]) / 2
+    return steps.reshape(count, -1).mean(axis=1)
+
+
+def event_period_means(times, values, start, frequency, count):
+    """Mean of values stamped at times over each of count whole ripple periods from start;
+    a ripple period without an event fails."""
+    times, values = _checked(times, values, "ripple period means")
+    index = np.floor((times - start) * frequency).astype(int)
+    inside = (times >= start) & (index < count)
+    counts = np.bincount(index[inside], minlength=count)
+    if count < MINIMUM_CYCLES or np.any(counts == 0):
+        raise edges.MeasurementError(f"a ripple period from {start:.6g} s has no event")
+    return np.bincount(index[inside], weights=values[inside], minlength=count) / counts
+
+
+def check_settled(name, means, limit):
+    """Spread of the ripple-period means; fails when it is over limit."""
+    means = np.asarray(means, dtype=float)
+    if means.size < MINIMUM_CYCLES or not np.all(np.isfinite(means)):
+        raise edges.MeasurementError(f"{name}: too few or no finite ripple-period means")
+    spread = float(np.ptp(means))
+    if spread > limit:
+        raise edges.MeasurementError(
+            f"{name} moves by {spread:.4g} over the measured window, more than {limit:.4g}: not settled")
+    return spread
