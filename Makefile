@@ -134,8 +134,8 @@ phase-noise: $(VENV)/stamp layout
 phase-noise-plot: $(VENV)/stamp
 	$(PY) -m toucan.plots phase-noise $(NOISE_DIR)/shaped_spectra.txt doc/plots/phase_noise_tt.png
 
-# the ripple bench's record at typical, outside CI: 40 ripple periods and the line alone; the
-# figures are recorded in doc/ripple.rst
+# the ripple bench at typical with the line alone, outside CI; the figures are recorded in
+# doc/ripple.rst
 ripple: $(VENV)/stamp layout
 	mkdir -p build/records
 	signoff sim benches/ripple.toml ripplerecord --corner tt -j 1 --out build/records/ripple_tt \

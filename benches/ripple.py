@@ -47,7 +47,9 @@ RELEASE = 1e-9
 FIRST_RISE = 2.5e-9
 REFERENCE_EDGE = 100e-12
 MEASURE_START = 170e-9
-MEASURED_PERIODS = 10
+# 10 ripple periods read 40.6 ps where 40 read 43.6 ps, so the window keeps its 40
+MEASURED_PERIODS = 40
+BLOCK_PERIODS = 10
 # 200 steps a doubled-clock period, where the jitter is read
 MAXIMUM_STEP = 12.5e-12
 
@@ -253,10 +255,10 @@ def loop_figures(traces, vdd, periods):
         "integrator_drift_mv": integrator_drift * 1e3,
     }
     # a longer run also gives every block of the bench's own length, to compare with the whole
-    if periods > MEASURED_PERIODS:
-        for block in range(periods // MEASURED_PERIODS):
-            first = start + block * MEASURED_PERIODS / RIPPLE_FREQUENCY
-            last = first + MEASURED_PERIODS / RIPPLE_FREQUENCY
+    if periods > BLOCK_PERIODS:
+        for block in range(periods // BLOCK_PERIODS):
+            first = start + block * BLOCK_PERIODS / RIPPLE_FREQUENCY
+            last = first + BLOCK_PERIODS / RIPPLE_FREQUENCY
             inside_block = spine[(spine >= first) & (spine <= last)]
             figures[f"block{block + 1}_pp_ps"] = jitter.even_odd_jitter(inside_block)["jitter_pp"] * 1e12
     # taps 4 and 8 merged are the doubled clock as the line gives it, before the edge detectors
@@ -292,8 +294,8 @@ def main():
     parser.add_argument("--line", action="store_true",
                         help="also run the line alone for its supply sensitivity")
     args = parser.parse_args()
-    if args.periods < MEASURED_PERIODS:
-        sys.exit(f"ripple: at least {MEASURED_PERIODS} ripple periods are measured")
+    if args.periods < BLOCK_PERIODS:
+        sys.exit(f"ripple: at least {BLOCK_PERIODS} ripple periods are measured")
 
     header = env("SIGNOFF_HEADER")
     netlist = env("SIGNOFF_NETLIST")

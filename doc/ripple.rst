@@ -1,11 +1,43 @@
 Supply-induced jitter
 =====================
 
-The ripple bench (benches/ripple.py) runs the whole transistor loop at typical with 20 mV peak to
-peak of ripple at 20 MHz on the IP's supply pin. It starts the way the loop bench does with the
-band given: the deck holds preset in band 0 and drives the logic's outputs in one step at 160 ns,
-through inverter pairs sized like sky130_fd_sc_hd buffers, and the loop locks near 400 ns. The
-reference comes from a 50 ohm source with 100 ps edges at the nominal levels.
+The ripple bench (benches/ripple.py) runs the whole transistor loop at typical in band 0 with
+20 mV peak to peak of ripple at 20 MHz on the IP's supply pin, and measures the spine's period
+jitter over 40 ripple periods once the loop has settled. The reference comes from a 50 ohm source
+with 100 ps edges at the nominal levels, and the logic's outputs are driven as PWL sources through
+inverter pairs sized like sky130_fd_sc_hd buffers.
+
+Start
+-----
+
+The loop starts at its lock point, not from the logic's preset. The operating point at 0 s holds
+every node at its DC level with the line gated and the pump held, and sets four nodes by .ic to
+the levels they settle to at tt. Both preset switches stay open, so nothing pulls these nodes
+away before the release. At 1 ns the logic's outputs take their locked levels in one step, as in
+the loop bench's replay, and the first reference edge rises at 2.5 ns. The detector is armed at
+0.5 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Start
+     - Source of the level
+   * - control
+     - 0.8738 V
+     - mean over 370 to 620 ns of runs A and B below
+   * - duty integrator (xduty.integrate)
+     - 0.9594 V
+     - the same
+   * - duty filter, both sections
+     - 0.9 V
+     - half the supply, which the duty loop holds the average at
+
+The loop's first cycles still carry up to 200 ps of phase error, and the duty integrator answers
+them with a swing of about 20 mV that rings out over 150 ns. The window therefore starts at
+170 ns. A release at 20 ns, as the loop bench's replay has it, leaves the filter empty when the
+first spine pulse arrives and keeps the integrator moving until about 300 ns. The bench holds
+presets for tt alone, because the row is judged at tt, and exits at any other corner.
 
 Supply network
 --------------
@@ -41,77 +73,193 @@ noise, which shows in the pin's total peak-to-peak swing.
 Measurement
 -----------
 
-The spine's rising edges from 550 ns to 2.55 us (40 ripple periods, 800 edges) are split into
-even and odd periods, so the doubler's alternation stays out, and each set is taken peak to peak
-about its own mean. The larger of the two is jitter_pp_ps. Over the same window every tap 8 edge
-must lie within 50 ps of its tap 0 edge and tap 4 near half a period, and a lost or added spine
-edge fails the run. The same split is made at points along the clock path to show where the
-jitter enters: taps 4 and 8 merged (the doubled clock as the line gives it), the combiner's
-trigger, the duty buffer's output and the clock selector's output. The time step is bounded at
-20 ps, as in the loop bench.
+The spine's rising edges from 170 ns to 2.17 us (40 ripple periods, 800 edges) are split into even
+and odd periods, so the doubler's alternation stays out, and each set is taken peak to peak about
+its own mean. The larger of the two is jitter_pp_ps. The largest time step is 12.5 ps over the
+whole run, which is 200 steps a doubled-clock period. The same split is made at points along the
+clock path to show where the jitter enters: taps 4 and 8 merged (the doubled clock as the line
+gives it), the combiner's trigger, the duty buffer's output and the clock selector's output. The
+two halves of the window and each block of 10 ripple periods are also given apart.
 
-A second deck holds the line alone in band 0 at the loop's mean control over the window, with
-its edge detector and tap loads, fed from a 50 ohm source, and puts the same 20 mV at 20 MHz
-directly on its supply. The tone of the tap 0 to tap 8 delay over five ripple periods, divided by
-the supply's tone, both relative to their means, gives line_supply_pct_per_pct. It is negative
-when the delay shortens as the supply rises.
+The run fails when the loop is not locked or not settled in the window. Every tap 8 edge must lie
+within 50 ps of its tap 0 edge and tap 4 near half a period after it, and a lost or added spine
+edge fails. The mean of the phase error, of control and of the duty integrator is taken over each
+ripple period of the window, which removes the 20 MHz tone, and the spread of those means is
+printed and held.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settling figure
+     - Limit
+   * - phase_error_drift_ps
+     - 3 ps
+   * - control_drift_mv
+     - 0.5 mV
+   * - integrator_drift_mv
+     - 5 mV
+
+A phase error that moves by 3 ps over the 400 reference cycles of the window moves each period
+by under 0.01 ps.
+
+Line alone
+----------
+
+With ``--line`` a second deck holds the line alone in band 0 at the loop's mean control over the
+window, with its edge detector and tap loads, fed from a 50 ohm source, and puts the same 20 mV at
+20 MHz directly on its supply. The tone of the tap 0 to tap 8 delay over five ripple periods after
+100 ns, divided by the supply's tone, both relative to their means, gives
+line_supply_pct_per_pct. It is negative when the delay shortens as the supply rises. This is a
+design figure, not a row, so CI leaves it out. ``make ripple`` runs the bench with it
+(benches/ripple.toml, bench ripplerecord, ``--line``).
 
 Results
 -------
 
-Run ``signoff sim signoff/toucan.toml ripple --corner tt -j 1 --out build/ripple_tt``, the delay
-line extracted and every other block from its schematic, with the step then bounded at 12.5 ps
-(200 steps a doubled-clock period). The bench now bounds it at 20 ps, whose run is given below
-the table.
+All runs are at tt with the delay line extracted and every other block from its schematic.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Limit
-     - tt
-   * - jitter_pp_ps, spine, larger of even and odd
+     - Before, 20 ps step
+     - Before, 12.5 ps step
+     - Now, 40 periods
+     - 10 periods
+   * - jitter_pp_ps, spine
      - at most 40 ps (stretch 25 ps)
-     - 42.6 ps, not met
-   * - even_pp_ps, odd_pp_ps
+     - 41.3 ps
+     - 42.6 ps
+     - 43.6 ps, not met
+     - 40.6 ps
+   * - smaller of the even and odd sets
      -
-     - 42.6 ps, 22.8 ps
+     - 25.4 ps
+     - 22.8 ps
+     - 23.2 ps
+     - 22.6 ps
    * - taps 4 and 8 merged
      -
+     - 39.6 ps
      - 39.2 ps
+     - 38.8 ps
+     - 35.7 ps
    * - combiner trigger, duty buffer output, clock selector output
      -
+     -
      - 40.2 ps, 41.5 ps, 41.7 ps
+     - 39.8 ps, 41.7 ps, 42.2 ps
+     - 37.0 ps, 38.7 ps, 39.2 ps
+   * - first and second half of the window
+     -
+     -
+     -
+     - 42.8 ps, 43.2 ps
+     - 38.5 ps, 38.8 ps
    * - ripple_pp_mv, 20 MHz tone on the pin
      - 20 mV
+     -
+     - 20.00 mV
+     - 20.00 mV
      - 20.00 mV
    * - total peak-to-peak swing on the pin
      -
+     -
      - 25.2 mV
+     - 25.0 mV
+     - 25.0 mV
    * - largest tap 0 to tap 8 error in the window
      - at most 50 ps
+     -
      - 25.8 ps
-   * - line_supply_pct_per_pct, line alone at 0.874 V of control
+     - 25.3 ps
+     - 25.1 ps
+   * - phase_error_drift_ps, control_drift_mv, integrator_drift_mv
+     - 3 ps, 0.5 mV, 5 mV
+     -
+     -
+     - 1.76 ps, 0.092 mV, 3.17 mV
+     - 1.60 ps, 0.076 mV, 3.17 mV
+   * - mean control in the window
+     -
+     -
+     - 0.874 V
+     - 0.8738 V
+     - 0.8738 V
+   * - line_supply_pct_per_pct, line alone
      - target 0.3 %/%, 0.5 %/% meets
      - -0.40 %/%
-   * - cpu_s, loop deck and line deck
+     - -0.40 %/%
+     - -0.40 %/%
      -
+   * - CPU seconds
+     -
+     - 2624 s
      - 3963 s
+     - 2840 s (2920 s with the line deck)
+     - 923 s
 
-The figure for taps 4 and 8 was added to the bench after this run, and was computed by the
-bench's own code from the run's waveform. The taps carry 39.2 of the 42.6 ps, so the line is the
-dominant path. The edge detectors and
-combiner add about 1 ps, and the duty buffer, clock selector and output buffer about 2.4 ps
-between them. The line's measured sensitivity of -0.40 %/% meets the 0.5 %/% that the budget
-allows but not its 0.3 %/% target. The row stays pending (doc/attempts/supply_jitter-1.rst).
+Both earlier columns come from the bench as it was before it started at the lock point: preset
+in band 0, the logic's outputs driven in one step at 160 ns, lock near 400 ns, 40 ripple periods
+measured from 550 ns, and the line deck in the same run. The 12.5 ps column is
+``signoff sim signoff/toucan.toml ripple --corner tt -j 1 --out build/ripple_tt`` with that bench
+and its step bounded at 12.5 ps, and the 20 ps column the same bench at 20 ps (a copy run as
+``signoff sim`` of a configuration kept out of signoff/, ``--out build/ripple_tt20``). The trigger,
+duty buffer and selector figures were not printed at 20 ps. The record of those runs is
+doc/attempts/supply_jitter-1.rst. The column "Now, 40 periods" is
+``make ripple`` (``signoff sim benches/ripple.toml ripplerecord --corner tt -j 1 --out
+build/records/ripple_tt``, then run with ``--periods 40 --line``), whose loop deck is the bench's
+own. The column "10 periods" is the bench with ``MEASURED_PERIODS = 10``,
+``signoff sim signoff/toucan.toml ripple --corner tt -j 1 --out build/sim/ripple_d``.
 
-The run took 66 CPU minutes, of which 64 went to the loop deck, against the 10 minutes that the
-architecture's CPU budget gives this bench. The same bench with its step bounded at 20 ps (a copy
-run as ``signoff sim`` of a configuration kept out of signoff/, ``--out build/ripple_tt20``) took
-2624 CPU seconds and gave 41.3 ps on the spine (even 41.3 ps, odd 25.4 ps), 39.6 ps on the taps
-and -0.40 %/% for the line alone. The row is missed at either step. The bench bounds its step at
-20 ps, the loop bench's own. It still takes 44 CPU minutes, and signoff run starts a bench only
-after those of the rows listed before its row, so in CI it would begin some 45 minutes in and end
-near CI's two-hour limit. It therefore runs outside CI (``make ripple``, from benches/records.toml),
-and the row stays in signoff/pending with its figure. Only tt was run, because the row is judged at tt alone, and no
-mismatch sample was run.
+The line still carries most of the jitter (38.8 of the 43.6 ps), the edge detectors and combiner
+add about 1 ps, and the duty buffer, clock selector and output buffer about 3.8 ps between them.
+The row is missed and stays pending.
+
+Ten periods against forty
+-------------------------
+
+The 40-period run above is the 10-period run continued, and its first block gives the same
+40.63 ps. Its four blocks of 10 ripple periods give 40.6, 42.8, 42.3 and 42.9 ps, and the whole
+43.6 ps. The periods are not the same from one ripple period to the next, so the peak to peak
+grows with the window, and 10 periods read 3 ps low. The bench therefore keeps 40 periods, which
+costs 2840 CPU seconds against the 15 CPU-minutes of its budget. With 10 periods it would take
+923 s.
+
+Development runs
+----------------
+
+Three runs of earlier states of this bench fixed the start. Each was
+``signoff sim signoff/toucan.toml ripple --corner tt -j 1 --out build/sim/ripple_X`` over 10
+ripple periods from 120 ns, and each stopped on its integrator check. The figures below were read
+from their waveforms with the bench's own functions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Start
+     - Integrator spread from 120 ns
+     - jitter_pp_ps from 120 ns
+     - CPU seconds, 625 ns
+   * - A
+     - release at 20 ns, control 0.874 V, integrator 0.98 V (its preset level)
+     - 20.3 mV
+     - 40.47 ps
+     - 709 s
+   * - B
+     - release at 20 ns, control 0.8738 V, integrator 0.96 V
+     - 20.3 mV
+     - 40.60 ps
+     - 935 s
+   * - C
+     - the bench's start, window from 120 ns
+     - 6.6 mV
+     - 40.63 ps
+     - 803 s
+
+Runs A and B differ by 20 mV in the integrator's path, and their spine periods, taken over each
+ripple period, differ by at most 0.2 ps in mean and in peak to peak. The duty integrator sets
+the spine's falling edges, and the rising edges that the row measures barely follow it. Over the
+periods that fit before its end at 625 ns, run C gives the same 40.63 ps from 120, 170 and 200 ns.
