@@ -132,38 +132,41 @@ schematic gave 53 to 61 ps and 10 ps before the line was redrawn.
 ### Closed loop
 
 Closed transistor loop at a 200 MHz reference with the control logic acting in it through
-d_cosim (loop bench, `make loop-logic`, schematic line before it was drawn). The run starts from
-reset, the logic picks the band, goes through check on the transistor tap samplers to locked and
-raises run 64 clocks later, then a 0.5 ns phase step and a 1% period step follow
-(doc/loop_logic.rst).
+d_cosim (loop bench, `make loop-logic` at commit 1e7ba02, extracted line, other blocks
+schematic). The run starts from reset, the logic picks the band, goes through check on the
+transistor tap samplers to locked and raises run 64 clocks later, then a 0.5 ns phase step and a
+1% period step follow (doc/loop_logic.rst, which also gives the schematic line's runs).
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| held cycles before the first step | at least 100 | 512 | 492 | 423 |
-| static phase error, tap 0 to tap 8 | at most 30 ps | 5.2 ps | 7.0 ps | 8.4 ps |
-| period alternation of the doubled clock | at most 50 ps | 19.7 ps | 25.0 ps | 18.6 ps |
-| duty cycle on the 1 pF spine | 48 to 52% | 50.29% | 50.33% | 50.28% |
-| bandwidth from the 1% period step | 2 to 8 MHz | 5.55 MHz | 2.89 MHz | 5.00 MHz |
-| supply power, 400 MHz into 1 pF | at most 7 mW | 4.33 mW | 4.06 mW | 5.06 mW |
-| band chosen by the logic, restarts | | 0, 0 | 0, 0 | 1, 0 |
-| CPU time | 900 s | 6642 s | 4898 s | 7290 s |
+| held cycles before the first step | at least 100 | 514 | 502 | 525 |
+| static phase error, tap 0 to tap 8 | at most 30 ps | 3.2 ps | 6.0 ps | 10.6 ps |
+| period alternation of the doubled clock | at most 50 ps | 17.6 ps | 18.5 ps | 21.1 ps |
+| duty cycle on the 1 pF spine | 48 to 52% | 50.29% | 50.33% | 50.30% |
+| bandwidth from the 1% period step | 2 to 8 MHz | 5.34 MHz | 3.07 MHz | 5.27 MHz |
+| supply power, 400 MHz into 1 pF | at most 7 mW | 4.58 mW | 4.28 mW | 4.95 mW |
+| band chosen by the logic, restarts | | 0, 0 | 0, 0 | 0, 0 |
+| CPU time | | 5427 s | 4426 s | 6125 s |
 
-Those runs take 82 to 122 CPU minutes a corner here, so CI runs the same bench from preset with
-the band given and the logic's outputs driven by the bench, `--band tt=0,slow=0,fast=2`: the deck
-starts from preset, the bench drives the logic's outputs in one step at 160 ns, and the steps
-come at 1.1 us. Its figures below are from `signoff sim signoff/toucan.toml loop --corner C` on
-the extracted line.
+Those runs take 74 to 102 CPU minutes a corner, so CI runs the same bench with the band given
+and the logic's outputs driven by the bench, `--band tt=0,slow=0,fast=2`, from a control preset
+near lock (`--control`): the gate opens at 80 ns, 80 cycles settle the duty loop, the 100 held
+cycles follow with the largest step held to 12.5 ps, then the 1% period step and, 60 cycles later,
+the phase step (doc/cpu/loop.rst). Figures from `signoff sim signoff/toucan.toml loop --corner C
+-j 1` on the extracted line; tt is read from the run of commit 9d0e111 by the measurement code of
+commit 2003f57, slow and fast ran at 2003f57. Before the change the tt run gave 144 held cycles,
+0.02 ps, 19.25 ps at a 20 ps step, 50.28%, 4.74 MHz, 4.58 mW, 34.5% and 22.7% in 1830 CPU seconds.
 
 | Figure | Limit | tt (band 0) | slow (band 0) | fast (band 2) |
 |---|---|---|---|---|
-| held cycles before the first step | at least 100 | 144 | 130 | 152 |
-| static phase error | at most 30 ps | 0.02 ps | 5.9 ps | 0.7 ps |
-| period alternation | at most 50 ps | 19.3 ps | 17.2 ps | 20.0 ps |
-| duty cycle on the spine | 48 to 52% | 50.28% | 50.32% | 50.28% |
-| bandwidth from the period step | 2 to 8 MHz | 4.74 MHz | 3.07 MHz | 6.07 MHz |
-| supply power | at most 7 mW (tt) | 4.58 mW | 4.28 mW | 5.57 mW |
-| model against transistors, phase and period step | at most 20% | 45.4%, 23.6% (not met) | 64.2%, 14.2% (phase not met) | 26.8%, 24.2% (not met) |
-| CPU time | | 2132 s | 2120 s | 2481 s |
+| held cycles before the first step | at least 100 | 171 | 170 | 171 |
+| static phase error | at most 30 ps | 2.99 ps | 6.78 ps | 2.66 ps |
+| period alternation, 12.5 ps step | at most 50 ps | 17.5 ps | 18.6 ps | 16.1 ps |
+| duty cycle on the spine | 48 to 52% | 50.29% | 50.33% | 50.30% |
+| bandwidth from the period step | 2 to 8 MHz | 4.23 MHz | 3.21 MHz | 7.50 MHz |
+| supply power | at most 7 mW (tt) | 4.58 mW | 4.27 mW | 5.56 mW |
+| model against transistors, phase and period step | at most 20% | 38.4%, 16.8% (phase not met) | 62.5%, 16.4% (phase not met) | 18.8%, 16.5% |
+| CPU time | | 2167 s | 2240 s | 2420 s |
 
 The model now carries the line's lag behind control through the PMOS starver bias and the pump's
 extra charge after turn-on, both measured by the fit (doc/model.rst). On the transistor runs of
@@ -171,14 +174,14 @@ the schematic line kept from the previous CI run, that brought the phase-step fi
 53.5% and 21.6% and the period-step figure to 22.0%, 17.9% and 20.1% (doc/attempts); on the
 extracted line the agreement is worse again, and the rows stay pending.
 
-Supply-induced jitter (ripple bench, `signoff sim signoff/toucan.toml ripple --corner tt`,
-extracted line, 20 mV peak to peak at 20 MHz on the supply pin behind a package and 1 nF of die
-decoupling, band 0 from preset as above): 42.6 ps peak to peak on the spine against 40 ps, not
-met, of which the line's taps already give 39.2 ps; the line alone gives -0.40 %/% against its
-0.3 %/% target, and the run took 3963 CPU seconds with its step bounded at 12.5 ps. At the 20 ps
-bound that the bench now takes, as the loop bench does, the spine gave 41.3 ps and the taps
-39.6 ps in 2624 CPU seconds (doc/ripple.rst). The ripple bench runs outside CI (`make ripple`),
-because signoff would start it too late in the run for CI's two hours.
+Supply-induced jitter (ripple bench, in CI, extracted line, 20 mV peak to peak at 20 MHz on the
+supply pin behind a package and 1 nF of die decoupling, band 0 started at the tt lock point, 40
+ripple periods from 170 ns at a 12.5 ps largest step): 43.6 ps peak to peak on the spine against
+40 ps, not met, of which taps 4 and 8 merged give 38.8 ps, in 2840 CPU seconds (`make ripple`,
+the CI bench's own loop deck). The line alone gives -0.40 %/% against its 0.25 %/% target. The
+earlier bench gave 42.6 ps at 12.5 ps and 41.3 ps at 20 ps from a replay start, in 3963 and 2624
+CPU seconds. Ten ripple periods would fit the bench's 15 CPU minutes but read 40.6 ps, 3 ps low,
+so 40 are kept (doc/ripple.rst, doc/cpu/ripple.rst).
 
 Block benches (schematic, on the line before it was drawn; CI of this tree gives them on the
 extracted line).
@@ -241,12 +244,13 @@ the spine's edge time from 10 kHz to 100 MHz, on the worse of its rising and fal
 
 | Figure (estimate) | Limit | tt (band 0) | slow (band 0) | fast (band 2) |
 |---|---|---|---|---|
-| random jitter, worse spine edge, 10 kHz to 100 MHz | at most 10 ps rms | 2.65 ps | 2.34 ps | 1.71 ps |
-| rising and falling edge | | 2.43, 2.65 ps | 2.01, 2.34 ps | 1.50, 1.71 ps |
-| loop bandwidth used, from Icp and a charge kick on control | | 3.48 MHz | 1.97 MHz | 4.10 MHz |
-| largest share of the variance | | line NMOS ramps, 33% | duty buffer ramp, 26% | line pbias, 28% |
-| worst change of a sensitivity at twice the kick charge | | 8.9% | 11.2% | 22.6% |
-| CPU time | | 627 s | 588 s | 927 s |
+| random jitter, worse spine edge, 10 kHz to 100 MHz | at most 10 ps rms | 2.62 ps | 2.37 ps | 1.63 ps |
+| the same, earlier bench (lock search, 20 ps step) | | 2.65 ps | 2.34 ps | 1.71 ps |
+| CPU time, this bench and the earlier one | | 325, 537 s | 283, 588 s | 346, 927 s |
+
+The bench now takes each corner's lock level as an argument, simulates the warm-up once and
+bounds the step in the kick runs at 12.5 ps; doc/noise.rst gives the edges, bandwidths and
+variance shares of these runs.
 
 The bandwidths used are below the loop bench's, because the pump's turn-on charge is left out,
 and a lower bandwidth passes more of the line's noise. The duty buffer's ramp noise is taken
@@ -255,15 +259,17 @@ and combiner are not counted (doc/noise.rst lists what is left out).
 
 Mode changes on the clock path (modes bench, `signoff sim signoff/toucan.toml modes --corner C`,
 extracted line and schematic blocks, the logic's outputs replayed from the RTL around the model in
-Icarus, doc/modes.rst): runt pulses 0 at tt, 1 at slow and 45 at fast against the
+Icarus, doc/modes.rst): runt pulses 0 at tt, 1 at slow and 42 at fast against the
 specification's 0, not met. Bypass never reaches the spine at any corner (stuck 1), and the
 first two pulses of the duty buffer reach the spine while run is low at re-entry and after a lost
 reference (8 edges), because the clock selector lets go of a clock only on that clock's own falling
 edges and the logic stops the duty buffer before the selector has let go. At fast the duty loop's
 swing when its sense moves to the spine also gives low phases down to 1024 ps after every rise of
-run in times two. The fast run took 1533 CPU seconds against the bench's 900.
+run in times two. The bench holds the duty integrator at each mode's settled level instead of
+simulating its settling, and took 313, 323 and 589 CPU seconds at tt, slow and fast, against 633,
+595 and 1203 before with the same counts at tt and slow and 41 at fast (doc/cpu/modes.rst).
 
-Runs outside CI, recorded: the ripple bench above (`make ripple`); the duty settling bench (`make records`, figures in
+Runs outside CI, recorded: the line-alone ripple deck (`make ripple`); the duty settling bench (`make records`, figures in
 doc/failures/dutybuffer-rail-settling.rst), which settles from either rail and from the other
 frequency's held value within 361 ns at every corner; the gate bench (doc/gate.rst); and the
 crossings (`make crossings`, doc/crossings.rst).
@@ -285,7 +291,8 @@ band 0 and low overdrive.
 plots into doc/plots. `make test` runs pytest and then `signoff run` on every configuration in
 signoff/. `make crossings` runs each block's shortest bench at the crossings of
 benches/crossings.toml and writes doc/crossings.rst. `make records` runs the duty settling and
-gate benches of benches/records.toml at every corner, and `make ripple` its ripple bench at tt.
+gate benches of benches/records.toml at every corner, and `make ripple` the ripple bench at tt with
+the line alone.
 `make dev-loop` runs the behavioural
 development deck, and `make tuning` sweeps the line for the tuning plot. `make layout` draws the
 delay line into build/layout/delayline.gds (CI builds it before signoff runs) and `make
@@ -294,14 +301,34 @@ at tt and `make phase-noise-plot` draws doc/plots/phase_noise_tt.png from its sp
 and model benches on the schematic and on the extracted line at every corner and writes
 doc/tap_spacing.rst.
 
-CI (`.ci/run`) builds a fresh environment, runs `make test` and prints signoff/pending and its own
-elapsed time. `make signoff` runs the two configurations side by side, each bench run on one core,
-and prints their logs in turn. The largest shares of CPU time are the loop bench (about 35 minutes
-a corner), the modes bench, the ten mismatch samples each of the pump, taps and duty benches, the
-line bench in both configurations, the model bench's nine runs with their block fits, and the noise
-bench at 10 to 15 minutes a corner. Every deck
-solves with KLU and 10 Gohm node shunts, which took 17 to 27% off the taps and pump benches and
-moved their figures by under 0.1 ps.
+CI (`.ci/run`) builds a fresh environment, runs `make test` and prints signoff/pending, its wall
+time and the CPU time of every process it ran (the children's user and system time), with each
+bench's share sampled from /proc by `python -m toucan.cpushare`. `make signoff` never runs more
+simulations than the machine has cores: with four or more, the analog configuration runs its line
+corners one at a time beside the models configuration on the others, and with fewer the two run
+one after the other. The line bench runs only in the analog configuration, at tt, slow, fast and
+slow and cold. Every deck solves with KLU and 10 Gohm node shunts.
+
+CI's CPU budget is 240 minutes. Measured one bench at a time with `signoff sim ... -j 1` on a
+loaded machine (doc/cpu/), a run of each bench now costs:
+
+| Bench | Runs in CI | CPU a run, before | CPU a run, now | Line of the budget |
+|---|---|---|---|---|
+| loop | 3 | 30.5 min at tt | 36 to 40 min | 22 min |
+| ripple | 1 | 44 min (20 ps), 66 min (12.5 ps) | 47 min | 15 min |
+| modes | 3 | 10.6 to 20 min | 5.2 to 9.8 min | 6 min |
+| model | 3, and 3 under the capacitor fault | 3 runs of 4 min a corner | 3.0 to 3.4 min | 6 min |
+| noise | 3 | 9 to 15 min | 4.7 to 5.8 min | 5 min |
+| pump | 13 | 4.2 to 5.6 min | 2.7 to 3.0 min | 1 min |
+| taps | 13 | 3.6 to 6.4 min | 0.8 to 2.6 min | 1.5 min |
+| duty | 19, and 10 under the OTA fault | 2.4 to 2.7 min | 0.9 to 1.0 min | 0.6 min |
+| line, analog configuration | 4 | 5.7 to 10 min, and 4 more runs in the models configuration | 1.3 to 2.2 min | 4 min |
+
+That adds up to about 310 CPU minutes against about 660 before, still over the 240, and the row
+ci_cpu_budget of signoff/pending says where. The loop's 100 held cycles at a 12.5 ps step take
+about 15 CPU minutes alone, the ripple bench keeps 40 ripple periods because 10 read 3 ps low,
+and the pump keeps 100 cycles because a mismatch sample needs 60 to settle before its 40 measured
+ones.
 
 The project needs these tools on PATH: ngspice 45 (with XSPICE d_cosim and ivlng.so for Icarus),
 Icarus Verilog 13 (iverilog, vvp), yosys with read_slang, python3 (3.11) with venv, make, the
