@@ -33,10 +33,7 @@ def transistor_run(run, vdd):
     deck = (run / "loop.sp").read_text()
     if "driven by the bench" not in deck.splitlines()[0]:
         sys.exit(f"agreement: {run / 'loop.sp'} is not a run from preset with the band given")
-    schedule = loop.Schedule(period=bench.PERIOD, release=bench.REPLAY_RELEASE,
-                             phase_step_at=bench.REPLAY_PHASE_STEP_AT,
-                             period_step_at=bench.REPLAY_PHASE_STEP_AT + 60 * bench.PERIOD)
-    stop = schedule.period_step_at + 60 * bench.PERIOD * 1.01
+    schedule, stop = bench.run_schedule(band=0)
     traces = waveform.read_raw(run / "loop.raw", ["v(tap0)", "v(tap8)", "v(control)"])
     t = traces["v(tap0)"][0]
     times, errors = edges.phase_errors(
@@ -83,7 +80,7 @@ def main():
         block, parameter = name.split(".")
         parameters.setdefault(block, {})[parameter] = float(value)
     (args.out / "parameters.json").write_text(json.dumps(parameters, indent=1))
-    steps = fit.model_steps(parameters, args.out)
+    steps = fit.model_steps(parameters, args.out, period_first=True)
     agreement = loop.model_agreement(times, errors, schedule, stop, steps)
 
     phase_edge, period_edge = loop.step_edges(schedule, stop)
