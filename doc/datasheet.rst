@@ -297,15 +297,15 @@ bias and window cells as schematic fixtures of the line bench. Rows not met are 
        60.2, 10.5, 27.7 and 27.3 ps
    * - supply-induced jitter, 20 mV at 20 MHz on the supply pin
      - at most 40 ps (stretch 25 ps)
-     - 41.3 ps, not met
+     - 43.6 ps, not met
      -
      -
-     - make ripple, outside CI, at 20 ps step (42.6 ps at 12.5 ps); extracted line, tt only
+     - make ripple, the CI bench's loop deck, 40 ripple periods at 12.5 ps; extracted line, tt only
    * - random jitter, 10 kHz to 100 MHz, estimate
      - at most 10 ps rms
-     - 2.65 ps
-     - 2.34 ps
-     - 1.71 ps
+     - 2.62 ps
+     - 2.37 ps
+     - 1.63 ps
      - sim noise; estimate from .noise and charge kicks, extracted line
    * - power, 400 MHz into 1 pF
      - at most 7 mW at tt
@@ -317,7 +317,7 @@ bias and window cells as schematic fixtures of the line bench. Rows not met are 
      - 0
      - 0
      - 1, not met
-     - 45, not met
+     - 42, not met
      - sim modes; extracted line, schematic blocks, logic outputs replayed (doc/modes.rst)
    * - lock from reset with one false-lock restart
      - at most 2 us
