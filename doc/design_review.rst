@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working concrete
 cases by hand. A second reading of the plan against the specification added cases R1 to R5. No
 circuit was simulated by either reading. After the first transistor loop, its netlists, benches
-and figures were read against the plan, and rows 16 to 23 came from that reading. Each row below gives the failing case, its severity, the
+and figures were read against the plan, and rows 16 to 23 came from that reading. Rows 24 to 34 came from a reading of the drawn line's CI run, netlists, failure notes and attempt records against the plan, with no circuit simulated for it. Each row below gives the failing case, its severity, the
 fix taken into the design and the bench, row or part that covers it. A part that is not built yet
 is named, and stays on the pending list (signoff/pending) until it exists.
 
@@ -219,3 +219,85 @@ is named, and stays on the pending list (signoff/pending) until it exists.
      - Taps 2 and 6 are decoded whenever the odd taps read 1100: 0 and 1 is lock, 1 and 0 is a
        lock at three periods, which restarts one band lower.
      - logic bench (harmonic_three_periods, closed around the model)
+   * - 24
+     - Three missed rows come from one block whose devices serve matching, speed and supply at once:
+       four attempts at tap_mismatch by device area failed, the drawn line's ten samples gave 2.1 to
+       60.0 ps, bandwidth_low needs less fixed delay and supply_jitter a smaller input-path
+       sensitivity.
+     - serious
+     - A period equalizer calibrates the doubled periods while locked, and the line is then sized
+       for speed and supply alone. Not built yet.
+     - rows tap_mismatch, alternation, bandwidth_low, supply_jitter (tap_mismatch, bandwidth_low and
+       supply_jitter pending)
+   * - 25
+     - Check left only on a tap pattern, so at fast locked rose for one logic clock while control
+       was still falling out of band 0's window (loop run with the logic, schematic line).
+     - minor
+     - Check leaves to track on a window flag seen twice, as locked does. Not built yet.
+     - logic bench case (pending with mode_changes)
+   * - 26
+     - Bypass never reached the spine, and the duty buffer's first pulses leaked to it at re-entry
+       and after a lost reference, because the logic stopped a clock that the selector still held
+       (doc/modes.rst).
+     - serious
+     - duty_enable falls two logic clocks after run falls or select_reference rises, the selector
+       gets a reset, and sense_spine rises after the spine carries the clock. Not built yet.
+     - row mode_changes (pending), logic bench
+   * - 27
+     - Only the starved share s of the delay moves with control, so the bandwidth is s·α/(2π·R·C);
+       the first line's s of 0.30 at 240 MHz predicts the 1.03 MHz measured by the model bench.
+     - serious
+     - A floor s_min set by the window's high trip, band 0's fixed delay cut so that 240 MHz locks
+       at s_min at slow and slow and cold, and R chosen with s. Not built yet.
+     - rows bandwidth_low (pending), bandwidth_high, the band rows at slow_cold in
+       signoff/delayline.toml
+   * - 28
+     - The first CPU table gave the loop 12 CPU-minutes a corner against the 23 that its measured
+       speed and 1.3 us make, and the faults alone broke the 200 total.
+     - serious
+     - The CPU table is priced from measured speeds with a 240 CPU-minute ceiling and a 200 target;
+       the loop holds lock straight from preset, then takes the period and phase steps; faults are
+       priced by the bench their row reruns; CI never runs more simulations than cores. Per-bench
+       records in doc/cpu/.
+     - CPU minutes and wall time printed by .ci/run, with each bench's share (row ci_cpu_budget of
+       signoff/pending while over 240)
+   * - 29
+     - 6 ps of residual alternation is 1.6 mV of offset at 160 MHz and 1.71 V, and an OTA matched
+       like the duty buffer's (9 mV at 3 sigma) leaves 33 ps.
+     - serious
+     - The equalizer's OTA is chopped from a bit of the logic clock. Not built yet.
+     - row tap_mismatch (pending)
+   * - 30
+     - In bypass at 160 MHz with a 60% reference, a lost reference leaves the reference grant set,
+       and a selector reset issued about 1 ns into a high phase leaves a 1 ns runt.
+     - serious
+     - The selector's reset follows the reference-loss flag while the reference is absent; on any
+       other entry into reset run falls first and the selector's reset follows two logic clocks
+       later. Not built yet.
+     - row mode_changes (pending), logic bench
+   * - 31
+     - Presetting the equalizer in times one and releasing it on entry to times two would put 80 to
+       100 ps of untrimmed alternation on a live spine.
+     - serious
+     - The trim is preset only on the chip reset, held outside locked in times two and never preset
+       while run is high. Not built yet.
+     - row mode_changes, logic bench, taps bench (pending with tap_mismatch)
+   * - 32
+     - A trim of ±75 ps covers only 2.2 sigma of a 25 ps line once the systematic alternation and
+       the tap 0 load imbalance are counted.
+     - minor
+     - Range of the systematic part plus 5 sigma of the line as built, and dummy trim and sampler
+       inputs on tap 0. Not built yet.
+     - equalizer bench, row tap_mismatch (pending)
+   * - 33
+     - Sensing tap 2 at the tap-4 trigger leaves only 0.15 of a period for the trim at its long end,
+       the detector and the combiner.
+     - minor
+     - The sense flop takes tap 3. Not built yet.
+     - equalizer bench at 240 MHz with 40% and 60% reference (pending with tap_mismatch)
+   * - 34
+     - A preset on the clock that drops run would move the last spine periods by the settled trim
+       while the selector still passes the DLL clock.
+     - minor
+     - The trim is only held on leaving locked. Not built yet.
+     - modes bench (pending with tap_mismatch)
