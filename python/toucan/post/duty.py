@@ -1,3 +1,4 @@
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -12,6 +13,11 @@ MEASURED_PERIODS = 20
 # the mean duty of the first five measured cycles against that of the last five, which a loop
 # still settling (time constant about 40 ns) moves by about half its remaining error
 SETTLED_LIMIT = 0.1
+
+# the row's limits; an unsettled duty outside them and moving away from 50% can only end further
+# out, so its measured value is a true bound and is given as the figure
+DUTY_LOW = 48
+DUTY_HIGH = 52
 
 # the line must hold one period, tap 4 then sits half way; the first edge through the line
 # differs from the settled delay by about 1%, so a line at two periods is far outside
@@ -46,10 +52,11 @@ def cycle_duties(time, spine, level, rises):
 def main(run_dir):
     waves = read_raw(Path(run_dir) / "duty.raw", ["v(spine)", "v(tap0)", "v(tap8)", "v(vdd)"])
     time, spine = waves["v(spine)"]
-    tap0 = waves["v(tap0)"][1]
-    tap8 = waves["v(tap8)"][1]
     level = float(np.median(waves["v(vdd)"][1])) / 2
+    return measure(time, spine, waves["v(tap0)"][1], waves["v(tap8)"][1], level)
 
+
+def measure(time, spine, tap0, tap8, level):
     rises = crossings(time, spine, level, "rise")
     if rises.size < MEASURED_PERIODS + 1:
         raise MeasurementError(f"{rises.size} spine edges, at least {MEASURED_PERIODS + 1} are needed")
@@ -73,14 +80,23 @@ def main(run_dir):
     if abs(first_delay - 1) > FIRST_DELAY_LIMIT:
         raise MeasurementError(f"the line delays the first edge by {first_delay:.2f} periods, not one")
 
-    # the duty loop must have settled
+    # the duty loop must have settled, unless it is outside the limits and running away
+    duty = duty_cycle(time, spine, level, start, stop)
     cycles = cycle_duties(time, spine, level, rises[-MEASURED_PERIODS - 1:])
     half = len(cycles) // 2
     shift = float(np.mean(cycles[half:]) - np.mean(cycles[:half]))
     if abs(shift) > SETTLED_LIMIT:
-        raise MeasurementError(
-            f"the duty moves by {shift:+.3f} points between the halves of the measured cycles, "
-            f"at most {SETTLED_LIMIT}: the duty loop has not settled"
+        running_away = (duty > DUTY_HIGH and shift > 0) or (duty < DUTY_LOW and shift < 0)
+        if not running_away:
+            raise MeasurementError(
+                f"the duty moves by {shift:+.3f} points between the halves of the measured cycles, "
+                f"at most {SETTLED_LIMIT}: the duty loop has not settled"
+            )
+        print(
+            f"toucan.post duty: the duty loop has not settled, it moves by {shift:+.3f} points between "
+            f"the halves of the measured cycles away from 50%, so {duty:.3f}% is given as a bound "
+            f"outside {DUTY_LOW} to {DUTY_HIGH}%",
+            file=sys.stderr,
         )
 
-    return {"duty_pct": duty_cycle(time, spine, level, start, stop)}
+    return {"duty_pct": duty}
