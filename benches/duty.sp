@@ -7,7 +7,7 @@ toucan duty bench: spine duty cycle of the doubled clock, line and duty integrat
 * settled points
 * band and control that give one period of delay, and the duty integrator's settled level, at
 * tt, slow and fast (told apart by the supply) for 160, 200 and 240 MHz; a run elsewhere, or
-* one whose line is then more than 0.3% off one period, searches as below
+* one whose line is then more than 0.6% off one period, searches as below
 .param settled_corner={vdd < 1.755 ? 1 : (vdd < 1.845 ? 0 : 2)}
 .param settled_rate={fref < 180e6 ? 0 : (fref < 220e6 ? 1 : 2)}
 .param known_supply={settled_corner == 0 ? 1.8 : (settled_corner == 1 ? 1.71 : 1.89)}
@@ -25,10 +25,14 @@ toucan duty bench: spine duty cycle of the doubled clock, line and duty integrat
 * settling from the settled levels and after a search, and the line's tolerance about one period
 .param settle=170e-9
 .param search_settle=500e-9
-.param line_tolerance=0.003
+.param line_tolerance=0.006
 .csparam settle={settle}
 .csparam search_settle={search_settle}
 .csparam line_tolerance={line_tolerance}
+
+* largest time step of the measured run
+.param max_step=20e-12
+.csparam max_step={max_step}
 
 * supply and reference
 vdd vdd 0 {vdd}
@@ -282,7 +286,7 @@ while attempt < 2
   else
     let run_stop = hold_time + search_settle + 11 * target
   end
-  tran 10p $&run_stop 0 20p
+  tran 10p $&run_stop 0 $&max_step
   write duty.raw v(spine) v(tap0) v(tap8) v(vdd) v(xdut.integrate)
 
   * line check, a tap0 edge 4.5 periods before the end to the next tap8 edge

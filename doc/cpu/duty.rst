@@ -16,7 +16,7 @@ Each run starts the line and the duty integrator at the settled point of its cor
 frequency. The deck tells tt, slow and fast apart by the supply and checks the temperature and the
 frequency as well. At a point in the table below it sets the band and the control directly and
 runs once. At any other point (the crossings), or when the line then misses one period by more
-than 0.3%, it falls back to the band choice and secant search on control of the earlier bench and
+than 0.6%, it falls back to the band choice and secant search on control of the earlier bench and
 settles for 500 ns.
 
 .. list-table:: Settled points, from the runs of the earlier bench named under Results
@@ -106,10 +106,72 @@ Time step and measured cycles
 
 A run at tt and 200 MHz with a largest step of a hundredth of the reference period (50 ps) took
 about half the steps but scattered the duty of single reference cycles by about 0.25 points, and
-its integrator was still about 3 mV below the 20 ps runs' level after 280 ns, so the step stays
-at 20 ps. With 20 ps
-the single-cycle duty has a standard deviation of 0.001 to 0.013 points at tt and slow and of
-0.06 to 0.14 points at fast, so the figure keeps its ten reference cycles.
+its integrator was still about 3 mV below the 20 ps runs' level after 280 ns. With 20 ps the
+single-cycle duty has a standard deviation of 0.001 to 0.013 points at tt and slow and of 0.06 to
+0.14 points at fast, so the figure keeps its ten reference cycles.
+
+The largest step is a parameter of the deck (max_step, 20 ps). Steps of 30 and 40 ps were tried at
+tt against the 20 ps runs. Both move the figure by more than 0.02 points at one reference, and
+both move the line's delay as well, so the step stays at 20 ps.
+
+.. list-table:: Duty cycle on the spine at tt against the largest step (%)
+   :header-rows: 1
+
+   * - Largest step
+     - 160 MHz
+     - 200 MHz
+     - 240 MHz
+     - Time points at 200 MHz
+     - Tap 8 late at 200 MHz
+   * - 20 ps
+     - 50.4690
+     - 50.5881
+     - 50.6770
+     - 13580
+     - 3.6 ps
+   * - 30 ps
+     - 50.4677
+     - 50.5547
+     - not run
+     - 9537
+     - 10.0 ps
+   * - 40 ps
+     - 50.4781
+     - 50.5941
+     - 50.6363
+     - 7890
+     - 14.3 ps
+
+At 40 ps the line of sample 1 read 19.4 ps late, outside the deck's tolerance of the time, so the
+sample went to the search. Neither step was run on the two samples, because each had already
+missed at a nominal run.
+
+Settling
+--------
+
+The settling time was checked by cutting the waveforms of the 170 ns runs at tt (the before run
+under Results) short by whole reference cycles, which is the same as a run with a shorter
+settling time, and applying the post script to each cut. The table gives the shortest settling
+time from which every longer one passes the settle check and stays within 0.02 points of the
+170 ns figure.
+
+.. list-table:: Shortest settling time at tt
+   :header-rows: 1
+
+   * - Run
+     - Settling (ns)
+   * - 160 MHz
+     - 151
+   * - 200 MHz
+     - 90
+   * - 240 MHz
+     - 95
+   * - samples 1, 2, 3, 4, 7, 9
+     - 140, 155, 90, 165, 155, 165
+
+Below 165 ns, sample 4 fails the settle check (a shift of −0.111 points at 160 ns), so the
+settling time stays at 170 ns. Samples 5, 6, 8 and 10 are left out of the table because they went
+through the search and settled for 500 ns in that run.
 
 Dependence on one period
 ------------------------
@@ -119,11 +181,17 @@ and 200 MHz the settled duty was 50.5881% with tap 8 3.6 ps late, 50.5855% with 
 low (tap 8 61.5 ps, 1.23% of a period, late) and 50.5820% with the control 6 mV high (52.1 ps,
 1.04%, early). Both offset runs were refused by the post script for the 1% limit, and their
 figures were read from the same 20 spine periods by hand. The fixed control therefore needs no
-search at the corners in the table, and the mismatch samples, whose line sits 10.4 and 10.8 ps
-from one period, run on the nominal control.
+search at the corners in the table.
 
-Results
--------
+The deck's tolerance on the line was 0.3% of a period (15 ps at 200 MHz). Four of the ten
+mismatch samples at tt have their line 17.1 to 29.1 ps from one period on the nominal control
+(samples 5, 6, 8 and 10), so each ran a discarded measured run of 255 ns, the search and a 585 ns
+measured run, about 2.3 times the time points of the other runs. The tolerance is now 0.6%
+(30 ps at 200 MHz), still inside the post script's 1%, so every sample runs once on the nominal
+control and settles for 170 ns like the others.
+
+Results of the settled-point start
+----------------------------------
 
 The figures before are from the earlier bench, with the post script measuring the same 20
 periods. At tt its post step did not run under signoff because the venv was not on PATH, and it
@@ -221,23 +289,144 @@ benches/duty.sp)::
    /usr/bin/time -f 'cpu %U user %S sys %e wall' signoff sim signoff/toucan.toml duty --corner slow,fast -j 1 --samples 0 --out build/sim/after_corners
    signoff sim signoff/toucan.toml duty --corner tt -j 1 --samples 0 --at fref=200e6 --at lock_control=1.01562,1.02762 --at line_tolerance=0.05 --out build/sim/period_sensitivity
 
-The bench takes about 0.9 CPU-minutes a run at tt and 1.0 at slow and fast, against 0.6 in the
-CPU table. The rest is set by the mismatch samples: a sample starts up to 0.9 points from its own
-settled duty, its loop rings with a period of about 250 ns, and it needs about 170 ns after the
-hold to come within 0.05 points, while the 20 ps step costs about 0.21 CPU-seconds per simulated
-nanosecond. A run at tt and 200 MHz from its own settled point came within 0.02 points about
-115 ns after the hold, but a shorter settling time for such runs alone was not adopted, so every
-run settles the same way.
+Results of the line tolerance
+-----------------------------
+
+The runs below were made at tt with ten mismatch samples, before and after the line tolerance was
+raised from 0.3% to 0.6%, with the 20 ps step and 170 ns of settling in both. The nominal runs and
+the six samples whose line was within 0.3% ran exactly as before and gave the same figures. The
+four other samples now run on the nominal control after 170 ns of settling, where they ran on the
+searched control after 500 ns. Their figures moved by 0.012 to 0.054 points, which is the
+settling error of a 170 ns run. The cut waveforms of sample 6 in the run before read 50.8509%
+at 170 ns of settling against 50.7847% at 500 ns.
+
+.. list-table:: Duty cycle on the spine at tt, 200 MHz, under mismatch (%)
+   :header-rows: 1
+
+   * - Sample
+     - Line on the nominal control
+     - Before
+     - After
+     - Change (points)
+   * - 5
+     - 29.1 ps late
+     - 50.6575
+     - 50.6758
+     - +0.018
+   * - 6
+     - 17.1 ps late
+     - 50.7847
+     - 50.8391
+     - +0.054
+   * - 8
+     - 24.0 ps early
+     - 50.5451
+     - 50.5619
+     - +0.017
+   * - 10
+     - 21.5 ps early
+     - 50.4703
+     - 50.4825
+     - +0.012
+   * - 1, 2, 3, 4, 7, 9
+     - 8.4 to 14.8 ps
+     - 50.4535 to 50.6637
+     - unchanged
+     - 0
+
+The highest figure of the row went from 50.7847% (sample 6) to 50.8391% (sample 6), against the
+limit of 52%.
+
+.. list-table:: CPU time and time points at tt, 13 runs
+   :header-rows: 1
+
+   * - Run
+     - CPU time
+     - Per run
+     - Time points of all transients
+   * - before
+     - 1388.5 s
+     - 106.8 s
+     - 336837
+   * - after
+     - 906.0 s
+     - 69.7 s
+     - 176562
+
+The CPU times were taken with the machine under different loads, so the time points are the
+better measure of the work. A searched sample took 53.5 to 53.7 thousand points against 13.5 to
+13.6 thousand for a run on the fixed control. On the same machine with less load, five runs at tt
+took 254.4 CPU-seconds, 50.9 s a run, in the fault run below.
+
+Commands, from the project's root with .venv/bin on PATH (before: at the earlier commit of
+benches/duty.sp, after: at this one)::
+
+   /usr/bin/time -f 'cpu %U user %S sys %e wall' signoff sim signoff/toucan.toml duty --corner tt --samples 10 -j 1 --out build/sim/duty_before
+   /usr/bin/time -f 'cpu %U user %S sys %e wall' signoff sim signoff/toucan.toml duty --corner tt --samples 2 -j 1 --at max_step=40e-12 --out build/sim/duty_step40
+   /usr/bin/time -f 'cpu %U user %S sys %e wall' signoff sim signoff/toucan.toml duty --corner tt --samples 2 -j 1 --at max_step=30e-12 --out build/sim/duty_step30
+   /usr/bin/time -f 'cpu %U user %S sys %e wall' signoff sim signoff/toucan.toml duty --corner tt --samples 10 -j 1 --out build/sim/duty_after
+
+The runs with 30 and 40 ps steps were stopped once a nominal run had missed, the 40 ps run during
+sample 1 and the 30 ps run during 240 MHz.
+
+CPU budget
+----------
+
+In CI the bench runs 19 times and took 24.9 CPU-minutes, and the fault's ten samples took 17.5.
+Four of the ten samples searched in both, and the fault leaves the line unchanged. Counted in
+time points, the bench's 19 runs fall from the work of 31 fixed-control runs to 19, and the
+fault's ten from 22 to 10, which at CI's speed would be about 15 and 8 CPU-minutes. That is about
+0.8 CPU-minutes a run, against 0.6 in the CPU table. These are estimates, not CI runs.
+
+The bench does not fit 0.6 CPU-minutes a run without weakening its figure. A run is 255 ns of
+simulation (30 ns hold, 170 ns settling, 11 reference cycles), and its cost is set by the 20 ps
+step, which gives 13.2 to 14.1 thousand time points. Steps of 30 and 40 ps moved the figure by
+0.033 and 0.041 points, and shorter settling moves it by more than 0.02 points or fails the
+settle check for a sample (see Settling). A run of 0.6 CPU-minutes at the unloaded 50.9 s for
+255 ns would allow about 180 ns in all, or 95 ns of settling, which only the nominal runs at 200
+and 240 MHz and sample 3 would meet.
 
 Fault
 -----
 
-tests/faults/duty_ota_inputs_swapped.patch applies to this tree (git apply --check). On a copy of
-the tree with it applied, one run at tt and 200 MHz (signoff sim signoff/toucan.toml duty --corner
-tt -j 1 --samples 0 --at fref=200e6, 53 CPU-seconds) gave no figure: the duty ran away from 50.6%
-after the hold, was 56.86% over the ten measured cycles and still rising, and the post script
-refused it as not settled, so the row fails. signoff sim takes no single sample, so the run was
-the nominal one.
+tests/faults/duty_ota_inputs_swapped.patch swaps the duty OTA's inputs, so the duty loop feeds
+back with the wrong sign and the duty runs away from 50% after the hold. The duty is then still
+moving by far more than 0.1 points between the halves of the measured cycles, and the post script
+used to refuse every such run as not settled, so the fault ended in an error, not in a failed row.
+A duty outside 48 to 52% and moving away from 50% can only end further out, so the post script
+now gives the duty of the measured cycles as the figure in that case and says so on stderr. An
+unsettled duty inside the limits, or outside them but moving toward 50%, is still refused.
+
+The patch was applied to a copy of the tree and the bench run there as signoff's fault check
+runs it, with the post script of this tree::
+
+   signoff sim signoff/toucan.toml duty --corner tt --samples 2 -j 1
+
+.. list-table:: Duty cycle on the spine with the OTA's inputs swapped, tt
+   :header-rows: 1
+
+   * - Run
+     - Shift between halves (points)
+     - Figure (%)
+   * - 160 MHz
+     - +10.638
+     - 70.474
+   * - 200 MHz
+     - +2.732
+     - 56.858
+   * - 240 MHz
+     - +1.575
+     - 55.536
+   * - sample 1
+     - +10.149
+     - 82.279
+   * - sample 2
+     - −1.884
+     - 43.907
+
+Every figure is outside 48 to 52%, so both rows fail (254.4 CPU-seconds for the five runs). That
+run used the deck before the tolerance change, which does not touch these five runs, since their
+lines were within 0.3%.
 
 Not run
 -------
@@ -245,5 +434,4 @@ Not run
 The search path was run once at tt and 200 MHz by forcing it (--at line_tolerance=0.0001, out
 folder build/sim/fallback, 198 CPU-seconds). It chose band 1 and 1.02164 V after two secant runs
 and gave 50.5728% after 500 ns of settling, 0.0011 points from the earlier bench and 0.015 below
-the 170 ns run. The crossings (benches/crossings.toml) were not run. Eight of the ten mismatch samples, the
-fault's full row and the full CI run were not run.
+the 170 ns run. The crossings (benches/crossings.toml) were not run. The full CI run was not run.
