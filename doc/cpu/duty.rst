@@ -142,18 +142,18 @@ both move the line's delay as well, so the step stays at 20 ps.
      - 7890
      - 14.3 ps
 
-At 40 ps the line of sample 1 read 19.4 ps late, outside the deck's tolerance of the time, so the
-sample went to the search. Neither step was run on the two samples, because each had already
-missed at a nominal run.
+At 40 ps the line of sample 1 read 19.4 ps late, outside the deck's tolerance of 0.3% at the
+time, so the sample went to the search. Neither step was run to the end on the two samples,
+because each had already missed at a nominal run.
 
 Settling
 --------
 
-The settling time was checked by cutting the waveforms of the 170 ns runs at tt (the before run
-under Results) short by whole reference cycles, which is the same as a run with a shorter
-settling time, and applying the post script to each cut. The table gives the shortest settling
-time from which every longer one passes the settle check and stays within 0.02 points of the
-170 ns figure.
+The settling time was checked by cutting the waveforms of the 170 ns runs at tt (the run before
+in Results of the line tolerance) short by whole reference cycles, which is the same as a run
+with a shorter settling time, and applying the post script to each cut. The table gives the
+shortest settling time from which every longer one passes the settle check and stays within
+0.02 points of the 170 ns figure.
 
 .. list-table:: Shortest settling time at tt
    :header-rows: 1
@@ -186,7 +186,7 @@ search at the corners in the table.
 The deck's tolerance on the line was 0.3% of a period (15 ps at 200 MHz). Four of the ten
 mismatch samples at tt have their line 17.1 to 29.1 ps from one period on the nominal control
 (samples 5, 6, 8 and 10), so each ran a discarded measured run of 255 ns, the search and a 585 ns
-measured run, about 2.3 times the time points of the other runs. The tolerance is now 0.6%
+measured run, about four times the time points of the other runs. The tolerance is now 0.6%
 (30 ps at 200 MHz), still inside the post script's 1%, so every sample runs once on the nominal
 control and settles for 170 ns like the others.
 
@@ -356,7 +356,7 @@ limit of 52%.
 The CPU times were taken with the machine under different loads, so the time points are the
 better measure of the work. A searched sample took 53.5 to 53.7 thousand points against 13.5 to
 13.6 thousand for a run on the fixed control. On the same machine with less load, five runs at tt
-took 254.4 CPU-seconds, 50.9 s a run, in the fault run below.
+took 254.4 CPU-seconds, 50.9 s a run, in the fault run with --samples 2 under Fault.
 
 Commands, from the project's root with .venv/bin on PATH (before: at the earlier commit of
 benches/duty.sp, after: at this one)::
@@ -397,10 +397,10 @@ A duty outside 48 to 52% and moving away from 50% can only end further out, so t
 now gives the duty of the measured cycles as the figure in that case and says so on stderr. An
 unsettled duty inside the limits, or outside them but moving toward 50%, is still refused.
 
-The patch was applied to a copy of the tree and the bench run there as signoff's fault check
-runs it, with the post script of this tree::
+The patch was applied to a copy of the tree and the bench run there by hand, with the deck and
+post script of this tree::
 
-   signoff sim signoff/toucan.toml duty --corner tt --samples 2 -j 1
+   /usr/bin/time -f 'cpu %U user %S sys %e wall' signoff sim signoff/toucan.toml duty --corner tt --samples 10 -j 1 --out build/sim/fault10
 
 .. list-table:: Duty cycle on the spine with the OTA's inputs swapped, tt
    :header-rows: 1
@@ -423,10 +423,38 @@ runs it, with the post script of this tree::
    * - sample 2
      - −1.884
      - 43.907
+   * - sample 3
+     - +2.411
+     - 56.057
+   * - sample 4
+     - −1.764
+     - 36.282
+   * - sample 5
+     - +0.120
+     - none, refused as not settled
+   * - sample 6
+     - +10.552
+     - 83.959
+   * - sample 7
+     - −0.890
+     - 47.499
+   * - sample 8
+     - +2.683
+     - 56.856
+   * - sample 9
+     - −2.038
+     - 38.857
+   * - sample 10
+     - +8.330
+     - 74.466
 
-Every figure is outside 48 to 52%, so both rows fail (254.4 CPU-seconds for the five runs). That
-run used the deck before the tolerance change, which does not touch these five runs, since their
-lines were within 0.3%.
+Nine of the ten samples and every nominal run fail 48 to 52%. Sample 5 starts close to the point
+where the faulty loop balances, so its duty was still 50.59% over the measured cycles, rising by
+about 0.03 points a reference cycle at the end, and the post script refused it as inside the
+limits and not settled. The run took 1033.7 CPU-seconds for 13 runs. An earlier run of the same
+copy with --samples 2, before the line tolerance was raised, gave the same five figures as the
+first five rows (254.4 CPU-seconds), since the lines of those runs are within 0.3%. signoff's
+own fault check (signoff run with the faults check) was not run.
 
 Not run
 -------
