@@ -358,16 +358,17 @@ better measure of the work. A searched sample took 53.5 to 53.7 thousand points 
 13.6 thousand for a run on the fixed control. On the same machine with less load, five runs at tt
 took 254.4 CPU-seconds, 50.9 s a run, in the fault run with --samples 2 under Fault.
 
-Commands, from the project's root with .venv/bin on PATH (before: at the earlier commit of
-benches/duty.sp, after: at this one)::
+Commands, from the project's root with .venv/bin on PATH (before: with the deck's tolerance at
+0.3% and no max_step parameter, after: as committed)::
 
    /usr/bin/time -f 'cpu %U user %S sys %e wall' signoff sim signoff/toucan.toml duty --corner tt --samples 10 -j 1 --out build/sim/duty_before
    /usr/bin/time -f 'cpu %U user %S sys %e wall' signoff sim signoff/toucan.toml duty --corner tt --samples 2 -j 1 --at max_step=40e-12 --out build/sim/duty_step40
    /usr/bin/time -f 'cpu %U user %S sys %e wall' signoff sim signoff/toucan.toml duty --corner tt --samples 2 -j 1 --at max_step=30e-12 --out build/sim/duty_step30
    /usr/bin/time -f 'cpu %U user %S sys %e wall' signoff sim signoff/toucan.toml duty --corner tt --samples 10 -j 1 --out build/sim/duty_after
 
-The runs with 30 and 40 ps steps were stopped once a nominal run had missed, the 40 ps run during
-sample 1 and the 30 ps run during 240 MHz.
+The runs with 30 and 40 ps steps used the deck with the max_step parameter and the tolerance still
+at 0.3%. They were stopped once a nominal run had missed, the 40 ps run during sample 1 and the
+30 ps run during 240 MHz.
 
 CPU budget
 ----------
