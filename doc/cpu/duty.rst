@@ -337,6 +337,10 @@ at 170 ns of settling against 50.7847% at 500 ns.
 The highest figure of the row went from 50.7847% (sample 6) to 50.8391% (sample 6), against the
 limit of 52%.
 
+At slow and fast (--samples 0, out folder build/sim/duty_after_corners, 410.8 CPU-seconds for six
+runs) no run searched, and the six figures equal those in the After column of the settled-point
+table above to the fourth decimal.
+
 .. list-table:: CPU time and time points at tt, 13 runs
    :header-rows: 1
 
@@ -365,6 +369,7 @@ Commands, from the project's root with .venv/bin on PATH (before: with the deck'
    /usr/bin/time -f 'cpu %U user %S sys %e wall' signoff sim signoff/toucan.toml duty --corner tt --samples 2 -j 1 --at max_step=40e-12 --out build/sim/duty_step40
    /usr/bin/time -f 'cpu %U user %S sys %e wall' signoff sim signoff/toucan.toml duty --corner tt --samples 2 -j 1 --at max_step=30e-12 --out build/sim/duty_step30
    /usr/bin/time -f 'cpu %U user %S sys %e wall' signoff sim signoff/toucan.toml duty --corner tt --samples 10 -j 1 --out build/sim/duty_after
+   /usr/bin/time -f 'cpu %U user %S sys %e wall' signoff sim signoff/toucan.toml duty --corner slow,fast --samples 0 -j 1 --out build/sim/duty_after_corners
 
 The runs with 30 and 40 ps steps used the deck with the max_step parameter and the tolerance still
 at 0.3%. They were stopped once a nominal run had missed, the 40 ps run during sample 1 and the
@@ -463,4 +468,5 @@ Not run
 The search path was run once at tt and 200 MHz by forcing it (--at line_tolerance=0.0001, out
 folder build/sim/fallback, 198 CPU-seconds). It chose band 1 and 1.02164 V after two secant runs
 and gave 50.5728% after 500 ns of settling, 0.0011 points from the earlier bench and 0.015 below
-the 170 ns run. The crossings (benches/crossings.toml) were not run. The full CI run was not run.
+the 170 ns run. The crossings (benches/crossings.toml), signoff's fault check and the full CI run
+were not run, and the 30 and 40 ps steps were not run on mismatch samples to the end.
