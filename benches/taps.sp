@@ -56,41 +56,45 @@ let control_low = 0
 let delay_low = 0
 let control_high = 0
 let delay_high = 0
+let kind_high = 0
 
-* band 1 lock at 200 MHz on the extracted line, from signoff sim runs at tt (mismatch samples)
-* and fast, and the slope of 1/delay against control at tt. mismatch moves the lock by about a
-* millivolt, so one or two runs usually close the search. elsewhere the search starts at 1.0 V.
-* band 1 holds no lock at slow: at 1.45 V tap 8 still trails one period by 184 ps.
+* band 1 lock at 200 MHz on the extracted line at the 7.5 ps step, from signoff sim runs at tt and
+* fast without mismatch, and the slope of 1/delay against control at tt. mismatch moves the lock
+* by up to about 3 mV at tt. elsewhere the search starts at 1.0 V.
+* band 1 holds no lock at slow: at 1.45 V tap 8 still trails one period by about 200 ps.
 let control_next = 1.0
 let speed_slope = 3.8e8
 let coarse = 1
 if abs(supply - 1.8) < 1m and abs(temperature - 27) < 0.5
-  let control_next = 1.02225
+  let control_next = 1.02156
   let coarse = 0
 end
 if abs(supply - 1.89) < 1m and abs(temperature + 40) < 0.5
-  let control_next = 0.93962
+  let control_next = 0.93963
   let coarse = 0
 end
 
 * secant search on control for tap0 to tap8 = one reference period, on the inverse of the
 * delay, which is nearly linear in control, with steps held to 50 mV, because the line swallows
-* pulses when starved too far. the line settles for about 13 cycles after start, so the 18th
+* pulses when starved too far. the line settles for about 13 cycles after start, so the 17th
 * reference edge is timed to the next tap8 edge; counting tap8 edges fails when the line
 * swallows the first pulse. such a run is long and fine enough for the post script, which
-* measures cycles 14 to 17 of the run that closes the search. while the line is more than 20 ps
-* from one period a shorter, coarser run times the tenth edge instead, within about 2 ps of the
-* settled delay.
+* measures cycles 14 to 17 of the run that closes the search. until the first fine run, and while
+* the line is more than 20 ps from one period, a shorter, coarser run times the tenth edge
+* instead. its delay can differ from a fine run's by about 20 ps, so the secant never pairs the
+* two kinds and takes the slope at tt instead.
+* a 12.5 ps step moved the alternation of mismatch samples by up to 0.9 ps against 5 ps, through
+* the trigger edges' integration error, so the measured run takes 7.5 ps.
 while step < 10
   alter vcontrol dc = $&control_next
   let half = supply / 2
   set level = $&half
   if coarse
-    tran 10p 57n 0 10p
+    tran 50p 57n 0 50p
     meas tran edge0 when v(tap0)=$level rise=10
   else
-    tran 5p 96n 0 5p
-    meas tran edge0 when v(tap0)=$level rise=18
+    tran 7.5p 92n 0 7.5p
+    meas tran edge0 when v(tap0)=$level rise=17
   end
   let window = edge0 + target / 2
   set window = $&window
@@ -110,11 +114,16 @@ while step < 10
   let delay_high = $delay
   let error = delay_high - target
   let step = step + 1
+  let kind_low = kind_high
+  let kind_high = coarse
   if $closed = 1
     break
   end
-  let coarse = abs(error) gt 20p
-  if step = 1
+  if coarse
+    let coarse = abs(error) gt 20p
+  end
+  let newton = (step eq 1) + (kind_low ne kind_high)
+  if newton
     let control_next = control_high + (1 / target - 1 / delay_high) / speed_slope
   else
     let speed_low = 1 / delay_low

@@ -107,37 +107,198 @@ Taps bench
 
 The deck holds control from an ideal source with the line in band 1 at 200 MHz, searches control
 until tap 0 to tap 8 is one period within 0.1 ps, and the post script takes the largest difference
-of adjacent periods of the doubled trigger over the settled cycles. The band, the tolerance, the
-5 ps largest step of the measured run and the post script's checks are unchanged.
+of adjacent periods of the doubled trigger over the settled cycles. The band, the tolerance and the
+post script are the same as in the deck of commit bf3ef47, which the tables of this section call
+"before".
 
-The earlier deck searched in up to ten 100 ns transients at a 10 ps step, starting at 1.0 V with a
-fixed 50 mV first step, then ran the found control again for 131 ns at 5 ps and measured cycles 14
-to 25. Because the search and the measured run used different steps, the measured line sat 0.64 to
-0.94 ps short of one period in every run below, and the alternation moves with that offset almost
-one for one, which accounts for the difference between the old and new figures. The line settles
-within 13 cycles of its start and the alternation is then constant to 0.01 ps, so the measured run
-needs no more than a few cycles after them.
+Every fine run of the search is a measured run of 92 ns at a 7.5 ps largest step. It times the 17th
+tap 0 edge to the next tap 8 edge, and the run that closes the search writes the waveform. At tt
+that waveform holds 18 tap 0 edges, and the post script measures cycles 14 to 17, the four cycles
+it requires after the 13 it skips. The deck before ran 96 ns at 5 ps, timed the 18th edge and
+measured cycles 14 to 18. A search that does not close in ten runs writes no waveform, so the run
+gives no figure.
 
-Every search run is now a measured run: 96 ns at 5 ps, timing the 18th tap 0 edge as before, and
-the run that closes the search writes the waveform, of which the post script measures cycles 14 to
-17 (at least four cycles are required). A search that does not close in ten runs writes no
-waveform, so the run gives no figure. The search starts at the lock found for the corner, 1.02225 V
-at tt (where both mismatch samples locked, 0.73 mV above the nominal line's lock) and 0.93962 V at
-fast, and its first step uses the slope of 1/delay against control found at tt (3.8e8 per second
-per volt). A tt sample then closes in one run, and the nominal line at tt in two. Elsewhere the
-search starts at 1.0 V, and while the line is more than 20 ps from one period it uses 57 ns runs
-at a 10 ps step that time the tenth edge, each costing about a third of a measured run.
+The line settles from a kick at start-up. In the nominal tt run before, tap 8 came 59 ps early at
+the first edge, and after the second edge the error halved every cycle, to 0.22 ps at edge 10 and
+within 0.02 ps of its final value from edge 14 on. In a 12.5 ps run of this deck at tt, the bias of
+the pmos starvers (xline.pbias) started at its settled mean (0.31476 V at the operating point
+against 0.31482 V over cycle 14), the first edges pulled its mean down to 0.3039 V, and it
+recovered over the same cycles, so an initial condition cannot remove the settling.
 
-Band 1 holds no lock at slow. The search, starting at 1.0 V, raised control by its 50 mV limit in
-every run, and at 1.45 V tap 8 still trailed one period by 184 ps (6.53, 6.15, 5.88, 5.70, 5.55,
-5.45, 5.36, 5.29, 5.23 and 5.18 ns from 1.0 to 1.45 V), so the slow run gives no figure. The earlier
-deck gave none there either on the extracted line (doc/tap_spacing.rst).
+The search starts at the nominal line's lock at the 7.5 ps step, 1.02156 V at tt and 0.93963 V at
+fast. Mismatch moves the lock of a tt sample by up to about 3 mV (1.01873 to 1.02427 V over samples
+1 to 10), which is about 30 ps of delay. The first step uses the slope of 1/delay against control
+found at tt (3.8e8 per second per volt). In the tt samples that step left 0.2 to 1.6% of the first
+error, so a sample that starts within about 6 ps of one period closes in two runs, and most further
+out in three. Elsewhere the search starts at 1.0 V, and until its first fine run, while the line is
+more than 20 ps from one period, it uses 57 ns runs at a 50 ps step (100 steps a reference cycle)
+that time the tenth edge. At slow these runs timed the line 9 to 24 ps longer than the 10 ps runs
+of the deck before, so the secant is drawn only through two runs of one kind, and the slope found
+at tt is used otherwise. The deck before started every tt run at 1.02225 V, the lock of samples 1
+and 2, and its secant could join a coarse run to a fine one, so sample 7, which started 20.25 ps
+early, took a coarse run and five fine runs.
+
+The alternation is read from the trigger's edges, and the step moves them. A 12.5 ps step, 200
+steps a doubled-clock cycle, moved the alternation of the ten tt samples by -0.93 to +0.36 ps
+against the deck before (tt nominal +0.04 ps). With the crossings refined by a cubic through four
+points, sample 9 still came 0.92 ps below the deck before, so the error lies in the integration and
+not in the linear interpolation of the crossings. The line's delay at tt changed by 1.6 ps between
+5 and 12.5 ps, and by 0.64 to 0.94 ps between 5 and 10 ps, close to the square of the step, so at
+7.5 ps the error was expected near a quarter of that at 12.5 ps. The 7.5 ps runs below came within
+0.25 ps of the deck before in every figure. The 12.5 ps runs were made with this deck at that step
+and a tt preset of 1.02169 V.
+
+Band 1 holds no lock at slow. The search raised control by its 50 mV limit in every run, and at
+1.45 V tap 8 still trailed one period by 201 ps (6.55, 6.16, 5.90, 5.72, 5.57, 5.46, 5.38, 5.31,
+5.25 and 5.20 ns from 1.0 to 1.45 V, at the 50 ps step), so the slow run gives no figure, as it
+gave none before. The coarse runs were made only at slow. The schematic line and the crossings of
+benches/crossings.toml were not run with this deck.
+
+Commands, each from the worktree root, with the deck of commit bf3ef47 for "before" and the deck
+of this tree for "after"::
+
+   signoff sim signoff/toucan.toml taps --corner tt --samples 0 -j 1 --out build/sim/NAME
+   signoff sim signoff/toucan.toml taps --corner tt --samples 10 -j 1 --out build/sim/NAME
+   signoff sim signoff/toucan.toml taps --corner fast --samples 0 -j 1 --out build/sim/NAME
+   signoff sim signoff/toucan.toml taps --corner slow --samples 0 -j 1 --out build/sim/NAME
+
+.. list-table:: Taps alternation_ps before and after, extracted line
+   :header-rows: 1
+
+   * - Run
+     - Before
+     - After
+     - Difference
+     - Largest change of a tap offset (ps)
+     - Runs before
+     - Runs after
+   * - tt nominal
+     - 1.250
+     - 1.272
+     - +0.022
+     - -0.048 (tap3)
+     - 2
+     - 1
+   * - tt sample 1
+     - 59.068
+     - 59.132
+     - +0.064
+     - -0.073 (tap7)
+     - 1
+     - 2
+   * - tt sample 2
+     - 9.373
+     - 9.435
+     - +0.061
+     - -0.093 (tap6)
+     - 1
+     - 2
+   * - tt sample 3
+     - 26.802
+     - 26.783
+     - -0.019
+     - +0.162 (tap8)
+     - 2
+     - 2
+   * - tt sample 4
+     - 28.243
+     - 28.301
+     - +0.058
+     - +0.066 (tap1)
+     - 2
+     - 2
+   * - tt sample 5
+     - 6.727
+     - 6.697
+     - -0.030
+     - +0.122 (tap7)
+     - 3
+     - 3
+   * - tt sample 6
+     - 1.217
+     - 1.460
+     - +0.242
+     - -0.140 (tap7)
+     - 2
+     - 3
+   * - tt sample 7
+     - 15.654
+     - 15.565
+     - -0.088
+     - +0.059 (tap1)
+     - 6
+     - 2
+   * - tt sample 8
+     - 5.026
+     - 5.088
+     - +0.062
+     - -0.104 (tap7)
+     - 5
+     - 3
+   * - tt sample 9
+     - 33.405
+     - 33.248
+     - -0.157
+     - -0.040 (tap8)
+     - 5
+     - 2
+   * - tt sample 10
+     - 15.183
+     - 15.185
+     - +0.002
+     - -0.053 (tap6)
+     - 5
+     - 3
+   * - fast
+     - 1.452
+     - 1.571
+     - +0.119
+     - +0.076 (tap1)
+     - 1
+     - 1
+   * - slow
+     - no figure: tap 8 184 ps late at 1.45 V
+     - no figure: tap 8 201 ps late at 1.45 V
+     - 
+     - 
+     - 10
+     - 10
+
+.. list-table:: Taps CPU seconds, before and after
+   :header-rows: 1
+
+   * - Run
+     - Before
+     - After
+   * - tt nominal
+     - 91.7 (2 runs)
+     - 49.0 (1 run)
+   * - tt samples 1 to 10
+     - 1520.3 (32 runs)
+     - 1077.5 (23 runs)
+   * - fast
+     - 49.6 (1 run)
+     - 35.5 (1 run)
+   * - slow
+     - 183.5 (10 coarse runs)
+     - 45.9 (10 coarse runs)
+   * - the 13 runs of CI
+     - 1845.1
+     - 1207.9
+
+The slow run makes coarse runs only, so it is the same at 12.5 and 7.5 ps, and it took 71.2 and
+45.9 CPU seconds at two times of the session, so a single time carries about ±25% from the load
+of the machine. At 12.5 ps a fine run took about
+27 CPU seconds (ten tt samples in 762.8 s and 28 runs), against about 47 at 5 ps and at 7.5 ps
+(1520.3 s in 32 runs and 1077.5 s in 23 runs), so the smaller step costs nearly all of the time a
+12.5 ps step would save.
 
 Figures before and after
 ------------------------
 
 Commands, each from the worktree root, with the earlier decks for "before" and the decks of
-this tree for "after"::
+commit bf3ef47 for "after". The pump deck of this tree is that of bf3ef47. The taps deck has been
+cut further since, and the taps bench section above compares it with that of bf3ef47::
 
    signoff sim signoff/toucan.toml BENCH --corner tt --samples 0 -j 1 --out build/sim/NAME
    signoff sim signoff/toucan.toml BENCH --corner tt --samples 2 -j 1 --out build/sim/NAME
@@ -171,6 +332,12 @@ this tree for "after"::
      - 4.35 (+4.35)
      - 4.61 (+4.61)
      - +0.26
+
+The earliest taps deck searched in up to ten 100 ns transients at a 10 ps step and then ran the
+found control again for 131 ns at 5 ps, measuring cycles 14 to 25. Because the search and the
+measured run used different steps, its line sat 0.64 to 0.94 ps short of one period in every run
+below, and the alternation moves with that offset almost one for one, which accounts for the
+differences in the taps table.
 
 .. list-table:: Taps alternation_ps, with tap8_offset_ps in brackets
    :header-rows: 1
@@ -239,6 +406,16 @@ taps bench from about 3040 to 885 CPU seconds (71% less). The taps bench's time 
 1.7, near the bench's line of 1.5 minutes a run. The slow run finds no lock and still costs 157 s.
 The pump bench's time a sample falls by 37%, from 260.4 to 164.9 s, which by the same ratio would
 take CI's 12.6 CPU-minutes a sample to about 8.
+
+The taps deck of this tree takes the 13 runs from 1845.1 to 1207.9 CPU seconds (35%
+less) against that of commit bf3ef47, measured at one session with the times of the taps bench
+section. Most of the saving comes from fewer runs (24 fine runs at tt against 34) and from the
+coarse slow runs. At that ratio CI's 23.6 CPU-minutes for the bench would become about 15.5,
+or 1.2 a run, inside the bench's line of 1.5 but above the 1.0 that leaves room for the
+equalizer. A 12.5 ps step would bring the fine runs to about 27 CPU seconds and the bench near
+0.9 CPU-minutes a run in CI, but it moves the alternation of mismatch samples by up to 0.93 ps,
+so the bench cannot reach 1.0 a run with a search that closes each sample in two or three runs of
+92 ns without a larger error in the figure.
 
 The pump bench does not reach its line of 1 CPU-minute a run, which would need its time a sample
 cut by 92% from CI's 12.6 minutes. The closed run takes 100 cycles after the release, and at the
