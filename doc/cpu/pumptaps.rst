@@ -413,9 +413,10 @@ section. Most of the saving comes from fewer runs (24 fine runs at tt against 34
 coarse slow runs. At that ratio CI's 23.6 CPU-minutes for the bench would become about 15.5,
 or 1.2 a run, inside the bench's line of 1.5 but above the 1.0 that leaves room for the
 equalizer. A 12.5 ps step would bring the fine runs to about 27 CPU seconds and the bench near
-0.9 CPU-minutes a run in CI, but it moves the alternation of mismatch samples by up to 0.93 ps,
-so the bench cannot reach 1.0 a run with a search that closes each sample in two or three runs of
-92 ns without a larger error in the figure.
+0.9 CPU-minutes a run in CI, but it moves the alternation of mismatch samples by up to 0.93 ps.
+A 10 ps step was not tried. By the square of the step it would be expected to move sample 9 by
+about 0.6 ps, and a run at 7.5 ps cost no less than one at 5 ps here, so the time a fine run takes
+between those steps is not known well enough to price it.
 
 The pump bench does not reach its line of 1 CPU-minute a run, which would need its time a sample
 cut by 92% from CI's 12.6 minutes. The closed run takes 100 cycles after the release, and at the
