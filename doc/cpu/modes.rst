@@ -49,3 +49,91 @@ with every core busy that is about 25 minutes of wall time, so ``minutes`` is 75
 that. At tt and slow a run takes about 5.3 CPU minutes, inside the 6 of the table, and at fast
 about 9.8, over it. The fast deck is as long as the others and costs about twice as much, as it
 did before the change (1199 against 630 CPU seconds at tt).
+
+Cost at fast
+------------
+
+The fast run costs more than tt because of Newton iterations, not time points. The fast
+sequence deck has 59271 accepted time points against 53739 at tt over the same 2255.7 ns, but
+while the line runs, each point at fast takes 7.4 to 9.6 iterations, against 3.56 with the gate
+closed. These counts come from ``ngspice -b`` on copies of the bench's own decks with ``rusage``
+added, the fast sequence stopped every 25 ns. That deck took
+432565 iterations in all, with 6232 time points rejected. The line runs for about 1575 ns of its
+2255.7 ns.
+
+The 80 ns search deck places the cost in the line at the fast corner. The band, the duty loop and
+the settling stretches do not cause it.
+
+=======================================  ==========  ========  ========  =============
+80 ns deck, largest step 50 ps           iterations  accepted  rejected  per accepted
+=======================================  ==========  ========  ========  =============
+tt, clock path, band 0                   9144        1838      91        5.0
+fast, clock path, band 2                 18584       2089      259       8.9
+fast, clock path, band 0                 23043       2191      336       10.5
+tt, clockin and line only                8107        1816      39        4.5
+fast, clockin and line only              18272       2047      169       8.9
+=======================================  ==========  ========  ========  =============
+
+On the fast line alone, abstol 1e-10, vntol 1e-4, chgtol 1e-12, itl4 30 or rshunt 1e9 left the
+count between 17595 and 18299. The iterations are therefore spent converging every point across
+the line's fast edges, and not in retries after a failed point. None of these options was kept.
+
+A smaller largest step lowers the count on short decks at fast.
+
+==============================  ================  ================  ================
+Fast deck                       largest step      iterations        accepted, rejected
+==============================  ================  ================  ================
+search, 80 ns                   50 ps             18584             2089, 259
+search, 80 ns                   45 ps             18414             2237, 257
+search, 80 ns                   40 ps             12149             2252, 85
+search, 80 ns                   36 ps             12303             2469, 86
+search, 80 ns                   33 ps             12661             2646, 44
+search, 80 ns                   25 ps             14773             3401, 5
+search, 80 ns                   20 ps             17029             4199, 4
+sequence, first 300 ns          50 ps             59737             7959, 912
+sequence, first 300 ns          40 ps             48892             8817, 571
+sequence, first 300 ns          33 ps             51032             10197, 444
+==============================  ================  ================  ================
+
+At tt the 80 ns search deck took 10064 iterations at 40 ps against 9144 at 50 ps. The whole
+bench at fast with a 40 ps largest step, run with ``signoff sim`` under the same load as a run at
+50 ps (about seven simulations on the machine), cost more. It also moved the figures, so the step
+stays at 50 ps at every corner. The run at lighter load started on an idle machine, and about
+five other simulations were running by its end.
+
+======================  ====================  ====================  ====================
+Figure at fast          50 ps, lighter load   50 ps, loaded         40 ps, loaded
+======================  ====================  ====================  ====================
+runt_pulses             42                    42                    49
+shortest_phase_ps       875.1                 875.1                 860.7
+held_edges              14                    14                    14
+stuck                   1                     1                     1
+spine_edges             256                   256                   256
+control_v               0.9818                0.9818                0.9818
+line_delay_ns           4.9995                4.9995                5.0065
+integrator_drift_mv     1.07                  1.07                  -2.76
+CPU s                   544.4                 600.9                 661.2
+======================  ====================  ====================  ====================
+
+The 40 ps run finds its runts in the same seven 100 ns stretches of the deck as the 50 ps run.
+More low phases after the rises of run in times two fall below 1125 ps (14, 8 and 14 against 11,
+5 and 13), and the shortest phases move by 10 to 30 ps. The line delay at the same control level
+moves by 7 ps. The fast figures therefore depend on the step at that level, which matters once the
+handover is mended and the fast count comes near 0.
+
+At tt the deck is the same as before, and a run on this tree gave the figures of doc/modes.rst
+(runt_pulses 0, shortest_phase_ps 1126.6, held_edges 8, stuck 1, integrator_drift_mv 0.55,
+line_delay_ns 4.9993) in 361.9 CPU seconds under load.
+
+The fast run cannot fit 6 CPU minutes without weakening the figure. It would need about a third
+less time with the line running, and those stretches are the windows of the mode changes, the
+60 ns that the line gets after each opening of the gate, and the 60 ns before each rise of run,
+in which the drift is read. The stretches with the gate closed (standby and the 150 ns after
+each change of enable) cost 3.56 iterations a point. Both 150 ns waits together come to about
+24000 of the 432565 iterations, and shortening them changes the state in which re-entry starts,
+so they were kept.
+
+The full runs above are ``/usr/bin/time -f 'cpu %U user %S sys %e wall' signoff sim
+signoff/toucan.toml modes --corner fast -j 1 --out build/sim/NAME`` with the extracted line and
+schematic blocks. The 40 ps run passed the step through a ``--step`` option of the bench that was
+not kept. The slow corner was not run.
