@@ -69,6 +69,9 @@ destroy all
 let supply = $supply_text
 let temperature = $temperature_text
 
+* only what the checks and the post script read
+save v(tap0) v(tap8) v(control)
+
 * band and settled control of the nominal loop at each corner, from signoff sim runs of the
 * earlier bench with --samples 0 (extracted line). the loop starts there, and 100 cycles after
 * the release take out what mismatch moves, about three time constants of the loop at tt.
@@ -87,25 +90,37 @@ if abs(supply - 1.89) < 1m and abs(temperature + 40) < 0.5
   let level = 0.981358
 end
 
-* the line at the table's preset must come within 150 ps of one period a few cycles after start,
-* so that another process, the schematic line or other passives at the same supply and
-* temperature take the band choice
+* the post script takes the last 40 cycles. a 20 ps largest step gives 250 steps a cycle. the
+* offset depends on the step: against 10 ps the tt offset moved from 5.09 to 4.41 ps, and a
+* 40 ps step moved it from -4.62 to -0.13 ps, so the step stays at 20 ps.
+* the first 25 ns of the closed run hold the line at the table's preset, and tap 8 must come
+* within 150 ps of one period at the fourth tap 0 edge there, so that another process, the
+* schematic line or other passives at the same supply and temperature take the band choice.
+* the check reads the closed run, because a run of its own would repeat that hold.
 if band >= 0
+  echo "band $&band, preset $&level V, $&cycles cycles after the release"
   let band1_level = supply * pos(band - 0.5)
   let band2_level = supply * pos(band - 1.5)
   alter vband1 dc = $&band1_level
   alter vband2 dc = $&band2_level
   alter vpreset_level dc = $&level
-  tran 10p 25n
+  let stop = release + cycles * period
+  tran 10p $&stop 0 20p
+
+  * a failed meas keeps the value set here
+  let launch = -1
+  let arrival = -1
   meas tran launch when v(tap0)=$half_text rise=4
   let window_start = launch + period / 2
   meas tran arrival when v(tap8)=$half_text rise=1 td=$&window_start
   let check = arrival - launch - period
   set check_text = $&check
-  setplot const
-  destroy all
+  set arrival_text = $&arrival
+  set launch_text = $&launch
   echo "line at the table's preset: tap8 $check_text s from one period"
-  if abs($check_text) > 150p
+  if $launch_text < 0 or $arrival_text < 0 or $arrival_text > 25n or abs($check_text) > 150p
+    setplot const
+    destroy all
     let band = -1
   end
 end
@@ -145,19 +160,15 @@ if band < 0
     let trial = trial + 1
   end
   let band = best_band
+  echo "band $&band, preset $&level V, $&cycles cycles after the release"
+  let band1_level = supply * pos(band - 0.5)
+  let band2_level = supply * pos(band - 1.5)
+  alter vband1 dc = $&band1_level
+  alter vband2 dc = $&band2_level
+  alter vpreset_level dc = $&level
+  let stop = release + cycles * period
+  tran 10p $&stop 0 20p
 end
-echo "band $&band, preset $&level V, $&cycles cycles after the release"
-let band1_level = supply * pos(band - 0.5)
-let band2_level = supply * pos(band - 1.5)
-alter vband1 dc = $&band1_level
-alter vband2 dc = $&band2_level
-alter vpreset_level dc = $&level
-
-* the post script takes the last 40 cycles. a 20 ps largest step gives 250 steps a cycle. the
-* offset depends on the step: against 10 ps the tt offset moved from 5.09 to 4.41 ps, and a
-* 40 ps step moved it from -4.62 to -0.13 ps, so the step stays at 20 ps
-let stop = release + cycles * period
-tran 10p $&stop 0 20p
 write pump.raw v(tap0) v(tap8) v(control)
 quit
 .endc

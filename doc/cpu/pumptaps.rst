@@ -22,14 +22,15 @@ the window (1.13 V at tt against a lock near 1.02 V), so the loop spent about 10
 before it reached lock. The deck now carries, for each corner, the band and the settled control
 that the earlier deck gave without mismatch, presets control to that level through the pump's
 own preset switch and runs 100 cycles after the release. A corner is recognised by its supply
-and temperature. Before the closed run, one 25 ns transient holds the line at the preset and
-requires tap 8 within 150 ps of one period at the fourth tap 0 edge. A corner outside the table,
-or a line that fails that check, falls back to the earlier band choice, window preset and 150
-cycles. The check separates corners that share a table entry's supply and temperature: at ff,
-1.71 V and 125 C (fast_hot_low in benches/crossings.toml) the line at the slow entry's preset
-came 1.28 ns short of one period, so the run took the band choice (band 1) and gave an offset of
--0.37 ps with 0.08 ps of drift in 297 CPU seconds (``signoff sim benches/crossings.toml pump
---corner fast_hot_low --samples 0 -j 1``, extracted line). The schematic line and the passive
+and temperature. The first 25 ns of the closed run hold the line at the preset, and tap 8 must
+come within 150 ps of one period at the fourth tap 0 edge there (the check was a separate 25 ns
+transient when the runs of this section were made). A corner outside the table, or a line that
+fails that check, falls back to the earlier band choice, window preset and 150 cycles. The check
+separates corners that share a table entry's supply and temperature: at ff, 1.71 V and 125 C
+(fast_hot_low in benches/crossings.toml) the line at the slow entry's preset came 1.28 ns short
+of one period, so the run took the band choice (band 1) and gave an offset of -0.37 ps with
+0.08 ps of drift in 297 CPU seconds (``signoff sim benches/crossings.toml pump --corner
+fast_hot_low --samples 0 -j 1``, extracted line). The schematic line and the passive
 corners were not run. The tt, slow and fast runs below were made with one more condition on a
 table entry, the window's preset level at the operating point within 20 mV of 1.1315, 1.0511 and
 1.1987 V. It held at all three corners and was removed, because fast_hot_low gave 1.0418 V,
@@ -249,3 +250,224 @@ by up to about 0.8 ps, and the loop's time constant near lock is about 20 cycles
 whose settled control lies 4 mV from the nominal one (sample 1) needs about 60 cycles before the
 window for its mean to come within 0.3 ps. Starting each sample at its own settled control would
 need that control before the run, and it is the quantity the run measures.
+
+Pump bench: check read from the closed run
+------------------------------------------
+
+At tt the deck above made one operating point, a 25 ns check transient at a 10 ps step (2574 time
+points) and the closed run of 530 ns at the 20 ps largest step (27793 time points). The closed run
+takes 262 time points a cycle in the preset hold, in the settling cycles and in the measured cycles
+alike, so its largest step sets the count and its cost follows the simulated time. The check
+transient repeated the first 25 ns of the closed run's own preset hold at twice the density, and
+made 8.5% of the run's time points.
+
+The deck now reads the check from the first 25 ns of the closed run, which hold the line at the
+table's preset exactly as the separate transient did, and the transient saves only tap 0, tap 8 and
+control. A check that finds no fourth tap 0 edge, no tap 8 edge before 25 ns or tap 8 more than 150
+ps from one period discards the closed run and falls back to the band choice, so a corner that
+matches a table entry and fails its check (such as fast_hot_low) now costs one closed run more than
+before. The closed run is unchanged, and every figure below is the same to the last digit the post
+script prints. The check itself reads 3.0 to 3.6 ps less negative at the 20 ps step (-35.4 ps
+against -38.6 ps at tt, -64.2 ps against -67.8 ps for sample 1), far inside its 150 ps limit.
+
+Commands, from the worktree root, with the deck of commit bf3ef47 for "before" and this deck for
+"after"::
+
+   signoff sim signoff/toucan.toml pump --corner tt --samples 0 -j 1 --out build/sim/NAME
+   signoff sim signoff/toucan.toml pump --corner tt --samples 10 -j 1 --out build/sim/NAME
+
+All runs simulate the extracted delay line and the schematic of every other block.
+
+.. list-table:: Pump offset_ps, signed, with drift_ps in brackets
+   :header-rows: 1
+
+   * - Run
+     - Before
+     - After
+     - Difference
+   * - tt nominal
+     - -4.52 (-0.54)
+     - -4.52 (-0.54)
+     - 0.00
+   * - tt sample 1
+     - +14.77 (-1.05)
+     - +14.77 (-1.05)
+     - 0.00
+   * - tt sample 2
+     - -1.57 (-0.25)
+     - -1.57 (-0.25)
+     - 0.00
+   * - tt sample 3
+     - -1.16 (-0.44)
+     - -1.16 (-0.44)
+     - 0.00
+   * - tt sample 4
+     - -21.26 (+0.25)
+     - -21.26 (+0.25)
+     - 0.00
+   * - tt sample 5
+     - +10.34 (+0.32)
+     - +10.34 (+0.32)
+     - 0.00
+   * - tt sample 6
+     - -8.99 (-1.68)
+     - -8.99 (-1.68)
+     - 0.00
+   * - tt sample 7
+     - +15.84 (-0.69)
+     - +15.84 (-0.69)
+     - 0.00
+   * - tt sample 8
+     - -4.37 (-0.98)
+     - -4.37 (-0.98)
+     - 0.00
+   * - tt sample 9
+     - -20.47 (+0.01)
+     - -20.47 (+0.01)
+     - 0.00
+   * - tt sample 10
+     - -16.25 (-0.56)
+     - -16.25 (-0.56)
+     - 0.00
+
+.. list-table:: CPU seconds a run of the pump bench at tt
+   :header-rows: 1
+
+   * - Runs
+     - Before
+     - After
+   * - nominal, run alone (before at 14:53, after at 15:33 UTC)
+     - 149.7
+     - 222.7
+   * - nominal, back to back, earlier deck first
+     - 199.9
+     - 159.7
+   * - nominal, back to back, this deck first
+     - 179.0
+     - 155.9
+   * - samples 1 to 10, mean of one 10-sample run
+     - 192.3
+     - 223.3
+   * - time points of the transients (nominal)
+     - 30367
+     - 27793
+
+The load from other simulations changed through these runs, and the same deck's time varied by up to
+40% between them, so only the back-to-back pairs compare the decks. The time points, which do not
+depend on the load, fall by 8.5%, and the operating point of the check transient is also gone. In
+the back-to-back pairs the earlier deck ran as a bench of its own in a configuration outside the
+project that includes signoff/toucan.toml. The other "before" runs were made in the worktree before
+the change. The nominal run alone before the change was made without the post script's module on the
+path, and its figure came from ``python -m toucan.post pump`` on the same run folder.
+
+Settling
+~~~~~~~~
+
+Cutting the 100-cycle runs above after N cycles from the release (the post script applied to the
+waveform up to that time, which is what a run of N cycles gives) shows how far the settling can be
+shortened. A single exponential fitted to each run's errors from the release gives time constants of
+7 to 9 cycles for samples 1, 3, 5 and 7, which start 32 to 60 ps from their lock, 15 to 24 cycles
+for samples 2, 4 and 10, and under 4 cycles for the nominal run and samples 6, 8 and 9, whose errors
+after the first 10 cycles follow a slow drift instead. The nominal run's 40-cycle mean moves by 0.85
+ps between the windows that start at cycles 20 and 60, while its control stays within 0.15 mV of the
+preset after the first 10 cycles. The drift is that of the loop's lock point, not of control's
+approach to it.
+
+.. list-table:: Offset (signed, ps) after N cycles, change against N = 100 in brackets, tt
+   :header-rows: 1
+
+   * - Run
+     - N = 85
+     - N = 90
+     - N = 95
+     - N = 100
+   * - tt nominal
+     - -4.18 (+0.34)
+     - -4.39 (+0.13)
+     - -4.51 (+0.01)
+     - -4.52
+   * - tt sample 1
+     - +14.89 (+0.12)
+     - +14.95 (+0.18)
+     - +14.89 (+0.11)
+     - +14.77
+   * - tt sample 2
+     - -1.77 (-0.19)
+     - -1.60 (-0.02)
+     - -1.57 (0.00)
+     - -1.57
+   * - tt sample 3
+     - -1.08 (+0.08)
+     - -1.15 (+0.01)
+     - -1.15 (+0.01)
+     - -1.16
+   * - tt sample 4
+     - -21.10 (+0.16)
+     - -21.19 (+0.07)
+     - -21.22 (+0.05)
+     - -21.26
+   * - tt sample 5
+     - +10.46 (+0.12)
+     - +10.28 (-0.06)
+     - +10.28 (-0.07)
+     - +10.34
+   * - tt sample 6
+     - -8.34 (+0.64)
+     - -8.65 (+0.34)
+     - -8.79 (+0.20)
+     - -8.99
+   * - tt sample 7
+     - +16.03 (+0.19)
+     - +15.98 (+0.14)
+     - +15.94 (+0.10)
+     - +15.84
+   * - tt sample 8
+     - -4.13 (+0.24)
+     - -4.27 (+0.10)
+     - -4.31 (+0.05)
+     - -4.37
+   * - tt sample 9
+     - -20.34 (+0.13)
+     - -20.46 (+0.01)
+     - -20.48 (-0.01)
+     - -20.47
+   * - tt sample 10
+     - -16.12 (+0.13)
+     - -16.24 (+0.02)
+     - -16.25 (+0.01)
+     - -16.25
+
+At 90 cycles sample 6 moves by 0.34 ps and at 85 cycles the nominal run moves by 0.34 ps, so neither
+keeps every offset within 0.3 ps. At 95 cycles the largest move is 0.20 ps (sample 6), for 5% of the
+run, with sample 6 still moving by about 0.04 ps a cycle. The deck keeps 100 cycles. Starting a
+sample nearer its own lock would not remove the slow drift, because the nominal run starts at its
+own settled control and drifts all the same.
+
+A run that saved every node (the tt deck with its save and write lines taking all vectors, run
+through a configuration outside the project that includes signoff/toucan.toml and adds the copied
+deck as a bench) shows the slow states. Averaged over blocks of 10 cycles, the window cell's preset
+buffer output (window_level), which this bench leaves unloaded, wanders between 1.024 and 1.120 V
+and peaks about every 25 cycles, the shared bias_n moves by up to 1.7 mV, the pump's down_drain by 8
+mV, and the line's keep_down (between the stacked nfets of the gate latch) rises from 1.048 to 1.081
+V over the 100 cycles. Which of them moves the lock point was not established.
+
+CPU lines, pump bench
+~~~~~~~~~~~~~~~~~~~~~
+
+CI spent 25.3 CPU-minutes on the 13 pump runs, 1.95 a run, against the bench's line of 1 CPU-minute
+a run. The saving measured here, 8.5% of the time points and 13% and 20% of CPU time in the
+back-to-back pairs, would bring that to about 1.6 to 1.7 CPU-minutes a run, still above the line.
+
+The rest is the closed run of 530 ns at 262 time points a cycle: 6 cycles of preset hold, 60
+settling cycles and the 40 measured cycles. The hold and the measured cycles alone are 230 ns, 43%
+of it. To reach the line, the run would have to lose about 40% of its time, which leaves about 20
+settling cycles, and the cut runs above show that 85 cycles (45 settling) already move the nominal
+offset by 0.34 ps and sample 6 by 0.64 ps. A larger step is no way out, because a 40 ps step moved
+the nominal offset by 4.5 ps. The bench therefore does not fit its line without weakening its
+figure. The slow lock-point drift is the quantity to remove first, and the probe run above names the
+nodes that move with it.
+
+The slow and fast corners, the crossing corners and the schematic line were not run with this
+deck, nor was a corner whose check fails. The check's branches were run on a small deck of ideal
+pulses in place of tap 0 and tap 8 (tap 8 30 ps and 300 ps late, first rising at 42 ns, never
+rising): the first kept the table's band and the other three took the band choice.
