@@ -29,6 +29,11 @@ toucan duty bench: spine duty cycle of the doubled clock, line and duty integrat
 .csparam settle={settle}
 .csparam search_settle={search_settle}
 .csparam line_tolerance={line_tolerance}
+* largest move of the duty between the halves of the measured cycles, in points; the mean-voltage
+* estimate of it differs from the post script's crossings by up to 0.04 points either way, so it is
+* held below the post script's 0.1
+.param settled_shift=0.08
+.csparam settled_shift={settled_shift}
 
 * largest time step of the measured run
 .param max_step=20e-12
@@ -281,12 +286,51 @@ while attempt < 2
   alter vband1 dc = $&band1_level
   alter vband2 dc = $&band2_level
   alter vcontrol dc = $&control_high
+  * a run whose duty lies inside 47 to 53% and moves away from 50% by more than settled_shift
+  * points between the first and last five of the measured cycles is run once more with settle
+  * more settling, since the post script can judge it only once it has settled or left the row's
+  * limits. A duty moving towards 50% is not run again, because at fast the duty loop swings by
+  * about 0.2 points for hundreds of ns and a longer run only moves the window on the swing. The
+  * duty here is the spine's mean voltage over the supply, which reads about 0.1 points from the
+  * post script's crossing duty, so the band is a point wider than the row's
   if known = 1
-    let run_stop = hold_time + settle + 11 * target
+    let settle_run = settle
   else
-    let run_stop = hold_time + search_settle + 11 * target
+    let settle_run = search_settle
   end
-  tran 10p $&run_stop 0 $&max_step
+  let extension = 0
+  while extension < 2
+    let run_stop = hold_time + settle_run + 11 * target
+    tran 10p $&run_stop 0 $&max_step
+    let half_from = run_stop - 10 * target
+    let half_to = run_stop - 5 * target
+    meas tran first_mean avg v(spine) from=$&half_from to=$&half_to
+    meas tran second_mean avg v(spine) from=$&half_to to=$&run_stop
+    let mean_duty = 50 * (first_mean + second_mean) / supply
+    let duty_shift = 100 * (second_mean - first_mean) / supply
+    let moving = 1
+    if abs(duty_shift) < settled_shift
+      let moving = 0
+    end
+    if (mean_duty - 50) * duty_shift < 0
+      let moving = 0
+    end
+    if abs(mean_duty - 50) > 3
+      let moving = 0
+    end
+    if moving = 0
+      break
+    end
+    if extension = 1
+      break
+    end
+    set settle_text = $&settle_run
+    echo "the duty loop is at $&mean_duty% and moves by $&duty_shift points after $settle_text s of settling; running again with $&settle s more"
+    setplot const
+    destroy all
+    let settle_run = $settle_text + settle
+    let extension = extension + 1
+  end
   write duty.raw v(spine) v(tap0) v(tap8) v(vdd) v(xdut.integrate)
 
   * line check, a tap0 edge 4.5 periods before the end to the next tap8 edge

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working concrete
 cases by hand. A second reading of the plan against the specification added cases R1 to R5. No
 circuit was simulated by either reading. After the first transistor loop, its netlists, benches
-and figures were read against the plan, and rows 16 to 23 came from that reading. Rows 24 to 34 came from a reading of the drawn line's CI run, netlists, failure notes and attempt records against the plan, with no circuit simulated for it. Each row below gives the failing case, its severity, the
+and figures were read against the plan, and rows 16 to 23 came from that reading. Rows 24 to 34 came from a reading of the drawn line's CI run, netlists, failure notes and attempt records against the plan, with no circuit simulated for it. Row 35 came from signoff's fault check in CI and was run again in signoff's fault check after its fix. Each row below gives the failing case, its severity, the
 fix taken into the design and the bench, row or part that covers it. A part that is not built yet
 is named, and stays on the pending list (signoff/pending) until it exists.
 
@@ -301,3 +301,13 @@ is named, and stays on the pending list (signoff/pending) until it exists.
      - minor
      - The trim is only held on leaving locked. Not built yet.
      - modes bench (pending with tap_mismatch)
+   * - 35
+     - The duty fault check ended in an error, not a catch: one mismatch sample under the swapped OTA
+       inputs starts near the faulty loop's balance point and was still inside 48 to 52% and moving
+       when its measured cycles began, and the post script refuses an unsettled run.
+     - minor
+     - The duty deck runs once more, with 170 ns more settling, a run inside 47 to 53% whose duty
+       moves away from 50% by more than 0.08 points (doc/cpu/duty.rst). At fast the duty loop
+       swings by about 0.2 points for hundreds of ns, so the settle check there passes by where the
+       window falls; not fixed.
+     - fault duty_ota_inputs_swapped in signoff's fault check, duty bench

@@ -459,8 +459,63 @@ where the faulty loop balances, so its duty was still 50.59% over the measured c
 about 0.03 points a reference cycle at the end, and the post script refused it as inside the
 limits and not settled. The run took 1033.7 CPU-seconds for 13 runs. An earlier run of the same
 copy with --samples 2, before the line tolerance was raised, gave the same five figures as the
-first five rows (254.4 CPU-seconds), since the lines of those runs are within 0.3%. signoff's
-own fault check (signoff run with the faults check) was not run.
+first five rows (254.4 CPU-seconds), since the lines of those runs are within 0.3%. These runs were
+made before the deck's settle check below.
+
+Runs moving away from 50%
+-------------------------
+
+signoff's fault check counts a fault as caught only when every run of the row gives a figure and
+the row fails. In the fault check of CI the ten samples under the fault all errored with the post
+script of the time, and with the post script above sample 5 still errored, so the fault was not
+caught. The deck now judges each measured run before it writes its waveforms. From the spine's
+mean voltage over the first and the last five of the measured cycles it estimates the duty and its
+move between the halves, and a run inside 47 to 53% whose duty moves away from 50% by more than
+0.08 points is run once more with 170 ns more settling. The post script judges the longer run as
+before. The estimate differs from the post script's crossings by up to 0.04 points either way
+(sample 5 under the fault: +0.097 against +0.120), so its threshold is below the post script's
+0.1. The check adds two ``meas`` statements to a run that needs none.
+
+Four versions of the check were run in signoff's own fault check on a configuration that holds
+only the duty bench and this fault (``signoff run signoff/scratch.toml --only faults -j 3`` or
+``-j 4`` in a clone of this tree, which runs the clean rows and the fault's rows; CPU is user and system time from /usr/bin/time where it was taken):
+
+.. list-table:: Deck settle check, signoff fault check
+   :header-rows: 1
+
+   * - Check
+     - Clean runs extended
+     - Fault
+     - CPU
+   * - any move over 0.08 points, up to three extensions
+     - fast 200 MHz three times (moves -0.142, -0.105, -0.093 points, 50.4974% at 680 ns), sample 4
+       once (-0.084, 50.6628%)
+     - caught, sample 5 55.30% after 340 ns
+     - 886 s wall, -j 3
+   * - any move over 0.1 points, one extension
+     - fast 200 MHz once
+     - not caught, sample 5's estimate read +0.097 and it was not extended
+     - 2560 CPU-s
+   * - any move over 0.08 points, one extension
+     - fast 200 MHz and sample 4 once each
+     - caught (samples 5 and 7 extended, 55.30% and 36.35%), but the clean fast run at 200 MHz
+       errored after 340 ns with a move of -0.120 points
+     - 2812 CPU-s
+   * - move away from 50% over 0.08 points inside 47 to 53%, one extension (committed)
+     - none, every clean figure as before (row duty 50.469 to 50.780%, row duty_mismatch 50.454 to
+       50.839%)
+     - caught, samples 5 and 7 extended, 55.30% and 36.35%
+     - 2594 CPU-s, 701 s wall, -j 4
+
+At fast the duty loop swings by about 0.2 points over hundreds of ns (Results of the settled-point
+start), so a longer run only moves the measured window along the swing, and at 340 ns the window
+fell on a slope that the post script refuses. The clean run at 170 ns moves towards 50% and is not
+extended by the committed check, nor is sample 4, so every clean run is as before. Under the fault
+the duty runs away from its balance point, which lies near 50%, so a run still inside the limits
+moves away from 50%.
+
+The cause of the swing at fast was not looked into here. While it stays, the post script's settle
+check at fast passes or refuses a run by where its measured window falls on the swing.
 
 Not run
 -------
@@ -468,5 +523,5 @@ Not run
 The search path was run once at tt and 200 MHz by forcing it (--at line_tolerance=0.0001, out
 folder build/sim/fallback, 198 CPU-seconds). It chose band 1 and 1.02164 V after two secant runs
 and gave 50.5728% after 500 ns of settling, 0.0011 points from the earlier bench and 0.015 below
-the 170 ns run. The crossings (benches/crossings.toml), signoff's fault check and the full CI run
-were not run, and the 30 and 40 ps steps were not run on mismatch samples to the end.
+the 170 ns run, before the deck's settle check. The crossings (benches/crossings.toml) were not run
+with the settle check, and the 30 and 40 ps steps were not run on mismatch samples to the end.
