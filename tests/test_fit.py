@@ -495,7 +495,9 @@ def test_line_deck_ends_each_run_once_tap8_has_risen(tmp_path):
     runs = len(fit.BANDS) * len(fit.LINE_OVERDRIVES)
 
     assert deck.count("tran 20p") == 2 * runs
-    assert "vin in_source 0 pwl(0 0 0.5n 0 6.0000e-10 1.8)" in deck
+    assert "vin in_source 0 pwl(0 0 1.0000e-10 0 2.0000e-10 1.8)" in deck
+    assert deck.count("save v(tap0) v(tap8)") == 1
+    assert deck.index("ac lin 1") < deck.index("save v(tap0) v(tap8)") < deck.index("tran 20p")
     assert deck.count("stop when v(tap8) > 1.35") == 2 * runs
     assert deck.count("delete all") == 2 * runs
     lines = [line.strip() for line in deck.splitlines()]
@@ -530,3 +532,49 @@ def test_sampler_deck_steps_at_most_10_ps(tmp_path):
     assert len(tran) == 1 and tran[0].split()[-1] == "10p"
     assert names == ["time", "v(sample_clock)", "v(swept)", "v(sample1)"]
     assert fit.sampler_deck("header.spice", _netlist(tmp_path, ["bias"]), 1.8, tmp_path) is None
+
+
+def test_every_deck_saves_only_what_it_reads(tmp_path):
+    netlist = _netlist(tmp_path)
+    decks = {
+        "pump": fit.pump_deck("header.spice", netlist, 1.8, 0.53, tmp_path),
+        "pfd": fit.pfd_deck("header.spice", netlist, 1.8),
+        "sampler": fit.sampler_deck("header.spice", netlist, 1.8, tmp_path)[0],
+        "step": fit.step_deck("header.spice", netlist, 1.8, 0, 0.34, tmp_path),
+        "charge": fit.charge_deck("header.spice", netlist, 1.8, 0.87, tmp_path),
+    }
+    decks.update(fit.cells_deck("header.spice", netlist, 1.8, 0.53, tmp_path)[0])
+    expected = {
+        "pump": "save v(control) i(vcontrol)",
+        "pfd": "save v(reference) v(pfd_up) v(pfd_down)",
+        "sampler": "save v(sample_clock) v(swept) v(sample1)",
+        "step": "save v(tap0) v(tap8) i(voverdrive)",
+        "charge": "save i(vcontrol)",
+        "fit_cells.sp": "save v(clock) v(divided) v(lost)",
+        "fit_window.sp": "save v(control) v(below) v(above) v(preset_control)",
+    }
+    for name, deck in decks.items():
+        lines = deck.splitlines()
+        saves = [line for line in lines if line.startswith("save ")]
+        assert saves == [expected[name]], name
+        first = next(index for index, line in enumerate(lines)
+                     if line.startswith(("tran ", "dc ")))
+        assert lines.index(saves[0]) < first, name
+        for line in lines:
+            if line.startswith("wrdata "):
+                assert set(line.split()[2:]) <= set(saves[0].split()[1:]), name
+
+
+def test_charge_deck_enables_the_pfd_one_nanosecond_before_its_first_edge(tmp_path):
+    deck = fit.charge_deck("header.spice", _netlist(tmp_path), 1.8, 0.87, tmp_path)
+    reference, feedback = fit.charge_edges(1 / fit.DYNAMICS_FREQUENCY)
+
+    assert "vpfd_enable pfd_enable_source 0 pwl(0 0 1.0000e-10 1.8)" in deck
+    assert reference[0] == pytest.approx(1e-9)
+    # four aligned cycles, then CHARGE_CYCLES at each offset
+    settled = int(np.searchsorted(reference, fit.CHARGE_SETTLE))
+    assert settled == 4
+    assert np.allclose(feedback[:settled], reference[:settled])
+    assert feedback[settled] - reference[settled] == pytest.approx(fit.CHARGE_OFFSETS[0])
+    assert reference.size == settled + len(fit.CHARGE_OFFSETS) * fit.CHARGE_CYCLES
+    assert f"tran 5p {reference[-1] + 5e-9:.5e} 0 5p" in deck

@@ -31,6 +31,9 @@ SOURCE_OHMS = 100
 REFERENCE_OHMS = 50
 EDGE = 100e-12
 
+# the line sits at its operating point until its input edge, so the edge comes early
+LINE_EDGE_AT = 0.1e-9
+
 
 class FitError(Exception):
     pass
@@ -183,7 +186,7 @@ vband1 band1_source 0 {vdd}
 rband1 band1_source band1 {SOURCE_OHMS}
 vband2 band2_source 0 0
 rband2 band2_source band2 {SOURCE_OHMS}
-vin in_source 0 pwl(0 0 0.5n 0 {0.5e-9 + EDGE:.4e} {vdd})
+vin in_source 0 pwl(0 0 {LINE_EDGE_AT:.4e} 0 {LINE_EDGE_AT + EDGE:.4e} {vdd})
 rin in_source in {REFERENCE_OHMS}
 {line}
 {chr(10).join(loads)}
@@ -199,6 +202,7 @@ let line_capacitance = abs(imag(i(voverdrive))) / (2 * 3.14159265 * {CAPACITANCE
 echo "line_capacitance = $&line_capacitance"
 destroy all
 alter voverdrive ac = 0
+save v(tap0) v(tap8)
 {control}
 quit
 .endc
@@ -260,6 +264,7 @@ vcontrol control 0 dc 0.9 ac 0
 .control
 set num_threads=1
 set wr_singlescale
+save v(control) i(vcontrol)
 alter vup dc = {vdd}
 alter vup_b dc = 0
 {sweep}
@@ -314,6 +319,7 @@ xload_down_b vdd 0 pfd_down_b tapload
 .options method=trap
 .control
 set num_threads=1
+save v(reference) v(pfd_up) v(pfd_down)
 tran 5p 15n 0 5p
 let reference_edge = -1
 let up_rise = -1
@@ -441,12 +447,14 @@ def cells_deck(header, netlist, vdd, replica, workdir):
         timing.append("v(lost)")
     decks = {"fit_cells.sp": _cells_text(
         "model fit, divider and reference-loss detector", header, netlist, vdd, lines,
-        [f"tran 20p {CELL_STOP:.4e} 0 20p",
+        [f"save {' '.join(timing)}",
+         f"tran 20p {CELL_STOP:.4e} 0 20p",
          f"wrdata {Path(workdir) / 'cells_timing.txt'} {' '.join(timing)}"])}
     if window:
         decks["fit_window.sp"] = _cells_text(
             "model fit, window", header, netlist, vdd, window_lines,
-            [f"tran 5n {RAMP_START + 2 * ramp + 0.5e-6:.4e} 0 5n",
+            [f"save {' '.join(window)}",
+             f"tran 5n {RAMP_START + 2 * ramp + 0.5e-6:.4e} 0 5n",
              f"wrdata {Path(workdir) / 'cells_window.txt'} {' '.join(window)}"])
     return decks, cells, {"cells_timing.txt": ["time"] + timing,
                           "cells_window.txt": ["time"] + window}
@@ -515,6 +523,7 @@ vdd vdd 0 {vdd}
 .control
 set num_threads=1
 set wr_singlescale
+save {' '.join(sampler)}
 tran 5p {stop:.4e} 0 10p
 wrdata {Path(workdir) / 'cells_sampler.txt'} {' '.join(sampler)}
 quit
@@ -691,8 +700,10 @@ STEP_CYCLES_BEFORE = 24
 STEP_CYCLES_AFTER = 24
 STEP_VOLTS = 3e-3
 STEP_RAMP = 200e-12
-# the pfd and pump run this many cycles at each phase offset, after the bias has settled
-CHARGE_SETTLE = 40e-9
+# the pfd and pump run this many cycles at each phase offset, after aligned cycles up to
+# CHARGE_SETTLE. The pfd is enabled from the start, 1 ns before the first reference edge, since
+# the pump sits at its operating point for as long as the enable flop is held in reset.
+CHARGE_SETTLE = 20e-9
 CHARGE_OFFSETS = (20e-12, -20e-12, 200e-12, -200e-12)
 CHARGE_CYCLES = 6
 
@@ -736,6 +747,7 @@ rin in_source in {REFERENCE_OHMS}
 .control
 set num_threads=1
 set wr_singlescale
+save v(tap0) v(tap8) i(voverdrive)
 tran 10p {stop:.5e} 0 20p
 wrdata {Path(workdir) / "line_step.txt"} v(tap0) v(tap8) i(voverdrive)
 quit
@@ -769,7 +781,7 @@ vcontrol control 0 {control:.5f}
 {bias}
 {pump}
 {pfd}
-vpfd_enable pfd_enable_source 0 pwl(0 0 {CHARGE_SETTLE / 2:.4e} 0 {CHARGE_SETTLE / 2 + EDGE:.4e} {vdd})
+vpfd_enable pfd_enable_source 0 pwl(0 0 {EDGE:.4e} {vdd})
 rpfd_enable pfd_enable_source pfd_enable {SOURCE_OHMS}
 vreference reference_source 0 pwl({clock_points(reference, period, vdd)})
 rreference reference_source reference {REFERENCE_OHMS}
@@ -779,6 +791,7 @@ rfeedback feedback_source feedback {REFERENCE_OHMS}
 .control
 set num_threads=1
 set wr_singlescale
+save i(vcontrol)
 tran 5p {reference[-1] + period:.5e} 0 5p
 wrdata {Path(workdir) / "pump_charge.txt"} i(vcontrol)
 quit
