@@ -90,7 +90,8 @@ Fitting
 
 ``python/toucan/fit.py`` measures the blocks at the corner of ``$SIGNOFF_HEADER`` and
 ``$SIGNOFF_NETLIST`` in eight decks of its own, each holding only the blocks it measures, and
-writes ``fit.svh`` in the run folder. Every block is measured once per corner.
+writes ``fit.svh`` in the run folder. Every block is measured once per corner. Each deck saves only
+the vectors it reads.
 
 .. list-table:: Fit decks
    :header-rows: 1
@@ -121,12 +122,12 @@ writes ``fit.svh`` in the run folder. Every block is measured once per corner.
      - 241 ns transient
    * - fit_charge.sp
      - bias, pump, pfd
-     - 161 ns transient
+     - 141 ns transient
 
 * Line delay. Control is held at a replica NMOS starver (w = 17 um, l = 1.2 um, 0.1 uA per square)
   plus 0.24, 0.27, 0.30, 0.34, 0.38, 0.42, 0.50, 0.60 and 0.72 V in each band, and one reference
   edge goes through the line, loaded by edge detectors on taps 0, 4 and 8 and an inverter on every
-  other tap. The edge leaves its source 0.5 ns after the start of each transient. The delay is
+  other tap. The edge leaves its source 0.1 ns after the start of each transient. The delay is
   taken from tap 0 to tap 8 at half the supply. Each transient stops once tap 8 has passed 75% of
   the supply, so nothing after the measured edge is simulated. A run that ends before tap 8 rises
   is repeated once, 2.5 times longer. vt and α are shared by the bands, since the starved current
@@ -155,7 +156,9 @@ writes ``fit.svh`` in the run folder. Every block is measured once per corner.
   one. C is the pump's own capacitance plus the fast one, and the slow one is slow_capacitance.
   The settled change over the step is printed as the running slope.
 * Pump charge. The PFD drives the pump into the same control held by a source, and the two
-  PFD inputs run at 200 MHz with offsets of ±20 and ±200 ps for six cycles each. The mean
+  PFD inputs run at 200 MHz, aligned for four cycles and then with offsets of ±20 and ±200 ps
+  for six cycles each. The PFD is enabled 1 ns before the first reference edge, since until then
+  its enable flop is held in reset and the pump stays at its operating point. The mean
   charge per cycle at each offset gives the mean slope over the small and the large offsets.
   With each side's current raised by turn_on_boost·exp(−t/turn_on_ns) after it turns on and
   both pulses ending together, the ratio of the two slopes gives turn_on_ns and the small one
