@@ -274,7 +274,9 @@ Tried and not taken
   charge_gain from 1.3434 to 1.3410 and turn_on_boost from 3.167 to 3.081 (2.7%), far beyond the
   noise, so the uniform 5 ps step stays.
 * The pump's dc sweeps. Every point converges only after gmin stepping (41 times in the deck), and
-  the sweeps cost 7 to 11 s, but no setting was found that keeps the operating points.
+  the deck costs 7 to 11 s. With ``.options itl1=500`` Newton still failed at every point and the
+  deck took 11.3 s against 6.9 s, with the same currents. With ``gminsteps=0`` source stepping
+  failed in turn, the deck took 87 s and the currents changed, so the sweeps stay as they are.
 
 What was not cut
 ~~~~~~~~~~~~~~~~
