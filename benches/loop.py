@@ -11,7 +11,7 @@ import numpy as np
 from toucan import edges, fit, model, waveform
 from toucan.deck import (LOGIC_BUFFER, LOGIC_EDGE, LOGIC_INPUT_LOAD, LOGIC_INPUTS,
                          LOGIC_OUTPUTS, LOGIC_SOURCE_OHMS, PIN_OUTPUTS, REFERENCE_SOURCE_OHMS,
-                         RESET_RELEASE, corner_band, pwl, reference_points,
+                         RESET_RELEASE, corner_band, corner_value, pwl, reference_points,
                          replay_levels, replay_sources, step_guard)
 from toucan.loop import (LOCKED_CYCLES, Schedule, largest_step, lock_figures, logic_figures,
                          model_agreement, read_trace, spine_figures)
@@ -22,17 +22,16 @@ PERIOD = 1 / 200e6
 # a search through every band raises run near 2.7 us, which leaves 100 cycles with run high
 LOGIC_STEP_AT = 3.2e-6
 # enable is high from the first time point, so the bias is at its operating point from there and
-# the gate can open at 80 ns. From the control preset the loop locks within 10 cycles, but the
-# duty loop rings for about 300 ns after its release, so the held cycles start 80 cycles in.
+# the gate can open at 80 ns. Control and the duty integrator start at the corner's settled
+# levels, and the held cycles start once the gate opening's kick on control has died away.
 RELEASE = 80e-9
-SETTLE_CYCLES = 80
+SETTLE_CYCLES = 30
 STEP_SPACING = 60
 PHASE_TAIL_CYCLES = 54
 
-# 20 ps halves the run against 10 ps; over 60 ns of the earlier loop deck it moved tap edges by
-# at most 5 ps and doubled-clock periods by at most 3.4 ps. The alternation is read over the
-# held cycles, which get 200 steps a doubled-clock period.
-MAXIMUM_STEP = 20e-12
+# 50 steps a doubled-clock period outside the held cycles, where only the step responses'
+# decay is read. The alternation is read over the held cycles, which get 200.
+MAXIMUM_STEP = 50e-12
 HELD_STEP = 12.5e-12
 
 # sky130_fd_sc_hd flop clock to output, and the input bridges' own delay
@@ -101,7 +100,8 @@ def logic_bridges(vdd, compiled):
     return "\n".join(lines)
 
 
-def deck_text(header, netlist, compiled, schedule, stop, vdd, band=None, control=None):
+def deck_text(header, netlist, compiled, schedule, stop, vdd, band=None, control=None,
+              integrator=None):
     guard_start = schedule.first_step - (LOCKED_CYCLES + 3) * schedule.period
     guard = step_guard(guard_start, schedule.first_step + schedule.period, HELD_STEP)
     if band is None:
@@ -112,10 +112,11 @@ def deck_text(header, netlist, compiled, schedule, stop, vdd, band=None, control
                   f"{logic_bridges(vdd, compiled)}")
     else:
         title = f"toucan loop at 200 MHz in band {band}, the logic's outputs driven by the bench"
-        # the pump's own preset is left off, since control starts at the given level instead
-        preset = {"pump_preset": (0, 0, schedule.release)}
-        drives = (f"{replay_sources(band, schedule.release, vdd, preset)}\n"
-                  f".ic v(control)={control:.4f}")
+        # both presets are left off, since control and the integrator start at the given levels
+        presets = {"pump_preset": (0, 0, schedule.release),
+                   "duty_preset": (0, 0, schedule.release - 40e-9)}
+        drives = (f"{replay_sources(band, schedule.release, vdd, presets)}\n"
+                  f".ic v(control)={control:.4f} v(xdut.xduty.integrate)={integrator:.4f}")
     return f"""{title}
 .include {header}
 .include {netlist}
@@ -163,17 +164,6 @@ def run_schedule(band):
     return schedule, phase_step_at + PHASE_TAIL_CYCLES * PERIOD * 1.01
 
 
-def corner_control(argument, corner):
-    levels = dict(pair.split("=", 1) for pair in argument.split(",") if "=" in pair)
-    try:
-        control = float(levels[corner])
-    except (KeyError, ValueError):
-        sys.exit(f"loop: no control level given for corner {corner} in '{argument}'")
-    if not 0.5 <= control <= 1.3:
-        sys.exit(f"loop: control level {control} V for corner {corner} is outside the pump's range")
-    return control
-
-
 def children_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -185,9 +175,11 @@ def main():
                         "drives the logic's outputs itself in that band, from preset")
     parser.add_argument("--control", help="CORNER=VOLTS pairs, the control level the run starts "
                         "from with --band, near that corner's lock point")
+    parser.add_argument("--integrator", help="CORNER=VOLTS pairs, the duty integrator's level "
+                        "the run starts from with --band, its settled level at that corner")
     args = parser.parse_args()
-    if bool(args.band) != bool(args.control):
-        sys.exit("loop: --band and --control go together")
+    if not (bool(args.band) == bool(args.control) == bool(args.integrator)):
+        sys.exit("loop: --band, --control and --integrator go together")
 
     header = env("SIGNOFF_HEADER")
     netlist = env("SIGNOFF_NETLIST")
@@ -196,21 +188,27 @@ def main():
 
     corner = env("SIGNOFF_CORNER")
     band = corner_band(args.band, corner, "loop") if args.band else None
-    control = corner_control(args.control, corner) if args.control else None
+    control = integrator = None
+    if band is not None:
+        control = corner_value(args.control, corner, "loop", "control level", 0.5, 1.3)
+        integrator = corner_value(args.integrator, corner, "loop", "integrator level", 0.3, 1.5)
     schedule, stop = run_schedule(band)
 
     compiled = compile_logic(workdir) if band is None else None
     deck_path = workdir / "loop.sp"
-    deck_path.write_text(deck_text(header, netlist, compiled, schedule, stop, vdd, band, control))
+    deck_path.write_text(deck_text(header, netlist, compiled, schedule, stop, vdd, band, control,
+                                   integrator))
     log_path = workdir / "loop.log"
     with open(log_path, "w") as log:
         simulation = subprocess.Popen(["ngspice", "-b", str(deck_path)], cwd=workdir,
                                       stdout=log, stderr=subprocess.STDOUT)
 
-    # the block fit for the model needs nothing from the loop deck, so it runs meanwhile
+    # the block fit for the model needs nothing from the loop deck, so it runs meanwhile, or
+    # comes from the model bench's run at this corner
     fit_start = children_cpu()
+    fit_cached = None
     try:
-        parameters = fit.measure(header, netlist, vdd, folder(workdir / "fit"))
+        parameters, fit_cached = fit.measure_cached(header, netlist, vdd, folder(workdir / "fit"))
     except (fit.FitError, model.ModelError, edges.MeasurementError) as error:
         parameters = error
     fit_cpu = children_cpu() - fit_start
@@ -251,6 +249,8 @@ def main():
 
     figures["cpu_s"] = cpu
     figures["fit_cpu_s"] = fit_cpu
+    if fit_cached is not None:
+        figures["fit_cached"] = int(fit_cached)
     for name, value in figures.items():
         print(f"{name} = {value}")
     sys.stdout.flush()

@@ -159,15 +159,15 @@ def test_band_for_a_missing_corner_is_refused():
         bench.corner_band("tt=3", "tt", "loop")
 
 
-def test_control_level_for_the_corner():
-    bench = load_bench()
-    assert bench.corner_control("tt=0.874,slow=0.9074,fast=0.9818", "slow") == pytest.approx(0.9074)
-    with pytest.raises(SystemExit):
-        bench.corner_control("tt=0.874,slow=0.9074", "fast")
-    with pytest.raises(SystemExit):
-        bench.corner_control("tt=high", "tt")
-    with pytest.raises(SystemExit):
-        bench.corner_control("tt=1.8", "tt")
+def test_corner_value_for_the_corner():
+    from toucan.deck import corner_value
+    pairs = "tt=0.874,slow=0.9074,fast=0.9818"
+    assert corner_value(pairs, "slow", "loop", "control level", 0.5, 1.3) == pytest.approx(0.9074)
+    assert corner_value(pairs, "fast", "loop", "control level", 0.5, 1.3) == pytest.approx(0.9818)
+    for argument, corner in [("tt=0.874,slow=0.9074", "fast"), ("tt=high", "tt"), ("tt=1.8", "tt"),
+                             ("tt=0.2", "tt"), ("tt=nan", "tt"), ("", "tt"), ("tt0.874", "tt")]:
+        with pytest.raises(SystemExit):
+            corner_value(argument, corner, "loop", "control level", 0.5, 1.3)
 
 
 def test_replay_changes_replace_only_what_they_name():
@@ -179,16 +179,26 @@ def test_replay_changes_replace_only_what_they_name():
         bench.replay_levels(0, 160e-9, {"pump_presets": (0, 0, 160e-9)})
 
 
-def test_band_deck_starts_from_the_control_level_with_the_pump_preset_off():
+def test_band_deck_starts_from_the_control_and_integrator_levels_with_both_presets_off():
     bench = load_bench()
     from toucan.loop import Schedule
     schedule = Schedule(period=5e-9, release=160e-9, phase_step_at=1043e-9, period_step_at=740e-9)
     text = bench.deck_text("header.spice", "cells.spice", None, schedule, 1316e-9, 1.8, band=0,
-                           control=0.8812)
-    assert ".ic v(control)=0.8812" in text
-    preset = r"^vpump_preset pump_preset_bridge 0 pwl\(0 0\.0 \S+ 0\.0 \S+ 0\.0\)$"
-    assert re.search(preset, text, re.M)
-    assert re.search(r"^\.tran 10p 1\.316\d*e-06 0 2\.000e-11$", text, re.M)
+                           control=0.8812, integrator=0.9595)
+    assert ".ic v(control)=0.8812 v(xdut.xduty.integrate)=0.9595" in text
+    for preset in ("pump_preset", "duty_preset"):
+        off = rf"^v{preset} {preset}_bridge 0 pwl\(0 0\.0 \S+ 0\.0 \S+ 0\.0\)$"
+        assert re.search(off, text, re.M), preset
+    assert re.search(r"^\.tran 10p 1\.316\d*e-06 0 5\.000e-11$", text, re.M)
+
+
+def test_held_cycles_follow_the_settling_cycles():
+    bench = load_bench()
+    from toucan.loop import LOCKED_CYCLES
+    schedule, stop = bench.run_schedule(0)
+    held_start = schedule.period_step_at - LOCKED_CYCLES * schedule.period
+    assert held_start - schedule.release == pytest.approx((bench.SETTLE_CYCLES + 0.25) * 5e-9)
+    assert stop > schedule.phase_step_at > schedule.period_step_at
 
 
 def test_step_guard_runs_only_over_its_window():

@@ -93,12 +93,28 @@ def replay_sources(band, release, vdd, changes=None):
     return "\n".join(lines)
 
 
+def corner_pairs(argument):
+    return dict(pair.split("=", 1) for pair in argument.split(",") if "=" in pair)
+
+
 def corner_band(argument, corner, bench):
     """The band given for corner in pairs such as tt=0,slow=0,fast=2; the bench exits without one."""
-    bands = dict(pair.split("=", 1) for pair in argument.split(",") if "=" in pair)
+    bands = corner_pairs(argument)
     if bands.get(corner) not in ("0", "1", "2"):
         sys.exit(f"{bench}: no band 0, 1 or 2 given for corner {corner} in '{argument}'")
     return int(bands[corner])
+
+
+def corner_value(argument, corner, bench, name, low, high):
+    """The number given for corner in pairs such as tt=0.874,slow=0.9074; the bench exits when
+    the corner has none or its number lies outside low to high."""
+    try:
+        value = float(corner_pairs(argument)[corner])
+    except (KeyError, ValueError):
+        sys.exit(f"{bench}: no {name} given for corner {corner} in '{argument}'")
+    if not low <= value <= high:
+        sys.exit(f"{bench}: {name} {value} for corner {corner} is outside {low} to {high}")
+    return value
 
 
 # a guard's sine runs this many radians in its largest time step, which gave 12.0 ps steps at
