@@ -91,9 +91,9 @@ def main():
     vdd = float(env("SIGNOFF_VDD"))
 
     try:
-        parameters = fit.measure(header, netlist, vdd, workdir)
+        parameters, cached = fit.measure_cached(header, netlist, vdd, workdir)
         include = fit.include_text(parameters)
-        figures = {}
+        figures = {"fit_cached": int(cached)}
         unlocked = 0
 
         run, forcing = forced_restart_run(parameters, include, workdir)

@@ -1,6 +1,11 @@
+import fcntl
+import hashlib
+import json
 import math
+import os
 import re
 import subprocess
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -1122,6 +1127,126 @@ def measure(header, netlist, vdd, workdir):
         parameters["fit"][f"{block}_measured"] = float(block in measured)
     dynamics(parameters, header, netlist, vdd, workdir)
     return parameters
+
+
+# measure's result at a corner, shared by the benches that fit the same blocks
+
+CACHE_FOLDER = ROOT / "build" / "fitcache"
+
+# what measure reads besides its arguments
+FIT_SOURCES = ("python/toucan/fit.py", "python/toucan/model.py", "python/toucan/edges.py")
+FIT_FOLDERS = (("model", "*.sv"), ("spice", "*.spice"))
+
+INCLUDE_LINE = re.compile(r"^\s*\.(include|inc|lib)\s+(\"[^\"]*\"|'[^']*'|\S+)(.*)$", re.I)
+
+
+def deck_digest(path, root=ROOT, seen=()):
+    """Hash of a deck's text with comment and blank lines left out and every file it includes
+    from inside root hashed in place of its path, so that copies of the same netlist in two run
+    folders give the same hash. Files outside root, such as the PDK, are taken by path."""
+    path = Path(path).resolve()
+    if path in seen:
+        raise FitError(f"{path} includes itself")
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise FitError(f"cannot read {path}: {error}") from None
+    lines = []
+    for line in text.splitlines():
+        line = line.rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        match = INCLUDE_LINE.match(line)
+        if match:
+            target = Path(match.group(2).strip("\"'"))
+            if not target.is_absolute():
+                target = path.parent / target
+            target = target.resolve()
+            if target.is_relative_to(Path(root).resolve()):
+                digest = deck_digest(target, root, seen + (path,))
+                line = f".{match.group(1).lower()} sha256:{digest}{match.group(3)}"
+        lines.append(line)
+    return hashlib.sha256("\n".join(lines).encode()).hexdigest()
+
+
+def fit_key(header, netlist, vdd, root=ROOT):
+    """Key of measure's result: the decks, the supply and the project files the fit reads."""
+    root = Path(root)
+    digest = hashlib.sha256()
+    digest.update(f"header {deck_digest(header, root)}\n".encode())
+    digest.update(f"netlist {deck_digest(netlist, root)}\n".encode())
+    digest.update(f"vdd {float(vdd)!r}\n".encode())
+    files = [root / name for name in FIT_SOURCES]
+    for folder, pattern in FIT_FOLDERS:
+        files += sorted((root / folder).glob(pattern))
+    for path in files:
+        try:
+            content = path.read_bytes()
+        except OSError as error:
+            raise FitError(f"cannot read {path}: {error}") from None
+        digest.update(f"{path.relative_to(root)} {hashlib.sha256(content).hexdigest()}\n".encode())
+    return digest.hexdigest()
+
+
+def read_entry(path, key):
+    """The parameters held in a cache entry; anything but a whole entry for key is an error."""
+    try:
+        entry = json.loads(Path(path).read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise FitError(f"fit cache entry {path} is garbled ({error}); delete it") from None
+    parameters = entry.get("parameters") if isinstance(entry, dict) else None
+    if not isinstance(entry, dict) or entry.get("key") != key or not isinstance(parameters, dict) \
+            or not parameters:
+        raise FitError(f"fit cache entry {path} is not a whole entry for its key; delete it")
+    for block, values in parameters.items():
+        if not isinstance(values, dict) or not values or not all(
+                isinstance(value, (int, float)) and not isinstance(value, bool)
+                and math.isfinite(value) for value in values.values()):
+            raise FitError(f"fit cache entry {path} holds a garbled block {block!r}; delete it")
+    return {block: {name: float(value) for name, value in values.items()}
+            for block, values in parameters.items()}
+
+
+def write_entry(path, key, parameters):
+    """Write a cache entry whole or not at all: a temporary file renamed over the entry."""
+    path = Path(path)
+    try:
+        values = {block: {name: float(value) for name, value in entries.items()}
+                  for block, entries in parameters.items()}
+        text = json.dumps({"key": key, "parameters": values}, indent=1, allow_nan=False)
+    except (AttributeError, TypeError, ValueError) as error:
+        raise FitError(f"the fit's parameters cannot be cached: {error}") from None
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=path.name, suffix=".part")
+    try:
+        with os.fdopen(handle, "w") as stream:
+            stream.write(text)
+            stream.flush()
+            os.fsync(stream.fileno())
+        os.replace(temporary, path)
+    except BaseException:
+        Path(temporary).unlink(missing_ok=True)
+        raise
+
+
+def measure_cached(header, netlist, vdd, workdir, folder=CACHE_FOLDER, measure_blocks=None,
+                   root=ROOT):
+    """measure, or its result from an earlier run with the same key, and whether it was one.
+
+    A bench that finds another measuring under the same key waits on the entry's lock and then
+    reads its result. A failed measurement writes no entry.
+    """
+    measure_blocks = measure_blocks or measure
+    key = fit_key(header, netlist, vdd, root)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    entry = folder / f"{key}.json"
+    with open(folder / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if entry.exists():
+            return read_entry(entry, key), True
+        write_entry(entry, key, measure_blocks(header, netlist, vdd, workdir))
+        # a hit and a miss return the same values, read back from the entry
+        return read_entry(entry, key), False
 
 
 def dynamics_point(parameters):
