@@ -23,9 +23,11 @@ PERIOD = 1 / 200e6
 LOGIC_STEP_AT = 3.2e-6
 # enable is high from the first time point, so the bias is at its operating point from there and
 # the gate can open at 80 ns. Control and the duty integrator start at the corner's settled
-# levels, and the held cycles start once the gate opening's kick on control has died away.
+# levels. The loop locks within 10 cycles, but the duty loop still rings for about 350 ns after
+# its release, since its averaging filter starts from a spine at rest, so the held cycles start
+# 70 cycles in.
 RELEASE = 80e-9
-SETTLE_CYCLES = 30
+SETTLE_CYCLES = 70
 STEP_SPACING = 60
 PHASE_TAIL_CYCLES = 54
 
