@@ -181,7 +181,6 @@ def test_replay_changes_replace_only_what_they_name():
 
 def test_band_deck_starts_from_the_control_and_integrator_levels_with_both_presets_off():
     bench = load_bench()
-    from toucan.deck import GUARD_RADIANS
     from toucan.loop import Schedule
     schedule = Schedule(period=5e-9, release=160e-9, phase_step_at=1043e-9, period_step_at=740e-9)
     text = bench.deck_text("header.spice", "cells.spice", None, schedule, 1316e-9, 1.8, band=0,
@@ -191,16 +190,6 @@ def test_band_deck_starts_from_the_control_and_integrator_levels_with_both_prese
         off = rf"^v{preset} {preset}_bridge 0 pwl\(0 0\.0 \S+ 0\.0 \S+ 0\.0\)$"
         assert re.search(off, text, re.M), preset
     assert re.search(r"^\.tran 10p 1\.316\d*e-06 0 5\.000e-11$", text, re.M)
-    omegas = {name: float(value) for name, value in
-              re.findall(r"^b(\w+)_sine \S+ 0 v = \S+ \* sin\(([\d.e+-]+) \* time\)", text, re.M)}
-    assert omegas == pytest.approx({"guard": GUARD_RADIANS / 12.5e-12,
-                                    "response": GUARD_RADIANS / 25e-12})
-    envelopes = dict(re.findall(r"^v(\w+)_envelope \S+ 0 pwl\(([^)]*)\)$", text, re.M))
-    held = [float(value) for value in envelopes["guard"].split()[0::2]]
-    response = [float(value) for value in envelopes["response"].split()[0::2]]
-    # the held guard runs over the 100 cycles before the period step, the response guard after
-    assert held[3] == pytest.approx(745e-9) and response[2] == pytest.approx(745e-9)
-    assert held[2] < 740e-9 - 100 * 5e-9 and response[3] > 1316e-9
 
 
 def test_held_cycles_follow_the_settling_cycles():

@@ -123,7 +123,7 @@ GUARD_RADIANS = 0.925
 GUARD_RAMP = 1e-9
 
 
-def step_guard(start, stop, step, name="guard"):
+def step_guard(start, stop, step):
     """Deck lines that bound ngspice's time step near step from start to stop, and nowhere else.
 
     Two ideal sources in quadrature drive a capacitor each, so the truncation error of one of
@@ -139,9 +139,9 @@ def step_guard(start, stop, step, name="guard"):
     envelope = (f"0 0 {start - GUARD_RAMP:.6e} 0 {start:.6e} 1 {stop:.6e} 1 "
                 f"{stop + GUARD_RAMP:.6e} 0")
     return "\n".join([
-        f"v{name}_envelope {name}_envelope 0 pwl({envelope})",
-        f"b{name}_sine {name}_sine 0 v = v({name}_envelope) * sin({omega:.6e} * time)",
-        f"c{name}_sine {name}_sine 0 1p",
-        f"b{name}_cosine {name}_cosine 0 v = v({name}_envelope) * cos({omega:.6e} * time)",
-        f"c{name}_cosine {name}_cosine 0 1p",
+        f"vguard_envelope guard_envelope 0 pwl({envelope})",
+        f"bguard_sine guard_sine 0 v = v(guard_envelope) * sin({omega:.6e} * time)",
+        "cguard_sine guard_sine 0 1p",
+        f"bguard_cosine guard_cosine 0 v = v(guard_envelope) * cos({omega:.6e} * time)",
+        "cguard_cosine guard_cosine 0 1p",
     ])
