@@ -24,16 +24,18 @@ LOGIC_STEP_AT = 3.2e-6
 # enable is high from the first time point, so the bias is at its operating point from there and
 # the gate can open at 80 ns. Control and the duty integrator start at the corner's settled
 # levels. The loop locks within 10 cycles, but the duty loop still rings for about 350 ns after
-# its release, since its averaging filter starts from a spine at rest, so the held cycles start
-# 70 cycles in.
+# its release even from its settled level (57% at the peak at tt), so the held cycles start 70
+# cycles in.
 RELEASE = 80e-9
 SETTLE_CYCLES = 70
 STEP_SPACING = 60
 PHASE_TAIL_CYCLES = 54
 
-# 50 steps a doubled-clock period outside the held cycles, where only the step responses'
-# decay is read. The alternation is read over the held cycles, which get 200.
-MAXIMUM_STEP = 50e-12
+# 20 ps halves the run against 10 ps; over 60 ns of the earlier loop deck it moved tap edges by
+# at most 5 ps and doubled-clock periods by at most 3.4 ps. 50 ps and 25 ps over the step
+# responses moved the bandwidth by a quarter or more at tt. The alternation is read over the
+# held cycles, which get 200 steps a doubled-clock period.
+MAXIMUM_STEP = 20e-12
 HELD_STEP = 12.5e-12
 
 # sky130_fd_sc_hd flop clock to output, and the input bridges' own delay

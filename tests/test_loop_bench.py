@@ -189,7 +189,7 @@ def test_band_deck_starts_from_the_control_and_integrator_levels_with_both_prese
     for preset in ("pump_preset", "duty_preset"):
         off = rf"^v{preset} {preset}_bridge 0 pwl\(0 0\.0 \S+ 0\.0 \S+ 0\.0\)$"
         assert re.search(off, text, re.M), preset
-    assert re.search(r"^\.tran 10p 1\.316\d*e-06 0 5\.000e-11$", text, re.M)
+    assert re.search(r"^\.tran 10p 1\.316\d*e-06 0 2\.000e-11$", text, re.M)
 
 
 def test_held_cycles_follow_the_settling_cycles():
