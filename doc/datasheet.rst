@@ -188,12 +188,13 @@ Results
 -------
 
 Corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, 125 C, high resistors and capacitors) and fast
-(ff, 1.89 V, -40 C, low resistors and capacitors). The delay line is simulated from its extracted
-layout (Magic, capacitance only). Every other block is simulated from its schematic, with junction
-areas and estimated wire loads. Runs named ``sim BENCH`` are
-``signoff sim signoff/toucan.toml BENCH --corner C`` on the tree that the README's results
-section names, and ``run delayline.toml`` is ``signoff run signoff/delayline.toml``, with the
-bias and window cells as schematic fixtures of the line bench. Rows not met are written as such with their best figure.
+(ff, 1.89 V, -40 C, low resistors and capacitors). The line bench also runs at slow and cold (ss,
+1.71 V, -40 C, high passives). The delay line is simulated from its extracted layout (Magic,
+capacitance only). Every other block is simulated from its schematic, with junction areas and
+estimated wire loads. Rows marked CI come from the clean-clone CI run of commit ea7e4b8
+(``.ci/run``, 2026-12-23), through ``signoff run signoff/toucan.toml`` and ``signoff run
+signoff/delayline.toml``, with the bias and window cells as schematic fixtures of the line bench.
+Other rows name their run. Rows not met are written as such with their best figure.
 
 .. list-table::
    :header-rows: 1
@@ -206,173 +207,178 @@ bias and window cells as schematic fixtures of the line bench. Rows not met are 
      - Run, source
    * - lock held on transistors at 200 MHz
      - at least 100 cycles
-     - 144
-     - 130
-     - 152
-     - sim loop, band given; extracted line
+     - 171
+     - 170
+     - 171
+     - CI loop, band given; extracted line
    * - lock with the logic acting in the loop
      - at least 100 cycles
-     - 512
-     - 492
-     - 423
-     - make loop-logic; schematic line before drawing
+     - 514
+     - 502
+     - 525
+     - make loop-logic at commit 1e7ba02; extracted line
    * - band 0 shortest delay
      - at most 4.1667 ns
      - 2.94 ns
      - 3.91 ns
      - 2.19 ns
-     - run delayline.toml; extracted
+     - CI line; extracted. 3.77 ns at slow and cold
    * - band 2 longest delay
      - at least 6.25 ns
-     - 15.03 ns
-     - 26.53 ns
+     - 15.05 ns
+     - 26.58 ns
      - 9.04 ns
-     - run delayline.toml; extracted
+     - CI line; extracted. 19.40 ns at slow and cold
    * - adjacent band overlap
      - at least 10%
      - 27.0%
      - 26.8%
-     - 27.3%
-     - run delayline.toml; extracted
+     - 27.6%
+     - CI line; extracted. 22.1% at slow and cold
    * - static phase error
      - at most 30 ps
-     - 0.02 ps
-     - 5.9 ps
-     - 0.7 ps
-     - sim loop; extracted line
+     - 2.99 ps
+     - 6.78 ps
+     - 2.66 ps
+     - CI loop; extracted line
    * - pump offset, nominal
      - at most 30 ps
      - 6.0 ps
      - 9.5 ps
      - 3.6 ps
-     - sim pump; schematic line
+     - sim pump; schematic line before drawing
    * - pump offset, 10 mismatch samples
      - at most 30 ps
-     - 2.3 to 13.8 ps
+     - 1.16 to 21.26 ps
      -
      -
-     - sim pump --samples 10; schematic line
+     - CI pump; extracted line
    * - loop bandwidth
      - 2 to 8 MHz
-     - 4.74 MHz
-     - 3.07 MHz
-     - 6.07 MHz
-     - sim loop; extracted line
+     - 4.23 MHz
+     - 3.21 MHz
+     - 7.50 MHz
+     - CI loop; extracted line
    * - lowest bandwidth, 160 to 240 MHz
      - at least 2 MHz
-     - 1.03 MHz, not met
+     - 1.28 MHz, not met
      - 1.54 MHz, not met
-     - 4.06 MHz
-     - sim model; model fitted to the extracted line
+     - 4.12 MHz
+     - CI model; model fitted to the extracted line
    * - highest bandwidth, 160 to 240 MHz
      - at most 8 MHz
-     - 5.20 MHz
-     - 3.84 MHz
-     - 7.43 MHz
-     - sim model; model fitted to the extracted line
+     - 6.37 MHz
+     - 3.81 MHz
+     - 7.53 MHz
+     - CI model; model fitted to the extracted line
    * - duty cycle at 160, 200, 240 MHz
      - 48 to 52%
-     - 50.46, 50.56, 50.66%
-     - 50.55, 50.65, 50.79%
-     - 50.41, 50.50, 50.58%
-     - sim duty; schematic line
+     - 50.47, 50.59, 50.68%
+     - 50.53, 50.65, 50.78%
+     - 50.56, 50.49, 50.70%
+     - CI duty; extracted line
+   * - duty cycle, 10 mismatch samples at 200 MHz
+     - 48 to 52%
+     - 50.45 to 50.84%
+     -
+     -
+     - CI duty; extracted line
    * - duty cycle in the loop
      - 48 to 52%
-     - 50.28%
+     - 50.29%
      - 50.32%
-     - 50.28%
-     - sim loop; extracted line
+     - 50.30%
+     - CI loop; extracted line
    * - period alternation
      - at most 50 ps
-     - 19.3 ps
-     - 17.2 ps
-     - 20.0 ps
-     - sim loop; extracted line
+     - 17.5 ps
+     - 18.6 ps
+     - 16.1 ps
+     - CI loop, 12.5 ps largest step over the held cycles; extracted line
    * - tap-mismatch alternation, 10 samples
      - at most 20 ps
-     - 0.6 to 37.3 ps, not met
+     - 1.46 to 59.13 ps, not met
      -
      -
-     - sim taps --samples 10; schematic line. The extracted line's first four samples gave
-       60.2, 10.5, 27.7 and 27.3 ps
+     - CI taps; extracted line. Samples 1, 3, 4 and 9 give 59.1, 26.8, 28.3 and 33.2 ps
    * - supply-induced jitter, 20 mV at 20 MHz on the supply pin
      - at most 40 ps (stretch 25 ps)
      - 43.6 ps, not met
      -
      -
-     - make ripple, the CI bench's loop deck, 40 ripple periods at 12.5 ps; extracted line, tt only
+     - CI ripple, 40 ripple periods at 12.5 ps; extracted line, tt only
    * - random jitter, 10 kHz to 100 MHz, estimate
      - at most 10 ps rms
      - 2.62 ps
      - 2.37 ps
      - 1.63 ps
-     - sim noise; estimate from .noise and charge kicks, extracted line
+     - CI noise; estimate from .noise and charge kicks, extracted line
    * - power, 400 MHz into 1 pF
      - at most 7 mW at tt
      - 4.58 mW
-     - 4.28 mW
-     - 5.57 mW
-     - sim loop; extracted line
+     - 4.27 mW
+     - 5.56 mW
+     - CI loop; extracted line
    * - runt pulses through every mode change
      - 0
      - 0
      - 1, not met
      - 42, not met
-     - sim modes; extracted line, schematic blocks, logic outputs replayed (doc/modes.rst)
+     - CI modes; extracted line, schematic blocks, logic outputs replayed (doc/modes.rst)
    * - lock from reset with one false-lock restart
      - at most 2 us
      - 1088 ns
      - 1088 ns
      - 1088 ns
-     - sim model; model
+     - CI model; model
    * - lock from reset at 160 and 240 MHz
      - at most 2 us
      - 859, 574 ns
      - 859, 574 ns
-     - 1209, 574 ns
-     - sim model; model
+     - 1184, 574 ns
+     - CI model; model
    * - lock after standby re-entry
      - at most 2 us
      - 600 ns
      - 600 ns
      - 600 ns
-     - sim model; model
+     - CI model; model
    * - model against transistors, phase step
      - at most 20%
-     - 45.4%, not met
-     - 64.2%, not met
-     - 26.8%, not met
-     - sim loop; extracted line and model
+     - 38.4%, not met
+     - 62.5%, not met
+     - 18.8%
+     - CI loop; extracted line and model
    * - model against transistors, period step
      - at most 20%
-     - 23.6%, not met
-     - 14.2%
-     - 24.2%, not met
-     - sim loop; extracted line and model
+     - 16.8%
+     - 16.4%
+     - 16.5%
+     - CI loop; extracted line and model
    * - logic bench failures, cases
      - 0, at least 8
      - 0 of 29
      -
      -
-     - sim logic; RTL around the model
+     - CI logic; RTL around the model
    * - unknown outputs after reset
      - 0
      - 0
      -
      -
-     - sim logic; Icarus
+     - CI logic; Icarus
    * - logic routing violations
      - 0
      - 0
      -
      -
-     - sim flow; routed logic
+     - CI flow; routed logic
    * - logic setup and hold slack, 5% derate
      - at least 0 ns
      -
      - 8.81, 0.50 ns
      - 11.54, 0.07 ns
-     - sim flow; routed logic, kit Liberty at ss 1.60 V 100 C and ff 1.95 V -40 C
+     - CI flow; routed logic, kit Liberty at ss 1.60 V 100 C and ff 1.95 V -40 C
 
 The drawn line's DRC gives zero errors in the kit's KLayout deck and in Magic's full rules, and
 its LVS matches (signoff/delayline.toml). The duty integrator settles from either rail and from

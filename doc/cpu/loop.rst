@@ -187,3 +187,50 @@ Not run
 The tt run of the final code was not repeated, so its figures come from the kept run as above.
 The run from reset with the logic (benches/records.toml, bench looplogic), which now takes the
 steps in the same order, was not run. Neither lever above was tried. ``signoff run`` was not run.
+
+Trials not taken
+----------------
+
+Three changes were tried on a branch that was kept in the history but not taken into the bench
+(merged with its tree left out). They are recorded here because their figures show why the bench
+stays as it is.
+
+* The duty integrator started at its settled level through ``.ic`` with 30 settling cycles and a
+  50 ps largest step everywhere outside the held cycles (commit a7a44f6).
+* The same start with 70 settling cycles, 50 ps before the held cycles and a second pair of sines
+  that bounds the step near 25 ps over the step responses (commit e8ed7c2, run at commit 255dad1).
+* A cache of the block fit shared by the loop and model benches (commit b5a29fc). Benches share no
+  results, so it was dropped without a figure being taken from it.
+
+Runs were ``signoff sim signoff/toucan.toml loop --corner C -j 1 --out build/sim/NAME`` on the
+extracted line, the 25 ps runs of the three corners side by side. Before is the bench of commit
+2003f57 as recorded above.
+
+==========================  ==============  ========  ===========  ===========  ========  ===========
+Figure                      Limit           tt        tt, 30 cy.,  tt, 70 cy.,  fast      fast, 70
+                                            before    50 ps        25 ps        before    cy., 25 ps
+==========================  ==============  ========  ===========  ===========  ========  ===========
+held_cycles                 at least 100    171       122          162          171       161
+phase_error_ps              at most 30      2.99      2.44         2.96         2.66      2.67
+alternation_ps              at most 50      17.50     16.46        16.86        16.09     17.06
+duty_pct                    48 to 52        50.29     50.24        50.32        50.30     50.28
+bandwidth_mhz               2 to 8          4.23      3.05         5.86         7.50      9.17
+model_error_pct             at most 20      38.4      43.8         38.2         18.8      24.6
+model_period_error_pct      at most 20      16.8      47.7         18.6         16.5      22.0
+time points                                 105026    71751        89899
+==========================  ==============  ========  ===========  ===========  ========  ===========
+
+With 50 ps over the step responses the bandwidth fell by 28% and the period-step agreement went
+from 16.8% to 47.7%. With 25 ps the bandwidth rose by 39% at tt, and at fast it reached 9.17 MHz,
+past the row's 8 MHz, with both model rows past 20%. At slow the 25 ps run gave 3.19 MHz against
+3.21 MHz, but its alternation over the held cycles, which kept 12.5 ps, rose from 18.61 to 25.82
+ps, and the cause was not looked into. Starting the integrator at its settled level did not remove
+the duty loop's ringing after its release (the duty peaked at 57% within 100 ns of the gate
+opening at tt), so it would save about 10 of the 80 settling cycles. The held cycles take 56% of
+the time points of a run, about 15 CPU minutes a corner, so the bench cannot reach its 22 CPU
+minutes a corner while they keep the 12.5 ps step and the fit costs 3 to 4 minutes. The start
+from the settled integrator level with 20 ps outside the held cycles was not run.
+
+In the clean-clone CI run of commit ea7e4b8 the bench gave the figures of the tables above at
+every corner to their printed digits, except the duty at slow (50.325% against 50.33%), with a deck time of 2501, 2508 and 2579 CPU
+seconds and a fit time of 192, 190 and 230 CPU seconds at tt, slow and fast.

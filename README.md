@@ -203,9 +203,9 @@ Under mismatch at tt, 10 fixed-seed samples each (schematic line before it was d
 
 | Bench | Figure | Limit | Samples |
 |---|---|---|---|
-| taps | alternation from tap mismatch | at most 20 ps | 0.6 to 37.3 ps, samples 5 and 7 over, not met; on the extracted line in this tree's CI run 2.1 to 60.0 ps, samples 1, 3, 4 and 9 over, not met |
-| pump | static phase offset | at most 30 ps | 2.3 to 13.8 ps, met; on the extracted line in this tree's CI run (150 cycles, 20 ps step) 1.4 to 20.8 ps, met |
-| duty | spine duty at 200 MHz | 48 to 52% | judged in CI; 2 samples run here gave 50.57 and 50.68% |
+| taps | alternation from tap mismatch | at most 20 ps | 0.6 to 37.3 ps, samples 5 and 7 over, not met; on the extracted line in the CI run of commit ea7e4b8 (7.5 ps step) 1.5 to 59.1 ps, samples 1, 3, 4 and 9 over, not met, against 2.1 to 60.0 ps in the CI run before the taps bench's step change |
+| pump | static phase offset | at most 30 ps | 2.3 to 13.8 ps, met; on the extracted line in the CI run of commit ea7e4b8 (100 cycles) 1.2 to 21.3 ps, met, against 1.4 to 20.8 ps in an earlier CI run (150 cycles, 20 ps step) |
+| duty | spine duty at 200 MHz | 48 to 52% | 2 samples run here gave 50.57 and 50.68%; on the extracted line in the CI run of commit ea7e4b8 50.45 to 50.84%, met |
 
 The window's 3-sigma offset is 6.6 mV (30 fixed-seed samples at tt, a configuration kept out of
 signoff/), and the line bench pulls the trip points in by it and by the hysteresis.
@@ -309,26 +309,42 @@ corners one at a time beside the models configuration on the others, and with fe
 one after the other. The line bench runs only in the analog configuration, at tt, slow, fast and
 slow and cold. Every deck solves with KLU and 10 Gohm node shunts.
 
-CI's CPU budget is 240 minutes. Measured one bench at a time with `signoff sim ... -j 1` on a
-loaded machine (doc/cpu/), a run of each bench now costs:
+CI's CPU budget is 240 minutes. The clean-clone CI run of commit ea7e4b8 (`.ci/run` with an
+empty HOME and ../shared beside it, 2026-12-23, 8 cores) ended in SIGNOFF OPEN for toucan and
+SIGNOFF PASS for delayline, in 4386 s of wall time and 357.8 CPU minutes. Each run folder's share,
+sampled by toucan.cpushare, with the CI run on record before it (the tree before the duty, taps,
+pump and fit changes of doc/cpu/, 3351 s and 311.3 CPU minutes) beside it. The line of the budget
+is the CPU table's line a run times the runs:
 
-| Bench | Runs in CI | CPU a run, before | CPU a run, now | Line of the budget |
-|---|---|---|---|---|
-| loop | 3 | 30.5 min at tt | 36 to 40 min | 22 min |
-| ripple | 1 | 44 min (20 ps), 66 min (12.5 ps) | 47 min | 15 min |
-| modes | 3 | 10.6 to 20 min | 5.2 to 9.8 min | 6 min |
-| model | 3, and 3 under the capacitor fault | 3 runs of 4 min a corner | 3.0 to 3.4 min | 6 min |
-| noise | 3 | 9 to 15 min | 4.7 to 5.8 min | 5 min |
-| pump | 13 | 4.2 to 5.6 min | 2.7 to 3.0 min | 1 min |
-| taps | 13 | 3.6 to 6.4 min | 0.8 to 2.6 min | 1.5 min |
-| duty | 19, and 10 under the OTA fault | 2.4 to 2.7 min | 0.9 to 1.0 min | 0.6 min |
-| line, analog configuration | 4 | 5.7 to 10 min, and 4 more runs in the models configuration | 1.3 to 2.2 min | 4 min |
+| Run folder | Runs | CPU minutes | Share | Before | Line of the budget |
+|---|---|---|---|---|---|
+| toucan spec loop | 3 | 136.4 | 38.4% | 105.2 | 66 |
+| toucan spec ripple | 1 | 64.6 | 18.2% | 44.2 | 15 |
+| toucan spec pump | 10 | 34.9 | 9.8% | 25.3 | 10 |
+| toucan spec modes | 3 | 23.4 | 6.6% | 22.7 | 18 |
+| toucan spec duty | 19 | 20.2 | 5.7% | 24.9 | 11.4 |
+| toucan spec noise | 3 | 19.6 | 5.5% | 14.6 | 15 |
+| toucan spec taps | 10 | 14.1 | 4.0% | 23.6 | 15 |
+| fault duty_ota_inputs_swapped (run spec duty) | 10, two run again | 11.2 | 3.2% | 17.5 | |
+| fault pump_loop_capacitor_slip (run spec model) | 3 | 8.9 | 2.5% | 9.0 | |
+| toucan spec model | 3 | 8.8 | 2.5% | 8.8 | 18 |
+| delayline spec line | 4 | 7.8 | 2.2% | 7.6 | 16 |
+| outside signoff | | 2.7 | 0.8% | 4.6 | |
+| toucan spec flow | 1 | 2.2 | 0.6% | 1.8 | |
+| logic, and its fault | 2 | 0.1 | 0.0% | 0.0 | |
 
-That adds up to about 310 CPU minutes against about 660 before, still over the 240, and the row
-ci_cpu_budget of signoff/pending says where. The loop's 100 held cycles at a 12.5 ps step take
-about 15 CPU minutes alone, the ripple bench keeps 40 ripple periods because 10 read 3 ps low,
-and the pump keeps 100 cycles because a mismatch sample needs 60 to settle before its 40 measured
-ones.
+The loop, ripple, modes, noise and line benches ran the same decks in both runs. The loop, ripple
+and noise benches took 30 to 46% more CPU time in this run for the same figures (ripple 64.6
+against 44.2 minutes, 43.631 ps), while modes, model and line took within 3% of before. The cause
+was not measured: the machine's speed, or the other simulations beside them, which changed with
+the shorter pump, taps and duty runs. Those three benches changed between the runs
+(doc/cpu/pumptaps.rst, doc/cpu/duty.rst), and their time points give the saving better than
+their CPU minutes. With the loop, ripple and noise at their minutes of the run before, this run
+would have taken about 300 CPU minutes. Either way it is over the 240, and the row ci_cpu_budget of signoff/pending says where. The loop's 100 held
+cycles at a 12.5 ps step take about 15 CPU minutes a corner alone, the ripple bench keeps 40
+ripple periods because 10 read 3 ps low, and the pump keeps 100 cycles because a mismatch sample
+needs 60 to settle before its 40 measured ones. The ripple bench's one run is the longest in CI
+(65 minutes of wall time here), so CI's wall time cannot fall below it on any number of cores.
 
 The project needs these tools on PATH: ngspice 45 (with XSPICE d_cosim and ivlng.so for Icarus),
 Icarus Verilog 13 (iverilog, vvp), yosys with read_slang, python3 (3.11) with venv, make, the
