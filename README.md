@@ -116,13 +116,16 @@ line carries 16.1 fF of wiring on each ramp, 6.6 fF on each square and 6.2 fF on
 each inverter's PMOS now sits over its NMOS, the restoring inverter has L = 0.5 and the plain
 inverter is 1.5/0.15 and 3/0.15 (doc/failures/delayline-layout-band-short.rst).
 
-| Figure | Limit | tt | slow | fast |
-|---|---|---|---|---|
-| band 0 shortest delay in the usable window | at most 4.1667 ns | 2.94 ns | 3.91 ns | 2.19 ns |
-| band 2 longest delay in the usable window | at least 6.25 ns | 15.03 ns | 26.53 ns | 9.04 ns |
-| smallest overlap of adjacent bands | at least 10% | 27.0% | 26.8% | 27.3% |
+| Figure | Limit | tt | slow | fast | slow and cold |
+|---|---|---|---|---|---|
+| band 0 shortest delay in the usable window | at most 4.1667 ns | 2.94 ns | 3.91 ns | 2.19 ns | 3.77 ns |
+| band 2 longest delay in the usable window | at least 6.25 ns | 15.05 ns | 26.58 ns | 9.04 ns | 19.40 ns |
+| smallest overlap of adjacent bands | at least 10% | 27.0% | 26.8% | 27.6% | 22.1% |
 
-(`signoff run signoff/delayline.toml`, extracted line, bias and window schematic.) Tap spacing against k/8 of the period, schematic and extracted side
+(`signoff run signoff/delayline.toml` in the clean-clone CI run of commit ea7e4b8, extracted line,
+bias and window schematic, with the line bench's control sweep widened for slow and cold. Before
+the widening the same configuration gave 15.03 ns and 26.53 ns for band 2 at tt and slow and 27.3%
+of overlap at fast, and no figure at slow and cold.) Tap spacing against k/8 of the period, schematic and extracted side
 by side, with the band ends, line gain and bandwidth, is written by `make tap-spacing` into
 doc/tap_spacing.rst (the extracted line's taps run at slow and its line run at fast gave no
 figure there, as that file says); at tt the extracted line's
