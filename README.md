@@ -123,9 +123,9 @@ inverter is 1.5/0.15 and 3/0.15 (doc/failures/delayline-layout-band-short.rst).
 | smallest overlap of adjacent bands | at least 10% | 27.0% | 26.8% | 27.6% | 22.1% |
 
 (`signoff run signoff/delayline.toml` in the clean-clone CI run of commit ea7e4b8, extracted line,
-bias and window schematic, with the line bench's control sweep widened for slow and cold. Before
-the widening the same configuration gave 15.03 ns and 26.53 ns for band 2 at tt and slow and 27.3%
-of overlap at fast, and no figure at slow and cold.) Tap spacing against k/8 of the period, schematic and extracted side
+bias and window schematic. An earlier run of the same configuration, before the line bench's
+control sweep was widened for slow and cold, was given here as 15.03 ns and 26.53 ns for band 2 at
+tt and slow and 27.3% of overlap at fast; which change moved them was not traced.) Tap spacing against k/8 of the period, schematic and extracted side
 by side, with the band ends, line gain and bandwidth, is written by `make tap-spacing` into
 doc/tap_spacing.rst (the extracted line's taps run at slow and its line run at fast gave no
 figure there, as that file says); at tt the extracted line's
