@@ -115,14 +115,14 @@ CPU seconds are user and system time of the whole ``signoff sim`` command from
 as the bench prints it (``cpu_s``, the ngspice child alone). The bench also prints ``fit_cpu_s``
 (``toucan.fit.measure`` and its ngspice runs) and ``model_cpu_s``.
 
-=========  ============  ===========  ==========  ==========  ===========  ==========
-Corner     Run           Simulated    Time points Deck (s)    Fit (s)      In all (s)
-=========  ============  ===========  ==========  ==========  ===========  ==========
-tt         before        1.703 us     90057       1560        not printed  1830
-tt         after         1.557 us     105026      not printed not printed  2167
-slow       after         1.557 us                 1861        372          2240
-fast       after         1.557 us                 2036        378          2420
-=========  ============  ===========  ==========  ==========  ===========  ==========
+=========  ============  ===========  ===========  ===========  ===========  ==========
+Corner     Run           Simulated    Time points  Deck (s)     Fit (s)      In all (s)
+=========  ============  ===========  ===========  ===========  ===========  ==========
+tt         before        1.703 us     90057        1560         not printed  1830
+tt         after         1.557 us     105026       not printed  not printed  2167
+slow       after         1.557 us                  1861         372          2240
+fast       after         1.557 us                  2036         378          2420
+=========  ============  ===========  ===========  ===========  ===========  ==========
 
 Slow and fast ran side by side with ``signoff sim signoff/toucan.toml loop --corner C -j 1 --out
 build/sim/loop_after_C`` at commit 2003f57. The README gives 2120 s and 2481 s of deck time for
