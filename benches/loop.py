@@ -11,7 +11,7 @@ import numpy as np
 from toucan import edges, fit, model, waveform
 from toucan.deck import (LOGIC_BUFFER, LOGIC_EDGE, LOGIC_INPUT_LOAD, LOGIC_INPUTS,
                          LOGIC_OUTPUTS, LOGIC_SOURCE_OHMS, PIN_OUTPUTS, REFERENCE_SOURCE_OHMS,
-                         RESET_RELEASE, corner_band, pwl, reference_points,
+                         RESET_RELEASE, corner_band, corner_number, pwl, reference_points,
                          replay_levels, replay_sources, step_guard)
 from toucan.loop import (LOCKED_CYCLES, Schedule, largest_step, lock_figures, logic_figures,
                          model_agreement, read_trace, spine_figures)
@@ -164,11 +164,7 @@ def run_schedule(band):
 
 
 def corner_control(argument, corner):
-    levels = dict(pair.split("=", 1) for pair in argument.split(",") if "=" in pair)
-    try:
-        control = float(levels[corner])
-    except (KeyError, ValueError):
-        sys.exit(f"loop: no control level given for corner {corner} in '{argument}'")
+    control = corner_number(argument, corner, "loop", "control level")
     if not 0.5 <= control <= 1.3:
         sys.exit(f"loop: control level {control} V for corner {corner} is outside the pump's range")
     return control

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from toucan import edges, modes, waveform
-from toucan.deck import LOGIC_BUFFER, corner_band
+from toucan.deck import LOGIC_BUFFER, corner_band, corner_number, corner_pairs
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -504,9 +504,9 @@ def held_windows(outputs, timeline):
 
 def settled_levels(argument, corner):
     """Settled integrator levels for corner from pairs such as tt=0.95/0.87, keyed by double."""
-    pairs = dict(pair.split("=", 1) for pair in argument.split(",") if "=" in pair)
     try:
-        times_two, times_one = (float(value) for value in pairs[corner].split("/"))
+        levels = corner_pairs(argument)[corner].split("/")
+        times_two, times_one = (float(value) for value in levels)
     except (KeyError, ValueError):
         sys.exit(f"modes: no settled levels TIMES_TWO/TIMES_ONE given for corner {corner} in "
                  f"'{argument}'")
@@ -557,11 +557,7 @@ def main():
     vdd = float(env("SIGNOFF_VDD"))
     corner = env("SIGNOFF_CORNER")
     band = corner_band(args.band, corner, "modes")
-    starts = dict(pair.split("=", 1) for pair in args.control.split(",") if "=" in pair)
-    try:
-        start_control = float(starts[corner])
-    except (KeyError, ValueError):
-        sys.exit(f"modes: no control level given for corner {corner} in '{args.control}'")
+    start_control = corner_number(args.control, corner, "modes", "control level")
     settled = settled_levels(args.settled, corner)
 
     figures = {"band": band}

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from toucan import edges, fit, noise
-from toucan.deck import corner_band
+from toucan.deck import corner_band, corner_number
 from toucan.fit import FitError, figures_from, instance, subckt_ports
 
 FREF = 200e6
@@ -105,11 +105,7 @@ def replica_lines():
 
 def corner_levels(argument, corner):
     """The lock overdrive given for corner in pairs such as tt=0.338,slow=0.432."""
-    levels = dict(pair.split("=", 1) for pair in argument.split(",") if "=" in pair)
-    try:
-        level = float(levels[corner])
-    except (KeyError, ValueError):
-        sys.exit(f"noise: no lock overdrive given for corner {corner} in '{argument}'")
+    level = corner_number(argument, corner, "noise", "lock overdrive")
     if not 0.1 < level < 1.0:
         sys.exit(f"noise: lock overdrive {level} V at {corner} is outside 0.1 to 1 V")
     return level

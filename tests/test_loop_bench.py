@@ -159,6 +159,17 @@ def test_band_for_a_missing_corner_is_refused():
         bench.corner_band("tt=3", "tt", "loop")
 
 
+def test_corner_number_reads_its_corner_and_refuses_a_missing_or_garbled_one():
+    from toucan.deck import corner_number, corner_pairs
+
+    assert corner_pairs("tt=0.874,slow=0.9074,junk") == {"tt": "0.874", "slow": "0.9074"}
+    assert corner_number("tt=0.874,slow=0.9074", "slow", "loop", "control level") == 0.9074
+    assert corner_number("slow=0.9074,tt=0.874", "tt", "loop", "control level") == 0.874
+    for argument in ("slow=0.9074", "tt=high", "tt=", "0.874"):
+        with pytest.raises(SystemExit, match="loop: no control level given for corner tt"):
+            corner_number(argument, "tt", "loop", "control level")
+
+
 def test_control_level_for_the_corner():
     bench = load_bench()
     assert bench.corner_control("tt=0.874,slow=0.9074,fast=0.9818", "slow") == pytest.approx(0.9074)

@@ -93,9 +93,22 @@ def replay_sources(band, release, vdd, changes=None):
     return "\n".join(lines)
 
 
+def corner_pairs(argument):
+    """CORNER=VALUE pairs such as tt=0,slow=0,fast=2, as text keyed by corner."""
+    return dict(pair.split("=", 1) for pair in argument.split(",") if "=" in pair)
+
+
+def corner_number(argument, corner, bench, name):
+    """The number given for corner in CORNER=VALUE pairs; the bench exits without one."""
+    try:
+        return float(corner_pairs(argument)[corner])
+    except (KeyError, ValueError):
+        sys.exit(f"{bench}: no {name} given for corner {corner} in '{argument}'")
+
+
 def corner_band(argument, corner, bench):
     """The band given for corner in pairs such as tt=0,slow=0,fast=2; the bench exits without one."""
-    bands = dict(pair.split("=", 1) for pair in argument.split(",") if "=" in pair)
+    bands = corner_pairs(argument)
     if bands.get(corner) not in ("0", "1", "2"):
         sys.exit(f"{bench}: no band 0, 1 or 2 given for corner {corner} in '{argument}'")
     return int(bands[corner])
