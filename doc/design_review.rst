@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working concrete
 cases by hand. A second reading of the plan against the specification added cases R1 to R5. No
 circuit was simulated by either reading. After the first transistor loop, its netlists, benches
-and figures were read against the plan, and rows 16 to 23 came from that reading. Rows 24 to 34 came from a reading of the drawn line's CI run, netlists, failure notes and attempt records against the plan, with no circuit simulated for it. Row 35 came from signoff's fault check in CI and was run again in signoff's fault check after its fix. Each row below gives the failing case, its severity, the
+and figures were read against the plan, and rows 16 to 23 came from that reading. Rows 24 to 34 came from a reading of the drawn line's CI run, netlists, failure notes and attempt records against the plan, with no circuit simulated for it. Row 35 came from signoff's fault check in CI and was run again in signoff's fault check after its fix. Row 36 came from a trial of a shorter start for the loop bench, its waveforms read again against the CI run's. Each row below gives the failing case, its severity, the
 fix taken into the design and the bench, row or part that covers it. A part that is not built yet
 is named, and stays on the pending list (signoff/pending) until it exists.
 
@@ -311,3 +311,12 @@ is named, and stays on the pending list (signoff/pending) until it exists.
        swings by about 0.2 points for hundreds of ns, so the settle check there passes by where the
        window falls; not fixed.
      - fault duty_ota_inputs_swapped in signoff's fault check, duty bench
+   * - 36
+     - The loop bench's bandwidth and both model comparisons at fast move with the phase of a
+       period-2 dither in the locked loop (control alternating by 0.7 mV, the phase error by about
+       ±5 ps): a shorter start with the same circuit moved the bandwidth from 7.50 to 5.23 MHz and
+       the period-step agreement from 16.5 to 26.1%.
+     - serious
+     - Not fixed. The bench keeps the start whose figures are on record
+       (doc/failures/loop-step-response-dither.rst).
+     - loop bench at fast, trial recorded in doc/attempts/ci_cpu_budget-3.rst

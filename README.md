@@ -339,8 +339,10 @@ is the CPU table's line a run times the runs:
 The loop, ripple, modes, noise and line benches ran the same decks in both runs. The loop, ripple
 and noise benches took 30 to 46% more CPU time in this run for the same figures (ripple 64.6
 against 44.2 minutes, 43.631 ps), while modes, model and line took within 3% of before. The cause
-was not measured: the machine's speed, or the other simulations beside them, which changed with
-the shorter pump, taps and duty runs. Those three benches changed between the runs
+was not measured in those runs. Measured afterwards on a 150 ns cut of the loop deck
+(doc/cpu/load.rst), both move the CPU time of the same deck: eight copies at once took 1.46 times
+the CPU time of two at once, and two copies took about a fifth more an hour later than before.
+Those three benches changed between the runs
 (doc/cpu/pumptaps.rst, doc/cpu/duty.rst), and their time points give the saving better than
 their CPU minutes. With the loop, ripple and noise at their minutes of the run before, this run
 would have taken about 300 CPU minutes. Either way it is over the 240, and the row ci_cpu_budget of signoff/pending says where. The loop's 100 held
