@@ -24,6 +24,13 @@ Fix
 
 Open
    The bandwidth and the model rows at fast depend on where the dither falls against the steps.
-   A measurement that fits the decay over both phases of the dither, or a period step large enough
-   that the dither stays under 10% of the first deviation, is not built. The model rows are the
-   subject of the model's own work (doc/model.rst).
+   A least-squares fit of A r^n + B (-1)^n + C to the first 50 cycles after the period step, with
+   r scanned from 0.3 to 0.99, read from the same two pairs of waveforms outside the bench, gives
+   4.91 and 4.82 MHz at tt, 3.00 and 3.02 MHz at slow and 6.62 and 6.76 MHz at fast, so a fit over
+   the whole decay with the dither as its own term agrees between the two starts within 3%. Over
+   the first 20 cycles the same fit gives 3.94 and 4.31, 2.54 and 2.44, 6.11 and 5.14 MHz, so the
+   decay is not a single exponential and the figure depends on the cycles fitted. The residual at
+   fast is 4.3 to 4.5 ps rms, so the dither there is not purely of period 2. The bench's bandwidth
+   is not changed to that fit yet. The model rows, which read the same first cycles, are the
+   subject of the model's own work (doc/model.rst), whose comparison metric stays as it is
+   defined there.
