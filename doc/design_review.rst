@@ -313,8 +313,8 @@ is named, and stays on the pending list (signoff/pending) until it exists.
      - fault duty_ota_inputs_swapped in signoff's fault check, duty bench
    * - 36
      - The loop bench's bandwidth and both model comparisons at fast move with the phase of a
-       period-2 dither in the locked loop (control alternating by 0.7 mV, the phase error by about
-       ±5 ps): a shorter start with the same circuit moved the bandwidth from 7.50 to 5.23 MHz and
+       period-2 dither in the locked loop (control alternating by 0.3 to 0.7 mV, the phase error by
+       about ±5 to 7 ps): a shorter start with the same circuit moved the bandwidth from 7.50 to 5.23 MHz and
        the period-step agreement from 16.5 to 26.1%.
      - serious
      - Not fixed. The bench keeps the start whose figures are on record

@@ -13,17 +13,20 @@ The deck is the tt loop deck that the loop bench wrote in the clean-clone CI run
 942c4ea (``build/signoff/toucan/spec/loop/tt/loop.sp`` of that run, extracted line and schematic
 blocks), with its ``.tran`` cut to 150 ns, which holds the 80 ns with the gate closed and 70 ns of
 the line running, and ``rusage all`` after ``run``. Every copy ran as ``/usr/bin/time ngspice -b
-deck.sp`` in its own folder, with nothing else on the machine. The runs are deterministic: every
-copy took 29143 transient iterations over 7958 time points.
+deck.sp`` in its own folder, with no other simulation on the machine than the copies named. The
+runs are deterministic: each copy whose count was read (with two, six and eight at once) took
+29143 transient iterations over 7958 time points.
 
 The deck took 36.9 s of "Subckt and Param expansion" before its first time point, run beside one
-other copy, and 46.5 s beside eight other simulations. That cost comes with every start of the
+other copy, and 46.5 s beside four other copies. That cost comes with every start of the
 whole loop deck. A duty deck with its 398 transistors took 2.5 s.
 
 Load
 ----
 
-"Analysis" is ngspice's own total analysis time, the mean over the copies that ran at once.
+"Analysis" is ngspice's own total analysis time, the mean over the copies of the deck without
+bypass. With two at once the other copy was the bypass run below, and with eight at once four of
+the eight were bypass runs.
 
 =============================  ============  ============  ==================
 Copies at once                 Analysis (s)  Against two   Spread (s)

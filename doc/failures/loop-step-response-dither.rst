@@ -22,12 +22,13 @@ Cause
    A 320 ns cut of the CI run's fast loop deck (``ngspice -b`` on a copy of
    ``build/signoff/toucan/spec/loop/fast/loop.sp`` of the CI run of commit cefe499, with the
    reference path's nodes saved, 200 to 318 ns read) shows where the swing comes from. The
-   clockin delay alternates between 109.28 and 110.67 ps, one value for each state of the
-   divider's first flop on ref_clock, so 1.4 ps of the swing comes from the reference path. Stage
+   clockin delay alternates between 109.28 and 110.67 ps from one reference cycle to the next, so
+   1.4 ps of the swing comes from the reference path. The divider on ref_clock has a state of that
+   period, but it was not confirmed as the cause. Stage
    0 and the line move tap 0 by another 2 ps from cycle to cycle. The phase error swings by up to
    ±7 ps and its pattern turns over within tens of cycles (4.5, -8.7, 4.5, -6.9 ps at 200 ns, 0.5,
    2.8, 0.9, 3.2 ps at 250 ns), with control alternating by 0.3 to 0.7 mV, so most of the swing is
-   the loop's own, not the divider's load. Its mechanism was not established.
+   the loop's own, not the reference path's. Its mechanism was not established.
 
 Fix
    Not made. The bench keeps the start whose figures are on record, and the trial was not taken.

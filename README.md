@@ -340,7 +340,8 @@ The loop, ripple, modes, noise and line benches ran the same decks in both runs.
 and noise benches took 30 to 46% more CPU time in this run for the same figures (ripple 64.6
 against 44.2 minutes, 43.631 ps), while modes, model and line took within 3% of before. The cause
 was not measured in those runs. Measured afterwards on a 150 ns cut of the loop deck
-(doc/cpu/load.rst), both move the CPU time of the same deck: eight copies at once took 1.46 times
+(doc/cpu/load.rst), both the simulations beside a deck and the machine's own speed move its CPU
+time: eight copies at once took 1.46 times
 the CPU time of two at once, and two copies took about a fifth more an hour later than before.
 Those three benches changed between the runs
 (doc/cpu/pumptaps.rst, doc/cpu/duty.rst), and their time points give the saving better than
