@@ -346,7 +346,7 @@ the CPU time of two at once, and two copies took about a fifth more an hour late
 Those three benches changed between the runs
 (doc/cpu/pumptaps.rst, doc/cpu/duty.rst), and their time points give the saving better than
 their CPU minutes. With the loop, ripple and noise at their minutes of the run before, this run
-would have taken about 300 CPU minutes. Either way it is over the 240, and the row ci_cpu_budget of signoff/pending says where. The clean-clone CI run of commit cefe499 (same benches, docs changed only) gave the same figures in 4357 s and 370.3 CPU minutes: loop 145.0, ripple 63.9, pump 30.8, modes 24.9, noise 23.7, duty 20.1, taps 15.0, the duty and model-bench faults 11.8 and 9.2, model 9.0, line 8.0, outside signoff 7.6, flow 2.2. The loop's 100 held
+would have taken about 300 CPU minutes. Either way it is over the 240, and the row ci_cpu_budget of signoff/pending says where. The clean-clone CI run of commit cefe499 (same benches, docs changed only) gave the same figures in 4357 s and 370.3 CPU minutes: loop 145.0, ripple 63.9, pump 30.8, modes 24.9, noise 23.7, duty 20.1, taps 15.0, the duty and model-bench faults 11.8 and 9.2, model 9.0, line 8.0, outside signoff 7.6, flow 2.2. The clean-clone CI run of commit 09f706e, again with docs changed only, gave the same figures in 5107 s and 425 CPU minutes (loop 170.4, ripple 75.4, pump 39.4), so the same decks took 15% more CPU time than two hours before (doc/cpu/load.rst on the machine's own speed). The loop's 100 held
 cycles at a 12.5 ps step take about 15 CPU minutes a corner alone, the ripple bench keeps 40
 ripple periods because 10 read 3 ps low, and the pump keeps 100 cycles because a mismatch sample
 needs 60 to settle before its 40 measured ones. The ripple bench's one run is the longest in CI
