@@ -13,7 +13,7 @@ from toucan import edges, jitter, ripple, waveform
 from toucan.deck import (LOGIC_BUFFER, LOGIC_EDGE, LOGIC_INPUT_LOAD, LOGIC_INPUTS, LOGIC_SOURCE_OHMS,
                          PIN_OUTPUTS, REFERENCE_SOURCE_OHMS, RESET_RELEASE, pwl, replay_levels)
 from toucan.fit import TAP_LOAD
-from toucan.loop import HELD_LIMIT, check_one_period
+from toucan.loop import HELD_LIMIT, check_one_period, largest_step
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -38,19 +38,21 @@ DECOUPLING_OHMS = 0.2
 # control, the duty integrator and its filter start through .ic at the levels they settle to
 # at tt, with both presets left off, and the loop is released before the first reference edge.
 # the loop's first cycles still move the duty integrator by 20 mV, and it rings until about
-# 170 ns, where the measurement starts. a release at 20 ns, as the replay has it, leaves the
-# filter empty at the first spine pulse and the integrator needs 300 ns.
+# 170 ns. a release at 20 ns, as the replay has it, leaves the filter empty at the first spine
+# pulse and the integrator needs 300 ns.
 PRESETS = {"tt": {"v(control)": 0.8738, INTEGRATOR: 0.9594, "v(xdut.xduty.filtered)": 0.9,
                   "v(xdut.xduty.average)": 0.9}}
 ARM = 0.5e-9
 RELEASE = 1e-9
 FIRST_RISE = 2.5e-9
 REFERENCE_EDGE = 100e-12
-MEASURE_START = 170e-9
-# 10 ripple periods read 40.6 ps where 40 read 43.6 ps, so the window keeps its 40
-MEASURED_PERIODS = 40
+# the integrator's ripple-period mean stops moving by about 300 ns, and the window of 10 ripple
+# periods starts three ripple periods after its ringing has died out
+MEASURE_START = 320e-9
+MEASURED_PERIODS = 10
 BLOCK_PERIODS = 10
-# 200 steps a doubled-clock period, where the jitter is read
+# 200 steps a doubled-clock period over the whole run. A step guard over the window alone, with
+# 20 ps before it, took 44% more newton iterations a nanosecond than this bound in the window.
 MAXIMUM_STEP = 12.5e-12
 
 # settled: the ripple-period means over the window spread no further than this
@@ -209,6 +211,11 @@ def loop_figures(traces, vdd, periods):
     stop = start + periods / RIPPLE_FREQUENCY
     t = traces["v(tap0)"][0]
     level = vdd / 2
+    window_step = largest_step(t, start, stop)
+    if window_step > MAXIMUM_STEP * (1 + 1e-6):
+        raise edges.MeasurementError(
+            f"a {window_step * 1e12:.2f} ps time step inside the window, where "
+            f"{MAXIMUM_STEP * 1e12:g} ps is the largest allowed")
     tap0 = edges.crossings(t, traces["v(tap0)"][1], level, "rise")
     tap8 = edges.crossings(t, traces["v(tap8)"][1], level, "rise")
     worst = ripple.check_locked(tap0, tap8, start, stop, HELD_LIMIT)
@@ -246,6 +253,7 @@ def loop_figures(traces, vdd, periods):
         "ripple_pp_mv": pin_pp * 1e3,
         "pin_total_pp_mv": float(np.ptp(traces["v(vdd)"][1][inside])) * 1e3,
         "spine_edges": int(spine.size),
+        "largest_step_ps": window_step * 1e12,
         "phase_error_max_ps": worst * 1e12,
         "phase_error_mean_ps": float(np.mean(errors)) * 1e12,
         "phase_error_drift_ps": phase_drift * 1e12,

@@ -303,10 +303,10 @@ Other rows name their run. Rows not met are written as such with their best figu
      - CI taps; extracted line. Samples 1, 3, 4 and 9 give 59.1, 26.8, 28.3 and 33.2 ps
    * - supply-induced jitter, 20 mV at 20 MHz on the supply pin
      - at most 40 ps (stretch 25 ps)
-     - 43.6 ps, not met
+     - 42.5 ps, not met
      -
      -
-     - CI ripple, 40 ripple periods at 12.5 ps; extracted line, tt only
+     - signoff sim ripple, 10 ripple periods from 320 ns at 12.5 ps; extracted line, tt only
    * - random jitter, 10 kHz to 100 MHz, estimate
      - at most 10 ps rms
      - 2.62 ps

@@ -315,8 +315,10 @@ is named, and stays on the pending list (signoff/pending) until it exists.
      - The loop bench's bandwidth and both model comparisons at fast move with the phase of a
        period-2 dither in the locked loop (control alternating by 0.3 to 0.7 mV, the phase error by
        about ±5 to 7 ps): a shorter start with the same circuit moved the bandwidth from 7.50 to 5.23 MHz and
-       the period-step agreement from 16.5 to 26.1%.
+       the period-step agreement from 16.5 to 26.1%, and a step guard with other time points
+       inside the held cycles alone moved them to 6.59 MHz and 21.6%. Both model rows are met at
+       fast only in the bench as it stands, of four runs that differ in their time points.
      - serious
-     - Not fixed. The bench keeps the start whose figures are on record
+     - Not fixed. The bench keeps the start and step guard whose figures are on record
        (doc/failures/loop-step-response-dither.rst).
-     - loop bench at fast, trial recorded in doc/attempts/ci_cpu_budget-3.rst
+     - loop bench at fast, trials recorded in doc/attempts/ci_cpu_budget-3.rst and -4.rst

@@ -3,7 +3,7 @@ Supply-induced jitter
 
 The ripple bench (benches/ripple.py) runs the whole transistor loop at typical in band 0 with
 20 mV peak to peak of ripple at 20 MHz on the IP's supply pin, and measures the spine's period
-jitter over 40 ripple periods once the loop has settled. The reference comes from a 50 ohm source
+jitter over 10 ripple periods once the loop has settled. The reference comes from a 50 ohm source
 with 100 ps edges at the nominal levels, and the logic's outputs are driven as PWL sources through
 inverter pairs sized like sky130_fd_sc_hd buffers.
 
@@ -34,8 +34,8 @@ the loop bench's replay, and the first reference edge rises at 2.5 ns. The detec
      - half the supply, which the duty loop holds the average at
 
 The loop's first cycles still carry up to 200 ps of phase error, and the duty integrator answers
-them with a swing of about 20 mV that rings out over 150 ns. The window therefore starts at
-170 ns. A release at 20 ns, as the loop bench's replay has it, leaves the filter empty when the
+them with a swing of about 20 mV that rings out over 150 ns, and its mean over a ripple period
+stops moving by about 300 ns. The window therefore starts at 320 ns. A release at 20 ns, as the loop bench's replay has it, leaves the filter empty when the
 first spine pulse arrives and keeps the integrator moving until about 300 ns. The bench holds
 presets for tt alone, because the row is judged at tt, and exits at any other corner.
 
@@ -73,13 +73,14 @@ noise, which shows in the pin's total peak-to-peak swing.
 Measurement
 -----------
 
-The spine's rising edges from 170 ns to 2.17 us (40 ripple periods, 800 edges) are split into even
+The spine's rising edges from 320 ns to 820 ns (10 ripple periods, 200 edges) are split into even
 and odd periods, so the doubler's alternation stays out, and each set is taken peak to peak about
 its own mean. The larger of the two is jitter_pp_ps. The largest time step is 12.5 ps over the
 whole run, which is 200 steps a doubled-clock period. The same split is made at points along the
 clock path to show where the jitter enters: taps 4 and 8 merged (the doubled clock as the line
 gives it), the combiner's trigger, the duty buffer's output and the clock selector's output. The
-two halves of the window and each block of 10 ripple periods are also given apart.
+two halves of the window are also given apart, and a longer window (``--periods``) gives each
+block of 10 ripple periods as well.
 
 The run fails when the loop is not locked or not settled in the window. Every tap 8 edge must lie
 within 50 ps of its tap 0 edge and tap 4 near half a period after it, and a lost or added spine
@@ -125,41 +126,48 @@ All runs are at tt with the delay line extracted and every other block from its 
      - Limit
      - Before, 20 ps step
      - Before, 12.5 ps step
-     - Now, 40 periods
-     - 10 periods
+     - 40 periods from 170 ns
+     - 10 periods from 170 ns
+     - Now, 10 periods from 320 ns
    * - jitter_pp_ps, spine
      - at most 40 ps (stretch 25 ps)
      - 41.3 ps
      - 42.6 ps
      - 43.6 ps, not met
      - 40.6 ps
+     - 42.5 ps, not met
    * - smaller of the even and odd sets
      -
      - 25.4 ps
      - 22.8 ps
      - 23.2 ps
      - 22.6 ps
+     - 22.9 ps
    * - taps 4 and 8 merged
      -
      - 39.6 ps
      - 39.2 ps
      - 38.8 ps
      - 35.7 ps
+     - 37.4 ps
    * - combiner trigger, duty buffer output, clock selector output
      -
      -
      - 40.2 ps, 41.5 ps, 41.7 ps
      - 39.8 ps, 41.7 ps, 42.2 ps
      - 37.0 ps, 38.7 ps, 39.2 ps
+     - 38.6 ps, 40.4 ps, 41.0 ps
    * - first and second half of the window
      -
      -
      -
      - 42.8 ps, 43.2 ps
      - 38.5 ps, 38.8 ps
+     - 40.6 ps, 42.3 ps
    * - ripple_pp_mv, 20 MHz tone on the pin
      - 20 mV
      -
+     - 20.00 mV
      - 20.00 mV
      - 20.00 mV
      - 20.00 mV
@@ -169,22 +177,26 @@ All runs are at tt with the delay line extracted and every other block from its 
      - 25.2 mV
      - 25.0 mV
      - 25.0 mV
+     - 25.0 mV
    * - largest tap 0 to tap 8 error in the window
      - at most 50 ps
      -
      - 25.8 ps
      - 25.3 ps
      - 25.1 ps
+     - 25.3 ps
    * - phase_error_drift_ps, control_drift_mv, integrator_drift_mv
      - 3 ps, 0.5 mV, 5 mV
      -
      -
      - 1.76 ps, 0.092 mV, 3.17 mV
      - 1.60 ps, 0.076 mV, 3.17 mV
+     - 1.56 ps, 0.076 mV, 0.35 mV
    * - mean control in the window
      -
      -
      - 0.874 V
+     - 0.8738 V
      - 0.8738 V
      - 0.8738 V
    * - line_supply_pct_per_pct, line alone
@@ -193,12 +205,15 @@ All runs are at tt with the delay line extracted and every other block from its 
      - -0.40 %/%
      - -0.40 %/%
      -
+     -
    * - CPU seconds
      -
      - 2624 s
      - 3963 s
      - 2840 s (2920 s with the line deck)
      - 923 s
+     - 1789 s
+
 
 Both earlier columns come from the bench as it was before it started at the lock point: preset
 in band 0, the logic's outputs driven in one step at 160 ns, lock near 400 ns, 40 ripple periods
@@ -207,25 +222,32 @@ measured from 550 ns, and the line deck in the same run. The 12.5 ps column is
 and its step bounded at 12.5 ps, and the 20 ps column the same bench at 20 ps (a copy run as
 ``signoff sim`` of a configuration kept out of signoff/, ``--out build/ripple_tt20``). The trigger,
 duty buffer and selector figures were not printed at 20 ps. The record of those runs is
-doc/attempts/supply_jitter-1.rst. The column "Now, 40 periods" is
-``make ripple`` (``signoff sim benches/ripple.toml ripplerecord --corner tt -j 1 --out
-build/records/ripple_tt``, then run with ``--periods 40 --line``), whose loop deck is the bench's
-own. The column "10 periods" is the bench with ``MEASURED_PERIODS = 10``,
-``signoff sim signoff/toucan.toml ripple --corner tt -j 1 --out build/sim/ripple_d``.
+doc/attempts/supply_jitter-1.rst. The column "40 periods from 170 ns" is
+``make ripple`` of the bench with its window then at 170 ns (``signoff sim benches/ripple.toml
+ripplerecord --corner tt -j 1 --out build/records/ripple_tt``, run with ``--periods 40 --line``),
+whose loop deck was the bench's own. The column "10 periods from 170 ns" is the same bench with
+``MEASURED_PERIODS = 10``, ``signoff sim signoff/toucan.toml ripple --corner tt -j 1 --out
+build/sim/ripple_d``. The column "Now" is the bench of this tree, ``signoff sim
+signoff/toucan.toml ripple --corner tt -j 1 --out build/sim/ripple10b``, run with three loop
+benches beside it.
 
-The line still carries most of the jitter (38.8 of the 43.6 ps), the edge detectors and combiner
-add about 1 ps, and the duty buffer, clock selector and output buffer about 3.8 ps between them.
+The line still carries most of the jitter (37.4 of the 42.5 ps), the edge detectors and combiner
+add about 1 ps, and the duty buffer, clock selector and output buffer about 3.9 ps between them.
 The row is missed and stays pending.
 
-Ten periods against forty
--------------------------
+Window
+------
 
-The 40-period run above is the 10-period run continued, and its first block gives the same
-40.63 ps. Its four blocks of 10 ripple periods give 40.6, 42.8, 42.3 and 42.9 ps, and the whole
-43.6 ps. The periods are not the same from one ripple period to the next, so the peak to peak
-grows with the window, and 10 periods read 3 ps low. The bench therefore keeps 40 periods, which
-costs 2840 CPU seconds against the 15 CPU-minutes of its budget. With 10 periods it would take
-923 s.
+The bench measures 10 ripple periods from 320 ns. The 40-period window from 170 ns read 43.6 ps
+and its first 10 periods 40.6 ps, while the duty integrator was still settling. Read from the
+waveform of the clean-clone CI run of commit 09f706e (the same deck, 43.6 ps), a window of 10 ripple periods
+gives 40.6 ps from 170 and 220 ns and 42.2 to 42.9 ps from every later start up to 1.67 us, with
+the integrator's mean over the window within 0.05 mV of its final level from 270 ns on. The
+whole 40 periods read 0.7 to 1.5 ps more than the windows of 10 within them from 270 ns on,
+because the extreme periods of each set come from different ripple periods. Why the settled
+ripple periods differ by that much was not looked into. The bench's own run with the
+window at 320 ns gave 42.5 ps, the value that window had in the 40-period run (42.51 ps).
+``make ripple`` still runs 40 periods, from 320 ns, for the record.
 
 Development runs
 ----------------

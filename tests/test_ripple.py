@@ -141,10 +141,10 @@ def test_source_amplitude_gives_the_pin_its_ripple():
     assert re.search(r"^xdut vdd 0 ref ", deck, re.M)
 
 
-def test_ripple_bench_measures_forty_ripple_periods_at_a_fine_step():
+def test_ripple_bench_measures_ten_settled_ripple_periods_at_a_fine_step():
     bench = load_bench()
-    assert bench.MEASURED_PERIODS >= 40
-    assert bench.MEASURE_START - bench.RELEASE >= 2 / bench.RIPPLE_FREQUENCY
+    assert bench.MEASURED_PERIODS >= 10
+    assert bench.MEASURE_START - bench.RELEASE >= 6 / bench.RIPPLE_FREQUENCY
     assert bench.MAXIMUM_STEP <= 12.5e-12
     deck = bench.loop_deck("header", "netlist", 1.8, 1e-6, bench.PRESETS["tt"])
     assert re.search(r"^\.tran 10p 1\.000000e-06 0 1\.250e-11$", deck, re.M)

@@ -231,6 +231,11 @@ the time points of a run, about 15 CPU minutes a corner, so the bench cannot rea
 minutes a corner while they keep the 12.5 ps step and the fit costs 3 to 4 minutes. The start
 from the settled integrator level with 20 ps outside the held cycles was not run.
 
+Two later trials, a start at the settled levels of the ripple bench and a step guard of three
+sources over the held cycles, are recorded in doc/attempts/ci_cpu_budget-3.rst and -4.rst. The
+guard took about a quarter of the newton iterations off a cut of the deck but moved the fast
+figures (doc/failures/loop-step-response-dither.rst), so the bench keeps its guard of two.
+
 In the clean-clone CI run of commit ea7e4b8 the bench gave the figures of the tables above at
 every corner to their printed digits, except the duty at slow (50.325% against 50.33%), with a deck time of 2501, 2508 and 2579 CPU
 seconds and a fit time of 192, 190 and 230 CPU seconds at tt, slow and fast.

@@ -30,8 +30,26 @@ Cause
    2.8, 0.9, 3.2 ps at 250 ns), with control alternating by 0.3 to 0.7 mV, so most of the swing is
    the loop's own, not the reference path's. Its mechanism was not established.
 
+   A second trial changed nothing but the time points inside the held cycles, before both
+   steps: the step guard over them had three sources instead of two (doc/attempts/ci_cpu_budget-4.rst).
+   Every tt and slow figure stayed within 0.6 ps, 0.01 MHz or 0.2 points of the CI run's, but at
+   fast the bandwidth read 6.59 MHz, the phase-step agreement 23.6% and the period-step agreement
+   21.6%. Four fast runs with the same circuit, corner and steps are now on record:
+
+   ===========================================================  =========  ==========  ===========
+   Fast run                                                     bandwidth  phase step  period step
+   ===========================================================  =========  ==========  ===========
+   the bench as it stands (CI)                                  7.50 MHz   18.8%       16.5%
+   shorter start (ci_cpu_budget-3)                              5.23 MHz   35.1%       26.1%
+   settled integrator, 25 ps over the steps (doc/cpu/loop.rst)  9.17 MHz   24.6%       22.0%
+   three-source guard over the held cycles (ci_cpu_budget-4)    6.59 MHz   23.6%       21.6%
+   ===========================================================  =========  ==========  ===========
+
+   Both model rows are met at fast only in the first of them.
+
 Fix
-   Not made. The bench keeps the start whose figures are on record, and the trial was not taken.
+   Not made. The bench keeps the start and step guard whose figures are on record, and neither
+   trial was taken.
 
 Open
    The bandwidth and the model rows at fast depend on where the dither falls against the steps.

@@ -178,13 +178,15 @@ the schematic line kept from the previous CI run, that brought the phase-step fi
 extracted line the agreement is worse again, and the rows stay pending.
 
 Supply-induced jitter (ripple bench, in CI, extracted line, 20 mV peak to peak at 20 MHz on the
-supply pin behind a package and 1 nF of die decoupling, band 0 started at the tt lock point, 40
-ripple periods from 170 ns at a 12.5 ps largest step): 43.6 ps peak to peak on the spine against
-40 ps, not met, of which taps 4 and 8 merged give 38.8 ps, in 2840 CPU seconds (`make ripple`,
-the CI bench's own loop deck). The line alone gives -0.40 %/% against its 0.25 %/% target. The
-earlier bench gave 42.6 ps at 12.5 ps and 41.3 ps at 20 ps from a replay start, in 3963 and 2624
-CPU seconds. Ten ripple periods would fit the bench's 15 CPU minutes but read 40.6 ps, 3 ps low,
-so 40 are kept (doc/ripple.rst, doc/cpu/ripple.rst).
+supply pin behind a package and 1 nF of die decoupling, band 0 started at the tt lock point, 10
+ripple periods from 320 ns at a 12.5 ps largest step): 42.5 ps peak to peak on the spine against
+40 ps, not met, of which taps 4 and 8 merged give 37.4 ps, in 1789 CPU seconds (`signoff sim
+signoff/toucan.toml ripple --corner tt`). The bench before it measured 40 ripple periods from
+170 ns, 43.6 ps in 2840 CPU seconds (`make ripple`), and a window of 10 periods from 320 ns read
+42.51 ps in that run's waveform; the first 10 periods from 170 ns, while the duty integrator
+still settled, read 40.6 ps (doc/ripple.rst, Window). The line alone gives -0.40 %/% against its
+0.25 %/% target. The earlier bench gave 42.6 ps at 12.5 ps and 41.3 ps at 20 ps from a replay
+start, in 3963 and 2624 CPU seconds (doc/cpu/ripple.rst).
 
 Block benches (schematic, on the line before it was drawn; CI of this tree gives them on the
 extracted line).
