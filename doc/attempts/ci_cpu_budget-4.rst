@@ -73,3 +73,9 @@ Reading
    the fast step responses through the loop's period-2 dither
    (doc/failures/loop-step-response-dither.rst). No change before the steps can be taken into
    the loop bench until those figures are made robust to it.
+
+   The clean-clone CI run of commit 22b9d67, which holds the ripple change alone, took 287 CPU
+   minutes and 2841 s, with the ripple bench at 21.4 CPU minutes against 75.4 in the CI run of
+   commit 09f706e and every other figure the same. The same loop, pump, duty and modes decks took
+   14 to 40% less CPU time than in that run, so the total does not show the change alone. CI
+   stays over its 240 CPU minutes.

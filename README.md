@@ -314,45 +314,47 @@ corners one at a time beside the models configuration on the others, and with fe
 one after the other. The line bench runs only in the analog configuration, at tt, slow, fast and
 slow and cold. Every deck solves with KLU and 10 Gohm node shunts.
 
-CI's CPU budget is 240 minutes. The clean-clone CI run of commit ea7e4b8 (`.ci/run` with an
-empty HOME and ../shared beside it, 2026-12-23, 8 cores) ended in SIGNOFF OPEN for toucan and
-SIGNOFF PASS for delayline, in 4386 s of wall time and 357.8 CPU minutes. Each run folder's share,
-sampled by toucan.cpushare, with the CI run on record before it (the tree before the duty, taps,
-pump and fit changes of doc/cpu/, 3351 s and 311.3 CPU minutes) beside it. The line of the budget
-is the CPU table's line a run times the runs:
+CI's CPU budget is 240 minutes. The clean-clone CI run of commit 22b9d67 (`.ci/run` with an
+empty HOME and ../shared beside it, 2026-12-24, 8 cores) ended in SIGNOFF OPEN for toucan, with
+its three faults caught, and SIGNOFF PASS for delayline, in 2841 s of wall time and 287 CPU
+minutes. Each run folder's share, sampled by toucan.cpushare, is given with the CI run of commit
+09f706e beside it (the ripple bench before its window of 10 ripple periods from 320 ns, 5107 s and
+425 CPU minutes). The line of the budget is the CPU table's line a run times the runs:
 
 | Run folder | Runs | CPU minutes | Share | Before | Line of the budget |
 |---|---|---|---|---|---|
-| toucan spec loop | 3 | 136.4 | 38.4% | 105.2 | 66 |
-| toucan spec ripple | 1 | 64.6 | 18.2% | 44.2 | 15 |
-| toucan spec pump | 10 | 34.9 | 9.8% | 25.3 | 10 |
-| toucan spec modes | 3 | 23.4 | 6.6% | 22.7 | 18 |
-| toucan spec duty | 19 | 20.2 | 5.7% | 24.9 | 11.4 |
-| toucan spec noise | 3 | 19.6 | 5.5% | 14.6 | 15 |
-| toucan spec taps | 10 | 14.1 | 4.0% | 23.6 | 15 |
-| fault duty_ota_inputs_swapped (run spec duty) | 10, two run again | 11.2 | 3.2% | 17.5 | |
-| fault pump_loop_capacitor_slip (run spec model) | 3 | 8.9 | 2.5% | 9.0 | |
-| toucan spec model | 3 | 8.8 | 2.5% | 8.8 | 18 |
-| delayline spec line | 4 | 7.8 | 2.2% | 7.6 | 16 |
-| outside signoff | | 2.7 | 0.8% | 4.6 | |
-| toucan spec flow | 1 | 2.2 | 0.6% | 1.8 | |
-| logic, and its fault | 2 | 0.1 | 0.0% | 0.0 | |
+| toucan spec loop | 3 | 121.1 | 41.5% | 170.4 | 66 |
+| toucan spec pump | 10 | 28.4 | 9.7% | 39.4 | 10 |
+| toucan spec modes | 3 | 22.0 | 7.5% | 25.7 | 18 |
+| toucan spec ripple | 1 | 21.4 | 7.3% | 75.4 | 15 |
+| toucan spec noise | 3 | 21.0 | 7.2% | 21.2 | 15 |
+| toucan spec duty | 19 | 16.6 | 5.7% | 27.8 | 11.4 |
+| toucan spec taps | 10 | 12.9 | 4.4% | 14.8 | 15 |
+| outside signoff | | 10.8 | 3.7% | 7.7 | |
+| fault duty_ota_inputs_swapped (run spec duty) | 10 | 10.7 | 3.7% | 14.3 | |
+| fault pump_loop_capacitor_slip (run spec model) | 3 | 8.8 | 3.0% | 11.2 | |
+| toucan spec model | 3 | 8.4 | 2.9% | 8.7 | 18 |
+| delayline spec line | 4 | 7.4 | 2.5% | 8.2 | 16 |
+| toucan spec flow | 1 | 1.9 | 0.7% | 2.0 | |
+| logic, and its fault | 2 | 0.1 | 0.0% | 0.2 | |
 
-The loop, ripple, modes, noise and line benches ran the same decks in both runs. The loop, ripple
-and noise benches took 30 to 46% more CPU time in this run for the same figures (ripple 64.6
-against 44.2 minutes, 43.631 ps), while modes, model and line took within 3% of before. The cause
-was not measured in those runs. Measured afterwards on a 150 ns cut of the loop deck
-(doc/cpu/load.rst), both the simulations beside a deck and the machine's own speed move its CPU
-time: eight copies at once took 1.46 times
-the CPU time of two at once, and two copies took about a fifth more an hour later than before.
-Those three benches changed between the runs
-(doc/cpu/pumptaps.rst, doc/cpu/duty.rst), and their time points give the saving better than
-their CPU minutes. With the loop, ripple and noise at their minutes of the run before, this run
-would have taken about 300 CPU minutes. Either way it is over the 240, and the row ci_cpu_budget of signoff/pending says where. The clean-clone CI run of commit cefe499 (same benches, docs changed only) gave the same figures in 4357 s and 370.3 CPU minutes: loop 145.0, ripple 63.9, pump 30.8, modes 24.9, noise 23.7, duty 20.1, taps 15.0, the duty and model-bench faults 11.8 and 9.2, model 9.0, line 8.0, outside signoff 7.6, flow 2.2. The clean-clone CI run of commit 09f706e, again with docs changed only, gave the same figures in 5107 s and 425 CPU minutes (loop 170.4, ripple 75.4, pump 39.4), so the same decks took 15% more CPU time than two hours before (doc/cpu/load.rst on the machine's own speed). The loop's 100 held
-cycles at a 12.5 ps step take about 15 CPU minutes a corner alone, the ripple bench keeps 40
-ripple periods because 10 read 3 ps low, and the pump keeps 100 cycles because a mismatch sample
-needs 60 to settle before its 40 measured ones. The ripple bench's one run is the longest in CI
-(65 minutes of wall time here), so CI's wall time cannot fall below it on any number of cores.
+Every figure of the run is the same as in the run before, to the printed digits, except the
+ripple bench's, which measures a different window (42.5 ps against 43.6 ps, doc/ripple.rst). The
+loop, pump, duty and modes benches ran the same decks in both runs and took 14 to 40% less CPU
+time in this one, so the machine's speed moved between the two runs as much as any change did.
+The ripple bench simulates 38% of the time points it did, and it took 28% of the CPU time. Both
+the simulations beside a deck and the machine's own speed move its CPU time (doc/cpu/load.rst):
+eight copies at once took 1.46 times the CPU time of two at once, and two copies took about a
+fifth more an hour later than before. The run is still over the 240, and the row ci_cpu_budget of
+signoff/pending says where. The loop's 100 held cycles at a 12.5 ps step take about 15 CPU
+minutes a corner alone, and every change tried before its steps moved the fast step responses
+through the loop's period-2 dither (doc/failures/loop-step-response-dither.rst). The pump keeps
+100 cycles because a mismatch sample needs 60 to settle before its 40 measured ones. The longest
+single runs are now the three loop corners, about 40 minutes of wall time each here.
+
+Earlier clean-clone CI runs on record: commit ea7e4b8, 4386 s and 357.8 CPU minutes; commit
+cefe499, 4357 s and 370.3; commit 09f706e, 5107 s and 425. Those three ran the ripple bench's 40
+periods and gave the same figures.
 
 The project needs these tools on PATH: ngspice 45 (with XSPICE d_cosim and ivlng.so for Icarus),
 Icarus Verilog 13 (iverilog, vvp), yosys with read_slang, python3 (3.11) with venv, make, the
