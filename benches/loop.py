@@ -13,7 +13,7 @@ from toucan.deck import (LOGIC_BUFFER, LOGIC_EDGE, LOGIC_INPUT_LOAD, LOGIC_INPUT
                          LOGIC_OUTPUTS, LOGIC_SOURCE_OHMS, PIN_OUTPUTS, REFERENCE_SOURCE_OHMS,
                          RESET_RELEASE, corner_band, corner_number, pwl, reference_points,
                          replay_levels, replay_sources, step_guard)
-from toucan.loop import (LOCKED_CYCLES, Schedule, largest_step, lock_figures, logic_figures,
+from toucan.loop import (LOCKED_CYCLES, Schedule, bounded_step, lock_figures, logic_figures,
                          model_agreement, read_trace, spine_figures)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -227,12 +227,9 @@ def main():
         figures, window = lock_figures(t, traces["v(tap0)"][1], traces["v(tap4)"][1],
                                        traces["v(tap8)"][1],
                                        traces["i(vdd)"][1], vdd, schedule)
-        held_step = largest_step(t, *window)
+        held_step = bounded_step(t, *window, HELD_STEP, "the held cycles")
     except (waveform.WaveformError, edges.MeasurementError) as error:
         sys.exit(f"loop: {error}")
-    if held_step > HELD_STEP * (1 + 1e-6):
-        sys.exit(f"loop: a time step of {held_step * 1e12:.2f} ps inside the held cycles, "
-                 f"where {HELD_STEP * 1e12:g} ps is the largest allowed")
     figures.update(logic)
     figures["held_step_ps"] = held_step * 1e12
     held = (t >= window[0]) & (t <= window[1])

@@ -13,7 +13,7 @@ from toucan import edges, jitter, ripple, waveform
 from toucan.deck import (LOGIC_BUFFER, LOGIC_EDGE, LOGIC_INPUT_LOAD, LOGIC_INPUTS, LOGIC_SOURCE_OHMS,
                          PIN_OUTPUTS, REFERENCE_SOURCE_OHMS, RESET_RELEASE, pwl, replay_levels)
 from toucan.fit import TAP_LOAD
-from toucan.loop import HELD_LIMIT, check_one_period, largest_step
+from toucan.loop import HELD_LIMIT, bounded_step, check_one_period
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -211,11 +211,7 @@ def loop_figures(traces, vdd, periods):
     stop = start + periods / RIPPLE_FREQUENCY
     t = traces["v(tap0)"][0]
     level = vdd / 2
-    window_step = largest_step(t, start, stop)
-    if window_step > MAXIMUM_STEP * (1 + 1e-6):
-        raise edges.MeasurementError(
-            f"a {window_step * 1e12:.2f} ps time step inside the window, where "
-            f"{MAXIMUM_STEP * 1e12:g} ps is the largest allowed")
+    window_step = bounded_step(t, start, stop, MAXIMUM_STEP, "the window")
     tap0 = edges.crossings(t, traces["v(tap0)"][1], level, "rise")
     tap8 = edges.crossings(t, traces["v(tap8)"][1], level, "rise")
     worst = ripple.check_locked(tap0, tap8, start, stop, HELD_LIMIT)

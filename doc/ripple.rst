@@ -35,7 +35,8 @@ the loop bench's replay, and the first reference edge rises at 2.5 ns. The detec
 
 The loop's first cycles still carry up to 200 ps of phase error, and the duty integrator answers
 them with a swing of about 20 mV that rings out over 150 ns, and its mean over a ripple period
-stops moving by about 300 ns. The window therefore starts at 320 ns. A release at 20 ns, as the loop bench's replay has it, leaves the filter empty when the
+stops moving by about 300 ns. The window therefore starts at 320 ns. A release at 20 ns, as the
+loop bench's replay has it, leaves the filter empty when the
 first spine pulse arrives and keeps the integrator moving until about 300 ns. The bench holds
 presets for tt alone, because the row is judged at tt, and exits at any other corner.
 

@@ -2,9 +2,9 @@ import numpy as np
 import pytest
 
 from toucan.edges import MeasurementError
-from toucan.loop import (Schedule, largest_step, logic_figures, measure, model_agreement,
-                         period_step_error_pct, phase_step_error_pct, read_trace, step_edges,
-                         step_response)
+from toucan.loop import (Schedule, bounded_step, largest_step, logic_figures, measure,
+                         model_agreement, period_step_error_pct, phase_step_error_pct, read_trace,
+                         step_edges, step_response)
 
 VDD = 1.8
 PERIOD = 5e-9
@@ -386,6 +386,16 @@ def test_largest_step_known_answer():
     assert largest_step(t, 110e-12, 190e-12) == pytest.approx(12.5e-12)
     assert largest_step(t, 90e-12, 190e-12) == pytest.approx(20e-12)
     assert largest_step(t, 110e-12, 225e-12) == pytest.approx(20e-12)
+
+
+def test_bounded_step_passes_at_its_bound_and_refuses_a_longer_step():
+    t = np.concatenate([np.arange(0, 100e-12, 20e-12), np.arange(100e-12, 200e-12, 12.5e-12),
+                        np.arange(200e-12, 300e-12, 20e-12)])
+    assert bounded_step(t, 110e-12, 190e-12, 12.5e-12, "the window") == pytest.approx(12.5e-12)
+    with pytest.raises(MeasurementError, match="20.00 ps time step inside the window"):
+        bounded_step(t, 110e-12, 225e-12, 12.5e-12, "the window")
+    with pytest.raises(MeasurementError):
+        bounded_step(t, 110e-12, 190e-12, 10e-12, "the window")
 
 
 def test_largest_step_refuses_a_window_outside_the_run_or_garbled_times():

@@ -116,6 +116,16 @@ def largest_step(t, start, stop):
     return float(np.max(t[inside] - t[inside - 1]))
 
 
+def bounded_step(t, start, stop, bound, where):
+    """Largest time step inside [start, stop], refused when it exceeds bound."""
+    step = largest_step(t, start, stop)
+    if step > bound * (1 + 1e-6):
+        raise edges.MeasurementError(
+            f"a {step * 1e12:.2f} ps time step inside {where}, where {bound * 1e12:g} ps is the "
+            f"largest allowed")
+    return step
+
+
 def measure(t, tap0, tap4, tap8, spine, supply_current, vdd, schedule):
     figures, window = lock_figures(t, tap0, tap4, tap8, supply_current, vdd, schedule)
     figures.update(spine_figures(t, spine, vdd, window, schedule.period))
