@@ -122,7 +122,7 @@ flow: $(VENV)/stamp
 
 flow-plot:
 	QT_QPA_PLATFORM=offscreen $(KLAYOUT_PYTHON) layout/plot_delayline.py $(FLOW_RESULTS)/6_final.gds \
-	  doc/plots/logic_routed.png 0 122.28 600
+	  doc/plots/logic_routed.png 0 126.56 600
 
 # the noise bench at typical, and the phase noise by source drawn from its loop-shaped spectra;
 # sim exits non-zero when any row of the bench misses, and the plot is drawn all the same

@@ -23,7 +23,11 @@ rrun run_source run 100
 vselect select_source 0 pwl(0 0 80.7n 0 80.8n {vdd} 131.1n {vdd} 131.2n 0 210.1n 0 210.2n {vdd})
 rselect select_source select_reference 100
 
-xdut vdd 0 dll_clock reference select_reference run clock clockselect
+* reset at power-up, released long before run first rises
+vreset reset_source 0 pwl(0 0 10n 0 10.1n {vdd})
+rreset reset_source reset_b 100
+
+xdut vdd 0 reset_b dll_clock reference select_reference run clock clockselect
 xspine_buffer vdd 0 clock spine outbuf
 cspine spine 0 1p
 

@@ -17,6 +17,7 @@ DONT_USE = "-dont_use sky130_fd_sc_hd__lpflow_* -dont_use sky130_fd_sc_hd__probe
 DIRECTED_CASES = [
     "search_up_to_failed", "search_down_to_failed", "window_filter", "override_each_way",
     "patterns", "check_timeout", "lock_and_loss", "watchdog", "registers_every_state",
+    "check_window_exit",
 ]
 
 # cases closed around the model, with the model's knobs each one sets
@@ -42,6 +43,9 @@ LOOP_CASES = [
     ("reference_lost_100ns", {}),
     ("mode_changes", {}),
     ("standby_reentry", {}),
+    ("times_one_bypass_and_back", {}),
+    ("bypass_reference_lost", {}),
+    ("restart_in_bypass", {}),
     ("random_host", {}),
 ]
 

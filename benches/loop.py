@@ -131,7 +131,8 @@ vref ref_source 0 pwl(
 rref ref_source ref {REFERENCE_SOURCE_OHMS}
 {drives}
 xdut vdd 0 ref enable gate band1 band2 pfd_enable pfd_clear pump_hold pump_preset
-+ duty_enable duty_preset double sense_spine select_reference run refloss_clear reset_b
++ duty_enable duty_preset double sense_spine select_reference run select_reset_b
++ refloss_clear reset_b
 + divided below above sample1 sample2 sample3 sample4 sample5 sample6 sample7 sample8 lost
 + spine control tap0 tap4 tap8 toucan
 cspine spine 0 1p

@@ -4,13 +4,14 @@ import toucan_pkg::*;
 
 module loop_cosim (
   input  logic [12:0] from_analog,
-  output logic [16:0] to_analog
+  output logic [17:0] to_analog
 );
 
   logic       clock, reset_b, below, above, lost;
   logic [8:1] sample;
   logic       enable, gate, band1, band2, pfd_enable, pfd_clear, pump_hold, pump_preset;
-  logic       duty_enable, duty_preset, double, sense_spine, select_reference, run, refloss_clear;
+  logic       duty_enable, duty_preset, double, sense_spine, select_reference, run, select_reset_b;
+  logic       refloss_clear;
   logic       locked, reference_lost;
 
   assign {clock, reset_b, below, above, sample, lost} = from_analog;
@@ -21,13 +22,13 @@ module loop_cosim (
     .request(1'b0), .write(1'b0), .address(2'b00), .write_data(8'h00),
     .acknowledge(), .read_data(),
     .enable, .gate, .band1, .band2, .pfd_enable, .pfd_clear, .pump_hold, .pump_preset,
-    .duty_enable, .duty_preset, .double, .sense_spine, .select_reference, .run, .refloss_clear,
-    .locked, .reference_lost
+    .duty_enable, .duty_preset, .double, .sense_spine, .select_reference, .run, .select_reset_b,
+    .refloss_clear, .locked, .reference_lost
   );
 
   assign to_analog = {enable, gate, band1, band2, pfd_enable, pfd_clear, pump_hold, pump_preset,
-                      duty_enable, duty_preset, double, sense_spine, select_reference, run, refloss_clear,
-                      locked, reference_lost};
+                      duty_enable, duty_preset, double, sense_spine, select_reference, run, select_reset_b,
+                      refloss_clear, locked, reference_lost};
 
   // state trace read back by the bench
   state_t traced_state;

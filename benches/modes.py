@@ -25,7 +25,7 @@ BAND_BITS = {0: (0, 0), 1: (1, 0), 2: (1, 1)}
 
 # the logic's outputs into the clock path, in the order the replay prints them
 REPLAYED = ["enable", "gate", "band1", "band2", "duty_enable", "duty_preset", "double",
-            "sense_spine", "select_reference", "run"]
+            "sense_spine", "select_reference", "run", "select_reset_b"]
 
 INTEGRATOR_NODES = ["v(xduty.integrate)", "v(xduty.filtered)", "v(xduty.average)"]
 SAVED = ["v(spine)", "v(tap0)", "v(tap8)", "v(dll_clock)", "v(run)", "v(select_reference)",
@@ -88,7 +88,8 @@ def clock_path(vdd, control, band, levels, reference, stop, initial=None, step=2
     for rise in reference:
         reference_points += [(rise, 0.0), (rise + EDGE, vdd), (rise + PERIOD / 2, vdd),
                              (rise + PERIOD / 2 + EDGE, 0.0)]
-    reference_points.append((stop, 0.0))
+    if stop > reference_points[-1][0]:
+        reference_points.append((stop, 0.0))
     start = ""
     if initial:
         start = ".ic " + " ".join(f"{node}={value:.5f}" for node, value in initial.items())
@@ -122,7 +123,7 @@ xedge8 vdd 0 tap8 pulse8 edgedetect
 xcombiner vdd 0 pulse4 pulse8 double_retimed trigger combiner
 xduty vdd 0 duty_enable trigger spine sense_spine double double_retimed dll_clock duty_preset
 + dutybuffer
-xselect vdd 0 dll_clock ref_clock select_reference run selected clockselect
+xselect vdd 0 select_reset_b dll_clock ref_clock select_reference run selected clockselect
 xout vdd 0 selected spine outbuf
 cspine spine 0 1p
 {start}
@@ -176,7 +177,7 @@ def search_control(vdd, band, start, folder, header, netlist):
     """Control at which tap 8 trails tap 0 by one period, by a secant on the inverse delay."""
     levels = {"enable": [(0.0, vdd)], "gate": [(0.0, vdd)], "duty_enable": [(0.0, 0.0)],
               "duty_preset": [(0.0, 0.0)], "double": [(0.0, vdd)], "sense_spine": [(0.0, 0.0)],
-              "select_reference": [(0.0, 0.0)], "run": [(0.0, 0.0)]}
+              "select_reference": [(0.0, 0.0)], "run": [(0.0, 0.0)], "select_reset_b": [(0.0, 0.0)]}
     reference = [FIRST_RISE + PERIOD * k for k in range(int(SEARCH_STOP / PERIOD))]
     tried = []
     control = start
@@ -272,6 +273,7 @@ def level_at(outputs, name, time):
 # periods, so the reference keeps its phase across the cut.
 BEFORE = 20e-9
 AFTER = 30e-9
+LAST_MARK = "running_after_loss"
 # the clock selector lets go of a clock on its second falling edge after run falls
 HOLD_DELAY = 4 * PERIOD
 LINE_SETTLE = 60e-9
@@ -325,6 +327,12 @@ def settlings(outputs, start, stop):
     return found
 
 
+# the deck starts in reset, so the clock selector's state comes from its own reset
+def sequence_start(outputs):
+    return min(first_change(outputs, "duty_preset", 0, 0.0),
+               first_change(outputs, "select_reset_b", 1, 0.0)) - BEFORE
+
+
 def first_change(outputs, name, level, after):
     for at, values in outputs:
         if at > after and values[name] == str(level):
@@ -353,9 +361,10 @@ def kept_spans(outputs, marks, start, stop):
     for begin, end, _ in settlings(outputs, start, stop):
         spans.append((begin, begin + FORCE_LEAD))
         spans.append((end - FILTER_FREE - FORCE_LEAD, end + SETTLED))
-    for name in ("reference_stopped", "reference_returned"):
-        if name in marks and start < marks[name] < stop:
-            spans.append((marks[name] - BEFORE, marks[name] + LINE_SETTLE))
+    for stopped, returned in reference_gaps(marks):
+        for at in (stopped, returned):
+            if start < at < stop:
+                spans.append((at - BEFORE, at + LINE_SETTLE))
     for begin, end in run_spans(outputs, start, stop):
         spans.append((begin - BEFORE, end + AFTER))
     spans.append((start, start + BEFORE))
@@ -441,17 +450,33 @@ def deck_levels(outputs, timeline, vdd):
     return levels
 
 
+def reference_gaps(marks):
+    """Each stop of the reference and its return, from the marks reference_stopped* and
+    reference_returned* of the replay, in order."""
+    stops = sorted(at for name, at in marks.items() if name.startswith("reference_stopped"))
+    returns = sorted(at for name, at in marks.items() if name.startswith("reference_returned"))
+    if len(stops) != len(returns) or any(not a < b for a, b in zip(stops, returns)):
+        raise BenchError("replay: every stop of the reference must be followed by its return")
+    if any(returned >= stopped for returned, stopped in zip(returns, stops[1:])):
+        raise BenchError("replay: the reference stops again before it has returned")
+    return list(zip(stops, returns))
+
+
 def deck_reference(marks, timeline):
-    stopped = marks.get("reference_stopped", np.inf)
-    returned = marks.get("reference_returned", np.inf)
+    gaps = reference_gaps(marks)
     rises = []
     for begin, end in timeline.kept:
         first = int(np.ceil((begin - FIRST_RISE) / PERIOD - 1e-6))
         for k in range(max(first, 0), int(np.floor((end - FIRST_RISE) / PERIOD + 1e-6)) + 1):
             at = FIRST_RISE + k * PERIOD
-            if stopped - 1e-12 < at < returned - 1e-12 or not begin <= at <= end:
+            if not begin <= at <= end or any(stopped - 1e-12 < at < returned - 1e-12
+                                             for stopped, returned in gaps):
                 continue
-            rises.append(timeline.deck_time(at))
+            # a cut that ends on a rise starts on the next one, at the same deck time
+            moved = timeline.deck_time(at)
+            if rises and moved - rises[-1] < PERIOD / 2:
+                continue
+            rises.append(moved)
     return rises
 
 
@@ -476,12 +501,12 @@ def run_spans(outputs, start, stop):
 def deck_windows(outputs, marks, timeline):
     """Spans in which the spine must run, in deck time: run high with the reference present."""
     windows = []
-    stopped = marks.get("reference_stopped", np.inf)
-    returned = marks.get("reference_returned", np.inf)
+    gaps = reference_gaps(marks)
     for begin, end in run_spans(outputs, timeline.kept[0][0], timeline.kept[-1][1]):
-        if begin < stopped < end:
-            end = stopped
-        if stopped <= begin < returned:
+        for stopped, returned in gaps:
+            if begin < stopped < end:
+                end = stopped
+        if any(stopped <= begin < returned for stopped, returned in gaps):
             continue
         windows.append((timeline.deck_time(begin), timeline.deck_time(end),
                         f"run high from {begin * 1e9:.1f} ns"))
@@ -569,8 +594,8 @@ def main():
         figures["line_delay_ns"] = round(delay * 1e9, 4)
 
         # from the preset before the first opening of the gate to just after run returns
-        start = first_change(outputs, "duty_preset", 0, 0.0) - BEFORE
-        stop = marks["running_after_loss"] + 2 * AFTER
+        start = sequence_start(outputs)
+        stop = marks[LAST_MARK] + 2 * AFTER
         kept = kept_spans(outputs, marks, start, stop)
         check_cuts(outputs, marks, kept)
         timeline = Timeline(kept)

@@ -42,10 +42,10 @@ module modes_replay;
   // every change of the logic's outputs into the clock path, one line each
   always @(model.enable or model.gate or model.band1 or model.band2 or model.duty_enable
            or model.duty_preset or model.double or model.sense_spine or model.select_reference
-           or model.run)
-    $display("outputs %0.4f %b %b %b %b %b %b %b %b %b %b", $realtime, model.enable, model.gate,
+           or model.run or model.select_reset_b)
+    $display("outputs %0.4f %b %b %b %b %b %b %b %b %b %b %b", $realtime, model.enable, model.gate,
              model.band1, model.band2, model.duty_enable, model.duty_preset, model.double,
-             model.sense_spine, model.select_reference, model.run);
+             model.sense_spine, model.select_reference, model.run, model.select_reset_b);
 
   state_t traced_state;
   always_comb traced_state = model.logic_top.state;
@@ -69,6 +69,12 @@ module modes_replay;
     host_write(2'd0, {6'd0, mode});
   endtask
 
+  // hold_ns after run rises, and after bypass reaches the clock selector, before the next write
+  real hold_ns = 0.0;
+  real dwell_ns = 60.0;
+  real standby_ns = 500.0;
+  real lost_ns = 1000.0;
+
   // run on the line's clock, with a time limit
   task automatic wait_run(input string what);
     real begun;
@@ -82,11 +88,31 @@ module modes_replay;
     $display("running %0.4f %s", $realtime, what);
   endtask
 
-  // hold_ns after run rises, and after bypass reaches the clock selector, before the next write
-  real hold_ns = 0.0;
-  real dwell_ns = 60.0;
-  real standby_ns = 500.0;
-  real lost_ns = 1000.0;
+  // run on the reference in bypass, with a time limit
+  task automatic wait_bypass(input string what);
+    real begun;
+    begun = $realtime;
+    while (!(model.run === 1'b1 && model.select_reference === 1'b1) && $realtime - begun < 8000.0)
+      #1;
+    if (model.run !== 1'b1) begin
+      $display("replay FAIL: run never rose in bypass for %s", what);
+      $finish;
+    end
+    $display("running %0.4f %s", $realtime, what);
+  endtask
+
+  // the reference stops low after a falling edge, and restarts on the 5 ns grid so that its
+  // edges keep their phase
+  task automatic lose_reference(input string what);
+    @(negedge reference);
+    reference_on = 1'b0;
+    $display("reference %0.4f stopped%s", $realtime, what);
+    #(lost_ns);
+    wait (reference === 1'b0);
+    reference_on = 1'b1;
+    @(posedge reference);
+    $display("reference %0.4f returned%s", $realtime, what);
+  endtask
 
   initial begin
     void'($value$plusargs("hold=%f", hold_ns));
@@ -101,8 +127,12 @@ module modes_replay;
     #(hold_ns) set_mode("times_one", 2'b10);
     wait_run("times_one");
 
+    // the reference lost with the spine on the reference itself
     #(hold_ns) set_mode("bypass", 2'b01);
     wait (model.select_reference === 1'b1);
+    lose_reference("_bypass");
+    wait_bypass("bypass_after_loss");
+
     #(hold_ns) set_mode("standby", 2'b00);
     #(standby_ns) set_mode("reentry", 2'b10);
     wait_run("reentry");
@@ -110,17 +140,8 @@ module modes_replay;
     #(hold_ns) set_mode("times_two", 2'b11);
     wait_run("back_to_times_two");
 
-    // the reference stops low after a falling edge
     #(dwell_ns);
-    @(negedge reference);
-    reference_on = 1'b0;
-    $display("reference %0.4f stopped", $realtime);
-    #(lost_ns);
-    // restart on the 5 ns grid, so the edges keep their phase
-    wait (reference === 1'b0);
-    reference_on = 1'b1;
-    @(posedge reference);
-    $display("reference %0.4f returned", $realtime);
+    lose_reference("");
     wait_run("after_loss");
 
     #(2 * dwell_ns);

@@ -180,7 +180,8 @@ def path_deck(header, netlist, vdd, band, overdrive, start, extra, analysis):
                   "preset": "duty_preset"}),
         instance("select", "clockselect", subckt_ports(text, "clockselect"),
                  {"vdd": "vdd", "vss": "0", "dll_clock": "dll_clock", "reference": "ref_clock",
-                  "select_reference": "select_reference", "run": "run", "clock": "selected"}),
+                  "select_reference": "select_reference", "run": "run", "clock": "selected",
+                  "reset_b": "vdd"}),
         instance("out", "outbuf", subckt_ports(text, "outbuf"),
                  {"vdd": "vdd", "vss": "0", "in": "selected", "out": "spine"}),
     ]

@@ -96,7 +96,8 @@ rdecoupling decoupling 0 {DECOUPLING_OHMS}"""
 def preset_sources(vdd):
     # the replay of deck.py with both presets left off and the detector armed earlier
     levels = replay_levels(BAND, RELEASE)
-    levels.update({"pfd_enable": (0, 1, ARM), "pump_preset": (0, 0, RELEASE),
+    levels.update({"pfd_enable": (0, 1, ARM), "select_reset_b": (0, 1, ARM),
+                   "pump_preset": (0, 0, RELEASE),
                    "duty_preset": (0, 0, RELEASE)})
     lines = [f"vreset reset_source 0 pwl(0 0 {RESET_RELEASE:.6e} 0 "
              f"{RESET_RELEASE + LOGIC_EDGE:.6e} {vdd})",
@@ -137,7 +138,8 @@ vref ref_source 0 pwl(
 rref ref_source ref {REFERENCE_SOURCE_OHMS}
 {preset_sources(vdd)}
 xdut vdd 0 ref enable gate band1 band2 pfd_enable pfd_clear pump_hold pump_preset
-+ duty_enable duty_preset double sense_spine select_reference run refloss_clear reset_b
++ duty_enable duty_preset double sense_spine select_reference run select_reset_b
++ refloss_clear reset_b
 + divided below above sample1 sample2 sample3 sample4 sample5 sample6 sample7 sample8 lost
 + spine control tap0 tap4 tap8 toucan
 cspine spine 0 1p

@@ -150,17 +150,24 @@ Modes
      - held low after its last whole high phase
      - stopped, band kept
 
-The clock selector changes only while both of its clocks are low. A change between times one and
-times two while locked drops run first, changes double one logic clock later and runs the 64
-settling clocks again, so the spine is held low for about 1.3 us at 200 MHz. Leaving standby goes
-through reset and preset in the kept band. On a lost reference (no edge for about 30 ns) the
-detector is cleared, the pump held, the duty buffer disabled with its integrator holding, and the
-spine parked low at once; when edges return the logic goes through reset and preset in the kept
-band.
+The clock selector hands the spine from one clock to the other only while the spine is low. It
+lets go of a clock on two falling edges of that clock and takes the next one on two falling edges
+of its own, so the duty buffer runs on for two logic clocks after run falls or bypass is
+selected. A clock that stops by itself cannot release its grant, so the selector is reset by the
+reference-loss flag while the reference is absent, and by the logic in reset, two logic clocks
+after run has fallen. The duty loop moves its sense from the monostable to the spine two logic
+clocks after run rises, when the spine carries the clock.
 
-On transistors the change to bypass leaves the spine low, and the duty buffer's first pulses reach
-the spine while run is low at re-entry and after a lost reference, because the clock selector lets
-go of a clock only on that clock's own falling edges (doc/modes.rst).
+A change between times one and times two while locked drops run first, changes double one logic
+clock later and runs the 64 settling clocks again, so the spine is held low for about 1.3 us at
+200 MHz. Bypass is taken and left with the loop running, and the spine is low for the selector's
+hand-over of a few reference periods. Leaving standby goes through reset and preset in the kept
+band. On a lost reference (no edge for about 30 ns), in any mode, the detector is cleared, the
+pump held, the duty buffer disabled with its integrator holding, the selector reset and the spine
+parked low at once. When edges return the logic goes through reset and preset in the kept band. In
+bypass the reference is back on the spine from preset, while the doubled clock waits for lock and
+the 64 settling clocks. A restart
+written in bypass holds the spine low through reset in the same way.
 
 Input requirements
 ------------------
@@ -322,9 +329,9 @@ Other rows name their run. Rows not met are written as such with their best figu
    * - runt pulses through every mode change
      - 0
      - 0
-     - 1, not met
-     - 42, not met
-     - CI modes; extracted line, schematic blocks, logic outputs replayed (doc/modes.rst)
+     - 0
+     - 0
+     - signoff sim modes; extracted line, schematic blocks, logic outputs replayed (doc/modes.rst)
    * - lock from reset with one false-lock restart
      - at most 2 us
      - 1088 ns
@@ -376,9 +383,9 @@ Other rows name their run. Rows not met are written as such with their best figu
    * - logic setup and hold slack, 5% derate
      - at least 0 ns
      -
-     - 8.81, 0.50 ns
-     - 11.54, 0.07 ns
-     - CI flow; routed logic, kit Liberty at ss 1.60 V 100 C and ff 1.95 V -40 C
+     - 9.30, 0.45 ns
+     - 11.58, 0.05 ns
+     - signoff sim flow; routed logic, kit Liberty at ss 1.60 V 100 C and ff 1.95 V -40 C
 
 The drawn line's DRC gives zero errors in the kit's KLayout deck and in Magic's full rules, and
 its LVS matches (signoff/delayline.toml). The duty integrator settles from either rail and from

@@ -233,16 +233,22 @@ is named, and stays on the pending list (signoff/pending) until it exists.
      - Check left only on a tap pattern, so at fast locked rose for one logic clock while control
        was still falling out of band 0's window (loop run with the logic, schematic line).
      - minor
-     - Check leaves to track on a window flag seen twice, as locked does. Not built yet.
-     - logic bench case (pending with mode_changes)
+     - Check leaves to track on a window flag seen twice, as locked does.
+     - logic bench: directed case check_window_exit, and search_above_every_band around the
+       model, where control runs out of band 0's window during check at 400 MHz and locked must
+       never rise (the earlier logic raised it for one clock there)
    * - 26
      - Bypass never reached the spine, and the duty buffer's first pulses leaked to it at re-entry
        and after a lost reference, because the logic stopped a clock that the selector still held
        (doc/modes.rst).
      - serious
      - duty_enable falls two logic clocks after run falls or select_reference rises, the selector
-       gets a reset, and sense_spine rises after the spine carries the clock. Not built yet.
-     - row mode_changes (pending), logic bench
+       gets a reset (select_reset_b), and sense_spine rises two logic clocks after run. The
+       model's selector takes the transistor rule (doc/failures/clockselect-stopped-clock-handover.rst).
+     - row mode_changes in the modes bench at tt, slow and fast (0 runts, no stuck spine, no held
+       edges); logic bench cases times_one_bypass_and_back, restart_in_bypass, standby_reentry,
+       reference_lost_1us and mode_changes, with the checker's rules on duty_enable,
+       sense_spine and select_reset_b and the held-edge monitor
    * - 27
      - Only the starved share s of the delay moves with control, so the bandwidth is s·α/(2π·R·C);
        the first line's s of 0.30 at 240 MHz predicts the 1.03 MHz measured by the model bench.
@@ -271,10 +277,11 @@ is named, and stays on the pending list (signoff/pending) until it exists.
      - In bypass at 160 MHz with a 60% reference, a lost reference leaves the reference grant set,
        and a selector reset issued about 1 ns into a high phase leaves a 1 ns runt.
      - serious
-     - The selector's reset follows the reference-loss flag while the reference is absent; on any
-       other entry into reset run falls first and the selector's reset follows two logic clocks
-       later. Not built yet.
-     - row mode_changes (pending), logic bench
+     - The selector's reset follows the reference-loss flag while the reference is absent and is
+       held until the logic leaves reset; on any other entry into reset run falls first and the
+       selector's reset follows two logic clocks later.
+     - logic bench case bypass_reference_lost (160 MHz, 60% reference stopped 1 ns into a high
+       phase for 1 us); row mode_changes, whose modes bench loses the reference in bypass
    * - 31
      - Presetting the equalizer in times one and releasing it on entry to times two would put 80 to
        100 ps of untrimmed alternation on a live spine.

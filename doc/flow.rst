@@ -55,19 +55,21 @@ Results
      - 0
    * - setup slack, slow
      - at least 0 ns
-     - 8.81 ns
+     - 9.30 ns
    * - hold slack, slow
      - at least 0 ns
-     - 0.50 ns
+     - 0.45 ns
    * - setup slack, fast
      - at least 0 ns
-     - 11.54 ns
+     - 11.58 ns
    * - hold slack, fast
      - at least 0 ns
-     - 0.07 ns
+     - 0.05 ns
 
-The block is 122.3 um square with 705 standard cells before fill (doc/plots/logic_routed.png,
-``make flow-plot``), and the flow took 308 s. Without the two corners the flow repaired hold at
+The block is 126.6 um square with 735 cells other than fill cells, 188 of them tap cells
+(6_final.def of that run; doc/plots/logic_routed.png, ``make flow-plot``). The run before the
+clock selector's reset output was added gave a 122.3 um block and 8.81, 0.50, 11.54 and 0.07 ns.
+Without the two corners the flow repaired hold at
 typical only and the fast hold slack was -0.006 ns.
 
 The flow's own ``make lvs`` fails as installed, so LVS of the routed logic is not claimed, and

@@ -19,6 +19,6 @@ set_false_path -from [get_ports lost] -to [all_outputs]
 
 # every other output drives an analog block through its own buffer; a quarter of the period is
 # left to that buffer and the block
-set_output_delay 4.0 -clock logic_clock [get_ports {enable gate band1 band2 pfd_enable pfd_clear pump_hold pump_preset duty_enable duty_preset double sense_spine select_reference run refloss_clear locked reference_lost}]
+set_output_delay 4.0 -clock logic_clock [get_ports {enable gate band1 band2 pfd_enable pfd_clear pump_hold pump_preset duty_enable duty_preset double sense_spine select_reference run select_reset_b refloss_clear locked reference_lost}]
 set_load 0.01 [all_outputs]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [delete_from_list [all_inputs] [get_ports clock]]

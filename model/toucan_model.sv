@@ -81,7 +81,8 @@ module toucan_model #(
   logic pulse4, pulse8, trigger, double_retimed, duty_clock, selected_clock;
 
   logic enable, gate, band1, band2, pfd_enable, pfd_clear, pump_hold, pump_preset;
-  logic duty_enable, duty_preset, double, sense_spine, select_reference, run, refloss_clear;
+  logic duty_enable, duty_preset, double, sense_spine, select_reference, run, select_reset_b;
+  logic refloss_clear;
 
   // control logic
   toucan_logic logic_top (
@@ -91,7 +92,7 @@ module toucan_model #(
     .band1(band1), .band2(band2), .pfd_enable(pfd_enable), .pfd_clear(pfd_clear),
     .pump_hold(pump_hold), .pump_preset(pump_preset), .duty_enable(duty_enable), .duty_preset(duty_preset),
     .double(double), .sense_spine(sense_spine), .select_reference(select_reference), .run(run),
-    .refloss_clear(refloss_clear), .locked(locked), .reference_lost(reference_lost)
+    .select_reset_b(select_reset_b), .refloss_clear(refloss_clear), .locked(locked), .reference_lost(reference_lost)
   );
 
   // reference, bias and the logic clock
@@ -169,7 +170,8 @@ module toucan_model #(
     .clock(duty_clock), .preset(duty_preset));
 
   clockselect_model #(`CLOCKSELECT_FIT) clockselect (
-    .vdd(vdd), .vss(vss), .dll_clock(duty_clock), .reference(reference_clock),
+    .vdd(vdd), .vss(vss), .reset_b(select_reset_b), .dll_clock(duty_clock),
+    .reference(reference_clock),
     .select_reference(select_reference), .run(run), .clock(selected_clock));
 
   outbuf_model #(`OUTBUF_FIT) outbuf (.vdd(vdd), .vss(vss), .in(selected_clock), .out(spine));

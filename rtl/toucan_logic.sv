@@ -29,6 +29,7 @@ module toucan_logic (
   output logic       sense_spine,
   output logic       select_reference,
   output logic       run,
+  output logic       select_reset_b,
   output logic       refloss_clear,
   output logic       locked,
   output logic       reference_lost
@@ -105,7 +106,7 @@ module toucan_logic (
   );
 
   toucan_output_stage output_stage (
-    .clock(clock), .reset_b(reset_sync_b), .lost(lost),
+    .clock(clock), .reset_b(reset_sync_b), .lost(lost), .lost_sync(lost_sync),
     .state(state), .mode(mode), .band(band), .settled(settled), .parked(parked),
     .arming(arming),
     .loss_seen(loss_seen),
@@ -114,7 +115,7 @@ module toucan_logic (
     .pump_preset(pump_preset), .duty_enable(duty_enable), .duty_preset(duty_preset),
     .double(double),
     .sense_spine(sense_spine), .select_reference(select_reference), .run(run),
-    .refloss_clear(refloss_clear), .locked(locked), .reference_lost(reference_lost)
+    .select_reset_b(select_reset_b), .refloss_clear(refloss_clear), .locked(locked), .reference_lost(reference_lost)
   );
 
 endmodule

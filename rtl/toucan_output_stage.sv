@@ -4,6 +4,7 @@ module toucan_output_stage (
   input  logic       clock,
   input  logic       reset_b,
   input  logic       lost,
+  input  logic       lost_sync,
   input  state_t     state,
   input  mode_t      mode,
   input  logic [1:0] band,
@@ -25,6 +26,7 @@ module toucan_output_stage (
   output logic       sense_spine,
   output logic       select_reference,
   output logic       run,
+  output logic       select_reset_b,
   output logic       refloss_clear,
   output logic       locked,
   output logic       reference_lost
@@ -63,6 +65,10 @@ module toucan_output_stage (
   logic spine_select_reference;
   logic spine_run;
   logic spine_locked;
+  logic dll_selected_before;
+  logic [1:0] sense_wait;
+  logic select_clear_early;
+  logic select_clear;
 
   assign run_mode = (mode == MODE_TIMES_ONE || mode == MODE_TIMES_TWO);
   assign spine_live = (state == STATE_LOCKED && settled && run_mode);
@@ -98,6 +104,10 @@ module toucan_output_stage (
       spine_select_reference   <= 1'b0;
       spine_run                <= 1'b0;
       spine_locked             <= 1'b0;
+      dll_selected_before      <= 1'b0;
+      sense_wait               <= '0;
+      select_clear_early       <= 1'b1;
+      select_clear             <= 1'b1;
     end else begin
       loop_enable_early        <= !parked;
       loop_gate_early          <= (state == STATE_TRACK || state == STATE_CHECK || state == STATE_LOCKED);
@@ -110,7 +120,7 @@ module toucan_output_stage (
       loop_refloss_clear_early <= (state == STATE_RESET);
       // the duty integrator has no reset value of its own, so it is preset in reset; standby
       // leaves it alone to save the preset's current
-      loop_duty_preset_early   <= (state == STATE_RESET && !parked);
+      loop_duty_preset_early   <= (state == STATE_RESET && !parked && !spine_duty_enable);
       loop_enable              <= loop_enable_early;
       loop_gate                <= loop_gate_early;
       loop_band1               <= loop_band1_early;
@@ -121,13 +131,33 @@ module toucan_output_stage (
       loop_pump_preset         <= loop_pump_preset_early;
       loop_refloss_clear       <= loop_refloss_clear_early;
       loop_duty_preset         <= loop_duty_preset_early;
-      spine_duty_enable        <= (state == STATE_LOCKED && run_mode);
+      // The clock selector lets go of the duty buffer's clock only on that clock's own falling
+      // edges, so the duty buffer runs on for two clocks after run falls or select_reference
+      // rises.
+      dll_selected_before      <= line_clock_live;
+      spine_duty_enable        <= (state == STATE_LOCKED && run_mode)
+                                  || (spine_duty_enable && (line_clock_live || dll_selected_before));
       // double waits until the spine has been released, so the duty buffer never switches live
       if (!line_clock_live)
         spine_double <= (mode == MODE_TIMES_TWO);
-      spine_sense              <= spine_live;
+
+      // the spine is still low for the selector's delay after run rises, so the duty loop is
+      // moved to it two clocks later
+      if (!(spine_live && line_clock_live))
+        sense_wait <= '0;
+      else if (sense_wait != 2'(SENSE_CLOCKS - 1))
+        sense_wait <= sense_wait + 2'd1;
+      spine_sense              <= spine_live && line_clock_live
+                                  && sense_wait == 2'(SENSE_CLOCKS - 1);
+
+      // A stopped clock can not release its grant, so the selector is reset in reset: two
+      // clocks after run has fallen, or from the synchronised loss flag, which the loss flag
+      // itself covers until then. run rises only a clock after the reset is let go.
+      select_clear_early       <= (state == STATE_RESET && !spine_run);
+      select_clear             <= (select_clear_early && state == STATE_RESET) || lost_sync;
       spine_select_reference   <= (mode == MODE_BYPASS);
-      spine_run                <= spine_live || mode == MODE_BYPASS;
+      spine_run                <= (spine_live || (mode == MODE_BYPASS && state != STATE_RESET))
+                                  && !select_clear;
       spine_locked             <= (state == STATE_LOCKED);
     end
   end
@@ -147,6 +177,7 @@ module toucan_output_stage (
   assign sense_spine      = spine_sense && !lost;
   assign select_reference = spine_select_reference;
   assign run              = spine_run && !lost;
+  assign select_reset_b   = !(select_clear || lost);
   assign refloss_clear    = loop_refloss_clear;
   assign locked           = spine_locked && !lost;
   assign reference_lost   = loss_seen || lost;

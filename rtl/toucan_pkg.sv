@@ -33,5 +33,6 @@ package toucan_pkg;
   localparam int RESTART_LIMIT       = 4;
   localparam int SETTLE_CLOCKS       = 64;
   localparam int STANDBY_STOP_CLOCKS = 2;
+  localparam int SENSE_CLOCKS        = 2;
 
 endpackage

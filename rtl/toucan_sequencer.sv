@@ -101,7 +101,9 @@ module toucan_sequencer (
         end
 
         STATE_CHECK: begin
-          if (check_decided) begin
+          if (below_twice || above_twice) begin
+            state_next = STATE_TRACK;
+          end else if (check_decided) begin
             case (check_verdict)
               VERDICT_LOCK: state_next = STATE_LOCKED;
               VERDICT_BAND_LOWER: begin

@@ -1,11 +1,14 @@
-.subckt selectflop vdd vss clock clock_b d q
+.subckt selectflop vdd vss clock clock_b reset reset_b d q
 
-* static flop that takes d on the falling clock edge
+* static flop that takes d on the falling clock edge, cleared while reset is high
 * master open while clock is high
 xmaster_pass_n master clock d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xmaster_pass_p master clock_b d vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xmaster_invert_n master_b master vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xmaster_invert_p master_b master vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+* nand with reset_b, so a reset holds master_b high and the keeper then holds master low
+xmaster_invert_n1 master_b master master_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xmaster_invert_n2 master_stack reset_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xmaster_invert_p1 master_b master vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xmaster_invert_p2 master_b reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xmaster_back_n master_back master_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xmaster_back_p master_back master_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xmaster_keep_n master clock_b master_back vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
@@ -14,8 +17,11 @@ xmaster_keep_p master clock master_back vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.1
 * slave open while clock is low
 xslave_pass_n slave clock_b master_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xslave_pass_p slave clock master_b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xslave_invert_n q slave vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xslave_invert_p q slave vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+* nor with reset, so q is low at once and the keeper holds slave high behind it
+xslave_invert_n1 q slave vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xslave_invert_n2 q reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xslave_invert_p1 slave_stack slave vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94 pd=3.94
+xslave_invert_p2 q reset slave_stack vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94 pd=3.94
 xslave_back_n slave_back q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xslave_back_p slave_back q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xslave_keep_n slave clock slave_back vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
@@ -23,13 +29,16 @@ xslave_keep_p slave clock_b slave_back vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 
 .ends selectflop
 
-.subckt clockselect vdd vss dll_clock reference select_reference run clock
+.subckt clockselect vdd vss reset_b dll_clock reference select_reference run clock
 
 * each clock is enabled through two flops on its own falling edge, and asks for its enable
 * only while the other clock's enable is low, so one clock is off and low before the other
-* starts, and the output is held low in between
+* starts, and the output is held low in between. reset_b clears both enables without a clock,
+* because a clock that has stopped can never release its own enable
 
 * control complements
+xreset_invert_n reset reset_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xreset_invert_p reset reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 xrun_invert_n run_b run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xrun_invert_p run_b run vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 xselect_invert_n select_b select_reference vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
@@ -54,14 +63,14 @@ xreference_request_p3 reference_request dll_enable reference_request_stack2 vdd 
 * dll enable synchroniser
 xdll_clock_invert_n dll_clock_b dll_clock vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xdll_clock_invert_p dll_clock_b dll_clock vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
-xdll_first vdd vss dll_clock dll_clock_b dll_request dll_meta selectflop
-xdll_second vdd vss dll_clock dll_clock_b dll_meta dll_enable selectflop
+xdll_first vdd vss dll_clock dll_clock_b reset reset_b dll_request dll_meta selectflop
+xdll_second vdd vss dll_clock dll_clock_b reset reset_b dll_meta dll_enable selectflop
 
 * reference enable synchroniser
 xreference_clock_invert_n reference_b reference vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xreference_clock_invert_p reference_b reference vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
-xreference_first vdd vss reference reference_b reference_request reference_meta selectflop
-xreference_second vdd vss reference reference_b reference_meta reference_enable selectflop
+xreference_first vdd vss reference reference_b reset reset_b reference_request reference_meta selectflop
+xreference_second vdd vss reference reference_b reset reset_b reference_meta reference_enable selectflop
 
 * gates, nand of each clock and its enable, then nand of both
 * both nands drive about their own input load, so that the pmos to nmos ratio of a corner
@@ -84,5 +93,7 @@ cw_reference_enable reference_enable vss 2f
 cw_dll_gated_b dll_gated_b vss 1f
 cw_reference_gated_b reference_gated_b vss 1f
 cw_clock clock vss 3f
+cw_reset reset vss 4f
+cw_reset_b reset_b vss 4f
 
 .ends clockselect

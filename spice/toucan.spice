@@ -2,7 +2,8 @@
 * through its own logic; spine, control and taps 0, 4 and 8 are ports for measurement
 
 .subckt toucan vdd vss ref enable gate band1 band2 pfd_enable pfd_clear pump_hold pump_preset
-+ duty_enable duty_preset double sense_spine select_reference run refloss_clear divider_reset_b
++ duty_enable duty_preset double sense_spine select_reference run select_reset_b refloss_clear
++ divider_reset_b
 + divided below above sample1 sample2 sample3 sample4 sample5 sample6 sample7 sample8 lost
 + spine control tap0 tap4 tap8
 
@@ -37,7 +38,7 @@ xduty vdd vss duty_enable trigger spine sense_spine double double_retimed dll_cl
 + dutybuffer
 
 * output
-xselect vdd vss dll_clock ref_clock select_reference run selected clockselect
+xselect vdd vss select_reset_b dll_clock ref_clock select_reference run selected clockselect
 xout vdd vss selected spine outbuf
 
 * logic clock and reference loss

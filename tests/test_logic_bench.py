@@ -177,7 +177,8 @@ def test_reset_test_counts_a_planted_unknown(tmp_path):
     planted = "      spine_run                <= 1'b0;\n"
     assert text.count(planted) == 1
     stage.write_text(text.replace(planted, ""))
-    assert reset_count(tmp_path, rtl) == 1
+    # run, and the selector reset that waits for run to fall
+    assert reset_count(tmp_path, rtl) == 2
 
 
 def test_checker_catches_a_band_change_with_the_spine_live(tmp_path):

@@ -25,8 +25,8 @@ def replay(cases):
 @pytest.fixture
 def timeline(replay):
     outputs, marks, _ = replay
-    start = bench.first_change(outputs, "duty_preset", 0, 0.0) - bench.BEFORE
-    stop = marks["running_after_loss"] + 2 * bench.AFTER
+    start = bench.sequence_start(outputs)
+    stop = marks[bench.LAST_MARK] + 2 * bench.AFTER
     kept = bench.kept_spans(outputs, marks, start, stop)
     bench.check_cuts(outputs, marks, kept)
     return bench.Timeline(kept)
@@ -70,11 +70,12 @@ def test_cuts_are_whole_periods_and_keep_run(replay, timeline):
     # every span with run high is run whole, and lasts as long in the deck as in the replay
     spans = bench.run_spans(outputs, kept[0][0], kept[-1][1])
     windows = bench.deck_windows(outputs, marks, timeline)
-    assert len(windows) == len(spans) == 5
+    assert len(windows) == len(spans) == 6
     for (begin, end), (deck_begin, deck_end, _) in zip(spans, windows):
         # the spine cannot run once the reference has stopped
-        if begin < marks["reference_stopped"] < end:
-            end = marks["reference_stopped"]
+        for stopped, _ in bench.reference_gaps(marks):
+            if begin < stopped < end:
+                end = stopped
         assert deck_end - deck_begin == pytest.approx(end - begin)
     assert timeline.length < 0.5 * (kept[-1][1] - kept[0][0])
 
@@ -84,10 +85,25 @@ def test_reference_keeps_its_phase_across_cuts(replay, timeline):
     rises = np.array(bench.deck_reference(marks, timeline))
     gaps = np.diff(rises)
     lost = gaps > 1.5 * bench.PERIOD
-    assert np.allclose(gaps[~lost], bench.PERIOD)
-    assert np.count_nonzero(lost) == 1
-    stopped = timeline.deck_time(marks["reference_stopped"])
-    assert rises[:-1][lost][0] == pytest.approx(stopped - bench.PERIOD / 2)
+    assert np.allclose(gaps[~lost], bench.PERIOD, rtol=1e-6, atol=0)
+    assert np.count_nonzero(lost) == 2
+    for last, (stopped, returned) in zip(rises[:-1][lost], bench.reference_gaps(marks)):
+        assert last == pytest.approx(timeline.deck_time(stopped) - bench.PERIOD / 2)
+        assert timeline.inside(returned)
+
+
+def test_reference_gaps_pair_in_order():
+    marks = {"reference_stopped": 1.0, "reference_returned": 2.0,
+             "reference_stopped_bypass": 5.0, "reference_returned_bypass": 6.0}
+    assert bench.reference_gaps(marks) == [(1.0, 2.0), (5.0, 6.0)]
+    assert bench.reference_gaps({}) == []
+    with pytest.raises(bench.BenchError, match="followed by its return"):
+        bench.reference_gaps({"reference_stopped": 1.0})
+    with pytest.raises(bench.BenchError, match="followed by its return"):
+        bench.reference_gaps({"reference_stopped": 3.0, "reference_returned": 2.0})
+    with pytest.raises(bench.BenchError, match="stops again"):
+        bench.reference_gaps({"reference_stopped": 1.0, "reference_returned": 5.0,
+                              "reference_stopped_bypass": 4.0, "reference_returned_bypass": 6.0})
 
 
 def test_cut_over_a_change_fails(replay, timeline):
@@ -102,9 +118,11 @@ def test_cut_over_a_change_fails(replay, timeline):
 def test_cut_while_run_high_fails(replay):
     outputs, marks, _ = replay
     rise = bench.first_change(outputs, "run", 1, 0.0)
+    # sense_spine is the last change before run falls again
+    sensed = bench.first_change(outputs, "sense_spine", 1, rise)
     fall = bench.first_change(outputs, "run", 0, rise)
     with pytest.raises(bench.BenchError, match="run is high"):
-        bench.check_cuts(outputs, marks, [(0.0, rise + 5e-9), (fall - 5e-9, fall + 1e-6)])
+        bench.check_cuts(outputs, marks, [(0.0, sensed + 5e-9), (fall - 5e-9, fall + 1e-6)])
 
 
 def test_held_windows_lie_between_run_spans(replay, timeline):
@@ -129,10 +147,13 @@ def test_replay_and_deck_times_agree(replay, timeline):
 
 def test_holds_end_before_every_rise_of_run(replay):
     outputs, marks, _ = replay
-    start = bench.first_change(outputs, "duty_preset", 0, 0.0) - bench.BEFORE
-    stop = marks["running_after_loss"] + 2 * bench.AFTER
+    start = bench.sequence_start(outputs)
+    stop = marks[bench.LAST_MARK] + 2 * bench.AFTER
     holds = bench.settlings(outputs, start, stop)
-    rises = [begin for begin, _ in bench.run_spans(outputs, start, stop)]
+    # bypass needs no settling, so only the rises of run on the line's clock have holds
+    rises = [begin for begin, _ in bench.run_spans(outputs, start, stop)
+             if not bench.level_at(outputs, "select_reference", begin)]
+    assert len(rises) == 5
     assert [end + bench.SETTLED for _, end, _ in holds] == pytest.approx(rises)
     assert [double for _, _, double in holds] == [1, 0, 0, 1, 1]
     # times two to times one settles from the fall of double, a clock after run falls
@@ -155,7 +176,7 @@ def test_holds_lie_in_the_deck(replay, timeline):
 
 def test_other_change_in_a_settling_drops_its_hold(cases):
     text = (cases / "modes_replay.log").read_text().replace(
-        "outputs 1987.7800", "outputs 1500.0000 1 1 0 0 1 0 1 0 1 0\noutputs 1987.7800", 1)
+        "outputs 1987.7800", "outputs 1500.0000 1 1 0 0 1 0 1 0 1 0 1\noutputs 1987.7800", 1)
     outputs, marks, _ = bench.parse_replay(text)
     holds = bench.settlings(outputs, 300e-9, marks["running_after_loss"])
     assert len(holds) == 4
@@ -212,11 +233,16 @@ def test_deck_holds_the_integrator():
 
 def test_each_mode_holds_for_the_write_latency(replay):
     outputs, marks, _ = replay
-    # standby is written only once bypass has reached the clock selector
+    # the reference stops in bypass once the write is done, run falls when the loss flag trips,
+    # and standby is written once run is high on the reference again
     selected = bench.first_change(outputs, "select_reference", 1, marks["mode_bypass"])
-    assert marks["mode_bypass"] < selected <= marks["mode_standby"]
-    stopped = bench.first_change(outputs, "run", 0, selected)
-    assert stopped - selected == pytest.approx(120e-9, abs=2 * bench.PERIOD)
+    assert marks["mode_bypass"] < selected < marks["reference_stopped_bypass"]
+    assert marks["reference_stopped_bypass"] - selected >= 8 * bench.PERIOD
+    tripped = bench.first_change(outputs, "run", 0, selected)
+    assert tripped - marks["reference_stopped_bypass"] == pytest.approx(27.5e-9, abs=1e-9)
+    assert bench.level_at(outputs, "select_reset_b", tripped) == 0
+    assert marks["running_bypass_after_loss"] <= marks["mode_standby"]
+    assert bench.level_at(outputs, "select_reference", marks["mode_standby"]) == 1
     # run stays high long enough to show the duty loop's swing after it rises
     for begin, end in bench.run_spans(outputs, 300e-9, marks["reference_stopped"]):
         assert end - begin >= 60e-9

@@ -18,7 +18,7 @@ module directed_bench;
   wire  [7:0] read_data;
   wire        enable, gate, band1, band2, pfd_enable, pfd_clear, pump_hold, pump_preset;
   wire        duty_enable, duty_preset, double, sense_spine, select_reference, run, refloss_clear;
-  wire        locked, reference_lost;
+  wire        select_reset_b, locked, reference_lost;
 
   string name;
   int    failures = 0;
@@ -28,7 +28,8 @@ module directed_bench;
 
   toucan_logic_checker assertions (
     .clock, .lost, .enable, .gate, .band1, .band2, .pfd_enable, .pfd_clear, .pump_hold,
-    .pump_preset, .duty_enable, .duty_preset, .double, .sense_spine, .select_reference, .run, .locked, .reference_lost
+    .pump_preset, .duty_enable, .duty_preset, .double, .sense_spine, .select_reference, .run, .select_reset_b, .locked,
+    .reference_lost
   );
 
   // the logic clock at a 200 MHz reference
@@ -284,7 +285,9 @@ module directed_bench;
         clocks(61);
         check("run_not_before_64", !run && !sense_spine);
         clocks(1);
-        check("run_after_64", run && sense_spine && !select_reference);
+        check("run_after_64", run && !sense_spine && !select_reference && select_reset_b);
+        clocks(2);
+        check("sense_two_after_run", run && sense_spine);
         odd_taps(4'b1010, 1'b0, 1'b0);
         clocks(1);
         lock_taps;
@@ -294,8 +297,10 @@ module directed_bench;
         clocks(2);
         lock_taps;
         expect_state("two_wrong_samples_track", STATE_TRACK, 10);
+        clocks(1);
+        check("run_dropped", !run && !sense_spine && duty_enable);
         clocks(2);
-        check("run_dropped", !run && !sense_spine && !duty_enable);
+        check("duty_dropped_two_later", !duty_enable);
         reach_lock("second");
         clocks(70);
         above = 1'b1;
@@ -368,6 +373,26 @@ module directed_bench;
         host_read(2'd1, value);
         check("band_register_kept", value == 8'h04, $sformatf("read %h", value));
         below = 1'b0;
+      end
+
+      // control leaving the window during check sends the search back to track
+      else if (name == "check_window_exit") begin
+        expect_state("check", STATE_CHECK, 60);
+        // taps that never agree keep the check undecided
+        fork
+          for (int i = 0; i < 12; i++) begin
+            odd_taps(i[0] ? 4'b1100 : 4'b0110, 1'b0, 1'b1);
+            @(posedge clock);
+            #1;
+          end
+        join_none
+        clocks(2);
+        above = 1'b1;
+        expect_state("check_left_on_above", STATE_TRACK, 8);
+        above = 1'b0;
+        check("check_left_same_band", band_pins() == 0, $sformatf("band %0d", band_pins()));
+        host_read(2'd2, value);
+        check("check_left_no_restart", value[7:5] == 3'd0, $sformatf("status %b", value));
       end
 
       else

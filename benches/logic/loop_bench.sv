@@ -38,7 +38,8 @@ module loop_bench #(
     .band1(model.band1), .band2(model.band2), .pfd_enable(model.pfd_enable),
     .pfd_clear(model.pfd_clear), .pump_hold(model.pump_hold), .pump_preset(model.pump_preset),
     .duty_enable(model.duty_enable), .duty_preset(model.duty_preset), .double(model.double), .sense_spine(model.sense_spine),
-    .select_reference(model.select_reference), .run(model.run), .locked(model.locked),
+    .select_reference(model.select_reference), .run(model.run),
+    .select_reset_b(model.select_reset_b), .locked(model.locked),
     .reference_lost(model.reference_lost)
   );
 
@@ -66,6 +67,20 @@ module loop_bench #(
   real period_ns = 5.0;
   real duty = 0.5;
   bit  reference_on = 1'b1;
+
+  // a reference that stops in a high phase is held there by a force
+  task automatic stop_reference_high(input real into_ns);
+    @(posedge reference);
+    #(into_ns);
+    force reference = 1'b1;
+    reference_on = 1'b0;
+  endtask
+
+  task automatic restart_reference;
+    release reference;
+    reference = 1'b0;
+    reference_on = 1'b1;
+  endtask
 
   initial begin
     #2.5;
@@ -122,6 +137,20 @@ module loop_bench #(
     last_spine_edge = $realtime;
   end
 
+  // once run has been low for four reference periods, the spine must not move until run rises
+  real run_fell_at = 0.0;
+  int  held_edges = 0;
+
+  always @(negedge model.run)
+    run_fell_at = $realtime;
+
+  always @(spine)
+    if (assertions.armed && model.run !== 1'b1 && $realtime - run_fell_at > 4.0 * period_ns) begin
+      held_edges++;
+      $display("assertion spine_held: FAIL at %0.3f ns: spine moved %0.3f ns after run fell",
+               $realtime, $realtime - run_fell_at);
+    end
+
   // state changes, with +trace
   bit trace = 1'b0;
 
@@ -164,7 +193,9 @@ module loop_bench #(
       else
         exits.push_back($sformatf("other@%0d", band));
     end
-    if (now == STATE_CHECK && next != STATE_CHECK && next != STATE_LOCKED)
+    if (now == STATE_CHECK && next == STATE_TRACK)
+      exits.push_back($sformatf("window@%0d", band));
+    else if (now == STATE_CHECK && next != STATE_CHECK && next != STATE_LOCKED)
       exits.push_back($sformatf("check@%0d", band));
   end
 
@@ -525,7 +556,9 @@ module loop_bench #(
     else if (name == "search_above_every_band") begin
       start(2.5, 0.5);
       expect_failed("above_band0", 10000.0);
-      check("above_band0", exit_list() == "above@0", $sformatf("exits %s", exit_list()));
+      // control runs out of the window during check, which goes back to track, not to locked
+      check("above_band0", exit_list() == "window@0 above@0" && locked_at < 0.0,
+            $sformatf("exits %s", exit_list()));
       check_status("above_band0", 1'b0, 1'b1, 0, 0);
       period_ns = 1000.0 / 330.0;
       exits.delete();
@@ -616,11 +649,60 @@ module loop_bench #(
         check_lock_quality("after_traffic", 1'b1);
     end
 
+    // times one to bypass and back, with the reference on the spine in between
+    else if (name == "times_one_bypass_and_back") begin
+      lock_case("first", 5.0, 0.5);
+      set_mode(2'b10);
+      check_mode("to_times_one", 2'b10);
+      set_mode(2'b01);
+      check_mode("to_bypass", 2'b01);
+      set_mode(2'b10);
+      check_mode("back_to_times_one", 2'b10);
+    end
+
+    // In bypass at 160 MHz with a 60% reference, the reference stops 1 ns into a high phase for
+    // 1 us. The spine must go low once the loss is flagged, stay low until the logic has gone
+    // through reset, and then follow the reference again.
+    else if (name == "bypass_reference_lost") begin
+      lock_case("first", 6.25, 0.6);
+      set_mode(2'b01);
+      check_mode("bypass", 2'b01);
+      stop_reference_high(1.0);
+      #100;
+      check("lost_spine_low", spine === 1'b0 && model.lost && !model.run,
+            $sformatf("spine %b lost %b run %b", spine, model.lost, model.run));
+      #900;
+      restart_reference;
+      #100;
+      check("returned_spine_low", spine === 1'b0, $sformatf("spine %b", spine));
+      wait_for_state(STATE_PRESET, 2000.0);
+      check_mode("bypass_after_loss", 2'b01);
+    end
+
+    // a restart written in bypass takes the spine low through reset and gives the reference back
+    else if (name == "restart_in_bypass") begin
+      lock_case("first", 5.0, 0.5);
+      set_mode(2'b01);
+      check_mode("bypass", 2'b01);
+      restart_in(0, 1'b0);
+      wait_for_state(STATE_RESET, 200.0);
+      #200;
+      check("restart_spine_low", spine === 1'b0 && !model.run,
+            $sformatf("spine %b run %b", spine, model.run));
+      wait_for_state(STATE_PRESET, 2000.0);
+      check_mode("bypass_after_restart", 2'b01);
+      wait_for_state(STATE_LOCKED, 8000.0);
+      check("relocked_in_bypass", model.logic_top.state == STATE_LOCKED,
+            $sformatf("state %s", state_name(model.logic_top.state)));
+      set_mode(2'b11);
+      check_mode("times_two_after_bypass", 2'b11);
+    end
+
     else
       check("known_case", 1'b0, name);
 
     #100;
-    failures += assertions.failures + runts;
+    failures += assertions.failures + runts + held_edges;
     if (checks == 0)
       failures++;
     if (failures == 0)

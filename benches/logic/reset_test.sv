@@ -16,23 +16,24 @@ module reset_test;
   wire  [7:0] read_data;
   wire        enable, gate, band1, band2, pfd_enable, pfd_clear, pump_hold, pump_preset;
   wire        duty_enable, duty_preset, double, sense_spine, select_reference, run, refloss_clear;
+  wire        select_reset_b;
   wire        locked, reference_lost;
 
   toucan_logic dut (.*);
 
   // every output bit, in port order
-  wire [31:0] outputs = {acknowledge, read_data, enable, gate, band1, band2, pfd_enable,
+  wire [32:0] outputs = {acknowledge, read_data, enable, gate, band1, band2, pfd_enable,
                          pfd_clear, pump_hold, pump_preset, duty_enable, duty_preset, double, sense_spine,
-                         select_reference, run, refloss_clear, locked, reference_lost};
-  logic [31:0] unknown = '0;
+                         select_reference, run, select_reset_b, refloss_clear, locked, reference_lost};
+  logic [32:0] unknown = '0;
 
   always #10 clock = !clock;
 
   task automatic look(input string moment);
-    for (int i = 0; i < 32; i++) begin
+    for (int i = 0; i < 33; i++) begin
       if ($isunknown(outputs[i])) begin
         if (!unknown[i])
-          $display("unknown output bit %0d %s: %b", 31 - i, moment, outputs[i]);
+          $display("unknown output bit %0d %s: %b", 32 - i, moment, outputs[i]);
         unknown[i] = 1'b1;
       end
     end

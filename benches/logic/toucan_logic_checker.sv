@@ -17,6 +17,7 @@ module toucan_logic_checker (
   input logic       sense_spine,
   input logic       select_reference,
   input logic       run,
+  input logic       select_reset_b,
   input logic       locked,
   input logic       reference_lost
 );
@@ -26,6 +27,11 @@ module toucan_logic_checker (
   logic spine_before_edge = 1'b0;
   logic sense_before_edge = 1'b0;
   logic pfd_enable_before_edge = 1'b0;
+  logic spine_two_before = 1'b0;
+  logic run_before_edge = 1'b0;
+  logic run_two_before = 1'b0;
+  logic duty_before_edge = 1'b0;
+  logic dll_recent;
   logic dll_clock_live;
 
   assign dll_clock_live = run && !select_reference;
@@ -39,17 +45,30 @@ module toucan_logic_checker (
     spine_before_edge      <= dll_clock_live;
     sense_before_edge      <= sense_spine;
     pfd_enable_before_edge <= pfd_enable;
+    spine_two_before       <= spine_before_edge;
+    run_before_edge        <= run;
+    run_two_before         <= run_before_edge;
+    duty_before_edge       <= duty_enable;
   end
+
+  // the line's clock on the selector now or in either of the two clocks before
+  assign dll_recent = dll_clock_live || spine_before_edge || spine_two_before;
 
   // state of the outputs, judged just after every logic clock edge
   always @(posedge clock) if (armed) begin
     #0.1;
     if (dll_clock_live && !locked)
       fail("run_only_locked", "run high on the line's clock outside locked");
-    if (duty_enable && !locked)
-      fail("duty_only_locked", "duty_enable high outside locked");
+    if (duty_enable && !locked && !dll_recent)
+      fail("duty_only_locked", "duty_enable high outside locked, two clocks after the spine let go");
+    if (duty_before_edge && !duty_enable && !lost && dll_recent)
+      fail("duty_outlasts_run", "duty_enable fell within two clocks of the line's clock on the spine");
     if (sense_spine && !dll_clock_live)
       fail("sense_with_run", "sense_spine high without run on the line's clock");
+    if (sense_spine && !(spine_before_edge && spine_two_before))
+      fail("sense_after_run", "sense_spine high within two clocks of run rising");
+    if (!select_reset_b && !lost && (run || run_before_edge || run_two_before))
+      fail("selector_reset_after_run", "selector reset within two clocks of run high");
     if (duty_preset && (duty_enable || gate))
       fail("duty_preset_in_reset", "duty_preset with the duty buffer enabled or the gate open");
     if (pump_preset && (!pump_hold || gate))

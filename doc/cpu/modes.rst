@@ -137,3 +137,13 @@ The full runs above are ``/usr/bin/time -f 'cpu %U user %S sys %e wall' signoff 
 signoff/toucan.toml modes --corner fast -j 1 --out build/sim/NAME`` with the extracted line and
 schematic blocks. The 40 ps run passed the step through a ``--step`` option of the bench that was
 not kept. The slow corner was not run.
+
+Reference lost in bypass
+------------------------
+
+The sequence now also loses the reference in bypass, in the bypass that follows times one, and
+the deck starts in the last clocks of the first reset so that the clock selector starts from its
+own reset. It simulates 2615.7 ns against 2255.7 ns, and its transient took 61977 time points at
+tt against 53739 for the bench before, both run on the same day with the same command
+(doc/modes.rst). A first order, with bypass entered a second time after the loss in times two,
+simulated 2795.7 ns and was replaced.

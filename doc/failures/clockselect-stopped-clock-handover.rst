@@ -15,8 +15,29 @@ duty_enable rises again with run still low, the first pulse passes before its ow
 releases the selector. The logic bench did not see this because the model's selector releases a
 clock that is already low without waiting for an edge.
 
-Not fixed yet. The intended fix keeps the outgoing clock running until the selector has let go of
-it (duty_enable falls some logic clocks after select_reference rises or run falls), lets the
-selector release a clock that is held low, and gives the model's selector the transistor cell's
-rule, so that the logic bench catches the same fault. mode_changes stays in signoff/pending with
-the bench's figures until then.
+Fix
+---
+
+The logic now keeps the outgoing clock running until the selector has let it go, and the
+selector gained a reset for the clock that stops by itself:
+
+- duty_enable falls two logic clocks after run falls or select_reference rises.
+- The selector (spice/clockselect.spice) has a reset_b input that clears both grants without a
+  clock. Its four flops clear through a NAND in the master and a NOR in the slave, so each holds
+  zero after the reset is let go whatever its clock is doing. The logic drives it from a new
+  output, select_reset_b: low at once while the loss flag is high, held by the synchronised flag
+  until the logic leaves reset, and on every other entry into reset two logic clocks after run has
+  fallen. It is let go on the first clock of preset, and run in bypass rises a clock later.
+- sense_spine rises two logic clocks after run, when the spine carries the clock.
+- The model's selector (model/clockselect.sv) takes the transistor cell's rule, and the logic
+  bench's cases around the model fail on any spine edge once run has been low for four
+  reference periods. With that model and the logic as it stood (benches/logic.py on the earlier
+  RTL), 13 of the 33 cases failed: the three new ones (times one to bypass and back, a reference
+  lost in bypass at 160 MHz with a 60% reference, a restart written in bypass), the new directed
+  case of control leaving the window during check, and lock_range, both harmonic cases,
+  override_failed, both reference-loss cases, mode_changes, standby_reentry and random_host.
+  Bypass never reached the spine, and the duty buffer's first pulses reached it after run had
+  fallen. With the fixed logic all 33 cases pass.
+
+The modes bench, which now also loses the reference in bypass, gives 0 runt pulses, no stuck
+spine and no held edges at tt, slow and fast (doc/modes.rst).

@@ -20,7 +20,7 @@ LOGIC_INPUTS = ["divided", "reset_b", "below", "above", "sample8", "sample7", "s
                 "sample5", "sample4", "sample3", "sample2", "sample1", "lost"]
 LOGIC_OUTPUTS = ["enable", "gate", "band1", "band2", "pfd_enable", "pfd_clear", "pump_hold",
                  "pump_preset", "duty_enable", "duty_preset", "double", "sense_spine", "select_reference", "run",
-                 "refloss_clear", "locked", "reference_lost"]
+                 "select_reset_b", "refloss_clear", "locked", "reference_lost"]
 # outputs that leave the ip as pins, not into a block
 PIN_OUTPUTS = ("locked", "reference_lost")
 
@@ -66,6 +66,7 @@ def replay_levels(band, release, changes=None):
         "duty_enable": (0, 1, release), "duty_preset": (1, 0, arm),
         "double": (1, 1, release), "sense_spine": (0, 1, release),
         "select_reference": (0, 0, release), "run": (0, 1, release),
+        "select_reset_b": (0, 1, arm),
         "refloss_clear": (1, 1, release), "locked": (0, 1, release),
         "reference_lost": (0, 0, release),
     }

@@ -44,7 +44,7 @@ depend on that resistor and the loop capacitor rather than on the lock point.
 | edgedetect | spice/edgedetect.spice | rising-edge one-shot, 250 ps |
 | combiner | spice/combiner.spice | merges the tap-4 and tap-8 pulses, tap 4 gated by double_retimed |
 | dutybuffer | spice/dutybuffer.spice | monostable, OTA integrator with hold and a preset used in reset, RC averaging, VDD/2 divider |
-| clockselect | spice/clockselect.spice | glitch-free choice of the DLL clock, the reference or a low output, changing only while both clocks are low |
+| clockselect | spice/clockselect.spice | glitch-free choice of the DLL clock, the reference or a low output, each grant moving only on its own clock's falling edges, with a reset that clears both grants |
 | outbuf | spice/outbuf.spice | tapered inverter chain for the 1 pF spine |
 | tapsample | spice/tapsample.spice | eight sense-amplifier flops sampling taps 1 to 8 on sample_clock |
 | divider | spice/divider.spice | TSPC divide-by-four with keepers and reset, the logic's clock |
@@ -66,16 +66,16 @@ The logic (rtl/, top rtl/toucan_logic.sv) runs at a quarter of the reference fro
 divider. Every asynchronous input (window flags, tap samples, the reference-loss flag, the host
 request) passes a two-flop synchroniser. A lost reference stops the logic clock, so the refloss
 flag also acts through the output gates without it: it clears the PFD, holds the pump, disables
-the duty buffer and forces run, sense_spine and locked low at once. rtl/README.md gives the port
+the duty buffer, resets the clock selector and forces run, sense_spine and locked low at once. rtl/README.md gives the port
 list, the pattern table and the behaviour where the state table below is silent.
 
 | State | Action | Leaves when |
 |---|---|---|
-| reset | bias on, pump and PFD held, line gated, duty buffer disabled with its integrator preset, spine low | 12 clocks (held in standby and while the synchronised loss flag is high): preset |
+| reset | bias on, pump and PFD held, line gated, duty buffer disabled two clocks after run falls and then its integrator preset, spine low, clock selector reset two clocks after run falls | 12 clocks (held in standby and while the synchronised loss flag is high): preset |
 | preset | line gated, control preset to the window's preset level, band set, PFD enable flop re-armed | 4 clocks: track |
 | track | gate open, pump and PFD released, window flags ignored for 2 clocks | below twice in a row: next band (failed in band 2 or under override). above twice: previous band (failed in band 0 or under override). 8 clocks in the window: check. 64 clocks: restart |
-| check | taps 1, 3, 5, 7 (and 2, 6 on the lock pattern) from four agreeing samples, the first two samples skipped | lock: locked. two or three periods: preset one band lower. stuck or any other pattern: preset in the same band. 32 clocks: restart. Fourth restart: failed |
-| locked | lock reported, duty buffer enabled, run and sense_spine raised after 64 clocks | pattern wrong in two of the last four samples, or a window flag twice: track |
+| check | taps 1, 3, 5, 7 (and 2, 6 on the lock pattern) from four agreeing samples, the first two samples skipped | a window flag twice in a row: track. lock: locked. two or three periods: preset one band lower. stuck or any other pattern: preset in the same band. 32 clocks: restart. Fourth restart: failed |
+| locked | lock reported, duty buffer enabled, run raised after 64 clocks and sense_spine two clocks later | pattern wrong in two of the last four samples, or a window flag twice: track |
 | failed | search failed reported, pump held | restart written or a mode change |
 
 | Address | Register | Bits | Reset |
@@ -88,7 +88,7 @@ list, the pattern table and the behaviour where the state table below is silent.
 The mode resets to times two, so the clock comes up with no register write. A change between times
 one and times two while locked drops run first and runs the 64 settling clocks again, so the
 spine stops for about 1.3 us at 200 MHz. The logic synthesises with yosys (read_slang) onto
-sky130_fd_sc_hd with no latch: 397 cells, 113 of them flops, 4517 um² (logic bench run).
+sky130_fd_sc_hd with no latch: 411 cells, 120 of them flops, 4757 um² (logic bench run).
 
 ## Results
 
@@ -232,11 +232,11 @@ stuck first opening of the gate where none does.
 The lowest bandwidths come at 240 MHz with the lock point near the top of the window, where the
 line's delay is mostly its fixed part and changes little with control (doc/attempts/bandwidth_low-1.rst).
 
-Logic bench (RTL around the model at its nominal parameters): 29 cases, 0 failures, 0 unknown
+Logic bench (RTL around the model at its nominal parameters): 33 cases, 0 failures, 0 unknown
 outputs after reset, synthesis clean.
 
 Logic through the stock OpenROAD flow (flow bench, `signoff sim signoff/toucan.toml flow`):
-routed with 0 violations, setup and hold slack 8.81 and 0.50 ns at slow and 11.54 and 0.07 ns at
+routed with 0 violations, setup and hold slack 9.30 and 0.45 ns at slow and 11.58 and 0.05 ns at
 fast with a 5% derate (doc/flow.rst). LVS of the routed logic is not claimed, because the flow's
 own `make lvs` fails as installed.
 
@@ -264,15 +264,14 @@ and combiner are not counted (doc/noise.rst lists what is left out).
 
 Mode changes on the clock path (modes bench, `signoff sim signoff/toucan.toml modes --corner C`,
 extracted line and schematic blocks, the logic's outputs replayed from the RTL around the model in
-Icarus, doc/modes.rst): runt pulses 0 at tt, 1 at slow and 42 at fast against the
-specification's 0, not met. Bypass never reaches the spine at any corner (stuck 1), and the
-first two pulses of the duty buffer reach the spine while run is low at re-entry and after a lost
-reference (8 edges), because the clock selector lets go of a clock only on that clock's own falling
-edges and the logic stops the duty buffer before the selector has let go. At fast the duty loop's
-swing when its sense moves to the spine also gives low phases down to 1024 ps after every rise of
-run in times two. The bench holds the duty integrator at each mode's settled level instead of
-simulating its settling, and took 313, 323 and 589 CPU seconds at tt, slow and fast, against 633,
-595 and 1203 before with the same counts at tt and slow and 41 at fast (doc/cpu/modes.rst).
+Icarus, doc/modes.rst): runt pulses 0 at tt, slow and fast, met, no stuck spine and no spine edge
+while run is low, through times two, times one, bypass with the reference lost and returned,
+standby, re-entry, times two and the reference lost and returned in times two. The shortest phase
+is 1173.4, 1187.9 and 1172.0 ps against the 1125 ps limit. Before the clock handover was mended,
+the bench gave 0, 1 and 42 runts, bypass never reached the spine, and the duty buffer's first
+pulses reached it while run was low (doc/failures/clockselect-stopped-clock-handover.rst). The
+bench took 499, 416 and 834 CPU seconds at tt, slow and fast beside up to five other simulations;
+the loss in bypass added 15% to its time points (doc/cpu/modes.rst).
 
 Runs outside CI, recorded: the line-alone ripple deck (`make ripple`); the duty settling bench (`make records`, figures in
 doc/failures/dutybuffer-rail-settling.rst), which settles from either rail and from the other
