@@ -34,7 +34,10 @@ Cause
    steps: the step guard over them had three sources instead of two (doc/attempts/ci_cpu_budget-4.rst).
    Every tt and slow figure stayed within 0.6 ps, 0.01 MHz or 0.2 points of the CI run's, but at
    fast the bandwidth read 6.59 MHz, the phase-step agreement 23.6% and the period-step agreement
-   21.6%. Four fast runs with the same circuit, corner and steps are now on record:
+   21.6%. The clock selector's reset, which adds four transistors to each of its flops and drives
+   a reset from the bench until 40 ns before the release, moved the fast run again while tt stayed
+   within 0.01 ps, 0.005 MHz and 0.04 points (``signoff sim ... loop`` at tt and fast on the tree
+   with the reset). Five fast runs with the same loop, corner and steps are now on record:
 
    ===========================================================  =========  ==========  ===========
    Fast run                                                     bandwidth  phase step  period step
@@ -43,9 +46,11 @@ Cause
    shorter start (ci_cpu_budget-3)                              5.23 MHz   35.1%       26.1%
    settled integrator, 25 ps over the steps (doc/cpu/loop.rst)  9.17 MHz   24.6%       22.0%
    three-source guard over the held cycles (ci_cpu_budget-4)    6.59 MHz   23.6%       21.6%
+   the clock selector with its reset                            5.13 MHz   28.2%       19.1%
    ===========================================================  =========  ==========  ===========
 
-   Both model rows are met at fast only in the first of them.
+   Both model rows are met at fast only in the first of them, and the period-step row in the
+   first and the last.
 
 Fix
    Not made. The bench keeps the start and step guard whose figures are on record, and neither
