@@ -34,10 +34,14 @@ Blocks
        stages of D/8 each, where D = fixed_b + scale_b / (v − vrep − vt)^α for band b; each
        stage takes half its delay from v as the edge enters and half from v halfway through;
        v = s·control + (1 − s)·lagged, where lagged follows control with lag_ns (the PMOS
-       starver bias); one buffer delay to every tap and to sample_clock; edges stop while
-       enable is low
+       starver bias); each stage also adds g/8 times the change, from half of fitted_period_ns,
+       of the time since its previous edge, and subtracts p/8 times the change of the input
+       period from fitted_period_ns, followed with lag_ns and updated at every rising input
+       edge, each change limited to a quarter of fitted_period_ns; one buffer delay to every
+       tap and to sample_clock; edges stop while enable is low
      - **replica_v, threshold_overdrive (vt), alpha, band0..2 fixed_ns and scale_ns,
-       prompt_share (s), lag_ns**, gate_delay_ns, buffer_delay_ns, sample_clock_skew_ns
+       prompt_share (s), lag_ns, gap_sensitivity (g), period_sensitivity (p),
+       fitted_period_ns**, gate_delay_ns, buffer_delay_ns, sample_clock_skew_ns
    * - pfd
      - enable flop clocked by the reference, reset while enable is low; up and down flops
        reset-dominant, held by clear, reset reset_delay_ns after both are high
@@ -89,7 +93,7 @@ Fitting
 -------
 
 ``python/toucan/fit.py`` measures the blocks at the corner of ``$SIGNOFF_HEADER`` and
-``$SIGNOFF_NETLIST`` in eight decks of its own, each holding only the blocks it measures, and
+``$SIGNOFF_NETLIST`` in nine decks of its own, each holding only the blocks it measures, and
 writes ``fit.svh`` in the run folder. Every block is measured once per corner. Each deck saves only
 the vectors it reads.
 
@@ -120,6 +124,9 @@ the vectors it reads.
    * - fit_step.sp
      - delayline with its tap loads, replica starver
      - 241 ns transient
+   * - fit_history.sp
+     - delayline with its tap loads, bias, pump in hold
+     - 161.5 ns transient
    * - fit_charge.sp
      - bias, pump, pfd
      - 141 ns transient
@@ -151,10 +158,22 @@ the vectors it reads.
   the window, with control held at that point by an ideal source, and control steps 3 mV down
   in 200 ps after 24 cycles. The first edge launched after the step changes by the prompt share
   of the settled change, and the rest follows with lag_ns, taken from a straight line through
-  the logarithm of the remaining change. The charge the source takes in the period about the
-  step, over the step, is the line's fast capacitance, and what it takes after that is the slow
-  one. C is the pump's own capacitance plus the fast one, and the slow one is slow_capacitance.
-  The settled change over the step is printed as the running slope.
+  the logarithm of the remaining change. The charge the source takes over one period that
+  holds the middle of the step, over the step, is the line's fast capacitance, and what it takes
+  after that is the slow one. Each charge is averaged over 200 starting points of its period,
+  because every stage kicks charge into control as an edge passes and takes it back half a
+  period later, and a period cut at fixed times counts part of a kick that the step has moved
+  across its end. C is the pump's own capacitance plus the fast one, and the slow one is
+  slow_capacitance. The settled change over the step is printed as the running slope.
+* Line history. The line runs at 200 MHz at the same point, but control is held only by the
+  pump's own capacitance (hold high, set by .ic), as in the loop, where each edge's kicks on
+  control reach the edges that follow. After 20 cycles one low phase of the input is 0.5 ns
+  longer, as in the loop's phase step, and the line runs 12 more cycles. The edges that follow
+  the long one change their delay by the lagged period term of the line model, whose amplitude
+  (period_sensitivity) is fitted to the next nine edges by least squares with the lag of the
+  control step. The long edge's own change, less its share of that term, gives gap_sensitivity,
+  after dividing out the gaps that each stage of the long edge stretches for the stages behind
+  it. fitted_period_ns is the deck's period.
 * Pump charge. The PFD drives the pump into the same control held by a source, and the two
   PFD inputs run at 200 MHz, aligned for four cycles and then with offsets of ±20 and ±200 ps
   for six cycles each. The PFD is enabled 1 ns before the first reference edge, since until then
@@ -228,7 +247,9 @@ near 100 ps at the slow corner, so the flag alone (``logic_lock_ns``) can be ear
 0.5 ns reference phase step and, 60 cycles later, a 1% period step, and returns the phase error
 of every cycle with the indices of the two steps (its docstring gives the fields). With
 ``period_first=True``, as the loop bench calls it, the 1% period step comes 40 cycles after run
-and the phase step 60 cycles after that, the order of the loop bench's own run.
+and the phase step 60 cycles after that, the order of the loop bench's own run, and the high
+phase keeps its length through the period step, so the low phase takes all of it, as in the
+loop bench's reference.
 ``python3 -m toucan.plots model-lock FIT_SVH doc/plots/model_lock.png`` draws the lock from
 reset with the forced restart.
 
@@ -670,8 +691,11 @@ The fault ``tests/faults/pump_loop_capacitor_slip.patch`` (the loop capacitor dr
 Limits
 ------
 
-The line model has no supply or temperature term of its own (each corner has its own fit), no
-dependence of the delay on the period, and no mismatch between stages. The pump has no charge
+The line model has no supply or temperature term of its own (each corner has its own fit) and
+no mismatch between stages. Its dependence on the gap and the period is linear about the fitted
+period and measured at 200 MHz alone, so at 160 and 240 MHz it is an extrapolation. An edge in
+flight is not slowed when the next input edge comes late, though the history deck shows 5 to 8
+ps of that on the edge before the long low phase. The pump has no charge
 injection, and its offset current stays at zero. The bias and the duty loop are nominal, and the
 window, tap samplers, divider and reference-loss detector are nominal in a configuration that does
 not list their cells.
@@ -686,5 +710,13 @@ charge back onto control as it settles. The pump and PFD together deliver 1.35 (
 at 200 MHz has a slope against control 6% above that of the fitted isolated-edge curve at the
 same point at tt (23.7 against 22.3 ns/V), which the fitted form cannot follow without losing its fit elsewhere, so the
 model's gain is still that much low. The phase error of the transistor loop also moves by about
-±4 ps from one cycle to the next (±8 ps at fast), which the model does not reproduce, and at slow
-the transistors' first cycle after the phase step is twice the next one, which is not explained.
+±4 ps from one cycle to the next (±8 ps at fast), which the model does not reproduce.
+
+The first cycle after the phase step carries a fourth effect. An edge that follows a longer low
+phase takes longer through the line, about 0.07 of the extra gap with control held only by the
+loop capacitance (0.5 ns gave 29 ps at tt and 33 ps at slow), and longer periods make the whole
+line faster through the lagging PMOS bias. On transistors that edge is exactly the one that
+ends the first tail cycle, which was 54 ps at slow on the extracted line against 16 to 25 ps for
+the cycles after it. With control held by an ideal source the same edge moved 36.5 ps at tt,
+because the kicks that every edge puts on a free control node reach the edges behind it, so the
+history deck keeps control on the pump's own capacitance.

@@ -15,7 +15,10 @@ module delayline_model #(
   parameter real sample_clock_skew_ns = 0.0,
   parameter real minimum_overdrive = 0.02,
   parameter real prompt_share = 1.0,
-  parameter real lag_ns = 10.0
+  parameter real lag_ns = 10.0,
+  parameter real gap_sensitivity = 0.0,
+  parameter real period_sensitivity = 0.0,
+  parameter real fitted_period_ns = 5.0
 ) (
   input  real  vdd,
   input  real  vss,
@@ -74,6 +77,45 @@ module delayline_model #(
     return line_delay_ns(seen, {band2, band1}) / 8.0;
   endfunction
 
+  // the delay also depends on the line's recent edges: a stage is slower after a longer gap
+  // since its previous edge, and the whole line faster after longer periods, with lag_ns
+  function automatic real deviation_ns(input real measured_ns, input real nominal_ns);
+    real limit;
+    limit = fitted_period_ns / 4.0;
+    if (measured_ns - nominal_ns > limit)
+      return limit;
+    if (measured_ns - nominal_ns < -limit)
+      return -limit;
+    return measured_ns - nominal_ns;
+  endfunction
+
+  real entered_ns [0:8];
+  real last_rise_ns = -1.0;
+  real period_deviation_ns = 0.0;
+
+  initial
+    for (int k = 0; k <= 8; k++)
+      entered_ns[k] = -1.0;
+
+  task automatic follow_period();
+    real period_ns, deviation;
+    if (last_rise_ns >= 0.0) begin
+      period_ns = $realtime - last_rise_ns;
+      deviation = deviation_ns(period_ns, fitted_period_ns);
+      period_deviation_ns = deviation
+        + (period_deviation_ns - deviation) * $exp(-period_ns / lag_ns);
+    end
+    last_rise_ns = $realtime;
+  endtask
+
+  function automatic real history_ns(input int k);
+    real gap_ns;
+    gap_ns = (entered_ns[k] >= 0.0) ? $realtime - entered_ns[k] : fitted_period_ns / 2.0;
+    entered_ns[k] = $realtime;
+    return (gap_sensitivity * deviation_ns(gap_ns, fitted_period_ns / 2.0)
+            - period_sensitivity * period_deviation_ns) / 8.0;
+  endfunction
+
   // input gate, latched while the reference is low
   logic gate_latched = 1'b0;
   logic gated = 1'b0;
@@ -93,13 +135,16 @@ module delayline_model #(
   logic [8:0] halfway = 9'b010101010;
 
   always @(gated)
-    if (enable === 1'b1)
-      halfway[0] <= #(gate_delay_ns + stage_delay_ns() / 2.0) gated;
+    if (enable === 1'b1) begin
+      if (gated === 1'b1)
+        follow_period();
+      halfway[0] <= #(gate_delay_ns + stage_delay_ns() / 2.0 + history_ns(0)) gated;
+    end
 
   for (genvar k = 1; k <= 8; k++) begin : stage
     always @(node[k - 1])
       if (enable === 1'b1)
-        halfway[k] <= #(stage_delay_ns() / 2.0) ~node[k - 1];
+        halfway[k] <= #(stage_delay_ns() / 2.0 + history_ns(k)) ~node[k - 1];
   end
 
   for (genvar k = 0; k <= 8; k++) begin : second_half

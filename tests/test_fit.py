@@ -353,7 +353,7 @@ def line_step_case(prompt=0.7, lag=12e-9, change=60e-12, fast=1.8e-12, slow=0.4e
             delays.append(5e-9 + change * (1 - (1 - prompt) * math.exp(-(launch - first) / lag)))
     arrivals = launches + np.array(delays)
     # the slow charge follows the lag, period by period
-    charges = [(STEP_AT, fast * fit.STEP_VOLTS)]
+    charges = [(STEP_AT + fit.STEP_RAMP / 2, fast * fit.STEP_VOLTS)]
     for k in range(1, fit.STEP_CYCLES_AFTER - 1):
         share = math.exp(-(k - 1) * PERIOD / lag) - math.exp(-k * PERIOD / lag)
         charges.append((STEP_AT + k * PERIOD, slow * fit.STEP_VOLTS * share))
@@ -370,6 +370,23 @@ def test_line_step_known_answer():
     assert result["prompt_share"] == pytest.approx(0.7, abs=0.01)
     assert result["lag_ns"] == pytest.approx(12, rel=0.03)
     assert result["slope"] == pytest.approx(60e-12 / fit.STEP_VOLTS, rel=0.01)
+    assert result["fast_capacitance"] == pytest.approx(1.8e-12, rel=0.05)
+    assert result["slow_capacitance"] == pytest.approx(0.4e-12, rel=0.1)
+
+
+def test_line_step_ignores_edge_kicks_that_the_step_moves():
+    time, tap0, tap8, current = line_step_case()
+    # a kick into control and its return a quarter period later, every period, which the
+    # slower line moves by 60 ps past the point where a fixed period would be cut
+    kicks = []
+    for k in range(48):
+        shift = 60e-12 if 1e-9 + k * PERIOD > STEP_AT else 0.0
+        kicks += [(1e-9 + (k + 0.5) * PERIOD - 20e-12 + shift, 20e-15),
+                  (1e-9 + (k + 0.75) * PERIOD + shift, -20e-15)]
+    current = current + impulses(time, kicks)
+
+    result = fit.line_step(time, tap0, tap8, current, 1.8, STEP_AT, PERIOD, fit.STEP_VOLTS)
+
     assert result["fast_capacitance"] == pytest.approx(1.8e-12, rel=0.05)
     assert result["slow_capacitance"] == pytest.approx(0.4e-12, rel=0.1)
 
@@ -398,6 +415,74 @@ def test_line_step_refuses_a_short_run():
     with pytest.raises(fit.FitError, match="edges"):
         fit.line_step(time[short], tap0[short], tap8[short], current[short], 1.8, STEP_AT,
                       PERIOD, fit.STEP_VOLTS)
+
+
+def line_history_case(gap_sensitivity=0.08, period_sensitivity=0.03, lag=13e-9):
+    period, gap = PERIOD, fit.HISTORY_GAP
+    late_from = fit.history_at(period)
+    launches = 1.4e-9 + fit.history_rises(period)
+    launches = launches[launches > late_from - 20 * period]
+    held = 1 - math.exp(-(period + gap) / lag)
+    decay = math.exp(-period / lag)
+    delays = []
+    for launch in launches:
+        delay = 4.98e-9
+        after = int(round((launch - late_from - gap - 1.4e-9) / period))
+        if after == 0:
+            share = gap_sensitivity / 8
+            stages = ((1 + share) ** 9 - (1 + share)) / share
+            delay += stages / 8 * (gap_sensitivity * gap - period_sensitivity * gap * held)
+        elif after > 0:
+            delay -= period_sensitivity * gap * held * decay ** after
+        delays.append(delay)
+    time = np.arange(launches[0] - 2e-9, launches[-1] + 2 * period, 1e-12)
+    arrivals = launches + np.array(delays)
+    return (time, square(time, launches, period / 2), square(time, arrivals, period / 2),
+            late_from, lag)
+
+
+def test_line_history_known_answer():
+    time, tap0, tap8, late_from, lag = line_history_case()
+
+    result = fit.line_history(time, tap0, tap8, 1.8, late_from, PERIOD, fit.HISTORY_GAP, lag)
+
+    assert result["gap_sensitivity"] == pytest.approx(0.08, rel=0.02)
+    assert result["period_sensitivity"] == pytest.approx(0.03, rel=0.03)
+
+
+def test_line_history_keeps_the_sign_of_the_lagging_part():
+    time, tap0, tap8, late_from, lag = line_history_case(period_sensitivity=-0.02)
+
+    result = fit.line_history(time, tap0, tap8, 1.8, late_from, PERIOD, fit.HISTORY_GAP, lag)
+
+    assert result["period_sensitivity"] == pytest.approx(-0.02, rel=0.03)
+    assert result["gap_sensitivity"] == pytest.approx(0.08, rel=0.02)
+
+
+def test_line_history_refuses_an_implausible_gap_sensitivity():
+    time, tap0, tap8, late_from, lag = line_history_case(gap_sensitivity=0.6)
+
+    with pytest.raises(fit.FitError, match="gap sensitivity"):
+        fit.line_history(time, tap0, tap8, 1.8, late_from, PERIOD, fit.HISTORY_GAP, lag)
+
+
+def test_line_history_refuses_a_run_cut_in_its_tail():
+    time, tap0, tap8, late_from, lag = line_history_case()
+    short = time < late_from + 5 * PERIOD
+
+    with pytest.raises(fit.FitError, match="tail"):
+        fit.line_history(time[short], tap0[short], tap8[short], 1.8, late_from, PERIOD,
+                         fit.HISTORY_GAP, lag)
+
+
+def test_history_deck_lengthens_one_low_phase():
+    rises = fit.history_rises(PERIOD)
+    periods = np.diff(rises)
+    regular = fit.HISTORY_SETTLE
+
+    assert periods[regular - 1] == pytest.approx(PERIOD + fit.HISTORY_GAP)
+    assert np.delete(periods, regular - 1) == pytest.approx(np.full(periods.size - 1, PERIOD))
+    assert rises[regular] == pytest.approx(fit.history_at(PERIOD) + fit.HISTORY_GAP)
 
 
 def pump_charge_case(current=20e-6, boost=2.0, tau=0.11e-9, overlap=0.18e-9, offset=-0.1e-15):
@@ -541,6 +626,7 @@ def test_every_deck_saves_only_what_it_reads(tmp_path):
         "pfd": fit.pfd_deck("header.spice", netlist, 1.8),
         "sampler": fit.sampler_deck("header.spice", netlist, 1.8, tmp_path)[0],
         "step": fit.step_deck("header.spice", netlist, 1.8, 0, 0.34, tmp_path),
+        "history": fit.history_deck("header.spice", netlist, 1.8, 0, 0.87, tmp_path),
         "charge": fit.charge_deck("header.spice", netlist, 1.8, 0.87, tmp_path),
     }
     decks.update(fit.cells_deck("header.spice", netlist, 1.8, 0.53, tmp_path)[0])
@@ -549,6 +635,7 @@ def test_every_deck_saves_only_what_it_reads(tmp_path):
         "pfd": "save v(reference) v(pfd_up) v(pfd_down)",
         "sampler": "save v(sample_clock) v(swept) v(sample1)",
         "step": "save v(tap0) v(tap8) i(voverdrive)",
+        "history": "save v(tap0) v(tap8)",
         "charge": "save i(vcontrol)",
         "fit_cells.sp": "save v(clock) v(divided) v(lost)",
         "fit_window.sp": "save v(control) v(below) v(above) v(preset_control)",

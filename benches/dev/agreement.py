@@ -84,7 +84,7 @@ def main():
     agreement = loop.model_agreement(times, errors, schedule, stop, steps)
 
     phase_edge, period_edge = loop.step_edges(schedule, stop)
-    cycles = 59
+    cycles = loop.COMPARED_CYCLES
     responses = {
         "transistor_phase": loop.step_response(times, errors, phase_edge, cycles),
         "model_phase": loop.step_response(steps["times"], steps["errors"],

@@ -700,6 +700,13 @@ STEP_CYCLES_BEFORE = 24
 STEP_CYCLES_AFTER = 24
 STEP_VOLTS = 3e-3
 STEP_RAMP = 200e-12
+PHASE_POINTS = 200
+# after HISTORY_SETTLE cycles one low phase of the input is HISTORY_GAP longer, and the line
+# runs HISTORY_CYCLES more cycles
+HISTORY_SETTLE = 20
+HISTORY_GAP = 0.5e-9
+HISTORY_CYCLES = 12
+HISTORY_BASELINE = 4
 # the pfd and pump run this many cycles at each phase offset, after aligned cycles up to
 # CHARGE_SETTLE. The pfd is enabled from the start, 1 ns before the first reference edge, since
 # the pump sits at its operating point for as long as the enable flop is held in reset.
@@ -754,6 +761,71 @@ quit
 .endc
 .end
 """
+
+
+def history_deck(header, netlist, vdd, band, control, workdir):
+    """The line running at DYNAMICS_FREQUENCY on a control held only by the pump's own
+    capacitance, with one low phase of its input HISTORY_GAP longer."""
+    text = Path(netlist).read_text()
+    ports = subckt_ports(text, "delayline")
+    connections = {"vdd": "vdd", "vss": "0", "enable": "vdd", "gate": "vdd", "in": "in",
+                   "control": "control", "band1": "band1", "band2": "band2",
+                   "sample_clock": "sample_clock"}
+    connections.update({f"tap{k}": f"tap{k}" for k in range(9)})
+    connections = {port: node for port, node in connections.items() if port in ports}
+    loads = [instance(f"edge{k}", "edgedetect", subckt_ports(text, "edgedetect"),
+                      {"vdd": "vdd", "vss": "0", "in": f"tap{k}", "pulse": f"pulse{k}"})
+             if k in (0, 4, 8) else f"xload{k} vdd 0 tap{k} tapload" for k in range(9)]
+    if "sample_clock" in connections:
+        loads.append("xload_sample vdd 0 sample_clock tapload")
+    bias = instance("bias", "bias", subckt_ports(text, "bias"),
+                    {"vdd": "vdd", "vss": "0", "enable": "vdd", "bias_n": "bias_n",
+                     "bias_p": "bias_p"})
+    pump = instance("pump", "pump", subckt_ports(text, "pump"),
+                    {"vdd": "vdd", "vss": "0", "bias_n": "bias_n", "up": "0", "up_b": "vdd",
+                     "down": "0", "down_b": "vdd", "hold": "vdd", "preset": "0",
+                     "preset_level": "preset_level", "control": "control"})
+    period = 1 / DYNAMICS_FREQUENCY
+    rises = history_rises(period)
+    band1, band2 = BAND_BITS[band]
+    return f"""model fit, running line after one longer low phase
+.include {header}
+.include {netlist}
+{TAP_LOAD}
+vdd vdd 0 {vdd}
+vpreset_level preset_level 0 {control:.5f}
+vband1 band1 0 {band1 * vdd}
+vband2 band2 0 {band2 * vdd}
+vin in_source 0 pwl({clock_points(rises, period, vdd)})
+rin in_source in {REFERENCE_OHMS}
+{bias}
+{pump}
+{instance("line", "delayline", ports, connections)}
+{chr(10).join(loads)}
+.ic v(control)={control:.5f}
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+save v(tap0) v(tap8)
+tran 10p {rises[-1] + period:.5e} 0 20p
+wrdata {Path(workdir) / "line_history.txt"} v(tap0) v(tap8)
+quit
+.endc
+.end
+"""
+
+
+def history_rises(period):
+    """Rising input edges of the history deck: regular, then one low phase HISTORY_GAP longer."""
+    rises = 1e-9 + period * np.arange(HISTORY_SETTLE + HISTORY_CYCLES)
+    rises[HISTORY_SETTLE:] += HISTORY_GAP
+    return rises
+
+
+def history_at(period):
+    """Time at which the lengthened low phase of the history deck would have ended."""
+    return 1e-9 + HISTORY_SETTLE * period
 
 
 def charge_deck(header, netlist, vdd, control, workdir):
@@ -823,22 +895,67 @@ def cumulative(time, values):
     return np.concatenate(([0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(time))))
 
 
-def line_step(time, tap0, tap8, current, vdd, step_at, period, step):
-    """Prompt share, lag, settled slope and the fast and slow capacitance of the running line.
-
-    The line's delay (tap 0 to the tap 8 edge it launches) is taken for every edge. The prompt
-    share is the change of the first edge launched after the step over the settled change, the
-    lag the time constant of the rest, and the slope the settled change over the step. The
-    charge the source takes in the period about the step is the fast capacitance, and what it
-    takes after that, against the mean charge of a period before the step, the slow one.
-    """
+def line_delays(time, tap0, tap8, vdd, period):
+    """Each rising tap 0 edge and its delay to the tap 8 edge it launches (nan for none)."""
     launches = edges_at(time, tap0, vdd)
     arrivals = edges_at(time, tap8, vdd)
     delays = []
     for launch in launches:
         later = arrivals[arrivals > launch + 0.25 * period]
         delays.append(later[0] - launch if later.size else np.nan)
-    delays = np.array(delays)
+    return launches, np.array(delays)
+
+
+def line_history(time, tap0, tap8, vdd, late_from, period, gap, lag):
+    """Gap and period sensitivities of the running line after one low phase gap longer.
+
+    late_from is when the lengthened low phase would have ended. The line is taken to change
+    its delay by gap_sensitivity times the change of the low phase before an edge, and by
+    -period_sensitivity times the change of the period followed through a lag of lag, updated
+    at every launch, as the line model does. The edges after the long one give the second
+    term by least squares, and the long one then gives the first.
+    """
+    launches, delays = line_delays(time, tap0, tap8, vdd, period)
+    late = np.flatnonzero(launches > late_from + gap)
+    if late.size == 0 or late[0] < HISTORY_BASELINE + 1:
+        raise FitError("line history: no edge after the lengthened low phase")
+    first = late[0]
+    before = delays[first - HISTORY_BASELINE - 1:first - 1]
+    tail = delays[first + 1:first + HISTORY_CYCLES - 2]
+    if (before.size < HISTORY_BASELINE or tail.size < HISTORY_CYCLES - 3
+            or not np.all(np.isfinite(before)) or not np.all(np.isfinite(tail))
+            or not np.isfinite(delays[first])):
+        raise FitError("line history: the run ends before the tail after the long low phase")
+    baseline = float(np.mean(before))
+    # the model's lagged period deviation at each launch from the long one on
+    held = 1 - math.exp(-(period + gap) / lag)
+    decay = math.exp(-period / lag)
+    shape = gap * held * decay ** np.arange(1, tail.size + 1)
+    period_sensitivity = -float(np.dot(tail - baseline, shape) / np.dot(shape, shape))
+    # each stage of the long edge also sees the gap that the stages before it lengthened, so
+    # the line changes by ((1 + a)^9 - (1 + a)) / a times one stage's share a = g / 8
+    gap_sensitivity = 0.0
+    for _ in range(20):
+        share = gap_sensitivity / 8
+        stages = 8.0 if share == 0 else ((1 + share) ** 9 - (1 + share)) / share
+        gap_sensitivity = float((8 / stages * (delays[first] - baseline)
+                                 + period_sensitivity * gap * held) / gap)
+    if not abs(gap_sensitivity) < 0.5:
+        raise FitError(f"line history: a gap sensitivity of {gap_sensitivity:.3g}")
+    return {"gap_sensitivity": gap_sensitivity, "period_sensitivity": period_sensitivity}
+
+
+def line_step(time, tap0, tap8, current, vdd, step_at, period, step):
+    """Prompt share, lag, settled slope and the fast and slow capacitance of the running line.
+
+    The line's delay (tap 0 to the tap 8 edge it launches) is taken for every edge. The prompt
+    share is the change of the first edge launched after the step over the settled change, the
+    lag the time constant of the rest, and the slope the settled change over the step. The
+    charge the source takes in a period that holds the middle of the step, averaged over where
+    that period starts, is the fast capacitance, and what it takes after that, against the mean
+    charge of a settled period, the slow one.
+    """
+    launches, delays = line_delays(time, tap0, tap8, vdd, period)
     before = delays[(launches < step_at - period) & np.isfinite(delays)][-8:]
     after = np.flatnonzero((launches > step_at + STEP_RAMP) & np.isfinite(delays))
     if before.size < 4 or after.size < 12:
@@ -858,16 +975,20 @@ def line_step(time, tap0, tap8, current, vdd, step_at, period, step):
         lag = -1.0 / slope
     else:
         lag = 0.1 * period
+    # every edge kicks charge through the starver gates and takes it back half a period later,
+    # so a charge cut at fixed times moves as the step moves the edges; the charge is taken as
+    # its mean over a period of starting points instead
     total = cumulative(time, current)
-    charge = lambda start, stop: np.interp(stop, time, total) - np.interp(start, time, total)
-    first = step_at - period / 2
-    baseline = charge(first - 8 * period, first) / 8
+    phases = np.linspace(0.0, period, PHASE_POINTS, endpoint=False)
+    averaged = lambda start: float(np.mean(np.interp(start + phases, time, total)))
+    first = step_at + STEP_RAMP / 2 - period
+    baseline = (averaged(first) - averaged(first - 8 * period)) / 8
     # a leakage that changes with control moves the charge of a settled period, so the slow part
     # is taken against the periods at the end
-    end = first + np.floor((time[-1] - first) / period) * period
-    settled_charge = charge(end - 6 * period, end) / 6
-    fast = charge(first, first + period) - baseline
-    slow = charge(first + period, end - 6 * period) - settled_charge * round((end - first) / period - 7)
+    end = first + np.floor((time[-1] - first) / period - 1) * period
+    settled_charge = (averaged(end) - averaged(end - 6 * period)) / 6
+    fast = averaged(first + period) - averaged(first) - baseline
+    slow = averaged(end) - averaged(first + period) - settled_charge * round((end - first) / period - 1)
     # a source stepping control down takes charge out of it, which ngspice shows as positive
     if not fast > 0:
         raise FitError("line step: control gave up no charge as it stepped down")
@@ -1165,6 +1286,12 @@ def dynamics(parameters, header, netlist, vdd, workdir):
     replica = parameters["delayline"]["replica_v"]
     pump = parameters["pump"]
     control = replica + overdrive
+    history_path = workdir / "fit_history.sp"
+    history_path.write_text(history_deck(header, netlist, vdd, band, control, workdir))
+    run_ngspice(history_path, workdir)
+    waves = read_waves(workdir / "line_history.txt", ["time", "v(tap0)", "v(tap8)"])
+    history = line_history(waves["time"], waves["v(tap0)"], waves["v(tap8)"], vdd,
+                           history_at(period), period, HISTORY_GAP, step["lag_ns"] * 1e-9)
     charge_path = workdir / "fit_charge.sp"
     charge_path.write_text(charge_deck(header, netlist, vdd, control, workdir))
     run_ngspice(charge_path, workdir)
@@ -1183,6 +1310,8 @@ def dynamics(parameters, header, netlist, vdd, workdir):
     pump["turn_on_ns"] = boost["turn_on_ns"]
     parameters["delayline"]["prompt_share"] = step["prompt_share"]
     parameters["delayline"]["lag_ns"] = step["lag_ns"]
+    parameters["delayline"].update(history)
+    parameters["delayline"]["fitted_period_ns"] = period * 1e9
     fit.update({"dynamics_band": float(band), "dynamics_overdrive": overdrive,
                 "running_slope": step["slope"], "charge_gain": boost["charge_gain"],
                 "line_fast_capacitance": step["fast_capacitance"]})
@@ -1323,7 +1452,8 @@ def model_steps(parameters=None, workdir=None, fref=200e6, band=None, period_fir
         program = model.compile_bench(workdir, include, name="steps")
     else:
         # a second top sets the bench's next period through its own variables, 40 cycles
-        # after run, and the bench's phase step is pushed 60 cycles past it
+        # after run, and the bench's phase step is pushed 60 cycles past it. The high phase
+        # keeps its length, as the loop bench's reference does, so the low phase takes the step.
         top = model.BENCH_TOP
         driver = Path(workdir) / "period_first.sv"
         driver.write_text(f"""`timescale 1ns/1fs
@@ -1333,6 +1463,7 @@ module period_first;
     repeat (40) @(posedge {top}.reference);
     #({top}.period_ns * {top}.duty / 2.0);
     {top}.next_period_ns = {top}.period_ns * (1.0 + {top}.period_step);
+    {top}.duty = {top}.duty / (1.0 + {top}.period_step);
   end
 endmodule
 """)
