@@ -206,7 +206,7 @@ def main():
     # the block fit for the model needs nothing from the loop deck, so it runs meanwhile
     fit_start = children_cpu()
     try:
-        parameters = fit.measure(header, netlist, vdd, folder(workdir / "fit"))
+        parameters = fit.measure(header, netlist, vdd, folder(workdir / "fit"), band)
     except (fit.FitError, model.ModelError, edges.MeasurementError) as error:
         parameters = error
     fit_cpu = children_cpu() - fit_start

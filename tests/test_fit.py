@@ -665,3 +665,18 @@ def test_charge_deck_enables_the_pfd_one_nanosecond_before_its_first_edge(tmp_pa
     assert feedback[settled] - reference[settled] == pytest.approx(fit.CHARGE_OFFSETS[0])
     assert reference.size == settled + len(fit.CHARGE_OFFSETS) * fit.CHARGE_CYCLES
     assert f"tran 5p {reference[-1] + 5e-9:.5e} 0 5p" in deck
+
+
+def test_dynamics_point_takes_the_band_the_loop_runs_in():
+    band, overdrive = fit.dynamics_point({}, band=2)
+
+    assert band == 2
+    assert overdrive == pytest.approx(fit.lock_overdrive(fit.effective({}, "delayline"), 2, 5.0))
+    assert fit.dynamics_point({})[0] == 0
+
+
+def test_dynamics_point_refuses_a_band_locking_outside_the_window():
+    narrow = {"window": {"low_overdrive": 0.25, "high_overdrive": 0.5}}
+
+    with pytest.raises(fit.FitError, match="band 2"):
+        fit.dynamics_point(narrow, band=2)

@@ -31,7 +31,8 @@ def transistor_run(run, vdd):
     """Tap 0 times, phase errors, control, schedule and stop time of a kept loop bench run."""
     bench = loop_bench()
     deck = (run / "loop.sp").read_text()
-    if "driven by the bench" not in deck.splitlines()[0]:
+    title = re.search(r"in band (\d), the logic's outputs driven by the bench", deck.splitlines()[0])
+    if not title:
         sys.exit(f"agreement: {run / 'loop.sp'} is not a run from preset with the band given")
     schedule, stop = bench.run_schedule(band=0)
     traces = waveform.read_raw(run / "loop.raw", ["v(tap0)", "v(tap8)", "v(control)"])
@@ -40,16 +41,16 @@ def transistor_run(run, vdd):
         edges.crossings(t, traces["v(tap0)"][1], vdd / 2, "rise"),
         edges.crossings(t, traces["v(tap8)"][1], vdd / 2, "rise"))
     control = np.interp(times, t, traces["v(control)"][1])
-    return times, errors, control, schedule, stop
+    return times, errors, control, schedule, stop, int(title.group(1))
 
 
-def parameters_of(run, source, workdir, vdd):
+def parameters_of(run, source, workdir, vdd, band):
     if source.endswith(".json"):
         return json.loads(Path(source).read_text())
     if source == "include":
         return fit.parameters_from_include((run / "model" / "fit.svh").read_text())
     # the run's own header and netlist, measured again by the fit of this tree
-    return fit.measure(run / "header.spice", run / "cells.spice", vdd, workdir)
+    return fit.measure(run / "header.spice", run / "cells.spice", vdd, workdir, band)
 
 
 def main():
@@ -69,8 +70,8 @@ def main():
     args.out.mkdir(parents=True, exist_ok=True)
 
     vdd = supply(args.run)
-    times, errors, control, schedule, stop = transistor_run(args.run, vdd)
-    parameters = parameters_of(args.run, args.fit, args.out, vdd)
+    times, errors, control, schedule, stop, band = transistor_run(args.run, vdd)
+    parameters = parameters_of(args.run, args.fit, args.out, vdd, band)
     for item in args.scale:
         name, factor = item.split("=")
         block, parameter = name.split(".")
@@ -80,7 +81,8 @@ def main():
         block, parameter = name.split(".")
         parameters.setdefault(block, {})[parameter] = float(value)
     (args.out / "parameters.json").write_text(json.dumps(parameters, indent=1))
-    steps = fit.model_steps(parameters, args.out, period_first=True)
+    # the model searches from the band the transistors ran in, as the loop bench has it
+    steps = fit.model_steps(parameters, args.out, band=band, period_first=True)
     agreement = loop.model_agreement(times, errors, schedule, stop, steps)
 
     phase_edge, period_edge = loop.step_edges(schedule, stop)

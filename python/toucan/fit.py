@@ -1207,8 +1207,12 @@ def parameters_from_include(text):
     return parameters
 
 
-def measure(header, netlist, vdd, workdir):
-    """Measure the blocks at the corner of header and netlist, and fit the model to them."""
+def measure(header, netlist, vdd, workdir, band=None):
+    """Measure the blocks at the corner of header and netlist, and fit the model to them.
+
+    With band, the line and pump dynamics are measured at that band's lock point, as for a loop
+    that runs in it.
+    """
     workdir = Path(workdir)
     line_path = workdir / "fit_line.sp"
     line_path.write_text(line_deck(header, netlist, vdd))
@@ -1254,15 +1258,22 @@ def measure(header, netlist, vdd, workdir):
     parameters["fit"]["measured_cells"] = float(len(measured))
     for block in CELL_BLOCKS:
         parameters["fit"][f"{block}_measured"] = float(block in measured)
-    dynamics(parameters, header, netlist, vdd, workdir)
+    dynamics(parameters, header, netlist, vdd, workdir, band)
     return parameters
 
 
-def dynamics_point(parameters):
-    """Band and overdrive at which the line and pump dynamics are measured: the lowest band's
-    lock point at DYNAMICS_FREQUENCY inside the window, or band 1 at the window's middle."""
+def dynamics_point(parameters, band=None):
+    """Band and overdrive at which the line and pump dynamics are measured: the given band's
+    lock point at DYNAMICS_FREQUENCY, else the lowest band's inside the window, or band 1 at the
+    window's middle."""
     line = effective(parameters, "delayline")
     window = effective(parameters, "window")
+    if band is not None:
+        overdrive = lock_overdrive(line, band, 1e9 / DYNAMICS_FREQUENCY)
+        if not inside_window(window, overdrive):
+            raise FitError(f"band {band} does not lock at {DYNAMICS_FREQUENCY / 1e6:g} MHz "
+                           "inside the window")
+        return band, overdrive
     for band in BANDS:
         overdrive = lock_overdrive(line, band, 1e9 / DYNAMICS_FREQUENCY)
         if inside_window(window, overdrive):
@@ -1270,11 +1281,11 @@ def dynamics_point(parameters):
     return 1, CAPACITANCE_OVERDRIVE
 
 
-def dynamics(parameters, header, netlist, vdd, workdir):
-    """Measure the running line's lag and capacitance and the pump's charge per phase error,
-    and put them into parameters."""
+def dynamics(parameters, header, netlist, vdd, workdir, band=None):
+    """Measure the running line's lag, capacitance and history and the pump's charge per phase
+    error, and put them into parameters."""
     workdir = Path(workdir)
-    band, overdrive = dynamics_point(parameters)
+    band, overdrive = dynamics_point(parameters, band)
     period = 1 / DYNAMICS_FREQUENCY
     step_path = workdir / "fit_step.sp"
     step_path.write_text(step_deck(header, netlist, vdd, band, overdrive, workdir))
@@ -1453,7 +1464,8 @@ def model_steps(parameters=None, workdir=None, fref=200e6, band=None, period_fir
     else:
         # a second top sets the bench's next period through its own variables, 40 cycles
         # after run, and the bench's phase step is pushed 60 cycles past it. The high phase
-        # keeps its length, as the loop bench's reference does, so the low phase takes the step.
+        # keeps its length, as the loop bench's reference does, so the low phase takes the step;
+        # the duty moves halfway through the low phase, after the bench has timed that phase.
         top = model.BENCH_TOP
         driver = Path(workdir) / "period_first.sv"
         driver.write_text(f"""`timescale 1ns/1fs
@@ -1463,6 +1475,8 @@ module period_first;
     repeat (40) @(posedge {top}.reference);
     #({top}.period_ns * {top}.duty / 2.0);
     {top}.next_period_ns = {top}.period_ns * (1.0 + {top}.period_step);
+    @(negedge {top}.reference);
+    #({top}.period_ns * {top}.duty / 2.0);
     {top}.duty = {top}.duty / (1.0 + {top}.period_step);
   end
 endmodule
