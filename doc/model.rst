@@ -155,7 +155,8 @@ the vectors it reads.
   width of the later output) and the clock-to-output delay. Each output is loaded by an inverter.
 
 * Running line. The line runs at 200 MHz in the lowest band whose 200 MHz lock point lies inside
-  the window, with control held at that point by an ideal source, and control steps 3 mV down
+  the window, or in the loop bench in the band that the bench runs, with control held at that
+  point by an ideal source, and control steps 3 mV down
   in 200 ps after 24 cycles. The first edge launched after the step changes by the prompt share
   of the settled change, and the rest follows with lag_ns, taken from a straight line through
   the logarithm of the remaining change. The charge the source takes over one period that
@@ -552,6 +553,45 @@ less than 0.1 mV. The sampler's 10 ps step moved its figures by less than 0.13 p
    * - tapsample.decision_delay_ps
      - 23.3305
      - 23.328
+
+Line history and running capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tables above predate the history deck and the averaged capacitance, and the model bench was
+not run again after them. The values below come from ``python3 benches/dev/agreement.py
+build/h_CORNER/spec/loop/CORNER --fit measure`` on the header and netlist of loop bench runs of
+the extracted line, in band 0 at tt and slow and band 2 at fast (model_agreement,
+attempt 3). The before values at tt and slow are the fit of those loop bench runs, and at fast
+the fit of commit aebab30 run by the same script, all in band 0.
+
+.. list-table:: Dynamics fitted at the loop's lock point
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+   * - gap sensitivity g, period sensitivity p
+     - 0.0706, 0.0456
+     - 0.0705, 0.0203
+     - 0.0457, 0.0494
+   * - capacitance on control, fast and slow (pF), before
+     - 3.56, 0
+     - 4.68, 0.06
+     - 4.01, 0 (band 0)
+   * - the same, after
+     - 4.31, 0.12
+     - 4.57, 0.07
+     - 4.09, 0 (band 2)
+   * - line's prompt share, lag (ns)
+     - 0.645, 12.98
+     - 0.637, 13.33
+     - 0.710, 7.46 (band 2)
+
+Run alone at tt, fit_history.sp took 34.3 CPU seconds against 37.7 s for fit_step.sp in the same
+pair, so the block fit is about a sixth longer. At slow the line delays of the bench's fit and of
+the script's differed by up to 0.04% on the same deck, which moved the fitted α from 9.16 to
+9.19 and the prompt share from 0.645 to 0.637.
 
 Earlier runs on the schematic line
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -198,6 +198,10 @@ fit: the line delays (fit_line.sp), the running line (fit_step.sp) and the pump 
 (fit_charge.sp). A time point costs about 4 ms in the line
 decks and 1.3 ms in the charge deck.
 
+The history deck (fit_history.sp, the line on the pump's own capacitance for 32 cycles) was
+added later. Run alone at tt it took 34.3 CPU seconds, against 37.7 s for fit_step.sp in the
+same pair, so each block fit grows by about a sixth and the nine fits of CI by about 5 CPU-minutes.
+
 The loop bench's fit is the same call as the model bench's, ``fit.measure`` on the corner's header
 and netlist of the same cells, and ``fit_cpu_s`` counts the fit's own ngspice runs alone, since the
 transistor deck is reaped only after the fit ends. The 372 and 378 s it printed at slow and fast

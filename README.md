@@ -175,7 +175,12 @@ The model now carries the line's lag behind control through the PMOS starver bia
 extra charge after turn-on, both measured by the fit (doc/model.rst). On the transistor runs of
 the schematic line kept from the previous CI run, that brought the phase-step figure to 20.8%,
 53.5% and 21.6% and the period-step figure to 22.0%, 17.9% and 20.1% (doc/attempts); on the
-extracted line the agreement is worse again, and the rows stay pending.
+extracted line the agreement is worse again, and the rows stay pending. The line's dependence on
+the low phase before each edge, the running line's capacitance averaged over where its period
+starts, and the dynamics measured in the band the bench runs then gave 19.45%, 12.34% and 22.17%
+for the phase step and 18.94%, 11.20% and 16.01% for the period step against loop bench runs
+that repeat these transistor figures, from the model script rather than the bench (model_agreement,
+attempt 3).
 
 Supply-induced jitter (ripple bench, in CI, extracted line, 20 mV peak to peak at 20 MHz on the
 supply pin behind a package and 1 nF of die decoupling, band 0 started at the tt lock point, 10
