@@ -45,8 +45,12 @@ Run
    period-step timing of commit 78be1e0 (build/dev/a4_C). That timing does not move the phase
    row.
 
-   Not run: the loop bench after the change at tt. The bench's figures after the change at
-   slow and fast are in the section below.
+   The loop bench itself after the change: ``signoff sim signoff/toucan.toml loop --corner slow
+   -j 1 --out build/h3_slow`` at commit c6f9209, whose period step still moved the duty at once
+   (model_agreement_period, attempt 3), gave 12.43% for the phase step and 11.66% for the
+   period step, with every transistor figure as before, the fit taking 245.7 CPU seconds
+   against 170.4 s (the machine was more loaded). Not run: the loop bench after the change at
+   tt, and at fast at commit 78be1e0 it had not finished when this record was written.
 
 Figure
    ========  ============  ===============================  ===============================
@@ -56,6 +60,14 @@ Figure
    slow      phase step    62.5% (build/h_slow)             12.34% (build/dev/a4_slow)
    fast      phase step    18.95% (build/dev/base_fast_b2)  22.17% (build/dev/a4_fast), not met
    ========  ============  ===============================  ===============================
+
+   The model bench after the change at tt (``signoff sim signoff/toucan.toml model --corner tt
+   -j 1 --out build/h_model_tt``, commit aee8280) kept every lock figure to the printed digit
+   (1088.0 ns with one restart, 858.6 and 574.3 ns at 160 and 240 MHz, 600 ns re-entry). With
+   the larger capacitance its bandwidths fell: lowest 1.03 MHz against 1.28 (the row was
+   already missed and stays pending), highest 5.13 against 6.37 MHz, and its own period-step
+   decay 5.51 against 7.20 MHz, nearer the transistors' 4.23 MHz. The model bench was not run
+   at slow or fast.
 
    Two trials on the way were not kept. The history measured with control on an ideal source
    gave 18.4% at slow and 52.8% at tt with the old capacitance, and 21.1% and 39.3% with the
