@@ -352,16 +352,17 @@ Other rows name their run. Rows not met are written as such with their best figu
      - CI model; model
    * - model against transistors, phase step
      - at most 20%
-     - 38.4%, not met
-     - 62.5%, not met
-     - 18.8%
-     - CI loop; extracted line and model
+     - 19.44%
+     - 12.34%
+     - 30.24%, not met
+     - benches/dev/agreement.py on signoff sim loop runs with the selector's reset; extracted line
+       and model (doc/attempts/model_agreement-3.rst)
    * - model against transistors, period step
      - at most 20%
-     - 16.8%
-     - 16.4%
-     - 16.5%
-     - CI loop; extracted line and model
+     - 18.91%
+     - 11.18%
+     - 18.72%
+     - as the row above
    * - logic bench failures, cases
      - 0, at least 8
      - 0 of 29

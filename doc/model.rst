@@ -399,8 +399,11 @@ large fixed part (the restoring inverters and the tap buffers) and the form fits
 best with a distant vt. It is a fit over 0.24 to 0.72 V of overdrive and is not used outside it.
 
 With tests/faults/pump_loop_capacitor_slip.patch (the loop capacitor drawn at 3.5 by 3.5 um)
-applied to a copy of this tree, the same command at tt found 1.11 pF on control, and
-bandwidth_max_mhz rose to 20.4 MHz, over its limit of 8. The lock rows were met in that run.
+applied to a copy of the tree before the running line's capacitance was averaged over its
+period, the same command at tt found 1.11 pF on control, and bandwidth_max_mhz rose to 20.4 MHz,
+over its limit of 8. With that averaging (model_agreement, attempt 3) the same run gave 11.46 MHz
+at tt and 15.78 MHz at fast, against 5.13 MHz at tt without the fault. The lock rows were met in
+those runs.
 
 Fit decks against their earlier form
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -155,32 +155,33 @@ Those runs take 74 to 102 CPU minutes a corner, so CI runs the same bench with t
 and the logic's outputs driven by the bench, `--band tt=0,slow=0,fast=2`, from a control preset
 near lock (`--control`): the gate opens at 80 ns, 80 cycles settle the duty loop, the 100 held
 cycles follow with the largest step held to 12.5 ps, then the 1% period step and, 60 cycles later,
-the phase step (doc/cpu/loop.rst). Figures from `signoff sim signoff/toucan.toml loop --corner C
--j 1` on the extracted line; tt is read from the run of commit 9d0e111 by the measurement code of
-commit 2003f57, slow and fast ran at 2003f57. Before the change the tt run gave 144 held cycles,
-0.02 ps, 19.25 ps at a 20 ps step, 50.28%, 4.74 MHz, 4.58 mW, 34.5% and 22.7% in 1830 CPU seconds.
+the phase step (doc/cpu/loop.rst). Transistor figures from `signoff sim signoff/toucan.toml loop
+--corner C -j 1` on the extracted line, on the tree with the clock selector's reset and before the
+model's attempt 3 on the agreement rows. The agreement figures come from
+`benches/dev/agreement.py RUN --fit measure` with the model of attempt 3, against the same
+transistor runs (doc/attempts/model_agreement-3.rst); the bench's own figures before that model
+are given after them.
 
 | Figure | Limit | tt (band 0) | slow (band 0) | fast (band 2) |
 |---|---|---|---|---|
 | held cycles before the first step | at least 100 | 171 | 170 | 171 |
-| static phase error | at most 30 ps | 2.99 ps | 6.78 ps | 2.66 ps |
-| period alternation, 12.5 ps step | at most 50 ps | 17.5 ps | 18.6 ps | 16.1 ps |
-| duty cycle on the spine | 48 to 52% | 50.29% | 50.33% | 50.30% |
-| bandwidth from the period step | 2 to 8 MHz | 4.23 MHz | 3.21 MHz | 7.50 MHz |
+| static phase error | at most 30 ps | 2.98 ps | 6.78 ps | 2.63 ps |
+| period alternation, 12.5 ps step | at most 50 ps | 17.5 ps | 18.6 ps | 15.7 ps |
+| duty cycle on the spine | 48 to 52% | 50.29% | 50.32% | 50.29% |
+| bandwidth from the period step | 2 to 8 MHz | 4.24 MHz | 3.21 MHz | 5.13 MHz |
 | supply power | at most 7 mW (tt) | 4.58 mW | 4.27 mW | 5.56 mW |
-| model against transistors, phase and period step | at most 20% | 38.4%, 16.8% (phase not met) | 62.5%, 16.4% (phase not met) | 18.8%, 16.5% |
-| CPU time | | 2167 s | 2240 s | 2420 s |
+| model against transistors, phase step | at most 20% | 19.44% | 12.34% | 30.24%, not met |
+| model against transistors, period step | at most 20% | 18.91% | 11.18% | 18.72% |
+| the same, model before attempt 3 | | 38.43%, 16.77% | 62.46%, 16.38% | 28.22%, 19.06% |
+| CPU time | | 2220 s | 2767 s | 2425 s |
 
-The model now carries the line's lag behind control through the PMOS starver bias and the pump's
-extra charge after turn-on, both measured by the fit (doc/model.rst). On the transistor runs of
-the schematic line kept from the previous CI run, that brought the phase-step figure to 20.8%,
-53.5% and 21.6% and the period-step figure to 22.0%, 17.9% and 20.1% (doc/attempts); on the
-extracted line the agreement is worse again, and the rows stay pending. The line's dependence on
-the low phase before each edge, the running line's capacitance averaged over where its period
-starts, and the dynamics measured in the band the bench runs then gave 19.45%, 12.34% and 22.17%
-for the phase step and 18.94%, 11.20% and 16.01% for the period step against loop bench runs
-that repeat these transistor figures, from the model script rather than the bench (model_agreement,
-attempt 3).
+The tt and slow transistor figures are those of the runs before the selector's reset to the
+printed digits. At fast the bandwidth was 7.50 MHz and the agreement 18.8% and 16.5% before it:
+the fast step responses move with the phase of the locked loop's period-2 dither against the
+steps, and this is the fifth fast reading of one loop (doc/failures/loop-step-response-dither.rst).
+The model of attempt 3 follows the line's slower edge after a longer low phase, reads the running
+line's capacitance averaged over where its period starts, and measures the dynamics in the band
+the bench runs (doc/model.rst).
 
 Supply-induced jitter (ripple bench, in CI, extracted line, 20 mV peak to peak at 20 MHz on the
 supply pin behind a package and 1 nF of die decoupling, band 0 started at the tt lock point, 10
