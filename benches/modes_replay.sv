@@ -75,30 +75,26 @@ module modes_replay;
   real standby_ns = 500.0;
   real lost_ns = 1000.0;
 
-  // run on the line's clock, with a time limit
-  task automatic wait_run(input string what);
+  // run on the line's clock, or on the reference in bypass, with a time limit
+  task automatic wait_running(input string what, input logic on_reference);
     real begun;
     begun = $realtime;
-    while (!(model.run === 1'b1 && model.select_reference === 1'b0) && $realtime - begun < 8000.0)
+    while (!(model.run === 1'b1 && model.select_reference === on_reference)
+           && $realtime - begun < 8000.0)
       #1;
-    if (model.run !== 1'b1) begin
+    if (!(model.run === 1'b1 && model.select_reference === on_reference)) begin
       $display("replay FAIL: run never rose for %s", what);
       $finish;
     end
     $display("running %0.4f %s", $realtime, what);
   endtask
 
-  // run on the reference in bypass, with a time limit
+  task automatic wait_run(input string what);
+    wait_running(what, 1'b0);
+  endtask
+
   task automatic wait_bypass(input string what);
-    real begun;
-    begun = $realtime;
-    while (!(model.run === 1'b1 && model.select_reference === 1'b1) && $realtime - begun < 8000.0)
-      #1;
-    if (model.run !== 1'b1) begin
-      $display("replay FAIL: run never rose in bypass for %s", what);
-      $finish;
-    end
-    $display("running %0.4f %s", $realtime, what);
+    wait_running(what, 1'b1);
   endtask
 
   // the reference stops low after a falling edge, and restarts on the 5 ns grid so that its

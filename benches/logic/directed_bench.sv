@@ -115,6 +115,15 @@ module directed_bench;
     odd_taps(4'b1100, 1'b0, 1'b1);
   endtask
 
+  // taps that alternate between two patterns, so no four samples agree
+  task automatic disagreeing_taps(input int count);
+    for (int i = 0; i < count; i++) begin
+      odd_taps(i[0] ? 4'b1100 : 4'b0110, 1'b0, 1'b1);
+      @(posedge clock);
+      #1;
+    end
+  endtask
+
   function automatic string state_name(input logic [2:0] code);
     state_t named;
     named = state_t'(code);
@@ -341,11 +350,7 @@ module directed_bench;
             // a check of four agreeing samples is too short for a write, so it is stretched
             if (seen == STATE_CHECK) begin
               fork
-                for (int j = 0; j < 8; j++) begin
-                  odd_taps(j[0] ? 4'b1100 : 4'b0110, 1'b0, 1'b1);
-                  @(posedge clock);
-                  #1;
-                end
+                disagreeing_taps(8);
               join_none
             end
             if (!written[seen])
@@ -380,11 +385,7 @@ module directed_bench;
         expect_state("check", STATE_CHECK, 60);
         // taps that never agree keep the check undecided
         fork
-          for (int i = 0; i < 12; i++) begin
-            odd_taps(i[0] ? 4'b1100 : 4'b0110, 1'b0, 1'b1);
-            @(posedge clock);
-            #1;
-          end
+          disagreeing_taps(12);
         join_none
         clocks(2);
         above = 1'b1;

@@ -715,9 +715,9 @@ CHARGE_OFFSETS = (20e-12, -20e-12, 200e-12, -200e-12)
 CHARGE_CYCLES = 6
 
 
-def step_deck(header, netlist, vdd, band, overdrive, workdir):
-    """The line running at DYNAMICS_FREQUENCY while an ideal source steps control down."""
-    text = Path(netlist).read_text()
+def loaded_line(text):
+    """The running line's instance, with the edge detectors on taps 0, 4 and 8 and a tap load on
+    every other tap and on the sampler clock, as in the loop."""
     ports = subckt_ports(text, "delayline")
     connections = {"vdd": "vdd", "vss": "0", "enable": "vdd", "gate": "vdd", "in": "in",
                    "control": "control", "band1": "band1", "band2": "band2",
@@ -729,6 +729,13 @@ def step_deck(header, netlist, vdd, band, overdrive, workdir):
              if k in (0, 4, 8) else f"xload{k} vdd 0 tap{k} tapload" for k in range(9)]
     if "sample_clock" in connections:
         loads.append("xload_sample vdd 0 sample_clock tapload")
+    return "\n".join([instance("line", "delayline", ports, connections)] + loads)
+
+
+def step_deck(header, netlist, vdd, band, overdrive, workdir):
+    """The line running at DYNAMICS_FREQUENCY while an ideal source steps control down."""
+    text = Path(netlist).read_text()
+    line = loaded_line(text)
     period = 1 / DYNAMICS_FREQUENCY
     step_at = 1e-9 + STEP_CYCLES_BEFORE * period
     stop = 1e-9 + (STEP_CYCLES_BEFORE + STEP_CYCLES_AFTER) * period
@@ -748,8 +755,7 @@ vband1 band1 0 {band1 * vdd}
 vband2 band2 0 {band2 * vdd}
 vin in_source 0 pulse(0 {vdd} 1n {EDGE} {EDGE} {period / 2 - EDGE:.4e} {period:.4e})
 rin in_source in {REFERENCE_OHMS}
-{instance("line", "delayline", ports, connections)}
-{chr(10).join(loads)}
+{line}
 .options method=trap
 .control
 set num_threads=1
@@ -767,17 +773,7 @@ def history_deck(header, netlist, vdd, band, control, workdir):
     """The line running at DYNAMICS_FREQUENCY on a control held only by the pump's own
     capacitance, with one low phase of its input HISTORY_GAP longer."""
     text = Path(netlist).read_text()
-    ports = subckt_ports(text, "delayline")
-    connections = {"vdd": "vdd", "vss": "0", "enable": "vdd", "gate": "vdd", "in": "in",
-                   "control": "control", "band1": "band1", "band2": "band2",
-                   "sample_clock": "sample_clock"}
-    connections.update({f"tap{k}": f"tap{k}" for k in range(9)})
-    connections = {port: node for port, node in connections.items() if port in ports}
-    loads = [instance(f"edge{k}", "edgedetect", subckt_ports(text, "edgedetect"),
-                      {"vdd": "vdd", "vss": "0", "in": f"tap{k}", "pulse": f"pulse{k}"})
-             if k in (0, 4, 8) else f"xload{k} vdd 0 tap{k} tapload" for k in range(9)]
-    if "sample_clock" in connections:
-        loads.append("xload_sample vdd 0 sample_clock tapload")
+    line = loaded_line(text)
     bias = instance("bias", "bias", subckt_ports(text, "bias"),
                     {"vdd": "vdd", "vss": "0", "enable": "vdd", "bias_n": "bias_n",
                      "bias_p": "bias_p"})
@@ -800,8 +796,7 @@ vin in_source 0 pwl({clock_points(rises, period, vdd)})
 rin in_source in {REFERENCE_OHMS}
 {bias}
 {pump}
-{instance("line", "delayline", ports, connections)}
-{chr(10).join(loads)}
+{line}
 .ic v(control)={control:.5f}
 .options method=trap
 .control
