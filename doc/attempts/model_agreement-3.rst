@@ -82,5 +82,6 @@ Reading
    9% of the row's scale. The worst difference at tt (11.1 ps, cycle 1) and at fast (10.9 ps,
    cycle 1) is in the first tail cycle, where the model's edge is 6 to 11 ps slower than the
    transistors'; the dither can explain about a third of that (one rms is 3.5 and 4.4 ps), and
-   the rest is not explained. At fast the row was met before only because the band-0 dynamics
-   happened to fit, and the dither there, ±8 ps late in the period step, is the largest.
+   the rest is not explained. At fast the row was met before with the dynamics measured in
+   band 0 while the loop ran band 2, and the dither there, ±8 ps late in the period step, is
+   the largest of the three corners. The row is not met at fast with this change.
