@@ -49,8 +49,10 @@ Run
    -j 1 --out build/h3_slow`` at commit c6f9209, whose period step still moved the duty at once
    (model_agreement_period, attempt 3), gave 12.43% for the phase step and 11.66% for the
    period step, with every transistor figure as before, the fit taking 245.7 CPU seconds
-   against 170.4 s (the machine was more loaded). Not run: the loop bench after the change at
-   tt, and at fast at commit 78be1e0 it had not finished when this record was written.
+   against 170.4 s (the machine was more loaded). The same at fast at commit 78be1e0
+   (build/h4_fast) gave 23.80% for the phase step, not met, and 15.92% for the period step,
+   with every transistor figure as before and the fit taking 317.2 CPU seconds. Not run: the
+   loop bench after the change at tt.
 
 Figure
    ========  ============  ===============================  ===============================

@@ -23,6 +23,10 @@ Figure
    fast      period step   16.83% (build/dev/base_fast_b2)  16.01% (build/dev/a4_fast)
    ========  ============  ===============================  =========================
 
+   The loop bench itself gave 11.66% at slow (commit c6f9209, build/h3_slow, the duty still
+   moved at once) and 15.92% at fast (commit 78be1e0, build/h4_fast). It was not run after the
+   change at tt.
+
    With the high phase scaled as before, the same parameters gave 21.75% at tt, 14.26% at slow
    and 16.00% at fast, so the tt row needs the high phase kept.
 
