@@ -49,8 +49,10 @@ Run
    -j 1 --out build/h3_slow`` at commit c6f9209, whose period step still moved the duty at once
    (model_agreement_period, attempt 3), gave 12.43% for the phase step and 11.66% for the
    period step, with every transistor figure as before, the fit taking 245.7 CPU seconds
-   against 170.4 s (the machine was more loaded). Not run: the loop bench after the change at
-   tt, and at fast at commit 78be1e0 it had not finished when this record was written.
+   against 170.4 s (the machine was more loaded). The same at fast at commit 78be1e0
+   (build/h4_fast) gave 23.80% for the phase step, not met, and 15.92% for the period step,
+   with every transistor figure as before and the fit taking 317.2 CPU seconds. Not run: the
+   loop bench after the change at tt.
 
 Figure
    ========  ============  ===============================  ===============================
@@ -82,5 +84,6 @@ Reading
    9% of the row's scale. The worst difference at tt (11.1 ps, cycle 1) and at fast (10.9 ps,
    cycle 1) is in the first tail cycle, where the model's edge is 6 to 11 ps slower than the
    transistors'; the dither can explain about a third of that (one rms is 3.5 and 4.4 ps), and
-   the rest is not explained. At fast the row was met before only because the band-0 dynamics
-   happened to fit, and the dither there, ±8 ps late in the period step, is the largest.
+   the rest is not explained. At fast the row was met before with the dynamics measured in
+   band 0 while the loop ran band 2, and the dither there, ±8 ps late in the period step, is
+   the largest of the three corners. The row is not met at fast with this change.
