@@ -87,3 +87,13 @@ Reading
    the rest is not explained. At fast the row was met before with the dynamics measured in
    band 0 while the loop ran band 2, and the dither there, ±8 ps late in the period step, is
    the largest of the three corners. The row is not met at fast with this change.
+
+With the clock selector's reset
+   The clock selector's reset, which came into the loop deck after these runs, moved the fast
+   transistor run through the locked loop's dither (bandwidth 7.50 to 5.13 MHz, the failure note
+   on the step response) and left tt and slow to the printed digit. Against the loop bench runs
+   with the reset (``signoff sim signoff/toucan.toml loop --corner C -j 1`` on the tree before
+   this change), ``benches/dev/agreement.py RUN --fit measure`` with this change gave 19.44%,
+   12.34% and 30.24% for the phase step and 18.91%, 11.18% and 18.72% for the period step at
+   tt, slow and fast. The bench's own figures before this change on those runs were 38.43%,
+   62.46% and 28.22%, and 16.77%, 16.38% and 19.06%.
