@@ -264,20 +264,21 @@ Other rows name their run. Rows not met are written as such with their best figu
      - 2 to 8 MHz
      - 4.23 MHz
      - 3.21 MHz
-     - 7.50 MHz
-     - CI loop; extracted line
+     - 5.13 MHz
+     - CI loop; extracted line. 7.50 MHz at fast before the selector's reset moved the fast step
+       response through the loop's dither (clean-clone CI run of commit d8e29c6)
    * - lowest bandwidth, 160 to 240 MHz
      - at least 2 MHz
-     - 1.28 MHz, not met
-     - 1.54 MHz, not met
-     - 4.12 MHz
-     - CI model; model fitted to the extracted line
+     - 1.03 MHz, not met
+     - 1.57 MHz, not met
+     - 4.04 MHz
+     - clean-clone CI run of commit d8e29c6, model bench; model fitted to the extracted line
    * - highest bandwidth, 160 to 240 MHz
      - at most 8 MHz
-     - 6.37 MHz
-     - 3.81 MHz
-     - 7.53 MHz
-     - CI model; model fitted to the extracted line
+     - 5.13 MHz
+     - 3.90 MHz
+     - 7.39 MHz
+     - as the row above
    * - duty cycle at 160, 200, 240 MHz
      - 48 to 52%
      - 50.47, 50.59, 50.68%
@@ -331,7 +332,8 @@ Other rows name their run. Rows not met are written as such with their best figu
      - 0
      - 0
      - 0
-     - signoff sim modes; extracted line, schematic blocks, logic outputs replayed (doc/modes.rst)
+     - clean-clone CI run of commit d8e29c6, modes bench; extracted line, schematic blocks, logic
+       outputs replayed (doc/modes.rst)
    * - lock from reset with one false-lock restart
      - at most 2 us
      - 1088 ns
@@ -352,16 +354,16 @@ Other rows name their run. Rows not met are written as such with their best figu
      - CI model; model
    * - model against transistors, phase step
      - at most 20%
-     - 19.44%
-     - 12.34%
-     - 30.24%, not met
-     - benches/dev/agreement.py on signoff sim loop runs with the selector's reset; extracted line
-       and model (doc/attempts/model_agreement-3.rst)
+     - 19.46%
+     - 12.44%
+     - 31.97%, not met
+     - clean-clone CI run of commit d8e29c6, loop bench; extracted line and model
+       (doc/attempts/model_agreement-3.rst)
    * - model against transistors, period step
      - at most 20%
-     - 18.91%
-     - 11.18%
-     - 18.72%
+     - 18.89%
+     - 11.25%
+     - 18.65%
      - as the row above
    * - logic bench failures, cases
      - 0, at least 8

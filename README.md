@@ -160,7 +160,9 @@ the phase step (doc/cpu/loop.rst). Transistor figures from `signoff sim signoff/
 model's attempt 3 on the agreement rows. The agreement figures come from
 `benches/dev/agreement.py RUN --fit measure` with the model of attempt 3, against the same
 transistor runs (doc/attempts/model_agreement-3.rst); the bench's own figures before that model
-are given after them.
+are given after them. The clean-clone CI run of commit d8e29c6 repeated every transistor figure of
+the table to the printed digit and gave the agreement figures in parentheses, from the bench's own
+fit.
 
 | Figure | Limit | tt (band 0) | slow (band 0) | fast (band 2) |
 |---|---|---|---|---|
@@ -170,8 +172,8 @@ are given after them.
 | duty cycle on the spine | 48 to 52% | 50.29% | 50.32% | 50.29% |
 | bandwidth from the period step | 2 to 8 MHz | 4.24 MHz | 3.21 MHz | 5.13 MHz |
 | supply power | at most 7 mW (tt) | 4.58 mW | 4.27 mW | 5.56 mW |
-| model against transistors, phase step | at most 20% | 19.44% | 12.34% | 30.24%, not met |
-| model against transistors, period step | at most 20% | 18.91% | 11.18% | 18.72% |
+| model against transistors, phase step | at most 20% | 19.44% (CI 19.46%) | 12.34% (CI 12.44%) | 30.24%, not met (CI 31.97%) |
+| model against transistors, period step | at most 20% | 18.91% (CI 18.89%) | 11.18% (CI 11.25%) | 18.72% (CI 18.65%) |
 | the same, model before attempt 3 | | 38.43%, 16.77% | 62.46%, 16.38% | 28.22%, 19.06% |
 | CPU time | | 2220 s | 2767 s | 2425 s |
 
@@ -187,7 +189,8 @@ Supply-induced jitter (ripple bench, in CI, extracted line, 20 mV peak to peak a
 supply pin behind a package and 1 nF of die decoupling, band 0 started at the tt lock point, 10
 ripple periods from 320 ns at a 12.5 ps largest step): 42.5 ps peak to peak on the spine against
 40 ps, not met, of which taps 4 and 8 merged give 37.4 ps, in 1789 CPU seconds (`signoff sim
-signoff/toucan.toml ripple --corner tt`). The bench before it measured 40 ripple periods from
+signoff/toucan.toml ripple --corner tt`); the clean-clone CI run of commit d8e29c6, with the clock
+selector's reset, gave 42.7 ps, of which the taps give 37.5 ps. The bench before it measured 40 ripple periods from
 170 ns, 43.6 ps in 2840 CPU seconds (`make ripple`), and a window of 10 periods from 320 ns read
 42.51 ps in that run's waveform; the first 10 periods from 170 ns, while the duty integrator
 still settled, read 40.6 ps (doc/ripple.rst, Window). The line alone gives -0.40 %/% against its
@@ -222,7 +225,8 @@ The window's 3-sigma offset is 6.6 mV (30 fixed-seed samples at tt, a configurat
 signoff/), and the line bench pulls the trip points in by it and by the hysteresis.
 
 Model fitted at each corner to the extracted line and the other blocks' schematics (model
-bench). The restart in lock_ns is forced as the model notes
+bench, clean-clone CI run of commit d8e29c6, with the running line's capacitance averaged over
+its period as in model_agreement, attempt 3). The restart in lock_ns is forced as the model notes
 say (doc/model.rst): a harmonic at two periods where a band the search reaches holds one, and a
 stuck first opening of the gate where none does.
 
@@ -232,8 +236,8 @@ stuck first opening of the gate where none does.
 | restarts in that run | at least 1 | 1 | 1 | 1 |
 | lock from reset at 160 and 240 MHz, no forced restart | at most 2 us | 859, 574 ns | 859, 574 ns | 1209, 574 ns |
 | lock after standby re-entry at 200 MHz | at most 2 us | 600 ns | 600 ns | 600 ns |
-| lowest bandwidth over 160 to 240 MHz in every band the search can pick | at least 2 MHz | 1.03 MHz, not met | 1.54 MHz, not met | 4.06 MHz |
-| highest bandwidth over the same | at most 8 MHz | 5.20 MHz | 3.84 MHz | 7.43 MHz |
+| lowest bandwidth over 160 to 240 MHz in every band the search can pick | at least 2 MHz | 1.03 MHz, not met | 1.57 MHz, not met | 4.04 MHz |
+| highest bandwidth over the same | at most 8 MHz | 5.13 MHz | 3.90 MHz | 7.39 MHz |
 
 The lowest bandwidths come at 240 MHz with the lock point near the top of the window, where the
 line's delay is mostly its fixed part and changes little with control (doc/attempts/bandwidth_low-1.rst).
@@ -319,47 +323,42 @@ corners one at a time beside the models configuration on the others, and with fe
 one after the other. The line bench runs only in the analog configuration, at tt, slow, fast and
 slow and cold. Every deck solves with KLU and 10 Gohm node shunts.
 
-CI's CPU budget is 240 minutes. The clean-clone CI run of commit 22b9d67 (`.ci/run` with an
+CI's CPU budget is 240 minutes. The clean-clone CI run of commit d8e29c6 (`.ci/run` with an
 empty HOME and ../shared beside it, 2026-12-24, 8 cores) ended in SIGNOFF OPEN for toucan, with
-its three faults caught, and SIGNOFF PASS for delayline, in 2841 s of wall time and 287 CPU
-minutes. Each run folder's share, sampled by toucan.cpushare, is given with the CI run of commit
-09f706e beside it (the ripple bench before its window of 10 ripple periods from 320 ns, 5107 s and
-425 CPU minutes). The line of the budget is the CPU table's line a run times the runs:
+its three faults caught, and SIGNOFF PASS for delayline, in 3857 s of wall time and 375.9 CPU
+minutes, the user and system time of CI's own processes. Each run folder's share was sampled by
+toucan.cpushare, which also sampled one loop bench run of 48.1 CPU minutes outside CI that shared
+the machine for the first part of the run, so about nine simulations shared the eight cores
+there; that run is not in the 375.9. The line of the budget is the CPU table's line a run times
+the runs:
 
-| Run folder | Runs | CPU minutes | Share | Before | Line of the budget |
-|---|---|---|---|---|---|
-| toucan spec loop | 3 | 121.1 | 41.5% | 170.4 | 66 |
-| toucan spec pump | 10 | 28.4 | 9.7% | 39.4 | 10 |
-| toucan spec modes | 3 | 22.0 | 7.5% | 25.7 | 18 |
-| toucan spec ripple | 1 | 21.4 | 7.3% | 75.4 | 15 |
-| toucan spec noise | 3 | 21.0 | 7.2% | 21.2 | 15 |
-| toucan spec duty | 19 | 16.6 | 5.7% | 27.8 | 11.4 |
-| toucan spec taps | 10 | 12.9 | 4.4% | 14.8 | 15 |
-| outside signoff | | 10.8 | 3.7% | 7.7 | |
-| fault duty_ota_inputs_swapped (run spec duty) | 10 | 10.7 | 3.7% | 14.3 | |
-| fault pump_loop_capacitor_slip (run spec model) | 3 | 8.8 | 3.0% | 11.2 | |
-| toucan spec model | 3 | 8.4 | 2.9% | 8.7 | 18 |
-| delayline spec line | 4 | 7.4 | 2.5% | 8.2 | 16 |
-| toucan spec flow | 1 | 1.9 | 0.7% | 2.0 | |
-| logic, and its fault | 2 | 0.1 | 0.0% | 0.2 | |
+| Run folder | Runs | CPU minutes | Share of CI | Line of the budget |
+|---|---|---|---|---|
+| toucan spec loop | 3 | 154.9 | 41.2% | 66 |
+| toucan spec pump | 10 | 37.3 | 9.9% | 10 |
+| toucan spec modes | 3 | 32.4 | 8.6% | 18 |
+| toucan spec ripple | 1 | 26.6 | 7.1% | 15 |
+| toucan spec noise | 3 | 25.0 | 6.7% | 15 |
+| toucan spec duty | 19 | 17.5 | 4.7% | 11.4 |
+| toucan spec taps | 10 | 16.3 | 4.3% | 15 |
+| fault pump_loop_capacitor_slip (run spec model) | 3 | 14.9 | 4.0% | |
+| toucan spec model | 3 | 13.9 | 3.7% | 18 |
+| fault duty_ota_inputs_swapped (run spec duty) | 10 | 13.0 | 3.5% | |
+| delayline spec line | 4 | 9.4 | 2.5% | 16 |
+| outside signoff | | 9.0 | 2.4% | |
+| toucan spec flow | 1 | 3.2 | 0.9% | |
+| logic, and its fault | 2 | 0.2 | 0.1% | |
 
-Every figure of the run is the same as in the run before, to the printed digits, except the
-ripple bench's, which measures a different window (42.5 ps against 43.6 ps, doc/ripple.rst). The
-loop, pump, duty and modes benches ran the same decks in both runs and took 14 to 40% less CPU
-time in this one, so the machine's speed moved between the two runs as much as any change did.
-The ripple bench simulates 38% of the time points it did, and it took 28% of the CPU time. Both
-the simulations beside a deck and the machine's own speed move its CPU time (doc/cpu/load.rst):
-eight copies at once took 1.46 times the CPU time of two at once, and two copies took about a
-fifth more an hour later than before. The run is still over the 240, and the row ci_cpu_budget of
-signoff/pending says where. The loop's 100 held cycles at a 12.5 ps step take about 15 CPU
-minutes a corner alone, and every change tried before its steps moved the fast step responses
-through the loop's period-2 dither (doc/failures/loop-step-response-dither.rst). The pump keeps
-100 cycles because a mismatch sample needs 60 to settle before its 40 measured ones. The longest
-single runs are now the three loop corners, about 40 minutes of wall time each here.
-
-Earlier clean-clone CI runs on record: commit ea7e4b8, 4386 s and 357.8 CPU minutes; commit
-cefe499, 4357 s and 370.3; commit 09f706e, 5107 s and 425. Those three ran the ripple bench's 40
-periods and gave the same figures.
+The run is over the 240, and the row ci_cpu_budget of signoff/pending says where. The decks that
+did not change (pump, duty, taps, noise) took 5 to 31% more CPU time than in the CI run of commit
+22b9d67 (287 CPU minutes), with the extra simulation beside them and the machine's own speed, which moved as much between earlier runs
+(doc/cpu/load.rst). Two benches grew in work: the modes bench's sequence takes 15% more time
+points for the reference lost in bypass (doc/modes.rst), and every block fit runs one more deck
+for the model's line history, about a sixth more fit time (doc/cpu/model.rst), which the model
+bench, its fault and the loop bench carry. The loop's 100 held cycles at a 12.5 ps step take about
+15 CPU minutes a corner alone, and every change before its steps moves the fast step responses
+through the loop's period-2 dither (doc/failures/loop-step-response-dither.rst). The longest
+single runs are the three loop corners, about 45 to 50 minutes of wall time each here.
 
 The project needs these tools on PATH: ngspice 45 (with XSPICE d_cosim and ivlng.so for Icarus),
 Icarus Verilog 13 (iverilog, vvp), yosys with read_slang, python3 (3.11) with venv, make, the
