@@ -244,10 +244,10 @@ Other rows name their run. Rows not met are written as such with their best figu
      - CI line; extracted. 22.1% at slow and cold
    * - static phase error
      - at most 30 ps
-     - 2.99 ps
+     - 2.98 ps
      - 6.78 ps
-     - 2.66 ps
-     - CI loop; extracted line
+     - 2.63 ps
+     - CI loop (commit d8e29c6); extracted line
    * - pump offset, nominal
      - at most 30 ps
      - 6.0 ps
@@ -295,14 +295,14 @@ Other rows name their run. Rows not met are written as such with their best figu
      - 48 to 52%
      - 50.29%
      - 50.32%
-     - 50.30%
-     - CI loop; extracted line
+     - 50.29%
+     - CI loop (commit d8e29c6); extracted line
    * - period alternation
      - at most 50 ps
      - 17.5 ps
      - 18.6 ps
-     - 16.1 ps
-     - CI loop, 12.5 ps largest step over the held cycles; extracted line
+     - 15.7 ps
+     - CI loop (commit d8e29c6), 12.5 ps largest step over the held cycles; extracted line
    * - tap-mismatch alternation, 10 samples
      - at most 20 ps
      - 1.46 to 59.13 ps, not met
