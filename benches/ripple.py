@@ -10,8 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from toucan import edges, jitter, ripple, waveform
-from toucan.deck import (LOGIC_BUFFER, LOGIC_EDGE, LOGIC_INPUT_LOAD, LOGIC_INPUTS, LOGIC_SOURCE_OHMS,
-                         PIN_OUTPUTS, REFERENCE_SOURCE_OHMS, RESET_RELEASE, pwl, replay_levels)
+from toucan.deck import LOGIC_BUFFER, REFERENCE_SOURCE_OHMS, pwl, replay_sources
 from toucan.fit import TAP_LOAD
 from toucan.loop import HELD_LIMIT, bounded_step, check_one_period
 
@@ -95,24 +94,9 @@ rdecoupling decoupling 0 {DECOUPLING_OHMS}"""
 
 def preset_sources(vdd):
     # the replay of deck.py with both presets left off and the detector armed earlier
-    levels = replay_levels(BAND, RELEASE)
-    levels.update({"pfd_enable": (0, 1, ARM), "select_reset_b": (0, 1, ARM),
-                   "pump_preset": (0, 0, RELEASE),
-                   "duty_preset": (0, 0, RELEASE)})
-    lines = [f"vreset reset_source 0 pwl(0 0 {RESET_RELEASE:.6e} 0 "
-             f"{RESET_RELEASE + LOGIC_EDGE:.6e} {vdd})",
-             f"rreset reset_source reset_b {LOGIC_SOURCE_OHMS}"]
-    for name, (before, after, at) in levels.items():
-        low, high = before * vdd, after * vdd
-        lines.append(f"v{name} {name}_bridge 0 pwl(0 {low} {at:.6e} {low} "
-                     f"{at + LOGIC_EDGE:.6e} {high})")
-        lines.append(f"xbuffer_{name} vdd 0 {name}_bridge {name} logic_buffer")
-        if name in PIN_OUTPUTS:
-            lines.append(f"cload_{name} {name} 0 {LOGIC_INPUT_LOAD:.3e}")
-    for name in LOGIC_INPUTS:
-        if name != "reset_b":
-            lines.append(f"cload_{name} {name} 0 {LOGIC_INPUT_LOAD:.3e}")
-    return "\n".join(lines)
+    return replay_sources(BAND, RELEASE, vdd, {
+        "pfd_enable": (0, 1, ARM), "select_reset_b": (0, 1, ARM),
+        "pump_preset": (0, 0, RELEASE), "duty_preset": (0, 0, RELEASE)})
 
 
 def reference_points(stop, vdd):
