@@ -263,8 +263,8 @@ is named, and stays on the pending list (signoff/pending) until it exists.
      - serious
      - The CPU table is priced from measured speeds with a 240 CPU-minute ceiling and a 200 target;
        the loop holds lock straight from preset, then takes the period and phase steps; faults are
-       priced by the bench their row reruns; CI never runs more simulations than cores. Per-bench
-       records in doc/cpu/.
+       priced by the bench their row reruns; CI never runs more simulations than cores. Each bench's
+       share of CI in doc/cpu.rst.
      - CPU minutes and wall time printed by .ci/run, with each bench's share (row ci_cpu_budget of
        signoff/pending while over 240)
    * - 29
@@ -314,7 +314,7 @@ is named, and stays on the pending list (signoff/pending) until it exists.
        when its measured cycles began, and the post script refuses an unsettled run.
      - minor
      - The duty deck runs once more, with 170 ns more settling, a run inside 47 to 53% whose duty
-       moves away from 50% by more than 0.08 points (doc/cpu/duty.rst). At fast the duty loop
+       moves away from 50% by more than 0.08 points (doc/failures/duty-fault-unsettled-sample.rst). At fast the duty loop
        swings by about 0.2 points for hundreds of ns, so the settle check there passes by where the
        window falls; not fixed.
      - fault duty_ota_inputs_swapped in signoff's fault check, duty bench

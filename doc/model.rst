@@ -408,7 +408,7 @@ those runs.
 Fit decks against their earlier form
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The decks were changed for CPU time (doc/cpu/model.rst) without changing what they measure.
+The decks were changed for CPU time (doc/cpu.rst) without changing what they measure.
 The before figures come from ``signoff sim signoff/toucan.toml model --corner tt -j 1 --out
 build/sim/model_base_tt`` at commit 7c4787d, with the 160 MHz lock from the same command with
 ``--at fref=160e6``. The 240 MHz lock before is from the bench that runs both ends, with the fit

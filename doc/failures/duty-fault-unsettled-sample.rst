@@ -15,7 +15,9 @@ Fix
    The duty deck estimates each measured run's duty and its move from the spine's mean voltage.
    A run inside 47 to 53% whose duty moves away from 50% by more than 0.08 points is run once more
    with 170 ns more settling. Sample 5 under the fault then reads 55.30%. Every clean run is as
-   before. The runs are in doc/cpu/duty.rst (Runs moving away from 50%).
+   before. In signoff's fault check on a configuration holding only the duty bench and this
+   fault, samples 5 and 7 were extended and read 55.30% and 36.35%, and no clean run was
+   extended.
 
 Open
    At fast the clean duty loop swings by about 0.2 points over hundreds of ns. A version of the

@@ -44,7 +44,7 @@ Cause
    ===========================================================  =========  ==========  ===========
    the bench as it stands (CI)                                  7.50 MHz   18.8%       16.5%
    shorter start (ci_cpu_budget-3)                              5.23 MHz   35.1%       26.1%
-   settled integrator, 25 ps over the steps (doc/cpu/loop.rst)  9.17 MHz   24.6%       22.0%
+   settled integrator, 25 ps over the steps (ci_cpu_budget-2)   9.17 MHz   24.6%       22.0%
    three-source guard over the held cycles (ci_cpu_budget-4)    6.59 MHz   23.6%       21.6%
    the clock selector with its reset                            5.13 MHz   28.2%       19.1%
    ===========================================================  =========  ==========  ===========

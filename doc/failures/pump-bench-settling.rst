@@ -17,4 +17,5 @@ Fix
    The bench presets control to the settled control of the nominal loop at the corner, in the band
    that the band choice gives there, both written in the deck for tt, slow and fast, and runs 100
    cycles after the release. The same sample then settles within 0.05 ps of its 110-cycle figure,
-   and a run took 176 CPU seconds at tt against 251 before. The records are in doc/cpu/pumptaps.rst.
+   and a run took 176 CPU seconds at tt against 251 before. The corner table of band and control is
+   in benches/pump.sp.
