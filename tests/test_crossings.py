@@ -3,8 +3,8 @@ import pytest
 from toucan import crossings
 
 
-def test_met_and_missed_rows(cases):
-    folder = cases / "crossings"
+def test_met_and_missed_rows(committed_cases):
+    folder = committed_cases / "crossings"
     results = crossings.collect(folder, ["line"], ["slow_cold", "fast_hot_low"])
     text = crossings.render(results, "make crossings")
     assert "slow_cold: every row met" in text
@@ -12,8 +12,8 @@ def test_met_and_missed_rows(cases):
     assert "min_delay_ns 4.4" in text
 
 
-def test_log_without_figures_did_not_run(cases):
-    folder = cases / "crossings"
+def test_log_without_figures_did_not_run(committed_cases):
+    folder = committed_cases / "crossings"
     results = crossings.collect(folder, ["line"], ["tt_passives_low", "slow_passives_low"])
     text = crossings.render(results, "make crossings")
     assert "tt_passives_low: no figure, the run failed or was stopped" in text

@@ -18,8 +18,8 @@ bench = load_bench()
 
 
 @pytest.fixture
-def replay(cases):
-    return bench.parse_replay((cases / "modes_replay.log").read_text())
+def replay(committed_cases):
+    return bench.parse_replay((committed_cases / "modes_replay.log").read_text())
 
 
 @pytest.fixture
@@ -47,14 +47,15 @@ def test_replay_reads_the_sequence(replay):
     assert double - fall == pytest.approx(20e-9)
 
 
-def test_garbled_replay_fails(cases):
-    text = (cases / "modes_replay.log").read_text().replace("outputs 1987.7800 1 1", "outputs 1987.7800 1 q", 1)
+def test_garbled_replay_fails(committed_cases):
+    text = (committed_cases / "modes_replay.log").read_text().replace("outputs 1987.7800 1 1",
+                                                                    "outputs 1987.7800 1 q", 1)
     with pytest.raises(bench.BenchError, match="garbled"):
         bench.parse_replay(text)
 
 
-def test_short_replay_fails(cases):
-    lines = (cases / "modes_replay.log").read_text().splitlines()
+def test_short_replay_fails(committed_cases):
+    lines = (committed_cases / "modes_replay.log").read_text().splitlines()
     with pytest.raises(bench.BenchError, match="ends before"):
         bench.parse_replay("\n".join(lines[:-1]))
     with pytest.raises(bench.BenchError, match="FAIL"):
@@ -174,8 +175,8 @@ def test_holds_lie_in_the_deck(replay, timeline):
         assert held == pytest.approx(2 * bench.FORCE_LEAD + bench.FILTER_FREE, abs=bench.PERIOD)
 
 
-def test_other_change_in_a_settling_drops_its_hold(cases):
-    text = (cases / "modes_replay.log").read_text().replace(
+def test_other_change_in_a_settling_drops_its_hold(committed_cases):
+    text = (committed_cases / "modes_replay.log").read_text().replace(
         "outputs 1987.7800", "outputs 1500.0000 1 1 0 0 1 0 1 0 1 0 1\noutputs 1987.7800", 1)
     outputs, marks, _ = bench.parse_replay(text)
     holds = bench.settlings(outputs, 300e-9, marks["running_after_loss"])

@@ -311,8 +311,8 @@ def test_corner_levels_refuse_a_missing_or_garbled_level(argument):
         bench.corner_levels(argument, "tt")
 
 
-def test_final_state_reads_every_node_at_the_end():
-    state = noise.final_state(CASES / "noise_state.ngraw", 2e-9)
+def test_final_state_reads_every_node_at_the_end(cases):
+    state = noise.final_state(cases / "noise_state.ngraw", 2e-9)
     assert state == pytest.approx({"in": 1.2, "xhalf.inner": 0.96, "middle": 0.72, "out": 0.48},
                                   abs=1e-9)
 
@@ -321,6 +321,8 @@ def test_final_state_reads_every_node_at_the_end():
                                        ("noise_state_missing.ngraw", 2e-9),
                                        ("noise_state.ngraw", 2.5e-9),
                                        ("noise_flat.txt", 2e-9)])
-def test_final_state_fails_on_a_bad_or_early_file(name, end):
+def test_final_state_fails_on_a_bad_or_early_file(request, name, end):
+    # the waveform cases are generated, the text ones committed
+    folder = request.getfixturevalue("cases") if name.endswith(".ngraw") else CASES
     with pytest.raises(noise.NoiseError):
-        noise.final_state(CASES / name, end)
+        noise.final_state(folder / name, end)

@@ -51,8 +51,8 @@ Should a written run still miss its period by more than 1%, the bench repeats it
 delay as its first period. The post script (python/toucan/post/line.py) is unchanged. It still
 refuses a run whose period is more than 3% from the delay, whose last four delays spread by more
 than 1%, or which lost a pulse. Two ngspice cases with a clock that changes its period after nine
-pulses (tests/cases/line_period_switch.ngraw and line_period_switch_off.ngraw) check that it reads
-the second period.
+pulses (line_period_switch and line_period_switch_off, written by tests/cases/line_cases.sh at test
+time) check that it reads the second period.
 
 CPU time
 --------

@@ -1,5 +1,7 @@
-"""Write the clockselect post-script cases with ngspice: python3 tests/cases/make_clockselect_cases.py"""
+"""Write the clockselect post-script cases with ngspice into a folder, build/cases by default:
+python3 tests/cases/make_clockselect_cases.py [FOLDER]; tests/conftest.py runs it once a pytest session."""
 import subprocess
+import sys
 import tempfile
 from pathlib import Path
 
@@ -102,7 +104,9 @@ write {name}.ngraw v(vdd) v(dll_clock) v(reference) v(run) v(select_reference) v
 
 
 if __name__ == "__main__":
-    folder = Path(__file__).parent
+    folder = (Path(sys.argv[1]) if len(sys.argv) > 1
+              else Path(__file__).resolve().parents[2] / "build" / "cases")
+    folder.mkdir(parents=True, exist_ok=True)
 
     # switches of 5.4, 16.07 and 9.082 ns, the longest in the middle
     write_case("clockselect_known", folder)

@@ -1,7 +1,9 @@
-"""Write the gate post-script cases: python3 tests/cases/make_gate_cases.py
+"""Write the gate post-script cases into a folder, build/cases by default:
+python3 tests/cases/make_gate_cases.py [FOLDER]; tests/conftest.py runs it once a pytest session.
 
 Every trace is piecewise linear, so the file holds only the corners of the waveforms.
 """
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -100,7 +102,9 @@ def case(short=(), narrow=(), lost=(), extra_entry=None, delay=DELAY):
 
 
 def main():
-    folder = Path(__file__).parent
+    folder = (Path(sys.argv[1]) if len(sys.argv) > 1
+              else Path(__file__).resolve().parents[2] / "build" / "cases")
+    folder.mkdir(parents=True, exist_ok=True)
     first = len(admitted(reference_rises())) - 8
     write(folder / "gate_clean.ngraw", case(narrow=(first,)), "gate case, whole pulses")
     write(folder / "gate_short.ngraw", case(short=(first, first + 5)), "gate case, two short pulses")

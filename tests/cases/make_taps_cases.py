@@ -1,5 +1,7 @@
-"""Write the taps post-script cases with ngspice: python3 tests/cases/make_taps_cases.py"""
+"""Write the taps post-script cases with ngspice into a folder, build/cases by default:
+python3 tests/cases/make_taps_cases.py [FOLDER]; tests/conftest.py runs it once a pytest session."""
 import subprocess
+import sys
 import tempfile
 from pathlib import Path
 
@@ -70,7 +72,9 @@ write {name}.ngraw v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap
 
 
 if __name__ == "__main__":
-    folder = Path(__file__).parent
+    folder = (Path(sys.argv[1]) if len(sys.argv) > 1
+              else Path(__file__).resolve().parents[2] / "build" / "cases")
+    folder.mkdir(parents=True, exist_ok=True)
     # tap-4 pulses 6 ps late: periods 2506 and 2494 ps, alternation 12 ps
     write_case("taps_known", 0.0, lambda k: 6e-12, folder)
     # the lateness steps between 6 and 9 ps at cycle 19, alternation 18 ps either way

@@ -1,5 +1,7 @@
-"""Write the tapsample post-script cases with ngspice: python3 tests/cases/make_tapsample_cases.py"""
+"""Write the tapsample post-script cases with ngspice into a folder, build/cases by default:
+python3 tests/cases/make_tapsample_cases.py [FOLDER]; tests/conftest.py runs it once a pytest session."""
 import subprocess
+import sys
 import tempfile
 from pathlib import Path
 
@@ -108,7 +110,9 @@ def boundary(new_below, old_above):
 
 
 if __name__ == "__main__":
-    folder = Path(__file__).parent
+    folder = (Path(sys.argv[1]) if len(sys.argv) > 1
+              else Path(__file__).resolve().parents[2] / "build" / "cases")
+    folder.mkdir(parents=True, exist_ok=True)
 
     # rising data caught up to 4 ps and missed from 10 ps, falling data caught up to -5 ps and
     # missed from -3 ps: setup 5 ps from falling data, hold 10 ps from rising data, aperture 15 ps

@@ -380,5 +380,5 @@ which CI prints. The Python packages are pinned in requirements.txt.
 | layout/ | the delay line's layout script and the plot script for it and the routed logic |
 | flow/ | the stock OpenROAD flow's configuration and constraints for the logic |
 | signoff/ | the configurations (toucan.toml, models; delayline.toml, the drawn line), the locked limits copied from the specification, and the pending list |
-| tests/ | pytest suites, test inputs in tests/cases, planted faults in tests/faults |
+| tests/ | pytest suites; tests/cases holds the scripts of the waveform cases, which pytest writes into build/cases once a session (none is committed), and the text inputs; planted faults in tests/faults |
 | doc/ | the datasheet, design review table, model notes, notes on design failures, attempt records, plots |
