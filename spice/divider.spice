@@ -1,5 +1,14 @@
 .subckt divider vdd vss clock reset_b divided
 
+* clock buffer
+* the toggle's clock load changes with its state, which moved the reference edge into the line
+* by 1.4 ps every other cycle; a minimum inverter gives the reference one load in every state
+xclock_in_p clock_b clock vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xclock_in_n clock_b clock vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* drives the first toggle's 5.3 um of clocked gates
+xclock_out_p clock_buffered clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xclock_out_n clock_buffered clock_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
 * reset polarity
 xreset_p reset reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xreset_n reset reset_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -9,17 +18,17 @@ xreset_n reset reset_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 a
 * three pmos in series, each wide to charge first within a 1.6 ns low phase at slow
 xfirst_in_p first_top first_out vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
 xfirst_in_reset first_middle reset first_top vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xfirst_in_clock first clock first_middle vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xfirst_in_clock first clock_buffered first_middle vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
 xfirst_in_n first first_out vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xfirst_in_hold first reset vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 * precharge stage
-xfirst_pre_p first_second clock vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xfirst_pre_p first_second clock_buffered vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xfirst_pre_n first_second first first_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xfirst_pre_clock first_stack clock vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xfirst_pre_clock first_stack clock_buffered vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * output stage, first_out = not first_second while clock is high
 xfirst_out_reset first_out_top reset vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xfirst_out_p first_out first_second first_out_top vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xfirst_out_clock first_out clock first_out_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xfirst_out_clock first_out clock_buffered first_out_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xfirst_out_n first_out_stack first_second vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * holds first_out low in reset, with or without a clock
 xfirst_out_hold first_out reset vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
@@ -31,11 +40,11 @@ xfirst_keep_out_n first_out middle_clock vss vss sky130_fd_pr__nfet_01v8 w=0.42 
 * the nmos half is clocked, so it never fights the precharge
 xfirst_keep_second_p first_second first_out vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xfirst_keep_second_n first_second first_out first_keep_second_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xfirst_keep_second_clock first_keep_second_stack clock vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xfirst_keep_second_clock first_keep_second_stack clock_buffered vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * holds first low while the clock is high and first_second has not been discharged
 * long, so at each clock edge first stays high until first_second has discharged
 xfirst_keep_in first first_second first_keep_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xfirst_keep_in_clock first_keep_stack clock vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xfirst_keep_in_clock first_keep_stack clock_buffered vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * clock of the second toggle
 * inverted, so the second toggle moves on the falling edge of first_out
@@ -72,6 +81,8 @@ xbuffer_n divided_b second_out vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.2
 xdrive_p divided divided_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xdrive_n divided divided_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
 
+cw_clock_b clock_b vss 1f
+cw_clock_buffered clock_buffered vss 2f
 cw_reset reset vss 2f
 cw_first_out first_out vss 1f
 cw_middle_clock middle_clock vss 1f
