@@ -5,7 +5,9 @@ from toucan.edges import (
     MeasurementError,
     alternation,
     average_power,
+    alternating_decay,
     crossings,
+    decay_bandwidth,
     decay_rate,
     duty_cycle,
     held_cycles,
@@ -244,6 +246,95 @@ def test_decay_rate_too_fast_fails():
     errors = 50e-12 * np.exp(-1e10 * times)
     with pytest.raises(MeasurementError):
         decay_rate(times, errors)
+
+
+# decay with an alternating term
+
+CYCLE = 5.05e-9
+RATIO = 0.88
+BANDWIDTH = -np.log(RATIO) / CYCLE / (2 * np.pi)
+
+
+def dithered_decay(dither, noise=0.0, cycles=50):
+    n = np.arange(cycles)
+    errors = 3e-12 - 50e-12 * RATIO ** n + dither * (-1.0) ** n
+    # a deterministic ripple away from both zero frequency and the alternation
+    errors += noise * np.sin(1.3 * n + 0.4)
+    return 1e-6 + CYCLE * n, errors
+
+
+@pytest.mark.parametrize("dither", [5e-12, -5e-12, 0.0])
+def test_decay_bandwidth_known(dither):
+    bandwidth, fit = decay_bandwidth(*dithered_decay(dither))
+    assert bandwidth == pytest.approx(BANDWIDTH, rel=1e-5)
+    assert bandwidth == pytest.approx(4.0e6, rel=0.02)
+    assert fit.ratio == pytest.approx(RATIO, rel=1e-6)
+    assert fit.amplitude == pytest.approx(-50e-12, rel=1e-4)
+    assert fit.alternation == pytest.approx(dither, abs=1e-16)
+    assert fit.final == pytest.approx(3e-12, rel=1e-4)
+    assert fit.residual_rms < 1e-16
+
+
+@pytest.mark.parametrize("dither", [5e-12, -5e-12, 0.0])
+def test_decay_bandwidth_with_small_noise(dither):
+    bandwidth, fit = decay_bandwidth(*dithered_decay(dither, noise=1e-12))
+    assert bandwidth == pytest.approx(BANDWIDTH, rel=0.02)
+    assert fit.alternation == pytest.approx(dither, abs=0.1e-12)
+    assert fit.residual_rms == pytest.approx(1e-12 / np.sqrt(2), rel=0.1)
+
+
+def test_decay_bandwidth_follows_the_cycle_times():
+    times, errors = dithered_decay(5e-12)
+    assert decay_bandwidth(2 * times, errors)[0] == pytest.approx(BANDWIDTH / 2, rel=1e-5)
+
+
+def test_alternating_decay_counts_cycles_from_first():
+    _, errors = dithered_decay(5e-12)
+    fit = alternating_decay(errors[1:], first=1)
+    assert fit.ratio == pytest.approx(RATIO, rel=1e-6)
+    assert fit.amplitude == pytest.approx(-50e-12, rel=1e-4)
+    assert fit.alternation == pytest.approx(5e-12, abs=1e-16)
+    assert fit.alternating(3) == pytest.approx([5e-12, -5e-12, 5e-12])
+
+
+def test_decay_too_short_fails():
+    with pytest.raises(MeasurementError, match="at least 10 cycles"):
+        decay_bandwidth(*dithered_decay(5e-12, cycles=8))
+
+
+@pytest.mark.parametrize("ratio", [1.02, 0.995, 0.1])
+def test_decay_ratio_at_the_edge_fails(ratio):
+    n = np.arange(50)
+    with pytest.raises(MeasurementError, match="edge of its range"):
+        decay_bandwidth(CYCLE * n, 50e-12 * ratio ** n)
+
+
+def test_deviation_that_does_not_decay_fails():
+    n = np.arange(50)
+    with pytest.raises(MeasurementError, match="constant"):
+        alternating_decay(np.full(50, 3e-12))
+    with pytest.raises(MeasurementError, match="does not decay"):
+        alternating_decay(3e-12 + 5e-12 * (-1.0) ** n)
+    with pytest.raises(MeasurementError):
+        alternating_decay(1e-12 * np.sin(1.3 * n + 0.4))
+
+
+def test_decay_garbled_input_fails():
+    times, errors = dithered_decay(5e-12)
+    broken = errors.copy()
+    broken[20] = np.nan
+    with pytest.raises(MeasurementError):
+        decay_bandwidth(times, broken)
+    broken = times.copy()
+    broken[20] = np.inf
+    with pytest.raises(MeasurementError):
+        decay_bandwidth(broken, errors)
+    with pytest.raises(MeasurementError):
+        decay_bandwidth(times[:-1], errors)
+    with pytest.raises(MeasurementError):
+        decay_bandwidth(times[::-1], errors)
+    with pytest.raises(MeasurementError):
+        alternating_decay(errors.reshape(5, 10))
 
 
 # power

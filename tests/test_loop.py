@@ -20,13 +20,14 @@ def square(t, rises, falls):
 
 
 def synthetic(schedule, error_before=10e-12, unlocked_cycles=30, spine_split=0.49,
-              spine_high=0.25, rate=2 * np.pi * 4e6, current=-1e-3, tap4_share=0.5):
+              spine_high=0.25, rate=2 * np.pi * 4e6, current=-1e-3, tap4_share=0.5, dither=0.0):
     stop = schedule.period_step_at + 60 * PERIOD
     tap0 = schedule.reference_edges(stop) + LATENCY
     errors = np.full(tap0.size, error_before)
     errors[:unlocked_cycles] = 300e-12
     after = tap0 > schedule.period_step_at + LATENCY
     errors[after] = -50e-12 * np.exp(-rate * (tap0[after] - tap0[after][0])) + error_before
+    errors[after] += dither * (-1.0) ** np.arange(np.count_nonzero(after))
     tap8 = tap0 + errors
 
     first = tap0[:-1] + 0.3e-9
@@ -63,8 +64,25 @@ def test_known_answers(schedule):
     assert figures["phase_error_ps"] == pytest.approx(10, abs=0.1)
     assert figures["alternation_ps"] == pytest.approx(0.02 * PERIOD * 1e12, abs=1)
     assert figures["duty_pct"] == pytest.approx(50, abs=0.2)
-    assert figures["bandwidth_mhz"] == pytest.approx(4, rel=0.05)
+    assert figures["bandwidth_mhz"] == pytest.approx(4, rel=0.02)
     assert figures["power_mw"] == pytest.approx(1.8, rel=1e-3)
+
+
+@pytest.mark.parametrize("dither", [5e-12, -5e-12])
+def test_bandwidth_reads_through_a_period_2_dither(schedule, dither):
+    figures = measure(*synthetic(schedule, dither=dither), VDD, schedule)
+    assert figures["bandwidth_mhz"] == pytest.approx(4, rel=0.02)
+    assert measure(*synthetic(schedule, rate=2 * np.pi * 8e6, dither=dither), VDD,
+                   schedule)["bandwidth_mhz"] == pytest.approx(8, rel=0.02)
+
+
+def test_bandwidth_needs_50_cycles_after_the_period_step(schedule):
+    t, tap0, tap4, tap8, spine, current = synthetic(schedule)
+    stop = schedule.period_step_at + 40 * PERIOD
+    kept = t < stop
+    with pytest.raises(MeasurementError, match="50 cycles"):
+        measure(t[kept], tap0[kept], tap4[kept], tap8[kept], spine[kept], current[kept], VDD,
+                schedule)
 
 
 def test_phase_error_is_a_magnitude_of_either_sign(schedule):
@@ -234,16 +252,37 @@ def test_step_response_refuses_garbled_or_short_input():
         step_response(times[:-1], errors, 20 * PERIOD)
 
 
-def test_phase_step_error_known_answer_in_both_orders():
-    transistor = decay(-500e-12, -60e-12, 0.12)
-    model = transistor.copy()
-    model[4] += 6e-12
-    model[20] -= 3e-12
-    assert phase_step_error_pct(transistor, model) == pytest.approx(10)
-    model = transistor.copy()
-    model[4] += 3e-12
-    model[20] -= 6e-12
-    assert phase_step_error_pct(transistor, model) == pytest.approx(10)
+def tail(first, second, ratio, offset=0.0, cycles=60):
+    """A phase-step response: the step cycle, then second * ratio**(k - 1) + offset."""
+    return np.array([first] + [second * ratio ** k + offset for k in range(cycles - 1)])
+
+
+def test_phase_step_error_known_answer_with_the_worst_early_or_late():
+    transistor = tail(-500e-12, -60e-12, 0.88)
+    early = tail(-500e-12, -66e-12, 0.88, offset=1e-12)
+    assert phase_step_error_pct(transistor, early) == pytest.approx(100 * 5 / 60, rel=1e-4)
+    late = tail(-500e-12, -58e-12, 0.88, offset=-6e-12)
+    assert phase_step_error_pct(transistor, late) == pytest.approx(
+        100 * (6 - 2 * 0.88 ** 48) / 60, rel=1e-4)
+
+
+def test_phase_step_error_swapped_takes_the_other_scale():
+    transistor = tail(-500e-12, -60e-12, 0.88)
+    model = tail(-500e-12, -66e-12, 0.88, offset=1e-12)
+    assert phase_step_error_pct(model, transistor) == pytest.approx(100 * 5 / 65, rel=1e-4)
+
+
+@pytest.mark.parametrize("dither", [4e-12, -4e-12])
+def test_phase_step_error_removes_the_alternating_term(dither):
+    transistor = tail(-500e-12, -60e-12, 0.88)
+    model = tail(-500e-12, -66e-12, 0.88, offset=1e-12)
+    alternating = dither * (-1.0) ** np.arange(transistor.size)
+    assert phase_step_error_pct(transistor + alternating, transistor) == pytest.approx(0, abs=1e-4)
+    assert phase_step_error_pct(transistor + alternating, model) == pytest.approx(
+        100 * 5 / 60, rel=1e-4)
+    # the model's own alternating term, of the other sign, goes as well
+    assert phase_step_error_pct(transistor + alternating, model - 0.5 * alternating) == \
+        pytest.approx(100 * 5 / 60, rel=1e-4)
 
 
 def test_phase_step_error_leaves_out_the_step_cycle_and_the_tail_after_50():
@@ -261,16 +300,30 @@ def test_phase_step_error_scales_with_the_transistor_response():
     assert phase_step_error_pct(model, transistor) == pytest.approx(50)
 
 
-def test_period_step_error_known_answer_in_both_orders():
-    transistor = decay(50e-12, 44e-12, 0.12)
-    model = transistor.copy()
-    model[0] -= 5e-12
-    model[30] += 2e-12
-    assert period_step_error_pct(transistor, model, 50e-12) == pytest.approx(10)
-    model = transistor.copy()
-    model[0] -= 2e-12
-    model[30] += 5e-12
-    assert period_step_error_pct(transistor, model, 50e-12) == pytest.approx(10)
+def test_period_step_error_known_answer_with_the_worst_early_or_late():
+    cycles = np.arange(60)
+    transistor = 50e-12 * 0.88 ** cycles
+    early = transistor - 5e-12 * 0.88 ** cycles + 2e-12
+    assert period_step_error_pct(transistor, early, 50e-12) == pytest.approx(6, rel=1e-4)
+    late = transistor + 3e-12 * 0.88 ** cycles - 5e-12
+    assert period_step_error_pct(transistor, late, 50e-12) == pytest.approx(
+        100 * (5 - 3 * 0.88 ** 49) / 50, rel=1e-4)
+    assert period_step_error_pct(late, transistor, 50e-12) == pytest.approx(
+        100 * (5 - 3 * 0.88 ** 49) / 50, rel=1e-4)
+
+
+@pytest.mark.parametrize("dither", [4e-12, -4e-12])
+def test_period_step_error_removes_the_alternating_term(dither):
+    cycles = np.arange(60)
+    transistor = 50e-12 * 0.88 ** cycles
+    model = 45e-12 * 0.88 ** cycles
+    alternating = dither * (-1.0) ** cycles
+    assert period_step_error_pct(transistor + alternating, transistor, 50e-12) == \
+        pytest.approx(0, abs=1e-4)
+    assert period_step_error_pct(transistor + alternating, model, 50e-12) == \
+        pytest.approx(10, rel=1e-4)
+    assert period_step_error_pct(transistor, model + alternating, 50e-12) == \
+        pytest.approx(10, rel=1e-4)
 
 
 def test_comparisons_refuse_short_or_empty_responses():
@@ -282,28 +335,39 @@ def test_comparisons_refuse_short_or_empty_responses():
         period_step_error_pct(np.zeros(50), np.zeros(49), 50e-12)
     with pytest.raises(MeasurementError):
         period_step_error_pct(np.zeros(50), np.zeros(50), 0.0)
+    response = 50e-12 * 0.88 ** np.arange(50)
+    broken = response.copy()
+    broken[10] = np.nan
+    with pytest.raises(MeasurementError):
+        period_step_error_pct(broken, response, 50e-12)
+    with pytest.raises(MeasurementError):
+        period_step_error_pct(response, broken, 50e-12)
+    with pytest.raises(MeasurementError):
+        phase_step_error_pct(np.ones((2, 50)), np.ones((2, 50)))
 
 
 def stepped_run(first_phase, first_period, phase_tail, period_tail, offset=3e-12, cycles=300,
-                start=0.0, latency=0.9e-9):
+                start=0.0, latency=0.9e-9, period_start=50e-12, dither=0.0):
     times = start + latency + PERIOD * np.arange(cycles)
     errors = np.full(cycles, offset)
     phase_index = int(np.searchsorted(times, first_phase))
     period_index = int(np.searchsorted(times, first_period))
     errors[phase_index:phase_index + 60] += decay(-500e-12, phase_tail, 0.12, 60)
-    errors[period_index:period_index + 60] += decay(50e-12, period_tail, 0.12, 60)
+    errors[period_index:period_index + 60] += decay(period_start, period_tail, 0.12, 60)
+    errors += dither * (-1.0) ** np.arange(cycles)
     return times, errors, phase_index, period_index
 
 
-def test_model_agreement_known_answer():
+@pytest.mark.parametrize("dither", [0.0, 5e-12, -5e-12])
+def test_model_agreement_known_answer(dither):
     schedule = Schedule(period=PERIOD, release=20e-9, phase_step_at=302e-9,
                         period_step_at=302e-9 + 100 * PERIOD)
     stop = 1500e-9
     phase_edge, period_edge = step_edges(schedule, stop)
-    times, errors, _, _ = stepped_run(phase_edge, period_edge, -60e-12, 44e-12)
+    times, errors, _, _ = stepped_run(phase_edge, period_edge, -60e-12, 44e-12, dither=dither)
     # the model runs on its own clock, from another start and with another static offset
     model_times, model_errors, phase_index, period_index = stepped_run(
-        150e-9, 700e-9, -66e-12, 39e-12, offset=-4e-12, start=2e-9)
+        150e-9, 700e-9, -66e-12, 39.6e-12, offset=-4e-12, start=2e-9, period_start=45e-12)
     steps = {"times": model_times, "errors": model_errors, "phase_index": phase_index,
              "period_index": period_index}
     figures = model_agreement(times, errors, schedule, stop, steps)
@@ -368,15 +432,14 @@ def test_period_first_known_answers(period_first):
     assert figures["held_cycles"] == cycles_before - 20
     assert figures["phase_error_ps"] == pytest.approx(10, abs=0.1)
     assert figures["alternation_ps"] == pytest.approx(0.02 * PERIOD * 1e12, abs=1)
-    # the decay is read up to the phase step, whose faster response would pull it up
-    assert figures["bandwidth_mhz"] == pytest.approx(4, rel=0.05)
+    # the decay is read before the phase step, whose faster response would pull it up
+    assert figures["bandwidth_mhz"] == pytest.approx(4, rel=0.02)
 
 
 def test_period_first_lock_inside_the_window_is_refused(period_first):
-    t, tap0, tap4, tap8, spine, current = period_first_run(period_first)
     late = Schedule(period=PERIOD, release=160e-9, phase_step_at=period_first.phase_step_at,
                     period_step_at=600e-9)
-    figures = measure(t, tap0, tap4, tap8, spine, current, VDD, late)
+    figures = measure(*period_first_run(late), VDD, late)
     assert figures["held_cycles"] < 100
 
 

@@ -103,6 +103,17 @@ def main():
     for name, value in agreement.items():
         print(f"{name} = {value:.2f}")
 
+    # the fits behind the figures: ratio a cycle, alternating term and residual
+    bandwidth, decay = loop.period_step_decay(times, errors, schedule)
+    print(f"bandwidth_mhz = {bandwidth * 1e-6:.3f}")
+    fits = {"bandwidth": decay}
+    for name, response in responses.items():
+        if name != "transistor_control":
+            fits[name] = loop.without_alternation(response, 1 if name.endswith("phase") else 0)[1]
+    for name, decay in fits.items():
+        print(f"{name}_fit: ratio {decay.ratio:.4f}, alternating {decay.alternation * 1e12:.2f} "
+              f"ps, residual {decay.residual_rms * 1e12:.2f} ps rms")
+
 
 if __name__ == "__main__":
     main()

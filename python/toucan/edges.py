@@ -1,3 +1,5 @@
+from dataclasses import dataclass
+
 import numpy as np
 
 
@@ -146,6 +148,108 @@ def decay_rate(times, errors, final=None):
     if not slope < 0:
         raise MeasurementError("the error does not decay")
     return float(-slope)
+
+
+RATIO_RANGE = (0.3, 0.99)
+RATIO_STEP = 1e-3
+MINIMUM_DECAY_CYCLES = 10
+# the decay at its first fitted cycle must stand this far above the residual rms
+DECAY_SIGNIFICANCE = 5
+
+
+@dataclass
+class Decay:
+    """errors[k] = amplitude * ratio**n + alternation * (-1)**n + final, with n = first + k."""
+    ratio: float
+    amplitude: float
+    alternation: float
+    final: float
+    residual_rms: float
+    first: int = 0
+
+    def alternating(self, size):
+        """The fitted alternating term at n = 0 to size - 1."""
+        return self.alternation * (-1.0) ** np.arange(size)
+
+
+def _decay_residual(errors, n, ratio):
+    columns = np.column_stack([ratio ** n, (-1.0) ** n, np.ones_like(n)])
+    coefficients = np.linalg.lstsq(columns, errors, rcond=None)[0]
+    return float(np.sum((columns @ coefficients - errors) ** 2)), coefficients
+
+
+def alternating_decay(errors, first=0):
+    """Least-squares fit of a geometric decay with a period-2 term of its own, one value a cycle.
+
+    The ratio is scanned over RATIO_RANGE and refined by a golden-section search about the best
+    step of the scan. A ratio at either end of the range is refused, and so is a decay whose size
+    at the first cycle is under DECAY_SIGNIFICANCE times the residual rms or a tenth of the
+    errors' spread.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1:
+        raise MeasurementError("a decay fit needs one error a cycle")
+    if errors.size < MINIMUM_DECAY_CYCLES:
+        raise MeasurementError(
+            f"a decay fit needs at least {MINIMUM_DECAY_CYCLES} cycles, got {errors.size}")
+    if not np.all(np.isfinite(errors)):
+        raise MeasurementError("an error to fit is not finite")
+    scale = float(np.ptp(errors))
+    if not scale > 0:
+        raise MeasurementError("the errors are constant, nothing decays")
+    n = first + np.arange(errors.size, dtype=float)
+
+    # scan
+    low, high = RATIO_RANGE
+    ratios = np.linspace(low, high, int(round((high - low) / RATIO_STEP)) + 1)
+    residuals = [_decay_residual(errors, n, ratio)[0] for ratio in ratios]
+    best = int(np.argmin(residuals))
+    if best in (0, ratios.size - 1):
+        raise MeasurementError(
+            f"the decay ratio lies at the edge of its range, {ratios[best]:.3f} a cycle")
+
+    # golden-section refinement between the neighbours of the best step
+    left, right = ratios[best - 1], ratios[best + 1]
+    golden = (np.sqrt(5) - 1) / 2
+    inner_left = right - golden * (right - left)
+    inner_right = left + golden * (right - left)
+    residual_left = _decay_residual(errors, n, inner_left)[0]
+    residual_right = _decay_residual(errors, n, inner_right)[0]
+    while right - left > 1e-9:
+        if residual_left <= residual_right:
+            right, inner_right, residual_right = inner_right, inner_left, residual_left
+            inner_left = right - golden * (right - left)
+            residual_left = _decay_residual(errors, n, inner_left)[0]
+        else:
+            left, inner_left, residual_left = inner_left, inner_right, residual_right
+            inner_right = left + golden * (right - left)
+            residual_right = _decay_residual(errors, n, inner_right)[0]
+    ratio = 0.5 * (left + right)
+    residual, (amplitude, alternation, final) = _decay_residual(errors, n, ratio)
+
+    rms = float(np.sqrt(residual / errors.size))
+    start = abs(amplitude) * ratio ** first
+    if not (start > DECAY_SIGNIFICANCE * rms and start > 0.1 * scale):
+        raise MeasurementError(
+            f"the deviation does not decay: {start:.3g} at the first cycle against a residual "
+            f"of {rms:.3g} rms")
+    return Decay(float(ratio), float(amplitude), float(alternation), float(final), rms, first)
+
+
+def decay_bandwidth(times, errors):
+    """Bandwidth in Hz of an alternating_decay fit to errors at times, one a reference cycle.
+
+    The reference frequency is that of the fitted cycles, from their times.
+    """
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.shape != errors.shape or times.ndim != 1:
+        raise MeasurementError("a decay fit needs matching one-dimensional times and errors")
+    if not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
+        raise MeasurementError("the cycle times of a decay fit must be finite and rising")
+    fit = alternating_decay(errors)
+    frequency = (times.size - 1) / (times[-1] - times[0])
+    return float(-np.log(fit.ratio) * frequency / (2 * np.pi)), fit
 
 
 def average_power(t, current, vdd, start, stop):

@@ -6,6 +6,9 @@ from toucan import edges
 
 HELD_LIMIT = 50e-12
 LOCKED_CYCLES = 100
+# the decay is not a single exponential, so its fit depends on the cycles it spans. 50 cycles
+# take the slow corner's decay to about 1% and end 10 cycles before the phase step.
+DECAY_CYCLES = 50
 
 
 @dataclass
@@ -59,6 +62,24 @@ def check_one_period(tap0_edges, tap4_edges, start, stop, period):
             f"tap 4 lags tap 0 by {share:.2f} of a period, so the line is not locked at one period")
 
 
+def period_step_decay(times, errors, schedule, cycles=DECAY_CYCLES):
+    """Bandwidth in Hz and alternating_decay fit of the first cycles after the period step."""
+    # the decay starts at the tap 0 edge launched at the end of the first stretched period, as
+    # in step_response, and must not reach the phase step when that comes later
+    stretched = schedule.reference_edges(times[-1] + 2 * schedule.period)
+    stretched = stretched[stretched >= schedule.period_step_at]
+    if stretched.size < 2:
+        raise edges.MeasurementError("the run stops before the period step")
+    after = times >= stretched[1] - schedule.period / 4
+    if schedule.phase_step_at > schedule.period_step_at:
+        after &= times < schedule.phase_step_at - schedule.period / 2
+    decay = np.flatnonzero(after)[:cycles]
+    if decay.size < cycles:
+        raise edges.MeasurementError(
+            f"the bandwidth needs {cycles} cycles after the period step, got {decay.size}")
+    return edges.decay_bandwidth(times[decay], errors[decay])
+
+
 def lock_figures(t, tap0, tap4, tap8, supply_current, vdd, schedule):
     level = vdd / 2
     tap0_edges = edges.crossings(t, tap0, level, "rise")
@@ -67,20 +88,12 @@ def lock_figures(t, tap0, tap4, tap8, supply_current, vdd, schedule):
     check_one_period(tap0_edges, edges.crossings(t, tap4, level, "rise"), start, stop,
                      schedule.period)
     held = edges.held_cycles(errors[before], HELD_LIMIT)
-    # the decay starts at the tap 0 edge launched at the end of the first stretched period, as
-    # in step_response, and runs until the phase step when that comes later
-    stretched = schedule.reference_edges(times[-1] + 2 * schedule.period)
-    stretched = stretched[stretched >= schedule.period_step_at]
-    if stretched.size < 2:
-        raise edges.MeasurementError("the run stops before the period step")
-    after = times >= stretched[1] - schedule.period / 4
-    if schedule.phase_step_at > schedule.period_step_at:
-        after &= times < schedule.phase_step_at - schedule.period / 2
+    bandwidth, _ = period_step_decay(times, errors, schedule, DECAY_CYCLES)
     figures = {
         "held_cycles": held,
         "phase_error_ps": abs(float(np.mean(errors[before][-LOCKED_CYCLES:]))) * 1e12,
         "power_mw": edges.average_power(t, supply_current, vdd, start, stop) * 1e3,
-        "bandwidth_mhz": edges.decay_rate(times[after], errors[after]) / (2 * np.pi) * 1e-6,
+        "bandwidth_mhz": bandwidth * 1e-6,
     }
     if held:
         figures["lock_ns"] = float(times[before][-held]) * 1e9
@@ -243,31 +256,36 @@ def step_response(times, errors, first_edge, cycles=COMPARED_CYCLES):
     return after[:cycles] - float(np.mean(before[-BASELINE_CYCLES:]))
 
 
+def without_alternation(response, first):
+    """The first COMPARED_CYCLES of a step response less the alternating term of an
+    alternating_decay fit from cycle first + 1 on, with that fit."""
+    response = np.asarray(response, dtype=float)
+    if response.ndim != 1 or response.size < COMPARED_CYCLES:
+        raise edges.MeasurementError(f"a step comparison needs {COMPARED_CYCLES} cycles")
+    response = response[:COMPARED_CYCLES]
+    fit = edges.alternating_decay(response[first:], first)
+    return response - fit.alternating(response.size), fit
+
+
 def phase_step_error_pct(transistor, model):
     """Largest model error over cycles 2 to 50 of the phase-step responses, in % of the
-    transistors' own second cycle."""
-    transistor = np.asarray(transistor, dtype=float)
-    model = np.asarray(model, dtype=float)
-    if transistor.size < COMPARED_CYCLES or model.size < COMPARED_CYCLES:
-        raise edges.MeasurementError(f"phase-step comparison needs {COMPARED_CYCLES} cycles")
+    transistors' own second cycle, each response less its own alternating term."""
+    transistor, _ = without_alternation(transistor, 1)
+    model, _ = without_alternation(model, 1)
     scale = abs(transistor[1])
     if not scale > 0:
         raise edges.MeasurementError("the transistors show no response in the second cycle")
-    tail = slice(1, COMPARED_CYCLES)
-    return float(100 * np.max(np.abs(model[tail] - transistor[tail])) / scale)
+    return float(100 * np.max(np.abs(model[1:] - transistor[1:])) / scale)
 
 
 def period_step_error_pct(transistor, model, step):
     """Largest model error over the first 50 cycles of the period-step responses, in % of the
-    step in period."""
-    transistor = np.asarray(transistor, dtype=float)
-    model = np.asarray(model, dtype=float)
-    if transistor.size < COMPARED_CYCLES or model.size < COMPARED_CYCLES:
-        raise edges.MeasurementError(f"period-step comparison needs {COMPARED_CYCLES} cycles")
+    step in period, each response less its own alternating term."""
     if not step > 0:
         raise edges.MeasurementError("the period step must be positive")
-    window = slice(0, COMPARED_CYCLES)
-    return float(100 * np.max(np.abs(model[window] - transistor[window])) / step)
+    transistor, _ = without_alternation(transistor, 0)
+    model, _ = without_alternation(model, 0)
+    return float(100 * np.max(np.abs(model - transistor)) / step)
 
 
 def model_agreement(transistor_times, transistor_errors, schedule, stop, steps):
