@@ -254,6 +254,73 @@ loop bench's reference.
 ``python3 -m toucan.plots model-lock FIT_SVH doc/plots/model_lock.png`` draws the lock from
 reset with the forced restart.
 
+Comparison with transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop bench runs the model through the same two steps as its transistor run and compares the
+phase error cycle by cycle (``toucan.loop.model_agreement``). Each step response is the error of
+every cycle from the first that sees the step, less the mean of the 10 cycles before it. The locked
+transistor loop carries a period-2 dither of a few picoseconds that the model does not reproduce,
+and its sign on a given cycle depends on where it falls against the step. Each response, model and
+transistors alike, is therefore fitted with A r^n + B (-1)^n + C over its compared cycles
+(``toucan.edges.alternating_decay``, r scanned from 0.3 to 0.99), and B (-1)^n is subtracted
+before the two are compared. Only the alternating term is removed, so the rest of the dither
+stays in the difference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Cycles fitted and compared
+     - Figure
+   * - model_agreement (0.5 ns phase step)
+     - 2 to 50
+     - largest difference, in % of the transistors' second cycle less its alternating term
+   * - model_agreement_period (1% period step)
+     - 1 to 50
+     - largest difference, in % of the step in period (50 ps at 200 MHz)
+
+The figures below are re-reads of the ``signoff sim signoff/toucan.toml loop --corner CORNER``
+runs at each corner of the current tree (extracted line, schematic of every other block, band 0 at
+tt and slow and band 2 at fast). No transistor run was made for them. ``benches/dev/agreement.py
+RUN --fit measure`` fitted the model again with this tree's fit and ran it through the steps.
+The figures before the alternating term was removed come from the same re-reads with the earlier
+comparison, and equal those on record for the model of attempt 3.
+
+.. list-table:: Model against transistors (model; extracted line, schematic blocks)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - phase step, before and after the alternating term is removed (%)
+     - 19.44, 24.20
+     - 12.34, 14.60
+     - 30.24, 36.46
+   * - period step, before and after (%)
+     - 18.91, 16.31
+     - 11.18, 7.64
+     - 18.72, 16.69
+   * - transistors' alternating term B, phase step and period step (ps)
+     - −2.54, 2.05
+     - −3.22, 2.62
+     - −2.15, 1.07
+   * - transistors' residual of the fit, phase step and period step (ps rms)
+     - 3.28, 3.06
+     - 3.30, 1.20
+     - 4.51, 4.33
+   * - model's alternating term B, phase step and period step (ps)
+     - −0.44, 0.01
+     - −0.54, −0.02
+     - −0.05, 0.05
+
+The phase-step figure rises at every corner. In these runs the dither added 2.2 to 3.2 ps to the
+transistors' second cycle, so its removal lowers the scale. The largest difference is in the
+second cycle at every corner (13.2 ps at tt, 7.4 ps at slow and 16.1 ps at fast), where the
+model's error is the larger. The phase-step row is then missed at tt as well as at fast. The period-step figure falls at every corner. At fast its largest difference is at cycle
+24, where the dither that is not of period 2 remains.
+
 Results
 -------
 

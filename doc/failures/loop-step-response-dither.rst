@@ -59,12 +59,37 @@ Fix
 Open
    The bandwidth and the model rows at fast depend on where the dither falls against the steps.
    A least-squares fit of A r^n + B (-1)^n + C to the first 50 cycles after the period step, with
-   r scanned from 0.3 to 0.99, read from the same two pairs of waveforms outside the bench, gives
+   r scanned from 0.3 to 0.99, read from the same two pairs of waveforms outside the bench, gave
    4.91 and 4.82 MHz at tt, 3.00 and 3.02 MHz at slow and 6.62 and 6.76 MHz at fast, so a fit over
-   the whole decay with the dither as its own term agrees between the two starts within 3%. Over
-   the first 20 cycles the same fit gives 3.94 and 4.31, 2.54 and 2.44, 6.11 and 5.14 MHz, so the
-   decay is not a single exponential and the figure depends on the cycles fitted. The residual at
-   fast is 4.3 to 4.5 ps rms, so the dither there is not purely of period 2. The bench's bandwidth
-   is not changed to that fit yet. The model rows, which read the same first cycles, are the
-   subject of the model's own work (doc/model.rst), whose comparison metric stays as it is
-   defined there.
+   the whole decay with the dither as its own term agreed between the two starts within 3%. Over
+   the first 20 cycles the same fit gave 3.94 and 4.31, 2.54 and 2.44, 6.11 and 5.14 MHz, so the
+   decay is not a single exponential and the figure depends on the cycles fitted.
+
+   The loop bench now reads its bandwidth with that fit (``toucan.edges.decay_bandwidth``) over
+   the 50 cycles from the first stretched cycle, with r refined between the steps of the scan and
+   the reference frequency taken from the times of those cycles. Fifty cycles take the slow
+   corner's decay (r = 0.909) to about 1% and end 10 cycles before the phase step, and a fit over
+   all 58 cycles before the phase step reads within 1.5% of it at every corner. Both model rows
+   now remove each response's own fitted alternating term before the comparison (doc/model.rst,
+   Comparison with transistors), where their figures on these runs are given.
+
+   The table gives re-reads of the ``signoff sim signoff/toucan.toml loop --corner CORNER`` runs
+   at each corner of the current tree (extracted line, schematic of every other block), with no
+   new simulation. The fast run is the last of the five above.
+
+   =================================  =========  =========  ==========
+   Figure                             tt         slow       fast
+   =================================  =========  =========  ==========
+   bandwidth, 90% to 10% fit          4.24 MHz   3.21 MHz   5.13 MHz
+   bandwidth, 50-cycle fit            4.90 MHz   3.01 MHz   5.54 MHz
+   the same fit over 20 cycles        3.95 MHz   2.55 MHz   5.21 MHz
+   alternating term B, 50 cycles      2.05 ps    2.62 ps    1.07 ps
+   residual rms, 50 cycles            3.06 ps    1.20 ps    4.33 ps
+   =================================  =========  =========  ==========
+
+   At tt and slow the 50-cycle fit reads within 2% of its readings on the first two runs. At fast
+   it reads 5.54 MHz against 6.62 and 6.76 MHz there, and the clock selector's reset lies between
+   those runs and this one. Whether the reset changed the fast loop or the fit follows the dither
+   that is not of period 2 (4.3 ps rms of residual, against 1.2 to 3.1 ps at the other corners,
+   and B over 20 cycles 0.42 ps against 1.07 ps over 50) was not established, since no second
+   fast run of the current tree was read.
