@@ -114,7 +114,7 @@ def deck_text(header, netlist, compiled, schedule, stop, vdd, band=None, control
         title = f"toucan loop at 200 MHz in band {band}, the logic's outputs driven by the bench"
         # the pump's own preset is left off, since control starts at the given level instead
         preset = {"pump_preset": (0, 0, schedule.release)}
-        drives = (f"{replay_sources(band, schedule.release, vdd, preset)}\n"
+        drives = (f"{replay_sources(band, schedule.release, vdd, preset, period=schedule.period)}\n"
                   f".ic v(control)={control:.4f}")
     return f"""{title}
 .include {header}

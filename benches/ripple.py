@@ -96,7 +96,7 @@ def preset_sources(vdd):
     # the replay of deck.py with both presets left off and the detector armed earlier
     return replay_sources(BAND, RELEASE, vdd, {
         "pfd_enable": (0, 1, ARM), "select_reset_b": (0, 1, ARM),
-        "pump_preset": (0, 0, RELEASE), "duty_preset": (0, 0, RELEASE)})
+        "pump_preset": (0, 0, RELEASE), "duty_preset": (0, 0, RELEASE)}, period=PERIOD)
 
 
 def reference_points(stop, vdd):

@@ -139,15 +139,24 @@ def test_node_counts_are_checked():
 
 def test_band_given_deck_drives_every_logic_output_once():
     bench = load_bench()
-    levels = bench.replay_levels(2, 160e-9)
+    levels = bench.replay_levels(2, 160e-9, period=5e-9)
     assert set(levels) == set(bench.LOGIC_OUTPUTS)
     assert levels["band1"][:2] == (1, 1) and levels["band2"][:2] == (1, 1)
     # the detector is armed and the duty preset released before the gate opens
     assert levels["pfd_enable"][2] < levels["gate"][2]
     assert levels["duty_preset"][:2] == (1, 0) and levels["duty_preset"][2] < levels["gate"][2]
-    text = bench.replay_sources(0, 160e-9, 1.8)
+    text = bench.replay_sources(0, 160e-9, 1.8, period=5e-9)
     for name in bench.LOGIC_OUTPUTS:
         assert text.count(f"v{name} {name}_bridge ") == 1
+
+
+def test_replayed_sense_spine_follows_run_by_two_logic_clocks():
+    bench = load_bench()
+    for period in (5e-9, 6.25e-9):
+        levels = bench.replay_levels(0, 160e-9, period=period)
+        assert levels["run"] == (0, 1, 160e-9)
+        assert levels["sense_spine"][:2] == (0, 1)
+        assert levels["sense_spine"][2] - levels["run"][2] == pytest.approx(8 * period)
 
 
 def test_band_for_a_missing_corner_is_refused():
@@ -183,11 +192,11 @@ def test_control_level_for_the_corner():
 
 def test_replay_changes_replace_only_what_they_name():
     bench = load_bench()
-    levels = bench.replay_levels(0, 160e-9, {"pump_preset": (0, 0, 160e-9)})
+    levels = bench.replay_levels(0, 160e-9, {"pump_preset": (0, 0, 160e-9)}, period=5e-9)
     assert levels["pump_preset"] == (0, 0, 160e-9)
-    assert levels["pump_hold"] == bench.replay_levels(0, 160e-9)["pump_hold"]
+    assert levels["pump_hold"] == bench.replay_levels(0, 160e-9, period=5e-9)["pump_hold"]
     with pytest.raises(ValueError):
-        bench.replay_levels(0, 160e-9, {"pump_presets": (0, 0, 160e-9)})
+        bench.replay_levels(0, 160e-9, {"pump_presets": (0, 0, 160e-9)}, period=5e-9)
 
 
 def test_band_deck_starts_from_the_control_level_with_the_pump_preset_off():

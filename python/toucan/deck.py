@@ -10,6 +10,11 @@ REPLAY_RELEASE = 160e-9
 BAND_BITS = {0: (0, 0), 1: (1, 0), 2: (1, 1)}
 
 LOGIC_EDGE = 100e-12
+
+# the logic runs at a quarter of the reference and raises sense_spine two of its clocks after run
+# (SENSE_CLOCKS in rtl/toucan_pkg.sv)
+LOGIC_DIVIDE = 4
+SENSE_CLOCKS = 2
 LOGIC_SOURCE_OHMS = 100
 REFERENCE_SOURCE_OHMS = 50
 
@@ -50,8 +55,11 @@ xsecond_p out middle vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15 as=0.2291
 .ends logic_buffer"""
 
 
-def replay_levels(band, release, changes=None):
+def replay_levels(band, release, changes=None, *, period):
     """Each logic output as (level before, level after, time of the change).
+
+    sense_spine rises SENSE_CLOCKS logic clocks after run, as the logic raises it, and period is
+    the reference's.
 
     changes replaces the entries it names, such as {"pump_preset": (0, 0, release)} for a bench
     that sets control itself.
@@ -64,7 +72,8 @@ def replay_levels(band, release, changes=None):
         "pfd_enable": (0, 1, arm), "pfd_clear": (1, 0, release),
         "pump_hold": (1, 0, release), "pump_preset": (1, 0, release),
         "duty_enable": (0, 1, release), "duty_preset": (1, 0, arm),
-        "double": (1, 1, release), "sense_spine": (0, 1, release),
+        "double": (1, 1, release),
+        "sense_spine": (0, 1, release + SENSE_CLOCKS * LOGIC_DIVIDE * period),
         "select_reference": (0, 0, release), "run": (0, 1, release),
         "select_reset_b": (0, 1, arm),
         "refloss_clear": (1, 1, release), "locked": (0, 1, release),
@@ -77,11 +86,11 @@ def replay_levels(band, release, changes=None):
     return levels
 
 
-def replay_sources(band, release, vdd, changes=None):
+def replay_sources(band, release, vdd, changes=None, *, period):
     lines = [f"vreset reset_source 0 pwl(0 0 {RESET_RELEASE:.6e} 0 "
              f"{RESET_RELEASE + LOGIC_EDGE:.6e} {vdd})",
              f"rreset reset_source reset_b {LOGIC_SOURCE_OHMS}"]
-    for name, (before, after, at) in replay_levels(band, release, changes).items():
+    for name, (before, after, at) in replay_levels(band, release, changes, period=period).items():
         low, high = before * vdd, after * vdd
         lines.append(f"v{name} {name}_bridge 0 pwl(0 {low} {at:.6e} {low} "
                      f"{at + LOGIC_EDGE:.6e} {high})")
