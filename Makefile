@@ -10,7 +10,7 @@ LOOP_DIR := build/signoff/toucan.sim.loop/spec/loop/tt
 # the klayout module lives in the EDA python, not in the venv
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all layout layout-plot loop loop-logic plots test pytest signoff dev-loop tuning crossings records tap-spacing flow flow-plot clean phase-noise phase-noise-plot ripple
+.PHONY: all layout layout-plot loop loop-logic plots test pytest signoff dev-loop tuning crossings records tap-spacing flow flow-plot clean phase-noise phase-noise-plot ripple pump-transfer pump-transfer-plot
 
 all: loop tuning plots
 
@@ -140,3 +140,19 @@ ripple: $(VENV)/stamp layout
 	mkdir -p build/records
 	signoff sim benches/ripple.toml ripplerecord --corner tt -j 1 --out build/records/ripple_tt \
 	  | tee build/records/ripple_tt.log || true
+
+# the pfd and pump transfer at tt, slow and fast, outside CI; the figures are recorded in
+# doc/pump_transfer.rst
+PUMP_TRANSFER_CORNERS := tt slow fast
+PUMP_TRANSFER_RUNS := $(foreach corner,$(PUMP_TRANSFER_CORNERS),$(corner)=build/pumptransfer/$(corner)/spec/pumptransfer/$(corner))
+pump-transfer: $(VENV)/stamp layout
+	rm -rf build/pumptransfer && mkdir -p build/pumptransfer
+	for corner in $(PUMP_TRANSFER_CORNERS); do echo $$corner; done | \
+	  xargs -P 3 -n 1 sh -c 'signoff sim benches/pumptransfer.toml pumptransfer --corner $$0 -j 1 \
+	    --out build/pumptransfer/$$0 > build/pumptransfer/$$0.log 2>&1; true'
+	cat build/pumptransfer/*.log
+	$(MAKE) pump-transfer-plot
+
+pump-transfer-plot: $(VENV)/stamp
+	$(PY) -m toucan.pumptransfer report $(PUMP_TRANSFER_RUNS) --plot doc/plots/pump_transfer.png \
+	  --note "make pump-transfer at $$(git rev-parse --short HEAD): schematic PFD and pump, extracted line"

@@ -1,0 +1,118 @@
+"""Diagnostic copies of the pump transfer deck, outside CI and never product.
+
+Each copy is written from a signoff run of the bench (its run.sp and cells.spice), with its own
+schedule, its own stop time, more nodes saved, and edits to the cells as named below. Some edits
+put ideal elements in place of parts of the pump; those copies say so in their first line.
+"""
+import argparse
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from toucan import pumptransfer as transfer
+
+SAVED = ("v(tap0) v(tap8) v(control) v(preset_level) v(up) v(down) v(xpump.dummy) v(xpump.up_drain) "
+         "v(xpump.down_drain) v(xpump.top) v(xpump.tailc) v(xpump.drive)")
+
+
+def quiet(kick_ps=60, kick_cycle=6, cycles=30, injection=False):
+    """Cycles at zero error with one kick, as a larger error or as a calibration charge."""
+    schedule = [transfer.Cycle(transfer.ARM_PS * 1e-12, "arm")]
+    for index in range(1, cycles):
+        if index == kick_cycle and injection:
+            schedule.append(transfer.Cycle(0.0, "calibrate", transfer.INJECTION_CHARGE))
+        elif index == kick_cycle:
+            schedule.append(transfer.Cycle(kick_ps * 1e-12, "prior"))
+        else:
+            schedule.append(transfer.Cycle(0.0, "settle"))
+    return schedule
+
+
+# each edit is (subcircuit, pattern, replacement) on cells.spice
+EDITS = {
+    # the dummy node held at control by an ideal buffer, the two-stage buffer left unconnected
+    "ideal_dummy": [
+        ("pump", r"^xmdrive dummy ", "xmdrive dummy_unused "),
+        ("pump", r"^xmsinkc dummy ", "xmsinkc dummy_unused "),
+        ("pump", r"^xmillerc drive dummy ", "xmillerc drive dummy_unused "),
+        ("pump", r"^xmincdummy loadc dummy ", "xmincdummy loadc dummy_unused "),
+        ("pump", r"^xdummycap dummy vss", "edummy dummy vss control vss 1\nxdummycap dummy_unused vss"),
+    ],
+    # the dummy buffer's miller capacitor at four times its area, 0.8 pF
+    "miller4": [
+        ("pump", r"^xmillerc drive dummy sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
+         "xmillerc drive dummy sky130_fd_pr__cap_mim_m3_1 w=20 l=20"),
+    ],
+}
+
+
+def edit_cells(text, edits):
+    for subckt, pattern, replacement in edits:
+        start = re.search(rf"^\.subckt {subckt} .*$", text, re.MULTILINE)
+        end = text.index(".ends", start.end())
+        body, count = re.subn(pattern, replacement, text[start.end():end], flags=re.MULTILINE)
+        if count != 1:
+            raise SystemExit(f"edit {pattern!r} matched {count} lines in {subckt}")
+        text = text[:start.end()] + body + text[end:]
+    return text
+
+
+def write_variant(run_dir, out_dir, name, schedule, edits=(), pfd_enabled=True, ideal=False):
+    run_dir, out_dir = Path(run_dir), Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    deck = (run_dir / "run.sp").read_text()
+    cells = edit_cells((run_dir / "cells.spice").read_text(), [e for key in edits for e in EDITS[key]])
+    (out_dir / f"{name}_cells.spice").write_text(cells)
+
+    deck = deck.replace(".include cells.spice", f".include {name}_cells.spice")
+    sources = re.compile(r"^vtap8 tap8_source .*?^iinject 0 control pwl\(.*?\)\s*$", re.MULTILINE | re.DOTALL)
+    block = transfer.deck_sources(schedule)
+    deck, count = sources.subn(lambda _: block, deck)
+    if count != 1:
+        raise SystemExit("schedule block not found in run.sp")
+    stop = transfer.stop_time(schedule)
+    deck = re.sub(r"^tran (\S+) \S+ ", rf"tran \1 {stop * 1e9:.0f}n ", deck, flags=re.MULTILINE)
+    deck = re.sub(r"^save .*$", f"save {SAVED}", deck, flags=re.MULTILINE)
+    deck = re.sub(r"^write pumptransfer.raw .*$", f"write {name}.raw {SAVED}", deck, flags=re.MULTILINE)
+    if not pfd_enabled:
+        deck = re.sub(r"^vpfd_enable .*$", "vpfd_enable pfd_enable_source 0 0", deck, flags=re.MULTILINE)
+    title = "diagnostic copy, not a product bench"
+    if ideal or "ideal_dummy" in edits:
+        title += ", with ideal elements in the pump"
+    deck = f"{title}: {name}\n" + deck.split("\n", 1)[1]
+    path = out_dir / f"{name}.sp"
+    path.write_text(deck)
+    return path
+
+
+VARIANTS = {
+    "kick_error": dict(schedule=quiet()),
+    "kick_charge": dict(schedule=quiet(injection=True)),
+    "kick_charge_idle": dict(schedule=quiet(injection=True), pfd_enabled=False),
+    "kick_error_ideal_dummy": dict(schedule=quiet(), edits=("ideal_dummy",)),
+    "sweep_ideal_dummy": dict(schedule=transfer.schedule(), edits=("ideal_dummy",)),
+    "kick_error_miller4": dict(schedule=quiet(), edits=("miller4",)),
+    "sweep_miller4": dict(schedule=transfer.schedule(), edits=("miller4",)),
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("run_dir", help="a signoff run folder of the pumptransfer bench")
+    parser.add_argument("out_dir")
+    parser.add_argument("variants", nargs="+", choices=sorted(VARIANTS))
+    parser.add_argument("--run", action="store_true", help="run each copy with ngspice -b, one at a time")
+    arguments = parser.parse_args(argv)
+    for name in arguments.variants:
+        path = write_variant(arguments.run_dir, arguments.out_dir, name, **VARIANTS[name])
+        print(path)
+        if arguments.run:
+            with open(path.with_suffix(".log"), "w") as log:
+                subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=log,
+                               stderr=subprocess.STDOUT, check=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,5 @@
+from toucan import pumptransfer
+
+
+def main(run_dir):
+    return pumptransfer.main(run_dir)
