@@ -1,9 +1,5 @@
-"""Diagnostic copies of the pump transfer deck, outside CI and never product.
-
-Each copy is written from a signoff run of the bench (its run.sp and cells.spice), with its own
-schedule, its own stop time, more nodes saved, and edits to the cells as named below. Some edits
-put ideal elements in place of parts of the pump; those copies say so in their first line.
-"""
+# diagnostic copies of the pump transfer deck, never product; a copy with ideal elements in the
+# pump says so in its title line
 import argparse
 import re
 import subprocess
@@ -39,6 +35,10 @@ EDITS = {
         ("pump", r"^xmincdummy loadc dummy ", "xmincdummy loadc dummy_unused "),
         ("pump", r"^xdummycap dummy vss", "edummy dummy vss control vss 1\nxdummycap dummy_unused vss"),
     ],
+    # an ideal 5 pF from gate_p to vdd, a slow dominant pole for the loop holding the resistor top
+    "gate_cap": [
+        ("pump", r"^(xmmaster master_s gate_p vdd vdd .*)$", r"\1\ncgate_p gate_p vdd 5p"),
+    ],
     # the dummy buffer's miller capacitor at four times its area, 0.8 pF
     "miller4": [
         ("pump", r"^xmillerc drive dummy sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
@@ -58,7 +58,7 @@ def edit_cells(text, edits):
     return text
 
 
-def write_variant(run_dir, out_dir, name, schedule, edits=(), pfd_enabled=True, ideal=False):
+def write_variant(run_dir, out_dir, name, schedule, edits=(), pfd_enabled=True):
     run_dir, out_dir = Path(run_dir), Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     deck = (run_dir / "run.sp").read_text()
@@ -78,7 +78,7 @@ def write_variant(run_dir, out_dir, name, schedule, edits=(), pfd_enabled=True, 
     if not pfd_enabled:
         deck = re.sub(r"^vpfd_enable .*$", "vpfd_enable pfd_enable_source 0 0", deck, flags=re.MULTILINE)
     title = "diagnostic copy, not a product bench"
-    if ideal or "ideal_dummy" in edits:
+    if "ideal_dummy" in edits or "gate_cap" in edits:
         title += ", with ideal elements in the pump"
     deck = f"{title}: {name}\n" + deck.split("\n", 1)[1]
     path = out_dir / f"{name}.sp"
@@ -94,6 +94,9 @@ VARIANTS = {
     "sweep_ideal_dummy": dict(schedule=transfer.schedule(), edits=("ideal_dummy",)),
     "kick_error_miller4": dict(schedule=quiet(), edits=("miller4",)),
     "sweep_miller4": dict(schedule=transfer.schedule(), edits=("miller4",)),
+    "kick_error_gate_cap": dict(schedule=quiet(), edits=("gate_cap",)),
+    "kick_error_both": dict(schedule=quiet(), edits=("gate_cap", "miller4")),
+    "sweep_both": dict(schedule=transfer.schedule(), edits=("gate_cap", "miller4")),
 }
 
 
