@@ -212,7 +212,9 @@ both of the last two                                   resistor top quiet, dummy
 
 So the dummy node buffer and the loop holding the resistor top each oscillate on their own, and
 the larger Miller capacitor and a slow pole on gate_p together take the charge per cycle from
-±3 fC to about ±1 fC without removing it. The 0.8 pF copy still leaves a 15 ns oscillation, whose
+±3 fC to about ±1 fC without removing it. The same kick with both changes leaves 12.7 mV
+(11.7 ns) on the dummy node at slow and 16.4 mV (10.0 ns) at fast, with up to ±0.7 and ±1.1 fC
+a cycle. The 0.8 pF copy still leaves a 15 ns oscillation, whose
 source was not isolated. The buffer and the current loop both need compensation checked against
 their real loads (the steering gates and cascode drains on the dummy node, the three 80 um
 pfet gates on gate_p), by a small-signal loop gain rather than by step settling.
@@ -220,7 +222,7 @@ pfet gates on gate_p), by a small-signal loop gain rather than by step settling.
 Not run
 -------
 
-The loop bench was not run with the dummy node saved, and no copy with both loops compensated
-was run in the closed loop. The kicks with both changes at slow and fast and an undisturbed
-transfer at slow and fast, one fresh release for each error, were not run. The release transient
-at fast was not examined.
+The loop bench was not run with the dummy node saved, and no copy with either change was run in
+the closed loop. No undisturbed transfer (one fresh release for each error) was run at any
+corner, so the slopes, offsets and steps without the oscillation rest on the first cycles of the
+kick copies. The release transient at fast was not examined.
