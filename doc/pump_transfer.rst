@@ -83,9 +83,10 @@ control excursion             largest distance of control from its preset at a r
 Results
 -------
 
-``make pump-transfer`` on the tree of commit ba7b804. The PFD, pump, window cell, edge
-detectors and samplers are schematic, and the delay line is the extracted layout (C only) that
-signoff supplies.
+The runs are the commands of ``make pump-transfer`` (``signoff sim benches/pumptransfer.toml
+pumptransfer --corner C -j 1``) on the tree of commit ba7b804, each started by hand. The PFD,
+pump, window cell, edge detectors and samplers are schematic, and the delay line is the
+extracted layout (C only) that signoff supplies.
 
 =====================================  ========  ========  ========
 Figure                                 tt        slow      fast
