@@ -37,9 +37,7 @@ rclear clear_source clear 100
 vpfd_enable pfd_enable_source 0 pwl(0 0 {release} 0 {release+100p} {vdd})
 rpfd_enable pfd_enable_source pfd_enable 100
 
-* the top level's filter between control and the line's starver gates
-xline_filter control line_control 0 sky130_fd_pr__res_high_po w=1.41 l=3.2
-xline vdd 0 enable gate in line_control band1 band2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
+xline vdd 0 enable gate in control band1 band2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
 + sample_clock delayline
 * sampler clock inputs and wire
 csample_clock sample_clock 0 26f

@@ -20,8 +20,7 @@ vband1 band1_source 0 0
 rband1 band1_source band1 100
 vband2 band2_source 0 0
 rband2 band2_source band2 100
-xline_filter control line_control 0 sky130_fd_pr__res_high_po w=1.41 l=3.2
-xline vdd 0 enable gate in line_control band1 band2 line0 line1 line2 line3 line4 line5 line6 line7
+xline vdd 0 enable gate in control band1 band2 line0 line1 line2 line3 line4 line5 line6 line7
 + line8 line_sample delayline
 
 * taps 0 and 8 and the sampler clock, each from a copy of the line's tap buffer

@@ -12,10 +12,7 @@ xbias vdd vss enable bias_n bias_p bias
 xclockin vdd vss ref ref_clock clockin
 
 * line
-* the starvers' gate-drain charge at every stage edge stays on the line's side of the filter
-* resistor, so control holds 2 mV of ripple instead of 9 mV; the pole is near 100 MHz
-xline_filter control line_control vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xline vdd vss enable gate ref_clock line_control band1 band2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
+xline vdd vss enable gate ref_clock control band1 band2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 + tap8 sample_clock delayline
 
 * detector and pump
