@@ -124,9 +124,9 @@ def corner_band(argument, corner, bench):
     return int(bands[corner])
 
 
-# a guard's sine runs this many radians in its largest time step, which gave 12.0 ps steps at
-# most for 12.5 ps on a small deck
-GUARD_RADIANS = 0.925
+# a guard's sine runs this many radians in its largest time step. 0.925 gave 12.0 ps at most for
+# 12.5 ps on a small deck but 12.64 ps once in the whole loop at tt, so 5% less is taken
+GUARD_RADIANS = 0.88
 GUARD_RAMP = 1e-9
 
 
