@@ -326,6 +326,13 @@ is named, and stays on the pending list (signoff/pending) until it exists.
        inside the held cycles alone moved them to 6.59 MHz and 21.6%. Both model rows are met at
        fast only in the bench as it stands, of four runs that differ in their time points.
      - serious
-     - Not fixed. The bench keeps the start and step guard whose figures are on record
-       (doc/failures/loop-step-response-dither.rst).
-     - loop bench at fast, trials recorded in doc/attempts/ci_cpu_budget-3.rst and -4.rst
+     - The dither had two causes. The divider's first toggle loaded ref_clock differently in its
+       two states, which moved every other reference edge into the line, so the divider now has
+       a clock buffer of its own. The pump's two amplifiers ring at 9 to 13 ns once kicked, which
+       leaves 1 to 3 ps rms at tt and fast. The bandwidth is read from 50 cycles of the decay with
+       an alternating term of its own, and both model rows compare the responses less their
+       alternating terms (doc/failures/loop-period-two-dither.rst,
+       doc/failures/loop-step-response-dither.rst).
+     - loop bench at every corner (bandwidth_mhz, model_error_pct, model_period_error_pct); cuts
+       of the tt loop deck and a fast loop deck with a second step guard, recorded in
+       doc/failures/loop-period-two-dither.rst; pump transfer bench (make pump-transfer)

@@ -53,8 +53,11 @@ Cause
    first and the last.
 
 Fix
-   Not made. The bench keeps the start and step guard whose figures are on record, and neither
-   trial was taken.
+   The dither's causes were found and the period-2 part removed in the circuit (the divider's
+   clock load, doc/failures/loop-period-two-dither.rst). What remains at tt and fast is the
+   pump's amplifiers ringing. The bench keeps its start and step guard, and reads the bandwidth
+   over the whole decay as below. On the fixed circuit the fast deck read 6.08 and 5.88 MHz with
+   two different step guards over the held cycles, 3.3% apart.
 
 Open
    The bandwidth and the model rows at fast depend on where the dither falls against the steps.
