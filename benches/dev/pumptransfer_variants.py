@@ -9,7 +9,7 @@ from pathlib import Path
 from toucan import pumptransfer as transfer
 
 SAVED = ("v(tap0) v(tap8) v(control) v(preset_level) v(up) v(down) v(xpump.dummy) v(xpump.up_drain) "
-         "v(xpump.down_drain) v(xpump.top) v(xpump.tailc) v(xpump.drive)")
+         "v(xpump.down_drain) v(xpump.top) v(xpump.tailc) v(xpump.drive) v(bias_n) v(window_level)")
 
 
 def quiet(kick_ps=60, kick_cycle=6, cycles=30, injection=False):
@@ -25,7 +25,8 @@ def quiet(kick_ps=60, kick_cycle=6, cycles=30, injection=False):
     return schedule
 
 
-# each edit is (subcircuit, pattern, replacement) on cells.spice
+# each edit is (subcircuit, pattern, replacement) on cells.spice. the pump edits match the pump
+# before its loops were compensated, so they apply to the cells of runs from that time.
 EDITS = {
     # the dummy node held at control by an ideal buffer, the two-stage buffer left unconnected
     "ideal_dummy": [
@@ -43,6 +44,13 @@ EDITS = {
     "miller4": [
         ("pump", r"^xmillerc drive dummy sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
          "xmillerc drive dummy sky130_fd_pr__cap_mim_m3_1 w=20 l=20"),
+    ],
+    # the window cell's preset level buffer switched off by its tail and sinks. unloaded, as in
+    # this bench, or behind the pump's open preset switch, it oscillates and moves bias_n.
+    "window_quiet": [
+        ("window", r"^xbuffer_tail buffer_tail bias_n ", "xbuffer_tail buffer_tail vss "),
+        ("window", r"^xbuffer_sink preset_level bias_n ", "xbuffer_sink preset_level vss "),
+        ("window", r"^xbuffer_shift_sink buffer_shift bias_n ", "xbuffer_shift_sink buffer_shift vss "),
     ],
 }
 
@@ -97,7 +105,48 @@ VARIANTS = {
     "kick_error_gate_cap": dict(schedule=quiet(), edits=("gate_cap",)),
     "kick_error_both": dict(schedule=quiet(), edits=("gate_cap", "miller4")),
     "sweep_both": dict(schedule=transfer.schedule(), edits=("gate_cap", "miller4")),
+    "kick_error_quiet": dict(schedule=quiet(), edits=("window_quiet",)),
+    "kick_charge_quiet": dict(schedule=quiet(injection=True), edits=("window_quiet",)),
+    "kick_charge_idle_quiet": dict(schedule=quiet(injection=True), edits=("window_quiet",), pfd_enabled=False),
+    "sweep_quiet": dict(schedule=transfer.schedule(), edits=("window_quiet",)),
 }
+
+
+def settling(raw_path, schedule, kick_cycle=6, capacitance=4.5e-12):
+    """The dummy node and the resistor top read once a cycle after the kick, and the charge a cycle."""
+    import numpy as np
+    from toucan.waveform import read_raw
+
+    names = ["v(tap0)", "v(tap8)", "v(control)", "v(xpump.dummy)", "v(xpump.top)"]
+    read = read_raw(raw_path, names)
+    time = read["v(tap0)"][0]
+    waves = {name: read[name][1] for name in names}
+    lines = []
+    for name in ("v(xpump.dummy)", "v(xpump.top)"):
+        readings = np.array([np.interp(transfer.edge_time(index) - transfer.READ_LEAD, time, waves[name])
+                             for index in range(kick_cycle + 1, len(schedule))])
+        settled = readings[-1]
+        late = readings[4:]
+        lines.append(f"{name}: cycle readings after the kick less the last (mV) "
+                     + " ".join(f"{(value - settled) * 1e3:+.2f}" for value in readings)
+                     + f"; from 20 ns after the kick, spread {np.ptp(late) * 1e3:.2f} mV")
+    _, changes = transfer.cycle_readings(time, waves["v(tap0)"], waves["v(tap8)"], waves["v(control)"], schedule)
+    injected = np.array([cycle.injection for cycle in schedule])
+    charges = (changes * capacitance - injected) * 1e15
+    lines.append("charge a cycle (fC): " + " ".join(f"{q:+.2f}" for q in charges))
+    return "\n".join(lines)
+
+
+def sweep_figures(raw_path):
+    """Transfer figures of a copy that runs the whole schedule, as the bench's post script has them."""
+    import numpy as np
+    from toucan.waveform import read_raw
+
+    names = ["v(tap0)", "v(tap8)", "v(control)", "v(preset_level)"]
+    read = read_raw(raw_path, names)
+    level = float(np.median(read["v(preset_level)"][1]))
+    figures, _, _ = transfer.transfer(read["v(tap0)"][0], *(read[name][1] for name in names[:3]), level)
+    return "\n".join(f"{key:32} {value:+.3f}" for key, value in figures.items())
 
 
 def main(argv=None):
@@ -106,6 +155,7 @@ def main(argv=None):
     parser.add_argument("out_dir")
     parser.add_argument("variants", nargs="+", choices=sorted(VARIANTS))
     parser.add_argument("--run", action="store_true", help="run each copy with ngspice -b, one at a time")
+    parser.add_argument("--report", action="store_true", help="settling after the kick of each run")
     arguments = parser.parse_args(argv)
     for name in arguments.variants:
         path = write_variant(arguments.run_dir, arguments.out_dir, name, **VARIANTS[name])
@@ -114,6 +164,10 @@ def main(argv=None):
             with open(path.with_suffix(".log"), "w") as log:
                 subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=log,
                                stderr=subprocess.STDOUT, check=True)
+        if arguments.report and name.startswith("kick"):
+            print(settling(path.with_suffix(".raw"), VARIANTS[name]["schedule"]))
+        if arguments.report and name.startswith("sweep"):
+            print(sweep_figures(path.with_suffix(".raw")))
     return 0
 
 
