@@ -84,84 +84,132 @@ Results
 -------
 
 The runs are the commands of ``make pump-transfer`` (``signoff sim benches/pumptransfer.toml
-pumptransfer --corner C -j 1``) on the tree of commit ba7b804, each started by hand. The PFD,
-pump, window cell, edge detectors and samplers are schematic, and the delay line is the
-extracted layout (C only) that signoff supplies.
+pumptransfer --corner C -j 1``) on the tree of commit c7ff905, in which the pump's amplifiers are
+compensated ("Pump loops"). The PFD, pump, window cell, edge detectors and samplers are schematic,
+and the delay line is the extracted layout (C only) that signoff supplies. The column "window
+buffer off" is the diagnostic copy ``sweep_quiet`` of benches/dev/pumptransfer_variants.py, the
+same deck and schedule run with ``ngspice -b`` on the cells of the same tree, with the window
+cell's preset level buffer switched off ("Window preset buffer").
 
-=====================================  ========  ========  ========
-Figure                                 tt        slow      fast
-=====================================  ========  ========  ========
-control capacitance                    4.49 pF   4.75 pF   4.11 pF
-slope within ±10 ps (fC/ps)            0.049     0.056     0.047
-slope at +50 ps (fC/ps)                0.066     -0.162    -0.051
-slope at -50 ps (fC/ps)                0.069     0.214     0.019
-charge at zero error                   -0.08 fC  +0.35 fC  -0.06 fC
-step at zero                           +0.07 fC  +0.34 fC  +0.29 fC
-least local slope within ±10 ps        -0.127    -0.050    -0.196
-repeat spread                          4.3 fC    5.7 fC    8.8 fC
-history, mean over the five x          -0.13 fC  +1.36 fC  -1.03 fC
-history, largest                       -1.44 fC  +7.25 fC  -4.14 fC
-control excursion, calibration         +4.5 mV   +4.6 mV   +7.4 mV
-control excursion, sweep and history   +2.8 mV   +4.3 mV   +3.4 mV
-=====================================  ========  ========  ========
+=====================================  ========  ========  ========  ==========================
+Figure                                 tt        slow      fast      window buffer off
+                                                                     (tt, slow, fast)
+=====================================  ========  ========  ========  ==========================
+control capacitance                    4.06 pF   4.19 pF   3.84 pF   4.06, 4.19, 3.91 pF
+slope within ±10 ps (fC/ps)            0.042     0.033     0.041     0.040, 0.030, 0.037
+slope at +50 ps (fC/ps)                0.039     -0.001    0.031     0.039, 0.029, 0.034
+slope at -50 ps (fC/ps)                0.037     0.055     0.032     0.036, 0.027, 0.033
+charge at zero error                   +0.03 fC  +0.14 fC  +0.16 fC  +0.02, +0.14, -0.10 fC
+static offset                          -0.7 ps   -4.3 ps   -3.9 ps   -0.6, -4.7, +2.5 ps
+step at zero                           +0.11 fC  -0.01 fC  +0.21 fC  -0.01, +0.01, -0.05 fC
+least local slope within ±10 ps        -0.033    -0.058    -0.199    0.030, 0.028, 0.025
+repeat spread                          1.17 fC   1.04 fC   1.21 fC   0.004, 0.002, 0.010 fC
+history, mean over the five x          +0.46 fC  +0.25 fC  -0.21 fC  -0.04, -0.04, -0.04 fC
+history, largest                       +1.25 fC  +1.08 fC  -1.20 fC  -0.04, -0.04, -0.04 fC
+control excursion                      +5.0 mV   +5.0 mV   +7.7 mV   +5.0, +5.0, +7.7 mV
+=====================================  ========  ========  ========  ==========================
 
 .. image:: plots/pump_transfer.png
 
 The plot is drawn by ``python -m toucan.pumptransfer report`` (``make pump-transfer-plot``) from
-the three runs above, and names the commit in its footer.
+the three product runs above, and names the commit in its footer.
 
-These figures do not describe a transfer. Two cycles at the same error after the same error
-differ by up to 4.3 fC at tt and 8.8 fC at fast, more than the pump delivers at 60 ps of error,
-and the outer slopes change sign at slow and fast. The pump's analog loops oscillate once they
-are disturbed, and the oscillation puts a charge into control every cycle that has nothing to do
-with the error of that cycle.
+With the window buffer off the pump has a clean transfer. Cycles at one error repeat within
+0.01 fC, the slope is within 10% of its central value out to ±60 ps, there is no step at zero and
+no dead zone, and a cycle after +20 ps takes 0.04 fC less than the same cycle after -20 ps, about
+1 ps of error. The central slopes, 0.040, 0.030 and 0.037 fC/ps, are the pump current at each
+corner. The static offset at slow, -4.7 ps, is the +0.14 fC a cycle that the earlier copies also
+showed before any disturbance.
 
-Oscillation in the pump
------------------------
+The product runs still scatter by about ±0.6 fC, because the window cell's preset buffer
+oscillates in this bench and moves bias_n. Their slopes at ±50 ps and their history figures
+therefore carry that scatter, and the slow figure at +50 ps is not a property of the pump.
 
-Copies of the deck with more nodes saved (benches/dev/pumptransfer_variants.py, ``ngspice -b``
-on the cells of the runs above) show it. From the release until a first disturbance control
-takes the same charge every cycle, but a single cycle at +60 ps among cycles at zero error, or
-the 20 fC calibration charge, starts an oscillation of the dummy node that grows for about
-60 ns and then holds. It grows just as well with the PFD held clear, when no pump pulse reaches
-either node, so it is the dummy node buffer's own. The loop that holds the resistor top at
-control oscillates as well, at a slightly longer period.
+Pump loops
+----------
 
-======  ===================================  =====================  ==============
-Corner  Dummy node after the kick            Resistor top           Charge a cycle
-======  ===================================  =====================  ==============
-tt      91 mV peak to peak, 13.2 ns          11.4 mV, 14.9 ns       ±1 to ±3 fC
-slow    38 mV, 8.5 ns, still growing at end  4.7 mV, 15.6 ns        ±0.3 to ±1.5 fC
-fast    40 mV, 9.3 ns                        11.6 mV, 13.3 ns       ±0.2 to ±1 fC
-======  ===================================  =====================  ==============
+The pump holds three nodes with amplifiers: the dummy node at control (a two-stage buffer), the
+resistor top at control (gate_p of the three pfet sources) and the resistor bottom at vrep (the
+sink gate). Each loop gain is measured by benches/dev/pump_loops.py, which breaks the loop at
+the gate of its feedback input with 1 GH and 1 F, holds control with a source at 0.5 to 1.3 V and
+the steering inputs in one of three static states (both sides on the dummy node, up on control,
+down on control), and runs ``.ac`` on the header of a signoff run of each corner. The inductor,
+capacitor and control source are ideal, so the deck is a development deck and not a bench.
 
-The oscillation reaches control in two ways. The cascode drains of the idle side sit at the
-dummy node (115 mV above it on the up side and 220 mV below on the down side at tt), so each
-time a steering gate changes sides the drain charge that it carries into control depends on
-where the dummy node stands. The input transistors of both amplifiers also have their gates on
-control, so their tails, which swing with the oscillation, couple straight into it. Between the
-pump pulses control then moves by 0.2 to 0.5 mV at tt, and the line, at about 13.6 ps/mV
-(0.13 × 4.49 pF / 43 uA), can turn that into 3 to 7 ps of delay of an edge in flight.
+=====================================  ===============  ===============  ===============
+Least phase margin, 0.6 to 1.3 V       tt               slow             fast
+=====================================  ===============  ===============  ===============
+dummy node buffer, steering idle       74° (33 MHz)     78° (22 MHz)     71° (43 MHz)
+dummy node buffer, up on control       77° (12 MHz)     81° (11 MHz)     74° (11 MHz)
+dummy node buffer, down on control     17° at 1.3 V     34° at 1.3 V     -16° at 1.3 V
+resistor top, every state              79° (18 MHz)     79° (8 MHz)      76° (22 MHz)
+resistor bottom (not changed)          58° at 0.6 V     65° at 0.6 V     37° at 0.6 V
+=====================================  ===============  ===============  ===============
 
-At 200 MHz a 13.2 ns oscillation advances by 0.38 of its period every reference cycle, a pattern
-of about 2.6 cycles. A 9.3 ns oscillation at fast lies 7.5 MHz above half the reference, so it
-alternates from one cycle to the next under a beat of about 27 cycles. Both agree with the
-phase error of the loop bench as "Loop period alternation" (What remains) describes it, a
-pattern of about two and a half cycles at tt and alternation under a beat of about 20 cycles at
-fast, although
-the loop bench runs tt in band 0 at another control level and does not save the dummy node, so
-the oscillation was not seen in the loop itself.
+The dummy node buffer's first stage runs at 10 uA, half its former current and input width, and
+its Miller capacitor is 0.5 pF in series with a 4.7 kOhm res_high_po. The resistor top loop has a
+20 by 20 um pfet from gate_p to vdd, about 3.4 pF, as its dominant pole. Before these changes the
+margins at 0.7 to 1.3 V were -3°, 1° and -6° for the buffer (84, 64 and 109 MHz) and 27°, 27°
+and 28° for the resistor top (69, 54 and 80 MHz). The failure note "Pump amplifiers rang after a
+kick" gives the reasons.
 
-Transfer before the oscillation
--------------------------------
+The low margins of the buffer with only the down side on control occur above 1.1 V, where the
+drive pfet carries only the difference of the 50 uA sink and the up current. That state lasts
+only as long as a down pulse without an up pulse, a phase error of tens of picoseconds, so no
+ringing can build up in it. The resistor bottom loop keeps at least 68° from 0.7 V upward. At
+0.5 V control lies below vrep at tt and fast (0.53 and 0.57 V), the pump carries no current and
+the margins are not defined.
 
-The same copies give the transfer of the first cycles, while nothing has yet disturbed the
-loops. At tt control takes +0.02 to +0.03 fC a cycle at zero error and 2.60 fC in the cycle at
-+60 ps, a slope of 0.043 fC/ps (43 uA, close to the pump current), and 0.28 fC in the cycle
-after it. At slow the charge at zero error is +0.15 fC a cycle (about -4.7 ps of static
-offset) and the cycle at +60 ps takes 2.09 fC, or 0.032 fC/ps. At fast the first two cycles
-after the release take 2.1 and 9.8 fC at zero error and the later ones scatter by ±0.5 fC, so
-fast has no undisturbed figure. That release transient was not examined.
+Settling after a kick
+---------------------
+
+The copies ``kick_charge_quiet`` of benches/dev/pumptransfer_variants.py run cycles at zero error
+with the 20 fC calibration charge in one of them, the window buffer off. The dummy node and the
+resistor top are read 1.5 ns before every tap 0 edge.
+
+======  ===================================  ===================================  ===================
+Corner  Dummy node, cycles 1 to 4 after the  Resistor top, cycles 1 to 4           Charge a cycle,
+        kick, less the last reading          after the kick                       cycles 2 to 23
+======  ===================================  ===================================  ===================
+tt      -3.8, -0.6, -0.4, -0.2 mV            -4.4, -2.7, -1.3, -0.7 mV            +0.03 fC, constant
+slow    -4.5, -1.8, -1.2, -0.9 mV            -4.8, -3.9, -2.8, -2.0 mV            +0.14 to +0.15 fC
+fast    -3.2, +0.3, +0.5, +0.5 mV            -4.1, -1.5, -0.1, +0.3 mV            -0.11 to -0.13 fC
+======  ===================================  ===================================  ===================
+
+Both nodes follow the 4.5 mV step of control without overshoot beyond 0.5 mV, and the readings
+then change monotonically as control drifts with the constant charge of each cycle. In the copies
+``kick_error_quiet`` (one +60 ps cycle among cycles at zero) the cycle at +60 ps takes 2.75 fC at
+tt and 2.62 fC at fast, the next cycle differs from the undisturbed charge by 0.06 fC at both
+corners, and the later ones by no more than 0.01 fC. The slow copy of this kind was not run. The same
+copies with the window buffer on (``kick_charge``, ``kick_error``) settle in the same way for 20
+to 80 ns and then grow the oscillation described below.
+
+Window preset buffer
+--------------------
+
+The window cell's preset level buffer oscillates at 1.2 to 1.3 V peak to peak when its output is
+unloaded, as in this bench, and also when it drives the pump's open preset switch, as at the top
+level. Both cases were run as short transient decks of the pump and window cell alone with an
+ideal 10 uA bias. The buffer's tail and sinks move bias_n by about 11 mV peak to peak, and the
+pump's 50 uA dummy sink and its amplifier tails follow, which drives the dummy node to 14 to
+17 mV at 13 to 17 ns and puts up to ±0.9 fC a cycle into control. The oscillation grows from
+the first disturbance, within 40 ns at fast and 40 to 90 ns at tt and slow. The pump alone with
+the same bias and a floating control settles within 30 ns. This is very likely the 15 ns
+oscillation that the earlier diagnostic copies left unexplained. The window cell is not changed
+here.
+
+Before compensation
+-------------------
+
+The runs on the tree of commit ba7b804 gave repeat spreads of 4.3, 5.7 and 8.8 fC at tt, slow and
+fast. A single +60 ps cycle or the calibration charge started an oscillation of the dummy node
+(91 mV peak to peak at 13.2 ns at tt, 38 mV at 8.5 ns at slow, 40 mV at 9.3 ns at fast) and of
+the resistor top (11 mV, about 15 ns), also with the PFD held clear, which put ±1 to ±3 fC a
+cycle into control. Diagnostic copies with an ideal 5 pF on gate_p and a 0.8 pF Miller capacitor
+in the buffer took that to about ±1 fC and left a 16 mV, 15 ns oscillation of the dummy node. The
+oscillation reached control through the cascode drains of the idle side, which sit at the dummy
+node and carry a charge into control at every steering change, and through the tails of the
+amplifiers, whose input gates are on control.
 
 Period-2 limit cycle
 --------------------
@@ -173,57 +221,26 @@ Its period-2 solution has the amplitude
    a = g·Q0 / (2·s·(2 - g)),
 
 which is Q0/(2·s) only for g = 1. At g = 0.13 and s = 0.043 fC/ps a ±5 ps alternation needs a
-step of 6.2 fC, and at g = 0.20, the fast figure of "Loop period alternation", 3.9 fC. The steps in the table are 0.07 to 0.34 fC and lie inside the scatter, and the
-undisturbed cycles show no step at all at tt, so a static step cannot explain the alternation.
+step of 6.2 fC, and at g = 0.20, the fast figure of "Loop period alternation", 3.9 fC. With the
+window buffer off the steps are -0.05 to +0.01 fC, so a static step cannot explain the
+alternation.
 A dead zone gives a band of resting points and no alternation, and none was found. A dependence
 on the previous cycle, Q(n) = s·x(n) + p·x(n-1), alternates only for p/s = -(2 - g)/g, about -14,
-while the undisturbed cycle after +60 ps differs from the cycles at zero by 0.26 fC, a ratio
-near +0.1.
+while the history figure with the window buffer off, -0.04 fC for 40 ps of prior error, is a
+ratio near -0.03.
 
-The oscillation does explain it. A charge of ±1 to ±3 fC a cycle near half the reference moves
-the phase by g·Q/s, 3 to 9 ps a cycle, and the loop passes errors at half the reference with a
-gain of 1/(2 - g), so the error alternates by about ±1.6 to ±5 ps, before the direct effect of
-the control ripple on the line is added.
-
-Diagnostic copies
------------------
-
-Each copy changes one thing in the pump of the tt run and repeats the kick of one +60 ps cycle
-among cycles at zero error, or the whole schedule. None of them is product, and the first two
-hold ideal elements.
-
-=====================================================  ================================================
-Change                                                 Effect
-=====================================================  ================================================
-dummy node driven by an ideal buffer from control,     dummy node follows control, but the resistor top
-the two-stage buffer left on its own node (its input   oscillates at ±6 mV and the idle buffer still
-gate still on control), whole schedule                 swings, repeat spread 6.6 fC
-ideal 5 pF from gate_p to vdd                          resistor top quiet (3.7 mV peak to peak), dummy
-                                                       node 88 mV, 13.2 ns as before
-dummy buffer Miller capacitor 0.8 pF in place of       the cycle after the kick takes 0.11 fC and the
-0.2 pF                                                 next ones stay within 0.03 fC of the undisturbed
-                                                       charge, but the resistor top starts at 13.4 mV,
-                                                       14.7 ns, about 50 ns later and drives the dummy
-                                                       node to 17 mV
-both of the last two                                   resistor top quiet, dummy node still 16 mV,
-                                                       15.1 ns; whole schedule: slopes 0.048 (±10 ps),
-                                                       0.043 and 0.041 fC/ps (±50 ps), zero error
-                                                       +0.05 fC, repeat spread 1.4 fC
-=====================================================  ================================================
-
-So the dummy node buffer and the loop holding the resistor top each oscillate on their own, and
-the larger Miller capacitor and a slow pole on gate_p together take the charge per cycle from
-±3 fC to about ±1 fC without removing it. The same kick with both changes leaves 12.7 mV
-(11.7 ns) on the dummy node at slow and 16.4 mV (10.0 ns) at fast, with up to ±0.7 and ±1.1 fC
-a cycle. The 0.8 pF copy still leaves a 15 ns oscillation, whose
-source was not isolated. The buffer and the current loop both need compensation checked against
-their real loads (the steering gates and cascode drains on the dummy node, the three 80 um
-pfet gates on gate_p), by a small-signal loop gain rather than by step settling.
+An oscillation that puts a charge into control every cycle does explain it. The pump's own
+oscillation before compensation put ±1 to ±3 fC a cycle near half the reference into control,
+which moves the phase by g·Q/s, 3 to 9 ps a cycle, and the loop passes errors at half the
+reference with a gain of 1/(2 - g), so the error alternates by about ±1.6 to ±5 ps, before the
+direct effect of the control ripple on the line is added. The window buffer's oscillation, up to
+±0.9 fC a cycle, would still give about a third of that.
 
 Not run
 -------
 
-The loop bench was not run with the dummy node saved, and no copy with either change was run in
-the closed loop. No undisturbed transfer (one fresh release for each error) was run at any
-corner, so the slopes, offsets and steps without the oscillation rest on the first cycles of the
-kick copies. The release transient at fast was not examined.
+The loop bench was not run with this pump. No undisturbed transfer (one fresh release for each
+error) was run, and the product bench was not run with the window buffer repaired. The release
+transient at fast (+4.5 and +9.2 fC in the first two cycles) was not examined. The loop gains
+hold control with an ideal source and the steering in static states, so they do not cover the
+switching itself.

@@ -150,10 +150,14 @@ def main(argv=None):
                 frequency, phase, dc_gain = margin(deck.parent / f"{deck.stem}_{state}_{control}.txt")
                 shown = f"{frequency / 1e6:9.2f} {phase:6.1f}" if frequency else f"{'-':>9} {'-':>6}"
                 print(f"{loop:6} {corner:6} {state:5} {control:7.2f} {dc_gain:6.1f} {shown}")
-                if phase is not None:
-                    worst[loop, corner] = min(worst.get((loop, corner), 999), phase)
-    for (loop, corner), phase in sorted(worst.items()):
-        print(f"least margin, {loop} loop at {corner}: {phase:.1f} degrees")
+                # below about 0.6 V control is under vrep at tt and fast and the pump is off
+                if phase is not None and control >= 0.6:
+                    key = loop, corner, state
+                    if phase < worst.get(key, (999,))[0]:
+                        worst[key] = phase, control, frequency
+    for (loop, corner, state), (phase, control, frequency) in sorted(worst.items()):
+        print(f"least margin from 0.6 V, {loop} loop at {corner}, {state}: {phase:.1f} degrees "
+              f"at {control} V, {frequency / 1e6:.1f} MHz")
     return 0
 
 
