@@ -141,11 +141,11 @@ xmdownbgatedn down_b_gated down_b_gated_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=
 * 0.2 pF of miller capacitance the buffer crossed over near 85 MHz with no phase margin.
 * 10 uA tail
 xmtailc tailc bias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* same current density as before, keeps the tail alive at 0.65 V of control
+* 5 uA a side in 20 um keeps the tail alive at 0.65 V of control
 xminccontrol drive control tailc vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
 * matches the other input
 xmincdummy loadc dummy tailc vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
-* mirror load, same density, keeps the inputs saturated at 1.3 V of control
+* mirror load at the drive's current density, keeps the inputs saturated at 1.3 V of control
 xmloadc loadc loadc vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 as=3.48 ad=3.48 ps=24.58 pd=24.58
 * mirror load
 xmloadcout drive loadc vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 as=3.48 ad=3.48 ps=24.58 pd=24.58
