@@ -73,3 +73,10 @@ window buffer off (``sweep_quiet``, three corners) were run with ``ngspice -b`` 
 those runs with this pump. With the window buffer off, cycles at one error repeat within 0.004,
 0.002 and 0.010 fC at tt, slow and fast, against 1.17, 1.04 and 1.21 fC in the product runs. The
 loop bench was not run.
+
+The pump bench at tt (``signoff sim signoff/toucan.toml pump --corner tt``, 10 mismatch samples,
+schematic) meets the row pump_offset with offsets of 4.6 to 27.4 ps against at most 30 ps. The
+datasheet's earlier figure is 1.16 to 21.26 ps, from another tree. The buffer's input pair now has
+half its former area, so its offset, which reaches control through the drain charge of the
+steering, is about 1.4 times larger. That share of the offset was not isolated, and no run with
+the wider pair at 10 uA was made.
