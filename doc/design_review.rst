@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working concrete
 cases by hand. A second reading of the plan against the specification added cases R1 to R5. No
 circuit was simulated by either reading. After the first transistor loop, its netlists, benches
-and figures were read against the plan, and rows 16 to 23 came from that reading. Rows 24 to 34 came from a reading of the drawn line's CI run, netlists, failure notes and attempt records against the plan, with no circuit simulated for it. Row 35 came from signoff's fault check in CI and was run again in signoff's fault check after its fix. Row 36 came from a trial of a shorter start for the loop bench, its waveforms read again against the CI run's. Each row below gives the failing case, its severity, the
+and figures were read against the plan, and rows 16 to 23 came from that reading. Rows 24 to 34 came from a reading of the drawn line's CI run, netlists, failure notes and attempt records against the plan, with no circuit simulated for it. Row 35 came from signoff's fault check in CI and was run again in signoff's fault check after its fix. Row 36 came from a trial of a shorter start for the loop bench, its waveforms read again against the CI run's, and row 37 from the pump transfer bench. Each row below gives the failing case, its severity, the
 fix taken into the design and the bench, row or part that covers it. A part that is not built yet
 is named, and stays on the pending list (signoff/pending) until it exists.
 
@@ -328,11 +328,19 @@ is named, and stays on the pending list (signoff/pending) until it exists.
      - serious
      - The dither had two causes. The divider's first toggle loaded ref_clock differently in its
        two states, which moved every other reference edge into the line, so the divider now has
-       a clock buffer of its own. The pump's two amplifiers ring at 9 to 13 ns once kicked, which
-       leaves 1 to 3 ps rms at tt and fast. The bandwidth is read from 50 cycles of the decay with
+       a clock buffer of its own. The pump's two amplifiers rang at 9 to 13 ns once kicked and
+       are now compensated with at least 71 degrees of margin. The bandwidth is read from 50 cycles of the decay with
        an alternating term of its own, and both model rows compare the responses less their
        alternating terms (doc/failures/loop-period-two-dither.rst,
        doc/failures/loop-step-response-dither.rst).
      - loop bench at every corner (bandwidth_mhz, model_error_pct, model_period_error_pct); cuts
        of the tt loop deck and a fast loop deck with a second step guard, recorded in
        doc/failures/loop-period-two-dither.rst; pump transfer bench (make pump-transfer)
+   * - 37
+     - The window's preset-level buffer oscillates at 1.2 V peak to peak once kicked while the
+       preset switch is open, and through bias_n puts up to ±0.9 fC a cycle into control.
+     - serious
+     - Not fixed. A nulling resistor in its Miller path made it stable but too slow to preset the
+       loop capacitor within 4 logic clocks (doc/failures/window-preset-buffer-oscillation.rst).
+     - pump transfer bench (make pump-transfer, spread between repeated cycles); signoff/pending
+       row window_preset_buffer
