@@ -85,7 +85,10 @@ Results
 
 The runs are the commands of ``make pump-transfer`` (``signoff sim benches/pumptransfer.toml
 pumptransfer --corner C -j 1``) on the tree of commit c7ff905, in which the pump's amplifiers are
-compensated ("Pump loops"). The PFD, pump, window cell, edge detectors and samplers are schematic,
+compensated ("Pump loops"). In that tree the deck still had a 1 kOhm resistor between control and
+the parked line's starver gates, which the top level no longer has
+(doc/attempts/control_ripple-1.rst); with the line parked it delays only the charge into the
+starver gates, by about 1.5 ns, and was not rerun without it. The PFD, pump, window cell, edge detectors and samplers are schematic,
 and the delay line is the extracted layout (C only) that signoff supplies. The column "window
 buffer off" is the diagnostic copy ``sweep_quiet`` of benches/dev/pumptransfer_variants.py, the
 same deck and schedule run with ``ngspice -b`` on the cells of the same tree, with the window
