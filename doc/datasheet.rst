@@ -12,7 +12,9 @@ rising edge of tap 0, so every stage delays one eighth of the reference period. 
 detector compares tap 0 with tap 8 through reset-dominant flops with a 150 ps reset path, and a
 cascoded pump with replica biasing moves the control voltage on 2.5 pF of cap_mim_m3_1. The pump
 current is the starving overdrive of a replica NMOS across 16 kOhm of res_high_po, so the loop
-bandwidth depends on that resistor and the loop capacitor rather than on the lock point. Two
+bandwidth depends on that resistor and the loop capacitor rather than on the lock point. The
+pump's amplifiers, which hold the resistor at control and the off-side current's node at
+control, are compensated for at least 71 degrees of phase margin at every corner. Two
 switched MIM capacitors on every stage give three delay bands, and window comparators on the
 control voltage tell the logic when to change band.
 
@@ -23,7 +25,8 @@ sits at VDD/2. Once the clock is handed to the spine, the duty loop senses the s
 the output buffer's own distortion is corrected too. A tapered inverter chain drives the spine.
 
 The control logic (SystemVerilog, sky130_fd_sc_hd) runs at a quarter of the reference from a
-TSPC divider. It brings the loop up from reset, searches the bands, checks taps 1 to 8 through
+TSPC divider, whose own clock buffer gives the reference the same load in either state of its
+first toggle, so the line sees no edge moved on every other cycle. It brings the loop up from reset, searches the bands, checks taps 1 to 8 through
 transistor samplers for a harmonic or stuck lock before it reports lock, watches the lock, and
 hands the clock to the spine only after the duty loop has settled. A reference-loss detector acts
 on the analog blocks without the logic clock.
