@@ -12,9 +12,7 @@ rising edge of tap 0, so every stage delays one eighth of the reference period. 
 detector compares tap 0 with tap 8 through reset-dominant flops with a 150 ps reset path, and a
 cascoded pump with replica biasing moves the control voltage on 2.5 pF of cap_mim_m3_1. The pump
 current is the starving overdrive of a replica NMOS across 16 kOhm of res_high_po, so the loop
-bandwidth depends on that resistor and the loop capacitor rather than on the lock point. The
-pump's amplifiers, which hold the resistor at control and the off-side current's node at
-control, are compensated for at least 71 degrees of phase margin at every corner. Two
+bandwidth depends on that resistor and the loop capacitor rather than on the lock point. Two
 switched MIM capacitors on every stage give three delay bands, and window comparators on the
 control voltage tell the logic when to change band.
 

@@ -328,8 +328,9 @@ is named, and stays on the pending list (signoff/pending) until it exists.
      - serious
      - The dither had two causes. The divider's first toggle loaded ref_clock differently in its
        two states, which moved every other reference edge into the line, so the divider now has
-       a clock buffer of its own. The pump's two amplifiers rang at 9 to 13 ns once kicked and
-       are now compensated with at least 71 degrees of margin. The bandwidth is read from 50 cycles of the decay with
+       a clock buffer of its own. The pump's two amplifiers ring at 9 to 13 ns once kicked; a
+       compensation with at least 71 degrees of margin raised the pump's mismatch offset to
+       38.1 ps and was taken out (doc/failures/pump-amplifier-ringing.rst). The bandwidth is read from 50 cycles of the decay with
        an alternating term of its own, and both model rows compare the responses less their
        alternating terms (doc/failures/loop-period-two-dither.rst,
        doc/failures/loop-step-response-dither.rst).

@@ -83,6 +83,10 @@ control excursion             largest distance of control from its preset at a r
 Results
 -------
 
+The product pump is again the uncompensated one (doc/failures/pump-amplifier-ringing.rst, Taken
+out), so the product figures are those of the section "Before compensation" below. The table
+that follows belongs to the compensated pump.
+
 The runs are the commands of ``make pump-transfer`` (``signoff sim benches/pumptransfer.toml
 pumptransfer --corner C -j 1``) on the tree of commit c7ff905, in which the pump's amplifiers are
 compensated ("Pump loops"). In that tree the deck still had a 1 kOhm resistor between control and

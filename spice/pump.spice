@@ -33,10 +33,6 @@ xminacontrol gate_p control taila vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad
 xmloada loada loada vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * mirror load
 xmloadaout gate_p loada vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* about 3.4 pF, the dominant pole of this loop, which rang at 15 ns with the three source gates alone.
-* a pfet with the sources' own gate voltage stays inverted at every corner and also holds gate_p
-* to vdd at high frequency.
-xmgatecap vdd gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
 * pmos master, overdrive over the resistor
 * same as the up source
@@ -137,27 +133,22 @@ xmdownbgatedn down_b_gated down_b_gated_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=
 * two-stage buffer holding the dummy node at control
 * both input drains sit at the mirror's diode voltage, so the pair has no systematic offset
 * a single stage, whose output is one of the drains, sat 5 to 11 mV low above 1.1 V of control
-* the first stage runs at 10 uA to halve its gm and the input gate on control. with 20 uA and
-* 0.2 pF of miller capacitance the buffer crossed over near 85 MHz with no phase margin.
-* 10 uA tail
-xmtailc tailc bias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* 5 uA a side in 20 um keeps the tail alive at 0.65 V of control
-xminccontrol drive control tailc vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+* 20 uA tail
+xmtailc tailc bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* wide pair keeps the tail alive at 0.65 V of control
+xminccontrol drive control tailc vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58
 * matches the other input
-xmincdummy loadc dummy tailc vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
-* mirror load at the drive's current density, keeps the inputs saturated at 1.3 V of control
-xmloadc loadc loadc vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xmincdummy loadc dummy tailc vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58
+* wide mirror load keeps the inputs saturated at 1.3 V of control
+xmloadc loadc loadc vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 as=6.96 ad=6.96 ps=48.58 pd=48.58
 * mirror load
-xmloadcout drive loadc vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 as=3.48 ad=3.48 ps=24.58 pd=24.58
-* ten mirror loads wide, carries the 50 uA sink at the diode voltage
+xmloadcout drive loadc vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 as=6.96 ad=6.96 ps=48.58 pd=48.58
+* five mirror loads wide, carries the 50 uA sink at the diode voltage
 xmdrive dummy drive vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1 as=34.8 ad=34.8 ps=240.58 pd=240.58
 * 50 uA, the dummy node takes the whole pump current while only one side is on
 xmsinkc dummy bias_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
-* miller capacitor, 0.5 pF
-xmillerc drive miller_zero sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-* about 4.7 kOhm, above 1/gm of the drive, so the zero lies in the left half plane and offsets the
-* pole of the dummy node and the 1 pF drive gate
-xmillerzero miller_zero dummy vss sky130_fd_pr__res_high_po w=1.41 l=20
+* miller capacitor, 0.2 pF
+xmillerc drive dummy sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * 0.25 pF keeps the dummy node still while the buffer slews
 xdummycap dummy vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 

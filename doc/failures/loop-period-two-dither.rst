@@ -75,8 +75,9 @@ Results
 
    The period-2 term is gone at every corner. What remains at tt and fast peaks at 0.38 and
    0.475 of the reference rate, the pump's own amplifiers ringing at about 13 and 9 ns
-   (doc/pump_transfer.rst), and is the subject of the pump's compensation
-   (doc/failures/pump-amplifier-ringing.rst).
+   (doc/pump_transfer.rst), with the window's preset buffer behind them. A compensation of the
+   pump's amplifiers was tried and taken out, because it raised the pump's offset under mismatch
+   past its row (doc/failures/pump-amplifier-ringing.rst), so this residual stays.
 
    The bandwidth read over the whole decay (50 cycles with an alternating term) of the fast run
    was 6.08 MHz. The same deck with only the held cycles' step guard changed from 12.5 to 10 ps

@@ -80,3 +80,16 @@ datasheet's earlier figure is 1.16 to 21.26 ps, from another tree. The buffer's 
 half its former area, so its offset, which reaches control through the drain charge of the
 steering, is about 1.4 times larger. That share of the offset was not isolated, and no run with
 the wider pair at 10 uA was made.
+
+Taken out
+---------
+
+The compensated pump was taken out of the product again. Without the 1 kOhm filter resistor that
+the pump bench still had when the figures above were made, the clean-clone CI run of commit
+6a0efba gave pump offsets of 0.31 to 38.14 ps, samples 6 and 7 over the 30 ps of pump_offset
+(30.45 and 38.14 ps). The same bench with the buffer's input pair restored to its former area
+(w 40, l 0.5) at the new 10 uA gave 0.17 to 38.17 ps (``signoff sim ... pump --corner tt``), so
+the pair's area is not the cause, and the cause was not found in the time taken. The pump is
+again the one of the CI run of commit d8e29c6, which met the row with 1.16 to 21.26 ps, and its
+two amplifiers still ring once kicked. The loop gains, kicks and transfer above belong to the
+compensated pump and are kept as its record; doc/pump_transfer.rst gives its figures.

@@ -124,9 +124,10 @@ def corner_band(argument, corner, bench):
     return int(bands[corner])
 
 
-# a guard's sine runs this many radians in its largest time step. 0.925 gave 12.0 ps at most for
-# 12.5 ps on a small deck but 12.64 ps once in the whole loop at tt, so 5% less is taken
-GUARD_RADIANS = 0.88
+# a guard's sine runs this many radians in its largest time step. the truncation error does not
+# hold the step exactly: 0.88 gave a median of 11.04 ps and a largest of 13.27 ps over the whole
+# loop's held cycles at tt, so the median is kept near 10 ps
+GUARD_RADIANS = 0.78
 GUARD_RAMP = 1e-9
 
 

@@ -111,7 +111,7 @@ the modes_cpu_time figures those of the modes bench.
 | clockin | spice/clockin.spice | squares the reference |
 | delayline | spice/delayline.spice | input gate through a latch open while the reference is low, untapped stage 0, eight current-starved stages with two switched MIM capacitors each (three bands), identical tap buffers and a sampler clock buffer |
 | pfd | spice/pfd.spice | reset-dominant flops comparing tap 0 with tap 8, enable flop clocked by tap 0, clear |
-| pump | spice/pump.spice | cascoded self-biased pump, compensated dummy-node buffer and resistor amplifier, hold and preset switches, 2.5 pF MIM |
+| pump | spice/pump.spice | cascoded self-biased pump, dummy-node buffer, hold and preset switches, 2.5 pF MIM |
 | window | spice/window.spice | two comparators on control at 0.25 and 0.7 V of overdrive over a starver replica, about 13 mV of hysteresis, and the buffered preset level |
 | edgedetect | spice/edgedetect.spice | rising-edge one-shot, 250 ps |
 | combiner | spice/combiner.spice | merges the tap-4 and tap-8 pulses, tap 4 gated by double_retimed |
