@@ -1,0 +1,21 @@
+loop dither, attempt 2
+======================
+
+Change
+   The pump's dummy-node buffer and resistor-top amplifier compensated (half the buffer's
+   current, an RC Miller, a 20 by 20 um PMOS capacitor on gate_p), after the pump transfer bench
+   showed both ringing at 9 to 15 ns once kicked.
+
+Run
+   The pump transfer bench at tt, slow and fast, loop-gain decks, and the pump bench at tt, then
+   the clean-clone CI run of commit 6a0efba.
+
+Figure
+   Phase margin at least 71 degrees in the normal states. Scatter between repeated cycles on the
+   transfer bench 1.17, 1.04 and 1.21 fC against 4.3, 5.7 and 8.8 fC before. Pump offset under
+   mismatch in CI 0.31 to 38.14 ps, over the 30 ps of pump_offset.
+
+Reading
+   The pump settles, but its offset under mismatch broke a met row, and restoring the buffer's
+   input pair area did not bring it back (38.17 ps). The change was taken out
+   (doc/failures/pump-amplifier-ringing.rst). The loop was not run with it.
