@@ -18,4 +18,7 @@ Figure
 Reading
    The pump settles, but its offset under mismatch broke a met row, and restoring the buffer's
    input pair area did not bring it back (38.17 ps). The change was taken out
-   (doc/failures/pump-amplifier-ringing.rst). The loop was not run with it.
+   (doc/failures/pump-amplifier-ringing.rst). That CI run also ran the loop bench with it, but
+   the bench refused its tt run for a 13.27 ps time step in the held cycles, and the run folders
+   were removed before the slow and fast waveforms were read, so no loop figure of this pump is
+   on record. The same run gave 30.4 ps on the ripple bench.
