@@ -54,8 +54,8 @@ Mismatch rows give the range of 10 fixed-seed samples at tt.
 | power | at most 7 mW | 4.58 mW | - | - | met | CI d8e29c6, loop | schematic, extracted line |
 | model_agreement | at most 20% | 19.46% | 12.44% | 31.97% | pending, missed at fast | CI d8e29c6, loop | model against schematic, extracted line |
 | model_agreement_period | at most 20% | 18.89% | 11.25% | 18.65% | met | CI d8e29c6, loop | model against schematic, extracted line |
-| supply_jitter | at most 40 ps peak to peak | 42.7 ps | - | - | pending | CI d8e29c6, ripple | schematic, extracted line |
-| supply_jitter_stretch | at most 25 ps peak to peak | 42.7 ps | - | - | stretch, not met | CI d8e29c6, ripple | schematic, extracted line |
+| supply_jitter | at most 40 ps peak to peak | 40.33 ps | - | - | pending | CI aae8862, ripple | schematic, extracted line |
+| supply_jitter_stretch | at most 25 ps peak to peak | 40.33 ps | - | - | stretch, not met | CI aae8862, ripple | schematic, extracted line |
 | mode_changes | 0 runt pulses | 0 | 0 | 0 | met | CI d8e29c6, modes | schematic, extracted line, logic outputs replayed |
 | bandwidth_low | at least 2 MHz | 1.03 MHz | 1.57 MHz | 4.04 MHz | pending, missed at tt and slow | CI d8e29c6, model | model |
 | bandwidth_high | at most 8 MHz | 5.13 MHz | 3.90 MHz | 7.39 MHz | met | CI d8e29c6, model | model |
@@ -69,7 +69,7 @@ Mismatch rows give the range of 10 fixed-seed samples at tt.
 | hold_slack_slow | at least 0 ns | 0.45 ns | - | - | met | sim flow | routed logic |
 | setup_slack_fast | at least 0 ns | 11.58 ns | - | - | met | sim flow | routed logic |
 | hold_slack_fast | at least 0 ns | 0.05 ns | - | - | met | sim flow | routed logic |
-| pump_offset | at most 30 ps | 1.16 to 21.26 ps | - | - | met | CI ea7e4b8, pump | schematic, extracted line |
+| pump_offset | at most 30 ps | 1.16 to 21.26 ps | - | - | met | CI aae8862, pump | schematic, extracted line |
 | tap_mismatch | at most 20 ps | 1.46 to 59.13 ps | - | - | pending | CI ea7e4b8, taps | schematic, extracted line |
 | duty | 48 to 52% at 160, 200, 240 MHz | 50.47, 50.59, 50.68% | 50.53, 50.65, 50.78% | 50.56, 50.49, 50.70% | met | CI ea7e4b8, duty | schematic, extracted line |
 | duty_mismatch | 48 to 52% at 200 MHz | 50.45 to 50.84% | - | - | met | CI ea7e4b8, duty | schematic, extracted line |
