@@ -2,21 +2,13 @@
 # writes every line_*.ngraw case with ngspice into the folder given, build/cases by default;
 # tests/conftest.py runs it once a pytest session, and no case is committed
 set -eu
+cases=$(cd "$(dirname "$0")" && pwd)
 out=${1:-$(dirname "$0")/../../build/cases}
 mkdir -p "$out" && cd "$out"
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 
-# arithmetic in awk printed as python3 prints it, the shortest text that reads back as the same
-# double and .0 on a whole float, since ngspice reads 118.0n and 118n a bit apart; a python3 start
-# costs more than the decks here
-calc() {
-    awk "BEGIN { x = $1; float = index(\"$1\", \".\") > 0; "'
-        for (p = 15; p < 17 && sprintf("%." p "g", x) + 0 != x; p++);
-        text = sprintf("%." p "g", x)
-        if (float && text !~ /[.e]/) text = text ".0"
-        printf "%s", text }'
-}
+. "$cases/calc.sh"
 
 # tap 0 runs 14 cycles of a period given in ns from 2 ns with 100 ps edges,
 # and tap 8 follows by a known delay for a given number of pulses; searched
