@@ -1,4 +1,5 @@
 import importlib.util
+import math
 import re
 from pathlib import Path
 
@@ -218,8 +219,13 @@ def test_step_guard_runs_only_over_its_window():
     values = [float(value) for value in envelope.group(1).split()]
     assert values[0::2] == pytest.approx([0, 199e-9, 200e-9, 700e-9, 701e-9])
     assert values[1::2] == [0, 0, 1, 1, 0]
-    omegas = [float(value) for value in re.findall(r"\* (?:sin|cos)\(([\d.e+-]+) \* time\)", text)]
-    assert omegas == pytest.approx([GUARD_RADIANS / 12.5e-12] * 2)
+    sines = re.findall(r"^bguard_\d guard_\d 0 v = v\(guard_envelope\) \* "
+                       r"sin\(([\d.e+-]+) \* time \+ ([\d.]+)\)$", text, re.M)
+    assert [float(omega) for omega, _ in sines] == pytest.approx([GUARD_RADIANS / 12.5e-12] * 3)
+    # three phases 60 degrees apart, so that one of them is always within 30 degrees of its peak
+    assert [float(phase) for _, phase in sines] == pytest.approx([0, math.pi / 3, 2 * math.pi / 3],
+                                                                abs=1e-6)
+    assert len(re.findall(r"^cguard_\d guard_\d 0 1p$", text, re.M)) == 3
     with pytest.raises(ValueError):
         step_guard(700e-9, 200e-9, 12.5e-12)
     with pytest.raises(ValueError):

@@ -1,3 +1,4 @@
+import math
 import sys
 
 RESET_RELEASE = 20e-9
@@ -124,32 +125,39 @@ def corner_band(argument, corner, bench):
     return int(bands[corner])
 
 
-# a guard's sine runs this many radians in its largest time step. the truncation error does not
-# hold the step exactly: 0.88 gave a median of 11.04 ps and a largest of 13.27 ps over the whole
-# loop's held cycles at tt, so the median is kept near 10 ps
-GUARD_RADIANS = 0.78
+# omega = GUARD_RADIANS / step. The truncation error sets the time step near 0.78 radians of the
+# sines over the held cycles, whatever omega is, so a larger GUARD_RADIANS gives shorter steps:
+# on a 120 ns cut of the tt loop deck with three sources, 0.88 gave a median of 11.30 ps and a
+# largest of 12.71 ps, 0.95 gave 10.47 and 11.74 ps and 1.0 gives about 10 and 11.2 ps
+GUARD_RADIANS = 1.0
+GUARD_PHASES = 3
 GUARD_RAMP = 1e-9
 
 
 def step_guard(start, stop, step):
-    """Deck lines that bound ngspice's time step near step from start to stop, and nowhere else.
+    """Deck lines that bound ngspice's time step below step from start to stop, and nowhere else.
 
-    Two ideal sources in quadrature drive a capacitor each, so the truncation error of one of
-    them limits every time step inside the window to about GUARD_RADIANS over the sines' radian
-    frequency. Nothing else loads them. The capacitors hold far more than chgtol, so the step
-    follows from reltol alone. A pulse source would bound the step exactly, but every breakpoint
-    cuts the next step to a tenth, which took 13 times the time points of a 12.5 ps largest step
-    on a small deck. The run's own time points show the step that was taken.
+    Three ideal sines, 60 degrees apart, each drive a capacitor, so that the truncation error of
+    one of them limits every time step inside the window to about 0.78 radians of their radian
+    frequency GUARD_RADIANS / step. With two sources in quadrature the binding one swung between
+    0.71 and 1 of its peak third derivative, and the largest step came out 1.15 to 1.21 times the
+    median; with three it stays within 0.87 and 1, and ngspice rejected fewer time points.
+    Nothing else loads them, and the capacitors hold far more than chgtol, so the step follows
+    from reltol alone. A pulse source would bound the step exactly, but every breakpoint cuts
+    the next step to a tenth, which took 13 times the time points of a 12.5 ps largest step on a
+    small deck; the temporary breakpoints of a triangle code model leave every step in the
+    window at first order, which ran at about half the speed. The run's own time points show the
+    step that was taken, and the bench refuses a run whose step passed its bound.
     """
     if not (0 < step and GUARD_RAMP < start and start + 2 * GUARD_RAMP < stop):
         raise ValueError("a step guard needs a positive step and a window longer than its ramps")
     omega = GUARD_RADIANS / step
     envelope = (f"0 0 {start - GUARD_RAMP:.6e} 0 {start:.6e} 1 {stop:.6e} 1 "
                 f"{stop + GUARD_RAMP:.6e} 0")
-    return "\n".join([
-        f"vguard_envelope guard_envelope 0 pwl({envelope})",
-        f"bguard_sine guard_sine 0 v = v(guard_envelope) * sin({omega:.6e} * time)",
-        "cguard_sine guard_sine 0 1p",
-        f"bguard_cosine guard_cosine 0 v = v(guard_envelope) * cos({omega:.6e} * time)",
-        "cguard_cosine guard_cosine 0 1p",
-    ])
+    lines = [f"vguard_envelope guard_envelope 0 pwl({envelope})"]
+    for k in range(GUARD_PHASES):
+        phase = k * math.pi / GUARD_PHASES
+        lines += [f"bguard_{k} guard_{k} 0 v = v(guard_envelope) * sin({omega:.6e} * time + "
+                  f"{phase:.6f})",
+                  f"cguard_{k} guard_{k} 0 1p"]
+    return "\n".join(lines)
