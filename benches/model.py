@@ -122,8 +122,14 @@ def main():
 
         # bandwidth from the per-cycle gain at every lock point inside the window
         rows = fit.bandwidths(parameters, BANDWIDTH_FREFS)
+        shares = []
         for fref_row, band, overdrive, gain, bandwidth in rows:
             figures[f"bandwidth_{fref_row / 1e6:.0f}_band{band}_mhz"] = bandwidth / 1e6
+            share = fit.starved_share(parameters, band, fref_row)
+            figures[f"starved_share_{fref_row / 1e6:.0f}_band{band}"] = share
+            shares.append(share)
+        figures["starved_share_min"] = edges.worst(shares, "min")
+        figures["starved_share_max"] = edges.worst(shares, "max")
         figures["bandwidth_min_mhz"] = edges.worst([row[4] for row in rows], "min") / 1e6
         figures["bandwidth_max_mhz"] = edges.worst([row[4] for row in rows], "max") / 1e6
 

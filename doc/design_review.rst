@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working concrete
 cases by hand. A second reading of the plan against the specification added cases R1 to R5. No
 circuit was simulated by either reading. After the first transistor loop, its netlists, benches
-and figures were read against the plan, and rows 16 to 23 came from that reading. Rows 24 to 34 came from a reading of the drawn line's CI run, netlists, failure notes and attempt records against the plan, with no circuit simulated for it. Row 35 came from signoff's fault check in CI and was run again in signoff's fault check after its fix. Row 36 came from a trial of a shorter start for the loop bench, its waveforms read again against the CI run's, and row 37 from the pump transfer bench. Each row below gives the failing case, its severity, the
+and figures were read against the plan, and rows 16 to 23 came from that reading. Rows 24 to 34 came from a reading of the drawn line's CI run, netlists, failure notes and attempt records against the plan, with no circuit simulated for it. Row 35 came from signoff's fault check in CI and was run again in signoff's fault check after its fix. Row 36 came from a trial of a shorter start for the loop bench, its waveforms read again against the CI run's, row 37 from the pump transfer bench, and row 38 from the loop runs that CI refused. Each row below gives the failing case, its severity, the
 fix taken into the design and the bench, row or part that covers it. A part that is not built yet
 is named, and stays on the pending list (signoff/pending) until it exists.
 
@@ -345,3 +345,15 @@ is named, and stays on the pending list (signoff/pending) until it exists.
        loop capacitor within 4 logic clocks (doc/failures/window-preset-buffer-oscillation.rst).
      - pump transfer bench (make pump-transfer, spread between repeated cycles); signoff/pending
        row window_preset_buffer
+   * - 38
+     - The loop bench's step guard let steps of 12.6 to 14.7 ps into the held cycles, against the
+       12.5 ps the bench allows there, so CI refused the loop run at tt and then at every corner,
+       and no loop row had a figure. Its setting had been moved the wrong way: the truncation
+       error holds the step near 0.78 radians of the guard's sines, so a smaller setting gives
+       slower sines and longer steps.
+     - serious
+     - Three sines 60 degrees apart in place of two in quadrature, which narrows the spread of the
+       largest step over the median from 1.15 to 1.21 down to about 1.12, at 1.0 radian a
+       12.5 ps step (doc/failures/loop-step-guard.rst).
+     - loop bench at every corner (held_step_ps; the bench refuses a run past 12.5 ps); cuts of
+       the tt loop deck recorded in doc/failures/loop-step-guard.rst

@@ -184,6 +184,19 @@ def test_bandwidths_skip_bands_that_lock_off_the_window():
         assert bandwidth == pytest.approx(gain * fref / (2 * math.pi))
 
 
+def test_starved_share_known_answer():
+    parameters = {"delayline": {"band0_fixed_ns": 1.5, "band1_fixed_ns": 4.0}}
+
+    # 5 ns at 200 MHz: band 0 leaves 3.5 of it to control, band 1 only 1
+    assert fit.starved_share(parameters, 0, 200e6) == pytest.approx(0.7, abs=1e-12)
+    assert fit.starved_share(parameters, 1, 200e6) == pytest.approx(0.2, abs=1e-12)
+    # a shorter period leaves less of it starved, never more
+    assert fit.starved_share(parameters, 0, 250e6) == pytest.approx(1 - 1.5 / 4.0, abs=1e-12)
+    parameters["delayline"]["band0_fixed_ns"] = -0.1
+    with pytest.raises(fit.FitError):
+        fit.starved_share(parameters, 0, 200e6)
+
+
 def test_harmonic_plan_presets_beyond_two_periods():
     band, offset = fit.harmonic_plan(None, 200e6)
     line = fit.effective(None, "delayline")

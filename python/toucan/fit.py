@@ -1382,6 +1382,20 @@ def loop_gain(parameters, band, fref):
     return current * slope / (pump["capacitance"] + pump["slow_capacitance"]), overdrive
 
 
+def starved_share(parameters, band, fref):
+    """Share s of the band's line delay that control moves, at the lock point for fref.
+
+    The line's delay is its fixed delay, with the starvers fully on, plus the starved part, so
+    s = 1 - fixed / period. The bandwidth goes as s alpha / (2 pi R C).
+    """
+    line = effective(parameters, "delayline")
+    period_ns = 1e9 / fref
+    fixed = line[f"band{band}_fixed_ns"]
+    if not (period_ns > 0 and fixed >= 0):
+        raise FitError(f"starved share: period {period_ns} ns and fixed delay {fixed} ns")
+    return 1.0 - fixed / period_ns
+
+
 def bandwidths(parameters, frefs):
     """Rows of (fref, band, overdrive, gain, bandwidth in Hz) for every band that locks in the window."""
     rows = []
