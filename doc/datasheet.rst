@@ -245,10 +245,10 @@ Other rows name their run. Rows not met are written as such with their best figu
      - CI line; extracted. 22.1% at slow and cold
    * - static phase error
      - at most 30 ps
-     - 2.98 ps
-     - 6.78 ps
-     - 2.63 ps
-     - CI loop (commit d8e29c6); extracted line
+     - 3.13 ps
+     - 7.32 ps
+     - 2.67 ps
+     - CI loop (commit 71c8c91); extracted line
    * - pump offset, nominal
      - at most 30 ps
      - 6.0 ps
@@ -263,17 +263,17 @@ Other rows name their run. Rows not met are written as such with their best figu
      - CI pump; extracted line
    * - loop bandwidth
      - 2 to 8 MHz
-     - 4.23 MHz
-     - 3.21 MHz
-     - 5.13 MHz
-     - CI loop; extracted line. 7.50 MHz at fast before the selector's reset moved the fast step
-       response through the loop's dither (clean-clone CI run of commit d8e29c6)
+     - 7.06 MHz
+     - 3.00 MHz
+     - 5.97 MHz
+     - CI loop (commit 71c8c91); extracted line. Read from a fit over the 50 cycles after the
+       period step with an alternating term of its own (doc/failures/loop-step-response-dither.rst)
    * - lowest bandwidth, 160 to 240 MHz
      - at least 2 MHz
      - 1.03 MHz, not met
      - 1.57 MHz, not met
      - 4.04 MHz
-     - clean-clone CI run of commit d8e29c6, model bench; model fitted to the extracted line
+     - clean-clone CI run of commit 71c8c91, model bench; model fitted to the extracted line
    * - highest bandwidth, 160 to 240 MHz
      - at most 8 MHz
      - 5.13 MHz
@@ -297,13 +297,13 @@ Other rows name their run. Rows not met are written as such with their best figu
      - 50.29%
      - 50.32%
      - 50.29%
-     - CI loop (commit d8e29c6); extracted line
+     - CI loop (commit 71c8c91); extracted line
    * - period alternation
      - at most 50 ps
-     - 17.5 ps
-     - 18.6 ps
+     - 14.5 ps
      - 15.7 ps
-     - CI loop (commit d8e29c6), 12.5 ps largest step over the held cycles; extracted line
+     - 14.2 ps
+     - CI loop (commit 71c8c91), 12.5 ps largest step over the held cycles; extracted line
    * - tap-mismatch alternation, 10 samples
      - at most 20 ps
      - 1.46 to 59.13 ps, not met
@@ -312,10 +312,11 @@ Other rows name their run. Rows not met are written as such with their best figu
      - CI taps; extracted line. Samples 1, 3, 4 and 9 give 59.1, 26.8, 28.3 and 33.2 ps
    * - supply-induced jitter, 20 mV at 20 MHz on the supply pin
      - at most 40 ps (stretch 25 ps)
-     - 42.5 ps, not met
+     - 40.33 ps, not met
      -
      -
-     - signoff sim ripple, 10 ripple periods from 320 ns at 12.5 ps; extracted line, tt only
+     - CI ripple (commit 71c8c91), 10 ripple periods from 320 ns at 12.5 ps; extracted line, tt
+       only
    * - random jitter, 10 kHz to 100 MHz, estimate
      - at most 10 ps rms
      - 2.62 ps
@@ -324,16 +325,16 @@ Other rows name their run. Rows not met are written as such with their best figu
      - CI noise; estimate from .noise and charge kicks, extracted line
    * - power, 400 MHz into 1 pF
      - at most 7 mW at tt
-     - 4.58 mW
-     - 4.27 mW
-     - 5.56 mW
-     - CI loop; extracted line
+     - 4.59 mW
+     - 4.28 mW
+     - 5.57 mW
+     - CI loop (commit 71c8c91); extracted line
    * - runt pulses through every mode change
      - 0
      - 0
      - 0
      - 0
-     - clean-clone CI run of commit d8e29c6, modes bench; extracted line, schematic blocks, logic
+     - clean-clone CI run of commit 71c8c91, modes bench; extracted line, schematic blocks, logic
        outputs replayed (doc/modes.rst)
    * - lock from reset with one false-lock restart
      - at most 2 us
@@ -355,16 +356,16 @@ Other rows name their run. Rows not met are written as such with their best figu
      - CI model; model
    * - model against transistors, phase step
      - at most 20%
-     - 19.46%
-     - 12.44%
-     - 31.97%, not met
-     - clean-clone CI run of commit d8e29c6, loop bench; extracted line and model
+     - 23.80%, not met
+     - 14.33%
+     - 27.59%, not met
+     - clean-clone CI run of commit 71c8c91, loop bench; extracted line and model
        (doc/attempts/model_agreement-3.rst)
    * - model against transistors, period step
      - at most 20%
-     - 18.89%
-     - 11.25%
-     - 18.65%
+     - 18.71%
+     - 7.95%
+     - 18.30%
      - as the row above
    * - logic bench failures, cases
      - 0, at least 8

@@ -52,4 +52,5 @@ Fix
    ``toucan.deck.step_guard`` drives three sines 60 degrees apart, so the binding one always has
    at least 0.87 of its peak third derivative. GUARD_RADIANS is 1.0. The bench still refuses a
    run whose largest step in the held cycles passes 12.5 ps, and reports that step as
-   held_step_ps. The clean-clone CI run after the fix gives that figure at every corner.
+   held_step_ps. In the clean-clone CI run of commit 71c8c91 it was 11.19, 11.22 and 11.24 ps at
+   tt, slow and fast, and the loop's folder took 135.7 CPU minutes for the three corners.

@@ -56,8 +56,12 @@ Fix
    The dither's causes were found and the period-2 part removed in the circuit (the divider's
    clock load, doc/failures/loop-period-two-dither.rst). What remains at tt and fast is the
    pump's amplifiers ringing. The bench keeps its start and step guard, and reads the bandwidth
-   over the whole decay as below. On the fixed circuit the fast deck read 6.08 and 5.88 MHz with
-   two different step guards over the held cycles, 3.3% apart.
+   over the whole decay as below. With the divider's clock buffer, and the 1 kOhm control filter
+   of doc/attempts/control_ripple-1.rst that was later taken out, the fast deck read 6.08 and
+   5.88 MHz with two different step guards over the held cycles, 3.3% apart. The clean-clone CI
+   run of commit 71c8c91, without the filter and with a third guard, of three sources
+   (doc/failures/loop-step-guard.rst), read 5.97 MHz at fast, 7.06 MHz at tt and 3.00 MHz at
+   slow. Its fast phase-step and period-step agreements were 27.6% and 18.3%.
 
 Open
    The bandwidth and the model rows at fast depend on where the dither falls against the steps.

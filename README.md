@@ -45,31 +45,31 @@ Mismatch rows give the range of 10 fixed-seed samples at tt.
 
 | Row | Limit | tt | slow | fast | Status | Run | Source |
 |---|---|---|---|---|---|---|---|
-| lock_typical | at least 100 held cycles | 171 | - | - | met | CI d8e29c6, loop | schematic, extracted line |
-| lock_corners | at least 100 held cycles | 171 | 170 | 171 | met | CI d8e29c6, loop | schematic, extracted line |
-| phase_error | at most 30 ps | 2.98 ps | 6.78 ps | 2.63 ps | met | CI d8e29c6, loop | schematic, extracted line |
-| bandwidth | 2 to 8 MHz | 4.24 MHz | 3.21 MHz | 5.13 MHz | met | CI d8e29c6, loop | schematic, extracted line |
-| duty_loop | 48 to 52% | 50.29% | 50.32% | 50.29% | met | CI d8e29c6, loop | schematic, extracted line |
-| alternation | at most 50 ps | 17.5 ps | 18.6 ps | 15.7 ps | met | CI d8e29c6, loop | schematic, extracted line |
-| power | at most 7 mW | 4.58 mW | - | - | met | CI d8e29c6, loop | schematic, extracted line |
-| model_agreement | at most 20% | 19.46% | 12.44% | 31.97% | pending, missed at fast | CI d8e29c6, loop | model against schematic, extracted line |
-| model_agreement_period | at most 20% | 18.89% | 11.25% | 18.65% | met | CI d8e29c6, loop | model against schematic, extracted line |
-| supply_jitter | at most 40 ps peak to peak | 40.33 ps | - | - | pending | CI aae8862, ripple | schematic, extracted line |
-| supply_jitter_stretch | at most 25 ps peak to peak | 40.33 ps | - | - | stretch, not met | CI aae8862, ripple | schematic, extracted line |
-| mode_changes | 0 runt pulses | 0 | 0 | 0 | met | CI d8e29c6, modes | schematic, extracted line, logic outputs replayed |
-| bandwidth_low | at least 2 MHz | 1.03 MHz | 1.57 MHz | 4.04 MHz | pending, missed at tt and slow | CI d8e29c6, model | model |
-| bandwidth_high | at most 8 MHz | 5.13 MHz | 3.90 MHz | 7.39 MHz | met | CI d8e29c6, model | model |
-| lock_time | at most 2 us | 1088 ns | 1088 ns | 1088 ns | met | CI d8e29c6, model | model |
-| lock_restart | at least 1 restart | 1 | 1 | 1 | met | CI d8e29c6, model | model |
-| reentry_time | at most 2 us | 600 ns | 600 ns | 600 ns | met | CI d8e29c6, model | model |
-| lock_range | at most 2 us | 859 ns | 859 ns | 1209 ns | met | CI d8e29c6, model | model |
+| lock_typical | at least 100 held cycles | 171 | - | - | met | CI 71c8c91, loop | schematic, extracted line |
+| lock_corners | at least 100 held cycles | 171 | 171 | 171 | met | CI 71c8c91, loop | schematic, extracted line |
+| phase_error | at most 30 ps | 3.13 ps | 7.32 ps | 2.67 ps | met | CI 71c8c91, loop | schematic, extracted line |
+| bandwidth | 2 to 8 MHz | 7.06 MHz | 3.00 MHz | 5.97 MHz | met | CI 71c8c91, loop | schematic, extracted line |
+| duty_loop | 48 to 52% | 50.29% | 50.32% | 50.29% | met | CI 71c8c91, loop | schematic, extracted line |
+| alternation | at most 50 ps | 14.5 ps | 15.7 ps | 14.2 ps | met | CI 71c8c91, loop | schematic, extracted line |
+| power | at most 7 mW | 4.59 mW | - | - | met | CI 71c8c91, loop | schematic, extracted line |
+| model_agreement | at most 20% | 23.80% | 14.33% | 27.59% | pending, missed at tt and fast | CI 71c8c91, loop | model against schematic, extracted line |
+| model_agreement_period | at most 20% | 18.71% | 7.95% | 18.30% | met | CI 71c8c91, loop | model against schematic, extracted line |
+| supply_jitter | at most 40 ps peak to peak | 40.33 ps | - | - | pending | CI 71c8c91, ripple | schematic, extracted line |
+| supply_jitter_stretch | at most 25 ps peak to peak | 40.33 ps | - | - | stretch, not met | CI 71c8c91, ripple | schematic, extracted line |
+| mode_changes | 0 runt pulses | 0 | 0 | 0 | met | CI 71c8c91, modes | schematic, extracted line, logic outputs replayed |
+| bandwidth_low | at least 2 MHz | 1.03 MHz | 1.57 MHz | 4.04 MHz | pending, missed at tt and slow | CI 71c8c91, model | model |
+| bandwidth_high | at most 8 MHz | 5.13 MHz | 3.90 MHz | 7.39 MHz | met | CI 71c8c91, model | model |
+| lock_time | at most 2 us | 1088 ns | 1088 ns | 1088 ns | met | CI 71c8c91, model | model |
+| lock_restart | at least 1 restart | 1 | 1 | 1 | met | CI 71c8c91, model | model |
+| reentry_time | at most 2 us | 600 ns | 600 ns | 600 ns | met | CI 71c8c91, model | model |
+| lock_range | at most 2 us | 859 ns | 859 ns | 1209 ns | met | CI 71c8c91, model | model |
 | random_jitter | at most 10 ps rms | 2.62 ps | 2.37 ps | 1.63 ps | met | CI ea7e4b8, noise | estimate, schematic, extracted line |
 | route_violations | 0 | 0 | - | - | met | CI ea7e4b8, flow | routed logic |
 | setup_slack_slow | at least 0 ns | 9.30 ns | - | - | met | sim flow | routed logic |
 | hold_slack_slow | at least 0 ns | 0.45 ns | - | - | met | sim flow | routed logic |
 | setup_slack_fast | at least 0 ns | 11.58 ns | - | - | met | sim flow | routed logic |
 | hold_slack_fast | at least 0 ns | 0.05 ns | - | - | met | sim flow | routed logic |
-| pump_offset | at most 30 ps | 1.16 to 21.26 ps | - | - | met | CI aae8862, pump | schematic, extracted line |
+| pump_offset | at most 30 ps | 1.16 to 21.26 ps | - | - | met | CI 71c8c91, pump | schematic, extracted line |
 | tap_mismatch | at most 20 ps | 1.46 to 59.13 ps | - | - | pending | CI ea7e4b8, taps | schematic, extracted line |
 | duty | 48 to 52% at 160, 200, 240 MHz | 50.47, 50.59, 50.68% | 50.53, 50.65, 50.78% | 50.56, 50.49, 50.70% | met | CI ea7e4b8, duty | schematic, extracted line |
 | duty_mismatch | 48 to 52% at 200 MHz | 50.45 to 50.84% | - | - | met | CI ea7e4b8, duty | schematic, extracted line |
@@ -81,8 +81,8 @@ Mismatch rows give the range of 10 fixed-seed samples at tt.
 | band_overlap | at least 10% | 27.0% | 26.8% | 27.6% | met | CI ea7e4b8, line | extracted layout |
 | equalizer | cell, bench and rows | - | - | - | pending, not built | - | - |
 | loop_logic_in_ci | 22 CPU minutes a corner (CPU table) | 5427 s | 4426 s | 6125 s | pending | make loop-logic at commit 1e7ba02 | schematic, extracted line |
-| modes_cpu_time | 6 CPU minutes a corner (CPU table) | 557 s | 526 s | 864 s | pending | CI d8e29c6, modes | schematic, extracted line |
-| ci_cpu_budget | 240 CPU minutes for CI | - | - | - | pending, 375.9 CPU minutes | CI d8e29c6 | - |
+| modes_cpu_time | 6 CPU minutes a corner (CPU table) | 781 s | 461 s | 517 s | pending | CI 71c8c91, modes | schematic, extracted line |
+| ci_cpu_budget | 240 CPU minutes for CI | - | - | - | pending, 341 CPU minutes | CI 71c8c91 | - |
 | crossing_window_slow_cold | window bench at ss, 1.71 V, -40 C | - | - | - | pending, high trip outside the sweep | make crossings | schematic |
 | crossing_taps_slow_cold | taps bench at ss, 1.71 V, -40 C | - | - | - | pending, no figure | make crossings | schematic |
 | crossing_duty_slow_cold | duty bench at ss, 1.71 V, -40 C | - | - | - | pending, no figure at 200 MHz | make crossings | schematic line before its resizing |
@@ -193,11 +193,13 @@ band 1).
 CI runs the whole transistor loop at a 200 MHz reference with the band given, `--band
 tt=0,slow=0,fast=2`, and the logic's outputs driven by the bench, from a control preset near lock
 (`--control`). The gate opens at 80 ns, 80 cycles settle the duty loop, the 100 held cycles follow
-with the largest step held to 12.5 ps, then the 1% period step and, 60 cycles later, the 0.5 ns
-phase step. The model is fitted to the blocks at the corner beside the deck and runs the same
-steps. The fast step responses, and with them the bandwidth and both model rows at fast, move with
-the phase of the locked loop's period-2 dither against the steps
-(doc/failures/loop-step-response-dither.rst). The model of model_agreement, attempt 3, follows the
+with the largest step held to 12.5 ps by a guard of three sines (doc/failures/loop-step-guard.rst),
+then the 1% period step and, 60 cycles later, the 0.5 ns phase step. The model is fitted to the
+blocks at the corner beside the deck and runs the same steps. The bandwidth is fitted over the 50
+cycles after the period step with an alternating term of its own, and both model rows compare the
+responses less their own alternating terms (doc/failures/loop-step-response-dither.rst). The
+period-2 dither that used to move the fast step responses came from the divider's clock load
+(doc/failures/loop-period-two-dither.rst). The model of model_agreement, attempt 3, follows the
 line's slower edge after a longer low phase, reads the running line's capacitance averaged over
 where its period starts, and measures the dynamics in the band the bench runs (doc/model.rst).
 
@@ -211,8 +213,8 @@ later. It held 514, 502 and 525 cycles before the first step at tt, slow and fas
 
 The ripple bench runs the whole loop at tt with 20 mV peak to peak at 20 MHz on the supply pin
 behind a package and 1 nF of die decoupling, band 0 started at the tt lock point, and reads 10
-ripple periods from 320 ns at a 12.5 ps largest step. In CI d8e29c6 taps 4 and 8 merged gave
-37.5 ps of the 42.7 ps on the spine, so the line is the dominant path. The line alone gives
+ripple periods from 320 ns at a 12.5 ps largest step. In CI 71c8c91 taps 4 and 8 merged gave
+35.97 ps of the 40.33 ps on the spine, so the line is the dominant path. The line alone gives
 -0.40 %/% against its 0.25 %/% target (`make ripple`, doc/ripple.rst).
 
 ### Model
@@ -309,8 +311,8 @@ corners one at a time beside the models configuration on the others, and with fe
 one after the other. The line bench runs only in the analog configuration, at tt, slow, fast and
 slow and cold. Every deck solves with KLU and 10 Gohm node shunts.
 
-CI's CPU budget is 240 minutes. The clean-clone CI run of commit d8e29c6 (`.ci/run` with an
-empty HOME and ../shared beside it, 8 cores) took 3857 s of wall time and 375.9 CPU minutes, so
+CI's CPU budget is 240 minutes. The clean-clone CI run of commit 71c8c91 (`.ci/run` with an
+empty HOME and ../shared beside it, 8 cores) took 3352 s of wall time and 341 CPU minutes, so
 the row ci_cpu_budget stands in signoff/pending. doc/cpu.rst gives each bench's share of that run
 against its line of the CPU table, and what was tried to cut it.
 
