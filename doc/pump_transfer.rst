@@ -119,7 +119,8 @@ control excursion                      +5.0 mV   +5.0 mV   +7.7 mV   +5.0, +5.0,
 .. image:: plots/pump_transfer.png
 
 The plot is drawn by ``python -m toucan.pumptransfer report`` (``make pump-transfer-plot``) from
-the three product runs above, and names the commit in its footer.
+the three runs with the redrawn window buffer (Window preset buffer), and names the commit in its
+footer.
 
 With the window buffer off the pump has a clean transfer. Cycles at one error repeat within
 0.01 fC, the slope is within 10% of its central value out to ±60 ps, there is no step at zero and
@@ -204,6 +205,25 @@ the first disturbance, within 40 ns at fast and 40 to 90 ns at tt and slow. The 
 the same bias and a floating control settles within 30 ns. This is very likely the 15 ns
 oscillation that the earlier diagnostic copies left unexplained. The window cell is not changed
 here.
+
+The buffer was then redrawn (Window: the preset-level buffer oscillates once disturbed). The
+commands of ``make pump-transfer`` were run one corner at a time on the tree of commit 71c8c91,
+with the buffer as before, and of commit 8d0ca3c, with the new buffer. In both the pump is the
+uncompensated product pump. Each entry gives the two runs in that order.
+
+===========================  ============  =============  =============
+Figure                       tt            slow           fast
+===========================  ============  =============  =============
+repeat spread (fC)           4.27, 3.07    5.67, 0.42     8.80, 9.04
+slope within ±10 ps (fC/ps)  0.049, 0.039  0.056, 0.038   0.047, 0.066
+slope at +50 ps (fC/ps)      0.066, 0.066  -0.162, 0.032  -0.051, 0.024
+slope at -50 ps (fC/ps)      0.069, 0.012  0.214, 0.033   0.019, -0.016
+history, largest (fC)        -1.44, +2.79  +7.25, +0.33   -4.14, -1.92
+control capacitance (pF)     4.49, 4.49    4.75, 4.75     4.11, 4.22
+===========================  ============  =============  =============
+
+The spread at slow fell to 0.42 fC. At tt and fast the pump's own amplifiers still ring, and the
+compensated pump was not run with the new buffer.
 
 Before compensation
 -------------------
