@@ -341,10 +341,13 @@ is named, and stays on the pending list (signoff/pending) until it exists.
      - The window's preset-level buffer oscillates at 1.2 V peak to peak once kicked while the
        preset switch is open, and through bias_n puts up to ±0.9 fC a cycle into control.
      - serious
-     - Not fixed. A nulling resistor in its Miller path made it stable but too slow to preset the
-       loop capacitor within 4 logic clocks (doc/failures/window-preset-buffer-oscillation.rst).
-     - pump transfer bench (make pump-transfer, spread between repeated cycles); signoff/pending
-       row window_preset_buffer
+     - A 10/0.15 um pull-up, a 15 uA standing sink and 0.1 pF in series with 6.9 kOhm of
+       res_high_po in the Miller path: stable with the preset switch open or closed at tt, slow,
+       fast and ss at 1.71 V and -40 C, at least 49 degrees of phase margin, and 4 pF preset
+       within 34 ns at tt, slow and fast (doc/failures/window-preset-buffer-oscillation.rst).
+     - cell decks of that note; window bench at tt, slow and fast; pump transfer bench (make
+       pump-transfer, spread between repeated cycles 3.07, 0.42 and 9.04 fC, at tt and fast
+       still set by the pump's own amplifiers)
    * - 38
      - The loop bench's step guard let steps of 12.6 to 14.7 ps into the held cycles, against the
        12.5 ps the bench allows there, so CI refused the loop run at tt and then at every corner,

@@ -65,19 +65,28 @@ Results
    cycles, and its waveforms are read here outside the bench). The 99 held cycles before the
    period step are fitted as in the diagnosis:
 
-   ===========================  =========================  =========================
-   Corner                       before (CI of d8e29c6)      buffer and 1 kOhm filter
-   ===========================  =========================  =========================
-   tt, B and residual rms        +2.26 ps, 2.85 ps          +0.01 ps, 2.19 ps
-   slow                          +2.64 ps, 1.04 ps          -0.03 ps, 0.85 ps
-   fast                          +2.09 ps, 3.88 ps          -0.11 ps, 2.85 ps
-   ===========================  =========================  =========================
+   ==========  ======================  ========================  ===================  ===================
+   Corner      before (CI of d8e29c6)  buffer and 1 kOhm filter  buffer (CI of         buffer and stable
+                                                                 71c8c91)              window buffer
+   ==========  ======================  ========================  ===================  ===================
+   tt          +2.26 ps, 2.85 ps       +0.01 ps, 2.19 ps         +0.03 ps, 2.70 ps    -0.00 ps, 2.64 ps
+   slow        +2.64 ps, 1.04 ps       -0.03 ps, 0.85 ps         -0.03 ps, 0.99 ps    -0.01 ps, 0.18 ps
+   fast        +2.09 ps, 3.88 ps       -0.11 ps, 2.85 ps         +0.25 ps, 3.84 ps    -0.10 ps, 4.02 ps
+   ==========  ======================  ========================  ===================  ===================
 
-   The period-2 term is gone at every corner. What remains at tt and fast peaks at 0.38 and
-   0.475 of the reference rate, the pump's own amplifiers ringing at about 13 and 9 ns
-   (doc/pump_transfer.rst), with the window's preset buffer behind them. A compensation of the
-   pump's amplifiers was tried and taken out, because it raised the pump's offset under mismatch
-   past its row (doc/failures/pump-amplifier-ringing.rst), so this residual stays.
+   Each entry gives B and the residual rms. The last two columns have no filter, and the last is
+   ``signoff sim signoff/toucan.toml loop`` at each corner on commit bd7bc3a, whose window cell
+   has the stable preset buffer (doc/failures/window-preset-buffer-oscillation.rst).
+
+   The period-2 term is gone at every corner, and with the stable window buffer the slow corner
+   is within 0.6 ps of its mean over every held cycle. What remains at tt and fast peaks at 0.38
+   and 0.475 of the reference rate, the pump's own amplifiers ringing at about 13 and 9 ns
+   (doc/pump_transfer.rst). At fast it beats through about ±5 ps, so the phase step meets it at
+   a different point whenever the circuit changes: the fast phase-step agreement read 27.6% in
+   the CI run of commit 71c8c91 and 64.1% on commit bd7bc3a, with the transistors' second cycle
+   at 48.2 and 36.7 ps. A compensation of the pump's amplifiers was tried and taken out, because
+   it raised the pump's offset under mismatch past its row
+   (doc/failures/pump-amplifier-ringing.rst), so this residual stays.
 
    The bandwidth read over the whole decay (50 cycles with an alternating term) of the fast run
    was 6.08 MHz. The same deck with only the held cycles' step guard changed from 12.5 to 10 ps

@@ -28,7 +28,7 @@ Trials
    ===================================================  ====================  =================
    Buffer                                               preset_level swing    preset to 1 mV
    ===================================================  ====================  =================
-   as drawn                                             1.17 V, sustained      43 ns from 1.3 V
+   as it was                                            1.17 V, sustained      43 ns from 1.3 V
    Miller 0.3 pF                                        1.11 V, sustained      not run
    Miller 0.3 pF and 0.5 pF on the output               0.64 V, sustained      not run
    level shift sink at four times the current           1.12 V, sustained      not run
@@ -46,7 +46,7 @@ Trials
    switch closed onto 4 pF. The loop gain was taken with ``.ac`` from a copy that breaks the loop
    at the feedback gate with 1 MH and 1 F. The preset time runs from the closing of the switch
    to the last time that the 4 pF is more than 5 mV from its final level. The current is the
-   cell's supply current at rest less that of the cell as drawn (71.0 uA at tt).
+   cell's supply current at rest less that of the earlier cell (71.0 uA at tt).
 
    Buffer A has a 10/0.15 um pull-up, a 15 uA standing sink, a 4/0.15 um pull-down and 0.15 pF
    in series with 6.9 kOhm. Buffer B is A with an 8/0.15 um pull-down and a 2/0.15 um follower,
@@ -56,7 +56,7 @@ Trials
    ================  ======  ==========  ============  ========  ==========  =============  =============  =======
    Buffer            Corner  Kick, open  Kick, closed  PM, open  PM, closed  Preset, 1.3 V  Preset, 0.5 V  Current
    ================  ======  ==========  ============  ========  ==========  =============  =============  =======
-   as drawn          tt      1.17 V      0.04 mV       -17°      39°         42 ns          25 ns          0
+   as it was         tt      1.17 V      0.04 mV       -17°      39°         42 ns          25 ns          0
    0.3 pF, 4.7 kOhm  tt      0.08 mV     0.03 mV       44°       36°         130 ns         75 ns          +1.5 uA
    A                 tt      0.008 mV    0.005 mV      65°       52°         44 ns          21 ns          +6.8 uA
    A                 slow    0.006 mV    0.002 mV      65°       48°         57 ns          40 ns          +6.3 uA
@@ -95,16 +95,16 @@ Results
 
    The row ss, -40 C is at 1.71 V. The kick columns give the peak-to-peak swing of preset_level
    200 to 300 ns after the kick, and a kick of the opposite sign left at most 0.016 mV. The
-   offset is preset_level less preset_tap at rest. The cell as drawn gave offsets of -1.1, +0.1,
+   offset is preset_level less preset_tap at rest. The earlier cell gave offsets of -1.1, +0.1,
    -1.5 and -2.1 mV in the same order. The preset from 0.5 V at ss, 1.71 V, -40 C is set by the
    pump's preset switch, which barely conducts near 1.12 V there: preset_level is back at its
-   level within 5 ns while the 4 pF follows with a time constant of about 40 ns. The cell as
-   drawn took 69 and 141 ns there. Thirty mismatch samples of the operating point at tt
+   level within 5 ns while the 4 pF follows with a time constant of about 40 ns. The earlier cell
+   took 69 and 141 ns there. Thirty mismatch samples of the operating point at tt
    (MC_MM_SWITCH=1, seeds 1 to 30) gave an offset of preset_level to preset_tap of +1.25 mV mean
-   and 1.71 mV sigma, against -1.28 mV and 1.72 mV for the cell as drawn.
+   and 1.71 mV sigma, against -1.28 mV and 1.72 mV for the earlier cell.
 
    The window bench (``signoff sim signoff/toucan.toml window --corner C -j 1``, schematic of
-   bias, window and pump) was run on the tree of commit 71c8c91 with the cell as drawn and on the
+   bias, window and pump) was run on the tree of commit 71c8c91 with the earlier cell and on the
    tree of commit 8d0ca3c with the new cell. Each entry gives the two figures in that order.
 
    =============================  ==============  ==============  ==============
@@ -126,7 +126,7 @@ Results
    trees. Its PFD, pump and window cell are schematic and the line is the extracted layout. In
    both trees the pump is the uncompensated one, whose own amplifiers ring after a kick (Pump
    amplifiers rang after a kick), so the spread between repeated cycles still carries that
-   ringing. Each entry gives the cell as drawn and then the new cell.
+   ringing. Each entry gives the earlier cell and then the new one.
 
    ===========================  ============  =============  =============
    Figure                       tt            slow           fast

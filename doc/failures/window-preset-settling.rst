@@ -26,3 +26,7 @@ Fix
 Results
    The window bench (schematic) gives 46 ns from 1.7 V and 22 ns from 0 V at tt, 63 and 45 ns at
    slow, 43 and 16 ns at fast, to within 5 mV of the preset level.
+
+   The 50 fF buffer was later found to oscillate once kicked with the preset switch open, and was
+   replaced (Window: the preset-level buffer oscillates once disturbed). The new buffer presets
+   the window bench from 1.7 V in 24.6 ns and from 0 V in 37.4 ns at tt.
