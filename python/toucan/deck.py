@@ -125,10 +125,9 @@ def corner_band(argument, corner, bench):
     return int(bands[corner])
 
 
-# omega = GUARD_RADIANS / step. The truncation error sets the time step near 0.78 radians of the
-# sines over the held cycles, whatever omega is, so a larger GUARD_RADIANS gives shorter steps:
-# on a 120 ns cut of the tt loop deck with three sources, 0.88 gave a median of 11.30 ps and a
-# largest of 12.71 ps, 0.95 gave 10.47 and 11.74 ps and 1.0 gives about 10 and 11.2 ps
+# the truncation error holds the step near 0.78 radians of the guard's sines whatever their
+# frequency, so a larger GUARD_RADIANS gives shorter steps. on a 120 ns cut of the tt loop deck
+# 0.88 gave a median of 11.30 ps and a largest step of 12.71 ps, 1.0 gave 9.95 and 11.12 ps
 GUARD_RADIANS = 1.0
 GUARD_PHASES = 3
 GUARD_RAMP = 1e-9
