@@ -245,10 +245,10 @@ Other rows name their run. Rows not met are written as such with their best figu
      - CI line; extracted. 22.1% at slow and cold
    * - static phase error
      - at most 30 ps
-     - 3.13 ps
-     - 7.32 ps
-     - 2.67 ps
-     - CI loop (commit 71c8c91); extracted line
+     - 3.11 ps
+     - 6.64 ps
+     - 2.58 ps
+     - CI loop (commit 8769058); extracted line
    * - pump offset, nominal
      - at most 30 ps
      - 6.0 ps
@@ -257,23 +257,23 @@ Other rows name their run. Rows not met are written as such with their best figu
      - sim pump; schematic line before drawing
    * - pump offset, 10 mismatch samples
      - at most 30 ps
-     - 1.16 to 21.26 ps
+     - 3.61 to 17.48 ps
      -
      -
-     - CI pump; extracted line
+     - CI pump (commit 8769058); extracted line
    * - loop bandwidth
      - 2 to 8 MHz
-     - 7.06 MHz
-     - 3.00 MHz
-     - 5.97 MHz
-     - CI loop (commit 71c8c91); extracted line. Read from a fit over the 50 cycles after the
+     - 7.02 MHz
+     - 2.97 MHz
+     - 6.73 MHz
+     - CI loop (commit 8769058); extracted line. Read from a fit over the 50 cycles after the
        period step with an alternating term of its own (doc/failures/loop-step-response-dither.rst)
    * - lowest bandwidth, 160 to 240 MHz
      - at least 2 MHz
      - 1.03 MHz, not met
      - 1.57 MHz, not met
      - 4.04 MHz
-     - clean-clone CI run of commit 71c8c91, model bench; model fitted to the extracted line
+     - clean-clone CI run of commit 8769058, model bench; model fitted to the extracted line
    * - highest bandwidth, 160 to 240 MHz
      - at most 8 MHz
      - 5.13 MHz
@@ -297,13 +297,13 @@ Other rows name their run. Rows not met are written as such with their best figu
      - 50.29%
      - 50.32%
      - 50.29%
-     - CI loop (commit 71c8c91); extracted line
+     - CI loop (commit 8769058); extracted line
    * - period alternation
      - at most 50 ps
-     - 14.5 ps
-     - 15.7 ps
-     - 14.2 ps
-     - CI loop (commit 71c8c91), 12.5 ps largest step over the held cycles; extracted line
+     - 13.5 ps
+     - 12.8 ps
+     - 12.7 ps
+     - CI loop (commit 8769058), 12.5 ps largest step over the held cycles; extracted line
    * - tap-mismatch alternation, 10 samples
      - at most 20 ps
      - 1.46 to 59.13 ps, not met
@@ -312,10 +312,10 @@ Other rows name their run. Rows not met are written as such with their best figu
      - CI taps; extracted line. Samples 1, 3, 4 and 9 give 59.1, 26.8, 28.3 and 33.2 ps
    * - supply-induced jitter, 20 mV at 20 MHz on the supply pin
      - at most 40 ps (stretch 25 ps)
-     - 40.33 ps, not met
+     - 39.18 ps
      -
      -
-     - CI ripple (commit 71c8c91), 10 ripple periods from 320 ns at 12.5 ps; extracted line, tt
+     - CI ripple (commit 8769058), 10 ripple periods from 320 ns at 12.5 ps; extracted line, tt
        only
    * - random jitter, 10 kHz to 100 MHz, estimate
      - at most 10 ps rms
@@ -326,15 +326,15 @@ Other rows name their run. Rows not met are written as such with their best figu
    * - power, 400 MHz into 1 pF
      - at most 7 mW at tt
      - 4.59 mW
-     - 4.28 mW
+     - 4.29 mW
      - 5.57 mW
-     - CI loop (commit 71c8c91); extracted line
+     - CI loop (commit 8769058); extracted line
    * - runt pulses through every mode change
      - 0
      - 0
      - 0
      - 0
-     - clean-clone CI run of commit 71c8c91, modes bench; extracted line, schematic blocks, logic
+     - clean-clone CI run of commit 8769058, modes bench; extracted line, schematic blocks, logic
        outputs replayed (doc/modes.rst)
    * - lock from reset with one false-lock restart
      - at most 2 us
@@ -356,16 +356,16 @@ Other rows name their run. Rows not met are written as such with their best figu
      - CI model; model
    * - model against transistors, phase step
      - at most 20%
-     - 23.80%, not met
-     - 14.33%
-     - 27.59%, not met
-     - clean-clone CI run of commit 71c8c91, loop bench; extracted line and model
+     - 24.82%, not met
+     - 17.47%
+     - 64.14%, not met
+     - clean-clone CI run of commit 8769058, loop bench; extracted line and model
        (doc/attempts/model_agreement-3.rst)
    * - model against transistors, period step
      - at most 20%
-     - 18.71%
-     - 7.95%
-     - 18.30%
+     - 19.57%
+     - 5.47%
+     - 18.67%
      - as the row above
    * - logic bench failures, cases
      - 0, at least 8

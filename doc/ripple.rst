@@ -234,7 +234,13 @@ benches beside it.
 
 The line still carries most of the jitter (37.4 of the 42.5 ps), the edge detectors and combiner
 add about 1 ps, and the duty buffer, clock selector and output buffer about 3.9 ps between them.
-The row is missed and stays pending.
+
+Two circuit changes since brought the row inside its limit. With the divider's own clock buffer
+the clean-clone CI runs of commits aae8862 and 71c8c91 gave 40.33 ps (taps 4 and 8 merged
+35.97 ps). With the window's preset buffer made stable as well, the clean-clone CI run of commit
+8769058 gave 39.18 ps, of which taps 4 and 8 merged carry 34.58 ps, the trigger 35.93, the duty
+buffer 37.35 and the selector 38.34 ps. The row is met with about 2% of margin, and the stretch
+row at 25 ps is not. The line alone was not run again and still gives -0.40 %/%.
 
 Window
 ------

@@ -45,31 +45,31 @@ Mismatch rows give the range of 10 fixed-seed samples at tt.
 
 | Row | Limit | tt | slow | fast | Status | Run | Source |
 |---|---|---|---|---|---|---|---|
-| lock_typical | at least 100 held cycles | 171 | - | - | met | CI 71c8c91, loop | schematic, extracted line |
-| lock_corners | at least 100 held cycles | 171 | 171 | 171 | met | CI 71c8c91, loop | schematic, extracted line |
-| phase_error | at most 30 ps | 3.13 ps | 7.32 ps | 2.67 ps | met | CI 71c8c91, loop | schematic, extracted line |
-| bandwidth | 2 to 8 MHz | 7.06 MHz | 3.00 MHz | 5.97 MHz | met | CI 71c8c91, loop | schematic, extracted line |
-| duty_loop | 48 to 52% | 50.29% | 50.32% | 50.29% | met | CI 71c8c91, loop | schematic, extracted line |
-| alternation | at most 50 ps | 14.5 ps | 15.7 ps | 14.2 ps | met | CI 71c8c91, loop | schematic, extracted line |
-| power | at most 7 mW | 4.59 mW | - | - | met | CI 71c8c91, loop | schematic, extracted line |
-| model_agreement | at most 20% | 23.80% | 14.33% | 27.59% | pending, missed at tt and fast | CI 71c8c91, loop | model against schematic, extracted line |
-| model_agreement_period | at most 20% | 18.71% | 7.95% | 18.30% | met | CI 71c8c91, loop | model against schematic, extracted line |
-| supply_jitter | at most 40 ps peak to peak | 40.33 ps | - | - | pending | CI 71c8c91, ripple | schematic, extracted line |
-| supply_jitter_stretch | at most 25 ps peak to peak | 40.33 ps | - | - | stretch, not met | CI 71c8c91, ripple | schematic, extracted line |
-| mode_changes | 0 runt pulses | 0 | 0 | 0 | met | CI 71c8c91, modes | schematic, extracted line, logic outputs replayed |
-| bandwidth_low | at least 2 MHz | 1.03 MHz | 1.57 MHz | 4.04 MHz | pending, missed at tt and slow | CI 71c8c91, model | model |
-| bandwidth_high | at most 8 MHz | 5.13 MHz | 3.90 MHz | 7.39 MHz | met | CI 71c8c91, model | model |
-| lock_time | at most 2 us | 1088 ns | 1088 ns | 1088 ns | met | CI 71c8c91, model | model |
-| lock_restart | at least 1 restart | 1 | 1 | 1 | met | CI 71c8c91, model | model |
-| reentry_time | at most 2 us | 600 ns | 600 ns | 600 ns | met | CI 71c8c91, model | model |
-| lock_range | at most 2 us | 859 ns | 859 ns | 1209 ns | met | CI 71c8c91, model | model |
+| lock_typical | at least 100 held cycles | 171 | - | - | met | CI 8769058, loop | schematic, extracted line |
+| lock_corners | at least 100 held cycles | 171 | 171 | 171 | met | CI 8769058, loop | schematic, extracted line |
+| phase_error | at most 30 ps | 3.11 ps | 6.64 ps | 2.58 ps | met | CI 8769058, loop | schematic, extracted line |
+| bandwidth | 2 to 8 MHz | 7.02 MHz | 2.97 MHz | 6.73 MHz | met | CI 8769058, loop | schematic, extracted line |
+| duty_loop | 48 to 52% | 50.29% | 50.32% | 50.29% | met | CI 8769058, loop | schematic, extracted line |
+| alternation | at most 50 ps | 13.5 ps | 12.8 ps | 12.7 ps | met | CI 8769058, loop | schematic, extracted line |
+| power | at most 7 mW | 4.59 mW | - | - | met | CI 8769058, loop | schematic, extracted line |
+| model_agreement | at most 20% | 24.82% | 17.47% | 64.14% | pending, missed at tt and fast | CI 8769058, loop | model against schematic, extracted line |
+| model_agreement_period | at most 20% | 19.57% | 5.47% | 18.67% | met | CI 8769058, loop | model against schematic, extracted line |
+| supply_jitter | at most 40 ps peak to peak | 39.18 ps | - | - | met | CI 8769058, ripple | schematic, extracted line |
+| supply_jitter_stretch | at most 25 ps peak to peak | 39.18 ps | - | - | stretch, not met | CI 8769058, ripple | schematic, extracted line |
+| mode_changes | 0 runt pulses | 0 | 0 | 0 | met | CI 8769058, modes | schematic, extracted line, logic outputs replayed |
+| bandwidth_low | at least 2 MHz | 1.03 MHz | 1.57 MHz | 4.04 MHz | pending, missed at tt and slow | CI 8769058, model | model |
+| bandwidth_high | at most 8 MHz | 5.13 MHz | 3.90 MHz | 7.39 MHz | met | CI 8769058, model | model |
+| lock_time | at most 2 us | 1088 ns | 1088 ns | 1088 ns | met | CI 8769058, model | model |
+| lock_restart | at least 1 restart | 1 | 1 | 1 | met | CI 8769058, model | model |
+| reentry_time | at most 2 us | 600 ns | 600 ns | 600 ns | met | CI 8769058, model | model |
+| lock_range | at most 2 us | 859 ns | 859 ns | 1209 ns | met | CI 8769058, model | model |
 | random_jitter | at most 10 ps rms | 2.62 ps | 2.37 ps | 1.63 ps | met | CI ea7e4b8, noise | estimate, schematic, extracted line |
 | route_violations | 0 | 0 | - | - | met | CI ea7e4b8, flow | routed logic |
 | setup_slack_slow | at least 0 ns | 9.30 ns | - | - | met | sim flow | routed logic |
 | hold_slack_slow | at least 0 ns | 0.45 ns | - | - | met | sim flow | routed logic |
 | setup_slack_fast | at least 0 ns | 11.58 ns | - | - | met | sim flow | routed logic |
 | hold_slack_fast | at least 0 ns | 0.05 ns | - | - | met | sim flow | routed logic |
-| pump_offset | at most 30 ps | 1.16 to 21.26 ps | - | - | met | CI 71c8c91, pump | schematic, extracted line |
+| pump_offset | at most 30 ps | 3.61 to 17.48 ps | - | - | met | CI 8769058, pump | schematic, extracted line |
 | tap_mismatch | at most 20 ps | 1.46 to 59.13 ps | - | - | pending | CI ea7e4b8, taps | schematic, extracted line |
 | duty | 48 to 52% at 160, 200, 240 MHz | 50.47, 50.59, 50.68% | 50.53, 50.65, 50.78% | 50.56, 50.49, 50.70% | met | CI ea7e4b8, duty | schematic, extracted line |
 | duty_mismatch | 48 to 52% at 200 MHz | 50.45 to 50.84% | - | - | met | CI ea7e4b8, duty | schematic, extracted line |
@@ -213,8 +213,8 @@ later. It held 514, 502 and 525 cycles before the first step at tt, slow and fas
 
 The ripple bench runs the whole loop at tt with 20 mV peak to peak at 20 MHz on the supply pin
 behind a package and 1 nF of die decoupling, band 0 started at the tt lock point, and reads 10
-ripple periods from 320 ns at a 12.5 ps largest step. In CI 71c8c91 taps 4 and 8 merged gave
-35.97 ps of the 40.33 ps on the spine, so the line is the dominant path. The line alone gives
+ripple periods from 320 ns at a 12.5 ps largest step. In CI 8769058 taps 4 and 8 merged gave
+34.58 ps of the 39.18 ps on the spine, so the line is the dominant path. The line alone gives
 -0.40 %/% against its 0.25 %/% target (`make ripple`, doc/ripple.rst).
 
 ### Model
