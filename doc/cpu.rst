@@ -5,13 +5,10 @@ CI's CPU budget is 240 CPU minutes, faults included, with 200 as the target. The
 architecture note gives every bench a line of CPU minutes a run, priced from measured speeds, and
 a bench's line of the budget is that line times the runs CI makes of it.
 
-The clean-clone CI run of commit 71c8c91 (``.ci/run`` with an empty HOME and ../shared beside it,
-8 cores) took 3352 s of wall time and 341.5 CPU minutes, the user and system time of CI's own
-processes. It ended in SIGNOFF OPEN for toucan and SIGNOFF PASS for delayline. Each run folder's
-share was sampled from /proc by ``python -m toucan.cpushare``. A pump transfer run and window
-bench runs outside CI shared the machine for part of it, at most two simulations at a time.
-The sampler put 30.6 CPU minutes of them in folders of their own, which are left out below and
-are not in the 341.5.
+The clean-clone CI run of commit 8769058 (``.ci/run`` with an empty HOME and ../shared beside it,
+8 cores, nothing else running) took 3239 s of wall time and 338.5 CPU minutes, the user and system
+time of CI's own processes. It ended in SIGNOFF OPEN for toucan and SIGNOFF PASS for delayline.
+Each run folder's share was sampled from /proc by ``python -m toucan.cpushare``.
 
 .. list-table::
    :header-rows: 1
@@ -24,51 +21,51 @@ are not in the 341.5.
      - Line of the budget
    * - toucan spec loop
      - 3
-     - 135.7
-     - 39.7%
+     - 137.6
+     - 40.6%
      - 22
      - 66
-   * - toucan spec pump
-     - 10
-     - 35.1
-     - 10.3%
-     - 1
-     - 10
    * - toucan spec modes
      - 3
-     - 29.2
-     - 8.6%
+     - 31.5
+     - 9.3%
      - 6
      - 18
+   * - toucan spec pump
+     - 10
+     - 29.3
+     - 8.7%
+     - 1
+     - 10
    * - toucan spec ripple
      - 1
-     - 24.6
-     - 7.2%
+     - 25.3
+     - 7.5%
      - 15
      - 15
    * - toucan spec noise
      - 3
-     - 23.7
-     - 6.9%
+     - 21.5
+     - 6.4%
      - 5
      - 15
    * - toucan spec duty
      - 19
-     - 21.0
-     - 6.1%
+     - 19.5
+     - 5.8%
      - 0.6
      - 11.4
    * - toucan spec taps
      - 10
-     - 16.8
+     - 16.5
      - 4.9%
      - 1.5
      - 15
-   * - fault duty_ota_inputs_swapped (run spec duty)
-     - 10
-     - 13.0
-     - 3.8%
-     - in the 26 of the faults
+   * - outside signoff
+     - 
+     - 15.0
+     - 4.4%
+     - 
      - 
    * - toucan spec model
      - 3
@@ -76,27 +73,27 @@ are not in the 341.5.
      - 3.7%
      - 6
      - 18
+   * - fault duty_ota_inputs_swapped (run spec duty)
+     - 10
+     - 12.3
+     - 3.6%
+     - in the 26 of the faults
+     - 
    * - fault pump_loop_capacitor_slip (run spec model)
      - 3
-     - 12.1
-     - 3.5%
+     - 11.4
+     - 3.4%
      - 26 for the four faults
      - 
    * - delayline spec line
      - 4
-     - 8.4
-     - 2.5%
+     - 8.7
+     - 2.6%
      - 4
      - 16
-   * - outside signoff
-     - 
-     - 13.1
-     - 3.8%
-     - 
-     - 
    * - toucan spec flow
      - 1
-     - 2.7
+     - 2.6
      - 0.8%
      - 8
      - 8
@@ -119,12 +116,9 @@ are not in the 341.5.
      - 0.5
      - 9
 
-The folders add up to 348.2 CPU minutes, 6.7 more than CI's own processes. Outside signoff takes
-every sampled process without a run folder, and it was 9.0 in the run of commit d8e29c6, so part
-of its 13.1 here is likely the runs outside CI.
-The window, divider, refloss, tapsample and clockselect benches hold no row, so ``signoff run``
-does not run them, and the equalizer is not built. The longest single runs are the three loop
-corners, about 45 to 50 minutes of wall time each.
+The folders add up to 344.0 CPU minutes. The window, divider, refloss, tapsample and clockselect
+benches hold no row, so ``signoff run`` does not run them, and the equalizer is not built. The
+longest single runs are the three loop corners, about 45 to 50 minutes of wall time each.
 
 The CPU time of one and the same deck moves with the simulations beside it and with the machine's
 own speed. Eight copies of a loop deck at once took 1.46 times the CPU time of two at once, and
@@ -132,8 +126,9 @@ two copies took about a fifth more an hour later (doc/attempts/ci_cpu_budget-3.r
 therefore compare only between runs made close together, and time points compare at any time.
 Against the CI run of commit d8e29c6 (375.9 CPU minutes and 3857 s), the loop's step guard now
 has three sources and takes shorter steps over the held cycles, which gave 16% more time points
-there and 5% more CPU time on a cut of the tt deck (doc/failures/loop-step-guard.rst); the loop's
-folder still took 19.2 CPU minutes less than in that run.
+there and 5% more CPU time on a cut of the tt deck (doc/failures/loop-step-guard.rst). The loop's
+folder took 137.6 CPU minutes, against 154.9 in that run and 135.7 in the run of commit 71c8c91,
+which had other simulations beside it.
 
 What was tried
 --------------

@@ -81,8 +81,8 @@ Mismatch rows give the range of 10 fixed-seed samples at tt.
 | band_overlap | at least 10% | 27.0% | 26.8% | 27.6% | met | CI ea7e4b8, line | extracted layout |
 | equalizer | cell, bench and rows | - | - | - | pending, not built | - | - |
 | loop_logic_in_ci | 22 CPU minutes a corner (CPU table) | 5427 s | 4426 s | 6125 s | pending | make loop-logic at commit 1e7ba02 | schematic, extracted line |
-| modes_cpu_time | 6 CPU minutes a corner (CPU table) | 781 s | 461 s | 517 s | pending | CI 71c8c91, modes | schematic, extracted line |
-| ci_cpu_budget | 240 CPU minutes for CI | - | - | - | pending, 341 CPU minutes | CI 71c8c91 | - |
+| modes_cpu_time | 6 CPU minutes a corner (CPU table) | 816 s | 504 s | 573 s | pending | CI 8769058, modes | schematic, extracted line |
+| ci_cpu_budget | 240 CPU minutes for CI | - | - | - | pending, 338.5 CPU minutes | CI 8769058 | - |
 | crossing_window_slow_cold | window bench at ss, 1.71 V, -40 C | - | - | - | pending, high trip outside the sweep | make crossings | schematic |
 | crossing_taps_slow_cold | taps bench at ss, 1.71 V, -40 C | - | - | - | pending, no figure | make crossings | schematic |
 | crossing_duty_slow_cold | duty bench at ss, 1.71 V, -40 C | - | - | - | pending, no figure at 200 MHz | make crossings | schematic line before its resizing |
@@ -311,8 +311,8 @@ corners one at a time beside the models configuration on the others, and with fe
 one after the other. The line bench runs only in the analog configuration, at tt, slow, fast and
 slow and cold. Every deck solves with KLU and 10 Gohm node shunts.
 
-CI's CPU budget is 240 minutes. The clean-clone CI run of commit 71c8c91 (`.ci/run` with an
-empty HOME and ../shared beside it, 8 cores) took 3352 s of wall time and 341 CPU minutes, so
+CI's CPU budget is 240 minutes. The clean-clone CI run of commit 8769058 (`.ci/run` with an
+empty HOME and ../shared beside it, 8 cores) took 3239 s of wall time and 338.5 CPU minutes, so
 the row ci_cpu_budget stands in signoff/pending. doc/cpu.rst gives each bench's share of that run
 against its line of the CPU table, and what was tried to cut it.
 
