@@ -61,8 +61,8 @@ xline vdd 0 enable gate reference control band1 band2 tap0 tap1 tap2 tap3 tap4 t
 csample_clock sample_clock 0 26f
 
 * replica of the line's nmos starver at 0.1 uA per square, the reference of the control window
-ireplica vdd replica 1.417u
-xreplica replica replica 0 0 sky130_fd_pr__nfet_01v8 w=17 l=1.2 as=4.93 ad=4.93 ps=34.58 pd=34.58
+ireplica vdd replica 1u
+xreplica replica replica 0 0 sky130_fd_pr__nfet_01v8 w=12 l=1.2 as=3.48 ad=3.48 ps=24.58 pd=24.58
 
 * doubler, times two, sensing the spine
 xedge4 vdd 0 tap4 pulse4 edgedetect
@@ -124,7 +124,7 @@ let half = supply / 2
 let replica = $replica_text
 let temperature = $temperature_text
 let window_low = replica + 0.275
-let window_high = replica + 0.675
+let window_high = replica + 0.605
 let known = 1
 if abs(supply - known_supply) > 1e-3
   let known = 0

@@ -47,8 +47,8 @@ xline vdd 0 enable gate reference control band1 band2 tap0 tap1 tap2 tap3 tap4 t
 csample_clock sample_clock 0 26f
 
 * replica of the line's nmos starver at 0.1 uA per square, the reference of the control window
-ireplica vdd replica 1.417u
-xreplica replica replica 0 0 sky130_fd_pr__nfet_01v8 w=17 l=1.2 as=4.93 ad=4.93 ps=34.58 pd=34.58
+ireplica vdd replica 1u
+xreplica replica replica 0 0 sky130_fd_pr__nfet_01v8 w=12 l=1.2 as=3.48 ad=3.48 ps=24.58 pd=24.58
 
 * doubler, times two, sensing the monostable's own output while the loop settles
 xedge4 vdd 0 tap4 pulse4 edgedetect
@@ -91,7 +91,7 @@ let supply = $supply_text
 let half = supply / 2
 let replica = $replica_text
 let window_low = replica + 0.275
-let window_high = replica + 0.675
+let window_high = replica + 0.605
 
 * each run times the first tap0 rise to the next tap8 rise, from crossings computed on the
 * vectors (a sample above half the supply after one below it), so a line that loses its edges

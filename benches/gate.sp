@@ -28,8 +28,8 @@ xpfd vdd 0 tap0 tap8 0 vdd up up_b down down_b pfd
 xpfd_load vdd 0 tap4 0 0 vdd load_up load_up_b load_down load_down_b pfd
 
 * replica of the line's nmos starver at 0.1 uA per square, where the search starts
-ireplica vdd replica 1.417u
-xreplica replica replica 0 0 sky130_fd_pr__nfet_01v8 w=17 l=1.2 as=4.93 ad=4.93 ps=34.58 pd=34.58
+ireplica vdd replica 1u
+xreplica replica replica 0 0 sky130_fd_pr__nfet_01v8 w=12 l=1.2 as=3.48 ad=3.48 ps=24.58 pd=24.58
 
 * gate, open from the start for the search, then opened and closed once in each episode of
 * eight periods, starting four periods in, at 50% crossings -15, 15, 50, 347, 694, 1000,

@@ -5,8 +5,8 @@ delay line band cover at the usable window ends with a continuous clock
 vdd vdd 0 {vdd}
 
 * control is referred to a replica nmos starver at 0.1 uA per square
-irep vdd replica 1.41667u
-xreplica replica replica 0 0 sky130_fd_pr__nfet_01v8 w=17 l=1.2 as=4.93 ad=4.93 ps=34.58 pd=34.58
+irep vdd replica 1u
+xreplica replica replica 0 0 sky130_fd_pr__nfet_01v8 w=12 l=1.2 as=3.48 ad=3.48 ps=24.58 pd=24.58
 ereplica control_base 0 replica 0 1
 voverdrive control control_base pwl(0 {overdrive} 1u {overdrive} {1u+sweep_time} {overdrive_end})
 
@@ -55,8 +55,8 @@ xload8 vdd 0 tap8 tapload
 * points in 30 mismatch samples of the window bench at tt (sigma 1.9 to
 * 2.2 mV). The trip points are found first, with the clock stopped, by
 * sweeping control at 20 mV/us over the replica. The high sweep runs from
-* 0.79 V down to 0.55 V, because at ss, 1.71 V and -40 C the high trip lies
-* near 0.6 V. Each sweep stops once its comparator output has fallen.
+* 0.72 V down to 0.42 V, because at ss, 1.71 V and -40 C the high trip lies
+* lowest. Each sweep stops once its comparator output has fallen.
 *
 * Each point takes two runs. A single edge gives the isolated delay, which
 * is the first clock period. The second run is written for the post script.
@@ -87,15 +87,15 @@ set level = $&half
 meas tran low_trip when v(below)=$level fall=1
 let low_limit = 0.17 + (low_trip - 1u) * 0.02e6 + window_offset
 set low_limit = $&low_limit
-alterparam overdrive = 0.79
-alterparam overdrive_end = 0.55
-alterparam sweep_time = 12u
+alterparam overdrive = 0.72
+alterparam overdrive_end = 0.42
+alterparam sweep_time = 15u
 reset
 stop when v(above) < 0.5
-tran 20n 13u 0 20n
+tran 20n 16u 0 20n
 delete all
 meas tran high_trip when v(above)=$level fall=1
-let high_limit = 0.79 - (high_trip - 1u) * 0.02e6 - window_offset
+let high_limit = 0.72 - (high_trip - 1u) * 0.02e6 - window_offset
 set high_limit = $&high_limit
 echo "window_low_v = $low_limit"
 echo "window_high_v = $high_limit"
@@ -150,11 +150,11 @@ foreach band 0 1 2
         set written = 1
         alterparam period = $estimate
         reset
-        * a hundredth of the period, at most 50 ps: coarser steps leave the slow ramps of a band's
-        * long end scattering by more than the settling test allows
-        let step = $estimate / 100
-        if step > 50p
-          let step = 50p
+        * a three-hundredth of the period, at most 25 ps: at a hundredth, band 0's long end at
+        * fast scattered by 1.4%, past the settling test's 1%
+        let step = $estimate / 300
+        if step > 25p
+          let step = 25p
         end
         let switch = 2n + 8.75 * $estimate
         let stop = 2n + 20 * $estimate

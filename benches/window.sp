@@ -11,8 +11,8 @@ renable enable_source enable 100
 xbias vdd 0 enable bias_n bias_p bias
 
 * the bench's own replica of the line's nmos starver at 0.1 uA per square
-ireplica vdd replica 1.41667u
-xreplica replica replica 0 0 sky130_fd_pr__nfet_01v8 w=17 l=1.2 as=4.93 ad=4.93 ps=34.58 pd=34.58
+ireplica vdd replica 1u
+xreplica replica replica 0 0 sky130_fd_pr__nfet_01v8 w=12 l=1.2 as=3.48 ad=3.48 ps=24.58 pd=24.58
 
 * control ramps up and back down, or is parked through 10 Mohm for the preset runs
 vcontrol control_source 0 pwl(0 {sweep_low} {hold_time} {sweep_low}
@@ -57,14 +57,14 @@ destroy all
 
 * each threshold crossed up and down at 20 mV/us, since a faster ramp trips the
 * comparators late
-foreach centre 0.26 0.70
+foreach centre 0.26 0.63
   if $centre < 0.5
     set threshold = low
   else
     set threshold = high
   end
-  let from = $replica_text + $centre - 0.09
-  let to = $replica_text + $centre + 0.09
+  let from = $replica_text + $centre - 0.12
+  let to = $replica_text + $centre + 0.12
   let ramp = (to - from) / 20e3
   alterparam sweep_low = $&from
   alterparam sweep_high = $&to

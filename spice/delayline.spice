@@ -1,19 +1,18 @@
 .subckt delayline_stage vdd vss pbias control band1 band1_b band2 band2_b in square edge tap
-xpstarve up pbias vdd vdd sky130_fd_pr__pfet_01v8 w=34 l=1.5 as=9.86 ad=9.86 ps=68.58 pd=68.58 ; 50 um2 for current matching
-xp ramp in up vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; switch only, sharp input
-xn ramp in down vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xnstarve down control vss vss sky130_fd_pr__nfet_01v8 w=17 l=1.2 as=4.93 ad=4.93 ps=34.58 pd=34.58 ; 20 um2 for current matching, also the gate load on control
-xfixed ramp vss sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85 ; band 0 with the restoring gate
-xband1 ramp band1_plate sky130_fd_pr__cap_mim_m3_1 w=4.55 l=4.55
+xpstarve up pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1.5 as=6.96 ad=6.96 ps=48.58 pd=48.58 ; 0.625 of the nmos current; 36 um2, matching is the equalizer's
+xp ramp in up vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; switch, wide so its drop leaves the starver the whole ramp
+xn ramp in down vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xnstarve down control vss vss sky130_fd_pr__nfet_01v8 w=12 l=1.2 as=3.48 ad=3.48 ps=24.58 pd=24.58 ; 14.4 um2, a light gate load on control; matching is the equalizer's
+xband1 ramp band1_plate sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; band 0 has no capacitor of its own, so its fixed delay is the devices' alone
 xband1_switch band1_plate band1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; well under the ramp with the cap
 xband1_equalize band1_plate band1_b ramp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; holds the unused plate at the ramp, so it never floats
-xband2 ramp band2_plate sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+xband2 ramp band2_plate sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xband2_switch band2_plate band2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xband2_equalize band2_plate band2_b ramp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xrestore_n square ramp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; 2 and 4 um2, L cut to 0.5 so band 0 of the drawn line stays under 4.17 ns at slow
-xrestore_p square ramp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xdrive_n edge square vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; third inversion, drives the next switches through the drawn wiring
-xdrive_p edge square vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xrestore_n square ramp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; minimum length: the restoring gate was 230 ps of the 467 ps fixed delay a stage at slow with l 0.5
+xrestore_p square ramp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xdrive_n edge square vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; third inversion, drives the next stage's 15 um of switches
+xdrive_p edge square vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xtap_n1 tap_mid square vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; tap buffer, sharp input, light load
 xtap_p1 tap_mid square vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xtap_n2 tap tap_mid vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; drives about 10 fF outside
@@ -64,8 +63,8 @@ xgate_p1 gate_b in_late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.
 xgate_p2 gate_b latched vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xgate_n1 gate_b in_late gate_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xgate_n2 gate_mid latched vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_n3 gated gate_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; as the plain inverter, gate low parks the line
-xgate_p3 gated gate_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xgate_n3 gated gate_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; as the plain inverter, gate low parks the line
+xgate_p3 gated gate_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 * band select complements
 xband1_invert_p band1_b band1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -74,11 +73,11 @@ xband2_invert_p band2_b band2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29
 xband2_invert_n band2_b band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * pmos starver bias from a replica of the nmos starver
-xreplica_n replica_mid control vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=1.2 as=2.465 ad=2.465 ps=17.58 pd=17.58 ; 1/2 of an nmos starver
+xreplica_n replica_mid control vss vss sky130_fd_pr__nfet_01v8 w=12 l=1.2 as=3.48 ad=3.48 ps=24.58 pd=24.58 ; a whole nmos starver: at half size pbias lagged control by 25.7 ns at tt
 xreplica_switch pbias enable replica_mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; off in standby, drop under 10 mV
-xreplica_p pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=27.2 l=1.5 as=7.888 ad=7.888 ps=54.98 pd=54.98 ; pmos starvers carry 0.625 of the nmos current, since the ramp up to the restoring threshold is shorter than the ramp down
+xreplica_p pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=38.4 l=1.5 as=11.14 ad=11.14 ps=77.38 pd=77.38 ; pmos starvers carry 0.625 of the nmos current, since the ramp up to the restoring threshold is shorter than the ramp down
 xreplica_release pbias enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; parks pbias at vdd in standby
-xpbias_decouple pbias vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; pbias follows vdd ripple, a half-size replica settles it faster
+xpbias_decouple pbias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; pbias follows vdd ripple; sized with the starvers' gate charge
 
 * stage 0 gives stage 1 the edge every other stage sees
 xs0 vdd vss pbias control band1 band1_b band2 band2_b gated square0 edge0 tap0 delayline_stage

@@ -7,10 +7,10 @@ xmbias pbias bias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4
 xmpbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * overdrive reference
-* narrow and long for 1.42 uA, within 5% over the corners
-xmrepsource vrep pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=6 as=0.464 ad=0.464 ps=3.78 pd=3.78
+* narrow and long for 1.0 uA, within 5% over the corners
+xmrepsource vrep pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.13 l=6 as=0.3277 ad=0.3277 ps=2.84 pd=2.84
 * copy of the line's nmos starver, 0.1 uA per square
-xmreplica vrep vrep vss vss sky130_fd_pr__nfet_01v8 w=17 l=1.2 as=4.93 ad=4.93 ps=34.58 pd=34.58
+xmreplica vrep vrep vss vss sky130_fd_pr__nfet_01v8 w=12 l=1.2 as=3.48 ad=3.48 ps=24.58 pd=24.58
 
 * cascode gate voltages
 * 10 uA

@@ -5,23 +5,25 @@
 * reference voltage is needed, and the string current sets the replicas' current density.
 
 * replica starvers
-* four nmos starvers at 0.1 uA per square each take the 5.67 uA string current
-xreplica_a replica replica vss vss sky130_fd_pr__nfet_01v8 w=17 l=1.2 as=4.93 ad=4.93 ps=34.58 pd=34.58
-xreplica_b replica replica vss vss sky130_fd_pr__nfet_01v8 w=17 l=1.2 as=4.93 ad=4.93 ps=34.58 pd=34.58
-xreplica_c replica replica vss vss sky130_fd_pr__nfet_01v8 w=17 l=1.2 as=4.93 ad=4.93 ps=34.58 pd=34.58
-xreplica_d replica replica vss vss sky130_fd_pr__nfet_01v8 w=17 l=1.2 as=4.93 ad=4.93 ps=34.58 pd=34.58
+* six nmos starvers at 0.1 uA per square each take the 6.0 uA string current
+xreplica_a replica replica vss vss sky130_fd_pr__nfet_01v8 w=12 l=1.2 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xreplica_b replica replica vss vss sky130_fd_pr__nfet_01v8 w=12 l=1.2 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xreplica_c replica replica vss vss sky130_fd_pr__nfet_01v8 w=12 l=1.2 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xreplica_d replica replica vss vss sky130_fd_pr__nfet_01v8 w=12 l=1.2 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xreplica_e replica replica vss vss sky130_fd_pr__nfet_01v8 w=12 l=1.2 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xreplica_f replica replica vss vss sky130_fd_pr__nfet_01v8 w=12 l=1.2 as=3.48 ad=3.48 ps=24.58 pd=24.58
 
 * threshold string
-* segment lengths set 0.25, 0.26, 0.60, 0.69 and 0.70 V over the replica at 1.8 V and typical
-xstring_top vdd above_on vss sky130_fd_pr__res_high_po w=1 l=315.49
-xstring_high above_on above_off vss sky130_fd_pr__res_high_po w=1 l=4.37
-xstring_upper above_off preset_tap vss sky130_fd_pr__res_high_po w=1 l=48.67
-xstring_middle preset_tap below_off vss sky130_fd_pr__res_high_po w=1 l=187.26
-xstring_low below_off below_on vss sky130_fd_pr__res_high_po w=1 l=4.37
-xstring_bottom below_on replica vss sky130_fd_pr__res_high_po w=1 l=140.05
+* segment lengths set 0.25, 0.26, 0.55, 0.62 and 0.63 V over the replica at 1.8 V and typical
+xstring_top vdd above_on vss sky130_fd_pr__res_high_po w=1 l=334.49
+xstring_high above_on above_off vss sky130_fd_pr__res_high_po w=1 l=4.13
+xstring_upper above_off preset_tap vss sky130_fd_pr__res_high_po w=1 l=36.23
+xstring_middle preset_tap below_off vss sky130_fd_pr__res_high_po w=1 l=150.37
+xstring_low below_off below_on vss sky130_fd_pr__res_high_po w=1 l=4.13
+xstring_bottom below_on replica vss sky130_fd_pr__res_high_po w=1 l=132.35
 
 * high comparator threshold
-* 0.70 V until above rises, then 0.69 V
+* 0.63 V until above rises, then 0.62 V
 xhigh_on_n high_reference above_b above_on vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xhigh_on_p high_reference above above_on vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xhigh_off_n high_reference above above_off vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42

@@ -24,7 +24,7 @@ CAPACITANCE_OVERDRIVE = 0.45
 CAPACITANCE_FREQUENCY = 1e6
 
 # the line's nmos starver, at 0.1 uA per square as every replica of it
-STARVER_W = 17.0
+STARVER_W = 12.0
 STARVER_L = 1.2
 
 SOURCE_OHMS = 100
