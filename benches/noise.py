@@ -446,23 +446,23 @@ vhalf half 0 {half}
 * starved ramps, the nmos side at control and the pmos side at the replica's pbias
 vngate ngate 0 dc {control:.6f} ac 0
 {held("nstack", vdd)}
-{device("nswitch", "n", "nstack_drain", "vdd", "nstack_mid", "0", 2, 0.15)}
-{device("nstarve", "n", "nstack_mid", "ngate", "0", "0", 17, 1.2)}
+{device("nswitch", "n", "nstack_drain", "vdd", "nstack_mid", "0", 5, 0.15)}
+{device("nstarve", "n", "nstack_mid", "ngate", "0", "0", 12, 1.2)}
 vpgate pgate 0 dc 0.9
 {held("pstack", vdd)}
-{device("pswitch", "p", "pstack_drain", "0", "pstack_mid", "vdd", 4, 0.15)}
-{device("pstarve", "p", "pstack_mid", "pgate", "vdd", "vdd", 34, 1.5)}
+{device("pswitch", "p", "pstack_drain", "0", "pstack_mid", "vdd", 10, 0.15)}
+{device("pstarve", "p", "pstack_mid", "pgate", "vdd", "vdd", 24, 1.5)}
 
 * the line's pbias replica, shared by every pmos starver
-{device("replica_n", "n", "replica_mid", "ngate", "0", "0", 8.5, 1.2)}
+{device("replica_n", "n", "replica_mid", "ngate", "0", "0", 12, 1.2)}
 {device("replica_switch", "n", "pbias", "vdd", "replica_mid", "0", 4, 0.15)}
-{device("replica_p", "p", "pbias", "pbias", "vdd", "vdd", 27.2, 1.5)}
-xpbias_decouple pbias vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+{device("replica_p", "p", "pbias", "pbias", "vdd", "vdd", 38.4, 1.5)}
+xpbias_decouple pbias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * restoring inverter and the spine driver's last two stages at their switching point
 {held("restore", vdd)}
-{device("restore_n", "n", "restore_drain", "half", "0", "0", 4, 0.5)}
-{device("restore_p", "p", "restore_drain", "half", "vdd", "vdd", 8, 0.5)}
+{device("restore_n", "n", "restore_drain", "half", "0", "0", 3, 0.15)}
+{device("restore_p", "p", "restore_drain", "half", "vdd", "vdd", 6, 0.15)}
 {held("stage3", vdd)}
 {device("stage3_n", "n", "stage3_drain", "half", "0", "0", 14, 0.15, 2)}
 {device("stage3_p", "p", "stage3_drain", "half", "vdd", "vdd", 38, 0.15, 4)}

@@ -167,7 +167,7 @@ xmpresetn control preset preset_level vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=
 xmpresetp control preset_b preset_level vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 * loop capacitor
-* 2.5 pF, with 1.5 pF of starver gates gives C = 4 pF
-xloopcap control vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+* 4.1 pF, with 1.2 pF of starver gates gives C = 5.4 pF
+xloopcap control vss sky130_fd_pr__cap_mim_m3_1 w=45.2 l=45.2
 
 .ends pump

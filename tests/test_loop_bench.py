@@ -33,7 +33,7 @@ def test_bench_and_pump_replicas_match_the_line_starver():
     pump = (ROOT / "spice" / "pump.spice").read_text()
     assert re.findall(r"^xmreplica .* w=([\d.]+) l=([\d.]+)", pump, re.M) == [size]
     window = (ROOT / "spice" / "window.spice").read_text()
-    assert re.findall(r"^xreplica_\w+ .* w=([\d.]+) l=([\d.]+)", window, re.M) == [size] * 4
+    assert re.findall(r"^xreplica_\w+ .* w=([\d.]+) l=([\d.]+)", window, re.M) == [size] * 6
 
 
 def test_reference_pulses_keep_their_high_time():
