@@ -185,30 +185,35 @@ def riser(cell, net, x, ys):
     box(cell, "met2", x - 0.13, min(ys) - 0.16, x + 0.13, max(ys) + 0.16, net)
 
 
-SLICE_WIDTH = 22.5
-RESTORE_L = 0.5
+SLICE_WIDTH = 20.0
+RESTORE_L = 0.15
+
+# band capacitors (x, y, side) over the pmos row: capm at least 1.34 from the other plate's third
+# metal (Magic's capm.11), each plate widened downwards for its riser
+BAND_CAPS = {"band1_plate": (7.2, 16.0, 3.0), "band2_plate": (11.7, 15.0, 4.0)}
+PLATE_MARGIN = 0.7
 
 
 def draw_slice():
     cell = layout.create_cell("delayline_stage")
     n = {}
-    n["nstarve"] = Mos(cell, "n", 17, 1.2, 4, 0.5, NMOS_EDGE, ("vss", "control", "down"))
-    n["n"] = Mos(cell, "n", 2, 0.15, 1, 8.6, NMOS_EDGE, ("ramp", "in", "down"))
-    n["eq1"] = Mos(cell, "n", 0.5, 0.15, 1, 9.98, NMOS_EDGE, ("ramp", "band1_b", "band1_plate"))
-    n["sw1"] = Mos(cell, "n", 3, 0.15, 1, 11.36, NMOS_EDGE, ("vss", "band1", "band1_plate"))
-    n["sw2"] = Mos(cell, "n", 3, 0.15, 1, 12.74, NMOS_EDGE, ("vss", "band2", "band2_plate"))
-    n["eq2"] = Mos(cell, "n", 0.5, 0.15, 1, 14.12, NMOS_EDGE, ("ramp", "band2_b", "band2_plate"))
-    n["restore"] = Mos(cell, "n", 4, RESTORE_L, 2, 15.5, NMOS_EDGE, ("vss", "ramp", "square"))
-    n["drive"] = Mos(cell, "n", 1.5, 0.15, 1, 18.02, NMOS_EDGE, ("vss", "square", "edge"))
-    n["tap1"] = Mos(cell, "n", 0.5, 0.15, 1, 19.4, NMOS_EDGE, ("vss", "square", "tap_mid"))
-    n["tap2"] = Mos(cell, "n", 1.5, 0.15, 1, 20.78, NMOS_EDGE, ("vss", "tap_mid", "tap"))
+    n["nstarve"] = Mos(cell, "n", 12, 1.2, 3, 0.5, NMOS_EDGE, ("vss", "control", "down"))
+    n["n"] = Mos(cell, "n", 5, 0.15, 2, 6.81, NMOS_EDGE, ("ramp", "in", "down"))
+    n["eq1"] = Mos(cell, "n", 0.5, 0.15, 1, 8.63, NMOS_EDGE, ("ramp", "band1_b", "band1_plate"))
+    n["sw1"] = Mos(cell, "n", 3, 0.15, 1, 10.01, NMOS_EDGE, ("vss", "band1", "band1_plate"))
+    n["sw2"] = Mos(cell, "n", 3, 0.15, 1, 11.39, NMOS_EDGE, ("vss", "band2", "band2_plate"))
+    n["eq2"] = Mos(cell, "n", 0.5, 0.15, 1, 12.77, NMOS_EDGE, ("ramp", "band2_b", "band2_plate"))
+    n["restore"] = Mos(cell, "n", 3, RESTORE_L, 1, 14.15, NMOS_EDGE, ("vss", "ramp", "square"))
+    n["drive"] = Mos(cell, "n", 4, 0.15, 1, 15.53, NMOS_EDGE, ("vss", "square", "edge"))
+    n["tap1"] = Mos(cell, "n", 0.5, 0.15, 1, 16.91, NMOS_EDGE, ("vss", "square", "tap_mid"))
+    n["tap2"] = Mos(cell, "n", 1.5, 0.15, 1, 18.29, NMOS_EDGE, ("vss", "tap_mid", "tap"))
     p = {}
-    p["pstarve"] = Mos(cell, "p", 34, 1.5, 4, 0.5, PMOS_EDGE, ("vdd", "pbias", "up"))
-    p["p"] = Mos(cell, "p", 4, 0.15, 1, 8.6, PMOS_EDGE, ("ramp", "in", "up"))
-    p["restore"] = Mos(cell, "p", 8, RESTORE_L, 2, 15.5, PMOS_EDGE, ("vdd", "ramp", "square"))
-    p["drive"] = Mos(cell, "p", 3, 0.15, 1, 18.02, PMOS_EDGE, ("vdd", "square", "edge"))
-    p["tap1"] = Mos(cell, "p", 1, 0.15, 1, 19.4, PMOS_EDGE, ("vdd", "square", "tap_mid"))
-    p["tap2"] = Mos(cell, "p", 3, 0.15, 1, 20.78, PMOS_EDGE, ("vdd", "tap_mid", "tap"))
+    p["pstarve"] = Mos(cell, "p", 24, 1.5, 3, 0.5, PMOS_EDGE, ("vdd", "pbias", "up"))
+    p["p"] = Mos(cell, "p", 10, 0.15, 2, 6.81, PMOS_EDGE, ("ramp", "in", "up"))
+    p["restore"] = Mos(cell, "p", 6, RESTORE_L, 1, 14.15, PMOS_EDGE, ("vdd", "ramp", "square"))
+    p["drive"] = Mos(cell, "p", 8, 0.15, 1, 15.53, PMOS_EDGE, ("vdd", "square", "edge"))
+    p["tap1"] = Mos(cell, "p", 1, 0.15, 1, 16.91, PMOS_EDGE, ("vdd", "square", "tap_mid"))
+    p["tap2"] = Mos(cell, "p", 3, 0.15, 1, 18.29, PMOS_EDGE, ("vdd", "tap_mid", "tap"))
 
     wells(cell, 0, SLICE_WIDTH, NMOS_EDGE, PMOS_EDGE, PMOS_EDGE + 8.5)
 
@@ -269,22 +274,21 @@ def draw_slice():
     riser(cell, "tap", tap_x, [n["tap2"].b_y, p["tap2"].b_y])
     box(cell, "met2", tap_x - 0.13, p["tap2"].b_y, tap_x + 0.13, HEIGHT, "tap")
 
-    # band capacitors over the stage, plates dropped onto the switch links
-    capacitors = [(1.0, 18.6, 1.85), (7.04, 15.9, 4.55), (13.24, 16.95, 3.5)]
-    mim(cell, *capacitors[0], "vss", 0)
-    box(cell, "met3", 0.05, 18.46, 1.0, 20.59, "vss")
-    plate_riser(cell, "vss", 0.25, 19.5, VSS_RAIL[1] - 0.3)
-    mim(cell, *capacitors[1], "band1_plate", 0.7)
-    plate_riser(cell, "band1_plate", n["eq1"].b_x[0], 15.45, n["eq1"].b_y)
-    mim(cell, *capacitors[2], "band2_plate", 0.7)
-    plate_riser(cell, "band2_plate", n["sw2"].b_x[0], 16.5, n["sw2"].b_y)
+    # band capacitors over the pmos row, plates dropped onto the switch links; band 0 has none
+    band1 = BAND_CAPS["band1_plate"]
+    band2 = BAND_CAPS["band2_plate"]
+    mim(cell, *band1, "band1_plate", PLATE_MARGIN)
+    plate_riser(cell, "band1_plate", n["eq1"].b_x[0], band1[1] - 0.45, n["eq1"].b_y)
+    mim(cell, *band2, "band2_plate", PLATE_MARGIN)
+    plate_riser(cell, "band2_plate", n["sw2"].b_x[0], band2[1] - 0.45, n["sw2"].b_y)
 
     # top plates joined on the fourth metal and taken down to the ramp track
-    for x, y, side in capacitors:
+    for x, y, side in (band1, band2):
         box(cell, "met4", x, y, x + side, y + side, "ramp")
-    box(cell, "met4", 1.0, 19.0, 16.74, 19.5, "ramp")
     ramp_x = n["n"].a_x[0]
-    box(cell, "met4", ramp_x - 0.25, t["ramp"] - 0.25, ramp_x + 0.25, 19.5, "ramp")
+    bar_top = min(band1[1] + band1[2], band2[1] + band2[2])
+    box(cell, "met4", ramp_x - 0.25, bar_top - 0.5, band2[0] + 0.5, bar_top, "ramp")
+    box(cell, "met4", ramp_x - 0.25, t["ramp"] - 0.25, ramp_x + 0.25, bar_top, "ramp")
     stack(cell, "ramp", ramp_x, t["ramp"])
     return cell, n, p
 
@@ -322,6 +326,12 @@ def shorts(shapes):
                 found.append((layer, net, other_net, shape, other))
     return found
 
+
+# pbias decoupling MIM in the top cell over the front section
+PBIAS_CAP = 30.0
+PBIAS_CAP_X = 1.0
+PBIAS_CAP_TOP = 21.0
+PBIAS_CAP_TABS = (4.0, 10.0, 16.0, 22.0, 28.0)
 
 # the front section keeps its short rows away from the channel, for more tracks
 FRONT_NMOS_EDGE = 3.5
@@ -365,9 +375,9 @@ def draw_front():
         low, high = spans.get(net, (x, x))
         spans[net] = (min(low, x), max(high, x))
 
-    def inverter(x0, wn, wp, source, target):
-        low = nmos(wn, 0.15, 1, x0, ("vss", source, target))
-        high = pmos(wp, 0.15, 1, x0, ("vdd", source, target))
+    def inverter(x0, wn, wp, source, target, nf=1):
+        low = nmos(wn, 0.15, nf, x0, ("vss", source, target))
+        high = pmos(wp, 0.15, nf, x0, ("vdd", source, target))
         reach(source, low.g_x, [low.g_y, high.g_y])
         if target in t:
             reach(target, low.b_x[0], [low.b_y, high.b_y])
@@ -445,8 +455,9 @@ def draw_front():
     bridge(cell, "gate_b", gate_p1, gate_p2)
     reach("gate_b", gate_p2.b_x[0], [gate_p2.b_y])
     x += pitch
-    inverter(x, 1.5, 3, "gate_b", "gated")
-    x += pitch
+    # the gated driver in two fingers, as the front's rows are short
+    low, high = inverter(x, 4, 8, "gate_b", "gated", nf=2)
+    x = low.g_x - 0.33 + 0.65
 
     # sampler clock buffer on square0
     inverter(x, 0.5, 1, "square0", "sample_mid")
@@ -457,10 +468,10 @@ def draw_front():
     x += pitch
 
     # pmos starver bias, beside the starvers of stage 0
-    replica_n = nmos(8.5, 1.2, 4, x, ("vss", "control", "replica_mid"))
-    replica_switch = nmos(4, 0.15, 2, x + 6.9, ("pbias", "enable", "replica_mid"))
-    replica_p = pmos(27.2, 1.5, 4, x, ("vdd", "pbias", "pbias"))
-    replica_release = pmos(1, 0.15, 1, x + 8.4, ("vdd", "enable", "pbias"))
+    replica_n = nmos(12, 1.2, 8, x, ("vss", "control", "replica_mid"))
+    replica_switch = nmos(4, 0.15, 2, x + 12.86, ("pbias", "enable", "replica_mid"))
+    replica_p = pmos(38.4, 1.5, 8, x, ("vdd", "pbias", "pbias"))
+    replica_release = pmos(1, 0.15, 1, x + 15.56, ("vdd", "enable", "pbias"))
     bridge(cell, "replica_mid", replica_n, replica_switch)
     reach("control", replica_n.g_x, [replica_n.g_y])
     reach("pbias", replica_switch.a_x[0], [replica_switch.a_y])
@@ -469,7 +480,7 @@ def draw_front():
     reach("pbias", replica_p.b_x[0], [replica_p.b_y])
     reach("enable", replica_release.g_x, [replica_release.g_y])
     reach("pbias", replica_release.b_x[0], [replica_release.b_y])
-    width = x + 10.3
+    width = x + 17.46
 
     for device in devices:
         if device.a_net == "vss":
@@ -487,7 +498,11 @@ def draw_front():
         if net not in ("control", "band1", "band2", "band1_b", "band2_b", "pbias", "gated",
                        "square0", "sample_clock"):
             track(cell, net, t[net], low_x - 0.3, high_x + 0.3)
-    return cell, width, replica_p.b_x[0]
+    # the decoupling capacitor's fourth metal lands on the pbias track at the first replica column
+    # whose third-metal pad keeps Magic's 1.34 um from the capacitor
+    clear = PBIAS_CAP_X + PBIAS_CAP + 1.34 + 0.25 + 0.1
+    anchor = next(x for x in replica_p.b_x if x >= clear)
+    return cell, width, anchor
 
 
 def pin(cell, net, layer, x, y):
@@ -510,13 +525,15 @@ def draw_line():
                        if name == "delayline_stage" and net == "square" and layer == "met1")
     track(top, "square0", TRACKS["square"], front_width - 0.5, front_width + square_start + 0.5)
 
-    # pbias decoupling over the input gate, its plate on vdd
-    x1, y1, side = 1.0, 1.0, 20.0
+    # pbias decoupling over the input gate, its plate on vdd; taller than the rows, it reaches below
+    # the line, and its top edge stays under the vdd rail so the plate's vias stand clear of it
+    x1, side = PBIAS_CAP_X, PBIAS_CAP
+    y1 = PBIAS_CAP_TOP - side
     box(top, "capm", x1, y1, x1 + side, y1 + side)
     box(top, "met3", x1 - 0.14, y1 - 0.14, x1 + side + 0.14, y1 + side + 0.14, "vdd")
     cuts(top, "via3", 0.2, 0.2, x1 + 0.14, y1 + 0.14, x1 + side - 0.14, y1 + side - 0.14)
     box(top, "met4", x1, y1, x1 + side, y1 + side, "pbias")
-    for x in (4.0, 10.0, 16.0):
+    for x in PBIAS_CAP_TABS:
         box(top, "met3", x - 0.3, y1 + side, x + 0.3, 22.2, "vdd")
         via2(top, x, 21.95)
         box(top, "met2", x - 0.2, 21.75, x + 0.2, 22.15, "vdd")

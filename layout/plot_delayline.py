@@ -33,7 +33,8 @@ while not entry.at_end():
     entry.next()
 
 # a window on the front section and the first stages, at the line's full height
-height = view.cellview(0).layout().top_cell().dbbox().height()
-view.zoom_box(db.DBox(left, -0.5, right, height + 0.5))
+bbox = view.cellview(0).layout().top_cell().dbbox()
+height = bbox.height()
+view.zoom_box(db.DBox(left, bbox.bottom - 0.5, right, bbox.top + 0.5))
 width_px = int(sys.argv[5]) if len(sys.argv) > 5 else 1800
 view.save_image(png, width_px, int(width_px * (height + 1.0) / (right - left)))
