@@ -11,10 +11,10 @@ xband2_switch band2_plate band2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.
 xband2_equalize band2_plate band2_b ramp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xrestore_n square ramp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; minimum length: the restoring gate was 230 ps of the 467 ps fixed delay a stage at slow with l 0.5
 xrestore_p square ramp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xfinish_pa ramp square finish_up vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; takes the ramp to the rail once the restoring gate has switched, so the next edge starts from the rail whatever the period
-xfinish_pb finish_up in vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; off before the opposite switch turns on, so the two never fight
-xfinish_na ramp square finish_down vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xfinish_nb finish_down in vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xfinish_pa ramp in finish_up vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; takes the ramp to the rail once the restoring gate has switched, so the next edge starts from the rail whatever the period
+xfinish_pb finish_up square vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; gated from the restoring gate at the rail, so the ramp sees only an off drain while it ramps
+xfinish_na ramp in finish_down vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xfinish_nb finish_down square vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
 xdrive_n edge square vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; third inversion, drives the next stage's 15 um of switches
 xdrive_p edge square vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xtap_n1 tap_mid square vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; tap buffer, sharp input, light load
