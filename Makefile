@@ -38,7 +38,7 @@ layout:
 
 # the front section and stages 0 and 1
 layout-plot: layout
-	$(KLAYOUT_PYTHON) layout/plot_delayline.py build/layout/delayline.gds doc/plots/delayline_layout.png 0 85.5
+	$(KLAYOUT_PYTHON) layout/plot_delayline.py build/layout/delayline.gds doc/plots/delayline_layout.png 0 89
 
 # the line's tuning on the schematic and on the extracted layout, at typical
 tuning: $(VENV)/stamp layout

@@ -113,6 +113,82 @@ class Mos:
         return self.g.center().y
 
 
+class SeriesPair:
+    """Two transistors in series on one diffusion, with no contact on the shared middle.
+
+    The outer column joins bus a, away from the channel, and the inner one bus b on the
+    channel side. The outer gate is contacted over its own finger's end, the inner one
+    beside bus b as in Mos.
+    """
+
+    def __init__(self, cell, kind, w, l, x0, edge, nets):
+        sd = 0.29
+        pitch = l + sd
+        total = 2 * pitch + sd
+        if kind == "p":
+            base, sign = edge + w, -1
+        else:
+            base, sign = edge - w, 1
+        self.a_net, outer_gate_net, inner_gate_net, self.b_net = nets
+
+        def put(layer, x1, y1, x2, y2, net=None):
+            return box(cell, layer, x0 + x1, base + sign * y1, x0 + x2, base + sign * y2, net)
+
+        put("diff", 0, 0, total, w)
+        for gx in (sd, sd + pitch):
+            put("poly", gx, -0.13, gx + l, w + 0.47)
+
+        # outer gate contact on its finger's end, clear of the inner gate
+        c = sd + l / 2
+        put("poly", c - 0.135, w + 0.17, c + 0.135, w + 0.50)
+        put("licon", c - 0.085, w + 0.25, c + 0.085, w + 0.42)
+        put("npc", c - 0.185, w + 0.15, c + 0.185, w + 0.52)
+        put("li", c - 0.085, w + 0.17, c + 0.085, w + 0.50)
+        put("mcon", c - 0.085, w + 0.25, c + 0.085, w + 0.42)
+        self.outer_gate = put("met1", c - 0.17, w + 0.19, c + 0.17, w + 0.48, outer_gate_net)
+
+        # inner gate strap and contact
+        put("poly", sd + pitch, w + 0.20, total + 0.44, w + 0.47)
+        put("licon", total + 0.19, w + 0.25, total + 0.36, w + 0.42)
+        put("npc", total + 0.09, w + 0.15, total + 0.46, w + 0.52)
+        put("li", total + 0.19, w + 0.17, total + 0.36, w + 0.50)
+        put("mcon", total + 0.19, w + 0.25, total + 0.36, w + 0.42)
+        self.inner_gate = put("met1", total + 0.16, w + 0.19, total + 0.50, w + 0.48,
+                              inner_gate_net)
+
+        # outer and inner columns
+        count = max(1, int((w - 0.12 - 0.17) / 0.34 + 1e-6) + 1)
+        first = round((w / 2 - (2 * count - 1) * 0.17 / 2) / 0.005) * 0.005
+        top = first + (count - 1) * 0.34 + 0.17 + 0.08
+        outer, inner = sd / 2, 2 * pitch + sd / 2
+        for cx in (outer, inner):
+            for k in range(count):
+                y = first + k * 0.34
+                put("licon", cx - 0.085, y, cx + 0.085, y + 0.17)
+        put("li", outer - 0.085, -0.45, outer + 0.085, top)
+        put("mcon", outer - 0.085, -0.45, outer + 0.085, -0.28)
+        put("li", inner - 0.085, first - 0.08, inner + 0.085, w + 0.87)
+        put("mcon", inner - 0.085, w + 0.70, inner + 0.085, w + 0.87)
+        self.a = put("met1", outer - 0.17, -0.51, outer + 0.17, -0.22, self.a_net)
+        self.b = put("met1", inner - 0.17, w + 0.64, inner + 0.17, w + 0.93, self.b_net)
+        self.a_x = [x0 + outer]
+        self.b_x = [x0 + inner]
+        self.outer_gate_x = x0 + c
+        self.inner_gate_x = x0 + total + 0.33
+
+    @property
+    def a_y(self):
+        return self.a.center().y
+
+    @property
+    def b_y(self):
+        return self.b.center().y
+
+    @property
+    def g_y(self):
+        return self.inner_gate.center().y
+
+
 def via1(cell, x, y):
     box(cell, "via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
 
@@ -185,7 +261,7 @@ def riser(cell, net, x, ys):
     box(cell, "met2", x - 0.13, min(ys) - 0.16, x + 0.13, max(ys) + 0.16, net)
 
 
-SLICE_WIDTH = 20.0
+SLICE_WIDTH = 21.72
 RESTORE_L = 0.15
 
 # band capacitors (x, y, side) over the pmos row: capm at least 1.34 from the other plate's third
@@ -203,17 +279,21 @@ def draw_slice():
     n["sw1"] = Mos(cell, "n", 3, 0.15, 1, 10.01, NMOS_EDGE, ("vss", "band1", "band1_plate"))
     n["sw2"] = Mos(cell, "n", 3, 0.15, 1, 11.39, NMOS_EDGE, ("vss", "band2", "band2_plate"))
     n["eq2"] = Mos(cell, "n", 0.5, 0.15, 1, 12.77, NMOS_EDGE, ("ramp", "band2_b", "band2_plate"))
-    n["restore"] = Mos(cell, "n", 3, RESTORE_L, 1, 14.15, NMOS_EDGE, ("vss", "ramp", "square"))
-    n["drive"] = Mos(cell, "n", 4, 0.15, 1, 15.53, NMOS_EDGE, ("vss", "square", "edge"))
-    n["tap1"] = Mos(cell, "n", 0.5, 0.15, 1, 16.91, NMOS_EDGE, ("vss", "square", "tap_mid"))
-    n["tap2"] = Mos(cell, "n", 1.5, 0.15, 1, 18.29, NMOS_EDGE, ("vss", "tap_mid", "tap"))
+    n["finish"] = SeriesPair(cell, "n", 1.5, 0.15, 14.05, NMOS_EDGE,
+                             ("vss", "in", "square", "ramp"))
+    n["restore"] = Mos(cell, "n", 3, RESTORE_L, 1, 15.87, NMOS_EDGE, ("vss", "ramp", "square"))
+    n["drive"] = Mos(cell, "n", 4, 0.15, 1, 17.25, NMOS_EDGE, ("vss", "square", "edge"))
+    n["tap1"] = Mos(cell, "n", 0.5, 0.15, 1, 18.63, NMOS_EDGE, ("vss", "square", "tap_mid"))
+    n["tap2"] = Mos(cell, "n", 1.5, 0.15, 1, 20.01, NMOS_EDGE, ("vss", "tap_mid", "tap"))
     p = {}
     p["pstarve"] = Mos(cell, "p", 24, 1.5, 3, 0.5, PMOS_EDGE, ("vdd", "pbias", "up"))
     p["p"] = Mos(cell, "p", 10, 0.15, 2, 6.81, PMOS_EDGE, ("ramp", "in", "up"))
-    p["restore"] = Mos(cell, "p", 6, RESTORE_L, 1, 14.15, PMOS_EDGE, ("vdd", "ramp", "square"))
-    p["drive"] = Mos(cell, "p", 8, 0.15, 1, 15.53, PMOS_EDGE, ("vdd", "square", "edge"))
-    p["tap1"] = Mos(cell, "p", 1, 0.15, 1, 16.91, PMOS_EDGE, ("vdd", "square", "tap_mid"))
-    p["tap2"] = Mos(cell, "p", 3, 0.15, 1, 18.29, PMOS_EDGE, ("vdd", "tap_mid", "tap"))
+    p["finish"] = SeriesPair(cell, "p", 1.5, 0.15, 14.05, PMOS_EDGE,
+                             ("vdd", "in", "square", "ramp"))
+    p["restore"] = Mos(cell, "p", 6, RESTORE_L, 1, 15.87, PMOS_EDGE, ("vdd", "ramp", "square"))
+    p["drive"] = Mos(cell, "p", 8, 0.15, 1, 17.25, PMOS_EDGE, ("vdd", "square", "edge"))
+    p["tap1"] = Mos(cell, "p", 1, 0.15, 1, 18.63, PMOS_EDGE, ("vdd", "square", "tap_mid"))
+    p["tap2"] = Mos(cell, "p", 3, 0.15, 1, 20.01, PMOS_EDGE, ("vdd", "tap_mid", "tap"))
 
     wells(cell, 0, SLICE_WIDTH, NMOS_EDGE, PMOS_EDGE, PMOS_EDGE + 8.5)
 
@@ -253,6 +333,12 @@ def draw_slice():
     to_track("ramp", n["n"].a_x[0], [n["n"].a_y, p["p"].a_y])
     cell_in = n["n"].g_x
     riser(cell, "in", cell_in, [n["n"].g_y, p["p"].g_y, t["edge"]])
+
+    # ramp finishers, their ramp riser within the ramp track's span
+    finish_in = n["finish"].outer_gate_x
+    riser(cell, "in", finish_in, [n["finish"].g_y, p["finish"].g_y, t["edge"]])
+    to_track("ramp", n["finish"].b_x[0], [n["finish"].b_y, p["finish"].b_y])
+    to_track("square", n["finish"].inner_gate_x, [n["finish"].g_y, p["finish"].g_y])
     to_track("ramp", n["restore"].g_x, [n["restore"].g_y, p["restore"].g_y])
     to_track("square", n["restore"].b_x[0], [n["restore"].b_y, p["restore"].b_y])
     to_track("square", n["drive"].g_x, [n["drive"].g_y, p["drive"].g_y])
@@ -266,7 +352,7 @@ def draw_slice():
     for net in ("ramp", "square", "tap_mid"):
         low, high = spans[net]
         track(cell, net, t[net], low - 0.3, high + 0.3)
-    track(cell, "in", t["edge"], 0, cell_in + 0.3)
+    track(cell, "in", t["edge"], 0, finish_in + 0.3)
     track(cell, "edge", t["edge"], spans["edge"][0] - 0.3, SLICE_WIDTH)
 
     # tap output rises over the pmos row to the top edge
