@@ -124,7 +124,7 @@ let half = supply / 2
 let replica = $replica_text
 let temperature = $temperature_text
 let window_low = replica + 0.275
-let window_high = replica + 0.605
+let window_high = replica + 0.455
 let known = 1
 if abs(supply - known_supply) > 1e-3
   let known = 0

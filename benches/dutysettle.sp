@@ -91,7 +91,7 @@ let supply = $supply_text
 let half = supply / 2
 let replica = $replica_text
 let window_low = replica + 0.275
-let window_high = replica + 0.605
+let window_high = replica + 0.455
 
 * each run times the first tap0 rise to the next tap8 rise, from crossings computed on the
 * vectors (a sample above half the supply after one below it), so a line that loses its edges

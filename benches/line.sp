@@ -55,7 +55,7 @@ xload8 vdd 0 tap8 tapload
 * points in 30 mismatch samples of the window bench at tt (sigma 1.9 to
 * 2.2 mV). The trip points are found first, with the clock stopped, by
 * sweeping control at 20 mV/us over the replica. The high sweep runs from
-* 0.72 V down to 0.42 V, because at ss, 1.71 V and -40 C the high trip lies
+* 0.62 V down to 0.32 V, because at ss, 1.71 V and -40 C the high trip lies
 * lowest. Each sweep stops once its comparator output has fallen.
 *
 * Each point takes two runs. A single edge gives the isolated delay, which
@@ -87,15 +87,15 @@ set level = $&half
 meas tran low_trip when v(below)=$level fall=1
 let low_limit = 0.17 + (low_trip - 1u) * 0.02e6 + window_offset
 set low_limit = $&low_limit
-alterparam overdrive = 0.72
-alterparam overdrive_end = 0.42
+alterparam overdrive = 0.62
+alterparam overdrive_end = 0.32
 alterparam sweep_time = 15u
 reset
 stop when v(above) < 0.5
 tran 20n 16u 0 20n
 delete all
 meas tran high_trip when v(above)=$level fall=1
-let high_limit = 0.72 - (high_trip - 1u) * 0.02e6 - window_offset
+let high_limit = 0.62 - (high_trip - 1u) * 0.02e6 - window_offset
 set high_limit = $&high_limit
 echo "window_low_v = $low_limit"
 echo "window_high_v = $high_limit"

@@ -72,22 +72,22 @@ let temperature = $temperature_text
 * only what the checks and the post script read
 save v(tap0) v(tap8) v(control)
 
-* band and settled control of the nominal loop at each corner, from signoff sim runs of the
-* earlier bench with --samples 0 (extracted line). the loop starts there, and 100 cycles after
+* band and lock control at each corner, from the taps bench's control search on the extracted
+* line in that band. the loop starts there, and 100 cycles after
 * the release take out what mismatch moves, about three time constants of the loop at tt.
 let band = -1
 let cycles = 100
 if abs(supply - 1.8) < 1m and abs(temperature - 27) < 0.5
-  let band = 1
-  let level = 1.02124
+  let band = 0
+  let level = 0.843075
 end
 if abs(supply - 1.71) < 1m and abs(temperature - 125) < 0.5
   let band = 0
-  let level = 0.906992
+  let level = 0.852575
 end
 if abs(supply - 1.89) < 1m and abs(temperature + 40) < 0.5
-  let band = 2
-  let level = 0.981358
+  let band = 1
+  let level = 0.876449
 end
 
 * the post script takes the last 40 cycles. a 20 ps largest step gives 250 steps a cycle. the

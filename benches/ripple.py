@@ -39,7 +39,7 @@ DECOUPLING_OHMS = 0.2
 # the loop's first cycles still move the duty integrator by 20 mV, and it rings until about
 # 170 ns. a release at 20 ns, as the replay has it, leaves the filter empty at the first spine
 # pulse and the integrator needs 300 ns.
-PRESETS = {"tt": {"v(control)": 0.8738, INTEGRATOR: 0.9594, "v(xdut.xduty.filtered)": 0.9,
+PRESETS = {"tt": {"v(control)": 0.8431, INTEGRATOR: 0.9594, "v(xdut.xduty.filtered)": 0.9,
                   "v(xdut.xduty.average)": 0.9}}
 ARM = 0.5e-9
 RELEASE = 1e-9

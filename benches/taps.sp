@@ -5,7 +5,7 @@ vdd vdd 0 {vdd}
 vreference reference_source 0 pulse(0 {vdd} 1n 100p 100p 2.4n 5n)
 rreference reference_source reference 50
 
-* line in band 1, which holds 5 ns near 1.0 V at typical, control set by the search below
+* line in band 1, which holds 5 ns near 0.91 V at typical, control set by the search below
 .param control_level=1.0
 vcontrol control 0 {control_level}
 venable enable_source 0 {vdd}
@@ -58,19 +58,22 @@ let control_high = 0
 let delay_high = 0
 let kind_high = 0
 
-* band 1 lock at 200 MHz on the extracted line at the 7.5 ps step, from signoff sim runs at tt and
-* fast without mismatch, and the slope of 1/delay against control at tt. mismatch moves the lock
-* by up to about 3 mV at tt. elsewhere the search starts at 1.0 V.
-* band 1 holds no lock at slow: at 1.45 V tap 8 still trails one period by about 200 ps.
-let control_next = 1.0
-let speed_slope = 3.8e8
+* band 1 lock at 200 MHz on the extracted line, from the model bench's line fit at tt and slow and
+* a control search at fast, and the slope of 1/delay against control at tt. mismatch moves the
+* lock by a few mV. elsewhere the search starts at 0.9 V.
+let control_next = 0.9
+let speed_slope = 9e8
 let coarse = 1
 if abs(supply - 1.8) < 1m and abs(temperature - 27) < 0.5
-  let control_next = 1.02156
+  let control_next = 0.91112
+  let coarse = 0
+end
+if abs(supply - 1.71) < 1m and abs(temperature - 125) < 0.5
+  let control_next = 0.96074
   let coarse = 0
 end
 if abs(supply - 1.89) < 1m and abs(temperature + 40) < 0.5
-  let control_next = 0.93963
+  let control_next = 0.876449
   let coarse = 0
 end
 

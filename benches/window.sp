@@ -57,8 +57,8 @@ destroy all
 
 * each threshold crossed up and down at 20 mV/us, since a faster ramp trips the
 * comparators late
-foreach centre 0.26 0.63
-  if $centre < 0.5
+foreach centre 0.26 0.48
+  if $centre < 0.37
     set threshold = low
   else
     set threshold = high

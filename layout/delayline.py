@@ -280,7 +280,7 @@ def draw_slice():
     n["sw2"] = Mos(cell, "n", 3, 0.15, 1, 11.39, NMOS_EDGE, ("vss", "band2", "band2_plate"))
     n["eq2"] = Mos(cell, "n", 0.5, 0.15, 1, 12.77, NMOS_EDGE, ("ramp", "band2_b", "band2_plate"))
     n["finish"] = SeriesPair(cell, "n", 1.5, 0.15, 14.05, NMOS_EDGE,
-                             ("vss", "in", "square", "ramp"))
+                             ("vss", "square", "in", "ramp"))
     n["restore"] = Mos(cell, "n", 3, RESTORE_L, 1, 15.87, NMOS_EDGE, ("vss", "ramp", "square"))
     n["drive"] = Mos(cell, "n", 4, 0.15, 1, 17.25, NMOS_EDGE, ("vss", "square", "edge"))
     n["tap1"] = Mos(cell, "n", 0.5, 0.15, 1, 18.63, NMOS_EDGE, ("vss", "square", "tap_mid"))
@@ -289,7 +289,7 @@ def draw_slice():
     p["pstarve"] = Mos(cell, "p", 24, 1.5, 3, 0.5, PMOS_EDGE, ("vdd", "pbias", "up"))
     p["p"] = Mos(cell, "p", 10, 0.15, 2, 6.81, PMOS_EDGE, ("ramp", "in", "up"))
     p["finish"] = SeriesPair(cell, "p", 1.5, 0.15, 14.05, PMOS_EDGE,
-                             ("vdd", "in", "square", "ramp"))
+                             ("vdd", "square", "in", "ramp"))
     p["restore"] = Mos(cell, "p", 6, RESTORE_L, 1, 15.87, PMOS_EDGE, ("vdd", "ramp", "square"))
     p["drive"] = Mos(cell, "p", 8, 0.15, 1, 17.25, PMOS_EDGE, ("vdd", "square", "edge"))
     p["tap1"] = Mos(cell, "p", 1, 0.15, 1, 18.63, PMOS_EDGE, ("vdd", "square", "tap_mid"))
@@ -334,11 +334,11 @@ def draw_slice():
     cell_in = n["n"].g_x
     riser(cell, "in", cell_in, [n["n"].g_y, p["p"].g_y, t["edge"]])
 
-    # ramp finishers, their ramp riser within the ramp track's span
-    finish_in = n["finish"].outer_gate_x
+    # ramp finishers, input-gated at the ramp, their ramp riser within the ramp track's span
+    finish_in = n["finish"].inner_gate_x
     riser(cell, "in", finish_in, [n["finish"].g_y, p["finish"].g_y, t["edge"]])
     to_track("ramp", n["finish"].b_x[0], [n["finish"].b_y, p["finish"].b_y])
-    to_track("square", n["finish"].inner_gate_x, [n["finish"].g_y, p["finish"].g_y])
+    to_track("square", n["finish"].outer_gate_x, [n["finish"].g_y, p["finish"].g_y])
     to_track("ramp", n["restore"].g_x, [n["restore"].g_y, p["restore"].g_y])
     to_track("square", n["restore"].b_x[0], [n["restore"].b_y, p["restore"].b_y])
     to_track("square", n["drive"].g_x, [n["drive"].g_y, p["drive"].g_y])

@@ -14,16 +14,17 @@ xreplica_e replica replica vss vss sky130_fd_pr__nfet_01v8 w=12 l=1.2 as=3.48 ad
 xreplica_f replica replica vss vss sky130_fd_pr__nfet_01v8 w=12 l=1.2 as=3.48 ad=3.48 ps=24.58 pd=24.58
 
 * threshold string
-* segment lengths set 0.25, 0.26, 0.55, 0.62 and 0.63 V over the replica at 1.8 V and typical
-xstring_top vdd above_on vss sky130_fd_pr__res_high_po w=1 l=334.49
+* segment lengths set 0.25, 0.26, 0.43, 0.47 and 0.48 V over the replica at 1.8 V and typical. the
+* high trip keeps every lock point the window allows at least 0.44 starved at tt and slow
+xstring_top vdd above_on vss sky130_fd_pr__res_high_po w=1 l=412.40
 xstring_high above_on above_off vss sky130_fd_pr__res_high_po w=1 l=4.13
-xstring_upper above_off preset_tap vss sky130_fd_pr__res_high_po w=1 l=36.23
-xstring_middle preset_tap below_off vss sky130_fd_pr__res_high_po w=1 l=150.37
+xstring_upper above_off preset_tap vss sky130_fd_pr__res_high_po w=1 l=20.52
+xstring_middle preset_tap below_off vss sky130_fd_pr__res_high_po w=1 l=88.17
 xstring_low below_off below_on vss sky130_fd_pr__res_high_po w=1 l=4.13
 xstring_bottom below_on replica vss sky130_fd_pr__res_high_po w=1 l=132.35
 
 * high comparator threshold
-* 0.63 V until above rises, then 0.62 V
+* 0.48 V until above rises, then 0.47 V
 xhigh_on_n high_reference above_b above_on vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xhigh_on_p high_reference above above_on vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xhigh_off_n high_reference above above_off vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
