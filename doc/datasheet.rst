@@ -10,11 +10,16 @@ Design
 An eight-stage delay-locked loop aligns tap 8 of a current-starved delay line with the next
 rising edge of tap 0, so every stage delays one eighth of the reference period. The phase
 detector compares tap 0 with tap 8 through reset-dominant flops with a 150 ps reset path, and a
-cascoded pump with replica biasing moves the control voltage on 2.5 pF of cap_mim_m3_1. The pump
-current is the starving overdrive of a replica NMOS across 16 kOhm of res_high_po, so the loop
-bandwidth depends on that resistor and the loop capacitor rather than on the lock point. Two
-switched MIM capacitors on every stage give three delay bands, and window comparators on the
-control voltage tell the logic when to change band.
+cascoded pump with replica biasing moves the control voltage on 4.1 pF of cap_mim_m3_1, about
+5.4 pF with the starver gates. The pump current is the starving overdrive of a replica NMOS
+across 16 kOhm of res_high_po, so the loop bandwidth goes as the starved share of the line's
+delay over that resistor and the loop capacitance. Two switched MIM capacitors on every stage
+give three delay bands, and window comparators on the control voltage tell the logic when to
+change band. The window's high trip keeps at least half of the line's delay starved at every
+lock point it allows, which holds the bandwidth between 3 and 7 MHz over the reference range
+and the corners. The line's stages are sized for speed and supply rejection, and a ramp
+finisher in each stage takes its ramp to the rail once it has switched, so a stage's delay does
+not depend on the time since its last edge.
 
 Rising-edge detectors on taps 4 and 8 give one pulse each per reference cycle, half a period
 apart, and the combiner merges them into a train at twice the reference. That train triggers a

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working concrete
 cases by hand. A second reading of the plan against the specification added cases R1 to R5. No
 circuit was simulated by either reading. After the first transistor loop, its netlists, benches
-and figures were read against the plan, and rows 16 to 23 came from that reading. Rows 24 to 34 came from a reading of the drawn line's CI run, netlists, failure notes and attempt records against the plan, with no circuit simulated for it. Row 35 came from signoff's fault check in CI and was run again in signoff's fault check after its fix. Row 36 came from a trial of a shorter start for the loop bench, its waveforms read again against the CI run's, row 37 from the pump transfer bench, and row 38 from the loop runs that CI refused. Each row below gives the failing case, its severity, the
+and figures were read against the plan, and rows 16 to 23 came from that reading. Rows 24 to 34 came from a reading of the drawn line's CI run, netlists, failure notes and attempt records against the plan, with no circuit simulated for it. Row 35 came from signoff's fault check in CI and was run again in signoff's fault check after its fix. Row 36 came from a trial of a shorter start for the loop bench, its waveforms read again against the CI run's, row 37 from the pump transfer bench, row 38 from the loop runs that CI refused, and row 39 from the loop runs of the line sized for gain. Each row below gives the failing case, its severity, the
 fix taken into the design and the bench, row or part that covers it. A part that is not built yet
 is named, and stays on the pending list (signoff/pending) until it exists.
 
@@ -226,7 +226,8 @@ is named, and stays on the pending list (signoff/pending) until it exists.
        sensitivity.
      - serious
      - A period equalizer calibrates the doubled periods while locked, and the line is then sized
-       for speed and supply alone. Not built yet.
+       for speed and supply alone. The line is sized so (doc/attempts/bandwidth_low-2.rst); the
+       equalizer is not built yet.
      - rows tap_mismatch, alternation, bandwidth_low, supply_jitter (tap_mismatch, bandwidth_low and
        supply_jitter pending)
    * - 25
@@ -253,10 +254,12 @@ is named, and stays on the pending list (signoff/pending) until it exists.
      - Only the starved share s of the delay moves with control, so the bandwidth is s·α/(2π·R·C);
        the first line's s of 0.30 at 240 MHz predicts the 1.03 MHz measured by the model bench.
      - serious
-     - A floor s_min set by the window's high trip, band 0's fixed delay cut so that 240 MHz locks
-       at s_min at slow and slow and cold, and R chosen with s. Not built yet.
-     - rows bandwidth_low (pending), bandwidth_high, the band rows at slow_cold in
-       signoff/delayline.toml
+     - Band 0 has no capacitor of its own and the restoring gate is at L = 0.15, which cuts the
+       fixed delay, and the window's high trip at 0.48 V over the replica keeps s at 0.51 or more
+       at every lock point it allows at tt, slow and fast. R stays at 16 kOhm with C near 5.4 pF,
+       for 3.67 to 4.80, 3.16 to 3.93 and 5.09 to 6.69 MHz at tt, slow and fast (model bench,
+       extracted line, doc/attempts/bandwidth_low-2.rst).
+     - rows bandwidth_low, bandwidth_high, the band rows at slow_cold in signoff/delayline.toml
    * - 28
      - The first CPU table gave the loop 12 CPU-minutes a corner against the 23 that its measured
        speed and 1.3 us make, and the faults alone broke the 200 total.
@@ -360,3 +363,15 @@ is named, and stays on the pending list (signoff/pending) until it exists.
        12.5 ps step (doc/failures/loop-step-guard.rst).
      - loop bench at every corner (held_step_ps; the bench refuses a run past 12.5 ps); cuts of
        the tt loop deck recorded in doc/failures/loop-step-guard.rst
+   * - 39
+     - The line sized for gain followed the reference period by 0.70 ps per ps at slow in band 1,
+       with control from a source, because its rising ramps ended short of vdd and the next edge
+       started from wherever they had reached. After a 1% period step the loop's error fell from
+       -47.7 to -5.6 ps in one cycle, so the step fits refused the responses and the loop bench
+       gave no figure at tt and slow.
+     - serious
+     - A ramp finisher on either side of each stage takes the ramp to the rail once the restoring
+       gate has switched, which leaves 0.8 to 8.9 ps for the same step
+       (doc/failures/delayline-period-memory.rst).
+     - loop bench at every corner (bandwidth_mhz and the model rows fit the step responses);
+       scratch runs of the line alone recorded in the failure note

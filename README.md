@@ -16,7 +16,7 @@ the ripple bench (doc/ripple.rst), and the mode-change bench runs the clock path
  ref ─► clockin ─► gate ─► stage 0 ─► stages 1..8 (bands 0..2) ─► tap buffers ─► tap0 .. tap8
           │                              ▲ control                    │tap0 │tap4   │tap8
           │                  pump ◄──────┴─── pfd ◄── tap0, tap8 ◄────┘     ▼       ▼
-          │              (self-biased, 2.5 pF MIM)                     edgedetect  edgedetect
+          │              (self-biased, 4.1 pF MIM)                     edgedetect  edgedetect
           │              preset, hold ◄─ window ◄─ control                 └─ combiner ─┘
           │                                     tapsample ◄─ tap1..tap8        │ trigger
           ├─► divider ─► logic clock (ref/4)                              dutybuffer ◄─ sense
@@ -109,10 +109,10 @@ the modes_cpu_time figures those of the modes bench.
 |---|---|---|
 | bias | spice/bias.spice | beta multiplier on res_high_po with a start-up branch |
 | clockin | spice/clockin.spice | squares the reference |
-| delayline | spice/delayline.spice | input gate through a latch open while the reference is low, untapped stage 0, eight current-starved stages with two switched MIM capacitors each (three bands), identical tap buffers and a sampler clock buffer |
+| delayline | spice/delayline.spice | input gate through a latch open while the reference is low, untapped stage 0, eight current-starved stages with ramp finishers and two switched MIM capacitors each (three bands), identical tap buffers and a sampler clock buffer |
 | pfd | spice/pfd.spice | reset-dominant flops comparing tap 0 with tap 8, enable flop clocked by tap 0, clear |
-| pump | spice/pump.spice | cascoded self-biased pump, dummy-node buffer, hold and preset switches, 2.5 pF MIM |
-| window | spice/window.spice | two comparators on control at 0.25 and 0.7 V of overdrive over a starver replica, about 13 mV of hysteresis, and the buffered preset level |
+| pump | spice/pump.spice | cascoded self-biased pump, dummy-node buffer, hold and preset switches, 4.1 pF MIM |
+| window | spice/window.spice | two comparators on control at 0.25 and 0.48 V of overdrive over a starver replica, about 13 mV of hysteresis, and the buffered preset level at 0.43 V |
 | edgedetect | spice/edgedetect.spice | rising-edge one-shot, 250 ps |
 | combiner | spice/combiner.spice | merges the tap-4 and tap-8 pulses, tap 4 gated by double_retimed |
 | dutybuffer | spice/dutybuffer.spice | monostable, OTA integrator with hold and a preset used in reset, RC averaging, VDD/2 divider |
@@ -250,14 +250,14 @@ shortest phase is 1173.4, 1187.9 and 1172.0 ps at tt, slow and fast against the 
 
 ### Block benches
 
-These benches hold no row. Their figures come from `signoff sim` on the schematic, made before
-the delay line was drawn.
+These benches hold no row. Their figures come from `signoff sim` on the schematic; the window's
+are from this tree, the others from before the delay line was drawn.
 
 | Bench | Figure | Target | tt | slow | fast |
 |---|---|---|---|---|---|
-| window | thresholds over the replica, rising | 0.25 and 0.7 V | 0.264, 0.701 V | 0.250, 0.681 V | 0.280, 0.732 V |
-| window | hysteresis, low and high | about 10 mV | 13.6, 12.6 mV | 14.4, 12.6 mV | 13.4, 12.8 mV |
-| window | preset level over the replica, margin inside the high trip | | 0.599 V, 89 mV | 0.582 V, 86 mV | 0.626 V, 93 mV |
+| window | thresholds over the replica, rising | 0.25 and 0.48 V | 0.264, 0.484 V | 0.250, 0.467 V | 0.280, 0.508 V |
+| window | hysteresis, low and high | about 10 mV | 13.7, 13.2 mV | 14.5, 13.3 mV | 13.4, 13.2 mV |
+| window | preset level over the replica, margin inside the high trip | | 0.433 V, 38 mV | 0.418 V, 36 mV | 0.455 V, 40 mV |
 | tapsample | aperture (setup plus hold window) | under 30 ps | 4.8 ps | 5.6 ps | 1.7 ps |
 | divider | division at 120 to 300 MHz | 4 | 4 | 4 | 4 |
 | refloss | trip after the last reference edge | about 30 ns | 31.2 ns | 45.0 ns | 22.3 ns |
