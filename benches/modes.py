@@ -279,7 +279,10 @@ HOLD_DELAY = 4 * PERIOD
 LINE_SETTLE = 60e-9
 # the line's starver bias parks and returns with enable
 BIAS_SETTLE = 150e-9
-STEP = 50e-12
+# the stages' ramp finishers switch fast enough that a 50 ps step left tap 8 scattering by 39 ps
+# rms against tap 0 at tt, with control from a source, and 30 ps by 20 ps; 25 ps gave 0.7 ps and
+# 20 ps 1.3 ps, for 1.5 times the CPU of 50 ps over a 350 ns cut of the sequence
+STEP = 20e-12
 
 # settled duty loop
 # the 64 settling clocks are not simulated. From AFTER past the change that starts them until
