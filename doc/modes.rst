@@ -97,8 +97,12 @@ below): the integrator's mean over the 100 ns that end 20 ns before each rise of
 the rises in that mode. The loop runs free for the last 60 ns, and the bench prints the largest
 drift of the integrator over the 50 ns before run rises (``integrator_drift_mv``). A level that is
 off shows as drift, so the bench fails above 5 mV, and it fails as well when the integrator is more
-than 1 mV off its level at the end of a hold. The cut sequence runs 2.26 us at a 50 ps largest
-step, which is 50 steps in a period of the doubled clock.
+than 1 mV off its level at the end of a hold. The cut sequence runs 2.26 us at a 20 ps largest
+step, which is 125 steps in a period of the doubled clock. It ran at 50 ps until the line's
+stages got their ramp finishers, whose edges are fast enough that a 50 ps step scattered tap 8
+against tap 0 by 39 ps rms with control from a source and gave three runts at tt and two at fast
+that the 20 ps step does not give (350 ns cuts of the tt sequence at 50, 30, 25 and 20 ps: 39.3,
+19.7, 0.7 and 1.3 ps rms, for 59, 73, 77 and 88 CPU seconds).
 
 Every high or low phase of the spine shorter than 45% of the doubled clock's period (1.125 ns) is
 a runt (``runt_pulses``). While run is high and the reference is present, the spine must not hold
