@@ -13,8 +13,8 @@ toucan duty bench: spine duty cycle of the doubled clock, line and duty integrat
 .param known_supply={settled_corner == 0 ? 1.8 : (settled_corner == 1 ? 1.71 : 1.89)}
 .param known_temperature={settled_corner == 0 ? 27 : (settled_corner == 1 ? 125 : -40)}
 .param known_frequency={settled_rate == 0 ? 160e6 : (settled_rate == 1 ? 200e6 : 240e6)}
-.param lock_band={settled_corner == 0 ? (settled_rate == 0 ? 2 : (settled_rate == 1 ? 1 : 1)) : (settled_corner == 1 ? (settled_rate == 0 ? 1 : (settled_rate == 1 ? 0 : 0)) : (settled_rate == 0 ? 2 : (settled_rate == 1 ? 2 : 2)))}
-.param lock_control={settled_corner == 0 ? (settled_rate == 0 ? 0.996744 : (settled_rate == 1 ? 1.02162 : 1.19775)) : (settled_corner == 1 ? (settled_rate == 0 ? 1.03917 : (settled_rate == 1 ? 0.907667 : 1.02042)) : (settled_rate == 0 ? 0.927014 : (settled_rate == 1 ? 0.982454 : 1.05037)))}
+.param lock_band={settled_corner == 0 ? 0 : (settled_corner == 1 ? 0 : (settled_rate == 0 ? 2 : 1))}
+.param lock_control={settled_corner == 0 ? (settled_rate == 0 ? 0.80995 : (settled_rate == 1 ? 0.843075 : 0.875869)) : (settled_corner == 1 ? (settled_rate == 0 ? 0.80902 : (settled_rate == 1 ? 0.852575 : 0.897138)) : (settled_rate == 0 ? 0.903828 : (settled_rate == 1 ? 0.876449 : 0.90649)))}
 .param settled_integrate={settled_corner == 0 ? (settled_rate == 0 ? 0.90936 : (settled_rate == 1 ? 0.95791 : 1.00551)) : (settled_corner == 1 ? (settled_rate == 0 ? 0.94256 : (settled_rate == 1 ? 1.00921 : 1.07771)) : (settled_rate == 0 ? 0.88083 : (settled_rate == 1 ? 0.91651 : 0.95088)))}
 .csparam known_supply={known_supply}
 .csparam known_temperature={known_temperature}
@@ -22,8 +22,10 @@ toucan duty bench: spine duty cycle of the doubled clock, line and duty integrat
 .csparam lock_band={lock_band}
 .csparam lock_control={lock_control}
 
-* settling from the settled levels and after a search, and the line's tolerance about one period
-.param settle=170e-9
+* settling from the settled levels and after a search, and the line's tolerance about one period.
+* at fast the duty loop swings for hundreds of ns from its settled level with the line sized for
+* gain: 170 ns and one repeat left 160 and 200 MHz moving by 0.17 and 0.13 points
+.param settle={settled_corner == 2 ? 500e-9 : 170e-9}
 .param search_settle=500e-9
 .param line_tolerance=0.006
 .csparam settle={settle}
@@ -154,7 +156,7 @@ while attempt < 2
     let band = 0
     let best_band = 0
     let best_distance = 1e3
-    let control_next = replica + 0.475
+    let control_next = replica + 0.365
     let control_low = 0
     let control_high = 0
     let delay_low = 0
@@ -164,11 +166,11 @@ while attempt < 2
     while run < 14
       if run < 3
         let band = run
-        let control_next = replica + 0.475
+        let control_next = replica + 0.365
       end
       if run = 3
         let band = best_band
-        let control_next = replica + 0.475
+        let control_next = replica + 0.365
       end
       let band1_level = supply * pos(band - 0.5)
       let band2_level = supply * pos(band - 1.5)

@@ -172,15 +172,22 @@ clockselect, which have no row, run through `signoff sim` alone.
 
 ### Drawn delay line
 
-One stage slice is drawn once and repeated ten times, with the input gate, band inverters, pbias
-replica and its 20 by 20 um decoupling capacitor in a front section (doc/plots/delayline_layout.png).
-Each inverter's PMOS sits over its NMOS, the restoring inverter has L = 0.5 and the plain inverter
-is 1.5/0.15 and 3/0.15, which keeps band 0 short enough at slow
-(doc/failures/delayline-layout-band-short.rst). signoff/delayline.toml (kind analog) judges DRC
-in the kit's KLayout deck and in Magic's full rules and LVS through Magic and netgen, runs the line
-bench on the extracted netlist, and notes the deck's devices that lie in no layout. The extracted
-line carries 16.1 fF of wiring on each ramp, 6.6 fF on each square and 6.2 fF on each edge node,
-1121 fF in all.
+One stage slice, 21.72 um wide, is drawn once and repeated ten times, with the input gate, band
+inverters, pbias replica and its 30 by 30 um decoupling capacitor in a front section
+(doc/plots/delayline_layout.png). The capacitor reaches 9.14 um below the rows under the front
+only, so the line is 262.3 by 31.7 um and 8326 um² in all. Each inverter's PMOS sits over its NMOS,
+and the ramp finishers, a series pair on either side, sit between the band 2 equalizer and the
+restoring inverter. signoff/delayline.toml (kind analog) judges DRC in the kit's KLayout deck and
+in Magic's full rules and LVS through Magic and netgen (263 devices), runs the line bench on the
+extracted netlist, and notes the deck's devices that lie in no layout.
+
+The stages are sized for speed and supply rejection, since the period equalizer is to take the
+tap mismatch. The NMOS starver is 12/1.2 and the PMOS starver 24/1.5, the switches 5 and 10 um,
+the restoring inverter 3/6 at L = 0.15 and the plain inverter 4/8. Band 0 has no capacitor of its
+own, band 1 switches in a 3 by 3 um MIM and band 2 a 4 by 4 um MIM beside it. The PMOS bias
+replica is a whole starver pair. With charge sharing into the wider switches, the rising ramps
+ended short of vdd and the line followed its own period (0.70 ps per ps at slow in band 1), which
+the ramp finishers remove (doc/failures/delayline-period-memory.rst).
 
 Tap spacing against k/8 of the period, schematic and extracted side by side, with the band ends,
 line gain and bandwidth, is written by `make tap-spacing` into doc/tap_spacing.rst. The extracted
