@@ -112,7 +112,7 @@ let target = 1 / frequency
 let run = 0
 let searched = 0
 let band = 0
-let control_next = replica + 0.475
+let control_next = replica + 0.365
 let control_low = 0
 let delay_low = 0
 let control_high = 0
@@ -135,7 +135,7 @@ while run < 30
       if distance2 < distance
         let band = 2
       end
-      let control_next = replica + 0.475
+      let control_next = replica + 0.365
     end
   end
 
