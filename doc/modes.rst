@@ -52,7 +52,7 @@ the delay line with its control held by the bench, the edge detectors on taps 0,
 combiner, the duty buffer, the clock selector, the output buffer and the 1 pF spine. The 200 MHz
 reference comes through 50 ohm with 100 ps edges. The line's loads follow the duty bench
 (26 fF on the sampler clock, the edge detectors on taps 0, 4 and 8). The band is the one that the
-loop bench runs at that corner (band 0 at tt and slow, band 2 at fast), and the bench first finds
+loop bench runs at that corner (band 0 at tt and slow, band 1 at fast), and the bench first finds
 the control level at which tap 8 trails tap 0 by one period within 10 ps, by a secant search in
 80 ns runs of the same deck. ``--control`` gives each corner's starting level, taken from this
 bench's own search.

@@ -21,11 +21,13 @@ Lock point
 ----------
 
 The bench runs at the lock overdrive over the starver replica that its command gives for the
-corner (``--overdrive tt=0.338,slow=0.432,fast=0.407`` in signoff/toucan.toml), in the band that
-the loop bench holds there (band 0 at tt and slow, band 2 at fast). These levels are the results
-of the search that the bench ran at every corner until it was replaced by them: the line alone,
-with control from an ideal source at five overdrives from 0.24 to 0.72 V, interpolated to the
-overdrive where tap 8 trails tap 0 by one period, then checked between two points 20 mV apart.
+corner (``--overdrive tt=0.310,slow=0.383,fast=0.303`` in signoff/toucan.toml), in the band that
+the loop bench holds there (band 0 at tt and slow, band 1 at fast). For the line sized for gain
+these levels are the taps bench's control search on the extracted line in that band, less the
+replica's voltage. Before, they came from a search that the bench itself ran at every corner: the
+line alone, with control from an ideal source at five overdrives from 0.24 to 0.72 V,
+interpolated to the overdrive where tap 8 trails tap 0 by one period, then checked between two
+points 20 mV apart.
 The deck builds the preset level as the replica's own voltage plus the given overdrive.
 
 The pump presets control to that level through its own preset switch until 30 ns and then

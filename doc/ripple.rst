@@ -242,6 +242,12 @@ the clean-clone CI runs of commits aae8862 and 71c8c91 gave 40.33 ps (taps 4 and
 buffer 37.35 and the selector 38.34 ps. The row is met with about 2% of margin, and the stretch
 row at 25 ps is not. The line alone was not run again and still gives -0.40 %/%.
 
+The line sized for gain and supply, with its ramp finishers (doc/attempts/bandwidth_low-2.rst),
+gives 19.23 ps on the spine, taps 4 and 8 merged 14.11 ps, the trigger 15.72, the duty buffer
+17.26 and the selector 18.17 ps (``signoff run`` on commit 2168ea9, the same deck started at the
+new tt lock point, 0.8431 V in band 0). Both rows are met, the stretch row by 5.8 ps. The line
+alone was not run on this line.
+
 Window
 ------
 

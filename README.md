@@ -198,7 +198,7 @@ band 1).
 ### Closed loop
 
 CI runs the whole transistor loop at a 200 MHz reference with the band given, `--band
-tt=0,slow=0,fast=2`, and the logic's outputs driven by the bench, from a control preset near lock
+tt=0,slow=0,fast=1`, and the logic's outputs driven by the bench, from a control preset near lock
 (`--control`). The gate opens at 80 ns, 80 cycles settle the duty loop, the 100 held cycles follow
 with the largest step held to 12.5 ps by a guard of three sines (doc/failures/loop-step-guard.rst),
 then the 1% period step and, 60 cycles later, the 0.5 ns phase step. The model is fitted to the
@@ -220,18 +220,22 @@ later. It held 514, 502 and 525 cycles before the first step at tt, slow and fas
 
 The ripple bench runs the whole loop at tt with 20 mV peak to peak at 20 MHz on the supply pin
 behind a package and 1 nF of die decoupling, band 0 started at the tt lock point, and reads 10
-ripple periods from 320 ns at a 12.5 ps largest step. In CI 8769058 taps 4 and 8 merged gave
-34.58 ps of the 39.18 ps on the spine, so the line is the dominant path. The line alone gives
--0.40 %/% against its 0.25 %/% target (`make ripple`, doc/ripple.rst).
+ripple periods from 320 ns at a 12.5 ps largest step. With the line sized for gain and supply,
+taps 4 and 8 merged give 14.11 ps of the 19.23 ps on the spine, against 34.58 of 39.18 ps on the
+first drawn line (CI 8769058), so the stretch row at 25 ps is met too. The line-alone deck
+(`make ripple`) was not run on this line; the first drawn line gave -0.40 %/% there against the
+0.25 %/% target (doc/ripple.rst).
 
 ### Model
 
 The model is fitted at each corner to the extracted line and the other blocks' schematics, with the
 running line's capacitance averaged over its period. The restart in lock_ns is forced as the model
 notes say (doc/model.rst): a harmonic at two periods where a band the search reaches holds one, and
-a stuck first opening of the gate where none does. The lowest bandwidths come at 240 MHz with the
-lock point near the top of the window, where the line's delay is mostly its fixed part and changes
-little with control (doc/attempts/bandwidth_low-1.rst).
+a stuck first opening of the gate where none does. The bandwidth goes as the starved share s of the
+line's delay at the lock point, and the window's high trip keeps s at 0.51 or more at every lock
+point it allows, so the model's bandwidths lie between 3.16 and 6.69 MHz over the reference range
+and the corners (doc/attempts/bandwidth_low-2.rst). The transistor loop at tt reads 9.64 MHz,
+because the pump's charge comes in bursts there (doc/failures/loop-pump-charge-bursts.rst).
 
 ### Random jitter estimate
 
