@@ -147,11 +147,17 @@ def main():
             print(f"model: bandwidth_step_mhz not measured: {error}", file=sys.stderr)
             unlocked += 1
         else:
+            # a loop that settles within two cycles leaves too few points for the fit; the figure
+            # has no row, and the bandwidth rows above stand on the per-cycle gain
             start = steps["period_index"]
             settled = float(np.mean(steps["errors"][start - 10:start]))
-            rate = edges.decay_rate(steps["times"][start:start + 60],
-                                    steps["errors"][start:start + 60], final=settled)
-            figures["bandwidth_step_mhz"] = rate / (2 * np.pi) / 1e6
+            try:
+                rate = edges.decay_rate(steps["times"][start:start + 60],
+                                        steps["errors"][start:start + 60], final=settled)
+            except edges.MeasurementError as error:
+                print(f"model: bandwidth_step_mhz not measured: {error}", file=sys.stderr)
+            else:
+                figures["bandwidth_step_mhz"] = rate / (2 * np.pi) / 1e6
             figures["step_band"] = steps["band"]
 
         line = parameters["delayline"]
