@@ -5,10 +5,12 @@ CI's CPU budget is 240 CPU minutes, faults included, with 200 as the target. The
 architecture note gives every bench a line of CPU minutes a run, priced from measured speeds, and
 a bench's line of the budget is that line times the runs CI makes of it.
 
-The clean-clone CI run of commit 8769058 (``.ci/run`` with an empty HOME and ../shared beside it,
-8 cores, nothing else running) took 3239 s of wall time and 338.5 CPU minutes, the user and system
-time of CI's own processes. It ended in SIGNOFF OPEN for toucan and SIGNOFF PASS for delayline.
-Each run folder's share was sampled from /proc by ``python -m toucan.cpushare``.
+The clean-clone CI run of commit 665b6ed (``.ci/run`` with an empty HOME and ../shared beside it,
+8 cores, one line-alone deck of the front's resizing beside it for its first minutes) took 4157 s
+of wall time and 396 CPU minutes, the user and system time of CI's own processes. It ended in
+SIGNOFF FAIL for toucan, because the pump capacitor fault's model bench stopped at fast without a
+figure (below), and SIGNOFF PASS for delayline. Each run folder's share was sampled from /proc by
+``python -m toucan.cpushare``.
 
 .. list-table::
    :header-rows: 1
@@ -21,86 +23,86 @@ Each run folder's share was sampled from /proc by ``python -m toucan.cpushare``.
      - Line of the budget
    * - toucan spec loop
      - 3
-     - 137.6
-     - 40.6%
+     - 137.9
+     - 34.3%
      - 22
      - 66
    * - toucan spec modes
      - 3
-     - 31.5
-     - 9.3%
+     - 46.9
+     - 11.7%
      - 6
      - 18
+   * - toucan spec duty
+     - 19
+     - 44.3
+     - 11.0%
+     - 0.6
+     - 11.4
    * - toucan spec pump
      - 10
-     - 29.3
-     - 8.7%
+     - 33.8
+     - 8.4%
      - 1
      - 10
+   * - fault duty_ota_inputs_swapped (run spec duty)
+     - 10
+     - 32.9
+     - 8.2%
+     - in the 26 of the faults
+     - 
    * - toucan spec ripple
      - 1
-     - 25.3
-     - 7.5%
+     - 24.5
+     - 6.1%
      - 15
      - 15
    * - toucan spec noise
      - 3
-     - 21.5
-     - 6.4%
+     - 22.8
+     - 5.7%
      - 5
      - 15
-   * - toucan spec duty
-     - 19
-     - 19.5
-     - 5.8%
-     - 0.6
-     - 11.4
    * - toucan spec taps
      - 10
-     - 16.5
-     - 4.9%
+     - 17.1
+     - 4.3%
      - 1.5
      - 15
    * - outside signoff
      - 
-     - 15.0
-     - 4.4%
+     - 10.7
+     - 2.7%
      - 
-     - 
-   * - toucan spec model
-     - 3
-     - 12.6
-     - 3.7%
-     - 6
-     - 18
-   * - fault duty_ota_inputs_swapped (run spec duty)
-     - 10
-     - 12.3
-     - 3.6%
-     - in the 26 of the faults
-     - 
-   * - fault pump_loop_capacitor_slip (run spec model)
-     - 3
-     - 11.4
-     - 3.4%
-     - 26 for the four faults
      - 
    * - delayline spec line
      - 4
-     - 8.7
+     - 10.5
      - 2.6%
      - 4
      - 16
+   * - fault pump_loop_capacitor_slip (run spec model)
+     - 3
+     - 9.5
+     - 2.4%
+     - 26 for the four faults
+     - 
+   * - toucan spec model
+     - 3
+     - 8.5
+     - 2.1%
+     - 6
+     - 18
    * - toucan spec flow
      - 1
-     - 2.6
-     - 0.8%
+     - 2.2
+     - 0.5%
      - 8
      - 8
    * - logic, and its fault
      - 2
-     - 0.2
-     - 0.1%
+     - 0.0
+     - 0.0%
      - 2, the fault in the 26
      - 2
    * - delayline DRC, LVS, extraction and layout fault
@@ -116,9 +118,22 @@ Each run folder's share was sampled from /proc by ``python -m toucan.cpushare``.
      - 0.5
      - 9
 
-The folders add up to 344.0 CPU minutes. The window, divider, refloss, tapsample and clockselect
+The folders add up to 401.7 CPU minutes. The window, divider, refloss, tapsample and clockselect
 benches hold no row, so ``signoff run`` does not run them, and the equalizer is not built. The
-longest single runs are the three loop corners, about 45 to 50 minutes of wall time each.
+line sized for gain made three benches dearer than in the run of commit 8769058 (338.5 CPU
+minutes). The modes bench takes a 20 ps largest step in place of 50 ps (46.9 against 31.5 CPU
+minutes, doc/modes.rst). The duty bench (44.3 against 19.5) searches its control in 7 of its 10
+mismatch samples, since mismatch moves the resized line more than its 0.6% tolerance from one
+period, and settles 500 ns at fast, and its fault's folder grew the same way (32.9 against 12.3).
+The pump bench took 33.8 against 29.3. The loop took 137.9 against 137.6.
+
+The pump capacitor fault's model bench at fast stopped on its informational step-decay figure,
+because the faulted loop settles within two reference cycles there, which leaves too few points
+for the fit, so row bandwidth_high gave no value at fast and the fault was not counted as caught
+(17.20 and 16.75 MHz at tt and slow). The model bench now prints that figure as not measured in
+such a case and goes on. With that change a copy of the faulted tree gave 21.88 MHz at fast
+(``signoff sim signoff/toucan.toml model --corner fast`` on the copy), so the row fails at every
+corner.
 
 The CPU time of one and the same deck moves with the simulations beside it and with the machine's
 own speed. Eight copies of a loop deck at once took 1.46 times the CPU time of two at once, and

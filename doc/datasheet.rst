@@ -204,8 +204,8 @@ Corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, 125 C, high resistors and capaci
 (ff, 1.89 V, -40 C, low resistors and capacitors). The line bench also runs at slow and cold (ss,
 1.71 V, -40 C, high passives). The delay line is simulated from its extracted layout (Magic,
 capacitance only). Every other block is simulated from its schematic, with junction areas and
-estimated wire loads. Rows marked CI come from the clean-clone CI run of commit ea7e4b8
-(``.ci/run``, 2026-12-23), through ``signoff run signoff/toucan.toml`` and ``signoff run
+estimated wire loads. Rows marked CI come from the clean-clone CI run of commit 665b6ed
+(``.ci/run``, 2026-12-25), whose only failed check was the catch of the pump capacitor fault, through ``signoff run signoff/toucan.toml`` and ``signoff run
 signoff/delayline.toml``, with the bias and window cells as schematic fixtures of the line bench.
 Other rows name their run. Rows not met are written as such with their best figure.
 
@@ -220,9 +220,9 @@ Other rows name their run. Rows not met are written as such with their best figu
      - Run, source
    * - lock held on transistors at 200 MHz
      - at least 100 cycles
-     - 171
      - 170
-     - 171
+     - 172
+     - 173
      - CI loop, band given; extracted line
    * - lock with the logic acting in the loop
      - at least 100 cycles
@@ -232,28 +232,28 @@ Other rows name their run. Rows not met are written as such with their best figu
      - make loop-logic at commit 1e7ba02; extracted line
    * - band 0 shortest delay
      - at most 4.1667 ns
-     - 2.94 ns
-     - 3.91 ns
-     - 2.19 ns
-     - CI line; extracted. 3.77 ns at slow and cold
+     - 2.56 ns
+     - 3.84 ns
+     - 1.70 ns
+     - CI line; extracted. 3.45 ns at slow and cold
    * - band 2 longest delay
      - at least 6.25 ns
-     - 15.05 ns
-     - 26.58 ns
-     - 9.04 ns
-     - CI line; extracted. 19.40 ns at slow and cold
+     - 14.62 ns
+     - 27.44 ns
+     - 8.31 ns
+     - CI line; extracted. 19.81 ns at slow and cold
    * - adjacent band overlap
      - at least 10%
-     - 27.0%
-     - 26.8%
-     - 27.6%
-     - CI line; extracted. 22.1% at slow and cold
+     - 24.6%
+     - 23.5%
+     - 27.2%
+     - CI line; extracted. 22.5% at slow and cold
    * - static phase error
      - at most 30 ps
-     - 3.11 ps
-     - 6.64 ps
-     - 2.58 ps
-     - CI loop (commit 8769058); extracted line
+     - 5.02 ps
+     - 4.58 ps
+     - 12.48 ps
+     - CI loop; extracted line
    * - pump offset, nominal
      - at most 30 ps
      - 6.0 ps
@@ -262,95 +262,96 @@ Other rows name their run. Rows not met are written as such with their best figu
      - sim pump; schematic line before drawing
    * - pump offset, 10 mismatch samples
      - at most 30 ps
-     - 3.61 to 17.48 ps
-     -
-     -
-     - CI pump (commit 8769058); extracted line
+     - 1.49 to 28.83 ps
+     - 
+     - 
+     - CI pump; extracted line
    * - loop bandwidth
      - 2 to 8 MHz
-     - 7.02 MHz
-     - 2.97 MHz
-     - 6.73 MHz
-     - CI loop (commit 8769058); extracted line. Read from a fit over the 50 cycles after the
-       period step with an alternating term of its own (doc/failures/loop-step-response-dither.rst)
+     - 9.64 MHz, not met
+     - 3.78 MHz
+     - 7.51 MHz
+     - CI loop; extracted line. Read from a fit over the 50 cycles after the
+       period step; at tt the pump's charge comes in bursts (doc/failures/loop-pump-charge-bursts.rst)
    * - lowest bandwidth, 160 to 240 MHz
      - at least 2 MHz
-     - 1.03 MHz, not met
-     - 1.57 MHz, not met
-     - 4.04 MHz
-     - clean-clone CI run of commit 8769058, model bench; model fitted to the extracted line
+     - 3.67 MHz
+     - 3.16 MHz
+     - 5.09 MHz
+     - CI model; model fitted to the extracted line
    * - highest bandwidth, 160 to 240 MHz
      - at most 8 MHz
-     - 5.13 MHz
-     - 3.90 MHz
-     - 7.39 MHz
+     - 4.80 MHz
+     - 3.93 MHz
+     - 6.69 MHz
      - as the row above
    * - duty cycle at 160, 200, 240 MHz
      - 48 to 52%
-     - 50.47, 50.59, 50.68%
+     - 50.47, 50.59, 50.69%
      - 50.53, 50.65, 50.78%
-     - 50.56, 50.49, 50.70%
+     - 50.43, 50.48, 50.61%
      - CI duty; extracted line
    * - duty cycle, 10 mismatch samples at 200 MHz
      - 48 to 52%
-     - 50.45 to 50.84%
-     -
-     -
+     - 50.25 to 50.77%
+     - 
+     - 
      - CI duty; extracted line
    * - duty cycle in the loop
      - 48 to 52%
      - 50.29%
      - 50.32%
-     - 50.29%
-     - CI loop (commit 8769058); extracted line
+     - 50.30%
+     - CI loop; extracted line
    * - period alternation
      - at most 50 ps
-     - 13.5 ps
-     - 12.8 ps
-     - 12.7 ps
-     - CI loop (commit 8769058), 12.5 ps largest step over the held cycles; extracted line
+     - 11.4 ps
+     - 15.7 ps
+     - 27.8 ps
+     - CI loop, 12.5 ps largest step over the held cycles; extracted line
    * - tap-mismatch alternation, 10 samples
      - at most 20 ps
-     - 1.46 to 59.13 ps, not met
-     -
-     -
-     - CI taps; extracted line. Samples 1, 3, 4 and 9 give 59.1, 26.8, 28.3 and 33.2 ps
+     - 0.46 to 67.72 ps, not met
+     - 
+     - 
+     - CI taps; extracted line. Samples 1, 2, 4, 7 and 8 give 67.7, 24.5, 50.7,
+       28.2 and 20.0 ps
    * - supply-induced jitter, 20 mV at 20 MHz on the supply pin
      - at most 40 ps (stretch 25 ps)
-     - 39.18 ps
-     -
-     -
-     - CI ripple (commit 8769058), 10 ripple periods from 320 ns at 12.5 ps; extracted line, tt
+     - 19.23 ps
+     - 
+     - 
+     - CI ripple, 10 ripple periods from 320 ns at 12.5 ps; extracted line, tt
        only
    * - random jitter, 10 kHz to 100 MHz, estimate
      - at most 10 ps rms
-     - 2.62 ps
-     - 2.37 ps
-     - 1.63 ps
+     - 3.10 ps
+     - 3.33 ps
+     - 2.55 ps
      - CI noise; estimate from .noise and charge kicks, extracted line
    * - power, 400 MHz into 1 pF
      - at most 7 mW at tt
-     - 4.59 mW
-     - 4.29 mW
-     - 5.57 mW
-     - CI loop (commit 8769058); extracted line
+     - 4.83 mW
+     - 4.49 mW
+     - 5.48 mW
+     - CI loop; extracted line
    * - runt pulses through every mode change
      - 0
      - 0
      - 0
      - 0
-     - clean-clone CI run of commit 8769058, modes bench; extracted line, schematic blocks, logic
-       outputs replayed (doc/modes.rst)
+     - CI modes; extracted line, schematic blocks, logic outputs replayed
+       (doc/modes.rst)
    * - lock from reset with one false-lock restart
      - at most 2 us
      - 1088 ns
      - 1088 ns
-     - 1088 ns
+     - 1388 ns
      - CI model; model
    * - lock from reset at 160 and 240 MHz
      - at most 2 us
      - 859, 574 ns
-     - 859, 574 ns
+     - 859, 575 ns
      - 1184, 574 ns
      - CI model; model
    * - lock after standby re-entry
@@ -361,16 +362,15 @@ Other rows name their run. Rows not met are written as such with their best figu
      - CI model; model
    * - model against transistors, phase step
      - at most 20%
-     - 24.82%, not met
-     - 17.47%
-     - 64.14%, not met
-     - clean-clone CI run of commit 8769058, loop bench; extracted line and model
-       (doc/attempts/model_agreement-3.rst)
+     - 43.51%, not met
+     - 28.70%, not met
+     - 30.29%, not met
+     - CI loop; extracted line and model (doc/attempts/model_agreement-3.rst)
    * - model against transistors, period step
      - at most 20%
-     - 19.57%
-     - 5.47%
-     - 18.67%
+     - 41.34%, not met
+     - 25.81%, not met
+     - 38.76%, not met
      - as the row above
    * - logic bench failures, cases
      - 0, at least 8

@@ -45,40 +45,40 @@ Mismatch rows give the range of 10 fixed-seed samples at tt.
 
 | Row | Limit | tt | slow | fast | Status | Run | Source |
 |---|---|---|---|---|---|---|---|
-| lock_typical | at least 100 held cycles | 171 | - | - | met | CI 8769058, loop | schematic, extracted line |
-| lock_corners | at least 100 held cycles | 171 | 171 | 171 | met | CI 8769058, loop | schematic, extracted line |
-| phase_error | at most 30 ps | 3.11 ps | 6.64 ps | 2.58 ps | met | CI 8769058, loop | schematic, extracted line |
-| bandwidth | 2 to 8 MHz | 7.02 MHz | 2.97 MHz | 6.73 MHz | met | CI 8769058, loop | schematic, extracted line |
-| duty_loop | 48 to 52% | 50.29% | 50.32% | 50.29% | met | CI 8769058, loop | schematic, extracted line |
-| alternation | at most 50 ps | 13.5 ps | 12.8 ps | 12.7 ps | met | CI 8769058, loop | schematic, extracted line |
-| power | at most 7 mW | 4.59 mW | - | - | met | CI 8769058, loop | schematic, extracted line |
-| model_agreement | at most 20% | 24.82% | 17.47% | 64.14% | pending, missed at tt and fast | CI 8769058, loop | model against schematic, extracted line |
-| model_agreement_period | at most 20% | 19.57% | 5.47% | 18.67% | met | CI 8769058, loop | model against schematic, extracted line |
-| supply_jitter | at most 40 ps peak to peak | 39.18 ps | - | - | met | CI 8769058, ripple | schematic, extracted line |
-| supply_jitter_stretch | at most 25 ps peak to peak | 39.18 ps | - | - | stretch, not met | CI 8769058, ripple | schematic, extracted line |
-| mode_changes | 0 runt pulses | 0 | 0 | 0 | met | CI 8769058, modes | schematic, extracted line, logic outputs replayed |
-| bandwidth_low | at least 2 MHz | 1.03 MHz | 1.57 MHz | 4.04 MHz | pending, missed at tt and slow | CI 8769058, model | model |
-| bandwidth_high | at most 8 MHz | 5.13 MHz | 3.90 MHz | 7.39 MHz | met | CI 8769058, model | model |
-| lock_time | at most 2 us | 1088 ns | 1088 ns | 1088 ns | met | CI 8769058, model | model |
-| lock_restart | at least 1 restart | 1 | 1 | 1 | met | CI 8769058, model | model |
-| reentry_time | at most 2 us | 600 ns | 600 ns | 600 ns | met | CI 8769058, model | model |
-| lock_range | at most 2 us | 859 ns | 859 ns | 1209 ns | met | CI 8769058, model | model |
-| random_jitter | at most 10 ps rms | 2.62 ps | 2.37 ps | 1.63 ps | met | CI ea7e4b8, noise | estimate, schematic, extracted line |
+| lock_typical | at least 100 held cycles | 170 | - | - | met | CI 665b6ed, loop | schematic, extracted line |
+| lock_corners | at least 100 held cycles | 170 | 172 | 173 | met | CI 665b6ed, loop | schematic, extracted line |
+| phase_error | at most 30 ps | 5.02 ps | 4.58 ps | 12.48 ps | met | CI 665b6ed, loop | schematic, extracted line |
+| bandwidth | 2 to 8 MHz | 9.64 MHz | 3.78 MHz | 7.51 MHz | pending, missed at tt | CI 665b6ed, loop | schematic, extracted line |
+| duty_loop | 48 to 52% | 50.29% | 50.32% | 50.30% | met | CI 665b6ed, loop | schematic, extracted line |
+| alternation | at most 50 ps | 11.4 ps | 15.7 ps | 27.8 ps | met | CI 665b6ed, loop | schematic, extracted line |
+| power | at most 7 mW | 4.83 mW | - | - | met | CI 665b6ed, loop | schematic, extracted line |
+| model_agreement | at most 20% | 43.51% | 28.70% | 30.29% | pending, missed at every corner | CI 665b6ed, loop | model against schematic, extracted line |
+| model_agreement_period | at most 20% | 41.34% | 25.81% | 38.76% | pending, missed at every corner | CI 665b6ed, loop | model against schematic, extracted line |
+| supply_jitter | at most 40 ps peak to peak | 19.23 ps | - | - | met | CI 665b6ed, ripple | schematic, extracted line |
+| supply_jitter_stretch | at most 25 ps peak to peak | 19.23 ps | - | - | stretch, met | CI 665b6ed, ripple | schematic, extracted line |
+| mode_changes | 0 runt pulses | 0 | 0 | 0 | met | CI 665b6ed, modes | schematic, extracted line, logic outputs replayed |
+| bandwidth_low | at least 2 MHz | 3.67 MHz | 3.16 MHz | 5.09 MHz | met | CI 665b6ed, model | model |
+| bandwidth_high | at most 8 MHz | 4.80 MHz | 3.93 MHz | 6.69 MHz | met | CI 665b6ed, model | model |
+| lock_time | at most 2 us | 1088 ns | 1088 ns | 1388 ns | met | CI 665b6ed, model | model |
+| lock_restart | at least 1 restart | 1 | 1 | 1 | met | CI 665b6ed, model | model |
+| reentry_time | at most 2 us | 600 ns | 600 ns | 600 ns | met | CI 665b6ed, model | model |
+| lock_range | at most 2 us | 859 ns | 859 ns | 1184 ns | met | CI 665b6ed, model | model |
+| random_jitter | at most 10 ps rms | 3.10 ps | 3.33 ps | 2.55 ps | met | CI 665b6ed, noise | estimate, schematic, extracted line |
 | route_violations | 0 | 0 | - | - | met | CI ea7e4b8, flow | routed logic |
 | setup_slack_slow | at least 0 ns | 9.30 ns | - | - | met | sim flow | routed logic |
 | hold_slack_slow | at least 0 ns | 0.45 ns | - | - | met | sim flow | routed logic |
 | setup_slack_fast | at least 0 ns | 11.58 ns | - | - | met | sim flow | routed logic |
 | hold_slack_fast | at least 0 ns | 0.05 ns | - | - | met | sim flow | routed logic |
-| pump_offset | at most 30 ps | 3.61 to 17.48 ps | - | - | met | CI 8769058, pump | schematic, extracted line |
-| tap_mismatch | at most 20 ps | 1.46 to 59.13 ps | - | - | pending | CI ea7e4b8, taps | schematic, extracted line |
-| duty | 48 to 52% at 160, 200, 240 MHz | 50.47, 50.59, 50.68% | 50.53, 50.65, 50.78% | 50.56, 50.49, 50.70% | met | CI ea7e4b8, duty | schematic, extracted line |
-| duty_mismatch | 48 to 52% at 200 MHz | 50.45 to 50.84% | - | - | met | CI ea7e4b8, duty | schematic, extracted line |
+| pump_offset | at most 30 ps | 1.49 to 28.83 ps | - | - | met | CI 665b6ed, pump | schematic, extracted line |
+| tap_mismatch | at most 20 ps | 0.46 to 67.72 ps | - | - | pending | CI 665b6ed, taps | schematic, extracted line |
+| duty | 48 to 52% at 160, 200, 240 MHz | 50.47, 50.59, 50.69% | 50.53, 50.65, 50.78% | 50.43, 50.48, 50.61% | met | CI 665b6ed, duty | schematic, extracted line |
+| duty_mismatch | 48 to 52% at 200 MHz | 50.25 to 50.77% | - | - | met | CI 665b6ed, duty | schematic, extracted line |
 | logic_bench | 0 failures | 0 | - | - | met | sim logic | RTL around the model |
 | logic_cases | at least 8 cases | 33 | - | - | met | sim logic | RTL around the model |
 | logic_reset | 0 unknown outputs | 0 | - | - | met | sim logic | RTL in Icarus |
-| band_cover_short | at most 4.1667 ns | 2.94 ns | 3.91 ns | 2.19 ns | met | CI ea7e4b8, line | extracted layout |
-| band_cover_long | at least 6.25 ns | 15.05 ns | 26.58 ns | 9.04 ns | met | CI ea7e4b8, line | extracted layout |
-| band_overlap | at least 10% | 27.0% | 26.8% | 27.6% | met | CI ea7e4b8, line | extracted layout |
+| band_cover_short | at most 4.1667 ns | 2.56 ns | 3.84 ns | 1.70 ns | met | CI 665b6ed, line | extracted layout |
+| band_cover_long | at least 6.25 ns | 14.62 ns | 27.44 ns | 8.31 ns | met | CI 665b6ed, line | extracted layout |
+| band_overlap | at least 10% | 24.6% | 23.5% | 27.2% | met | CI 665b6ed, line | extracted layout |
 | equalizer | cell, bench and rows | - | - | - | pending, not built | - | - |
 | loop_logic_in_ci | 22 CPU minutes a corner (CPU table) | 5427 s | 4426 s | 6125 s | pending | make loop-logic at commit 1e7ba02 | schematic, extracted line |
 | modes_cpu_time | 6 CPU minutes a corner (CPU table) | 816 s | 504 s | 573 s | pending | CI 8769058, modes | schematic, extracted line |
@@ -89,7 +89,7 @@ Mismatch rows give the range of 10 fixed-seed samples at tt.
 | crossing_duty_tt_passives_high | duty bench at tt, high passives | - | - | - | pending, no figure at 240 MHz | make crossings | schematic line before its resizing |
 
 The three band rows are also held at slow and cold (ss, 1.71 V, -40 C, high passives), where CI
-ea7e4b8 gave 3.77 ns, 19.40 ns and 22.1%. The line bench takes its control window from the window
+665b6ed gave 3.45 ns, 19.81 ns and 22.5%. The line bench takes its control window from the window
 cell and runs from the bias cell, and both enter the drawn line's configuration as schematic
 fixtures. In CI d8e29c6 the drawn line gave zero DRC errors in the kit's KLayout deck and in
 Magic's full rules and an LVS match, and its configuration ended in SIGNOFF PASS. The toucan
