@@ -91,10 +91,12 @@ Mismatch rows give the range of 10 fixed-seed samples at tt.
 The three band rows are also held at slow and cold (ss, 1.71 V, -40 C, high passives), where CI
 665b6ed gave 3.45 ns, 19.81 ns and 22.5%. The line bench takes its control window from the window
 cell and runs from the bias cell, and both enter the drawn line's configuration as schematic
-fixtures. In CI d8e29c6 the drawn line gave zero DRC errors in the kit's KLayout deck and in
+fixtures. In CI 665b6ed the drawn line gave zero DRC errors in the kit's KLayout deck and in
 Magic's full rules and an LVS match, and its configuration ended in SIGNOFF PASS. The toucan
-configuration ended in SIGNOFF OPEN, with its three planted faults caught and every failed row on
-the pending list. The stretch row is printed and gates nothing.
+configuration had every failed row on the pending list and two of its three planted faults
+caught. The pump capacitor fault's model bench stopped at fast on an informational figure, so
+bandwidth_high had no value there; the bench now goes on past that figure (commit fcbfe9d), and
+the faulted copy then gave 21.88 MHz at fast. The stretch row is printed and gates nothing.
 
 The logic and flow rows are judged once and are given under tt. The flow times its own corners,
 the kit's Liberty at ss, 1.60 V, 100 C and at ff, 1.95 V, -40 C, with a 5% derate (doc/flow.rst).
