@@ -10,7 +10,7 @@ LOOP_DIR := build/signoff/toucan.sim.loop/spec/loop/tt
 # the klayout module lives in the EDA python, not in the venv
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all layout layout-plot loop loop-logic plots test pytest signoff dev-loop tuning crossings records tap-spacing flow flow-plot clean phase-noise phase-noise-plot ripple pump-transfer pump-transfer-plot
+.PHONY: all layout layout-plot loop loop-logic startup plots test pytest signoff dev-loop tuning crossings records tap-spacing flow flow-plot clean phase-noise phase-noise-plot ripple pump-transfer pump-transfer-plot
 
 all: loop tuning plots
 
@@ -100,6 +100,17 @@ loop-logic: $(VENV)/stamp layout
 	  xargs -P 3 -n 1 sh -c 'signoff sim benches/records.toml looplogic --corner $$0 \
 	    --out build/records/looplogic_$$0 > build/records/looplogic_$$0.log 2>&1; true'
 	grep -h '^looplogic\|^row' build/records/looplogic_*.log
+
+# the loop with the logic acting in it from a supply ramp at 240 MHz, at slow and cold, outside
+# CI; its figures are recorded in doc/loop_logic.rst. sim exits non-zero when a row misses, and
+# the run is recorded all the same
+STARTUP_CORNERS ?= slow_cold
+startup: $(VENV)/stamp layout
+	mkdir -p build/records
+	for corner in $(STARTUP_CORNERS); do echo $$corner; done | \
+	  xargs -P 3 -n 1 sh -c 'signoff sim benches/startup.toml startup --corner $$0 --samples 0 -j 1 \
+	    --out build/records/startup_$$0 > build/records/startup_$$0.log 2>&1; true'
+	grep -h '^startup\|^row' build/records/startup_*.log
 
 # tap spacing, band ends, line gain and bandwidth, schematic against the configuration's own
 # netlists at tt, slow and fast, written to doc/tap_spacing.rst; outside CI

@@ -185,6 +185,7 @@ def main():
             "window_high_overdrive_v": window["high_overdrive"],
             "window_hysteresis_mv": window["hysteresis"] * 1e3,
             "preset_overdrive_v": window["preset_overdrive"],
+            "preset_time_constant_ns": fit.effective(parameters, "pump")["preset_time_constant_ns"],
             "divider_delay_ps": fit.effective(parameters, "divider")["delay_ns"] * 1e3,
             "refloss_trip_ns": fit.effective(parameters, "refloss")["trip_ns"],
             "tapsample_aperture_ps": fit.effective(parameters, "tapsample")["aperture_ps"],

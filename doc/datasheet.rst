@@ -17,7 +17,10 @@ delay over that resistor and the loop capacitance. Two switched MIM capacitors o
 give three delay bands, and window comparators on the control voltage tell the logic when to
 change band. The window's high trip keeps at least half of the line's delay starved at every
 lock point it allows, which holds the bandwidth between 3 and 7 MHz over the reference range
-and the corners. The line's stages are sized for speed and supply rejection, and a ramp
+and the corners. Before each search the pump is held and the control is preset to the window's
+preset level, near the short-delay end of the window, through a switch with a low-threshold PMOS,
+so the control reaches the level within the four-clock preset at 240 MHz down to 1.71 V and
+-40 C. The line's stages are sized for speed and supply rejection, and a ramp
 finisher in each stage takes its ramp to the rail once it has switched, so a stage's delay does
 not depend on the time since its last edge.
 
@@ -342,6 +345,19 @@ Other rows name their run. Rows not met are written as such with their best figu
      - 0
      - CI modes; extracted line, schematic blocks, logic outputs replayed
        (doc/modes.rst)
+   * - lock from a supply ramp with the logic acting, 240 MHz
+     - at most 2 us
+     -
+     -
+     -
+     - make startup; extracted line. 558.5 ns at slow and cold, no failed search
+       (doc/loop_logic.rst)
+   * - control less the preset level at the end of the four-clock preset, 240 MHz
+     - at most 5 mV
+     - 0.95 mV
+     - 0.33 mV
+     - 0.56 mV
+     - sim window; schematic. 1.97 mV at slow and cold
    * - lock from reset with one false-lock restart
      - at most 2 us
      - 1088 ns

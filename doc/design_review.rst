@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working concrete
 cases by hand. A second reading of the plan against the specification added cases R1 to R5. No
 circuit was simulated by either reading. After the first transistor loop, its netlists, benches
-and figures were read against the plan, and rows 16 to 23 came from that reading. Rows 24 to 34 came from a reading of the drawn line's CI run, netlists, failure notes and attempt records against the plan, with no circuit simulated for it. Row 35 came from signoff's fault check in CI and was run again in signoff's fault check after its fix. Row 36 came from a trial of a shorter start for the loop bench, its waveforms read again against the CI run's, row 37 from the pump transfer bench, row 38 from the loop runs that CI refused, and row 39 from the loop runs of the line sized for gain. Each row below gives the failing case, its severity, the
+and figures were read against the plan, and rows 16 to 23 came from that reading. Rows 24 to 34 came from a reading of the drawn line's CI run, netlists, failure notes and attempt records against the plan, with no circuit simulated for it. Row 35 came from signoff's fault check in CI and was run again in signoff's fault check after its fix. Row 36 came from a trial of a shorter start for the loop bench, its waveforms read again against the CI run's, row 37 from the pump transfer bench, row 38 from the loop runs that CI refused, row 39 from the loop runs of the line sized for gain, and row 40 from a start-up run at slow and cold. Each row below gives the failing case, its severity, the
 fix taken into the design and the bench, row or part that covers it. A part that is not built yet
 is named, and stays on the pending list (signoff/pending) until it exists.
 
@@ -375,3 +375,10 @@ is named, and stays on the pending list (signoff/pending) until it exists.
        (doc/failures/delayline-period-memory.rst).
      - loop bench at every corner (bandwidth_mhz and the model rows fit the step responses);
        scratch runs of the line alone recorded in the failure note
+   * - 40
+     - At slow and cold the first preset after a supply ramp stopped 160 mV low and the
+       search failed.
+     - serious
+     - Low-threshold preset switch with 0.78 kOhm, 100 uA buffer sink, 0.5 pF preset tap
+       (doc/failures/window-preset-slow-cold.rst).
+     - row preset_error; make startup

@@ -82,3 +82,38 @@ at 571 ns and locked in band 0 at 691 ns with no restart. At fast the drawn line
 band 0, where the schematic line fell out of band 0's window and locked in band 1; CI's loop
 bench still runs fast in band 2 from preset. The runs took 74 to 102 CPU minutes a corner against
 the loop's 22 in the CI budget, so the exception stands.
+
+Start-up from a supply ramp
+---------------------------
+
+``make startup`` runs the same top level with the logic acting from power-up: the supply ramps
+from 0 V to its corner's value in 20 ns, a 240 MHz reference (50% duty, 100 ps edges, 50 Ohm)
+starts at 30 ns, and the chip and divider resets are released together at 60 ns, with the
+registers at their reset values and 1 pF on the spine. The run ends 2.1 us after the release. It
+is held to three rows (benches/startup.toml): locked and holding at the end, the last entry into
+locked within 2 us of the release, and no entry into failed. The target runs it at ss, 1.71 V,
+-40 C with high passives, where the preset settles slowest (doc/failures/window-preset-slow-cold.rst).
+The figures below are read from build/records/startup_slow_cold.log (extracted line, every other
+block schematic).
+
+==============================  ==============  ======================  ==================
+Figure                          Limit           before the preset fix   this tree
+==============================  ==============  ======================  ==================
+locked at the end of the run    1               0                       1
+lock from the release           at most 2 us    none                    558.5 ns
+entries into failed             0               1 (at 618.5 ns)         0
+restarts, band                                  1, 0                    0, 0
+first preset, control less      a few mV        -30.3 mV                -1.7 mV
+preset_level at its end
+CPU time                                        1781 s                  3030 s
+==============================  ==============  ======================  ==================
+
+The run before the fix is the same bench on the tree before it, its first-preset figure read
+from its waveform with this tree's measurement. The first preset's error is taken where the
+first pulse on pump_preset ends (385.7 ns), against preset_level as it is then. Before the fix
+preset_level was itself 129 mV below its settled 0.976 V there and control ended at 0.817 V; on
+this tree preset_level was 7 mV below it and control ended at 0.966 V. In both runs the logic's
+trace shows reset released at 60 ns, preset at 285.2 ns (pump_preset high from 319.0 ns), track
+at 351.9 ns and check at 518.5 ns. Before the fix the check read two periods in band 0, which
+sends the search to failed. On this tree the check read the lock pattern and locked rose at
+635.7 ns, 17 ns after the logic's state changed.

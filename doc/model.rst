@@ -55,7 +55,7 @@ Blocks
        hold steers both sides away; preset pulls control to preset_level with a time constant;
        no current until bias_n is valid
      - **replica_v, resistance, capacitance, up_gain, down_gain, turn_on_boost, turn_on_ns,
-       slow_capacitance, lag_ns**, offset_current, preset_time_constant_ns
+       slow_capacitance, lag_ns, preset_time_constant_ns**, offset_current
    * - window
      - below rises when control falls under vrep + low_overdrive and falls once control is
        back above it by the hysteresis; above rises over vrep + high_overdrive and falls below it
@@ -118,6 +118,9 @@ the vectors it reads.
    * - fit_window.sp
      - bias, window, pump as the preset load
      - 25.5 us transient
+   * - fit_preset.sp
+     - bias, window, pump presetting its own control
+     - 220 ns transient
    * - fit_sampler.sp
      - tapsample
      - 127 ns transient
@@ -190,7 +193,10 @@ the vectors it reads.
   vrep + 0.18 V to vrep + 0.78 V and back at 50 mV/us. The four trip levels give the two
   thresholds, where each flag rises, and the hysteresis, the mean of the two release offsets; the
   comparators' delay at that rate adds a few millivolts to it. preset_level is read before the
-  ramp. In a deck of its own, a 200 MHz reference that runs for 30 edges and stops low gives the
+  ramp. In another deck the pump presets its own control from 0 V (set by .ic), 20 ns into the
+  run, and preset_time_constant_ns is the time until control stays within 1% of its step, over
+  ln 100, so the model's exponential ends as close to the level as the transistors do at that
+  time. In a deck of its own, a 200 MHz reference that runs for 30 edges and stops low gives the
   divider's delay from the clock edge that moves it (and checks the ratio of four) and the trip
   time of the reference-loss detector from the last rising edge.
 

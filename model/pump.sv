@@ -7,7 +7,7 @@ module pump_model #(
   parameter real up_gain = 1.0,
   parameter real down_gain = 1.0,
   parameter real offset_current = 0.0,
-  parameter real preset_time_constant_ns = 3.0,
+  parameter real preset_time_constant_ns = 5.25,
   parameter real bias_valid = 0.3,
   parameter real initial_control = 0.0,
   parameter real refresh_ns = 1.0,

@@ -161,10 +161,14 @@ xmholdinvn hold_b hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=
 xmpresetinvp preset_b preset vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * minimum inverter
 xmpresetinvn preset_b preset vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-* transmission gate, settles 4 pF well within 4 clocks
-xmpresetn control preset preset_level vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* transmission gate
-xmpresetp control preset_b preset_level vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
+* transmission gate. near the 1 V preset level at 1.71 V and -40 C on slow transistors the nmos
+* is off and a standard pmos barely conducts, so the pmos is low threshold: 0.4 to 1.1 kOhm at
+* the preset level over the corners, which settles 5.4 pF within the 4-clock preset at 240 MHz
+xmpresetn control preset preset_switch vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmpresetp control preset_b preset_switch vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 as=4.64 ad=4.64 ps=32.58 pd=32.58
+* 0.78 kOhm in series keeps the window's preset buffer above 50 degrees of phase margin where
+* the switch alone is a few hundred ohms
+xpresetseries preset_level preset_switch vss sky130_fd_pr__res_high_po w=1.41 l=2.2
 
 * loop capacitor
 * 4.1 pF, with 1.2 pF of starver gates gives C = 5.4 pF

@@ -84,20 +84,23 @@ xbuffer_load_tap buffer_first buffer_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt 
 * short channel keeps the output pole high with the preset switch open, and sources well over
 * 100 uA into the pump's loop capacitor
 xbuffer_up preset_level buffer_first vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
-* 15 uA standing pull-down, the pull-up's bias
-xbuffer_sink preset_level bias_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 as=0.87 ad=0.87 ps=6.58 pd=6.58
+* 100 uA standing pull-down, the pull-up's bias. the preset from a high control sinks most of
+* its charge here rather than through the pull-down, whose gate lags by a threshold at -40 C
+xbuffer_sink preset_level bias_n vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
 * the pull-down follows the pull-up's gate a threshold lower, so it conducts only once the
 * pull-up is nearly off and speeds the preset down from a high control
 xbuffer_shift vdd buffer_first buffer_shift vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xbuffer_shift_sink buffer_shift bias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xbuffer_down preset_level buffer_shift vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xbuffer_down preset_level buffer_shift vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58
 * miller compensation, 0.1 pF and 6.9 kohm
 * the resistor moves the miller zero into the left half plane. without it the buffer oscillates
 * with the preset switch open, and a capacitor large enough to be stable presets too slowly.
 xbuffer_miller buffer_first buffer_null sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xbuffer_null buffer_null preset_level vss sky130_fd_pr__res_high_po w=1 l=20
-* 2 pF keeps the tap still when the buffer's input pair kicks it
-xpreset_filter preset_tap vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* 0.5 pF, so the string and replica settle within about 200 ns of a supply ramp at slow and
+* cold, where 2 pF left the first preset 130 mV low; the input pair's kick of up to 40 mV dies
+* out within the preset
+xpreset_filter preset_tap vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 cw_above above vss 5f
 cw_below below vss 5f

@@ -240,6 +240,54 @@ def test_window_levels_refuse_swapped_or_missing_flags():
         fit.window_levels(time, control, below, np.zeros_like(above), 1.8, 0.5)
 
 
+def preset_wave(start, level, tau, rises=1, stop=fit.PRESET_STOP, step=0.1e-9):
+    """Preset rising at PRESET_AT (or rises times, 10 ns apart), control moving exponentially
+    from start to level with time constant tau once it has."""
+    time = np.arange(0, stop, step)
+    preset = np.zeros_like(time)
+    for k in range(rises):
+        preset[(time >= fit.PRESET_AT + 20e-9 * k) & (time < fit.PRESET_AT + 20e-9 * k + 10e-9)] = 1.8
+    preset[time >= fit.PRESET_AT + 20e-9 * (rises - 1)] = 1.8
+    moving = np.clip(time - fit.PRESET_AT, 0, None)
+    control = level + (start - level) * np.exp(-moving / tau)
+    return time, preset, control
+
+
+def test_preset_time_constant_known_answer():
+    time, preset, control = preset_wave(0.0, 0.97, 9e-9)
+    assert fit.preset_time_constant(time, preset, control, 1.8) == pytest.approx(9e-9, rel=0.02)
+
+    time, preset, control = preset_wave(1.7, 1.0, 4e-9)
+    assert fit.preset_time_constant(time, preset, control, 1.8) == pytest.approx(4e-9, rel=0.04)
+
+
+def test_preset_time_constant_reads_the_share_of_the_step():
+    # a ramp reaching the level 60 ns after the preset is within 1% of the step 0.6 ns earlier
+    time, preset, _ = preset_wave(0.0, 1.0, 1e-9)
+    control = np.clip((time - fit.PRESET_AT) / 60e-9, 0, 1)
+
+    expected = 0.99 * 60e-9 / math.log(100)
+    assert fit.preset_time_constant(time, preset, control, 1.8) == pytest.approx(expected, rel=0.01)
+
+
+def test_preset_time_constant_refuses_bad_runs():
+    time, preset, control = preset_wave(0.0, 0.97, 9e-9)
+    with pytest.raises(fit.FitError, match="rises 0 times"):
+        fit.preset_time_constant(time, np.zeros_like(preset), control, 1.8)
+
+    time, preset, control = preset_wave(0.0, 0.97, 9e-9, rises=2)
+    with pytest.raises(fit.FitError, match="rises 2 times"):
+        fit.preset_time_constant(time, preset, control, 1.8)
+
+    time, preset, control = preset_wave(0.0, 0.97, 60e-9)
+    with pytest.raises(fit.FitError, match="has not settled"):
+        fit.preset_time_constant(time, preset, control, 1.8)
+
+    time, preset, control = preset_wave(0.97, 0.97, 9e-9)
+    with pytest.raises(fit.FitError, match="moves only"):
+        fit.preset_time_constant(time, preset, control, 1.8)
+
+
 def clock_wave(period=5e-9, edges=30, step=10e-12):
     time = np.arange(0, (edges + 12) * period, step)
     phase = (time - 2e-9) % period
@@ -609,8 +657,10 @@ def test_cells_decks_keep_the_window_apart(tmp_path):
     decks, cells, vectors = fit.cells_deck("header.spice", _netlist(tmp_path), 1.8, 0.53,
                                            tmp_path)
 
-    assert set(decks) == {"fit_cells.sp", "fit_window.sp"}
+    assert set(decks) == {"fit_cells.sp", "fit_window.sp", "fit_preset.sp"}
     assert "xwindow " in decks["fit_window.sp"] and "xdivider " not in decks["fit_window.sp"]
+    assert "xwindow " in decks["fit_preset.sp"] and "xdivider " not in decks["fit_preset.sp"]
+    assert ".ic v(preset_control)=0" in decks["fit_preset.sp"].splitlines()
     assert "xdivider " in decks["fit_cells.sp"] and "xrefloss " in decks["fit_cells.sp"]
     assert "xwindow " not in decks["fit_cells.sp"] and "xbias " not in decks["fit_cells.sp"]
     assert vectors["cells_timing.txt"] == ["time", "v(clock)", "v(divided)", "v(lost)"]
@@ -652,6 +702,7 @@ def test_every_deck_saves_only_what_it_reads(tmp_path):
         "charge": "save i(vcontrol)",
         "fit_cells.sp": "save v(clock) v(divided) v(lost)",
         "fit_window.sp": "save v(control) v(below) v(above) v(preset_control)",
+        "fit_preset.sp": "save v(preset) v(preset_control)",
     }
     for name, deck in decks.items():
         lines = deck.splitlines()

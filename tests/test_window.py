@@ -54,6 +54,32 @@ def test_slower_settling_is_picked_with_the_runs_swapped(tmp_path, cases):
     assert figures["preset_settle_down_ns"] == pytest.approx(49.73, abs=0.2)
 
 
+def test_preset_error_known_answer(tmp_path, cases):
+    figures = window.main(run_dir_with(tmp_path, cases, down="window_settle_down_slow",
+                                       up="window_settle_up_slow"))
+
+    assert figures["preset_error_down_mv"] == pytest.approx(316.48, abs=0.3)
+    assert figures["preset_error_up_mv"] == pytest.approx(-376.10, abs=0.3)
+    assert figures["preset_error_mv"] == pytest.approx(376.10, abs=0.3)
+
+
+def test_preset_error_of_settled_runs_is_small(tmp_path, cases):
+    figures = window.main(run_dir_with(tmp_path, cases))
+    assert figures["preset_error_mv"] == pytest.approx(0.0, abs=0.05)
+
+
+# the larger preset error, picked in both orders
+
+def test_larger_preset_error_is_picked_from_the_down_run(tmp_path, cases):
+    figures = window.main(run_dir_with(tmp_path, cases, down="window_settle_down_slow"))
+    assert figures["preset_error_mv"] == pytest.approx(316.48, abs=0.3)
+
+
+def test_larger_preset_error_is_picked_from_the_up_run(tmp_path, cases):
+    figures = window.main(run_dir_with(tmp_path, cases, up="window_settle_up_slow"))
+    assert figures["preset_error_mv"] == pytest.approx(376.10, abs=0.3)
+
+
 # the flag in the wrong sweep gives a wrong sign, which the known answers catch
 
 def test_sweeps_swapped_are_refused(tmp_path, cases):
@@ -93,3 +119,8 @@ def test_missing_run_is_refused(tmp_path, cases):
 def test_preset_that_never_rises_is_refused(tmp_path, cases):
     with pytest.raises(MeasurementError, match="preset swings only"):
         window.main(run_dir_with(tmp_path, cases, up="window_settle_no_preset"))
+
+
+def test_run_shorter_than_the_preset_is_refused(tmp_path, cases):
+    with pytest.raises(MeasurementError, match="ends before the preset has lasted"):
+        window.main(run_dir_with(tmp_path, cases, down="window_settle_short"))

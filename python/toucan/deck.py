@@ -31,6 +31,31 @@ LOGIC_OUTPUTS = ["enable", "gate", "band1", "band2", "pfd_enable", "pfd_clear", 
 PIN_OUTPUTS = ("locked", "reference_lost")
 
 
+# the top level with every logic port on a node of its own name, and the spine's load
+TOUCAN_INSTANCE = """xdut vdd 0 ref enable gate band1 band2 pfd_enable pfd_clear pump_hold pump_preset
++ duty_enable duty_preset double sense_spine select_reference run select_reset_b
++ refloss_clear reset_b
++ divided below above sample1 sample2 sample3 sample4 sample5 sample6 sample7 sample8 lost
++ spine control tap0 tap4 tap8 toucan
+cspine spine 0 1p"""
+
+
+def transient(stop, step, raw, saved):
+    """Deck lines that run the transient to stop with step as the largest, one thread, and write
+    the saved vectors to raw."""
+    names = " ".join(saved)
+    return f""".tran 10p {stop:.6e} 0 {step:.3e}
+.control
+set num_threads=1
+set filetype=binary
+save {names}
+run
+write {raw} {names}
+quit
+.endc
+.end"""
+
+
 def pwl(points):
     lines = []
     for i in range(0, len(points), 4):

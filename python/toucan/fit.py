@@ -371,6 +371,12 @@ CELL_EDGES = 30
 CELL_RELEASE = 12e-9
 CELL_STOP = 250e-9
 
+# the pump presets its own loop capacitor from 0 V, with the bias settled from the start; the
+# model's time constant reaches PRESET_SHARE of the step at the same time as the transistors
+PRESET_AT = 20e-9
+PRESET_STOP = 220e-9
+PRESET_SHARE = 0.01
+
 
 def present_cells(netlist_text):
     return [cell for cell in CELL_BLOCKS
@@ -403,26 +409,35 @@ def cells_deck(header, netlist, vdd, replica, workdir):
     window = []
     window_lines = []
     if "window" in cells:
-        window_lines += [
-            instance("bias", "bias", subckt_ports(text, "bias"),
-                     {"vdd": "vdd", "vss": "0", "enable": "enable", "bias_n": "bias_n",
-                      "bias_p": "bias_p"}),
-            f"venable enable_source 0 {vdd}",
-            f"renable enable_source enable {SOURCE_OHMS}",
-            f"vcontrol control_source 0 pwl(0 {low:.4f} {RAMP_START:.4e} {low:.4f} "
-            f"{RAMP_START + ramp:.4e} {high:.4f} {RAMP_START + 2 * ramp:.4e} {low:.4f})",
-            f"rcontrol control_source control {SOURCE_OHMS}",
-            instance("window", "window", subckt_ports(text, "window"),
-                     {"vdd": "vdd", "vss": "0", "control": "control", "bias_n": "bias_n",
-                      "below": "below", "above": "above", "preset_level": "preset_level"}),
+        def window_with(control, preset):
             # the preset buffer is compensated for the pump's preset switch and loop capacitor,
             # so a pump presetting its own control is its load
-            instance("pump", "pump", subckt_ports(text, "pump"),
-                     {"vdd": "vdd", "vss": "0", "bias_n": "bias_n", "up": "0", "up_b": "vdd",
-                      "down": "0", "down_b": "vdd", "hold": "vdd", "preset": "vdd",
-                      "preset_level": "preset_level", "control": "preset_control"}),
-            "xload_below vdd 0 below tapload",
-            "xload_above vdd 0 above tapload",
+            return [
+                instance("bias", "bias", subckt_ports(text, "bias"),
+                         {"vdd": "vdd", "vss": "0", "enable": "enable", "bias_n": "bias_n",
+                          "bias_p": "bias_p"}),
+                f"venable enable_source 0 {vdd}",
+                f"renable enable_source enable {SOURCE_OHMS}",
+                f"vcontrol control_source 0 {control}",
+                f"rcontrol control_source control {SOURCE_OHMS}",
+                instance("window", "window", subckt_ports(text, "window"),
+                         {"vdd": "vdd", "vss": "0", "control": "control", "bias_n": "bias_n",
+                          "below": "below", "above": "above", "preset_level": "preset_level"}),
+                instance("pump", "pump", subckt_ports(text, "pump"),
+                         {"vdd": "vdd", "vss": "0", "bias_n": "bias_n", "up": "0", "up_b": "vdd",
+                          "down": "0", "down_b": "vdd", "hold": "vdd", "preset": preset,
+                          "preset_level": "preset_level", "control": "preset_control"}),
+                "xload_below vdd 0 below tapload",
+                "xload_above vdd 0 above tapload",
+            ]
+
+        window_lines = window_with(
+            f"pwl(0 {low:.4f} {RAMP_START:.4e} {low:.4f} {RAMP_START + ramp:.4e} {high:.4f} "
+            f"{RAMP_START + 2 * ramp:.4e} {low:.4f})", "vdd")
+        preset_lines = window_with(f"{replica + 0.5 * (RAMP_LOW + RAMP_HIGH):.4f}", "preset") + [
+            f"vpreset preset_source 0 pwl(0 0 {PRESET_AT:.4e} 0 {PRESET_AT + EDGE:.4e} {vdd})",
+            f"rpreset preset_source preset {SOURCE_OHMS}",
+            ".ic v(preset_control)=0",
         ]
         window = ["v(control)", "v(below)", "v(above)", "v(preset_control)"]
     if "divider" in cells:
@@ -451,13 +466,19 @@ def cells_deck(header, netlist, vdd, replica, workdir):
          f"tran 20p {CELL_STOP:.4e} 0 20p",
          f"wrdata {Path(workdir) / 'cells_timing.txt'} {' '.join(timing)}"])}
     if window:
+        decks["fit_preset.sp"] = _cells_text(
+            "model fit, preset of the loop capacitor", header, netlist, vdd, preset_lines,
+            ["save v(preset) v(preset_control)",
+             f"tran 0.1n {PRESET_STOP:.4e} 0 0.1n",
+             f"wrdata {Path(workdir) / 'cells_preset.txt'} v(preset) v(preset_control)"])
         decks["fit_window.sp"] = _cells_text(
             "model fit, window", header, netlist, vdd, window_lines,
             [f"save {' '.join(window)}",
              f"tran 5n {RAMP_START + 2 * ramp + 0.5e-6:.4e} 0 5n",
              f"wrdata {Path(workdir) / 'cells_window.txt'} {' '.join(window)}"])
     return decks, cells, {"cells_timing.txt": ["time"] + timing,
-                          "cells_window.txt": ["time"] + window}
+                          "cells_window.txt": ["time"] + window,
+                          "cells_preset.txt": ["time", "v(preset)", "v(preset_control)"]}
 
 
 def _cells_text(title, header, netlist, vdd, lines, runs):
@@ -654,16 +675,43 @@ def aperture(time, clock, data, sample, vdd):
             float(0.5 * (first_old + last_new)))
 
 
-def cell_parameters(timing, window, cells, vdd, replica, sampler=None):
-    """Fitted parameters of the window, divider and refloss models from the cells deck's runs."""
+def preset_time_constant(time, preset, control, vdd):
+    """Time constant of the exponential that comes within PRESET_SHARE of the preset's step at
+    the same time as control does, from the rise of preset; control must hold its final value
+    over the last tenth of the run."""
+    starts = _crossings(time, preset, vdd / 2, "rise")
+    if starts.size != 1:
+        raise FitError(f"preset: preset rises {starts.size} times, expected once")
+    start = starts[0]
+    final_start = time[-1] - 0.1 * (time[-1] - start)
+    final = float(np.mean(control[time >= final_start]))
+    step = final - float(np.interp(start, time, control))
+    if abs(step) < 0.1:
+        raise FitError(f"preset: control moves only {step * 1e3:.3g} mV")
+    held = control[time >= final_start]
+    if np.ptp(held) > 0.5 * PRESET_SHARE * abs(step):
+        raise FitError("preset: control has not settled by the end of the run, it still moves "
+                       f"{np.ptp(held) * 1e3:.3g} mV over the last tenth")
+    away = np.flatnonzero((time > start) & (np.abs(control - final) > PRESET_SHARE * abs(step)))
+    if away.size == 0 or time[away[-1]] >= final_start:
+        raise FitError("preset: control has not settled by the end of the run")
+    last = away[-1]
+    return float(time[last + 1] - start) / math.log(1 / PRESET_SHARE)
+
+
+def cell_parameters(timing, window, cells, vdd, replica, sampler=None, preset=None):
+    """Fitted parameters of the window, divider and refloss models from the cells deck's runs,
+    and the pump's preset time constant with the window."""
     parameters = {}
     if "window" in cells:
         waves = window
         time = waves["time"]
         levels = window_levels(time, waves["v(control)"], waves["v(below)"], waves["v(above)"],
                                vdd, replica)
-        preset = float(np.interp(0.9 * RAMP_START, time, waves["v(preset_control)"])) - replica
-        parameters["window"] = {"replica_v": replica, **levels, "preset_overdrive": preset}
+        level = float(np.interp(0.9 * RAMP_START, time, waves["v(preset_control)"])) - replica
+        parameters["window"] = {"replica_v": replica, **levels, "preset_overdrive": level}
+        parameters["pump"] = {"preset_time_constant_ns": 1e9 * preset_time_constant(
+            preset["time"], preset["v(preset)"], preset["v(preset_control)"], vdd)}
     waves = timing
     time = waves["time"]
     if "divider" in cells:
@@ -1236,9 +1284,10 @@ def measure(header, netlist, vdd, workdir, band=None):
             (workdir / file_name).write_text(deck)
             run_ngspice(workdir / file_name, workdir)
         timing = read_waves(workdir / "cells_timing.txt", vectors["cells_timing.txt"])
-        window = None
+        window = preset = None
         if "window" in names:
             window = read_waves(workdir / "cells_window.txt", vectors["cells_window.txt"])
+            preset = read_waves(workdir / "cells_preset.txt", vectors["cells_preset.txt"])
         sampler = None
         swept = sampler_deck(header, netlist, vdd, workdir)
         if swept is not None:
@@ -1247,7 +1296,7 @@ def measure(header, netlist, vdd, workdir, band=None):
             run_ngspice(sampler_path, workdir)
             sampler = read_waves(workdir / "cells_sampler.txt", swept[1])
         for block, values in cell_parameters(timing, window, names, vdd, replica,
-                                             sampler).items():
+                                             sampler, preset).items():
             parameters.setdefault(block, {}).update(values)
         measured = names
     parameters["fit"]["measured_cells"] = float(len(measured))

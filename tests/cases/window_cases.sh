@@ -103,6 +103,18 @@ write_settle window_settle_up 0 150n
 # control still moving at the end of the run
 write_settle window_settle_late 1.7 295n
 
+# settled before the end of the run but not by the end of the preset, 66.667 ns after the
+# preset edge at 100.05 ns: from 0 V to 1.13 V at 200 ns, control is 1.13 * 66.717 / 100 =
+# 0.75390 V there, 376.10 mV low; from 1.7 V to 1.13 V at 250 ns it is 1.7 - 0.57 * 66.717 /
+# 150 = 1.44648 V, 316.48 mV high
+write_settle window_settle_up_slow 0 200n
+write_settle window_settle_down_slow 1.7 250n
+
+# settled, but the run stops 150 ns in, before the preset has lasted its time
+sed -e 's/tran 0.1n 300n/tran 0.1n 150n/' -e 's/window_settle_down/window_settle_short/g' \
+    "$work/window_settle_down.cir" > "$work/window_settle_short.cir"
+run window_settle_short
+
 # preset never rises
 sed -e 's/pwl(0 0 100n 0 100.1n 1.8)/0/' -e 's/window_settle_down/window_settle_no_preset/g' \
     "$work/window_settle_down.cir" > "$work/window_settle_no_preset.cir"

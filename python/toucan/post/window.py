@@ -11,6 +11,9 @@ SETTLED_TOLERANCE = 5e-3
 # the last part of a preset run, where preset_level is taken as final
 FINAL_SHARE = 0.1
 
+# the logic presets for 4 of its clocks, a quarter of the reference, so 66.7 ns at 240 MHz
+PRESET_TIME = 4 * 4 / 240e6
+
 
 def flag_edges(time, flag, level, edge):
     return crossings(time, flag, level, edge, hysteresis=0.1 * level)
@@ -76,7 +79,8 @@ def sweep_figures(low_path, high_path):
 
 def settling(path):
     """Time from the preset edge until control stays within the tolerance of its final value,
-    and the final preset level over the replica."""
+    the final preset level over the replica, and control less preset_level once the preset
+    has lasted PRESET_TIME."""
     waves = read_raw(path, ["v(control)", "v(replica)", "v(preset)", "v(preset_level)"])
     time, control = waves["v(control)"]
     preset = waves["v(preset)"][1]
@@ -99,18 +103,26 @@ def settling(path):
     last = away[-1]
     if time[last] >= final_start:
         raise MeasurementError(f"{path}: control has not settled to the preset level by the end of the run")
-    return float(time[last + 1] - starts[0]), overdrive
+
+    end = starts[0] + PRESET_TIME
+    if end > time[-1]:
+        raise MeasurementError(f"{path}: the run ends before the preset has lasted {PRESET_TIME * 1e9:.1f} ns")
+    error = float(np.interp(end, time, control) - np.interp(end, time, waves["v(preset_level)"][1]))
+    return float(time[last + 1] - starts[0]), overdrive, error
 
 
 def main(run_dir):
     run_dir = Path(run_dir)
     figures = sweep_figures(run_dir / "sweep_low.raw", run_dir / "sweep_high.raw")
 
-    down, overdrive_down = settling(run_dir / "settle_down.raw")
-    up, overdrive_up = settling(run_dir / "settle_up.raw")
+    down, overdrive_down, error_down = settling(run_dir / "settle_down.raw")
+    up, overdrive_up, error_up = settling(run_dir / "settle_up.raw")
     figures["preset_settle_down_ns"] = down * 1e9
     figures["preset_settle_up_ns"] = up * 1e9
     figures["preset_settle_ns"] = worst([down, up], "max") * 1e9
+    figures["preset_error_down_mv"] = error_down * 1e3
+    figures["preset_error_up_mv"] = error_up * 1e3
+    figures["preset_error_mv"] = worst([abs(error_down), abs(error_up)], "max") * 1e3
 
     # the higher of the two runs' levels leaves the smaller margin
     figures["preset_overdrive_v"] = worst([overdrive_down, overdrive_up], "max")

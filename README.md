@@ -73,6 +73,7 @@ Mismatch rows give the range of 10 fixed-seed samples at tt.
 | tap_mismatch | at most 20 ps | 0.46 to 67.72 ps | - | - | pending | CI 665b6ed, taps | schematic, extracted line |
 | duty | 48 to 52% at 160, 200, 240 MHz | 50.47, 50.59, 50.69% | 50.53, 50.65, 50.78% | 50.43, 50.48, 50.61% | met | CI 665b6ed, duty | schematic, extracted line |
 | duty_mismatch | 48 to 52% at 200 MHz | 50.25 to 50.77% | - | - | met | CI 665b6ed, duty | schematic, extracted line |
+| preset_error | at most 5 mV | 0.95 mV | 0.33 mV | 0.56 mV | met | sim window | schematic |
 | logic_bench | 0 failures | 0 | - | - | met | sim logic | RTL around the model |
 | logic_cases | at least 8 cases | 33 | - | - | met | sim logic | RTL around the model |
 | logic_reset | 0 unknown outputs | 0 | - | - | met | sim logic | RTL in Icarus |
@@ -83,13 +84,17 @@ Mismatch rows give the range of 10 fixed-seed samples at tt.
 | loop_logic_in_ci | 22 CPU minutes a corner (CPU table) | 5427 s | 4426 s | 6125 s | pending | make loop-logic at commit 1e7ba02 | schematic, extracted line |
 | modes_cpu_time | 6 CPU minutes a corner (CPU table) | 816 s | 504 s | 573 s | pending | CI 8769058, modes | schematic, extracted line |
 | ci_cpu_budget | 240 CPU minutes for CI | - | - | - | pending, 338.5 CPU minutes | CI 8769058 | - |
-| crossing_window_slow_cold | window bench at ss, 1.71 V, -40 C | - | - | - | pending, high trip outside the sweep | make crossings | schematic |
-| crossing_taps_slow_cold | taps bench at ss, 1.71 V, -40 C | - | - | - | pending, no figure | make crossings | schematic |
-| crossing_duty_slow_cold | duty bench at ss, 1.71 V, -40 C | - | - | - | pending, no figure at 200 MHz | make crossings | schematic line before its resizing |
-| crossing_duty_tt_passives_high | duty bench at tt, high passives | - | - | - | pending, no figure at 240 MHz | make crossings | schematic line before its resizing |
+| crossing_window_fast_passives_high | window bench at ff, 1.89 V, -40 C, high passives | - | - | - | pending, a flag edge before the sweep | make crossings | schematic |
+| crossing_taps_slow_cold | taps bench at ss, 1.71 V, -40 C | - | - | - | pending, no figure | make crossings | schematic, extracted line |
+| crossing_duty_slow_passives_low | duty bench at ss, 1.71 V, 125 C, low passives | - | - | - | pending, no figure at 160 MHz | make crossings | schematic, extracted line |
+| crossing_line | line bench at the crossings | - | - | - | pending, not in the crossings configuration | make crossings | - |
 
 The three band rows are also held at slow and cold (ss, 1.71 V, -40 C, high passives), where CI
-665b6ed gave 3.45 ns, 19.81 ns and 22.5%. The line bench takes its control window from the window
+665b6ed gave 3.45 ns, 19.81 ns and 22.5%. Row preset_error, control less the preset level at the
+end of the four-clock preset at 240 MHz, gave 1.97 mV at slow and cold and at most 1.09 mV at
+the other crossings of benches/crossings.toml (sim window, schematic), and `make startup` locks
+the loop with the logic acting from a supply ramp at slow and cold and 240 MHz in 558.5 ns from
+the release of reset, with no failed search (doc/loop_logic.rst). The line bench takes its control window from the window
 cell and runs from the bias cell, and both enter the drawn line's configuration as schematic
 fixtures. In CI 665b6ed the drawn line gave zero DRC errors in the kit's KLayout deck and in
 Magic's full rules and an LVS match, and its configuration ended in SIGNOFF PASS. The toucan
@@ -113,8 +118,8 @@ the modes_cpu_time figures those of the modes bench.
 | clockin | spice/clockin.spice | squares the reference |
 | delayline | spice/delayline.spice | input gate through a latch open while the reference is low, untapped stage 0, eight current-starved stages with ramp finishers and two switched MIM capacitors each (three bands), identical tap buffers and a sampler clock buffer |
 | pfd | spice/pfd.spice | reset-dominant flops comparing tap 0 with tap 8, enable flop clocked by tap 0, clear |
-| pump | spice/pump.spice | cascoded self-biased pump, dummy-node buffer, hold and preset switches, 4.1 pF MIM |
-| window | spice/window.spice | two comparators on control at 0.25 and 0.48 V of overdrive over a starver replica, about 13 mV of hysteresis, and the buffered preset level at 0.43 V |
+| pump | spice/pump.spice | cascoded self-biased pump, dummy-node buffer, hold switches, a preset switch with a low-threshold PMOS behind 0.78 kOhm, 4.1 pF MIM |
+| window | spice/window.spice | two comparators on control at 0.25 and 0.48 V of overdrive over a starver replica, about 13 mV of hysteresis, and the preset level at 0.43 V through a buffer with a 100 uA standing sink |
 | edgedetect | spice/edgedetect.spice | rising-edge one-shot, 250 ps |
 | combiner | spice/combiner.spice | merges the tap-4 and tap-8 pulses, tap 4 gated by double_retimed |
 | dutybuffer | spice/dutybuffer.spice | monostable, OTA integrator with hold and a preset used in reset, RC averaging, VDD/2 divider |
@@ -263,14 +268,15 @@ shortest phase is 1173.4, 1187.9 and 1172.0 ps at tt, slow and fast against the 
 
 ### Block benches
 
-These benches hold no row. Their figures come from `signoff sim` on the schematic; the window's
-are from this tree, the others from before the delay line was drawn.
+These benches hold no row but the window's preset_error. Their figures come from `signoff sim`
+on the schematic; the window's are from this tree, the others from before the delay line was
+drawn.
 
 | Bench | Figure | Target | tt | slow | fast |
 |---|---|---|---|---|---|
 | window | thresholds over the replica, rising | 0.25 and 0.48 V | 0.264, 0.484 V | 0.250, 0.467 V | 0.280, 0.508 V |
-| window | hysteresis, low and high | about 10 mV | 13.7, 13.2 mV | 14.5, 13.3 mV | 13.4, 13.2 mV |
-| window | preset level over the replica, margin inside the high trip | | 0.433 V, 38 mV | 0.418 V, 36 mV | 0.455 V, 40 mV |
+| window | hysteresis, low and high | about 10 mV | 13.7, 13.1 mV | 14.5, 13.3 mV | 13.4, 13.2 mV |
+| window | preset level over the replica, margin inside the high trip | | 0.431 V, 40 mV | 0.415 V, 39 mV | 0.453 V, 42 mV |
 | tapsample | aperture (setup plus hold window) | under 30 ps | 4.8 ps | 5.6 ps | 1.7 ps |
 | divider | division at 120 to 300 MHz | 4 | 4 | 4 | 4 |
 | refloss | trip after the last reference edge | about 30 ns | 31.2 ns | 45.0 ns | 22.3 ns |
@@ -285,7 +291,8 @@ bench's nominal offsets at each corner are in the datasheet.
 Recorded runs outside CI are the line-alone ripple deck (`make ripple`), the duty settling bench
 (`make records`, figures in doc/failures/dutybuffer-rail-settling.rst), which settles from either
 rail and from the other frequency's held value within 361 ns at every corner, the gate bench
-(doc/gate.rst) and the crossings (`make crossings`, doc/crossings.rst).
+(doc/gate.rst), the crossings (`make crossings`, doc/crossings.rst) and the start-up from a
+supply ramp (`make startup`, doc/loop_logic.rst).
 
 ### Plots
 
