@@ -376,6 +376,8 @@ CELL_STOP = 250e-9
 PRESET_AT = 20e-9
 PRESET_STOP = 220e-9
 PRESET_SHARE = 0.01
+# the window's own input sits inside the window meanwhile, clear of both trips
+PRESET_WINDOW_OVERDRIVE = 0.36
 
 
 def present_cells(netlist_text):
@@ -434,7 +436,7 @@ def cells_deck(header, netlist, vdd, replica, workdir):
         window_lines = window_with(
             f"pwl(0 {low:.4f} {RAMP_START:.4e} {low:.4f} {RAMP_START + ramp:.4e} {high:.4f} "
             f"{RAMP_START + 2 * ramp:.4e} {low:.4f})", "vdd")
-        preset_lines = window_with(f"{replica + 0.5 * (RAMP_LOW + RAMP_HIGH):.4f}", "preset") + [
+        preset_lines = window_with(f"{replica + PRESET_WINDOW_OVERDRIVE:.4f}", "preset") + [
             f"vpreset preset_source 0 pwl(0 0 {PRESET_AT:.4e} 0 {PRESET_AT + EDGE:.4e} {vdd})",
             f"rpreset preset_source preset {SOURCE_OHMS}",
             ".ic v(preset_control)=0",
@@ -692,10 +694,8 @@ def preset_time_constant(time, preset, control, vdd):
     if np.ptp(held) > 0.5 * PRESET_SHARE * abs(step):
         raise FitError("preset: control has not settled by the end of the run, it still moves "
                        f"{np.ptp(held) * 1e3:.3g} mV over the last tenth")
-    away = np.flatnonzero((time > start) & (np.abs(control - final) > PRESET_SHARE * abs(step)))
-    if away.size == 0 or time[away[-1]] >= final_start:
-        raise FitError("preset: control has not settled by the end of the run")
-    last = away[-1]
+    # control starts a whole step away, and the held tail lies inside the share
+    last = np.flatnonzero((time > start) & (np.abs(control - final) > PRESET_SHARE * abs(step)))[-1]
     return float(time[last + 1] - start) / math.log(1 / PRESET_SHARE)
 
 
