@@ -93,7 +93,8 @@ registers at their reset values and 1 pF on the spine. The run ends 2.1 us after
 is held to three rows (benches/startup.toml): locked and holding at the end, the last entry into
 locked within 2 us of the release, and no entry into failed. The target runs it at ss, 1.71 V,
 -40 C with high passives, where the preset settles slowest (doc/failures/window-preset-slow-cold.rst).
-The figures below are read from build/records/startup_slow_cold.log (extracted line, every other
+The figures below are read from build/records/startup_slow_cold.log of ``make startup`` at commit
+65ef40b, whose circuits and start-up bench the next commit keeps (extracted line, every other
 block schematic).
 
 ==============================  ==============  ======================  ==================
@@ -105,7 +106,7 @@ entries into failed             0               1 (at 618.5 ns)         0
 restarts, band                                  1, 0                    0, 0
 first preset, control less      a few mV        -30.3 mV                -1.7 mV
 preset_level at its end
-CPU time                                        1781 s                  3030 s
+CPU time                                        1781 s                  2999 s
 ==============================  ==============  ======================  ==================
 
 The run before the fix is the same bench on the tree before it, its first-preset figure read

@@ -231,6 +231,26 @@ def test_window_levels_known_thresholds():
     assert levels["hysteresis"] == pytest.approx(0.01, abs=1e-3)
 
 
+def test_window_levels_leave_out_edges_before_the_ramp():
+    time, control, below, above = ramp_window()
+    hold = np.linspace(-0.5e-6, 0, 5001)[:-1]
+    settling = np.where((hold > -0.4e-6) & (hold < -0.39e-6), 1.8, 0.0)
+    time = np.concatenate([hold, time])
+    control = np.concatenate([np.full_like(hold, control[0]), control])
+    below = np.concatenate([np.full_like(hold, below[0]), below])
+    above = np.concatenate([settling, above])
+
+    levels = fit.window_levels(time, control, below, above, 1.8, 0.5)
+    assert levels["high_overdrive"] == pytest.approx(0.7, abs=1e-3)
+
+    chattering = above.copy()
+    chattering[(time > 0.2e-6) & (time < 0.21e-6)] = 1.8
+    with pytest.raises(fit.FitError, match="2 rise edges of above"):
+        fit.window_levels(time, control, below, chattering, 1.8, 0.5)
+    with pytest.raises(fit.FitError, match="never ramps"):
+        fit.window_levels(time, np.full_like(control, 0.6), below, above, 1.8, 0.5)
+
+
 def test_window_levels_refuse_swapped_or_missing_flags():
     time, control, below, above = ramp_window()
 

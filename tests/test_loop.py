@@ -20,7 +20,8 @@ def square(t, rises, falls):
 
 
 def synthetic(schedule, error_before=10e-12, unlocked_cycles=30, spine_split=0.49,
-              spine_high=0.25, rate=2 * np.pi * 4e6, current=-1e-3, tap4_share=0.5, dither=0.0):
+              spine_high=0.25, rate=2 * np.pi * 4e6, current=-1e-3, tap4_share=0.5, dither=0.0,
+              scatter=0.0):
     stop = schedule.period_step_at + 60 * PERIOD
     tap0 = schedule.reference_edges(stop) + LATENCY
     errors = np.full(tap0.size, error_before)
@@ -28,6 +29,7 @@ def synthetic(schedule, error_before=10e-12, unlocked_cycles=30, spine_split=0.4
     after = tap0 > schedule.period_step_at + LATENCY
     errors[after] = -50e-12 * np.exp(-rate * (tap0[after] - tap0[after][0])) + error_before
     errors[after] += dither * (-1.0) ** np.arange(np.count_nonzero(after))
+    errors[after] += scatter * np.random.default_rng(1).standard_normal(np.count_nonzero(after))
     tap8 = tap0 + errors
 
     first = tap0[:-1] + 0.3e-9
@@ -74,6 +76,13 @@ def test_bandwidth_reads_through_a_period_2_dither(schedule, dither):
     assert figures["bandwidth_mhz"] == pytest.approx(4, rel=0.02)
     assert measure(*synthetic(schedule, rate=2 * np.pi * 8e6, dither=dither), VDD,
                    schedule)["bandwidth_mhz"] == pytest.approx(8, rel=0.02)
+
+
+def test_step_lost_in_scatter_leaves_the_bandwidth_unmeasured(schedule, capsys):
+    figures = measure(*synthetic(schedule, rate=2 * np.pi * 40e6, scatter=15e-12), VDD, schedule)
+    assert "bandwidth_mhz" not in figures
+    assert figures["phase_error_ps"] == pytest.approx(10, abs=0.1)
+    assert "bandwidth_mhz not measured: the deviation does not decay" in capsys.readouterr().err
 
 
 def test_bandwidth_needs_50_cycles_after_the_period_step(schedule):
@@ -373,6 +382,24 @@ def test_model_agreement_known_answer(dither):
     figures = model_agreement(times, errors, schedule, stop, steps)
     assert figures["model_error_pct"] == pytest.approx(10, abs=0.01)
     assert figures["model_period_error_pct"] == pytest.approx(10, abs=0.01)
+
+
+def test_model_agreement_leaves_out_a_response_lost_in_scatter(capsys):
+    schedule = Schedule(period=PERIOD, release=20e-9, phase_step_at=302e-9,
+                        period_step_at=302e-9 + 100 * PERIOD)
+    stop = 1500e-9
+    phase_edge, period_edge = step_edges(schedule, stop)
+    times, errors, _, period_index = stepped_run(phase_edge, period_edge, -60e-12, 44e-12)
+    errors[period_index:period_index + 60] += 30e-12 * np.random.default_rng(1).standard_normal(60)
+    model_times, model_errors, phase_index, model_period_index = stepped_run(
+        150e-9, 700e-9, -66e-12, 39.6e-12, offset=-4e-12, start=2e-9, period_start=45e-12)
+    steps = {"times": model_times, "errors": model_errors, "phase_index": phase_index,
+             "period_index": model_period_index}
+
+    figures = model_agreement(times, errors, schedule, stop, steps)
+    assert figures["model_error_pct"] == pytest.approx(10, abs=0.01)
+    assert "model_period_error_pct" not in figures
+    assert "model_period_error_pct not measured" in capsys.readouterr().err
 
 
 def test_model_agreement_refuses_an_incomplete_model_run():

@@ -7,6 +7,10 @@ class MeasurementError(Exception):
     pass
 
 
+class NoDecay(MeasurementError):
+    """A decay fit whose first deviation does not stand out of the fit's residual."""
+
+
 def crossings(t, v, level, edge="rise", hysteresis=0.05):
     """Times at which v crosses level, linearly interpolated.
 
@@ -230,7 +234,7 @@ def alternating_decay(errors, first=0):
     rms = float(np.sqrt(residual / errors.size))
     start = abs(amplitude) * ratio ** first
     if not (start > DECAY_SIGNIFICANCE * rms and start > 0.1 * scale):
-        raise MeasurementError(
+        raise NoDecay(
             f"the deviation does not decay: {start:.3g} at the first cycle against a residual "
             f"of {rms:.3g} rms")
     return Decay(float(ratio), float(amplitude), float(alternation), float(final), rms, first)

@@ -580,7 +580,14 @@ def window_levels(time, control, below, above, vdd, replica):
 
     below falls on the way up at the low threshold plus hysteresis and rises on the way down at
     the low threshold; above rises on the way up at the high threshold and falls on the way down.
+    Edges before control starts to move are left out: the comparators, bistable through their
+    hysteresis, can start from a balanced operating point and settle during the hold before the
+    ramp.
     """
+    moving = np.flatnonzero(np.abs(control - control[0]) > 1e-3)
+    if moving.size == 0:
+        raise FitError("window: control never ramps")
+    start = time[moving[0]]
     turn = time[int(np.argmax(control))]
     levels = {}
     for name, wave, edge, up in (("below_release", below, "fall", True),
@@ -588,7 +595,7 @@ def window_levels(time, control, below, above, vdd, replica):
                                  ("above_release", above, "fall", False),
                                  ("below_assert", below, "rise", False)):
         times = _crossings(time, wave, vdd / 2, edge)
-        times = times[(times < turn) if up else (times > turn)]
+        times = times[((times > start) & (times < turn)) if up else (times > turn)]
         if times.size != 1:
             raise FitError(f"window: {times.size} {edge} edges of "
                            f"{'below' if 'below' in name else 'above'} on the ramp "

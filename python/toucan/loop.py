@@ -1,3 +1,4 @@
+import sys
 from dataclasses import dataclass
 
 import numpy as np
@@ -88,13 +89,19 @@ def lock_figures(t, tap0, tap4, tap8, supply_current, vdd, schedule):
     check_one_period(tap0_edges, edges.crossings(t, tap4, level, "rise"), start, stop,
                      schedule.period)
     held = edges.held_cycles(errors[before], HELD_LIMIT)
-    bandwidth, _ = period_step_decay(times, errors, schedule, DECAY_CYCLES)
     figures = {
         "held_cycles": held,
         "phase_error_ps": abs(float(np.mean(errors[before][-LOCKED_CYCLES:]))) * 1e12,
         "power_mw": edges.average_power(t, supply_current, vdd, start, stop) * 1e3,
-        "bandwidth_mhz": bandwidth * 1e-6,
     }
+    # a step response lost in the cycle-to-cycle scatter leaves the bandwidth unmeasured, and
+    # the lock rows, which do not rest on it, stand
+    try:
+        bandwidth, _ = period_step_decay(times, errors, schedule, DECAY_CYCLES)
+    except edges.NoDecay as error:
+        print(f"loop: bandwidth_mhz not measured: {error}", file=sys.stderr)
+    else:
+        figures["bandwidth_mhz"] = bandwidth * 1e-6
     if held:
         figures["lock_ns"] = float(times[before][-held]) * 1e9
     return figures, (start, stop)
@@ -302,11 +309,20 @@ def model_agreement(transistor_times, transistor_errors, schedule, stop, steps):
     except (KeyError, IndexError, TypeError, ValueError) as error:
         raise edges.MeasurementError(f"the model's step run is incomplete: {error!r}") from error
     phase_edge, period_edge = step_edges(schedule, stop)
-    phase = phase_step_error_pct(
-        step_response(transistor_times, transistor_errors, phase_edge),
-        step_response(model_times, model_errors, model_phase))
-    period = period_step_error_pct(
-        step_response(transistor_times, transistor_errors, period_edge),
-        step_response(model_times, model_errors, model_period),
-        schedule.period * schedule.period_step)
-    return {"model_error_pct": phase, "model_period_error_pct": period}
+    responses = {
+        "model_error_pct": lambda: phase_step_error_pct(
+            step_response(transistor_times, transistor_errors, phase_edge),
+            step_response(model_times, model_errors, model_phase)),
+        "model_period_error_pct": lambda: period_step_error_pct(
+            step_response(transistor_times, transistor_errors, period_edge),
+            step_response(model_times, model_errors, model_period),
+            schedule.period * schedule.period_step),
+    }
+    # a response lost in the cycle-to-cycle scatter leaves its own figure unmeasured
+    figures = {}
+    for name, compare in responses.items():
+        try:
+            figures[name] = compare()
+        except edges.NoDecay as error:
+            print(f"loop: {name} not measured: {error}", file=sys.stderr)
+    return figures

@@ -174,7 +174,7 @@ sky130_fd_sc_hd with no latch: 411 cells, 120 of them flops, 4757 um² (logic be
 The delay line is drawn (layout/delayline.py, `make layout`) and every bench of both
 configurations simulates its extracted netlist. Every other block is simulated from its
 schematic, a hand-written netlist with junction areas and estimated wire loads. `signoff run`
-runs only the benches that a row uses, so the benches of window, tapsample, divider, refloss and
+runs only the benches that a row uses, so the benches of tapsample, divider, refloss and
 clockselect, which have no row, run through `signoff sim` alone.
 
 ### Drawn delay line
