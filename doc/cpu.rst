@@ -5,12 +5,13 @@ CI's CPU budget is 240 CPU minutes, faults included, with 200 as the target. The
 architecture note gives every bench a line of CPU minutes a run, priced from measured speeds, and
 a bench's line of the budget is that line times the runs CI makes of it.
 
-The clean-clone CI run of commit 665b6ed (``.ci/run`` with an empty HOME and ../shared beside it,
-8 cores, one line-alone deck of the front's resizing beside it for its first minutes) took 4157 s
-of wall time and 396 CPU minutes, the user and system time of CI's own processes. It ended in
-SIGNOFF FAIL for toucan, because the pump capacitor fault's model bench stopped at fast without a
-figure (below), and SIGNOFF PASS for delayline. Each run folder's share was sampled from /proc by
-``python -m toucan.cpushare``.
+The clean-clone CI run of commit fce5311 (``.ci/run`` with an empty HOME and ../shared beside it,
+8 cores, one model bench of this tree's own beside it for four minutes) took
+3856 s of wall time and 344.9 CPU minutes, the user and system time of CI's own processes. It
+ended in SIGNOFF FAIL for toucan, because the pump capacitor fault's model bench stopped on the
+preset fit (below), and SIGNOFF PASS for delayline. Each run folder's share was sampled from
+/proc by ``python -m toucan.cpushare``, whose shares below are of all it sampled; it also counted
+the 5.0 CPU minutes of the model bench beside CI, which are left out of the table.
 
 .. list-table::
    :header-rows: 1
@@ -23,82 +24,88 @@ figure (below), and SIGNOFF PASS for delayline. Each run folder's share was samp
      - Line of the budget
    * - toucan spec loop
      - 3
-     - 137.9
-     - 34.3%
+     - 105.0
+     - 30.2%
      - 22
      - 66
-   * - toucan spec modes
-     - 3
-     - 46.9
-     - 11.7%
-     - 6
-     - 18
    * - toucan spec duty
      - 19
-     - 44.3
-     - 11.0%
+     - 47.9
+     - 13.8%
      - 0.6
      - 11.4
-   * - toucan spec pump
-     - 10
-     - 33.8
-     - 8.4%
-     - 1
-     - 10
+   * - toucan spec modes
+     - 3
+     - 37.2
+     - 10.7%
+     - 6
+     - 18
    * - fault duty_ota_inputs_swapped (run spec duty)
      - 10
-     - 32.9
-     - 8.2%
+     - 33.8
+     - 9.7%
      - in the 26 of the faults
      - 
+   * - toucan spec pump
+     - 10
+     - 26.8
+     - 7.7%
+     - 1
+     - 10
    * - toucan spec ripple
      - 1
-     - 24.5
-     - 6.1%
+     - 18.3
+     - 5.3%
      - 15
-     - 15
-   * - toucan spec noise
-     - 3
-     - 22.8
-     - 5.7%
-     - 5
      - 15
    * - toucan spec taps
      - 10
-     - 17.1
-     - 4.3%
+     - 18.3
+     - 5.3%
      - 1.5
      - 15
-   * - outside signoff
-     - 
-     - 10.7
-     - 2.7%
-     - 
-     - 
+   * - toucan spec noise
+     - 3
+     - 16.4
+     - 4.7%
+     - 5
+     - 15
    * - delayline spec line
      - 4
-     - 10.5
-     - 2.6%
+     - 11.0
+     - 3.2%
      - 4
      - 16
-   * - fault pump_loop_capacitor_slip (run spec model)
-     - 3
-     - 9.5
-     - 2.4%
-     - 26 for the four faults
-     - 
    * - toucan spec model
      - 3
-     - 8.5
-     - 2.1%
+     - 10.9
+     - 3.2%
      - 6
      - 18
+   * - outside signoff
+     - 
+     - 6.8
+     - 2.0%
+     - 
+     - 
+   * - fault pump_loop_capacitor_slip (run spec model)
+     - 3
+     - 6.3
+     - 1.8%
+     - 26 for the four faults
+     - 
    * - toucan spec flow
      - 1
-     - 2.2
-     - 0.5%
+     - 2.3
+     - 0.7%
      - 8
      - 8
+   * - toucan spec window
+     - 3
+     - 1.3
+     - 0.4%
+     - 0.5
+     - 1.5
    * - logic, and its fault
      - 2
      - 0.0
@@ -106,35 +113,30 @@ figure (below), and SIGNOFF PASS for delayline. Each run folder's share was samp
      - 2, the fault in the 26
      - 2
    * - delayline DRC, LVS, extraction and layout fault
-     -
+     - 
      - no line of its own in the shares
-     -
+     - 
      - the fault in the 26
-     -
-   * - equalizer, window, divider, refloss, tapsample, clockselect
-     - 18 in the table
+     - 
+   * - equalizer, divider, refloss, tapsample, clockselect
+     - 15 in the table
      - not run in CI
-     -
+     - 
      - 0.5
-     - 9
+     - 7.5
 
-The folders add up to 401.7 CPU minutes. The window, divider, refloss, tapsample and clockselect
-benches hold no row, so ``signoff run`` does not run them, and the equalizer is not built. The
-line sized for gain made three benches dearer than in the run of commit 8769058 (338.5 CPU
-minutes). The modes bench takes a 20 ps largest step in place of 50 ps (46.9 against 31.5 CPU
-minutes, doc/modes.rst). The duty bench (44.3 against 19.5) searches its control in 7 of its 10
-mismatch samples, since mismatch moves the resized line more than its 0.6% tolerance from one
-period, and settles 500 ns at fast, and its fault's folder grew the same way (32.9 against 12.3).
-The pump bench took 33.8 against 29.3. The loop took 137.9 against 137.6.
+The folders add up to 342.3 CPU minutes. The divider, refloss, tapsample and clockselect benches
+hold no row, so ``signoff run`` does not run them, and the equalizer is not built. The window
+bench runs in CI since it holds row preset_error. Against the run of commit 665b6ed (396 CPU
+minutes, with other simulations beside it for its first minutes) the loop took 105.0 against
+137.9, modes 37.2 against 46.9 and pump 26.8 against 33.8, with the same decks but for the preset
+path, and the duty bench and its fault 47.9 and 33.8 against 44.3 and 32.9.
 
-The pump capacitor fault's model bench at fast stopped on its informational step-decay figure,
-because the faulted loop settles within two reference cycles there, which leaves too few points
-for the fit, so row bandwidth_high gave no value at fast and the fault was not counted as caught
-(17.20 and 16.75 MHz at tt and slow). The model bench now prints that figure as not measured in
-such a case and goes on. With that change a copy of the faulted tree gave 21.88 MHz at fast
-(``signoff sim signoff/toucan.toml model --corner fast`` on the copy), so the row fails at every
-corner.
-
+Under the pump capacitor fault the model fit's preset check refused the run at tt and slow: with
+41 fF on control the preset level itself wanders by 5.7 mV while the tap recovers, and the check
+asked the last tenth of the run to hold within half of the 1% share that the fit reads. It now
+asks for the share itself, and a faulted copy gives 17.16, 16.71 and 21.85 MHz for row
+bandwidth_high at tt, slow and fast (``signoff sim signoff/toucan.toml model`` on the copy).
 The CPU time of one and the same deck moves with the simulations beside it and with the machine's
 own speed. Eight copies of a loop deck at once took 1.46 times the CPU time of two at once, and
 two copies took about a fifth more an hour later (doc/attempts/ci_cpu_budget-3.rst). CPU minutes

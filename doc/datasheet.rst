@@ -207,9 +207,10 @@ Corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, 125 C, high resistors and capaci
 (ff, 1.89 V, -40 C, low resistors and capacitors). The line bench also runs at slow and cold (ss,
 1.71 V, -40 C, high passives). The delay line is simulated from its extracted layout (Magic,
 capacitance only). Every other block is simulated from its schematic, with junction areas and
-estimated wire loads. Rows marked CI come from the clean-clone CI run of commit 665b6ed
-(``.ci/run``, 2026-12-25), whose only failed check was the catch of the pump capacitor fault, through ``signoff run signoff/toucan.toml`` and ``signoff run
-signoff/delayline.toml``, with the bias and window cells as schematic fixtures of the line bench.
+estimated wire loads. Rows marked CI come from the clean-clone CI run of commit fce5311
+(``.ci/run``, 2026-12-26), whose only failed check was the catch of the pump capacitor fault,
+through ``signoff run signoff/toucan.toml`` and ``signoff run signoff/delayline.toml``, with the
+bias and window cells as schematic fixtures of the line bench.
 Other rows name their run. Rows not met are written as such with their best figure.
 
 .. list-table::
@@ -223,7 +224,7 @@ Other rows name their run. Rows not met are written as such with their best figu
      - Run, source
    * - lock held on transistors at 200 MHz
      - at least 100 cycles
-     - 170
+     - 172
      - 172
      - 173
      - CI loop, band given; extracted line
@@ -241,7 +242,7 @@ Other rows name their run. Rows not met are written as such with their best figu
      - CI line; extracted. 3.45 ns at slow and cold
    * - band 2 longest delay
      - at least 6.25 ns
-     - 14.62 ns
+     - 14.61 ns
      - 27.44 ns
      - 8.31 ns
      - CI line; extracted. 19.81 ns at slow and cold
@@ -253,9 +254,9 @@ Other rows name their run. Rows not met are written as such with their best figu
      - CI line; extracted. 22.5% at slow and cold
    * - static phase error
      - at most 30 ps
-     - 5.02 ps
-     - 4.58 ps
-     - 12.48 ps
+     - 4.92 ps
+     - 4.57 ps
+     - 12.35 ps
      - CI loop; extracted line
    * - pump offset, nominal
      - at most 30 ps
@@ -265,17 +266,18 @@ Other rows name their run. Rows not met are written as such with their best figu
      - sim pump; schematic line before drawing
    * - pump offset, 10 mismatch samples
      - at most 30 ps
-     - 1.49 to 28.83 ps
+     - 1.44 to 28.40 ps
      - 
      - 
      - CI pump; extracted line
    * - loop bandwidth
      - 2 to 8 MHz
-     - 9.64 MHz, not met
-     - 3.78 MHz
-     - 7.51 MHz
+     - 9.00 MHz, not met
+     - 3.75 MHz
+     - not measured
      - CI loop; extracted line. Read from a fit over the 50 cycles after the
-       period step; at tt the pump's charge comes in bursts (doc/failures/loop-pump-charge-bursts.rst)
+       period step; at tt the pump's charge comes in bursts, and at fast the response falls into
+       the held cycles' scatter within five cycles (doc/failures/loop-pump-charge-bursts.rst)
    * - lowest bandwidth, 160 to 240 MHz
      - at least 2 MHz
      - 3.67 MHz
@@ -284,7 +286,7 @@ Other rows name their run. Rows not met are written as such with their best figu
      - CI model; model fitted to the extracted line
    * - highest bandwidth, 160 to 240 MHz
      - at most 8 MHz
-     - 4.80 MHz
+     - 4.79 MHz
      - 3.93 MHz
      - 6.69 MHz
      - as the row above
@@ -304,13 +306,13 @@ Other rows name their run. Rows not met are written as such with their best figu
      - 48 to 52%
      - 50.29%
      - 50.32%
-     - 50.30%
+     - 50.29%
      - CI loop; extracted line
    * - period alternation
      - at most 50 ps
-     - 11.4 ps
+     - 11.9 ps
      - 15.7 ps
-     - 27.8 ps
+     - 29.3 ps
      - CI loop, 12.5 ps largest step over the held cycles; extracted line
    * - tap-mismatch alternation, 10 samples
      - at most 20 ps
@@ -321,22 +323,22 @@ Other rows name their run. Rows not met are written as such with their best figu
        28.2 and 20.0 ps
    * - supply-induced jitter, 20 mV at 20 MHz on the supply pin
      - at most 40 ps (stretch 25 ps)
-     - 19.23 ps
+     - 19.70 ps
      - 
      - 
      - CI ripple, 10 ripple periods from 320 ns at 12.5 ps; extracted line, tt
        only
    * - random jitter, 10 kHz to 100 MHz, estimate
      - at most 10 ps rms
-     - 3.10 ps
-     - 3.33 ps
-     - 2.55 ps
+     - 3.35 ps
+     - 3.26 ps
+     - 2.89 ps
      - CI noise; estimate from .noise and charge kicks, extracted line
    * - power, 400 MHz into 1 pF
      - at most 7 mW at tt
-     - 4.83 mW
-     - 4.49 mW
-     - 5.48 mW
+     - 5.01 mW
+     - 4.67 mW
+     - 5.68 mW
      - CI loop; extracted line
    * - runt pulses through every mode change
      - 0
@@ -357,7 +359,7 @@ Other rows name their run. Rows not met are written as such with their best figu
      - 0.95 mV
      - 0.33 mV
      - 0.56 mV
-     - sim window; schematic. 1.97 mV at slow and cold
+     - CI window; schematic. 1.97 mV at slow and cold (sim window)
    * - lock from reset with one false-lock restart
      - at most 2 us
      - 1088 ns
@@ -378,19 +380,19 @@ Other rows name their run. Rows not met are written as such with their best figu
      - CI model; model
    * - model against transistors, phase step
      - at most 20%
-     - 43.51%, not met
-     - 28.70%, not met
-     - 30.29%, not met
+     - 51.81%, not met
+     - 29.15%, not met
+     - 39.63%, not met
      - CI loop; extracted line and model (doc/attempts/model_agreement-3.rst)
    * - model against transistors, period step
      - at most 20%
-     - 41.34%, not met
-     - 25.81%, not met
-     - 38.76%, not met
+     - 36.65%, not met
+     - 25.87%, not met
+     - not measured
      - as the row above
    * - logic bench failures, cases
      - 0, at least 8
-     - 0 of 29
+     - 0 of 33
      -
      -
      - CI logic; RTL around the model

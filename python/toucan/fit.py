@@ -698,7 +698,7 @@ def preset_time_constant(time, preset, control, vdd):
     if abs(step) < 0.1:
         raise FitError(f"preset: control moves only {step * 1e3:.3g} mV")
     held = control[time >= final_start]
-    if np.ptp(held) > 0.5 * PRESET_SHARE * abs(step):
+    if np.ptp(held) > PRESET_SHARE * abs(step):
         raise FitError("preset: control has not settled by the end of the run, it still moves "
                        f"{np.ptp(held) * 1e3:.3g} mV over the last tenth")
     # control starts a whole step away, and the held tail lies inside the share

@@ -45,45 +45,45 @@ Mismatch rows give the range of 10 fixed-seed samples at tt.
 
 | Row | Limit | tt | slow | fast | Status | Run | Source |
 |---|---|---|---|---|---|---|---|
-| lock_typical | at least 100 held cycles | 170 | - | - | met | CI 665b6ed, loop | schematic, extracted line |
-| lock_corners | at least 100 held cycles | 170 | 172 | 173 | met | CI 665b6ed, loop | schematic, extracted line |
-| phase_error | at most 30 ps | 5.02 ps | 4.58 ps | 12.48 ps | met | CI 665b6ed, loop | schematic, extracted line |
-| bandwidth | 2 to 8 MHz | 9.64 MHz | 3.78 MHz | 7.51 MHz | pending, missed at tt | CI 665b6ed, loop | schematic, extracted line |
-| duty_loop | 48 to 52% | 50.29% | 50.32% | 50.30% | met | CI 665b6ed, loop | schematic, extracted line |
-| alternation | at most 50 ps | 11.4 ps | 15.7 ps | 27.8 ps | met | CI 665b6ed, loop | schematic, extracted line |
-| power | at most 7 mW | 4.83 mW | - | - | met | CI 665b6ed, loop | schematic, extracted line |
-| model_agreement | at most 20% | 43.51% | 28.70% | 30.29% | pending, missed at every corner | CI 665b6ed, loop | model against schematic, extracted line |
-| model_agreement_period | at most 20% | 41.34% | 25.81% | 38.76% | pending, missed at every corner | CI 665b6ed, loop | model against schematic, extracted line |
-| supply_jitter | at most 40 ps peak to peak | 19.23 ps | - | - | met | CI 665b6ed, ripple | schematic, extracted line |
-| supply_jitter_stretch | at most 25 ps peak to peak | 19.23 ps | - | - | stretch, met | CI 665b6ed, ripple | schematic, extracted line |
-| mode_changes | 0 runt pulses | 0 | 0 | 0 | met | CI 665b6ed, modes | schematic, extracted line, logic outputs replayed |
-| bandwidth_low | at least 2 MHz | 3.67 MHz | 3.16 MHz | 5.09 MHz | met | CI 665b6ed, model | model |
-| bandwidth_high | at most 8 MHz | 4.80 MHz | 3.93 MHz | 6.69 MHz | met | CI 665b6ed, model | model |
-| lock_time | at most 2 us | 1088 ns | 1088 ns | 1388 ns | met | CI 665b6ed, model | model |
-| lock_restart | at least 1 restart | 1 | 1 | 1 | met | CI 665b6ed, model | model |
-| reentry_time | at most 2 us | 600 ns | 600 ns | 600 ns | met | CI 665b6ed, model | model |
-| lock_range | at most 2 us | 859 ns | 859 ns | 1184 ns | met | CI 665b6ed, model | model |
-| random_jitter | at most 10 ps rms | 3.10 ps | 3.33 ps | 2.55 ps | met | CI 665b6ed, noise | estimate, schematic, extracted line |
-| route_violations | 0 | 0 | - | - | met | CI ea7e4b8, flow | routed logic |
-| setup_slack_slow | at least 0 ns | 9.30 ns | - | - | met | sim flow | routed logic |
-| hold_slack_slow | at least 0 ns | 0.45 ns | - | - | met | sim flow | routed logic |
-| setup_slack_fast | at least 0 ns | 11.58 ns | - | - | met | sim flow | routed logic |
-| hold_slack_fast | at least 0 ns | 0.05 ns | - | - | met | sim flow | routed logic |
-| pump_offset | at most 30 ps | 1.49 to 28.83 ps | - | - | met | CI 665b6ed, pump | schematic, extracted line |
-| tap_mismatch | at most 20 ps | 0.46 to 67.72 ps | - | - | pending | CI 665b6ed, taps | schematic, extracted line |
-| duty | 48 to 52% at 160, 200, 240 MHz | 50.47, 50.59, 50.69% | 50.53, 50.65, 50.78% | 50.43, 50.48, 50.61% | met | CI 665b6ed, duty | schematic, extracted line |
-| duty_mismatch | 48 to 52% at 200 MHz | 50.25 to 50.77% | - | - | met | CI 665b6ed, duty | schematic, extracted line |
-| preset_error | at most 5 mV | 0.95 mV | 0.33 mV | 0.56 mV | met | sim window | schematic |
-| logic_bench | 0 failures | 0 | - | - | met | sim logic | RTL around the model |
-| logic_cases | at least 8 cases | 33 | - | - | met | sim logic | RTL around the model |
-| logic_reset | 0 unknown outputs | 0 | - | - | met | sim logic | RTL in Icarus |
-| band_cover_short | at most 4.1667 ns | 2.56 ns | 3.84 ns | 1.70 ns | met | CI 665b6ed, line | extracted layout |
-| band_cover_long | at least 6.25 ns | 14.62 ns | 27.44 ns | 8.31 ns | met | CI 665b6ed, line | extracted layout |
-| band_overlap | at least 10% | 24.6% | 23.5% | 27.2% | met | CI 665b6ed, line | extracted layout |
+| lock_typical | at least 100 held cycles | 172 | - | - | met | CI fce5311, loop | schematic, extracted line |
+| lock_corners | at least 100 held cycles | 172 | 172 | 173 | met | CI fce5311, loop | schematic, extracted line |
+| phase_error | at most 30 ps | 4.92 ps | 4.57 ps | 12.35 ps | met | CI fce5311, loop | schematic, extracted line |
+| bandwidth | 2 to 8 MHz | 9.00 MHz | 3.75 MHz | - | pending, missed at tt, not measured at fast | CI fce5311, loop | schematic, extracted line |
+| duty_loop | 48 to 52% | 50.29% | 50.32% | 50.29% | met | CI fce5311, loop | schematic, extracted line |
+| alternation | at most 50 ps | 11.9 ps | 15.7 ps | 29.3 ps | met | CI fce5311, loop | schematic, extracted line |
+| power | at most 7 mW | 5.01 mW | - | - | met | CI fce5311, loop | schematic, extracted line |
+| model_agreement | at most 20% | 51.81% | 29.15% | 39.63% | pending, missed at every corner | CI fce5311, loop | model against schematic, extracted line |
+| model_agreement_period | at most 20% | 36.65% | 25.87% | - | pending, missed at tt and slow, not measured at fast | CI fce5311, loop | model against schematic, extracted line |
+| supply_jitter | at most 40 ps peak to peak | 19.70 ps | - | - | met | CI fce5311, ripple | schematic, extracted line |
+| supply_jitter_stretch | at most 25 ps peak to peak | 19.70 ps | - | - | stretch, met | CI fce5311, ripple | schematic, extracted line |
+| mode_changes | 0 runt pulses | 0 | 0 | 0 | met | CI fce5311, modes | schematic, extracted line, logic outputs replayed |
+| bandwidth_low | at least 2 MHz | 3.67 MHz | 3.16 MHz | 5.09 MHz | met | CI fce5311, model | model |
+| bandwidth_high | at most 8 MHz | 4.79 MHz | 3.93 MHz | 6.69 MHz | met | CI fce5311, model | model |
+| lock_time | at most 2 us | 1088 ns | 1088 ns | 1388 ns | met | CI fce5311, model | model |
+| lock_restart | at least 1 restart | 1 | 1 | 1 | met | CI fce5311, model | model |
+| reentry_time | at most 2 us | 600 ns | 600 ns | 600 ns | met | CI fce5311, model | model |
+| lock_range | at most 2 us | 859 ns | 859 ns | 1184 ns | met | CI fce5311, model | model |
+| random_jitter | at most 10 ps rms | 3.35 ps | 3.26 ps | 2.89 ps | met | CI fce5311, noise | estimate, schematic, extracted line |
+| route_violations | 0 | 0 | - | - | met | CI fce5311, flow | routed logic |
+| setup_slack_slow | at least 0 ns | 9.30 ns | - | - | met | CI fce5311, flow | routed logic |
+| hold_slack_slow | at least 0 ns | 0.45 ns | - | - | met | CI fce5311, flow | routed logic |
+| setup_slack_fast | at least 0 ns | 11.58 ns | - | - | met | CI fce5311, flow | routed logic |
+| hold_slack_fast | at least 0 ns | 0.05 ns | - | - | met | CI fce5311, flow | routed logic |
+| pump_offset | at most 30 ps | 1.44 to 28.40 ps | - | - | met | CI fce5311, pump | schematic, extracted line |
+| tap_mismatch | at most 20 ps | 0.46 to 67.72 ps | - | - | pending | CI fce5311, taps | schematic, extracted line |
+| duty | 48 to 52% at 160, 200, 240 MHz | 50.47, 50.59, 50.69% | 50.53, 50.65, 50.78% | 50.43, 50.48, 50.61% | met | CI fce5311, duty | schematic, extracted line |
+| duty_mismatch | 48 to 52% at 200 MHz | 50.25 to 50.77% | - | - | met | CI fce5311, duty | schematic, extracted line |
+| preset_error | at most 5 mV | 0.95 mV | 0.33 mV | 0.56 mV | met | CI fce5311, window | schematic |
+| logic_bench | 0 failures | 0 | - | - | met | CI fce5311, logic | RTL around the model |
+| logic_cases | at least 8 cases | 33 | - | - | met | CI fce5311, logic | RTL around the model |
+| logic_reset | 0 unknown outputs | 0 | - | - | met | CI fce5311, logic | RTL in Icarus |
+| band_cover_short | at most 4.1667 ns | 2.56 ns | 3.84 ns | 1.70 ns | met | CI fce5311, line | extracted layout |
+| band_cover_long | at least 6.25 ns | 14.61 ns | 27.44 ns | 8.31 ns | met | CI fce5311, line | extracted layout |
+| band_overlap | at least 10% | 24.6% | 23.5% | 27.2% | met | CI fce5311, line | extracted layout |
 | equalizer | cell, bench and rows | - | - | - | pending, not built | - | - |
 | loop_logic_in_ci | 22 CPU minutes a corner (CPU table) | 5427 s | 4426 s | 6125 s | pending | make loop-logic at commit 1e7ba02 | schematic, extracted line |
-| modes_cpu_time | 6 CPU minutes a corner (CPU table) | 816 s | 504 s | 573 s | pending | CI 8769058, modes | schematic, extracted line |
-| ci_cpu_budget | 240 CPU minutes for CI | - | - | - | pending, 338.5 CPU minutes | CI 8769058 | - |
+| modes_cpu_time | 6 CPU minutes a corner (CPU table) | 730 s | 728 s | 775 s | pending | CI fce5311, modes | schematic, extracted line |
+| ci_cpu_budget | 240 CPU minutes for CI | - | - | - | pending, 344.9 CPU minutes | CI fce5311 | - |
 | crossing_window_fast_passives_high | window bench at ff, 1.89 V, -40 C, high passives | - | - | - | pending, a flag edge before the sweep | make crossings | schematic |
 | crossing_taps_slow_cold | taps bench at ss, 1.71 V, -40 C | - | - | - | pending, no figure | make crossings | schematic, extracted line |
 | crossing_duty_slow_passives_low | duty bench at ss, 1.71 V, 125 C, low passives | - | - | - | pending, no figure at 160 MHz | make crossings | schematic, extracted line |
@@ -96,12 +96,14 @@ the other crossings of benches/crossings.toml (sim window, schematic), and `make
 the loop with the logic acting from a supply ramp at slow and cold and 240 MHz in 558.5 ns from
 the release of reset, with no failed search (doc/loop_logic.rst). The line bench takes its control window from the window
 cell and runs from the bias cell, and both enter the drawn line's configuration as schematic
-fixtures. In CI 665b6ed the drawn line gave zero DRC errors in the kit's KLayout deck and in
+fixtures. In CI fce5311 the drawn line gave zero DRC errors in the kit's KLayout deck and in
 Magic's full rules and an LVS match, and its configuration ended in SIGNOFF PASS. The toucan
 configuration had every failed row on the pending list and two of its three planted faults
-caught. The pump capacitor fault's model bench stopped at fast on an informational figure, so
-bandwidth_high had no value there; the bench now goes on past that figure (commit fcbfe9d), and
-the faulted copy then gave 21.88 MHz at fast. The stretch row is printed and gates nothing.
+caught. Under the pump capacitor fault the model fit refused the preset, whose level wanders by
+5.7 mV with 41 fF on control, since its settling check then asked for half of the 1% it reads;
+with the check at 1%, a faulted copy gives 17.16, 16.71 and 21.85 MHz at tt, slow and fast
+(`signoff sim signoff/toucan.toml model` on the copy). The stretch row is printed and gates
+nothing.
 
 The logic and flow rows are judged once and are given under tt. The flow times its own corners,
 the kit's Liberty at ss, 1.60 V, 100 C and at ff, 1.95 V, -40 C, with a 5% derate (doc/flow.rst).
@@ -228,8 +230,8 @@ later. It held 514, 502 and 525 cycles before the first step at tt, slow and fas
 The ripple bench runs the whole loop at tt with 20 mV peak to peak at 20 MHz on the supply pin
 behind a package and 1 nF of die decoupling, band 0 started at the tt lock point, and reads 10
 ripple periods from 320 ns at a 12.5 ps largest step. With the line sized for gain and supply,
-taps 4 and 8 merged give 14.11 ps of the 19.23 ps on the spine, against 34.58 of 39.18 ps on the
-first drawn line (CI 8769058), so the stretch row at 25 ps is met too. The line-alone deck
+taps 4 and 8 merged give 14.65 ps of the 19.70 ps on the spine (CI fce5311), against 34.58 of
+39.18 ps on the first drawn line (CI 8769058), so the stretch row at 25 ps is met too. The line-alone deck
 (`make ripple`) was not run on this line; the first drawn line gave -0.40 %/% there against the
 0.25 %/% target (doc/ripple.rst).
 
@@ -241,8 +243,10 @@ notes say (doc/model.rst): a harmonic at two periods where a band the search rea
 a stuck first opening of the gate where none does. The bandwidth goes as the starved share s of the
 line's delay at the lock point, and the window's high trip keeps s at 0.51 or more at every lock
 point it allows, so the model's bandwidths lie between 3.16 and 6.69 MHz over the reference range
-and the corners (doc/attempts/bandwidth_low-2.rst). The transistor loop at tt reads 9.64 MHz,
-because the pump's charge comes in bursts there (doc/failures/loop-pump-charge-bursts.rst).
+and the corners (doc/attempts/bandwidth_low-2.rst). The transistor loop at tt reads 9.00 MHz,
+because the pump's charge comes in bursts there, and at fast the period step's response falls
+into the held cycles' scatter within five cycles, so no decay is read there
+(doc/failures/loop-pump-charge-bursts.rst).
 
 ### Random jitter estimate
 
