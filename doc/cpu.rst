@@ -5,13 +5,11 @@ CI's CPU budget is 240 CPU minutes, faults included, with 200 as the target. The
 architecture note gives every bench a line of CPU minutes a run, priced from measured speeds, and
 a bench's line of the budget is that line times the runs CI makes of it.
 
-The clean-clone CI run of commit fce5311 (``.ci/run`` with an empty HOME and ../shared beside it,
-8 cores, one model bench of this tree's own beside it for four minutes) took
-3856 s of wall time and 344.9 CPU minutes, the user and system time of CI's own processes. It
-ended in SIGNOFF FAIL for toucan, because the pump capacitor fault's model bench stopped on the
-preset fit (below), and SIGNOFF PASS for delayline. Each run folder's share was sampled from
-/proc by ``python -m toucan.cpushare``, whose shares below are of all it sampled; it also counted
-the 5.0 CPU minutes of the model bench beside CI, which are left out of the table.
+The clean-clone CI run of commit d89ca79 (``.ci/run`` with an empty HOME and ../shared beside it,
+8 cores, nothing else running) took 4081 s of wall time and 375.2 CPU minutes, the user and
+system time of CI's own processes. It ended in SIGNOFF OPEN for toucan, every failed row on the
+pending list and all three planted faults caught, and SIGNOFF PASS for delayline. Each run
+folder's share was sampled from /proc by ``python -m toucan.cpushare``.
 
 .. list-table::
    :header-rows: 1
@@ -24,91 +22,91 @@ the 5.0 CPU minutes of the model bench beside CI, which are left out of the tabl
      - Line of the budget
    * - toucan spec loop
      - 3
-     - 105.0
-     - 30.2%
+     - 113.9
+     - 30.5%
      - 22
      - 66
    * - toucan spec duty
      - 19
-     - 47.9
-     - 13.8%
+     - 54.8
+     - 14.7%
      - 0.6
      - 11.4
-   * - toucan spec modes
-     - 3
-     - 37.2
-     - 10.7%
-     - 6
-     - 18
    * - fault duty_ota_inputs_swapped (run spec duty)
      - 10
-     - 33.8
-     - 9.7%
+     - 40.0
+     - 10.7%
      - in the 26 of the faults
      - 
+   * - toucan spec modes
+     - 3
+     - 36.7
+     - 9.8%
+     - 6
+     - 18
    * - toucan spec pump
      - 10
-     - 26.8
-     - 7.7%
+     - 29.8
+     - 8.0%
      - 1
      - 10
    * - toucan spec ripple
      - 1
-     - 18.3
-     - 5.3%
+     - 19.2
+     - 5.2%
      - 15
-     - 15
-   * - toucan spec taps
-     - 10
-     - 18.3
-     - 5.3%
-     - 1.5
      - 15
    * - toucan spec noise
      - 3
-     - 16.4
-     - 4.7%
+     - 18.9
+     - 5.1%
      - 5
      - 15
-   * - delayline spec line
-     - 4
-     - 11.0
-     - 3.2%
-     - 4
-     - 16
-   * - toucan spec model
-     - 3
-     - 10.9
-     - 3.2%
-     - 6
-     - 18
-   * - outside signoff
-     - 
-     - 6.8
-     - 2.0%
-     - 
-     - 
+   * - toucan spec taps
+     - 10
+     - 16.4
+     - 4.4%
+     - 1.5
+     - 15
    * - fault pump_loop_capacitor_slip (run spec model)
      - 3
-     - 6.3
-     - 1.8%
+     - 12.0
+     - 3.2%
      - 26 for the four faults
+     - 
+   * - toucan spec model
+     - 3
+     - 11.1
+     - 3.0%
+     - 6
+     - 18
+   * - delayline spec line
+     - 4
+     - 10.7
+     - 2.9%
+     - 4
+     - 16
+   * - outside signoff
+     - 
+     - 5.5
+     - 1.5%
+     - 
      - 
    * - toucan spec flow
      - 1
      - 2.3
-     - 0.7%
+     - 0.6%
      - 8
      - 8
    * - toucan spec window
      - 3
-     - 1.3
+     - 1.5
      - 0.4%
      - 0.5
      - 1.5
    * - logic, and its fault
      - 2
-     - 0.0
+     - 0.2
      - 0.0%
      - 2, the fault in the 26
      - 2
@@ -125,18 +123,12 @@ the 5.0 CPU minutes of the model bench beside CI, which are left out of the tabl
      - 0.5
      - 7.5
 
-The folders add up to 342.3 CPU minutes. The divider, refloss, tapsample and clockselect benches
+The folders add up to 372.9 CPU minutes. The divider, refloss, tapsample and clockselect benches
 hold no row, so ``signoff run`` does not run them, and the equalizer is not built. The window
-bench runs in CI since it holds row preset_error. Against the run of commit 665b6ed (396 CPU
-minutes, with other simulations beside it for its first minutes) the loop took 105.0 against
-137.9, modes 37.2 against 46.9 and pump 26.8 against 33.8, with the same decks but for the preset
-path, and the duty bench and its fault 47.9 and 33.8 against 44.3 and 32.9.
-
-Under the pump capacitor fault the model fit's preset check refused the run at tt and slow: with
-41 fF on control the preset level itself wanders by 5.7 mV while the tap recovers, and the check
-asked the last tenth of the run to hold within half of the 1% share that the fit reads. It now
-asks for the share itself, and a faulted copy gives 17.16, 16.71 and 21.85 MHz for row
-bandwidth_high at tt, slow and fast (``signoff sim signoff/toucan.toml model`` on the copy).
+bench runs in CI since it holds row preset_error. The spec figures are those of the run of commit
+fce5311, whose decks this run repeated; that run took 344.9 CPU minutes with the same decks but
+for the preset fit, and the faulted model bench, which now runs to its end, took 12.0 against
+6.3.
 The CPU time of one and the same deck moves with the simulations beside it and with the machine's
 own speed. Eight copies of a loop deck at once took 1.46 times the CPU time of two at once, and
 two copies took about a fifth more an hour later (doc/attempts/ci_cpu_budget-3.rst). CPU minutes

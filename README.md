@@ -82,8 +82,8 @@ Mismatch rows give the range of 10 fixed-seed samples at tt.
 | band_overlap | at least 10% | 24.6% | 23.5% | 27.2% | met | CI fce5311, line | extracted layout |
 | equalizer | cell, bench and rows | - | - | - | pending, not built | - | - |
 | loop_logic_in_ci | 22 CPU minutes a corner (CPU table) | 5427 s | 4426 s | 6125 s | pending | make loop-logic at commit 1e7ba02 | schematic, extracted line |
-| modes_cpu_time | 6 CPU minutes a corner (CPU table) | 730 s | 728 s | 775 s | pending | CI fce5311, modes | schematic, extracted line |
-| ci_cpu_budget | 240 CPU minutes for CI | - | - | - | pending, 344.9 CPU minutes | CI fce5311 | - |
+| modes_cpu_time | 6 CPU minutes a corner (CPU table) | 710 s | 720 s | 781 s | pending | CI d89ca79, modes | schematic, extracted line |
+| ci_cpu_budget | 240 CPU minutes for CI | - | - | - | pending, 375.2 CPU minutes | CI d89ca79 | - |
 | crossing_window_fast_passives_high | window bench at ff, 1.89 V, -40 C, high passives | - | - | - | pending, a flag edge before the sweep | make crossings | schematic |
 | crossing_taps_slow_cold | taps bench at ss, 1.71 V, -40 C | - | - | - | pending, no figure | make crossings | schematic, extracted line |
 | crossing_duty_slow_passives_low | duty bench at ss, 1.71 V, 125 C, low passives | - | - | - | pending, no figure at 160 MHz | make crossings | schematic, extracted line |
@@ -99,7 +99,8 @@ cell and runs from the bias cell, and both enter the drawn line's configuration 
 fixtures. In CI fce5311 the drawn line gave zero DRC errors in the kit's KLayout deck and in
 Magic's full rules and an LVS match, and its configuration ended in SIGNOFF PASS. The toucan
 configuration had every failed row on the pending list and two of its three planted faults
-caught. Under the pump capacitor fault the model fit refused the preset, whose level wanders by
+caught; CI d89ca79 repeated every spec figure, caught all three and ended SIGNOFF OPEN. Under
+the pump capacitor fault the model fit refused the preset, whose level wanders by
 5.7 mV with 41 fF on control, since its settling check then asked for half of the 1% it reads;
 with the check at 1%, a faulted copy gives 17.16, 16.71 and 21.85 MHz at tt, slow and fast
 (`signoff sim signoff/toucan.toml model` on the copy). The stretch row is printed and gates
