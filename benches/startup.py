@@ -10,7 +10,7 @@ import numpy as np
 from toucan import edges, waveform
 from toucan.deck import (LOGIC_BUFFER, LOGIC_EDGE, LOGIC_SOURCE_OHMS, REFERENCE_SOURCE_OHMS,
                          TOUCAN_INSTANCE, pwl, transient)
-from toucan.loop import read_trace
+from toucan.loop import last_lock_entry, read_trace
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from loop import MAXIMUM_STEP, compile_logic, env, logic_bridges  # noqa: E402
@@ -78,10 +78,7 @@ def startup_figures(trace, t, control, preset_level, pump_preset, locked, vdd):
     held = trace[-1].state == "STATE_LOCKED" and float(locked[-1]) > vdd / 2
     figures["locked"] = int(held)
     if held:
-        entered = len(trace) - 1
-        while entered > 0 and trace[entered - 1].state == "STATE_LOCKED":
-            entered -= 1
-        figures["lock_ns"] = (trace[entered].time - RELEASE) * 1e9
+        figures["lock_ns"] = (last_lock_entry(trace).time - RELEASE) * 1e9
         figures["band"] = trace[-1].band
     return figures
 

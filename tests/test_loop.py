@@ -367,6 +367,15 @@ def stepped_run(first_phase, first_period, phase_tail, period_tail, offset=3e-12
     return times, errors, phase_index, period_index
 
 
+def model_run():
+    """A model step run on its own clock, from another start and with another static offset,
+    10% off the transistors' tails."""
+    times, errors, phase_index, period_index = stepped_run(
+        150e-9, 700e-9, -66e-12, 39.6e-12, offset=-4e-12, start=2e-9, period_start=45e-12)
+    return {"times": times, "errors": errors, "phase_index": phase_index,
+            "period_index": period_index}
+
+
 @pytest.mark.parametrize("dither", [0.0, 5e-12, -5e-12])
 def test_model_agreement_known_answer(dither):
     schedule = Schedule(period=PERIOD, release=20e-9, phase_step_at=302e-9,
@@ -374,12 +383,7 @@ def test_model_agreement_known_answer(dither):
     stop = 1500e-9
     phase_edge, period_edge = step_edges(schedule, stop)
     times, errors, _, _ = stepped_run(phase_edge, period_edge, -60e-12, 44e-12, dither=dither)
-    # the model runs on its own clock, from another start and with another static offset
-    model_times, model_errors, phase_index, period_index = stepped_run(
-        150e-9, 700e-9, -66e-12, 39.6e-12, offset=-4e-12, start=2e-9, period_start=45e-12)
-    steps = {"times": model_times, "errors": model_errors, "phase_index": phase_index,
-             "period_index": period_index}
-    figures = model_agreement(times, errors, schedule, stop, steps)
+    figures = model_agreement(times, errors, schedule, stop, model_run())
     assert figures["model_error_pct"] == pytest.approx(10, abs=0.01)
     assert figures["model_period_error_pct"] == pytest.approx(10, abs=0.01)
 
@@ -391,12 +395,8 @@ def test_model_agreement_leaves_out_a_response_lost_in_scatter(capsys):
     phase_edge, period_edge = step_edges(schedule, stop)
     times, errors, _, period_index = stepped_run(phase_edge, period_edge, -60e-12, 44e-12)
     errors[period_index:period_index + 60] += 30e-12 * np.random.default_rng(1).standard_normal(60)
-    model_times, model_errors, phase_index, model_period_index = stepped_run(
-        150e-9, 700e-9, -66e-12, 39.6e-12, offset=-4e-12, start=2e-9, period_start=45e-12)
-    steps = {"times": model_times, "errors": model_errors, "phase_index": phase_index,
-             "period_index": model_period_index}
 
-    figures = model_agreement(times, errors, schedule, stop, steps)
+    figures = model_agreement(times, errors, schedule, stop, model_run())
     assert figures["model_error_pct"] == pytest.approx(10, abs=0.01)
     assert "model_period_error_pct" not in figures
     assert "model_period_error_pct not measured" in capsys.readouterr().err

@@ -180,6 +180,14 @@ def read_trace(text):
     return entries
 
 
+def last_lock_entry(trace):
+    """The entry at which the trace's last unbroken run of STATE_LOCKED begins."""
+    entered = len(trace) - 1
+    while entered > 0 and trace[entered - 1].state == "STATE_LOCKED":
+        entered -= 1
+    return trace[entered]
+
+
 def band_at(t, band1, band2, vdd, at):
     # thermometer code: band 0 is 00, band 1 is 10, band 2 is 11
     bits = (float(np.interp(at, t, band1)) > vdd / 2, float(np.interp(at, t, band2)) > vdd / 2)
@@ -214,14 +222,11 @@ def logic_figures(trace, t, run, band1, band2, vdd, schedule):
     if run_cycles < LOCKED_CYCLES:
         raise edges.MeasurementError(
             f"run rises only {run_cycles:.0f} cycles before the first step")
-    entered = len(before) - 1
-    while entered > 0 and before[entered - 1].state == "STATE_LOCKED":
-        entered -= 1
     return {
         "band": band,
         "restarts": last.restarts,
         "locked_at_step": 1,
-        "logic_locked_ns": before[entered].time * 1e9,
+        "logic_locked_ns": last_lock_entry(before).time * 1e9,
         "run_ns": run_rise * 1e9,
         "run_cycles": int(run_cycles),
     }
